@@ -1,0 +1,26 @@
+# Entry points: `make study` runs the sky130A study at 1.80 V, `make test` runs every test.
+BUILD := build/cmake
+FARWIRE := $(BUILD)/farwire
+export CCACHE_BASEDIR := $(CURDIR)
+export CCACHE_DIR ?= $(CURDIR)/build/ccache
+
+.PHONY: setup build study test clean
+
+setup:
+	scripts/timed setup scripts/install-packages
+
+build: setup
+	scripts/timed configure cmake -S . -B $(BUILD) -G Ninja -DCMAKE_BUILD_TYPE=RelWithDebInfo
+	scripts/timed build cmake --build $(BUILD)
+
+study: build
+	$(FARWIRE) extract --kit sky130A
+	$(FARWIRE) ladder --kit sky130A
+	$(FARWIRE) study --kit sky130A --corner tt_025C_1v80
+
+test: build
+	scripts/timed unit-tests ctest --test-dir $(BUILD) --output-on-failure -j 4
+	scripts/timed signoff-sky130_study signoff run signoff/sky130_study.toml
+
+clean:
+	rm -rf build

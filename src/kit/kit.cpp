@@ -1,0 +1,216 @@
+#include "kit/kit.hpp"
+
+#include <cstdlib>
+#include <sstream>
+
+#include <toml++/toml.hpp>
+
+#include "common/error.hpp"
+
+namespace farwire {
+
+namespace {
+
+std::string where(const std::filesystem::path& file, const toml::source_region& region) {
+    return at_line(file.string(), static_cast<int>(region.begin.line));
+}
+
+const toml::node& need(const toml::table& table, const std::string& key,
+                       const std::filesystem::path& file) {
+    const toml::node* node = table.get(key);
+    if (!node) {
+        throw Error(where(file, table.source()) + ": missing key '" + key + "'");
+    }
+    return *node;
+}
+
+double number(const toml::table& table, const std::string& key, const std::filesystem::path& file) {
+    const toml::node& node = need(table, key, file);
+    if (auto value = node.value<double>()) return *value;
+    throw Error(where(file, node.source()) + ": '" + key + "' must be a number");
+}
+
+std::string text(const toml::table& table, const std::string& key, const std::filesystem::path& file) {
+    const toml::node& node = need(table, key, file);
+    if (auto value = node.value<std::string>()) return *value;
+    throw Error(where(file, node.source()) + ": '" + key + "' must be a string");
+}
+
+const toml::table& subtable(const toml::table& table, const std::string& key,
+                            const std::filesystem::path& file) {
+    const toml::node& node = need(table, key, file);
+    if (auto sub = node.as_table()) return *sub;
+    throw Error(where(file, node.source()) + ": '" + key + "' must be a table");
+}
+
+template <typename T>
+std::vector<T> list(const toml::table& table, const std::string& key, const std::filesystem::path& file) {
+    const toml::node& node = need(table, key, file);
+    const toml::array* array = node.as_array();
+    if (!array) throw Error(where(file, node.source()) + ": '" + key + "' must be a list");
+    std::vector<T> out;
+    for (const auto& item : *array) {
+        auto value = item.value<T>();
+        if (!value) throw Error(where(file, item.source()) + ": bad entry in '" + key + "'");
+        out.push_back(*value);
+    }
+    return out;
+}
+
+}  // namespace
+
+std::string expand_env(const std::string& input, const std::string& origin) {
+    std::string out;
+    for (std::size_t i = 0; i < input.size(); ++i) {
+        if (input[i] != '$' || i + 1 >= input.size()) {
+            out += input[i];
+            continue;
+        }
+        bool braced = input[i + 1] == '{';
+        std::size_t start = i + (braced ? 2 : 1);
+        std::size_t end = start;
+        while (end < input.size() && (std::isalnum(static_cast<unsigned char>(input[end])) || input[end] == '_')) ++end;
+        if (end == start) {
+            out += input[i];
+            continue;
+        }
+        std::string name = input.substr(start, end - start);
+        const char* value = std::getenv(name.c_str());
+        if (!value) throw Error(origin + ": environment variable " + name + " is not set");
+        out += value;
+        i = end - 1 + (braced ? 1 : 0);
+    }
+    return out;
+}
+
+const Corner& Kit::study_corner(const std::string& wanted) const {
+    for (const auto& corner : study_corners) {
+        if (corner.name == wanted) return corner;
+    }
+    std::string known;
+    for (const auto& corner : study_corners) known += " " + corner.name;
+    throw Error(file.string() + ": kit " + name + " has no study corner '" + wanted + "' (known:" + known + ")");
+}
+
+const std::vector<std::string>& Kit::models(const std::string& process) const {
+    auto found = model_lines.find(process);
+    if (found == model_lines.end()) {
+        throw Error(file.string() + ": kit " + name + " has no model lines for process '" + process + "'");
+    }
+    return found->second;
+}
+
+Kit load_kit(const std::string& name, const std::filesystem::path& root) {
+    std::filesystem::path file = root / "kits" / (name + ".toml");
+    if (!std::filesystem::exists(file)) {
+        std::string known;
+        for (const auto& entry : std::filesystem::directory_iterator(root / "kits")) {
+            if (entry.path().extension() == ".toml") known += " " + entry.path().stem().string();
+        }
+        throw Error("unknown kit '" + name + "': no file " + file.string() + " (kits here:" + known + ")");
+    }
+    return load_kit_file(file);
+}
+
+Kit load_kit_file(const std::filesystem::path& file) {
+    toml::table document;
+    try {
+        document = toml::parse_file(file.string());
+    } catch (const toml::parse_error& error) {
+        throw Error(where(file, error.source()) + ": " + std::string(error.description()));
+    }
+
+    Kit kit;
+    kit.file = file;
+    kit.name = text(document, "name", file);
+    kit.signoff_kit = text(document, "signoff_kit", file);
+
+    // models and run folder set-up
+    const auto& spice = subtable(document, "spice", file);
+    const auto& models = subtable(spice, "models", file);
+    for (const auto& [process, node] : models) {
+        std::string key(process.str());
+        for (const auto& line : list<std::string>(models, key, file)) {
+            kit.model_lines[key].push_back(expand_env(line, where(file, node.source())));
+        }
+    }
+    if (spice.contains("spiceinit")) kit.spiceinit = list<std::string>(spice, "spiceinit", file);
+    if (spice.contains("spiceinit_copy")) {
+        kit.spiceinit_copy = expand_env(text(spice, "spiceinit_copy", file), file.string());
+    }
+    if (const auto* env = spice.get_as<toml::table>("env")) {
+        for (const auto& [key, node] : *env) {
+            auto value = node.value<std::string>();
+            if (!value) throw Error(where(file, node.source()) + ": env values must be strings");
+            kit.env[std::string(key.str())] = *value;
+        }
+    }
+
+    // supplies
+    const auto& supplies = subtable(document, "supplies", file);
+    kit.supplies = list<std::string>(supplies, "names", file);
+    kit.power = text(supplies, "power", file);
+    kit.ground = text(supplies, "ground", file);
+
+    // own inverter
+    const auto& inverter = subtable(document, "inverter", file);
+    kit.inverter.nmos = text(inverter, "nmos", file);
+    kit.inverter.pmos = text(inverter, "pmos", file);
+    kit.inverter.length_um = number(inverter, "length_um", file);
+    kit.inverter.nmos_finger_um = number(inverter, "nmos_finger_um", file);
+    kit.inverter.pmos_finger_um = number(inverter, "pmos_finger_um", file);
+    if (inverter.contains("prefix")) kit.inverter.prefix = text(inverter, "prefix", file);
+
+    // routing layer
+    const auto& wire = subtable(document, "wire", file);
+    kit.wire.layer = text(wire, "layer", file);
+    kit.wire.magic_layer = text(wire, "magic_layer", file);
+    kit.wire.width_um = number(wire, "width_um", file);
+    kit.wire.sheet_ohm = number(wire, "sheet_ohm", file);
+    kit.wire.tc1 = number(wire, "tc1", file);
+    kit.wire.tc2 = number(wire, "tc2", file);
+    kit.wire.tref_c = number(wire, "tref_c", file);
+    kit.wire.thickness_um = number(wire, "thickness_um", file);
+    kit.wire.height_um = number(wire, "height_um", file);
+    kit.wire.eps_r = number(wire, "eps_r", file);
+    kit.wire.magicrc = expand_env(text(wire, "magicrc", file), file.string());
+    kit.wire.magic_tech = expand_env(text(wire, "magic_tech", file), file.string());
+
+    // study plan and corners
+    const auto& study = subtable(document, "study", file);
+    kit.study.fit_widths_um = list<double>(study, "fit_widths_um", file);
+    kit.study.unseen_widths_um = list<double>(study, "unseen_widths_um", file);
+    kit.study.fit_lengths_mm = list<double>(study, "fit_lengths_mm", file);
+    kit.study.heldout_lengths_mm = list<double>(study, "heldout_lengths_mm", file);
+    kit.study.sweep_lengths_mm = list<double>(study, "sweep_lengths_mm", file);
+    double from = number(study, "sweep_from_um", file);
+    double to = number(study, "sweep_to_um", file);
+    double step = number(study, "sweep_step_um", file);
+    if (step <= 0 || to < from) throw Error(where(file, study.source()) + ": bad sweep range");
+    for (int k = 0; from + k * step <= to + 1e-9; ++k) kit.study.sweep_widths_um.push_back(from + k * step);
+    kit.study.stages = static_cast<int>(number(study, "stages", file));
+    if (kit.study.stages < 3 || kit.study.stages % 2 == 0) {
+        throw Error(where(file, study.source()) + ": a ring needs an odd number of stages, at least 3");
+    }
+    const auto& estimate = subtable(study, "estimate", file);
+    kit.estimate.driver_ohm_um = number(estimate, "driver_ohm_um", file);
+    kit.estimate.gate_farad_per_um = number(estimate, "gate_farad_per_um", file);
+    kit.estimate.intrinsic_s = number(estimate, "intrinsic_s", file);
+
+    const toml::array* corners = study.get_as<toml::array>("corner");
+    if (!corners || corners->empty()) throw Error(where(file, study.source()) + ": no [[study.corner]]");
+    for (const auto& node : *corners) {
+        const toml::table* entry = node.as_table();
+        if (!entry) throw Error(where(file, node.source()) + ": a corner must be a table");
+        Corner corner;
+        corner.name = text(*entry, "name", file);
+        corner.process = text(*entry, "process", file);
+        corner.vdd = number(*entry, "vdd", file);
+        corner.temp = number(*entry, "temp", file);
+        kit.models(corner.process);
+        kit.study_corners.push_back(corner);
+    }
+    return kit;
+}
+
+}  // namespace farwire

@@ -1,0 +1,87 @@
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace farwire {
+
+struct Corner {
+    std::string name;
+    std::string process;
+    double vdd = 0;
+    double temp = 0;
+};
+
+struct Wire {
+    std::string layer;          // kit name of the routing layer (met1, Metal1)
+    std::string magic_layer;    // Magic paint type
+    double width_um = 0;
+    double sheet_ohm = 0;       // kit's sheet resistance at tref_c
+    double thickness_um = 0;
+    double height_um = 0;       // bottom of the layer above the substrate
+    double eps_r = 3.9;
+    double tc1 = 0;
+    double tc2 = 0;
+    double tref_c = 25;
+    std::string magicrc;
+    std::string magic_tech;
+};
+
+struct Inverter {
+    std::string nmos;
+    std::string pmos;
+    double length_um = 0;
+    double nmos_finger_um = 1;
+    double pmos_finger_um = 2;
+    std::string prefix = "X";   // instance letter for the kit's devices
+};
+
+// Rough device figures that size a ring transient's stop time, never a result.
+struct Estimate {
+    double driver_ohm_um = 0;       // on-resistance of a 1 um finger pair
+    double gate_farad_per_um = 0;   // input capacitance per um of WG
+    double intrinsic_s = 0;
+};
+
+struct StudyPlan {
+    std::vector<double> fit_widths_um;
+    std::vector<double> unseen_widths_um;
+    std::vector<double> fit_lengths_mm;
+    std::vector<double> heldout_lengths_mm;
+    std::vector<double> sweep_widths_um;
+    std::vector<double> sweep_lengths_mm;
+    int stages = 5;
+};
+
+struct Kit {
+    std::string name;
+    std::filesystem::path file;
+    std::string signoff_kit;
+    std::map<std::string, std::vector<std::string>> model_lines;  // by process
+    std::vector<std::string> spiceinit;        // lines written to .spiceinit in every run folder
+    std::string spiceinit_copy;                // kit file copied beside each deck instead, if set
+    std::map<std::string, std::string> env;    // extra environment for ngspice
+    std::string power;                         // supply nets of the own cells
+    std::string ground;
+    std::vector<std::string> supplies;
+    Inverter inverter;
+    Wire wire;
+    StudyPlan study;
+    Estimate estimate;
+    std::vector<Corner> study_corners;
+
+    const Corner& study_corner(const std::string& name) const;
+    const std::vector<std::string>& models(const std::string& process) const;
+};
+
+// Expands $PDK_ROOT and other $NAME or ${NAME} from the environment; an unset name is an error.
+std::string expand_env(const std::string& text, const std::string& where);
+
+// Reads kits/NAME.toml below root; an unknown kit name or a malformed file is an Error
+// that names the file and line.
+Kit load_kit(const std::string& name, const std::filesystem::path& root);
+Kit load_kit_file(const std::filesystem::path& file);
+
+}  // namespace farwire

@@ -1,0 +1,235 @@
+#include "report/plot.hpp"
+
+#include "common/error.hpp"
+
+#include <spawn.h>
+#include <sys/wait.h>
+#include <fcntl.h>
+
+#include <algorithm>
+#include <cerrno>
+#include <cmath>
+#include <cstring>
+#include <fstream>
+#include <iomanip>
+#include <map>
+#include <sstream>
+#include <utility>
+
+extern char** environ;
+
+namespace farwire::report {
+
+namespace {
+
+constexpr int model_samples = 200;
+
+struct Curve {
+    std::string label;
+    std::vector<std::pair<double, double>> measured;
+    std::vector<std::pair<double, double>> model;
+};
+
+struct Axes {
+    std::string x_label;
+    std::string y_label;
+};
+
+std::string quoted(const std::string& text) {
+    std::string out = "'";
+    for (char c : text) {
+        if (c == '\'')
+            out += "''";
+        else
+            out += c;
+    }
+    return out + "'";
+}
+
+std::string short_number(double value) {
+    std::ostringstream out;
+    out << std::setprecision(4) << value;
+    return out.str();
+}
+
+std::string read_all(const std::filesystem::path& path) {
+    std::ifstream in(path);
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+void check_inputs(const std::vector<study::Point>& points, const study::Constants& constants,
+                  const std::filesystem::path& png) {
+    if (points.empty())
+        throw Error(png.string() + ": no points to plot");
+    for (const study::Point& point : points)
+        if (!std::isfinite(point.width_um) || !std::isfinite(point.length_mm) ||
+            !std::isfinite(point.tau_s) || point.width_um <= 0)
+            throw Error(png.string() + ": point at WG = " + short_number(point.width_um) + " um, L = " +
+                        short_number(point.length_mm) + " mm is not plottable");
+    if (!std::isfinite(constants.c0_s) || !std::isfinite(constants.c1_s_per_mm2) ||
+        !std::isfinite(constants.c2_s_um_per_mm) || !std::isfinite(constants.c3_s_per_mm_um))
+        throw Error(png.string() + ": model constants are not finite");
+    if (png.extension() != ".png")
+        throw Error(png.string() + ": plot file must end in .png");
+}
+
+// Samples the model over [low, high] of the swept variable
+template <typename Model>
+std::vector<std::pair<double, double>> sample(double low, double high, Model model) {
+    std::vector<std::pair<double, double>> line;
+    for (int i = 0; i <= model_samples; ++i) {
+        const double x = low + (high - low) * i / model_samples;
+        line.emplace_back(x, model(x) * 1e12);
+    }
+    return line;
+}
+
+void run_gnuplot(const std::filesystem::path& script, const std::filesystem::path& log,
+                 const std::filesystem::path& png) {
+    posix_spawn_file_actions_t actions;
+    posix_spawn_file_actions_init(&actions);
+    posix_spawn_file_actions_addopen(&actions, 1, log.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
+    posix_spawn_file_actions_adddup2(&actions, 1, 2);
+
+    std::string program = "gnuplot";
+    std::string script_name = script.string();
+    char* arguments[] = {program.data(), script_name.data(), nullptr};
+    pid_t pid = 0;
+    const int spawned = posix_spawnp(&pid, "gnuplot", &actions, nullptr, arguments, environ);
+    posix_spawn_file_actions_destroy(&actions);
+    if (spawned != 0)
+        throw Error(script.string() + ": cannot run gnuplot (" + std::strerror(spawned) + ")");
+
+    int status = 0;
+    while (waitpid(pid, &status, 0) < 0)
+        if (errno != EINTR)
+            throw Error(script.string() + ": lost the gnuplot process");
+    if (!WIFEXITED(status) || WEXITSTATUS(status) != 0) {
+        const std::string how = WIFEXITED(status) ? "exit status " + std::to_string(WEXITSTATUS(status))
+                                                  : "signal " + std::to_string(WTERMSIG(status));
+        throw Error(script.string() + ": gnuplot failed with " + how + "\n" + read_all(log));
+    }
+
+    std::ifstream image(png, std::ios::binary);
+    char signature[8] = {};
+    image.read(signature, sizeof signature);
+    if (!image || std::memcmp(signature, "\x89PNG\r\n\x1a\n", sizeof signature) != 0)
+        throw Error(png.string() + ": gnuplot wrote no PNG\n" + read_all(log));
+}
+
+void draw(const std::vector<Curve>& curves, const Axes& axes, const std::filesystem::path& png,
+          const std::string& title) {
+    const std::filesystem::path image = std::filesystem::absolute(png);
+    std::filesystem::path data = image, script = image, log = image;
+    data.replace_extension(".dat");
+    script.replace_extension(".gp");
+    log.replace_extension(".log");
+
+    std::error_code failure;
+    std::filesystem::create_directories(image.parent_path(), failure);
+    if (failure)
+        throw Error(image.parent_path().string() + ": cannot create plot folder (" + failure.message() + ")");
+
+    // Remove the old image first, so a failed run cannot leave a stale PNG that looks fine.
+    std::filesystem::remove(image, failure);
+
+    // Measured blocks first, then the model blocks in the same order
+    std::ofstream out(data);
+    if (!out)
+        throw Error(data.string() + ": cannot write plot data");
+    out << std::setprecision(10);
+    for (int pass = 0; pass < 2; ++pass)
+        for (const Curve& curve : curves) {
+            out << "# " << curve.label << (pass == 0 ? " measured" : " model") << '\n';
+            for (const auto& [x, y] : pass == 0 ? curve.measured : curve.model)
+                out << x << ' ' << y << '\n';
+            out << "\n\n";
+        }
+    out.close();
+    if (!out)
+        throw Error(data.string() + ": write failed");
+
+    std::ofstream gp(script);
+    if (!gp)
+        throw Error(script.string() + ": cannot write gnuplot script");
+    gp << "if (strstrt(GPVAL_TERMINALS, 'pngcairo') > 0) {\n"
+       << "    set terminal pngcairo size 960,640\n"
+       << "} else {\n"
+       << "    set terminal png size 960,640\n"
+       << "}\n"
+       << "set termoption noenhanced\n"
+       << "set output " << quoted(image.string()) << '\n'
+       << "set title " << quoted(title) << '\n'
+       << "set xlabel " << quoted(axes.x_label) << '\n'
+       << "set ylabel " << quoted(axes.y_label) << '\n'
+       << "set grid\n"
+       << "set key outside right\n"
+       << "plot \\\n";
+    const std::size_t count = curves.size();
+    for (std::size_t i = 0; i < count; ++i) {
+        gp << "    " << quoted(data.string()) << " index " << i << " with points pt 7 lc " << i + 1
+           << " title " << quoted(curves[i].label) << ", \\\n"
+           << "    " << quoted(data.string()) << " index " << count + i << " with lines lc " << i + 1
+           << " notitle" << (i + 1 < count ? ", \\\n" : "\n");
+    }
+    gp << "unset output\n";
+    gp.close();
+    if (!gp)
+        throw Error(script.string() + ": write failed");
+
+    run_gnuplot(script, log, image);
+}
+
+}  // namespace
+
+void plot_tau_vs_width(const std::vector<study::Point>& points, const study::Constants& constants,
+                       const std::filesystem::path& png, const std::string& title) {
+    check_inputs(points, constants, png);
+
+    std::map<double, std::vector<std::pair<double, double>>> by_length;
+    double low = points.front().width_um, high = low;
+    for (const study::Point& point : points) {
+        by_length[point.length_mm].emplace_back(point.width_um, point.tau_s * 1e12);
+        low = std::min(low, point.width_um);
+        high = std::max(high, point.width_um);
+    }
+
+    std::vector<Curve> curves;
+    for (auto& [length, measured] : by_length) {
+        std::sort(measured.begin(), measured.end());
+        const double line_length = length;
+        curves.push_back({"L = " + short_number(length) + " mm", measured,
+                          sample(low, high, [&](double width) {
+                              return study::model_tau(constants, width, line_length);
+                          })});
+    }
+    draw(curves, {"WG (um)", "tauD (ps)"}, png, title);
+}
+
+void plot_tau_vs_length(const std::vector<study::Point>& points, const study::Constants& constants,
+                        const std::filesystem::path& png, const std::string& title) {
+    check_inputs(points, constants, png);
+
+    std::map<double, std::vector<std::pair<double, double>>> by_width;
+    double low = points.front().length_mm, high = low;
+    for (const study::Point& point : points) {
+        by_width[point.width_um].emplace_back(point.length_mm, point.tau_s * 1e12);
+        low = std::min(low, point.length_mm);
+        high = std::max(high, point.length_mm);
+    }
+
+    std::vector<Curve> curves;
+    for (auto& [width, measured] : by_width) {
+        std::sort(measured.begin(), measured.end());
+        const double gate_width = width;
+        curves.push_back({"WG = " + short_number(width) + " um", measured,
+                          sample(low, high, [&](double length) {
+                              return study::model_tau(constants, gate_width, length);
+                          })});
+    }
+    draw(curves, {"L (mm)", "tauD (ps)"}, png, title);
+}
+
+}  // namespace farwire::report

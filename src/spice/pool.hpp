@@ -1,0 +1,40 @@
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "spice/measure.hpp"
+
+namespace farwire::spice {
+
+struct Job {
+    std::string name;                              // run folder name, unique within one pool run
+    std::string deck;                              // rendered deck text
+    std::vector<std::string> expected;             // measurement names the deck must print
+    std::map<std::string, std::string> files;      // extra files written beside the deck (.spiceinit)
+    std::vector<std::filesystem::path> copies;     // kit files copied beside the deck
+    std::map<std::string, std::string> env;        // extra environment (PDK=ihp-sg13g2)
+};
+
+struct Result {
+    Measures values;
+    bool cached = false;
+};
+
+struct PoolOptions {
+    int jobs = 0;                                  // 0: the number of cores
+    std::filesystem::path run_root;                // build/KIT/runs/...
+    std::filesystem::path cache_dir;               // build/cache
+    std::string ngspice = "ngspice";
+    bool progress = true;                          // progress line when stderr is a terminal
+};
+
+// Runs every job, one ngspice process with one thread each, at most `jobs` at once.
+// Results come back in job order. A failed run, a failed meas or a missing value throws
+// an Error naming the deck, after the other jobs have finished; nothing failed is cached.
+// The cache key also covers job.env and the ngspice binary.
+std::vector<Result> run_jobs(const std::vector<Job>& jobs, const PoolOptions& options);
+
+}  // namespace farwire::spice

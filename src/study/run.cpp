@@ -1,0 +1,224 @@
+#include "study/run.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <iomanip>
+#include <set>
+#include <sstream>
+
+#include "common/error.hpp"
+#include "report/plot.hpp"
+#include "report/table.hpp"
+#include "study/ring.hpp"
+
+namespace farwire::study {
+
+namespace {
+
+bool contains(const std::vector<double>& values, double wanted) {
+    return std::any_of(values.begin(), values.end(), [&](double value) { return std::fabs(value - wanted) < 1e-9; });
+}
+
+std::string width_tag(double width_um) {
+    return std::to_string(static_cast<int>(std::lround(width_um)));
+}
+
+std::vector<double> merged(std::vector<double> first, const std::vector<double>& second) {
+    for (double value : second) {
+        if (!contains(first, value)) first.push_back(value);
+    }
+    std::sort(first.begin(), first.end());
+    return first;
+}
+
+Check make_check(const std::string& kind, const Constants& constants, const Point& point) {
+    Check check;
+    check.kind = kind;
+    check.width_um = point.width_um;
+    check.length_mm = point.length_mm;
+    check.simulated_s = point.tau_s;
+    check.model_s = model_tau(constants, point.width_um, point.length_mm);
+    check.error_pct = 100 * (check.model_s - check.simulated_s) / check.simulated_s;
+    check.error_of_bound = error_of_bound(check.model_s, check.simulated_s);
+    return check;
+}
+
+}  // namespace
+
+std::vector<spice::Job> study_jobs(const Kit& kit, const wire::PerLength& line, const Corner& corner,
+                                   const std::string& corner_text, const std::filesystem::path& decks) {
+    const auto& plan = kit.study;
+    std::vector<double> study_widths = merged(plan.fit_widths_um, plan.unseen_widths_um);
+    std::vector<double> all_lengths = merged(plan.fit_lengths_mm, plan.heldout_lengths_mm);
+    std::vector<spice::Job> jobs;
+
+    // comb rings at the fit widths and lengths
+    for (double width : plan.fit_widths_um) {
+        RingDeck ring{"comb_w" + width_tag(width), Load::comb, width, plan.fit_lengths_mm};
+        jobs.push_back(ring_job(kit, line, ring, corner_text, corner.vdd, decks));
+    }
+
+    // serpentine rings at every study width and length
+    for (double width : study_widths) {
+        RingDeck ring{"serp_w" + width_tag(width), Load::serpentine, width, all_lengths};
+        jobs.push_back(ring_job(kit, line, ring, corner_text, corner.vdd, decks));
+    }
+
+    // dense sweep, reusing the study rings at widths they already hold
+    bool lengths_held = std::all_of(plan.sweep_lengths_mm.begin(), plan.sweep_lengths_mm.end(),
+                                    [&](double length) { return contains(all_lengths, length); });
+    for (double width : plan.sweep_widths_um) {
+        if (lengths_held && contains(study_widths, width)) continue;
+        RingDeck ring{"sweep_w" + width_tag(width), Load::serpentine, width, plan.sweep_lengths_mm};
+        jobs.push_back(ring_job(kit, line, ring, corner_text, corner.vdd, decks));
+    }
+    return jobs;
+}
+
+StudyResult evaluate(const Kit& kit, const Corner& corner, const std::vector<spice::Job>& jobs,
+                     const std::vector<spice::Result>& results) {
+    if (jobs.size() != results.size()) throw Error("study: " + std::to_string(results.size()) + " results for "
+                                                   + std::to_string(jobs.size()) + " decks");
+    const auto& plan = kit.study;
+    StudyResult result;
+    result.corner = corner;
+
+    // measured rings by load and width
+    std::vector<Point> serpentine_all;
+    for (std::size_t index = 0; index < jobs.size(); ++index) {
+        const std::string& name = jobs[index].name;
+        auto split = name.find("_w");
+        if (split == std::string::npos) throw Error("study: unexpected deck name " + name);
+        std::string kind = name.substr(0, split);
+        double width = std::stod(name.substr(split + 2));
+        for (const auto& [measure, value] : results[index].values) {
+            if (measure.rfind("tau_", 0) != 0) continue;
+            Point point{width, std::stod(measure.substr(4)) / 1000, value};
+            if (kind == "comb") result.comb.push_back(point);
+            else if (kind == "serp") serpentine_all.push_back(point);
+            else if (kind == "sweep") result.sweep.push_back(point);
+            else throw Error("study: unexpected deck name " + name);
+        }
+        result.runs += 1;
+        if (results[index].cached) result.cached += 1;
+    }
+    result.serpentine = serpentine_all;
+
+    // fit on the fit widths and lengths only
+    std::vector<Point> fit_serpentine;
+    for (const auto& point : serpentine_all) {
+        if (contains(plan.fit_widths_um, point.width_um) && contains(plan.fit_lengths_mm, point.length_mm)) {
+            fit_serpentine.push_back(point);
+        }
+    }
+    result.constants = fit(result.comb, fit_serpentine);
+
+    // fitted tauD at points the fit never saw
+    for (const auto& point : serpentine_all) {
+        bool fit_width = contains(plan.fit_widths_um, point.width_um);
+        bool fit_length = contains(plan.fit_lengths_mm, point.length_mm);
+        if (fit_width && fit_length) continue;
+        result.checks.push_back(make_check(fit_width ? "heldout_length" : "unseen_width", result.constants, point));
+    }
+
+    // dense sweep: serpentine rings already run at sweep widths count too
+    for (const auto& point : serpentine_all) {
+        if (contains(plan.sweep_widths_um, point.width_um) && contains(plan.sweep_lengths_mm, point.length_mm)) {
+            result.sweep.push_back(point);
+        }
+    }
+    std::sort(result.sweep.begin(), result.sweep.end(), [](const Point& left, const Point& right) {
+        return std::tie(left.length_mm, left.width_um) < std::tie(right.length_mm, right.width_um);
+    });
+    for (double length : plan.sweep_lengths_mm) {
+        std::vector<Point> at_length;
+        for (const auto& point : result.sweep) {
+            if (std::fabs(point.length_mm - length) < 1e-9) at_length.push_back(point);
+        }
+        if (at_length.size() != plan.sweep_widths_um.size()) {
+            throw Error("study: sweep at " + std::to_string(length) + " mm has " + std::to_string(at_length.size())
+                        + " of " + std::to_string(plan.sweep_widths_um.size()) + " widths");
+        }
+        SweepCheck sweep;
+        sweep.length_mm = length;
+        sweep.minimum = sweep_minimum(at_length);
+        sweep.wopt_error_pct = 100 * (result.constants.wopt_um - sweep.minimum.width_um) / sweep.minimum.width_um;
+        result.sweeps.push_back(sweep);
+
+        Check delay;
+        delay.kind = "delay_at_wopt";
+        delay.width_um = result.constants.wopt_um;
+        delay.length_mm = length;
+        delay.simulated_s = sweep.minimum.tau_s;
+        delay.model_s = model_tau(result.constants, result.constants.wopt_um, length);
+        delay.error_pct = 100 * (delay.model_s - delay.simulated_s) / delay.simulated_s;
+        delay.error_of_bound = error_of_bound(delay.model_s, delay.simulated_s);
+        result.checks.push_back(delay);
+    }
+
+    // worst figures
+    if (result.checks.empty() || result.sweeps.empty()) throw Error("study: nothing to check");
+    for (const auto& check : result.checks) {
+        result.fit_error_of_bound = std::max(result.fit_error_of_bound, check.error_of_bound);
+    }
+    for (const auto& sweep : result.sweeps) {
+        result.wopt_error_pct = std::max(result.wopt_error_pct, std::fabs(sweep.wopt_error_pct));
+    }
+    return result;
+}
+
+StudyResult run_study(const Kit& kit, const wire::PerLength& line, const Corner& corner, const StudyOptions& options) {
+    std::string corner_text = options.corner_text.empty() ? kit_corner_text(kit, corner) : options.corner_text;
+    auto jobs = study_jobs(kit, line, corner, corner_text, options.root / "decks");
+    auto results = spice::run_jobs(jobs, options.pool);
+    return evaluate(kit, corner, jobs, results);
+}
+
+void write_study(const StudyResult& result, const Kit& kit, const std::filesystem::path& out_dir) {
+    std::filesystem::create_directories(out_dir);
+    const auto& constants = result.constants;
+
+    // measured points
+    write_points(out_dir / "comb.csv", result.comb);
+    write_points(out_dir / "serpentine.csv", result.serpentine);
+    write_points(out_dir / "sweep.csv", result.sweep);
+
+    // every gate point
+    {
+        std::ofstream out(out_dir / "checks.csv");
+        out << "kind,width_um,length_mm,simulated_ps,model_ps,error_pct,error_of_bound\n";
+        out << std::setprecision(6);
+        for (const auto& check : result.checks) {
+            out << check.kind << "," << check.width_um << "," << check.length_mm << "," << check.simulated_s * 1e12 << ","
+                << check.model_s * 1e12 << "," << check.error_pct << "," << check.error_of_bound << "\n";
+        }
+        if (!out) throw Error("cannot write " + (out_dir / "checks.csv").string());
+    }
+
+    // constants
+    {
+        std::ofstream out(out_dir / "constants.toml");
+        out << std::setprecision(8);
+        out << "kit = \"" << kit.name << "\"\ncorner = \"" << result.corner.name << "\"\nvdd = " << result.corner.vdd
+            << "\ntemp = " << result.corner.temp << "\n";
+        out << "c0_s = " << constants.c0_s << "\nc1_s_per_mm2 = " << constants.c1_s_per_mm2
+            << "\nc2_s_um_per_mm = " << constants.c2_s_um_per_mm << "\nc3_s_per_mm_um = " << constants.c3_s_per_mm_um
+            << "\nwopt_um = " << constants.wopt_um << "\n";
+        out << "fit_error_of_bound = " << result.fit_error_of_bound << "\nwopt_error_pct = " << result.wopt_error_pct << "\n";
+        for (const auto& sweep : result.sweeps) {
+            out << "\n[[sweep]]\nlength_mm = " << sweep.length_mm << "\nminimum_um = " << sweep.minimum.width_um
+                << "\nminimum_tau_s = " << sweep.minimum.tau_s << "\npoints = " << sweep.minimum.points
+                << "\nwopt_error_pct = " << sweep.wopt_error_pct << "\n";
+        }
+        if (!out) throw Error("cannot write " + (out_dir / "constants.toml").string());
+    }
+
+    // table and plots
+    report::write_study_table(out_dir / "table.md", {{result.corner.vdd, constants}});
+    std::string title = kit.name + " " + result.corner.name;
+    report::plot_tau_vs_width(result.serpentine, constants, out_dir / "tau_vs_width.png", title);
+    report::plot_tau_vs_length(result.serpentine, constants, out_dir / "tau_vs_length.png", title);
+}
+
+}  // namespace farwire::study

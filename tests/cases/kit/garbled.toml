@@ -1,0 +1,5 @@
+name = "garbled"
+signoff_kit = "sky130hd"
+
+[spice
+models.tt = ["* nothing"]
