@@ -1,0 +1,56 @@
+# Farwire
+
+Farwire characterises wire-driver lanes: a driver, the long line it drives and the pin at the far end. Generic characterisers lump the line into one load capacitance, so their tables say that a bigger driver is always faster. Once the line's resistance rivals the driver's on-resistance that is false, and delay has a minimum in gate width. Farwire measures that minimum with its own ngspice runs and fits the delay model of the ring-oscillator study "Characterization of the Dependence of Interconnect Line-Induced Delay Time on Gate Width in 0.18 um CMOS Technology" (section III):
+
+    tauD = C0 + C1 L^2 + C2 L / WG + C3 L WG,    WG,opt = sqrt(C2 / C3)
+
+C0 is the intrinsic stage delay, which the study's equation (1) leaves out.
+
+## Running it
+
+Two commands do everything on a fresh Debian machine, as root (they install the Debian packages they need first):
+
+    make study    # the sky130A study at 1.80 V: extraction, ladder check and study
+    make test     # unit tests, then signoff run signoff/sky130_study.toml
+
+`make study` writes `build/sky130A/wire/met1.toml`, `build/sky130A/ladder/` and `build/sky130A/study/tt_025C_1v80/` (constants, every checked point, the table in the form of the study's Table 2, and the two plots). The other supplies are run with `build/cmake/farwire study --kit sky130A --corner tt_025C_1v62` (or `tt_025C_1v98`), and `farwire all runs/ci.toml` runs every stage of a run list.
+
+The project needs `signoff`, the sign-off command installed on the machine, besides ngspice 45, Magic and gnuplot. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure stands on `signoff/pending`, the list of unmet items, which CI prints.
+
+## How a study runs
+
+| step | verb | what happens |
+|---|---|---|
+| extraction | `farwire extract --kit sky130A` | Magic paints a straight met1 line, 1000 um at minimum width, and extracts it with the kit's technology. R' and C' are held against sheet resistance over width (2%) and the single-line formula of "Experimental Characterization-Based Signal Integrity Verification of Sub-Micron VLSI Interconnects", section III, equation 10 (30%). |
+| ladder | `farwire ladder --kit sky130A` | The 10-segment pi ladder that the serpentine decks use is summed and simulated against ngspice's uniform RC line of the same totals, and its resistance at 100 C against the kit's tc1 and tc2. |
+| study | `farwire study --kit sky130A --corner C` | Five-stage rings of own inverters with comb and serpentine loads, fit, gates, table and plots. |
+
+Each own inverter is WG separate 1 um NMOS fingers and WG separate 2 um PMOS fingers (sky130_fd_pr__nfet_01v8 and __pfet_01v8, L = 0.15 um), so every width sits in one model bin. Because alterparam cannot change an instance count, each deck holds one width and sweeps the lengths (0.96 to 2.88 mm) with alterparam and reset, one ring per transient. tauD is the ring period over 2N, measured over three periods after the first rise.
+
+| set | widths (um) | lengths (mm) | used for |
+|---|---|---|---|
+| comb | 1, 2, 5, 10, 30 | 0.96, 1.92, 2.88 | C2 from the slopes |
+| serpentine, fit | 1, 2, 5, 10, 30 | 0.96, 1.92, 2.88 | alpha, beta, gamma, then C1, C3, C0 |
+| serpentine, unseen lengths | 1, 2, 5, 10, 30 | 1.44, 2.40 | fitted tauD within max(5%, 2 ps) |
+| serpentine, unseen widths | 3, 7, 15, 20 | all five | fitted tauD within max(5%, 2 ps) |
+| dense sweep | 4 to 30 in 1 um steps | 1.44, 2.88 | WG,opt within 5% of the sweep minimum, model delay at WG,opt within max(5%, 2 ps) |
+
+The sweep minimum is the least-squares fit of a + b/WG + c WG to every sweep point within 10% of the lowest delay. The study prints `fit_error_of_bound` (worst error over its bound) and `wopt_error_pct`, which the spec rows of `signoff/sky130_study.toml` judge.
+
+Every deck is rendered from a template in `decks/` and runs in its own folder under `build/`, one ngspice process with one thread each, as many at once as there are cores (`--jobs N`). Results are cached in `build/cache/` under the SHA-256 of the deck and of every file it includes, followed recursively, so a changed model file misses. A failed run or measurement is an error that names its deck, and nothing of it is cached. A verb exits non-zero only when it cannot measure. A figure outside its bound is printed, and its spec row gives the verdict.
+
+## Repository
+
+| folder | holds |
+|---|---|
+| `src/` | C++17 sources: `spice` (render, measure, cache, pool), `wire`, `study`, `report`, `kit`, `app` |
+| `decks/` | SPICE deck templates |
+| `kits/` | one TOML file per kit |
+| `magic/` | the straight-line extraction script |
+| `signoff/` | configurations, the locked limits copied from the lock, `pending` |
+| `tests/` | GoogleTest sources, `cases/` (inputs we write), `fixtures/` (files taken from elsewhere), `faults/` (planted faults) |
+| `doc/` | design review table and study reports |
+
+## Dependencies
+
+C++17 with CMake and Ninja, Eigen, Boost (Process, Asio, Program_options, JSON), GoogleTest through CTest, toml++, OpenSSL libcrypto, ccache and gnuplot, all from Debian's packages (`scripts/install-packages`). Boost.Process is the header-only version 1 of Boost 1.83. ngspice 45, Magic and signoff come with the machine.
