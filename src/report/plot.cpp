@@ -96,8 +96,20 @@ void run_gnuplot(const std::filesystem::path& script, const std::filesystem::pat
     std::string program = "gnuplot";
     std::string script_name = script.string();
     char* arguments[] = {program.data(), script_name.data(), nullptr};
+    // gnuplot 6 segfaults when HOME is set but empty, as it is in CI, so it gets the
+    // plot's folder as HOME in that case.
+    std::vector<std::string> variables;
+    for (char** entry = environ; *entry; ++entry) {
+        std::string variable = *entry;
+        if (variable == "HOME=") variable += png.parent_path().string();
+        variables.push_back(variable);
+    }
+    std::vector<char*> environment;
+    for (auto& variable : variables) environment.push_back(variable.data());
+    environment.push_back(nullptr);
+
     pid_t pid = 0;
-    const int spawned = posix_spawnp(&pid, "gnuplot", &actions, nullptr, arguments, environ);
+    const int spawned = posix_spawnp(&pid, "gnuplot", &actions, nullptr, arguments, environment.data());
     posix_spawn_file_actions_destroy(&actions);
     if (spawned != 0)
         throw Error(script.string() + ": cannot run gnuplot (" + std::strerror(spawned) + ")");

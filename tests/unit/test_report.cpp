@@ -253,3 +253,15 @@ TEST(ReportPlot, BadInputsFail) {
         farwire::report::plot_tau_vs_width(known_points(constants), constants, folder.path / "width.svg", "t");
     }), "must end in .png"));
 }
+
+TEST(ReportPlot, EmptyHomeStillPlots) {
+    Folder folder("plot-home");
+    const Constants constants = model_constants();
+    const char* saved = std::getenv("HOME");
+    std::string previous = saved ? saved : "";
+    setenv("HOME", "", 1);
+    const std::filesystem::path png = folder.path / "width.png";
+    EXPECT_NO_THROW(farwire::report::plot_tau_vs_width(known_points(constants), constants, png, "empty HOME"));
+    if (saved) setenv("HOME", previous.c_str(), 1); else unsetenv("HOME");
+    EXPECT_TRUE(is_png(png));
+}
