@@ -3,6 +3,7 @@ BUILD := build/cmake
 FARWIRE := $(BUILD)/farwire
 export CCACHE_BASEDIR := $(CURDIR)
 export CCACHE_DIR ?= $(CURDIR)/build/ccache
+export CCACHE_NOHASHDIR := 1
 
 .PHONY: setup build study test clean
 
@@ -21,6 +22,7 @@ study: build
 test: build
 	scripts/timed unit-tests ctest --test-dir $(BUILD) --output-on-failure -j 4
 	scripts/timed signoff-sky130_study signoff run signoff/sky130_study.toml
+	scripts/timed signoff-ihp_study signoff run signoff/ihp_study.toml
 
 clean:
 	rm -rf build

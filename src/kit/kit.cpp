@@ -160,6 +160,7 @@ Kit load_kit_file(const std::filesystem::path& file) {
     kit.inverter.nmos_finger_um = number(inverter, "nmos_finger_um", file);
     kit.inverter.pmos_finger_um = number(inverter, "pmos_finger_um", file);
     if (inverter.contains("prefix")) kit.inverter.prefix = text(inverter, "prefix", file);
+    if (inverter.contains("unit")) kit.inverter.unit = text(inverter, "unit", file);
 
     // routing layer
     const auto& wire = subtable(document, "wire", file);

@@ -36,6 +36,7 @@ struct Inverter {
     double nmos_finger_um = 1;
     double pmos_finger_um = 2;
     std::string prefix = "X";   // instance letter for the kit's devices
+    std::string unit;           // suffix of w and l ("u" where the models take metres)
 };
 
 // Rough device figures that size a ring transient's stop time, never a result.

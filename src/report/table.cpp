@@ -19,9 +19,9 @@ void check(double value, const std::string& name, double vdd_v) {
     }
 }
 
-std::string short_number(double value) {
+std::string two_decimals(double value) {
     char text[32];
-    std::snprintf(text, sizeof text, "%.3g", value);
+    std::snprintf(text, sizeof text, "%.2f", value);
     return text;
 }
 
@@ -50,12 +50,12 @@ std::string study_table(const std::vector<SupplyFit>& rows) {
         check(constants.c3_s_per_mm_um, "C3", row.vdd_v);
         check(constants.c0_s, "C0", row.vdd_v);
         check(constants.wopt_um, "WG,opt", row.vdd_v);
-        out << "| " << short_number(row.vdd_v)
+        out << "| " << two_decimals(row.vdd_v)
             << " | " << scientific(constants.c1_s_per_mm2)
             << " | " << scientific(constants.c2_s_um_per_mm)
             << " | " << scientific(constants.c3_s_per_mm_um)
             << " | " << scientific(constants.c0_s)
-            << " | " << short_number(constants.wopt_um) << " |\n";
+            << " | " << two_decimals(constants.wopt_um) << " |\n";
     }
     return out.str();
 }

@@ -270,6 +270,61 @@ std::vector<fs::path> deck_inputs(const std::string& deck, const fs::path& deck_
     return inputs;
 }
 
+std::vector<fs::path> osdi_inputs(const fs::path& spiceinit, const std::map<std::string, std::string>& env) {
+    std::ifstream in(spiceinit);
+    if (!in) {
+        throw Error(spiceinit.string() + ": cannot read");
+    }
+    std::vector<fs::path> files;
+    std::string line;
+    int number = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        std::istringstream words(line);
+        std::string command;
+        words >> command;
+        if (command != "osdi") {
+            continue;
+        }
+        std::string rest;
+        std::getline(words, rest);
+        rest.erase(0, rest.find_first_not_of(" \t"));
+        rest.erase(rest.find_last_not_of(" \t\r") + 1);
+        if (rest.size() >= 2 && (rest.front() == '\'' || rest.front() == '"') && rest.back() == rest.front()) {
+            rest = rest.substr(1, rest.size() - 2);
+        }
+
+        // $NAME and ${NAME}, as ngspice expands them
+        std::string path;
+        for (std::size_t index = 0; index < rest.size(); ++index) {
+            if (rest[index] != '$') {
+                path += rest[index];
+                continue;
+            }
+            bool braced = index + 1 < rest.size() && rest[index + 1] == '{';
+            std::size_t start = index + (braced ? 2 : 1);
+            std::size_t end = start;
+            while (end < rest.size() && (std::isalnum(static_cast<unsigned char>(rest[end])) || rest[end] == '_')) {
+                ++end;
+            }
+            std::string name = rest.substr(start, end - start);
+            auto given = env.find(name);
+            const char* value = given != env.end() ? given->second.c_str() : std::getenv(name.c_str());
+            if (name.empty() || !value) {
+                throw Error(at_line(spiceinit.string(), number) + ": $" + name + " is not set");
+            }
+            path += value;
+            index = end - 1 + (braced ? 1 : 0);
+        }
+        std::error_code error;
+        if (!fs::is_regular_file(path, error)) {
+            throw Error(at_line(spiceinit.string(), number) + ": missing OSDI file '" + path + "'");
+        }
+        files.push_back(path);
+    }
+    return files;
+}
+
 std::string cache_key(const std::string& deck, const fs::path& deck_dir, const std::vector<fs::path>& extra) {
     std::string material = "farwire cache 1\ndeck " + sha256_hex(deck) + "\n";
 

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <filesystem>
+#include <map>
 #include <optional>
 #include <string>
 #include <vector>
@@ -19,6 +20,12 @@ std::string sha256_hex(const std::string& bytes);
 std::vector<std::filesystem::path> deck_inputs(const std::string& deck,
                                                const std::filesystem::path& deck_dir,
                                                const std::vector<std::filesystem::path>& extra);
+
+// The OSDI files that a .spiceinit loads (`osdi 'FILE'` lines), with $NAME taken from env
+// first and then the process environment. A file that is missing, or a name that is not set,
+// is an Error naming the .spiceinit and its line.
+std::vector<std::filesystem::path> osdi_inputs(const std::filesystem::path& spiceinit,
+                                               const std::map<std::string, std::string>& env);
 
 // Cache key: the deck text plus the contents of every input file. File hashes are
 // memoised by path, size and modification time within the process.

@@ -157,6 +157,11 @@ void check_names(const std::vector<Job>& jobs) {
 std::string job_key(const Job& job, const fs::path& folder, const std::vector<fs::path>& extra,
                     const fs::path& ngspice) {
     std::vector<fs::path> inputs = extra;
+    for (const auto& file : extra) {
+        if (file.filename() == ".spiceinit") {
+            for (const auto& osdi : osdi_inputs(file, job.env)) inputs.push_back(osdi);
+        }
+    }
     inputs.push_back(ngspice);
     std::string material = cache_key(job.deck, folder, inputs) + "\n";
     material += "env OMP_NUM_THREADS=1\n";
@@ -283,6 +288,13 @@ std::vector<Result> run_jobs(const std::vector<Job>& jobs, const PoolOptions& op
                               " ngspice runs failed:";
         for (const auto& failure : failures) {
             message += "\n  " + failure.folder.string() + ": " + failure.log_line;
+
+            // A kit whose device models are OSDI files loads them from .spiceinit, and a
+            // folder without one fails on an unknown model with no word of the cause.
+            std::error_code missing;
+            if (!fs::exists(failure.folder / ".spiceinit", missing)) {
+                message += "\n    the run folder has no .spiceinit, so no OSDI model file was loaded";
+            }
             std::istringstream reasons(failure.reason);
             std::string reason;
             while (std::getline(reasons, reason)) {

@@ -36,17 +36,18 @@ std::string inverter_subckt(const Kit& kit, const std::string& name, int width_u
     out << ".subckt " << name << " a y vdd vss\n";
     for (int finger = 1; finger <= width_um; ++finger) {
         out << device.prefix << "n" << finger << " y a vss vss " << device.nmos << " w=" << number(device.nmos_finger_um)
-            << " l=" << number(device.length_um) << "\n";
+            << device.unit << " l=" << number(device.length_um) << device.unit << "\n";
         out << device.prefix << "p" << finger << " y a vdd vdd " << device.pmos << " w=" << number(device.pmos_finger_um)
-            << " l=" << number(device.length_um) << "\n";
+            << device.unit << " l=" << number(device.length_um) << device.unit << "\n";
     }
     out << ".ends " << name << "\n";
     return out.str();
 }
 
-double estimated_stage_delay_s(const Kit& kit, const wire::PerLength& line, double width_um, double length_mm) {
+double estimated_stage_delay_s(const Kit& kit, const wire::PerLength& line, Load load, double width_um,
+                               double length_mm) {
     double length_um = length_mm * 1000;
-    double r_line = line.resistance_ohm_per_um * length_um;
+    double r_line = load == Load::comb ? 0.0 : line.resistance_ohm_per_um * length_um;
     double c_line = line.capacitance_fF_per_um * length_um * 1e-15;
     double r_driver = kit.estimate.driver_ohm_um / width_um;
     double c_gate = kit.estimate.gate_farad_per_um * width_um;
@@ -103,7 +104,7 @@ spice::Job ring_job(const Kit& kit, const wire::PerLength& line, const RingDeck&
     std::string points;
     std::vector<std::string> expected;
     for (double length : ring.lengths_mm) {
-        double stage_delay = estimated_stage_delay_s(kit, line, ring.width_um, length);
+        double stage_delay = estimated_stage_delay_s(kit, line, ring.load, ring.width_um, length);
         double stop = periods_simulated * 2 * stages * stage_delay;
         points += spice::render_file(decks / "ring_point.sp",
                                      {{"length_mm", number(length)},

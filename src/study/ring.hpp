@@ -14,12 +14,14 @@ enum class Load { comb, serpentine };
 
 std::string load_name(Load load);
 
+
 // The own inverter as a subcircuit (a y vdd vss): the kit's NMOS and PMOS unit fingers,
 // repeated as separate instances.
 std::string inverter_subckt(const Kit& kit, const std::string& name, int width_um);
 
-// A rough stage delay used only to size a transient's stop time.
-double estimated_stage_delay_s(const Kit& kit, const wire::PerLength& line, double width_um,
+// A rough stage delay used only to size a transient's stop time. A comb line has no
+// resistance, so its estimate leaves the line's R out.
+double estimated_stage_delay_s(const Kit& kit, const wire::PerLength& line, Load load, double width_um,
                                double length_mm);
 
 struct RingDeck {

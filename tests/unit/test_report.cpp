@@ -113,8 +113,8 @@ TEST(ReportTable, UnitsAndDigits) {
     EXPECT_EQ(table,
               "| VDD (V) | C1 (s/mm^2) | C2 (s um/mm) | C3 (s/(mm um)) | C0 (s) | WG,opt (um) |\n"
               "|---:|---:|---:|---:|---:|---:|\n"
-              "| 1.8 | 3.61e-11 | 4.00e-10 | 2.99e-12 | 2.00e-11 | 11.5 |\n"
-              "| 1.62 | 3.61e-11 | 4.00e-10 | -1.23e-12 | 2.00e-11 | 11.5 |\n");
+              "| 1.80 | 3.61e-11 | 4.00e-10 | 2.99e-12 | 2.00e-11 | 11.55 |\n"
+              "| 1.62 | 3.61e-11 | 4.00e-10 | -1.23e-12 | 2.00e-11 | 11.55 |\n");
 }
 
 TEST(ReportTable, ScientificRounding) {

@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan was reviewed before any design work by readers who had no part in it and got only the requirements and the plan. Each finding below names its failing case, what was done about it and the test or run that covers it now. Parts that are not built yet say so, and their rule stands on the matching row of ``signoff/pending``.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A planted fault patches C++ sources, and a copied CMake tree cannot be rebuilt in signoff's copy.
+     - serious
+     - Each ``[[fault]]`` runs ``scripts/fault-build``, which configures a fresh tree at ``build/cmake`` in the copy by relative path and builds only ``farwire`` through ccache (``CCACHE_BASEDIR`` at the copy's root).
+     - faults check of ``signoff run signoff/sky130_study.toml`` (both faults caught, 28 s with a warm cache)
+   * - With WG,opt as sqrt(C3/C2) a verb that exits non-zero on a missed bound turns the fault into a crash, which is no catch.
+     - serious
+     - A verb exits non-zero only when it cannot measure. Figures outside their bound are printed and judged by spec rows.
+     - fault ``wopt_inverted``, caught on ``spec:fit_error``
+   * - OpenSTA counts a bus lane's line twice through the Z pin capacitance.
+     - serious
+     - Not built yet. Three-state tables are indexed by C_Z plus the outside load, in their own signoff configuration with a -C_Z fixture.
+     - pending ``farwire:cell:sky130_fd_sc_hd__ebufn_2``, ``farwire:signoff:sky130_bus``
+   * - The sky130A bus lane is timed outside every table (250 fF against 125 fF, 2.9 ns slew against 1.5 ns).
+     - serious
+     - Not built yet. Load and slew indexes reach the largest load and slowest far-end slew of the kit's lanes.
+     - pending ``farwire:proof:timed-paths``
+   * - The kit grid misses 5% or 2 ps between points, and signoff simulates one point between grid points per table.
+     - serious
+     - Not built yet. The characteriser simulates every interval's centre and splits intervals that miss by more than 4% or 1.6 ps.
+     - pending ``farwire:writer:liberty``
+   * - The WG,opt gate rests on sub-picosecond differences, and a vertex through three points follows noise and a bin edge.
+     - serious
+     - Every width is built from identical 1 um and 2 um fingers, the sweep minimum is a fit of a + b/WG + c WG to every point within 10% of the lowest delay, and the rings run with reltol=1e-4.
+     - ``StudySweep`` tests; ``spec:wopt_error`` of ``signoff/sky130_study.toml``
+   * - The release configurations cannot pass in CI, which builds only the nominal corner.
+     - serious
+     - Release configurations run with ``--release`` before a release, never in CI.
+     - ``.ci/run`` names the one configuration it runs; pending ``farwire:signoff:sky130_release``
+   * - The line's resistance stays at 25 C at every corner (24% low at 100 C).
+     - serious
+     - Every ladder resistor carries the kit's tc1, tc2 and reference temperature (30 C for sky130A met1) through an ngspice resistor model.
+     - ``spec:ladder_hot`` (ladder at 100 C against the hand value, 6e-5%); ``Wire`` R(T) tests; per-corner SPEF pending ``farwire:wire:hot-corner-spef``
+   * - The ihp-sg13g2 Liberty headers have no voltage map.
+     - serious
+     - Not built yet. Maps are written from the kit file's supplies where the header has none.
+     - pending ``farwire:writer:liberty``, ``farwire:kit:ihp-sg13g2``
+   * - The own read check repeated signoff's Liberty read.
+     - minor
+     - Our check judges only the SPEF and SDF reads.
+     - pending ``farwire:proof:sta-reads``
+   * - The pF fault had no pF in its path.
+     - minor
+     - Not built yet. The patch goes where the Liberty and SPEF writers scale to pF, and the ladder check reads OpenSTA's capacitance of the written SPEF net.
+     - pending ``farwire:fault:pf-read-as-ff``
+   * - Rings of every width in one transient share the fastest ring's time step.
+     - minor
+     - One ring per transient. Since alterparam cannot change an instance count, each deck holds one width and sweeps the lengths (see below).
+     - ``StudyRun.SerpentineDeckHoldsTenSegmentsAndOneTransientPerLength``
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - fw_ebufn_2_serp2880 at 1.8 V: the line's 0.80 pJ a cycle sits in the internal energy, and OpenSTA adds C_Z VDD^2/2 an edge through the Z pin, so it reports 1.60 pJ. A v*i deck that subtracts only the outside load agrees with the wrong value.
+     - serious
+     - Not built yet. The rising edge of a three-state lane subtracts (C_Z plus the outside load) VDD^2, the v*i deck removes the same C_Z energy, and OpenSTA's total power for one bus lane is held against ngspice.
+     - pending ``farwire:power:internal``
+   * - A timed path 18% off passes CI, because the own checks (timed paths, SDF, mapping, STA reads, C_Z) have no bench or spec row.
+     - serious
+     - Every own check built so far (wire R' and C', ladder totals, ladder delay, hot resistance, the study's two gates) is a bench with a spec row in ``signoff/sky130_study.toml``, run on the binary just built. The rest must come the same way when they are built.
+     - ``spec`` check of ``signoff/sky130_study.toml``; pending ``farwire:proof:*``
+   * - One bus_lane0 netlist cannot be right with both the SPEF (line again, about 300 ps extra) and the SDF (no INTERCONNECT).
+     - serious
+     - Not built yet. Two named netlists are delivered, the lane macro with the SDF and the plain driver with the SPEF, with the pairing in the datasheet and the checks run on those files.
+     - pending ``farwire:writer:spef``
+
+Review of the study as built
+----------------------------
+
+The study's build changed the plan in two places: each deck holds one width and sweeps the lengths, and every deck reads its corner from a ``corner.spice`` beside it. One fresh reviewer got the requirements, the plan and those changes, ran ngspice on copies of the stored decks and refitted the stored points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Widths cannot be swept by alterparam, because every own inverter is WG separate finger instances and alterparam cannot change an instance count. ngspice's netlist ``.if`` blocks, the one way to switch instances by parameter, stop sky130A's combined library from loading (undefined parameters such as crdll1).
+     - serious
+     - Each deck holds one width and sweeps the lengths with alterparam and reset, one ring per transient. The cost is one model load a width (35 decks a corner).
+     - ``StudyRun.PlanHasEveryDeckOnce``
+   * - WG,opt misses its 5% gate against the dense sweep: 10.06% at 1.62 V (11.71 um against 13.02 um at 2.88 mm) and 5.76% at 1.80 V. The sweep optimum moves 8.3% between 1.44 and 2.88 mm at 1.62 V, so an L-independent WG,opt passes only between 12.37 and 12.63 um. Halving or cutting tmax to a tenth moved tauD by at most 0.084 ps, so it is not noise. With wopt_error failing, the sqrt(C3/C2) fault could not be caught on it.
+     - serious
+     - None within the study's method, which the specification fixes. The row stands on ``signoff/pending`` with its measured values, and the report shows the cause (alpha falls with WG by 16% at 1.62 V and 3% at 1.98 V). The sqrt(C3/C2) fault is caught on fit_error, whose figure includes the model's delay at WG,opt. A refit with L^2 WG and L^2/WG terms met 1.7% at every supply, but it is not the study's model and was not adopted.
+     - ``spec:wopt_error`` (open); fault ``wopt_inverted``
+   * - The comb's stop time was sized with the line's resistance, which a comb does not have, so comb_w30 simulated 69 to 97 periods instead of 8 (63 to 80 s, the longest deck).
+     - minor
+     - The estimate leaves R out for the comb load.
+     - comb deck times in the run logs
+   * - On 2 cores the sky130A study takes about 11 min for three supplies, and a CI that ran ``farwire all`` before signoff would simulate it twice.
+     - serious
+     - CI runs the study only under signoff. ``make study`` is the standalone job and is not part of CI.
+     - ``.ci/run`` stage times
+   * - The build carries debug info and ccache hashed the working folder, so a fault's copy got 0 of 13 cache hits (47 s on 2 cores).
+     - minor
+     - ``CCACHE_NOHASHDIR=1`` in the Makefile, ``.ci/run`` and ``scripts/fault-build`` (12 of 13 hits, 15 s).
+     - faults check times
+   * - The ladder's resistor model has tnom = 30 C, so at 25 C the line is 1.59% below R'L, and ladder_hot uses the same reference, so it cannot see it.
+     - minor
+     - None. R' is taken at the reference temperature of the kit's own metal resistor model (30 C for sky130_fd_pr__res_generic_m1, whose sheet resistance 0.124 ohm/sq is within 1% of Magic's 0.125), so the 1.6% at 25 C is the kit's temperature coefficient at work.
+     - ``spec:ladder_hot``; ``Wire`` R(T) tests
+   * - An ihp-sg13g2 deck run without the kit's ``.spiceinit`` loads no PSP model and fails on an unknown model with no word of the cause, and a changed OSDI file would still hit the cache, since no deck names it.
+     - serious
+     - Every ihp-sg13g2 run folder gets a copy of the kit's ``.spiceinit``, ngspice runs with ``PDK=ihp-sg13g2``, the cache key covers the ``.spiceinit`` and each OSDI file it loads, and a failed run in a folder without ``.spiceinit`` says so.
+     - ``IhpNgspice.RunFolderHoldsSpiceinitAndRunsWithoutItFail``, ``IhpCache.ChangedOsdiFileMisses``
+   * - The WG,opt miss repeats on ihp-sg13g2: 7.77% at 1.08 V and 5.43% at 1.20 V (2.98% at 1.32 V), with alpha falling 19% and 12% between 2 and 30 um.
+     - serious
+     - As for sky130A. The row stands on ``signoff/pending`` and the sqrt(C3/C2) fault is caught on fit_error.
+     - ``spec:wopt_error`` of ``signoff/ihp_study.toml`` (open)
+   * - The specification checks WG,opt at held-out lengths, while the sweep runs at 1.44 and 2.88 mm. At 2.40 mm the optimum is 12.70 um at 1.62 V, still 7.8% away.
+     - minor
+     - None. The issue for this part names 1.44 and 2.88 mm, and 2.40 mm would not change the verdict.
+     - ``spec:wopt_error``

@@ -11,9 +11,9 @@ C0 is the intrinsic stage delay, which the study's equation (1) leaves out.
 Two commands do everything on a fresh Debian machine, as root (they install the Debian packages they need first):
 
     make study    # the sky130A study at 1.80 V: extraction, ladder check and study
-    make test     # unit tests, then signoff run signoff/sky130_study.toml
+    make test     # unit tests, then signoff run on the sky130A and ihp-sg13g2 studies
 
-`make study` writes `build/sky130A/wire/met1.toml`, `build/sky130A/ladder/` and `build/sky130A/study/tt_025C_1v80/` (constants, every checked point, the table in the form of the study's Table 2, and the two plots). The other supplies are run with `build/cmake/farwire study --kit sky130A --corner tt_025C_1v62` (or `tt_025C_1v98`), and `farwire all runs/ci.toml` runs every stage of a run list.
+`make study` writes `build/sky130A/wire/met1.toml`, `build/sky130A/ladder/` and `build/sky130A/study/tt_025C_1v80/` (constants, every checked point, the table in the form of the study's Table 2, and the two plots). The other supplies are run with `build/cmake/farwire study --kit sky130A --corner tt_025C_1v62` (or `tt_025C_1v98`), the ihp-sg13g2 study with `--kit ihp-sg13g2` and the corners `typ_1p20V_25C`, `typ_1p08V_25C` and `typ_1p32V_25C` (after `farwire extract --kit ihp-sg13g2`), and `farwire all runs/ci.toml` runs every stage of a run list.
 
 The project needs `signoff`, the sign-off command installed on the machine, besides ngspice 45, Magic and gnuplot. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure stands on `signoff/pending`, the list of unmet items, which CI prints.
 
@@ -21,11 +21,11 @@ The project needs `signoff`, the sign-off command installed on the machine, besi
 
 | step | verb | what happens |
 |---|---|---|
-| extraction | `farwire extract --kit sky130A` | Magic paints a straight met1 line, 1000 um at minimum width, and extracts it with the kit's technology. R' and C' are held against sheet resistance over width (2%) and the single-line formula of "Experimental Characterization-Based Signal Integrity Verification of Sub-Micron VLSI Interconnects", section III, equation 10 (30%). |
+| extraction | `farwire extract --kit sky130A` | Magic paints a straight line on the kit's routing layer (met1 on sky130A, Metal1 on ihp-sg13g2), 1000 um at minimum width, and extracts it with the kit's technology. R' and C' are held against sheet resistance over width (2%) and the single-line formula of "Experimental Characterization-Based Signal Integrity Verification of Sub-Micron VLSI Interconnects", section III, equation 10 (30%). |
 | ladder | `farwire ladder --kit sky130A` | The 10-segment pi ladder that the serpentine decks use is summed and simulated against ngspice's uniform RC line of the same totals, and its resistance at 100 C against the kit's tc1 and tc2. |
 | study | `farwire study --kit sky130A --corner C` | Five-stage rings of own inverters with comb and serpentine loads, fit, gates, table and plots. |
 
-Each own inverter is WG separate 1 um NMOS fingers and WG separate 2 um PMOS fingers (sky130_fd_pr__nfet_01v8 and __pfet_01v8, L = 0.15 um), so every width sits in one model bin. Because alterparam cannot change an instance count, each deck holds one width and sweeps the lengths (0.96 to 2.88 mm) with alterparam and reset, one ring per transient. tauD is the ring period over 2N, measured over three periods after the first rise.
+Each own inverter is WG separate 1 um NMOS fingers and WG separate 2 um PMOS fingers, so every width sits in one model bin. On sky130A these are sky130_fd_pr__nfet_01v8 and __pfet_01v8 at L = 0.15 um, on ihp-sg13g2 sg13_lv_nmos and sg13_lv_pmos at L = 0.13 um. The ihp-sg13g2 device models are OSDI files that the kit's `.spiceinit` loads, so every ihp-sg13g2 run folder holds a copy of it and ngspice runs with `PDK=ihp-sg13g2`. The cache key covers that `.spiceinit` and every OSDI file it loads. Because alterparam cannot change an instance count, each deck holds one width and sweeps the lengths (0.96 to 2.88 mm) with alterparam and reset, one ring per transient. tauD is the ring period over 2N, measured over three periods after the first rise.
 
 | set | widths (um) | lengths (mm) | used for |
 |---|---|---|---|
@@ -35,7 +35,7 @@ Each own inverter is WG separate 1 um NMOS fingers and WG separate 2 um PMOS fin
 | serpentine, unseen widths | 3, 7, 15, 20 | all five | fitted tauD within max(5%, 2 ps) |
 | dense sweep | 4 to 30 in 1 um steps | 1.44, 2.88 | WG,opt within 5% of the sweep minimum, model delay at WG,opt within max(5%, 2 ps) |
 
-The sweep minimum is the least-squares fit of a + b/WG + c WG to every sweep point within 10% of the lowest delay. The study prints `fit_error_of_bound` (worst error over its bound) and `wopt_error_pct`, which the spec rows of `signoff/sky130_study.toml` judge.
+The sweep minimum is the least-squares fit of a + b/WG + c WG to every sweep point within 10% of the lowest delay. The study prints `fit_error_of_bound` (worst error over its bound) and `wopt_error_pct`, which the spec rows of `signoff/sky130_study.toml` and `signoff/ihp_study.toml` judge. The results are in `doc/reports/`.
 
 Every deck is rendered from a template in `decks/` and runs in its own folder under `build/`, one ngspice process with one thread each, as many at once as there are cores (`--jobs N`). Results are cached in `build/cache/` under the SHA-256 of the deck and of every file it includes, followed recursively, so a changed model file misses. A failed run or measurement is an error that names its deck, and nothing of it is cached. A verb exits non-zero only when it cannot measure. A figure outside its bound is printed, and its spec row gives the verdict.
 

@@ -12,7 +12,7 @@ In the form of the study's Table 2, with C1 in s/mm^2, C2 in s um/mm, C3 in s/(m
 |---|---|---|---|---|---|
 | 1.62 | 3.24e-11 | 4.16e-10 | 3.03e-12 | 2.63e-11 | 11.71 |
 | 1.80 | 3.06e-11 | 3.40e-10 | 2.78e-12 | 2.21e-11 | 11.05 |
-| 1.98 | 2.95e-11 | 2.91e-10 | 2.67e-12 | 1.93e-11 | 10.46 |
+| 1.98 | 2.95e-11 | 2.91e-10 | 2.67e-12 | 1.93e-11 | 10.45 |
 
 ## Errors against direct ngspice
 
@@ -20,9 +20,9 @@ The fitted tauD is compared at the fit widths at 1.44 and 2.40 mm (10 points) an
 
 | VDD (V) | worst, fit widths | worst, unseen widths | model delay at WG,opt | fit_error_of_bound |
 |---|---|---|---|---|
-| 1.62 | +4.93% (30 um, 2.40 mm) | +2.00% (20 um, 2.88 mm) | -1.33% (1.44 mm) | 0.986 |
-| 1.80 | +2.79% (30 um, 2.40 mm) | -1.60% (7 um, 2.40 mm) | -1.67% (1.44 mm) | 0.558 |
-| 1.98 | -1.19% (10 um, 1.44 mm) | -1.10% (15 um, 1.44 mm) | -1.23% (1.44 mm) | 0.246 |
+| 1.62 | +4.93% (30 um, 2.40 mm) | +2.00% (20 um, 2.88 mm) | -1.33% (1.44 mm) | 0.987 |
+| 1.80 | +2.79% (30 um, 2.40 mm) | -1.60% (7 um, 2.40 mm) | -1.68% (1.44 mm) | 0.559 |
+| 1.98 | -1.20% (10 um, 1.44 mm) | -1.10% (15 um, 1.44 mm) | -1.23% (1.44 mm) | 0.247 |
 
 ## WG,opt against the dense sweep
 
@@ -30,9 +30,9 @@ The sweep runs WG from 4 to 30 um in 1 um steps. Its minimum is the least-square
 
 | VDD (V) | WG,opt (um) | sweep minimum, 1.44 mm | sweep minimum, 2.88 mm | wopt_error_pct |
 |---|---|---|---|---|
-| 1.62 | 11.71 | 12.03 (-2.62%) | 13.02 (-10.05%) | 10.05 |
-| 1.80 | 11.05 | 11.17 (-1.06%) | 11.73 (-5.74%) | 5.74 |
-| 1.98 | 10.46 | 10.37 (+0.86%) | 10.56 (-1.01%) | 1.01 |
+| 1.62 | 11.71 | 12.03 (-2.63%) | 13.02 (-10.06%) | 10.06 |
+| 1.80 | 11.05 | 11.17 (-1.07%) | 11.73 (-5.76%) | 5.76 |
+| 1.98 | 10.45 | 10.37 (+0.83%) | 10.56 (-1.04%) | 1.04 |
 
 The WG,opt gate (5%) is missed at 1.62 V and 1.80 V, and the row stands on `signoff/pending`. The sweep shows the optimum moving to wider drivers as the line gets longer, by 8% between 1.44 and 2.88 mm at 1.62 V and by 5% at 1.80 V. The study's WG,opt = sqrt(C2/C3) has no length term. A single width meets both minima only inside a narrow window (12.40 to 12.63 um at 1.62 V, 11.17 to 11.73 um at 1.80 V), and the fit puts it near the short-line optimum instead. The cause is visible in the per-width serpentine quadratics, whose L^2 coefficient alpha falls with WG while the model holds C1 at the mean of alpha. The miss follows the size of that fall.
 
