@@ -13,6 +13,7 @@
 #include <toml++/toml.hpp>
 
 #include "common/error.hpp"
+#include "common/text.hpp"
 #include "kit/kit.hpp"
 #include "spice/pool.hpp"
 #include "study/run.hpp"
@@ -37,13 +38,6 @@ struct Common {
     int jobs = 0;
 };
 
-std::string slurp(const fs::path& file) {
-    std::ifstream in(file);
-    if (!in) throw Error("cannot read " + file.string());
-    std::stringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
 
 spice::PoolOptions pool_options(const Common& common, const fs::path& run_root) {
     spice::PoolOptions options;
@@ -109,7 +103,7 @@ int run_study(const Common& common, const Kit& kit, const std::string& corner_na
     options.root = common.root;
     options.out_dir = out;
     options.pool = pool_options(common, out / "runs");
-    if (!header.empty()) options.corner_text = slurp(header);
+    if (!header.empty()) options.corner_text = read_text(header);
     auto result = study::run_study(kit, line, corner, options);
     study::write_study(result, kit, out);
 

@@ -6,6 +6,7 @@
 #include <toml++/toml.hpp>
 
 #include "common/error.hpp"
+#include "common/text.hpp"
 
 namespace farwire {
 
@@ -60,27 +61,7 @@ std::vector<T> list(const toml::table& table, const std::string& key, const std:
 }  // namespace
 
 std::string expand_env(const std::string& input, const std::string& origin) {
-    std::string out;
-    for (std::size_t i = 0; i < input.size(); ++i) {
-        if (input[i] != '$' || i + 1 >= input.size()) {
-            out += input[i];
-            continue;
-        }
-        bool braced = input[i + 1] == '{';
-        std::size_t start = i + (braced ? 2 : 1);
-        std::size_t end = start;
-        while (end < input.size() && (std::isalnum(static_cast<unsigned char>(input[end])) || input[end] == '_')) ++end;
-        if (end == start) {
-            out += input[i];
-            continue;
-        }
-        std::string name = input.substr(start, end - start);
-        const char* value = std::getenv(name.c_str());
-        if (!value) throw Error(origin + ": environment variable " + name + " is not set");
-        out += value;
-        i = end - 1 + (braced ? 1 : 0);
-    }
-    return out;
+    return expand_variables(input, origin);
 }
 
 const Corner& Kit::study_corner(const std::string& wanted) const {

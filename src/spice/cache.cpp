@@ -19,6 +19,7 @@
 #include <openssl/evp.h>
 
 #include "common/error.hpp"
+#include "common/text.hpp"
 
 namespace farwire::spice {
 
@@ -112,18 +113,6 @@ std::vector<Include> scan_includes(const std::string& text) {
     return found;
 }
 
-std::string read_all(const fs::path& path) {
-    std::ifstream in(path, std::ios::binary);
-    if (!in) {
-        throw Error(path.string() + ": cannot read");
-    }
-    std::ostringstream text;
-    text << in.rdbuf();
-    if (in.bad()) {
-        throw Error(path.string() + ": read error");
-    }
-    return text.str();
-}
 
 std::mutex memo_mutex;
 std::unordered_map<std::string, FileFacts> memo;
@@ -152,7 +141,7 @@ FileFacts facts_of(const fs::path& path) {
     if (::stat(name.c_str(), &before) != 0) {
         throw Error(name + ": cannot read");
     }
-    const std::string text = read_all(path);
+    const std::string text = read_text(path);
     struct stat after {};
     if (::stat(name.c_str(), &after) != 0) {
         throw Error(name + ": cannot read");
@@ -295,27 +284,7 @@ std::vector<fs::path> osdi_inputs(const fs::path& spiceinit, const std::map<std:
         }
 
         // $NAME and ${NAME}, as ngspice expands them
-        std::string path;
-        for (std::size_t index = 0; index < rest.size(); ++index) {
-            if (rest[index] != '$') {
-                path += rest[index];
-                continue;
-            }
-            bool braced = index + 1 < rest.size() && rest[index + 1] == '{';
-            std::size_t start = index + (braced ? 2 : 1);
-            std::size_t end = start;
-            while (end < rest.size() && (std::isalnum(static_cast<unsigned char>(rest[end])) || rest[end] == '_')) {
-                ++end;
-            }
-            std::string name = rest.substr(start, end - start);
-            auto given = env.find(name);
-            const char* value = given != env.end() ? given->second.c_str() : std::getenv(name.c_str());
-            if (name.empty() || !value) {
-                throw Error(at_line(spiceinit.string(), number) + ": $" + name + " is not set");
-            }
-            path += value;
-            index = end - 1 + (braced ? 1 : 0);
-        }
+        const std::string path = expand_variables(rest, at_line(spiceinit.string(), number), env);
         std::error_code error;
         if (!fs::is_regular_file(path, error)) {
             throw Error(at_line(spiceinit.string(), number) + ": missing OSDI file '" + path + "'");
@@ -360,7 +329,7 @@ std::optional<Measures> Cache::load(const std::string& key) const {
     try {
         boost::json::parse_options exact;
         exact.numbers = boost::json::number_precision::precise;
-        document = boost::json::parse(read_all(path), {}, exact);
+        document = boost::json::parse(read_text(path), {}, exact);
     } catch (const boost::system::system_error& failure) {
         throw Error(path.string() + ": bad JSON: " + failure.what());
     }

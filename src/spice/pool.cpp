@@ -20,6 +20,7 @@
 #include <boost/process.hpp>
 
 #include "common/error.hpp"
+#include "common/text.hpp"
 #include "spice/cache.hpp"
 
 namespace farwire::spice {
@@ -80,15 +81,6 @@ private:
     bool enabled_;
 };
 
-std::string read_text(const fs::path& path) {
-    std::ifstream in(path, std::ios::binary);
-    if (!in) {
-        throw Error(path.string() + ": cannot read");
-    }
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
 
 void write_text(const fs::path& path, const std::string& text) {
     std::ofstream out(path, std::ios::binary | std::ios::trunc);

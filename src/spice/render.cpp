@@ -5,6 +5,7 @@
 #include <vector>
 
 #include "common/error.hpp"
+#include "common/text.hpp"
 
 namespace farwire::spice {
 
@@ -71,16 +72,7 @@ std::string render(const std::string& text, const Values& values, const std::str
 }
 
 std::string render_file(const std::filesystem::path& path, const Values& values) {
-    std::ifstream in(path, std::ios::binary);
-    if (!in) {
-        throw Error(path.string() + ": cannot read deck template");
-    }
-    std::ostringstream text;
-    text << in.rdbuf();
-    if (in.bad()) {
-        throw Error(path.string() + ": read error");
-    }
-    return render(text.str(), values, path.string());
+    return render(read_text(path), values, path.string());
 }
 
 }  // namespace farwire::spice

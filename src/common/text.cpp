@@ -1,0 +1,47 @@
+#include "common/text.hpp"
+
+#include <cctype>
+#include <cstdlib>
+#include <fstream>
+#include <sstream>
+
+#include "common/error.hpp"
+
+namespace farwire {
+
+std::string read_text(const std::filesystem::path& file) {
+    std::ifstream in(file, std::ios::binary);
+    if (!in) throw Error(file.string() + ": cannot read");
+    std::ostringstream text;
+    text << in.rdbuf();
+    if (in.bad()) throw Error(file.string() + ": read error");
+    return text.str();
+}
+
+std::string expand_variables(const std::string& input, const std::string& origin,
+                             const std::map<std::string, std::string>& given) {
+    std::string out;
+    for (std::size_t index = 0; index < input.size(); ++index) {
+        if (input[index] != '$' || index + 1 >= input.size()) {
+            out += input[index];
+            continue;
+        }
+        bool braced = input[index + 1] == '{';
+        std::size_t start = index + (braced ? 2 : 1);
+        std::size_t end = start;
+        while (end < input.size() && (std::isalnum(static_cast<unsigned char>(input[end])) || input[end] == '_')) ++end;
+        if (end == start) {
+            out += input[index];
+            continue;
+        }
+        std::string name = input.substr(start, end - start);
+        auto found = given.find(name);
+        const char* value = found != given.end() ? found->second.c_str() : std::getenv(name.c_str());
+        if (!value) throw Error(origin + ": $" + name + " is not set");
+        out += value;
+        index = end - 1 + (braced ? 1 : 0);
+    }
+    return out;
+}
+
+}  // namespace farwire

@@ -1,0 +1,17 @@
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <string>
+
+namespace farwire {
+
+// Whole file as bytes; a file that cannot be read is an Error naming it.
+std::string read_text(const std::filesystem::path& file);
+
+// Expands $NAME and ${NAME}, taking NAME from `given` first and then from the process
+// environment. A name set in neither is an Error naming origin.
+std::string expand_variables(const std::string& text, const std::string& origin,
+                             const std::map<std::string, std::string>& given = {});
+
+}  // namespace farwire
