@@ -1,6 +1,7 @@
 #include "study/fit.hpp"
 
 #include "common/error.hpp"
+#include "support.hpp"
 
 #include <gtest/gtest.h>
 
@@ -17,6 +18,8 @@ using farwire::study::Constants;
 using farwire::study::Point;
 
 namespace {
+
+using farwire::test::error_of;
 
 constexpr double c0 = 20e-12;
 constexpr double c1 = 30e-12;
@@ -40,15 +43,6 @@ std::vector<Point> serpentine_points(const std::vector<double>& widths, double c
             points.push_back({width, length,
                               c0 + c1 * length * length + c2 * length / width + c3_s * length * width});
     return points;
-}
-
-std::string error_of(const std::function<void()>& action) {
-    try {
-        action();
-    } catch (const farwire::Error& error) {
-        return error.what();
-    }
-    return "no error";
 }
 
 bool contains(const std::string& text, const std::string& part) {

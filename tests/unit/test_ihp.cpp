@@ -12,21 +12,19 @@
 #include "spice/pool.hpp"
 #include "study/ring.hpp"
 #include "wire/wire.hpp"
+#include "support.hpp"
 
 using namespace farwire;
 namespace fs = std::filesystem;
 
 namespace {
 
+fs::path scratch(const std::string& name) {
+    return farwire::test::scratch_folder("ihp", name);
+}
+
 const fs::path cases = FARWIRE_TEST_CASES;
 const fs::path root = cases.parent_path().parent_path();
-
-fs::path scratch(const std::string& name) {
-    fs::path folder = fs::temp_directory_path() / ("farwire-ihp-" + name + "-" + std::to_string(getpid()));
-    fs::remove_all(folder);
-    fs::create_directories(folder);
-    return folder;
-}
 
 void write(const fs::path& file, const std::string& text) {
     std::ofstream out(file);

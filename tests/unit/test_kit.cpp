@@ -6,22 +6,16 @@
 #include "common/error.hpp"
 #include "kit/kit.hpp"
 #include "study/ring.hpp"
+#include "support.hpp"
 
 using namespace farwire;
 
 namespace {
 
+using farwire::test::error_of;
+
 const std::filesystem::path cases = FARWIRE_TEST_CASES;
 const std::filesystem::path root = cases.parent_path().parent_path();
-
-std::string message_of(const std::function<void()>& action) {
-    try {
-        action();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    return "";
-}
 
 }  // namespace
 
@@ -39,24 +33,24 @@ TEST(Kit, LoadsSky130A) {
 }
 
 TEST(Kit, UnknownKitNameFails) {
-    std::string message = message_of([] { load_kit("nokit", root); });
+    std::string message = error_of([] { load_kit("nokit", root); });
     EXPECT_NE(message.find("unknown kit 'nokit'"), std::string::npos) << message;
     EXPECT_NE(message.find("sky130A"), std::string::npos) << message;
 }
 
 TEST(Kit, UnknownCornerFails) {
     Kit kit = load_kit("sky130A", root);
-    std::string message = message_of([&] { kit.study_corner("tt_025C_9v99"); });
+    std::string message = error_of([&] { kit.study_corner("tt_025C_9v99"); });
     EXPECT_NE(message.find("tt_025C_9v99"), std::string::npos) << message;
 }
 
 TEST(Kit, GarbledFileNamesFileAndLine) {
-    std::string message = message_of([] { load_kit_file(cases / "kit" / "garbled.toml"); });
+    std::string message = error_of([] { load_kit_file(cases / "kit" / "garbled.toml"); });
     EXPECT_NE(message.find("garbled.toml:4"), std::string::npos) << message;
 }
 
 TEST(Kit, MissingTableNamesIt) {
-    std::string message = message_of([] { load_kit_file(cases / "kit" / "missing_wire.toml"); });
+    std::string message = error_of([] { load_kit_file(cases / "kit" / "missing_wire.toml"); });
     EXPECT_NE(message.find("missing_wire.toml"), std::string::npos) << message;
     EXPECT_NE(message.find("'wire'"), std::string::npos) << message;
 }

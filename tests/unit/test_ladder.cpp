@@ -16,12 +16,20 @@
 #include "spice/pool.hpp"
 #include "wire/ladder.hpp"
 #include "wire/wire.hpp"
+#include "support.hpp"
 
 namespace fs = std::filesystem;
 using farwire::Error;
 using namespace farwire::wire;
 
 namespace {
+
+using farwire::test::error_of;
+using farwire::test::mentions;
+
+fs::path scratch(const std::string& name) {
+    return farwire::test::scratch_folder("ladder", name);
+}
 
 const fs::path root = fs::path(FARWIRE_TEST_CASES) / ".." / "..";
 const fs::path deck = root / "decks" / "ladder_check.sp";
@@ -38,26 +46,6 @@ farwire::Wire sky130_met1() {
     wire.tc2 = 3.094e-7;
     wire.tref_c = 30;
     return wire;
-}
-
-fs::path scratch(const std::string& name) {
-    const fs::path dir = fs::temp_directory_path() / ("farwire-ladder-" + std::to_string(::getpid())) / name;
-    fs::remove_all(dir);
-    fs::create_directories(dir);
-    return dir;
-}
-
-std::string error_of(const std::function<void()>& action) {
-    try {
-        action();
-    } catch (const Error& failure) {
-        return failure.what();
-    }
-    return "no error";
-}
-
-bool mentions(const std::string& message, const std::string& part) {
-    return message.find(part) != std::string::npos;
 }
 
 std::vector<std::string> lines_of(const std::string& text) {

@@ -2,6 +2,7 @@
 #include "report/table.hpp"
 
 #include "common/error.hpp"
+#include "support.hpp"
 
 #include <gtest/gtest.h>
 
@@ -20,14 +21,7 @@ using farwire::study::Point;
 
 namespace {
 
-std::string error_of(const std::function<void()>& action) {
-    try {
-        action();
-    } catch (const farwire::Error& error) {
-        return error.what();
-    }
-    return "no error";
-}
+using farwire::test::error_of;
 
 bool contains(const std::string& text, const std::string& part) {
     return text.find(part) != std::string::npos;

@@ -1,6 +1,7 @@
 #include "study/fit.hpp"
 
 #include "common/error.hpp"
+#include "support.hpp"
 
 #include <gtest/gtest.h>
 
@@ -12,6 +13,8 @@ using farwire::study::Point;
 using farwire::study::SweepMinimum;
 
 namespace {
+
+using farwire::test::error_of;
 
 constexpr double a = 20e-12;
 constexpr double b = 400e-12;
@@ -26,15 +29,6 @@ std::vector<Point> dense_sweep(double a_s = a, double b_s = b, double c_s = c) {
     for (int width = 4; width <= 30; ++width)
         sweep.push_back({double(width), 2.0, curve(width, a_s, b_s, c_s)});
     return sweep;
-}
-
-std::string error_of(const std::function<void()>& action) {
-    try {
-        action();
-    } catch (const farwire::Error& error) {
-        return error.what();
-    }
-    return "no error";
 }
 
 bool contains(const std::string& text, const std::string& part) {

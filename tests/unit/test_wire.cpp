@@ -13,12 +13,20 @@
 #include "common/error.hpp"
 #include "kit/kit.hpp"
 #include "wire/wire.hpp"
+#include "support.hpp"
 
 namespace fs = std::filesystem;
 using farwire::Error;
 using namespace farwire::wire;
 
 namespace {
+
+using farwire::test::error_of;
+using farwire::test::mentions;
+
+fs::path scratch(const std::string& name) {
+    return farwire::test::scratch_folder("wire", name);
+}
 
 const fs::path cases = fs::path(FARWIRE_TEST_CASES) / "wire";
 const fs::path script = fs::path(FARWIRE_TEST_CASES) / ".." / ".." / "magic" / "extract_line.tcl";
@@ -39,13 +47,6 @@ farwire::Wire sky130_met1() {
     wire.magicrc = std::string(root == nullptr ? "/nonexistent" : root) + "/sky130A/libs.tech/magic/sky130A.magicrc";
     wire.magic_tech = std::string(root == nullptr ? "/nonexistent" : root) + "/sky130A/libs.tech/magic/sky130A.tech";
     return wire;
-}
-
-fs::path scratch(const std::string& name) {
-    const fs::path dir = fs::temp_directory_path() / ("farwire-wire-" + std::to_string(::getpid())) / name;
-    fs::remove_all(dir);
-    fs::create_directories(dir);
-    return dir;
 }
 
 std::string read(const fs::path& file) {
@@ -75,19 +76,6 @@ fs::path magic_run_with(const std::string& name, const std::string& file, const 
     }
     write(dir / file, text);
     return dir;
-}
-
-std::string error_of(const std::function<void()>& action) {
-    try {
-        action();
-    } catch (const Error& failure) {
-        return failure.what();
-    }
-    return "no error";
-}
-
-bool mentions(const std::string& message, const std::string& part) {
-    return message.find(part) != std::string::npos;
 }
 
 PerLength with_errors(double resistance_ratio, double capacitance_ratio) {
