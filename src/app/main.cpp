@@ -116,6 +116,7 @@ int run_study(const Common& common, const Kit& kit, const std::string& corner_na
                  out.string().c_str());
     figure("fit_error_of_bound", result.fit_error_of_bound);
     figure("wopt_error_pct", result.wopt_error_pct);
+    figure("c1_hand_error_pct", std::fabs(result.c1_hand_error_pct));
     return 0;
 }
 
@@ -180,7 +181,7 @@ int main(int argc, char** argv) {
 
         Common common;
         if (!root.empty()) common.root = fs::absolute(root);
-        common.jobs = jobs > 0 ? jobs : static_cast<int>(std::thread::hardware_concurrency());
+        common.jobs = jobs > 0 ? jobs : spice::available_cores();
 
         if (verb == "all") {
             if (runlist.empty()) throw Error("all needs a run list, e.g. runs/ci.toml");

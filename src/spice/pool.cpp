@@ -1,5 +1,7 @@
 #include "spice/pool.hpp"
 
+#include <sched.h>
+
 // Boost.Process v1 would otherwise pull in Boost.Filesystem, which we do not link.
 #define BOOST_PROCESS_USE_STD_FS
 
@@ -228,6 +230,17 @@ Result run_one(const Job& job, const fs::path& folder, const fs::path& ngspice, 
 
 }  // namespace
 
+int available_cores() {
+    // The affinity mask, not the machine's core count, so a run under taskset or a
+    // container's CPU limit starts no more ngspice processes than it has cores.
+    cpu_set_t set;
+    CPU_ZERO(&set);
+    if (sched_getaffinity(0, sizeof set, &set) == 0) {
+        return std::max(1, CPU_COUNT(&set));
+    }
+    return static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+}
+
 std::vector<Result> run_jobs(const std::vector<Job>& jobs, const PoolOptions& options) {
     if (options.jobs < 0) {
         throw Error("pool: negative job count " + std::to_string(options.jobs));
@@ -241,8 +254,7 @@ std::vector<Result> run_jobs(const std::vector<Job>& jobs, const PoolOptions& op
     }
     const fs::path ngspice = find_ngspice(options.ngspice);
 
-    std::size_t workers = options.jobs > 0 ? static_cast<std::size_t>(options.jobs)
-                                           : std::max(1u, std::thread::hardware_concurrency());
+    std::size_t workers = static_cast<std::size_t>(options.jobs > 0 ? options.jobs : available_cores());
     workers = std::min(workers, jobs.size());
 
     const Cache cache(options.cache_dir);

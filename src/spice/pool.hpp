@@ -31,6 +31,9 @@ struct PoolOptions {
     bool progress = true;                          // progress line when stderr is a terminal
 };
 
+// Cores this process may run on (its CPU affinity), at least one.
+int available_cores();
+
 // Runs every job, one ngspice process with one thread each, at most `jobs` at once.
 // Results come back in job order. A failed run, a failed meas or a missing value throws
 // an Error naming the deck, after the other jobs have finished; nothing failed is cached.

@@ -168,11 +168,21 @@ StudyResult evaluate(const Kit& kit, const Corner& corner, const std::vector<spi
     return result;
 }
 
+double hand_c1(const wire::PerLength& line) {
+    double r_per_mm = line.resistance_ohm_per_um * 1000;
+    double c_per_mm = line.capacitance_fF_per_um * 1e-15 * 1000;
+    if (!(r_per_mm > 0) || !(c_per_mm > 0)) throw Error("study: the line has no resistance or capacitance");
+    return 0.4 * r_per_mm * c_per_mm;
+}
+
 StudyResult run_study(const Kit& kit, const wire::PerLength& line, const Corner& corner, const StudyOptions& options) {
     std::string corner_text = options.corner_text.empty() ? kit_corner_text(kit, corner) : options.corner_text;
     auto jobs = study_jobs(kit, line, corner, corner_text, options.root / "decks");
     auto results = spice::run_jobs(jobs, options.pool);
-    return evaluate(kit, corner, jobs, results);
+    auto result = evaluate(kit, corner, jobs, results);
+    result.c1_hand_s_per_mm2 = hand_c1(line);
+    result.c1_hand_error_pct = 100 * (result.constants.c1_s_per_mm2 - result.c1_hand_s_per_mm2) / result.c1_hand_s_per_mm2;
+    return result;
 }
 
 void write_study(const StudyResult& result, const Kit& kit, const std::filesystem::path& out_dir) {
@@ -206,6 +216,8 @@ void write_study(const StudyResult& result, const Kit& kit, const std::filesyste
             << "\nc2_s_um_per_mm = " << constants.c2_s_um_per_mm << "\nc3_s_per_mm_um = " << constants.c3_s_per_mm_um
             << "\nwopt_um = " << constants.wopt_um << "\n";
         out << "fit_error_of_bound = " << result.fit_error_of_bound << "\nwopt_error_pct = " << result.wopt_error_pct << "\n";
+        out << "c1_hand_s_per_mm2 = " << result.c1_hand_s_per_mm2 << "\nc1_hand_error_pct = " << result.c1_hand_error_pct
+            << "\n";
         for (const auto& sweep : result.sweeps) {
             out << "\n[[sweep]]\nlength_mm = " << sweep.length_mm << "\nminimum_um = " << sweep.minimum.width_um
                 << "\nminimum_tau_s = " << sweep.minimum.tau_s << "\npoints = " << sweep.minimum.points

@@ -38,6 +38,8 @@ struct StudyResult {
     std::vector<SweepCheck> sweeps;
     double fit_error_of_bound = 0;  // worst over checks
     double wopt_error_pct = 0;      // worst |error| over sweeps
+    double c1_hand_s_per_mm2 = 0;   // 0.4 R'C' of the extracted line
+    double c1_hand_error_pct = 0;   // fitted C1 against it, signed
     int runs = 0;
     int cached = 0;
 };
@@ -53,6 +55,9 @@ struct StudyOptions {
 // The decks of one corner, every job named after its load and width.
 std::vector<spice::Job> study_jobs(const Kit& kit, const wire::PerLength& line, const Corner& corner,
                                    const std::string& corner_text, const std::filesystem::path& decks);
+
+// The study's C1 = 0.4 R'C' for the distributed line alone, in s/mm^2.
+double hand_c1(const wire::PerLength& line);
 
 // Sorts measured rings into comb, serpentine and sweep points, fits, and runs the gates.
 StudyResult evaluate(const Kit& kit, const Corner& corner, const std::vector<spice::Job>& jobs,

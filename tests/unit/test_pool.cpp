@@ -5,6 +5,8 @@
 
 #include <gtest/gtest.h>
 
+#include <sched.h>
+
 #include "common/error.hpp"
 #include "spice/pool.hpp"
 
@@ -201,4 +203,21 @@ TEST_F(SpicePool, ManyJobsKeepOrder) {
         EXPECT_GT(results[index].values.at("tau"), results[index - 1].values.at("tau"));
     }
     EXPECT_TRUE(run_jobs({}, options).empty());
+}
+
+TEST(SpiceCores, FollowTheAffinityMask) {
+    cpu_set_t saved;
+    ASSERT_EQ(sched_getaffinity(0, sizeof saved, &saved), 0);
+    int first = 0;
+    while (!CPU_ISSET(first, &saved)) ++first;
+
+    cpu_set_t one;
+    CPU_ZERO(&one);
+    CPU_SET(first, &one);
+    ASSERT_EQ(sched_setaffinity(0, sizeof one, &one), 0);
+    int cores = farwire::spice::available_cores();
+    sched_setaffinity(0, sizeof saved, &saved);
+
+    EXPECT_EQ(cores, 1);
+    EXPECT_EQ(farwire::spice::available_cores(), CPU_COUNT(&saved));
 }

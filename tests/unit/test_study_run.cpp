@@ -135,3 +135,11 @@ TEST(StudyRun, MissingSweepResultFails) {
     }
     EXPECT_THROW(study::evaluate(kit, kit.study_corner("tt_025C_1v80"), data.jobs, data.results), Error);
 }
+
+// 0.4 x 0.893 ohm/um x 0.0848 fF/um = 0.4 x 893 ohm/mm x 84.8 fF/mm = 3.029e-11 s/mm^2
+TEST(StudyRun, HandC1OfTheLine) {
+    EXPECT_NEAR(study::hand_c1(line()), 3.0291e-11, 1e-15);
+    wire::PerLength empty = line();
+    empty.capacitance_fF_per_um = 0;
+    EXPECT_THROW(study::hand_c1(empty), Error);
+}

@@ -14,6 +14,8 @@ C1 in s/mm^2, C2 in s um/mm, C3 in s/(mm um) and C0 in s.
 | 1.20 | 2.49e-11 | 2.44e-10 | 3.63e-12 | 2.76e-11 | 8.21 |
 | 1.32 | 2.42e-11 | 2.03e-10 | 3.50e-12 | 2.29e-11 | 7.62 |
 
+Against the study's C1 = 0.4 R'C' of this Metal1 line (2.33e-11 s/mm^2) the fitted C1 lies +11.6%, +7.0% and +3.8% at 1.08, 1.20 and 1.32 V (spec row c1_hand, at most 25%).
+
 ## Errors against direct ngspice
 
 Points and bounds are those of the sky130A study: the fit widths at 1.44 and 2.40 mm, the unseen widths 3, 7, 15 and 20 um at all five lengths, each within max(5%, 2 ps).

@@ -14,6 +14,8 @@ In the form of the study's Table 2, with C1 in s/mm^2, C2 in s um/mm, C3 in s/(m
 | 1.80 | 3.06e-11 | 3.40e-10 | 2.78e-12 | 2.21e-11 | 11.05 |
 | 1.98 | 2.95e-11 | 2.91e-10 | 2.67e-12 | 1.93e-11 | 10.45 |
 
+The study's equation (2) gives C1 = 0.4 R'C' for the line alone, 3.03e-11 s/mm^2 for this met1. The fitted C1 lies +6.9%, +0.9% and -2.5% from it at 1.62, 1.80 and 1.98 V (spec row c1_hand, at most 25%).
+
 ## Errors against direct ngspice
 
 The fitted tauD is compared at the fit widths at 1.44 and 2.40 mm (10 points) and at the unseen widths 3, 7, 15 and 20 um at all five lengths (20 points). The bound is max(5%, 2 ps) of the simulated delay.
