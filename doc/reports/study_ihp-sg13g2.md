@@ -1,6 +1,6 @@
 # Study of delay against gate width on ihp-sg13g2
 
-Every figure here comes from one run, `signoff run signoff/ihp_study.toml` on 2026-12-22 at commit 7fd1055 (8 cores), whose study bench ran `farwire study` on signoff's header for each corner. Its ngspice values came from the result cache, which earlier runs of the same decks filled that day. The plots are copied from that run's output and were drawn by `farwire study` with gnuplot. The sky130A figures in the comparison come from the run named in the sky130A report.
+Every figure here comes from one run, `signoff run signoff/ihp_study.toml` on 2026-12-22 at commit 5f82e23 (8 cores), whose study bench ran `farwire study` on signoff's header for each corner. Its ngspice values came from the result cache, which earlier runs of the same decks filled that day. The plots are copied from that run's output and were drawn by `farwire study` with gnuplot. The sky130A figures in the comparison come from the run named in the sky130A report.
 
 The rings are five stages of own inverters (WG fingers of 1 um sg13_lv_nmos and 2 um sg13_lv_pmos, L = 0.13 um) at 25 C with typical devices, each run folder holding a copy of the kit's `.spiceinit`. The line is Metal1 at 0.16 um, with R' = 0.6875 ohm/um and C' = 0.08479 fF/um from Magic. Against the hand values (0.110 ohm/sq over 0.16 um, and equation 10 with Metal1 0.42 um thick, 1.04 um above the substrate, oxide er 4.1) that is 6e-5% and -5.3%. The ladder's totals match R'L and C'L to 3e-14%, its 50% delay at 2.88 mm lies 0.089% from ngspice's uniform RC line, and its resistance at 100 C lies 9e-5% from the hand value with Rparasitic's tc1 of 3.53e-3 /K about 27 C.
 

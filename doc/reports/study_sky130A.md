@@ -1,6 +1,6 @@
 # Study of delay against gate width on sky130A
 
-Every figure here comes from one run, `signoff run signoff/sky130_study.toml` on 2026-12-22 at commit 7fd1055 (8 cores), whose study bench ran `farwire study` on signoff's header for each corner. Its ngspice values came from the result cache, which earlier runs of the same decks filled that day. The plots are copied from that run's output (`build/signoff/sky130_study/spec/study/CORNER/study/`) and were drawn by `farwire study` with gnuplot.
+Every figure here comes from one run, `signoff run signoff/sky130_study.toml` on 2026-12-22 at commit 5f82e23 (8 cores), whose study bench ran `farwire study` on signoff's header for each corner. Its ngspice values came from the result cache, which earlier runs of the same decks filled that day. The plots are copied from that run's output (`build/signoff/sky130_study/spec/study/CORNER/study/`) and were drawn by `farwire study` with gnuplot.
 
 The rings are five stages of own inverters (WG fingers of 1 um sky130_fd_pr__nfet_01v8 and 2 um __pfet_01v8, L = 0.15 um) at 25 C with typical devices. The line is met1 at 0.14 um, with R' = 0.8929 ohm/um and C' = 0.08476 fF/um from Magic (0.81% and 11.8% above the hand values of 0.8857 ohm/um and 0.07583 fF/um). The serpentine ladder's totals match R'L and C'L to 4e-14%, and its 50% delay at 2.88 mm lies 0.081% from ngspice's uniform RC line.
 
