@@ -38,7 +38,6 @@ struct Common {
     int jobs = 0;
 };
 
-
 spice::PoolOptions pool_options(const Common& common, const fs::path& run_root) {
     spice::PoolOptions options;
     options.jobs = common.jobs;

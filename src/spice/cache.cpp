@@ -113,7 +113,6 @@ std::vector<Include> scan_includes(const std::string& text) {
     return found;
 }
 
-
 std::mutex memo_mutex;
 std::unordered_map<std::string, FileFacts> memo;
 

@@ -83,7 +83,6 @@ private:
     bool enabled_;
 };
 
-
 void write_text(const fs::path& path, const std::string& text) {
     std::ofstream out(path, std::ios::binary | std::ios::trunc);
     out << text;
