@@ -115,7 +115,7 @@ The study's build changed the plan in two places: each deck holds one width and 
    * - On 2 cores the sky130A study takes about 11 min for three supplies, and a CI that ran ``farwire all`` before signoff would simulate it twice.
      - serious
      - CI runs the study only under signoff. ``make study`` is the standalone job and is not part of CI.
-     - ``.ci/run`` stage times
+     - ``.ci/run`` stage times on a clean clone at commit 5f82e23: 314 s in all on 8 cores (sky130A signoff 114 s, ihp-sg13g2 177 s) and 1132 s on 2 cores under taskset (405 s and 640 s)
    * - The build carries debug info and ccache hashed the working folder, so a fault's copy got 0 of 13 cache hits (47 s on 2 cores).
      - minor
      - ``CCACHE_NOHASHDIR=1`` in the Makefile, ``.ci/run`` and ``scripts/fault-build`` (12 of 13 hits, 15 s).
