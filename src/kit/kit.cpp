@@ -60,10 +60,6 @@ std::vector<T> list(const toml::table& table, const std::string& key, const std:
 
 }  // namespace
 
-std::string expand_env(const std::string& input, const std::string& origin) {
-    return expand_variables(input, origin);
-}
-
 const Corner& Kit::study_corner(const std::string& wanted) const {
     for (const auto& corner : study_corners) {
         if (corner.name == wanted) return corner;
@@ -112,12 +108,12 @@ Kit load_kit_file(const std::filesystem::path& file) {
     for (const auto& [process, node] : models) {
         std::string key(process.str());
         for (const auto& line : list<std::string>(models, key, file)) {
-            kit.model_lines[key].push_back(expand_env(line, where(file, node.source())));
+            kit.model_lines[key].push_back(expand_variables(line, where(file, node.source())));
         }
     }
     if (spice.contains("spiceinit")) kit.spiceinit = list<std::string>(spice, "spiceinit", file);
     if (spice.contains("spiceinit_copy")) {
-        kit.spiceinit_copy = expand_env(text(spice, "spiceinit_copy", file), file.string());
+        kit.spiceinit_copy = expand_variables(text(spice, "spiceinit_copy", file), file.string());
     }
     if (const auto* env = spice.get_as<toml::table>("env")) {
         for (const auto& [key, node] : *env) {
@@ -155,8 +151,8 @@ Kit load_kit_file(const std::filesystem::path& file) {
     kit.wire.thickness_um = number(wire, "thickness_um", file);
     kit.wire.height_um = number(wire, "height_um", file);
     kit.wire.eps_r = number(wire, "eps_r", file);
-    kit.wire.magicrc = expand_env(text(wire, "magicrc", file), file.string());
-    kit.wire.magic_tech = expand_env(text(wire, "magic_tech", file), file.string());
+    kit.wire.magicrc = expand_variables(text(wire, "magicrc", file), file.string());
+    kit.wire.magic_tech = expand_variables(text(wire, "magic_tech", file), file.string());
 
     // study plan and corners
     const auto& study = subtable(document, "study", file);

@@ -77,9 +77,6 @@ struct Kit {
     const std::vector<std::string>& models(const std::string& process) const;
 };
 
-// Expands $PDK_ROOT and other $NAME or ${NAME} from the environment; an unset name is an error.
-std::string expand_env(const std::string& text, const std::string& where);
-
 // Reads kits/NAME.toml below root; an unknown kit name or a malformed file is an Error
 // that names the file and line.
 Kit load_kit(const std::string& name, const std::filesystem::path& root);

@@ -4,6 +4,7 @@
 #include <functional>
 
 #include "common/error.hpp"
+#include "common/text.hpp"
 #include "kit/kit.hpp"
 #include "study/ring.hpp"
 #include "support.hpp"
@@ -57,9 +58,9 @@ TEST(Kit, MissingTableNamesIt) {
 
 TEST(Kit, UnsetEnvironmentVariableFails) {
     unsetenv("FARWIRE_SURELY_UNSET");
-    EXPECT_THROW(expand_env("$FARWIRE_SURELY_UNSET/x", "here"), Error);
+    EXPECT_THROW(expand_variables("$FARWIRE_SURELY_UNSET/x", "here"), Error);
     setenv("FARWIRE_TEST_ROOT", "/opt/x", 1);
-    EXPECT_EQ(expand_env("${FARWIRE_TEST_ROOT}/a $FARWIRE_TEST_ROOT/b", "here"), "/opt/x/a /opt/x/b");
+    EXPECT_EQ(expand_variables("${FARWIRE_TEST_ROOT}/a $FARWIRE_TEST_ROOT/b", "here"), "/opt/x/a /opt/x/b");
 }
 
 TEST(RingDeck, InverterIsSeparateFingersWithoutMultiplier) {
