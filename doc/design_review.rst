@@ -21,7 +21,7 @@ Findings on the plan
    * - With WG,opt as sqrt(C3/C2) a verb that exits non-zero on a missed bound turns the fault into a crash, which is no catch.
      - serious
      - A verb exits non-zero only when it cannot measure. Figures outside their bound are printed and judged by spec rows.
-     - fault ``wopt_inverted``, caught on ``spec:fit_error``
+     - fault ``wopt_inverted``, caught on ``spec:wopt_error``
    * - OpenSTA counts a bus lane's line twice through the Z pin capacitance.
      - serious
      - Not built yet. Three-state tables are indexed by C_Z plus the outside load, in their own signoff configuration with a -C_Z fixture.
@@ -104,10 +104,10 @@ The study's build changed the plan in two places: each deck holds one width and 
      - serious
      - Each deck holds one width and sweeps the lengths with alterparam and reset, one ring per transient. The cost is one model load a width (35 decks a corner).
      - ``StudyRun.PlanHasEveryDeckOnce``
-   * - WG,opt misses its 5% gate against the dense sweep: 10.06% at 1.62 V (11.71 um against 13.02 um at 2.88 mm) and 5.76% at 1.80 V. The sweep optimum moves 8.3% between 1.44 and 2.88 mm at 1.62 V, so an L-independent WG,opt passes only between 12.37 and 12.63 um. Halving or cutting tmax to a tenth moved tauD by at most 0.084 ps, so it is not noise. With wopt_error failing, the sqrt(C3/C2) fault could not be caught on it.
+   * - WG,opt misses its 5% gate against the dense sweep: 10.06% at 1.62 V (11.71 um against 13.02 um at 2.88 mm) and 5.76% at 1.80 V. The sweep optimum moves 8.3% between 1.44 and 2.88 mm at 1.62 V, so an L-independent WG,opt passes only between 12.37 and 12.63 um. Halving or cutting tmax to a tenth moved tauD by at most 0.084 ps, so it is not noise.
      - serious
-     - None within the study's method, which the specification fixes. The row stands on ``signoff/pending`` with its measured values, and the report shows the cause (alpha falls with WG by 16% at 1.62 V and 3% at 1.98 V). The sqrt(C3/C2) fault is caught on fit_error, whose figure includes the model's delay at WG,opt. A refit with L^2 WG and L^2/WG terms met 1.7% at every supply, but it is not the study's model and was not adopted.
-     - ``spec:wopt_error`` (open); fault ``wopt_inverted``
+     - Fixed by the length-aware optimum in the next table.
+     - ``spec:wopt_error``; fault ``wopt_inverted``
    * - The comb's stop time was sized with the line's resistance, which a comb does not have, so comb_w30 simulated 69 to 97 periods instead of 8 (63 to 80 s, the longest deck).
      - minor
      - The estimate leaves R out for the comb load.
@@ -130,9 +130,43 @@ The study's build changed the plan in two places: each deck holds one width and 
      - ``IhpNgspice.RunFolderHoldsSpiceinitAndRunsWithoutItFail``, ``IhpCache.ChangedOsdiFileMisses``
    * - The WG,opt miss repeats on ihp-sg13g2: 7.77% at 1.08 V and 5.43% at 1.20 V (2.98% at 1.32 V), with alpha falling 19% and 12% between 2 and 30 um.
      - serious
-     - As for sky130A. The row stands on ``signoff/pending`` and the sqrt(C3/C2) fault is caught on fit_error.
-     - ``spec:wopt_error`` of ``signoff/ihp_study.toml`` (open)
-   * - The specification checks WG,opt at held-out lengths, while the sweep runs at 1.44 and 2.88 mm. At 2.40 mm the optimum is 12.70 um at 1.62 V, still 7.8% away.
+     - Fixed by the length-aware optimum in the next table.
+     - ``spec:wopt_error`` of ``signoff/ihp_study.toml``
+   * - The specification checks WG,opt at held-out lengths, while the sweep ran at 1.44 and 2.88 mm, and 2.88 mm is a fit length.
      - minor
-     - None. The issue for this part names 1.44 and 2.88 mm, and 2.40 mm would not change the verdict.
-     - ``spec:wopt_error``
+     - The sweep runs at 1.44 and 2.40 mm, and the kit loader refuses a sweep length that is not a held-out length.
+     - ``Kit.SweepOnlyAtHeldOutLengths``
+
+Length-aware optimum and stopping a run
+---------------------------------------
+
+The study's model changed as the architecture's section on the study now describes, and that change had the plan's review (the design review document, section "Review of the length-aware study model and the characterisation plan"). The rows below are what the build of it found. The study figures come from the signoff runs that the study reports name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The study's form misses the sweep by 10.1% at 1.62 V on sky130A (7.86% at 2.40 mm), because alpha falls with WG and sqrt(C2/C3) has no length term. It uses 0.987 of the tauD bound at 30 um and 2.40 mm.
+     - serious
+     - Length-aware optimum. alpha(WG) = C1' + C4/WG + C5 WG is fitted over the fit widths, and WG,opt(L) = sqrt((C2 + C4 L) / (C3 + C5 L)). The worst WG,opt error is 2.01% on sky130A and 3.21% on ihp-sg13g2, and fit_error_of_bound at most 0.36 and 0.83. The study's form stays in the reports as a finding, not a gate.
+     - ``spec:wopt_error`` and ``spec:fit_error`` of both study configurations; ``StudyFit`` and ``StudyRun`` tests; fault ``wopt_inverted``
+   * - ``wopt_error`` stood on ``signoff/pending`` although it is an accuracy gate on unseen points.
+     - serious
+     - ``scripts/check-pending`` counts ``spec:wopt_error`` as an accuracy gate, and the row is gone from the list.
+     - ``Pending.Fails.wopt_error``
+   * - On ihp-sg13g2 the new form moves fit_error_of_bound at 1.20 V from 0.722 to 0.825, with the worst point at 10 um and 1.44 mm (-3.9%).
+     - minor
+     - None. Both forms leave tauD about 3.5% low near the optimum at 1.44 mm on this kit, and the gate holds with 17% margin.
+     - ``spec:fit_error`` of ``signoff/ihp_study.toml``
+   * - Sent SIGTERM, farwire died and left up to eight ngspice processes running. Sent SIGINT as a background job, whose shell sets SIGINT to ignored, it ran to the end.
+     - serious
+     - Handlers for SIGINT and SIGTERM are installed whatever the inherited disposition. They kill every registered ngspice run, the pool starts no further run, nothing killed is parsed or cached, and the verb prints one line and exits with 128 plus the signal.
+     - ``Stop`` tests
+   * - The plan has a standalone deck and the same deck under signoff share one cache key. They do not: the kit file gives ``.lib ... sky130.lib.spice tt`` while signoff's header lists the library's includes, so a signoff run after ``farwire study`` found 0 of 35 decks cached.
+     - minor
+     - Not built yet. It costs no CI time today, since CI runs the study only under signoff. It matters once CI characterises the sample library, and it stands on ``signoff/pending``.
+     - pending ``farwire:plan:shared-cache-key``

@@ -12,6 +12,7 @@
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "kit/kit.hpp"
+#include "report/study_report.hpp"
 #include "spice/pool.hpp"
 #include "study/run.hpp"
 #include "wire/ladder.hpp"
@@ -28,7 +29,9 @@ const char* usage =
     "  extract --kit KIT [--out DIR]                  Magic extraction of the routing layer\n"
     "  study   --kit KIT --corner NAME [--header F]   the ring-oscillator study at one corner\n"
     "  ladder  --kit KIT [--wire F]                   the serpentine ladder against a uniform RC line\n"
-    "  all     RUNLIST                                 every stage of a run list (runs/ci.toml)\n";
+    "  all     RUNLIST                                 every stage of a run list (runs/ci.toml)\n"
+    "  report  --kit KIT --from DIR --run TEXT [--out DIR]\n"
+    "                                                  the study report from a signoff run's folder\n";
 
 struct Common {
     fs::path root = fs::current_path();
@@ -46,6 +49,14 @@ spice::PoolOptions pool_options(const Common& common, const fs::path& run_root) 
 
 fs::path default_wire_file(const Common& common, const Kit& kit) {
     return wire::wire_file(common.root / "build", kit.name, kit.wire.layer);
+}
+
+// A stop that came in after the last simulation still ends the verb as stopped, since
+// what it wrote since then may be incomplete.
+int finished(int status) {
+    if (spice::stop_requested())
+        throw spice::Stopped(spice::stop_signal(), "stopped after the simulations, outputs may be incomplete");
+    return status;
 }
 
 // Figures go to stdout as "name = value", the form signoff's benches read.
@@ -105,11 +116,16 @@ int run_study(const Common& common, const Kit& kit, const std::string& corner_na
 
     const auto& constants = result.constants;
     std::fprintf(stderr,
-                 "%s %s: %d decks (%d cached), C0 %.3g s, C1 %.3g s/mm2, C2 %.3g s um/mm, C3 %.3g s/(mm um), "
-                 "WG,opt %.2f um, wrote %s\n",
+                 "%s %s: %d decks (%d cached), C0 %.3g s, C1' %.3g s/mm2, C2 %.3g s um/mm, C3 %.3g s/(mm um), "
+                 "C4 %.3g s um/mm2, C5 %.3g s/(mm2 um), wrote %s\n",
                  kit.name.c_str(), corner.name.c_str(), result.runs, result.cached, constants.c0_s,
-                 constants.c1_s_per_mm2, constants.c2_s_um_per_mm, constants.c3_s_per_mm_um, constants.wopt_um,
-                 out.string().c_str());
+                 constants.c1_prime_s_per_mm2, constants.c2_s_um_per_mm, constants.c3_s_per_mm_um,
+                 constants.c4_s_um_per_mm2, constants.c5_s_per_mm2_um, out.string().c_str());
+    for (const auto& sweep : result.sweeps) {
+        std::fprintf(stderr, "  L = %.2f mm: WG,opt(L) %.2f um, sweep minimum %.2f um (%+.2f%%), sqrt(C2/C3) %.2f um (%+.2f%%)\n",
+                     sweep.length_mm, sweep.wopt_um, sweep.minimum.width_um, sweep.wopt_error_pct,
+                     constants.study_wopt_um, sweep.study_wopt_error_pct);
+    }
     figure("fit_error_of_bound", result.fit_error_of_bound);
     figure("wopt_error_pct", result.wopt_error_pct);
     figure("c1_hand_error_pct", std::fabs(result.c1_hand_error_pct));
@@ -149,6 +165,8 @@ int run_all(const Common& common, const fs::path& runlist) {
 }  // namespace
 
 int main(int argc, char** argv) {
+    spice::install_stop_handlers();
+
     if (argc < 2 || std::string(argv[1]) == "--help" || std::string(argv[1]) == "-h") {
         std::fputs(usage, argc < 2 ? stderr : stdout);
         return argc < 2 ? 2 : 0;
@@ -156,7 +174,7 @@ int main(int argc, char** argv) {
     std::string verb = argv[1];
 
     po::options_description described("options");
-    std::string kit_name, corner, header, wire_path, out, runlist, root;
+    std::string kit_name, corner, header, wire_path, out, runlist, root, from, run;
     int jobs = 0;
     described.add_options()
         ("kit", po::value(&kit_name), "kit name (kits/NAME.toml)")
@@ -166,7 +184,9 @@ int main(int argc, char** argv) {
         ("out", po::value(&out), "output folder")
         ("jobs", po::value(&jobs), "ngspice runs at once (default: the cores)")
         ("root", po::value(&root), "project root (default: the current folder)")
-        ("runlist", po::value(&runlist), "run list for all");
+        ("runlist", po::value(&runlist), "run list for all")
+        ("from", po::value(&from), "signoff folder of a study configuration (report)")
+        ("run", po::value(&run), "the run that made the figures, as the report names it");
     po::positional_options_description positional;
     positional.add("runlist", 1);
 
@@ -181,21 +201,31 @@ int main(int argc, char** argv) {
 
         if (verb == "all") {
             if (runlist.empty()) throw Error("all needs a run list, e.g. runs/ci.toml");
-            return run_all(common, runlist);
+            return finished(run_all(common, runlist));
         }
         if (kit_name.empty()) throw Error(verb + " needs --kit");
         Kit kit = load_kit(kit_name, common.root);
-        if (verb == "extract") return run_extract(common, kit, out);
+        if (verb == "extract") return finished(run_extract(common, kit, out));
         if (verb == "ladder") {
             std::string models = header.empty() ? std::string() : ".include " + fs::absolute(header).string();
-            return run_ladder(common, kit, wire_path, out, models);
+            return finished(run_ladder(common, kit, wire_path, out, models));
         }
         if (verb == "study") {
             if (corner.empty()) throw Error("study needs --corner (one of the kit's study corners)");
-            return run_study(common, kit, corner, wire_path, out, header);
+            return finished(run_study(common, kit, corner, wire_path, out, header));
+        }
+        if (verb == "report") {
+            if (from.empty() || run.empty()) throw Error("report needs --from and --run");
+            fs::path reports = out.empty() ? common.root / "doc" / "reports" : fs::path(out);
+            report::write_study_report(kit, from, run, reports);
+            std::fprintf(stderr, "wrote %s\n", (reports / ("study_" + kit.name + ".md")).string().c_str());
+            return 0;
         }
         std::fprintf(stderr, "farwire: unknown verb '%s'\n%s", verb.c_str(), usage);
         return 2;
+    } catch (const spice::Stopped& stopped) {
+        std::fprintf(stderr, "farwire %s: %s\n", verb.c_str(), stopped.what());
+        return 128 + stopped.signal();
     } catch (const po::error& error) {
         std::fprintf(stderr, "farwire %s: %s\n%s", verb.c_str(), error.what(), usage);
         return 2;

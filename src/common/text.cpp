@@ -18,6 +18,20 @@ std::string read_text(const std::filesystem::path& file) {
     return text.str();
 }
 
+void write_text(const std::filesystem::path& file, const std::string& text) {
+    std::filesystem::path scratch = file;
+    scratch += ".partial";
+    {
+        std::ofstream out(scratch, std::ios::binary | std::ios::trunc);
+        out << text;
+        out.close();
+        if (!out) throw Error(file.string() + ": cannot write");
+    }
+    std::error_code error;
+    std::filesystem::rename(scratch, file, error);
+    if (error) throw Error(file.string() + ": cannot write (" + error.message() + ")");
+}
+
 std::string expand_variables(const std::string& input, const std::string& origin,
                              const std::map<std::string, std::string>& given) {
     std::string out;

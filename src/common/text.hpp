@@ -9,6 +9,10 @@ namespace farwire {
 // Whole file as bytes; a file that cannot be read is an Error naming it.
 std::string read_text(const std::filesystem::path& file);
 
+// Writes a whole file through a scratch copy and a rename, so a failed write leaves the
+// old file as it was.
+void write_text(const std::filesystem::path& file, const std::string& text);
+
 // Expands $NAME and ${NAME}, taking NAME from `given` first and then from the process
 // environment. A name set in neither is an Error naming origin.
 std::string expand_variables(const std::string& text, const std::string& origin,

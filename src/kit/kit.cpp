@@ -1,5 +1,6 @@
 #include "kit/kit.hpp"
 
+#include <cmath>
 #include <cstdlib>
 #include <sstream>
 
@@ -161,6 +162,16 @@ Kit load_kit_file(const std::filesystem::path& file) {
     kit.study.fit_lengths_mm = list<double>(study, "fit_lengths_mm", file);
     kit.study.heldout_lengths_mm = list<double>(study, "heldout_lengths_mm", file);
     kit.study.sweep_lengths_mm = list<double>(study, "sweep_lengths_mm", file);
+    for (double length : kit.study.sweep_lengths_mm) {
+        bool held_out = false;
+        for (double heldout : kit.study.heldout_lengths_mm) held_out = held_out || std::fabs(length - heldout) < 1e-9;
+        if (!held_out) {
+            std::ostringstream message;
+            message << where(file, study["sweep_lengths_mm"].node()->source())
+                    << ": sweep length " << length << " mm is not a held-out length, and WG,opt is judged only there";
+            throw Error(message.str());
+        }
+    }
     double from = number(study, "sweep_from_um", file);
     double to = number(study, "sweep_to_um", file);
     double step = number(study, "sweep_step_um", file);

@@ -1,6 +1,7 @@
 #include "report/plot.hpp"
 
 #include "common/error.hpp"
+#include "spice/stop.hpp"
 
 #include <spawn.h>
 #include <sys/wait.h>
@@ -9,6 +10,7 @@
 #include <algorithm>
 #include <cerrno>
 #include <cmath>
+#include <cstdio>
 #include <cstring>
 #include <fstream>
 #include <iomanip>
@@ -28,7 +30,32 @@ struct Curve {
     std::string label;
     std::vector<std::pair<double, double>> measured;
     std::vector<std::pair<double, double>> model;
+    std::vector<std::pair<double, double>> optimum;   // WG,opt(L) on the model curve, if any
 };
+
+// Twelve colours that stay apart on a white page, then evenly spaced hues.
+std::string colour(std::size_t index) {
+    static const char* palette[] = {"#1f77b4", "#d62728", "#2ca02c", "#ff7f0e", "#9467bd", "#8c564b",
+                                    "#e377c2", "#17becf", "#bcbd22", "#000000", "#7f7f7f", "#0b3d91"};
+    constexpr std::size_t fixed = sizeof palette / sizeof palette[0];
+    if (index < fixed) return palette[index];
+
+    const double hue = std::fmod(0.61803398875 * static_cast<double>(index - fixed), 1.0) * 6;
+    const double fall = 1 - std::fabs(std::fmod(hue, 2.0) - 1);
+    double red = 0, green = 0, blue = 0;
+    switch (static_cast<int>(hue)) {
+        case 0: red = 1; green = fall; break;
+        case 1: red = fall; green = 1; break;
+        case 2: green = 1; blue = fall; break;
+        case 3: green = fall; blue = 1; break;
+        case 4: red = fall; blue = 1; break;
+        default: red = 1; blue = fall; break;
+    }
+    char text[8];
+    std::snprintf(text, sizeof text, "#%02x%02x%02x", static_cast<int>(red * 0.75 * 255),
+                  static_cast<int>(green * 0.75 * 255), static_cast<int>(blue * 0.75 * 255));
+    return text;
+}
 
 struct Axes {
     std::string x_label;
@@ -68,8 +95,9 @@ void check_inputs(const std::vector<study::Point>& points, const study::Constant
             !std::isfinite(point.tau_s) || point.width_um <= 0)
             throw Error(png.string() + ": point at WG = " + short_number(point.width_um) + " um, L = " +
                         short_number(point.length_mm) + " mm is not plottable");
-    if (!std::isfinite(constants.c0_s) || !std::isfinite(constants.c1_s_per_mm2) ||
-        !std::isfinite(constants.c2_s_um_per_mm) || !std::isfinite(constants.c3_s_per_mm_um))
+    if (!std::isfinite(constants.c0_s) || !std::isfinite(constants.c1_prime_s_per_mm2) ||
+        !std::isfinite(constants.c2_s_um_per_mm) || !std::isfinite(constants.c3_s_per_mm_um) ||
+        !std::isfinite(constants.c4_s_um_per_mm2) || !std::isfinite(constants.c5_s_per_mm2_um))
         throw Error(png.string() + ": model constants are not finite");
     if (png.extension() != ".png")
         throw Error(png.string() + ": plot file must end in .png");
@@ -108,16 +136,21 @@ void run_gnuplot(const std::filesystem::path& script, const std::filesystem::pat
     for (auto& variable : variables) environment.push_back(variable.data());
     environment.push_back(nullptr);
 
+    spice::ChildSlot slot;
     pid_t pid = 0;
     const int spawned = posix_spawnp(&pid, "gnuplot", &actions, nullptr, arguments, environment.data());
     posix_spawn_file_actions_destroy(&actions);
     if (spawned != 0)
         throw Error(script.string() + ": cannot run gnuplot (" + std::strerror(spawned) + ")");
+    slot.hold(pid);
+    slot.wait();
 
     int status = 0;
     while (waitpid(pid, &status, 0) < 0)
         if (errno != EINTR)
             throw Error(script.string() + ": lost the gnuplot process");
+    if (spice::stop_requested())
+        throw spice::Stopped(spice::stop_signal(), "gnuplot stopped, " + png.string() + " not drawn");
     if (!WIFEXITED(status) || WEXITSTATUS(status) != 0) {
         const std::string how = WIFEXITED(status) ? "exit status " + std::to_string(WEXITSTATUS(status))
                                                   : "signal " + std::to_string(WTERMSIG(status));
@@ -147,17 +180,27 @@ void draw(const std::vector<Curve>& curves, const Axes& axes, const std::filesys
     // Remove the old image first, so a failed run cannot leave a stale PNG that looks fine.
     std::filesystem::remove(image, failure);
 
-    // Measured blocks first, then the model blocks in the same order
+    // Blocks: measured and model for every curve, then the optima. gnuplot does not count
+    // an empty block, so none is written.
     std::ofstream out(data);
     if (!out)
         throw Error(data.string() + ": cannot write plot data");
     out << std::setprecision(10);
-    for (int pass = 0; pass < 2; ++pass)
-        for (const Curve& curve : curves) {
-            out << "# " << curve.label << (pass == 0 ? " measured" : " model") << '\n';
-            for (const auto& [x, y] : pass == 0 ? curve.measured : curve.model)
-                out << x << ' ' << y << '\n';
-            out << "\n\n";
+    const auto block = [&](const std::string& label, const std::vector<std::pair<double, double>>& values) {
+        out << "# " << label << '\n';
+        for (const auto& [x, y] : values)
+            out << x << ' ' << y << '\n';
+        out << "\n\n";
+    };
+    std::vector<std::size_t> optima;
+    for (std::size_t i = 0; i < curves.size(); ++i) {
+        block(curves[i].label + " measured", curves[i].measured);
+        block(curves[i].label + " model", curves[i].model);
+    }
+    for (std::size_t i = 0; i < curves.size(); ++i)
+        if (!curves[i].optimum.empty()) {
+            block(curves[i].label + " WG,opt(L)", curves[i].optimum);
+            optima.push_back(i);
         }
     out.close();
     if (!out)
@@ -178,14 +221,20 @@ void draw(const std::vector<Curve>& curves, const Axes& axes, const std::filesys
        << "set ylabel " << quoted(axes.y_label) << '\n'
        << "set grid\n"
        << "set key outside right\n"
-       << "plot \\\n";
-    const std::size_t count = curves.size();
-    for (std::size_t i = 0; i < count; ++i) {
-        gp << "    " << quoted(data.string()) << " index " << i << " with points pt 7 lc " << i + 1
-           << " title " << quoted(curves[i].label) << ", \\\n"
-           << "    " << quoted(data.string()) << " index " << count + i << " with lines lc " << i + 1
-           << " notitle" << (i + 1 < count ? ", \\\n" : "\n");
+       << "plot";
+    const std::string file = quoted(data.string());
+    for (std::size_t i = 0; i < curves.size(); ++i) {
+        const std::string lc = " lc rgb '" + colour(i) + "'";
+        gp << (i == 0 ? " " : ", ") << "\\\n    " << file << " index " << 2 * i << " with points pt 7" << lc
+           << " title " << quoted(curves[i].label) << ", \\\n    " << file << " index " << 2 * i + 1
+           << " with lines" << lc << " notitle";
     }
+    for (std::size_t k = 0; k < optima.size(); ++k)
+        gp << ", \\\n    " << file << " index " << 2 * curves.size() + k
+           << " with points pt 6 ps 2.5 lw 2 lc rgb '" << colour(optima[k]) << "' notitle";
+    if (!optima.empty())
+        gp << ", \\\n    NaN with points pt 6 ps 2.5 lw 2 lc rgb 'black' title 'WG,opt(L)'";
+    gp << "\n";
     gp << "unset output\n";
     gp.close();
     if (!gp)
@@ -212,10 +261,12 @@ void plot_tau_vs_width(const std::vector<study::Point>& points, const study::Con
     for (auto& [length, measured] : by_length) {
         std::sort(measured.begin(), measured.end());
         const double line_length = length;
-        curves.push_back({"L = " + short_number(length) + " mm", measured,
-                          sample(low, high, [&](double width) {
-                              return study::model_tau(constants, width, line_length);
-                          })});
+        Curve curve{"L = " + short_number(length) + " mm", measured,
+                    sample(low, high, [&](double width) { return study::model_tau(constants, width, line_length); }),
+                    {}};
+        const double optimum = study::optimum_width(constants, line_length);
+        curve.optimum.emplace_back(optimum, study::model_tau(constants, optimum, line_length) * 1e12);
+        curves.push_back(curve);
     }
     draw(curves, {"WG (um)", "tauD (ps)"}, png, title);
 }
@@ -239,7 +290,8 @@ void plot_tau_vs_length(const std::vector<study::Point>& points, const study::Co
         curves.push_back({"WG = " + short_number(width) + " um", measured,
                           sample(low, high, [&](double length) {
                               return study::model_tau(constants, gate_width, length);
-                          })});
+                          }),
+                          {}});
     }
     draw(curves, {"L (mm)", "tauD (ps)"}, png, title);
 }

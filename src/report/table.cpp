@@ -35,33 +35,55 @@ std::string scientific(double value) {
     return text;
 }
 
-std::string study_table(const std::vector<SupplyFit>& rows) {
+std::string study_table(const std::vector<SupplyFit>& rows, const std::vector<double>& lengths_mm) {
     if (rows.empty())
         throw Error("study table: no supplies");
+    if (lengths_mm.empty())
+        throw Error("study table: no lengths for WG,opt(L)");
 
-    std::ostringstream out;
-    out << "| VDD (V) | C1 (s/mm^2) | C2 (s um/mm) | C3 (s/(mm um)) | C0 (s) | WG,opt (um) |\n"
-        << "|---:|---:|---:|---:|---:|---:|\n";
+    std::ostringstream study;
+    study << "| VDD (V) | C0 (s) | C1 (s/mm^2) | C2 (s um/mm) | C3 (s/(mm um)) | sqrt(C2/C3) (um) |\n"
+          << "|---:|---:|---:|---:|---:|---:|\n";
+    std::ostringstream ours;
+    ours << "| VDD (V) | C1' (s/mm^2) | C4 (s um/mm^2) | C5 (s/(mm^2 um)) |";
+    for (double length : lengths_mm)
+        ours << " WG,opt(" << two_decimals(length) << " mm) (um) |";
+    ours << "\n|---:|---:|---:|---:|";
+    for (std::size_t i = 0; i < lengths_mm.size(); ++i)
+        ours << "---:|";
+    ours << "\n";
+
     for (const SupplyFit& row : rows) {
         const study::Constants& constants = row.constants;
         check(row.vdd_v, "VDD", row.vdd_v);
+        check(constants.c0_s, "C0", row.vdd_v);
         check(constants.c1_s_per_mm2, "C1", row.vdd_v);
         check(constants.c2_s_um_per_mm, "C2", row.vdd_v);
         check(constants.c3_s_per_mm_um, "C3", row.vdd_v);
-        check(constants.c0_s, "C0", row.vdd_v);
-        check(constants.wopt_um, "WG,opt", row.vdd_v);
-        out << "| " << two_decimals(row.vdd_v)
-            << " | " << scientific(constants.c1_s_per_mm2)
-            << " | " << scientific(constants.c2_s_um_per_mm)
-            << " | " << scientific(constants.c3_s_per_mm_um)
-            << " | " << scientific(constants.c0_s)
-            << " | " << two_decimals(constants.wopt_um) << " |\n";
+        check(constants.study_wopt_um, "sqrt(C2/C3)", row.vdd_v);
+        check(constants.c1_prime_s_per_mm2, "C1'", row.vdd_v);
+        check(constants.c4_s_um_per_mm2, "C4", row.vdd_v);
+        check(constants.c5_s_per_mm2_um, "C5", row.vdd_v);
+        study << "| " << two_decimals(row.vdd_v)
+              << " | " << scientific(constants.c0_s)
+              << " | " << scientific(constants.c1_s_per_mm2)
+              << " | " << scientific(constants.c2_s_um_per_mm)
+              << " | " << scientific(constants.c3_s_per_mm_um)
+              << " | " << two_decimals(constants.study_wopt_um) << " |\n";
+        ours << "| " << two_decimals(row.vdd_v)
+             << " | " << scientific(constants.c1_prime_s_per_mm2)
+             << " | " << scientific(constants.c4_s_um_per_mm2)
+             << " | " << scientific(constants.c5_s_per_mm2_um) << " |";
+        for (double length : lengths_mm)
+            ours << " " << two_decimals(study::optimum_width(constants, length)) << " |";
+        ours << "\n";
     }
-    return out.str();
+    return "The study's form\n\n" + study.str() + "\nOur form, alpha(WG) = C1' + C4/WG + C5 WG\n\n" + ours.str();
 }
 
-void write_study_table(const std::filesystem::path& markdown, const std::vector<SupplyFit>& rows) {
-    const std::string text = study_table(rows);
+void write_study_table(const std::filesystem::path& markdown, const std::vector<SupplyFit>& rows,
+                       const std::vector<double>& lengths_mm) {
+    const std::string text = study_table(rows, lengths_mm);
     std::ofstream out(markdown);
     if (!out)
         throw Error(markdown.string() + ": cannot write study table");

@@ -14,9 +14,11 @@ struct SupplyFit {
     study::Constants constants;
 };
 
-// Markdown table in the layout of the study's Table 2, rows in the given order.
-std::string study_table(const std::vector<SupplyFit>& rows);
-void write_study_table(const std::filesystem::path& markdown, const std::vector<SupplyFit>& rows);
+// Markdown tables in the layout of the study's Table 2, rows in the given order: the study's
+// form, then ours with WG,opt(L) at each of the given lengths.
+std::string study_table(const std::vector<SupplyFit>& rows, const std::vector<double>& lengths_mm);
+void write_study_table(const std::filesystem::path& markdown, const std::vector<SupplyFit>& rows,
+                       const std::vector<double>& lengths_mm);
 
 // Table 2 of the 0.18 um study, for comparison columns. The numbers are as printed there,
 // and so are their units (see paper_units_note).

@@ -24,6 +24,7 @@
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "spice/cache.hpp"
+#include "spice/stop.hpp"
 
 namespace farwire::spice {
 
@@ -31,6 +32,13 @@ namespace fs = std::filesystem;
 namespace bp = boost::process;
 
 namespace {
+
+// Thrown out of run_one when a stop ends a job; started says whether ngspice had been spawned.
+struct RunStopped {
+    bool started = false;
+};
+
+enum class Outcome { not_started, finished, failed, killed };
 
 struct Failure {
     std::size_t index = 0;
@@ -206,15 +214,27 @@ Result run_one(const Job& job, const fs::path& folder, const fs::path& ngspice, 
     }
 
     // ngspice
+    if (stop_requested()) {
+        throw RunStopped{false};
+    }
     bp::environment environment = boost::this_process::environment();
     environment["OMP_NUM_THREADS"] = "1";
     for (const auto& [name, value] : job.env) {
         environment[name] = value;
     }
+    ChildSlot slot;
     bp::child child(ngspice, "-b", "deck.sp", bp::start_dir = folder, bp::std_in < bp::null,
                     (bp::std_out & bp::std_err) > log, environment);
+    slot.hold(child.id());
+    slot.wait();
     child.wait();
     const int status = child.native_exit_code();
+
+    // A run that ends after a stop is discarded even when it exited cleanly, since a
+    // SIGINT from the terminal reaches ngspice directly and may have cut it short.
+    if (stop_requested()) {
+        throw RunStopped{true};
+    }
     if (WIFSIGNALED(status)) {
         throw Error(deck.string() + ": ngspice killed by signal " + std::to_string(WTERMSIG(status)));
     }
@@ -225,6 +245,27 @@ Result run_one(const Job& job, const fs::path& folder, const fs::path& ngspice, 
     Measures values = parse_measures(read_text(log), job.expected, deck.string());
     cache.store(key, values);
     return Result{values, false};
+}
+
+std::string counted(std::size_t count, const std::string& one, const std::string& many) {
+    return std::to_string(count) + " " + (count == 1 ? one : many);
+}
+
+Stopped stopped_error(const std::vector<Outcome>& outcomes) {
+    std::size_t killed = 0, not_started = 0, finished = 0, failed = 0;
+    for (const Outcome outcome : outcomes) {
+        killed += outcome == Outcome::killed ? 1 : 0;
+        not_started += outcome == Outcome::not_started ? 1 : 0;
+        finished += outcome == Outcome::finished ? 1 : 0;
+        failed += outcome == Outcome::failed ? 1 : 0;
+    }
+    std::string detail = counted(killed, "ngspice run", "ngspice runs") + " killed, " +
+                         std::to_string(not_started) + " not started, " + std::to_string(finished) +
+                         " finished and cached";
+    if (failed > 0) {
+        detail += ", " + std::to_string(failed) + " failed";
+    }
+    return Stopped(stop_signal(), detail);
 }
 
 }  // namespace
@@ -248,6 +289,9 @@ std::vector<Result> run_jobs(const std::vector<Job>& jobs, const PoolOptions& op
         throw Error("pool: run_root and cache_dir must be set");
     }
     check_names(jobs);
+    if (stop_requested()) {
+        throw stopped_error(std::vector<Outcome>(jobs.size(), Outcome::not_started));
+    }
     if (jobs.empty()) {
         return {};
     }
@@ -258,6 +302,7 @@ std::vector<Result> run_jobs(const std::vector<Job>& jobs, const PoolOptions& op
 
     const Cache cache(options.cache_dir);
     std::vector<Result> results(jobs.size());
+    std::vector<Outcome> outcomes(jobs.size(), Outcome::not_started);
     std::vector<Failure> failures;
     std::mutex failures_mutex;
     Progress progress(jobs.size(), options.progress);
@@ -266,12 +311,19 @@ std::vector<Result> run_jobs(const std::vector<Job>& jobs, const PoolOptions& op
         boost::asio::thread_pool pool(workers);
         for (std::size_t index = 0; index < jobs.size(); ++index) {
             boost::asio::post(pool, [&, index] {
+                if (stop_requested()) {
+                    return;
+                }
                 const Job& job = jobs[index];
                 const fs::path folder = options.run_root / job.name;
                 try {
                     results[index] = run_one(job, folder, ngspice, cache);
+                    outcomes[index] = Outcome::finished;
                     progress.finished(results[index].cached, false);
+                } catch (const RunStopped& stopped) {
+                    outcomes[index] = stopped.started ? Outcome::killed : Outcome::not_started;
                 } catch (const std::exception& failure) {
+                    outcomes[index] = Outcome::failed;
                     {
                         std::lock_guard<std::mutex> lock(failures_mutex);
                         failures.push_back({index, folder, failure.what(), first_error_line(folder / "ngspice.log")});
@@ -284,6 +336,9 @@ std::vector<Result> run_jobs(const std::vector<Job>& jobs, const PoolOptions& op
     }
     progress.close();
 
+    if (stop_requested()) {
+        throw stopped_error(outcomes);
+    }
     if (!failures.empty()) {
         std::sort(failures.begin(), failures.end(),
                   [](const Failure& a, const Failure& b) { return a.index < b.index; });

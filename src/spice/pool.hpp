@@ -6,6 +6,7 @@
 #include <vector>
 
 #include "spice/measure.hpp"
+#include "spice/stop.hpp"
 
 namespace farwire::spice {
 
@@ -38,6 +39,9 @@ int available_cores();
 // Results come back in job order. A failed run, a failed meas or a missing value throws
 // an Error naming the deck, after the other jobs have finished; nothing failed is cached.
 // The cache key also covers job.env and the ngspice binary.
+// Once a stop is requested (install_stop_handlers), running ngspice processes are killed,
+// queued jobs do not start, and Stopped is thrown with the counts; only runs that finished
+// before the stop are cached.
 std::vector<Result> run_jobs(const std::vector<Job>& jobs, const PoolOptions& options);
 
 }  // namespace farwire::spice

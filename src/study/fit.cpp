@@ -59,9 +59,9 @@ Groups group_by_width(const std::vector<Point>& points, const std::string& load)
         groups[point.width_um].push_back(point);
     }
 
-    if (groups.size() < 2)
+    if (groups.size() < 3)
         throw Error(load + " load: " + std::to_string(groups.size()) +
-                    " width(s), the fit needs at least two");
+                    " width(s), the fit needs at least three");
 
     for (auto& [width, group] : groups) {
         std::sort(group.begin(), group.end(), by_length);
@@ -154,21 +154,69 @@ Constants fit(const std::vector<Point>& comb, const std::vector<Point>& serpenti
     check_finite(constants.c0_s, "C0");
     check_finite(constants.c3_s_per_mm_um, "C3");
 
-    constants.wopt_um = optimum_width(constants.c2_s_um_per_mm, constants.c3_s_per_mm_um);
+    // C1', C4 and C5 from alpha against width
+    const auto widths = static_cast<Eigen::Index>(constants.widths_um.size());
+    Eigen::MatrixXd design(widths, 3);
+    Eigen::VectorXd alpha(widths);
+    for (Eigen::Index row = 0; row < widths; ++row) {
+        const double width = constants.widths_um[static_cast<std::size_t>(row)];
+        design(row, 0) = 1;
+        design(row, 1) = 1 / width;
+        design(row, 2) = width;
+        alpha(row) = constants.alpha[static_cast<std::size_t>(row)];
+    }
+    const Eigen::VectorXd terms = design.colPivHouseholderQr().solve(alpha);
+    constants.c1_prime_s_per_mm2 = terms(0);
+    constants.c4_s_um_per_mm2 = terms(1);
+    constants.c5_s_per_mm2_um = terms(2);
+    check_finite(constants.c1_prime_s_per_mm2, "C1'");
+    check_finite(constants.c4_s_um_per_mm2, "C4");
+    check_finite(constants.c5_s_per_mm2_um, "C5");
+
+    constants.study_wopt_um = study_optimum_width(constants.c2_s_um_per_mm, constants.c3_s_per_mm_um);
     return constants;
 }
 
-double model_tau(const Constants& constants, double width_um, double length_mm) {
+namespace {
+
+void check_operands(double width_um, double length_mm) {
     if (!std::isfinite(width_um) || width_um <= 0)
         throw Error("study model: width " + number(width_um) + " um is not a positive number");
     if (!std::isfinite(length_mm))
         throw Error("study model: length " + number(length_mm) + " mm is not a finite number");
+}
+
+}  // namespace
+
+double model_tau(const Constants& constants, double width_um, double length_mm) {
+    check_operands(width_um, length_mm);
+    const double alpha = constants.c1_prime_s_per_mm2 + constants.c4_s_um_per_mm2 / width_um +
+                         constants.c5_s_per_mm2_um * width_um;
+    return constants.c0_s + alpha * length_mm * length_mm +
+           constants.c2_s_um_per_mm * length_mm / width_um +
+           constants.c3_s_per_mm_um * length_mm * width_um;
+}
+
+double optimum_width(const Constants& constants, double length_mm) {
+    if (!std::isfinite(length_mm) || length_mm <= 0)
+        throw Error("study model: length " + number(length_mm) + " mm is not a positive number");
+    const double falling = constants.c2_s_um_per_mm + constants.c4_s_um_per_mm2 * length_mm;
+    const double rising = constants.c3_s_per_mm_um + constants.c5_s_per_mm2_um * length_mm;
+    if (!std::isfinite(falling) || !std::isfinite(rising) || falling <= 0 || rising <= 0)
+        throw Error("study model: at L = " + number(length_mm) + " mm, C2 + C4 L = " + number(falling) +
+                    " s um/mm and C3 + C5 L = " + number(rising) +
+                    " s/(mm um) must both be positive for a minimum in WG");
+    return std::sqrt(falling / rising);
+}
+
+double study_model_tau(const Constants& constants, double width_um, double length_mm) {
+    check_operands(width_um, length_mm);
     return constants.c0_s + constants.c1_s_per_mm2 * length_mm * length_mm +
            constants.c2_s_um_per_mm * length_mm / width_um +
            constants.c3_s_per_mm_um * length_mm * width_um;
 }
 
-double optimum_width(double c2, double c3) {
+double study_optimum_width(double c2, double c3) {
     if (!std::isfinite(c2) || !std::isfinite(c3) || c2 <= 0 || c3 <= 0)
         throw Error("study fit: C2 = " + number(c2) + " s um/mm and C3 = " + number(c3) +
                     " s/(mm um) must both be positive for WG,opt = sqrt(C2/C3)");

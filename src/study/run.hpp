@@ -20,12 +20,16 @@ struct Check {
     double model_s = 0;
     double error_pct = 0;           // signed, model against simulated
     double error_of_bound = 0;
+    double study_model_s = 0;       // the study's form at the same point, reported only
+    double study_error_pct = 0;
 };
 
 struct SweepCheck {
     double length_mm = 0;
     SweepMinimum minimum;
-    double wopt_error_pct = 0;      // signed, WG,opt against the sweep minimum
+    double wopt_um = 0;             // WG,opt(L)
+    double wopt_error_pct = 0;      // signed, WG,opt(L) against the sweep minimum
+    double study_wopt_error_pct = 0;  // signed, sqrt(C2/C3) against the sweep minimum, reported only
 };
 
 struct StudyResult {
@@ -38,6 +42,8 @@ struct StudyResult {
     std::vector<SweepCheck> sweeps;
     double fit_error_of_bound = 0;  // worst over checks
     double wopt_error_pct = 0;      // worst |error| over sweeps
+    double study_fit_error_of_bound = 0;  // the study's form, reported only
+    double study_wopt_error_pct = 0;
     double c1_hand_s_per_mm2 = 0;   // 0.4 R'C' of the extracted line
     double c1_hand_error_pct = 0;   // fitted C1 against it, signed
     int runs = 0;
@@ -66,7 +72,11 @@ StudyResult evaluate(const Kit& kit, const Corner& corner, const std::vector<spi
 StudyResult run_study(const Kit& kit, const wire::PerLength& line, const Corner& corner,
                       const StudyOptions& options);
 
-// points.csv, checks.csv, constants.toml, table.md, the plots and study.md into out_dir.
+// points.csv, checks.csv, constants.toml, table.md and the plots into out_dir.
 void write_study(const StudyResult& result, const Kit& kit, const std::filesystem::path& out_dir);
+
+// Constants, figures, sweeps and checks back from constants.toml and checks.csv of a study
+// folder (no points). A missing file, key or field is an Error naming the file and line.
+StudyResult read_study(const std::filesystem::path& dir);
 
 }  // namespace farwire::study

@@ -15,6 +15,7 @@
 #include <toml++/toml.hpp>
 
 #include "common/error.hpp"
+#include "spice/stop.hpp"
 
 namespace farwire::wire {
 
@@ -439,7 +440,12 @@ Extraction extract_line(const Wire& wire, const fs::path& work_dir, double lengt
             << quoted(magic.string()) << " -dnull -noconsole -rcfile "
             << quoted(fs::absolute(wire.magicrc).string()) << ' '
             << quoted(fs::absolute(script).string()) << " </dev/null >magic.log 2>&1";
-    const int status = std::system(command.str().c_str());
+    // std::system would ignore SIGINT while Magic runs and leave Magic running on SIGTERM.
+    const int status = spice::run_shell(command.str());
+    if (spice::stop_requested()) {
+        throw spice::Stopped(spice::stop_signal(),
+                             "Magic run in " + folder.string() + " stopped, extraction not read");
+    }
     if (status == -1 || !WIFEXITED(status) || WEXITSTATUS(status) != 0) {
         // The shell in between reports a crash of Magic as exit code 128 + signal.
         std::string how = "did not finish";

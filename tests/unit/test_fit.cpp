@@ -22,9 +22,15 @@ namespace {
 using farwire::test::error_of;
 
 constexpr double c0 = 20e-12;
-constexpr double c1 = 30e-12;
+constexpr double c1 = 30e-12;       // C1'
 constexpr double c2 = 400e-12;
 constexpr double c3 = 3e-12;
+constexpr double c4 = -1.5e-12;
+constexpr double c5 = -0.2e-12;
+
+double alpha_of(double width, double c4_s = c4, double c5_s = c5) {
+    return c1 + c4_s / width + c5_s * width;
+}
 
 const std::filesystem::path cases = std::filesystem::path(FARWIRE_TEST_CASES) / "study";
 
@@ -36,13 +42,21 @@ std::vector<Point> comb_points(const std::vector<double>& widths, double c0_s = 
     return points;
 }
 
-std::vector<Point> serpentine_points(const std::vector<double>& widths, double c3_s = c3) {
+std::vector<Point> serpentine_points(const std::vector<double>& widths, double c3_s = c3, double c4_s = c4,
+                                     double c5_s = c5) {
     std::vector<Point> points;
     for (double width : widths)
         for (double length : {1.0, 2.5, 4.0})
             points.push_back({width, length,
-                              c0 + c1 * length * length + c2 * length / width + c3_s * length * width});
+                              c0 + alpha_of(width, c4_s, c5_s) * length * length + c2 * length / width +
+                                  c3_s * length * width});
     return points;
+}
+
+double mean_alpha(const std::vector<double>& widths) {
+    double sum = 0;
+    for (double width : widths) sum += alpha_of(width);
+    return sum / static_cast<double>(widths.size());
 }
 
 bool contains(const std::string& text, const std::string& part) {
@@ -55,10 +69,13 @@ void expect_relative(double value, double expected) {
 
 void expect_known(const Constants& constants) {
     expect_relative(constants.c0_s, c0);
-    expect_relative(constants.c1_s_per_mm2, c1);
+    expect_relative(constants.c1_prime_s_per_mm2, c1);
     expect_relative(constants.c2_s_um_per_mm, c2);
     expect_relative(constants.c3_s_per_mm_um, c3);
-    expect_relative(constants.wopt_um, std::sqrt(400.0 / 3.0));
+    expect_relative(constants.c4_s_um_per_mm2, c4);
+    expect_relative(constants.c5_s_per_mm2_um, c5);
+    expect_relative(constants.c1_s_per_mm2, mean_alpha(constants.widths_um));
+    expect_relative(constants.study_wopt_um, std::sqrt(400.0 / 3.0));
 }
 
 const std::vector<double> ascending = {4, 8, 12, 16, 20};
@@ -77,7 +94,7 @@ TEST(StudyFit, RecoversKnownConstants) {
     ASSERT_EQ(constants.alpha.size(), 5u);
     for (std::size_t i = 0; i < ascending.size(); ++i) {
         expect_relative(constants.comb_slopes[i], c2 / ascending[i]);
-        expect_relative(constants.alpha[i], c1);
+        expect_relative(constants.alpha[i], alpha_of(ascending[i]));
         expect_relative(constants.beta[i], c2 / ascending[i] + c3 * ascending[i]);
         expect_relative(constants.gamma[i], c0);
     }
@@ -95,7 +112,10 @@ TEST(StudyFit, WidthOrderGivesIdenticalConstants) {
     EXPECT_EQ(up.c1_s_per_mm2, down.c1_s_per_mm2);
     EXPECT_EQ(up.c2_s_um_per_mm, down.c2_s_um_per_mm);
     EXPECT_EQ(up.c3_s_per_mm_um, down.c3_s_per_mm_um);
-    EXPECT_EQ(up.wopt_um, down.wopt_um);
+    EXPECT_EQ(up.c1_prime_s_per_mm2, down.c1_prime_s_per_mm2);
+    EXPECT_EQ(up.c4_s_um_per_mm2, down.c4_s_um_per_mm2);
+    EXPECT_EQ(up.c5_s_per_mm2_um, down.c5_s_per_mm2_um);
+    EXPECT_EQ(up.study_wopt_um, down.study_wopt_um);
     EXPECT_EQ(up.widths_um, down.widths_um);
     EXPECT_EQ(up.alpha, down.alpha);
     EXPECT_EQ(up.beta, down.beta);
@@ -104,23 +124,80 @@ TEST(StudyFit, WidthOrderGivesIdenticalConstants) {
 TEST(StudyFit, ModelAndOptimum) {
     const Constants constants = farwire::study::fit(comb_points(ascending), serpentine_points(ascending));
     expect_relative(farwire::study::model_tau(constants, 10, 2),
-                    c0 + c1 * 4 + c2 * 2 / 10 + c3 * 2 * 10);
-    EXPECT_DOUBLE_EQ(farwire::study::optimum_width(400, 3), std::sqrt(400.0 / 3.0));
+                    c0 + alpha_of(10) * 4 + c2 * 2 / 10 + c3 * 2 * 10);
+    expect_relative(farwire::study::study_model_tau(constants, 10, 2),
+                    c0 + mean_alpha(ascending) * 4 + c2 * 2 / 10 + c3 * 2 * 10);
+    expect_relative(farwire::study::optimum_width(constants, 2), std::sqrt((c2 + 2 * c4) / (c3 + 2 * c5)));
+    EXPECT_DOUBLE_EQ(farwire::study::study_optimum_width(400, 3), std::sqrt(400.0 / 3.0));
+
+    // the model's slope in WG vanishes at WG,opt(L)
+    for (double length : {0.96, 1.44, 2.4, 2.88}) {
+        const double optimum = farwire::study::optimum_width(constants, length);
+        const double step = 1e-4 * optimum;
+        const double left = farwire::study::model_tau(constants, optimum - step, length);
+        const double middle = farwire::study::model_tau(constants, optimum, length);
+        const double right = farwire::study::model_tau(constants, optimum + step, length);
+        EXPECT_LT(middle, left) << length;
+        EXPECT_LT(middle, right) << length;
+    }
 
     EXPECT_TRUE(contains(error_of([&] { farwire::study::model_tau(constants, 0, 2); }), "width"));
     EXPECT_TRUE(contains(error_of([&] { farwire::study::model_tau(constants, 10, NAN); }), "length"));
+    EXPECT_TRUE(contains(error_of([&] { farwire::study::optimum_width(constants, 0); }), "not a positive number"));
+}
+
+TEST(StudyFit, WithoutWidthTermsTheOptimumIsTheStudys) {
+    const Constants constants =
+        farwire::study::fit(comb_points(ascending), serpentine_points(ascending, c3, 0, 0));
+    EXPECT_NEAR(constants.c4_s_um_per_mm2, 0, 1e-9 * c1);
+    EXPECT_NEAR(constants.c5_s_per_mm2_um, 0, 1e-9 * c1);
+    expect_relative(constants.c1_prime_s_per_mm2, c1);
+    expect_relative(constants.c1_s_per_mm2, c1);
+    for (double length : {0.5, 1.44, 2.4, 10.0})
+        EXPECT_NEAR(farwire::study::optimum_width(constants, length), std::sqrt(400.0 / 3.0), 1e-6) << length;
+}
+
+// The sky130A constants at 1.62 V as farwire study prints them, at L = 2.40 mm:
+//   C2 + C4 L = 4.16e-10 - 1.12e-12 x 2.40 = 4.16e-10 - 2.688e-12 = 4.13312e-10 s um/mm
+//   C3 + C5 L = 3.03e-12 - 1.95e-13 x 2.40 = 3.03e-12 - 4.68e-13  = 2.562e-12 s/(mm um)
+//   ratio 413.312 / 2.562 = 161.32 um^2, so WG,opt(2.40 mm) = 12.70 um
+// against sqrt(C2/C3) = sqrt(416 / 3.03) = sqrt(137.29) = 11.72 um for the study's form.
+TEST(StudyFit, OptimumAtOneLengthByHand) {
+    Constants printed;
+    printed.c2_s_um_per_mm = 4.16e-10;
+    printed.c3_s_per_mm_um = 3.03e-12;
+    printed.c4_s_um_per_mm2 = -1.12e-12;
+    printed.c5_s_per_mm2_um = -1.95e-13;
+    EXPECT_NEAR(farwire::study::optimum_width(printed, 2.40), 12.70, 0.001 * 12.70);
+    EXPECT_NEAR(farwire::study::study_optimum_width(4.16e-10, 3.03e-12), 11.72, 0.001 * 11.72);
+}
+
+TEST(StudyFit, NoMinimumInWidthFails) {
+    Constants constants;
+    constants.c2_s_um_per_mm = 400e-12;
+    constants.c3_s_per_mm_um = 3e-12;
+    constants.c5_s_per_mm2_um = -1e-12;
+    // C3 + C5 L changes sign at 3 mm
+    EXPECT_GT(farwire::study::optimum_width(constants, 2.99), 0);
+    EXPECT_TRUE(contains(error_of([&] { farwire::study::optimum_width(constants, 3.01); }),
+                         "must both be positive for a minimum in WG"));
+    constants.c5_s_per_mm2_um = 0;
+    constants.c4_s_um_per_mm2 = -200e-12;
+    EXPECT_GT(farwire::study::optimum_width(constants, 1.99), 0);
+    EXPECT_TRUE(contains(error_of([&] { farwire::study::optimum_width(constants, 2.01); }),
+                         "C2 + C4 L"));
 }
 
 // Count limits
 
-TEST(StudyFit, TwoWidthsFitOneFails) {
-    const Constants two = farwire::study::fit(comb_points({6, 14}), serpentine_points({14, 6}));
-    expect_known(two);
+TEST(StudyFit, ThreeWidthsFitTwoFail) {
+    const Constants three = farwire::study::fit(comb_points({6, 14, 22}), serpentine_points({22, 14, 6}));
+    expect_known(three);
 
-    EXPECT_TRUE(contains(error_of([] { farwire::study::fit(comb_points({6}), serpentine_points({6, 14})); }),
-                         "comb load: 1 width(s), the fit needs at least two"));
-    EXPECT_TRUE(contains(error_of([] { farwire::study::fit(comb_points({6, 14}), serpentine_points({6})); }),
-                         "serpentine load: 1 width(s)"));
+    EXPECT_TRUE(contains(error_of([] { farwire::study::fit(comb_points({6, 14}), serpentine_points({6, 14, 22})); }),
+                         "comb load: 2 width(s), the fit needs at least three"));
+    EXPECT_TRUE(contains(error_of([] { farwire::study::fit(comb_points({6, 14, 22}), serpentine_points({6, 14})); }),
+                         "serpentine load: 2 width(s)"));
     EXPECT_TRUE(contains(error_of([] { farwire::study::fit({}, {}); }), "0 width(s)"));
 }
 
@@ -181,9 +258,9 @@ TEST(StudyFit, BadWidthOrLengthFails) {
 }
 
 TEST(StudyFit, MismatchedWidthsFail) {
-    EXPECT_TRUE(contains(error_of([] { farwire::study::fit(comb_points({4, 8, 12}), serpentine_points({4, 8})); }),
+    EXPECT_TRUE(contains(error_of([] { farwire::study::fit(comb_points({4, 8, 12, 16}), serpentine_points({4, 8, 16})); }),
                          "WG = 12 um has comb points but no serpentine points"));
-    EXPECT_TRUE(contains(error_of([] { farwire::study::fit(comb_points({4, 8}), serpentine_points({4, 8, 12})); }),
+    EXPECT_TRUE(contains(error_of([] { farwire::study::fit(comb_points({4, 8, 16}), serpentine_points({4, 8, 12, 16})); }),
                          "WG = 12 um has serpentine points but no comb points"));
 }
 
@@ -192,9 +269,9 @@ TEST(StudyFit, MismatchedWidthsFail) {
 TEST(StudyFit, C3JustPositiveFitsJustNegativeFails) {
     const Constants small = farwire::study::fit(comb_points(ascending), serpentine_points(ascending, 1e-16));
     EXPECT_NEAR(small.c3_s_per_mm_um, 1e-16, 1e-22);
-    EXPECT_GT(small.wopt_um, 0);
+    EXPECT_GT(small.study_wopt_um, 0);
 
-    // An exact zero leaves C3 at rounding noise of either sign, so optimum_width covers zero.
+    // An exact zero leaves C3 at rounding noise of either sign, so study_optimum_width covers zero.
     EXPECT_TRUE(contains(error_of([] { farwire::study::fit(comb_points(ascending), serpentine_points(ascending, -1e-16)); }),
                          "must both be positive"));
 }
@@ -205,10 +282,10 @@ TEST(StudyFit, C2NotPositiveFails) {
 }
 
 TEST(StudyFit, OptimumWidthLimits) {
-    EXPECT_GT(farwire::study::optimum_width(1e-300, 1), 0);
-    EXPECT_GT(farwire::study::optimum_width(1, 1e-300), 0);
+    EXPECT_GT(farwire::study::study_optimum_width(1e-300, 1), 0);
+    EXPECT_GT(farwire::study::study_optimum_width(1, 1e-300), 0);
     for (auto [c2_s, c3_s] : std::vector<std::pair<double, double>>{{0, 1}, {1, 0}, {-1, 1}, {1, -1}, {NAN, 1}, {1, INFINITY}})
-        EXPECT_TRUE(contains(error_of([&] { farwire::study::optimum_width(c2_s, c3_s); }), "must both be positive"));
+        EXPECT_TRUE(contains(error_of([&] { farwire::study::study_optimum_width(c2_s, c3_s); }), "must both be positive"));
 }
 
 // Point files

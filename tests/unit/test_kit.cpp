@@ -33,6 +33,15 @@ TEST(Kit, LoadsSky130A) {
     EXPECT_NE(kit.models("tt").front().find("/sky130A/libs.tech/combined/sky130.lib.spice tt"), std::string::npos);
 }
 
+TEST(Kit, SweepOnlyAtHeldOutLengths) {
+    Kit kit = load_kit("sky130A", root);
+    EXPECT_EQ(kit.study.sweep_lengths_mm, (std::vector<double>{1.44, 2.40}));
+
+    std::string message = error_of([] { load_kit_file(cases / "kit" / "sweep_at_fit_length.toml"); });
+    EXPECT_NE(message.find("sweep_at_fit_length.toml:48"), std::string::npos) << message;
+    EXPECT_NE(message.find("sweep length 2.88 mm is not a held-out length"), std::string::npos) << message;
+}
+
 TEST(Kit, UnknownKitNameFails) {
     std::string message = error_of([] { load_kit("nokit", root); });
     EXPECT_NE(message.find("unknown kit 'nokit'"), std::string::npos) << message;

@@ -12,6 +12,8 @@
 #include <filesystem>
 #include <fstream>
 #include <functional>
+#include <iomanip>
+#include <set>
 #include <sstream>
 #include <unistd.h>
 
@@ -45,7 +47,10 @@ Constants row_constants() {
     constants.c2_s_um_per_mm = 4.0e-10;
     constants.c3_s_per_mm_um = 2.994e-12;
     constants.c0_s = 2.0e-11;
-    constants.wopt_um = 11.547;
+    constants.study_wopt_um = 11.547;
+    constants.c1_prime_s_per_mm2 = 3.46e-11;
+    constants.c4_s_um_per_mm2 = -1.12e-12;
+    constants.c5_s_per_mm2_um = -1.95e-13;
     return constants;
 }
 
@@ -91,7 +96,10 @@ Constants model_constants() {
     constants.c1_s_per_mm2 = 30e-12;
     constants.c2_s_um_per_mm = 400e-12;
     constants.c3_s_per_mm_um = 3e-12;
-    constants.wopt_um = std::sqrt(400.0 / 3.0);
+    constants.study_wopt_um = std::sqrt(400.0 / 3.0);
+    constants.c1_prime_s_per_mm2 = 32e-12;
+    constants.c4_s_um_per_mm2 = -1e-12;
+    constants.c5_s_per_mm2_um = -0.2e-12;
     return constants;
 }
 
@@ -99,16 +107,26 @@ Constants model_constants() {
 
 // Study table
 
+const std::vector<double> held_out = {1.44, 2.40};
+
+// WG,opt(1.44 mm) at C3 = 2.994e-12: sqrt((4e-10 - 1.6128e-12) / (2.994e-12 - 2.808e-13)) = 12.12 um
 TEST(ReportTable, UnitsAndDigits) {
     Constants low = row_constants();
-    low.c3_s_per_mm_um = -1.234e-12;
-    const std::string table = farwire::report::study_table({{1.8, row_constants()}, {1.62, low}});
+    low.c3_s_per_mm_um = 2.5e-12;
+    low.study_wopt_um = 12.649;
+    const std::string table = farwire::report::study_table({{1.8, row_constants()}, {1.62, low}}, held_out);
 
     EXPECT_EQ(table,
-              "| VDD (V) | C1 (s/mm^2) | C2 (s um/mm) | C3 (s/(mm um)) | C0 (s) | WG,opt (um) |\n"
+              "The study's form\n\n"
+              "| VDD (V) | C0 (s) | C1 (s/mm^2) | C2 (s um/mm) | C3 (s/(mm um)) | sqrt(C2/C3) (um) |\n"
               "|---:|---:|---:|---:|---:|---:|\n"
-              "| 1.80 | 3.61e-11 | 4.00e-10 | 2.99e-12 | 2.00e-11 | 11.55 |\n"
-              "| 1.62 | 3.61e-11 | 4.00e-10 | -1.23e-12 | 2.00e-11 | 11.55 |\n");
+              "| 1.80 | 2.00e-11 | 3.61e-11 | 4.00e-10 | 2.99e-12 | 11.55 |\n"
+              "| 1.62 | 2.00e-11 | 3.61e-11 | 4.00e-10 | 2.50e-12 | 12.65 |\n"
+              "\nOur form, alpha(WG) = C1' + C4/WG + C5 WG\n\n"
+              "| VDD (V) | C1' (s/mm^2) | C4 (s um/mm^2) | C5 (s/(mm^2 um)) | WG,opt(1.44 mm) (um) | WG,opt(2.40 mm) (um) |\n"
+              "|---:|---:|---:|---:|---:|---:|\n"
+              "| 1.80 | 3.46e-11 | -1.12e-12 | -1.95e-13 | 12.12 | 12.54 |\n"
+              "| 1.62 | 3.46e-11 | -1.12e-12 | -1.95e-13 | 13.40 | 13.98 |\n");
 }
 
 TEST(ReportTable, ScientificRounding) {
@@ -120,25 +138,30 @@ TEST(ReportTable, ScientificRounding) {
 }
 
 TEST(ReportTable, MissingValuesFail) {
-    EXPECT_TRUE(contains(error_of([] { farwire::report::study_table({}); }), "no supplies"));
+    EXPECT_TRUE(contains(error_of([] { farwire::report::study_table({}, held_out); }), "no supplies"));
+    EXPECT_TRUE(contains(error_of([] { farwire::report::study_table({{1.8, row_constants()}}, {}); }), "no lengths"));
 
     Constants broken = row_constants();
     broken.c2_s_um_per_mm = NAN;
-    EXPECT_TRUE(contains(error_of([&] { farwire::report::study_table({{1.8, row_constants()}, {1.98, broken}}); }),
+    EXPECT_TRUE(contains(error_of([&] { farwire::report::study_table({{1.8, row_constants()}, {1.98, broken}}, held_out); }),
                          "C2 at VDD = 1.98 V is not a finite number"));
 
     broken = row_constants();
-    broken.wopt_um = INFINITY;
-    EXPECT_TRUE(contains(error_of([&] { farwire::report::study_table({{1.8, broken}}); }), "WG,opt"));
+    broken.study_wopt_um = INFINITY;
+    EXPECT_TRUE(contains(error_of([&] { farwire::report::study_table({{1.8, broken}}, held_out); }), "sqrt(C2/C3)"));
+
+    broken = row_constants();
+    broken.c5_s_per_mm2_um = NAN;
+    EXPECT_TRUE(contains(error_of([&] { farwire::report::study_table({{1.8, broken}}, held_out); }), "C5"));
 }
 
 TEST(ReportTable, WritesFile) {
     Folder folder("table");
     const std::vector<SupplyFit> rows = {{1.8, row_constants()}};
-    farwire::report::write_study_table(folder.path / "study.md", rows);
-    EXPECT_EQ(read_all(folder.path / "study.md"), farwire::report::study_table(rows));
+    farwire::report::write_study_table(folder.path / "study.md", rows, held_out);
+    EXPECT_EQ(read_all(folder.path / "study.md"), farwire::report::study_table(rows, held_out));
 
-    EXPECT_TRUE(contains(error_of([&] { farwire::report::write_study_table(folder.path / "absent" / "study.md", rows); }),
+    EXPECT_TRUE(contains(error_of([&] { farwire::report::write_study_table(folder.path / "absent" / "study.md", rows, held_out); }),
                          "cannot write study table"));
 }
 
@@ -171,12 +194,44 @@ TEST(ReportPlot, WritesPngs) {
         EXPECT_TRUE(std::filesystem::exists(folder.path / (std::string(name) + ".gp")));
     }
 
-    // three measured blocks and three model blocks
+    // a measured and a model block a curve, then WG,opt(L) on each curve against WG
     const std::string data = read_all(folder.path / "width.dat");
     EXPECT_TRUE(contains(data, "# L = 2.5 mm measured\n4 "));
     EXPECT_TRUE(contains(data, "# L = 2.5 mm model\n"));
+    const double optimum = farwire::study::optimum_width(constants, 2.5);
+    std::ostringstream marker;
+    marker << std::setprecision(10) << "# L = 2.5 mm WG,opt(L)\n" << optimum << ' '
+           << farwire::study::model_tau(constants, optimum, 2.5) * 1e12 << '\n';
+    EXPECT_TRUE(contains(data, marker.str())) << data;
     EXPECT_TRUE(contains(read_all(folder.path / "length.dat"), "# WG = 30 um model\n"));
-    EXPECT_TRUE(contains(read_all(folder.path / "width.gp"), " index 5 with lines lc 3 notitle\n"));
+    EXPECT_FALSE(contains(read_all(folder.path / "length.dat"), "WG,opt(L)"));
+
+    const std::string script = read_all(folder.path / "width.gp");
+    EXPECT_TRUE(contains(script, " index 3 with lines lc rgb '#d62728' notitle")) << script;
+    EXPECT_TRUE(contains(script, " index 7 with points pt 6 ps 2.5 lw 2 lc rgb '#d62728' notitle")) << script;
+    EXPECT_TRUE(contains(script, "title 'WG,opt(L)'")) << script;
+}
+
+// Every series its own colour, past the twelve of the palette too
+TEST(ReportPlot, EverySeriesItsOwnColour) {
+    Folder folder("plot-colours");
+    const Constants constants = model_constants();
+    std::vector<Point> points;
+    for (int width = 1; width <= 30; ++width)
+        for (double length : {1.0, 2.0, 3.0})
+            points.push_back({double(width), length, farwire::study::model_tau(constants, width, length)});
+    farwire::report::plot_tau_vs_length(points, constants, folder.path / "length.png", "30 widths");
+
+    const std::string script = read_all(folder.path / "length.gp");
+    std::set<std::string> colours;
+    std::size_t at = 0, curves = 0;
+    while ((at = script.find("with points pt 7 lc rgb '", at)) != std::string::npos) {
+        at += std::strlen("with points pt 7 lc rgb '");
+        colours.insert(script.substr(at, 7));
+        ++curves;
+    }
+    EXPECT_EQ(curves, 30u);
+    EXPECT_EQ(colours.size(), 30u);
 }
 
 TEST(ReportPlot, QuoteInTitleAndFolder) {
