@@ -1,5 +1,5 @@
 * farwire ring oscillator, ${stages} stages of ${driver} into the ${load} line
-.include corner.spice
+${corner}
 .option reltol=1e-4
 .param lenmm=${first_length_mm}
 .param rline={lenmm*${r_ohm_per_mm}} cline={lenmm*${c_farad_per_mm}}

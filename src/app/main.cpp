@@ -1,8 +1,11 @@
+#include <sys/resource.h>
 #include <unistd.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <iostream>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -11,7 +14,11 @@
 
 #include "common/error.hpp"
 #include "common/text.hpp"
+#include "char/characterise.hpp"
 #include "kit/kit.hpp"
+#include "liberty/reader.hpp"
+#include "liberty/writer.hpp"
+#include "report/liberty_report.hpp"
 #include "report/study_report.hpp"
 #include "spice/pool.hpp"
 #include "study/run.hpp"
@@ -30,11 +37,17 @@ const char* usage =
     "  study   --kit KIT --corner NAME [--header F]   the ring-oscillator study at one corner\n"
     "  ladder  --kit KIT [--wire F]                   the serpentine ladder against a uniform RC line\n"
     "  all     RUNLIST                                 every stage of a run list (runs/ci.toml)\n"
+    "  char    --kit KIT --corner NAME [--cells A,B] [--name N] [--grid N] [--no-refine]\n"
+    "                                                  Liberty, netlists and Verilog of the kit's drivers and lanes\n"
+    "  sample  --from LIB --cells A,B --out FILE [--run TEXT]  a few cells of a written library\n"
+    "  report-liberty --kit KIT --corner NAME --library DIR --library-run TEXT --from DIR --run TEXT\n"
+    "                 --study DIR --study-run TEXT     the Liberty report of a library and its signoff run\n"
     "  report  --kit KIT --from DIR --run TEXT [--out DIR]\n"
     "                                                  the study report from a signoff run's folder\n";
 
 struct Common {
     fs::path root = fs::current_path();
+    fs::path cache;                     // empty: build/cache
     int jobs = 0;
 };
 
@@ -42,7 +55,7 @@ spice::PoolOptions pool_options(const Common& common, const fs::path& run_root) 
     spice::PoolOptions options;
     options.jobs = common.jobs;
     options.run_root = run_root;
-    options.cache_dir = common.root / "build" / "cache";
+    options.cache_dir = common.cache.empty() ? common.root / "build" / "cache" : common.cache;
     options.progress = isatty(STDERR_FILENO);
     return options;
 }
@@ -132,6 +145,65 @@ int run_study(const Common& common, const Kit& kit, const std::string& corner_na
     return 0;
 }
 
+struct CharRequest {
+    std::string corner;
+    std::string name = "library";
+    std::vector<std::string> cells;     // empty: the whole library
+    fs::path wire;
+    fs::path out;
+    int grid = 0;
+    bool refine = true;
+};
+
+int run_char(const Common& common, const Kit& kit, const CharRequest& request) {
+    const Corner& corner = kit.library_corner(request.corner);
+    const fs::path wire_path = request.wire.empty() ? default_wire_file(common, kit) : request.wire;
+    const auto line = wire::read_wire_file(wire_path);
+    std::vector<std::string> cells = request.cells;
+    if (cells.empty())
+        for (const auto& cell : characterise::library_cells(kit, line)) cells.push_back(cell.name);
+
+    characterise::Options options;
+    options.decks = common.root / "decks";
+    options.out_dir = request.out.empty() ? common.root / "build" / kit.name / request.name : request.out;
+    options.library_name = request.name;
+    options.pool = pool_options(common, options.out_dir / "runs" / corner.name);
+    options.grid_points = request.grid;
+    options.refine = request.refine;
+    const auto result = characterise::characterise(kit, corner, line, cells, options);
+    characterise::write_outputs(kit, corner, line, result, options);
+
+    std::fprintf(stderr, "%s %s %s: %zu cells, %d decks (%d cached), %d transients, slews %.3g to %.3g ns "
+                 "(slowest lane %.3g ns, %s), wrote %s\n",
+                 kit.name.c_str(), request.name.c_str(), corner.name.c_str(), result.cells.size(), result.runs,
+                 result.cached, result.transients, result.ranges.slew_min * 1e9, result.ranges.slew_max * 1e9,
+                 result.ranges.slowest_lane_slew * 1e9, result.ranges.slowest_lane.c_str(),
+                 options.out_dir.string().c_str());
+    std::fprintf(stderr, "  pin capacitances and index ranges: %d decks, %d transients\n", result.range_runs,
+                 result.range_transients);
+    for (const auto& cell : result.cells)
+        std::fprintf(stderr, "  %-28s %2zu x %2zu after %d round(s), %5d transients, worst centre %.0f%% of its bound\n",
+                     cell.name.c_str(), cell.slews, cell.loads, cell.rounds, cell.transients, cell.worst_centre_pct);
+    struct rusage children {};
+    getrusage(RUSAGE_CHILDREN, &children);
+    std::fprintf(stderr, "  ngspice processes %d, CPU %.1f s\n", result.runs - result.cached,
+                 children.ru_utime.tv_sec + children.ru_stime.tv_sec +
+                     1e-6 * (children.ru_utime.tv_usec + children.ru_stime.tv_usec));
+    return 0;
+}
+
+std::vector<std::string> strings(const toml::table& entry, const std::string& key, const fs::path& file) {
+    const toml::array* array = entry.get_as<toml::array>(key);
+    if (!array) throw Error(at_line(file.string(), static_cast<int>(entry.source().begin.line)) + ": no list " + key);
+    std::vector<std::string> out;
+    for (const auto& item : *array) {
+        auto value = item.value<std::string>();
+        if (!value) throw Error(at_line(file.string(), static_cast<int>(item.source().begin.line)) + ": bad entry in " + key);
+        out.push_back(*value);
+    }
+    return out;
+}
+
 int run_all(const Common& common, const fs::path& runlist) {
     toml::table document;
     try {
@@ -141,8 +213,10 @@ int run_all(const Common& common, const fs::path& runlist) {
                     + std::string(error.description()));
     }
     const toml::array* kits = document.get_as<toml::array>("kit");
-    if (!kits || kits->empty()) throw Error(runlist.string() + ": no [[kit]] entries");
-    for (const auto& node : *kits) {
+    const toml::array* libraries = document.get_as<toml::array>("library");
+    if ((!kits || kits->empty()) && (!libraries || libraries->empty()))
+        throw Error(runlist.string() + ": no [[kit]] or [[library]] entries");
+    if (kits) for (const auto& node : *kits) {
         const toml::table* entry = node.as_table();
         auto name = entry ? (*entry)["name"].value<std::string>() : std::nullopt;
         const toml::array* corners = entry ? entry->get_as<toml::array>("study_corners") : nullptr;
@@ -157,6 +231,23 @@ int run_all(const Common& common, const fs::path& runlist) {
             auto corner_name = corner.value<std::string>();
             if (!corner_name) throw Error(at_line(runlist.string(), static_cast<int>(corner.source().begin.line)) + ": bad corner");
             run_study(common, kit, *corner_name, {}, {}, {});
+        }
+    }
+    if (libraries) for (const auto& node : *libraries) {
+        const toml::table* entry = node.as_table();
+        const std::string where = at_line(runlist.string(), static_cast<int>(node.source().begin.line));
+        auto kit_name = entry ? (*entry)["kit"].value<std::string>() : std::nullopt;
+        auto name = entry ? (*entry)["name"].value<std::string>() : std::nullopt;
+        if (!kit_name || !name) throw Error(where + ": a [[library]] needs kit, name, corners and cells");
+        Kit kit = load_kit(*kit_name, common.root);
+        if (!fs::exists(default_wire_file(common, kit))) run_extract(common, kit, {});
+        CharRequest request;
+        request.name = *name;
+        request.cells = strings(*entry, "cells", runlist);
+        if (request.cells.empty()) throw Error(where + ": no cells");
+        for (const auto& corner : strings(*entry, "corners", runlist)) {
+            request.corner = corner;
+            run_char(common, kit, request);
         }
     }
     return 0;
@@ -174,8 +265,10 @@ int main(int argc, char** argv) {
     std::string verb = argv[1];
 
     po::options_description described("options");
-    std::string kit_name, corner, header, wire_path, out, runlist, root, from, run;
-    int jobs = 0;
+    std::string kit_name, corner, header, wire_path, out, runlist, root, from, run, cells, library_name, cache;
+    std::string library_dir, library_run, study_dir, study_run;
+    int jobs = 0, grid = 0;
+    bool no_refine = false;
     described.add_options()
         ("kit", po::value(&kit_name), "kit name (kits/NAME.toml)")
         ("corner", po::value(&corner), "study corner")
@@ -184,9 +277,18 @@ int main(int argc, char** argv) {
         ("out", po::value(&out), "output folder")
         ("jobs", po::value(&jobs), "ngspice runs at once (default: the cores)")
         ("root", po::value(&root), "project root (default: the current folder)")
+        ("cache", po::value(&cache), "result cache (default: build/cache)")
         ("runlist", po::value(&runlist), "run list for all")
         ("from", po::value(&from), "signoff folder of a study configuration (report)")
-        ("run", po::value(&run), "the run that made the figures, as the report names it");
+        ("run", po::value(&run), "the run that made the figures, as the report names it")
+        ("library", po::value(&library_dir), "folder of a whole-library char run (report-liberty)")
+        ("library-run", po::value(&library_run), "the run that wrote that library")
+        ("study", po::value(&study_dir), "study folder at the corner's supply (report-liberty)")
+        ("study-run", po::value(&study_run), "the run that made that study")
+        ("cells", po::value(&cells), "cells to characterise, comma-separated (default: the whole library)")
+        ("name", po::value(&library_name), "library name, build/KIT/NAME (default: library)")
+        ("grid", po::value(&grid), "points of each index before refinement (default: the kit's)")
+        ("no-refine", po::bool_switch(&no_refine), "keep the first grid, with no centre check");
     po::positional_options_description positional;
     positional.add("runlist", 1);
 
@@ -197,14 +299,15 @@ int main(int argc, char** argv) {
 
         Common common;
         if (!root.empty()) common.root = fs::absolute(root);
+        if (!cache.empty()) common.cache = fs::absolute(cache);
         common.jobs = jobs > 0 ? jobs : spice::available_cores();
 
         if (verb == "all") {
             if (runlist.empty()) throw Error("all needs a run list, e.g. runs/ci.toml");
             return finished(run_all(common, runlist));
         }
-        if (kit_name.empty()) throw Error(verb + " needs --kit");
-        Kit kit = load_kit(kit_name, common.root);
+        if (kit_name.empty() && verb != "sample") throw Error(verb + " needs --kit");
+        Kit kit = verb == "sample" ? Kit{} : load_kit(kit_name, common.root);
         if (verb == "extract") return finished(run_extract(common, kit, out));
         if (verb == "ladder") {
             std::string models = header.empty() ? std::string() : ".include " + fs::absolute(header).string();
@@ -214,11 +317,52 @@ int main(int argc, char** argv) {
             if (corner.empty()) throw Error("study needs --corner (one of the kit's study corners)");
             return finished(run_study(common, kit, corner, wire_path, out, header));
         }
+        if (verb == "char") {
+            if (corner.empty()) throw Error("char needs --corner (one of the kit's Liberty corners)");
+            CharRequest request;
+            request.corner = corner;
+            request.wire = wire_path;
+            request.out = out;
+            request.grid = grid;
+            request.refine = !no_refine;
+            if (!library_name.empty()) request.name = library_name;
+            std::stringstream list(cells);
+            for (std::string cell; std::getline(list, cell, ',');)
+                if (!cell.empty()) request.cells.push_back(cell);
+            return finished(run_char(common, kit, request));
+        }
         if (verb == "report") {
             if (from.empty() || run.empty()) throw Error("report needs --from and --run");
             fs::path reports = out.empty() ? common.root / "doc" / "reports" : fs::path(out);
             report::write_study_report(kit, from, run, reports);
             std::fprintf(stderr, "wrote %s\n", (reports / ("study_" + kit.name + ".md")).string().c_str());
+            return 0;
+        }
+        if (verb == "sample") {
+            if (from.empty() || cells.empty() || out.empty()) throw Error("sample needs --from LIB, --cells and --out");
+            auto library = liberty::read_library(from);
+            std::vector<liberty::Cell> kept;
+            std::stringstream list(cells);
+            for (std::string name; std::getline(list, name, ',');) {
+                const auto found = std::find_if(library.cells.begin(), library.cells.end(),
+                                                [&](const liberty::Cell& cell) { return cell.name == name; });
+                if (found == library.cells.end()) throw Error(from + ": no cell " + name);
+                kept.push_back(*found);
+            }
+            library.cells = kept;
+            library.comment = "Generated by farwire sample from " + fs::path(from).filename().string() +
+                              (run.empty() ? std::string() : ", " + run) + "; two cells of the library, not the library";
+            liberty::write_library(out, library);
+            return 0;
+        }
+        if (verb == "report-liberty") {
+            if (corner.empty() || library_dir.empty() || library_run.empty() || from.empty() || run.empty() ||
+                study_dir.empty() || study_run.empty())
+                throw Error("report-liberty needs --corner, --library, --library-run, --from, --run, --study and --study-run");
+            report::LibertyRuns runs{library_dir, library_run, from, run, study_dir, study_run};
+            fs::path reports = out.empty() ? common.root / "doc" / "reports" : fs::path(out);
+            report::write_liberty_report(kit, kit.library_corner(corner), runs, reports);
+            std::fprintf(stderr, "wrote %s\n", (reports / ("liberty_" + kit.name + ".md")).string().c_str());
             return 0;
         }
         std::fprintf(stderr, "farwire: unknown verb '%s'\n%s", verb.c_str(), usage);

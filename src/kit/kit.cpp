@@ -1,6 +1,7 @@
 #include "kit/kit.hpp"
 
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <sstream>
 
@@ -59,6 +60,25 @@ std::vector<T> list(const toml::table& table, const std::string& key, const std:
     return out;
 }
 
+std::vector<Corner> corners_of(const Kit& kit, const toml::table& table, const std::filesystem::path& file,
+                               const std::string& what) {
+    const toml::array* corners = table.get_as<toml::array>("corner");
+    if (!corners || corners->empty()) throw Error(where(file, table.source()) + ": no " + what);
+    std::vector<Corner> out;
+    for (const auto& node : *corners) {
+        const toml::table* entry = node.as_table();
+        if (!entry) throw Error(where(file, node.source()) + ": a corner must be a table");
+        Corner corner;
+        corner.name = text(*entry, "name", file);
+        corner.process = text(*entry, "process", file);
+        corner.vdd = number(*entry, "vdd", file);
+        corner.temp = number(*entry, "temp", file);
+        kit.models(corner.process);
+        out.push_back(corner);
+    }
+    return out;
+}
+
 }  // namespace
 
 const Corner& Kit::study_corner(const std::string& wanted) const {
@@ -68,6 +88,16 @@ const Corner& Kit::study_corner(const std::string& wanted) const {
     std::string known;
     for (const auto& corner : study_corners) known += " " + corner.name;
     throw Error(file.string() + ": kit " + name + " has no study corner '" + wanted + "' (known:" + known + ")");
+}
+
+const Corner& Kit::library_corner(const std::string& wanted) const {
+    for (const auto& corner : library.corners) {
+        if (corner.name == wanted) return corner;
+    }
+    std::string known;
+    for (const auto& corner : library.corners) known += " " + corner.name;
+    throw Error(file.string() + ": kit " + name + " has no Liberty corner '" + wanted + "' (known:" +
+                (known.empty() ? std::string(" none") : known) + ")");
 }
 
 const std::vector<std::string>& Kit::models(const std::string& process) const {
@@ -186,20 +216,61 @@ Kit load_kit_file(const std::filesystem::path& file) {
     kit.estimate.gate_farad_per_um = number(estimate, "gate_farad_per_um", file);
     kit.estimate.intrinsic_s = number(estimate, "intrinsic_s", file);
 
-    const toml::array* corners = study.get_as<toml::array>("corner");
-    if (!corners || corners->empty()) throw Error(where(file, study.source()) + ": no [[study.corner]]");
-    for (const auto& node : *corners) {
-        const toml::table* entry = node.as_table();
-        if (!entry) throw Error(where(file, node.source()) + ": a corner must be a table");
-        Corner corner;
-        corner.name = text(*entry, "name", file);
-        corner.process = text(*entry, "process", file);
-        corner.vdd = number(*entry, "vdd", file);
-        corner.temp = number(*entry, "temp", file);
-        kit.models(corner.process);
-        kit.study_corners.push_back(corner);
+    kit.study_corners = corners_of(kit, study, file, "[[study.corner]]");
+
+    // standard-cell library and drivers
+    if (const toml::table* library = document.get_as<toml::table>("library")) {
+        auto& cells = kit.library;
+        cells.spice = expand_variables(text(*library, "spice", file), file.string());
+        cells.lef = expand_variables(text(*library, "lef", file), file.string());
+        cells.liberty = expand_variables(text(*library, "liberty", file), file.string());
+        cells.prefix = text(*library, "prefix", file);
+        cells.own_widths_um = list<double>(*library, "own_widths_um", file);
+        cells.lane_lengths_mm = list<double>(*library, "lane_lengths_mm", file);
+        cells.fastest_slew_s = number(*library, "fastest_slew_ns", file) * 1e-9;
+        cells.grid_points = static_cast<int>(number(*library, "grid_points", file));
+        if (cells.grid_points < 2) throw Error(where(file, library->source()) + ": grid_points must be 2 or more");
+        if (library->contains("nwell")) cells.nwell = text(*library, "nwell", file);
+        if (library->contains("pwell")) cells.pwell = text(*library, "pwell", file);
+        if (cells.liberty.find("{corner}") == std::string::npos)
+            throw Error(where(file, library->source()) + ": liberty must hold {corner}");
+        cells.corners = corners_of(kit, *library, file, "[[library.corner]]");
+
+        const toml::array* drivers = document.get_as<toml::array>("driver");
+        if (!drivers || drivers->empty()) throw Error(where(file, library->source()) + ": no [[driver]]");
+        for (const auto& node : *drivers) {
+            const toml::table* entry = node.as_table();
+            if (!entry) throw Error(where(file, node.source()) + ": a driver must be a table");
+            Driver driver;
+            driver.name = text(*entry, "name", file);
+            driver.inputs = list<std::string>(*entry, "inputs", file);
+            driver.output = text(*entry, "output", file);
+            driver.function = text(*entry, "function", file);
+            driver.drive_ohm = number(*entry, "drive_ohm", file);
+            if (driver.name.rfind(cells.prefix, 0) != 0)
+                throw Error(where(file, entry->source()) + ": driver " + driver.name + " does not start with " +
+                            cells.prefix);
+            if (driver.inputs.empty() || !(driver.drive_ohm > 0))
+                throw Error(where(file, entry->source()) + ": driver " + driver.name +
+                            " needs inputs and a positive drive_ohm");
+            cells.drivers.push_back(driver);
+        }
     }
     return kit;
+}
+
+std::string kit_corner_text(const Kit& kit, const Corner& corner) {
+    std::ostringstream out;
+    out << "* " << corner.name << "\n";
+    for (const auto& line : kit.models(corner.process)) out << line << "\n";
+    // signoff writes the seed option with a trailing blank
+    out << ".option seed=1 \n";
+    char value[64];
+    std::snprintf(value, sizeof value, "%.6g", corner.temp);
+    out << ".temp " << value << "\n";
+    std::snprintf(value, sizeof value, "%.6g", corner.vdd);
+    out << ".param vdd=" << value << "\n";
+    return out.str();
 }
 
 }  // namespace farwire

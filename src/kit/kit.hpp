@@ -56,6 +56,31 @@ struct StudyPlan {
     int stages = 5;
 };
 
+// A kit cell that drives lanes, simulated from the kit's SPICE netlist as shipped.
+struct Driver {
+    std::string name;               // full kit name
+    std::vector<std::string> inputs;
+    std::string output;
+    std::string function;           // Liberty syntax
+    double drive_ohm = 0;           // rough output resistance, sizes transients only
+};
+
+// What the characteriser needs of the kit's standard-cell library.
+struct CellLibrary {
+    std::string spice;              // the kit's SPICE netlist
+    std::string lef;                // the kit's LEF, for cell areas
+    std::string liberty;            // shipped Liberty, "{corner}" in its name; only its header is read
+    std::string prefix;             // dropped from kit names in lane names
+    std::vector<double> own_widths_um;
+    std::vector<double> lane_lengths_mm;
+    double fastest_slew_s = 0;      // first input transition of the kit's own tables
+    int grid_points = 8;
+    std::string nwell;              // bias pins of the kit cells, empty where there are none
+    std::string pwell;
+    std::vector<Driver> drivers;
+    std::vector<Corner> corners;    // Liberty corners
+};
+
 struct Kit {
     std::string name;
     std::filesystem::path file;
@@ -72,10 +97,16 @@ struct Kit {
     StudyPlan study;
     Estimate estimate;
     std::vector<Corner> study_corners;
+    CellLibrary library;            // empty drivers where the kit has no [library] yet
 
     const Corner& study_corner(const std::string& name) const;
+    const Corner& library_corner(const std::string& name) const;
     const std::vector<std::string>& models(const std::string& process) const;
 };
+
+// The corner header of a standalone run, byte for byte what signoff gives a bench for the
+// same corner: title, the kit's model lines, seed, temperature and supply.
+std::string kit_corner_text(const Kit& kit, const Corner& corner);
 
 // Reads kits/NAME.toml below root; an unknown kit name or a malformed file is an Error
 // that names the file and line.

@@ -296,4 +296,54 @@ void plot_tau_vs_length(const std::vector<study::Point>& points, const study::Co
     draw(curves, {"L (mm)", "tauD (ps)"}, png, title);
 }
 
+void plot_histogram(const std::vector<double>& errors_pct, double bin_pct, double marked_pct,
+                    const std::string& label, const std::filesystem::path& png, const std::string& title) {
+    if (errors_pct.empty()) throw Error(png.string() + ": no values for the histogram");
+    if (!(bin_pct > 0)) throw Error(png.string() + ": histogram bin must be positive");
+    if (png.extension() != ".png") throw Error(png.string() + ": plot file must end in .png");
+    for (double value : errors_pct)
+        if (!std::isfinite(value)) throw Error(png.string() + ": a histogram value is not finite");
+
+    const std::filesystem::path image = std::filesystem::absolute(png);
+    std::filesystem::path data = image, script = image, log = image;
+    data.replace_extension(".dat");
+    script.replace_extension(".gp");
+    log.replace_extension(".log");
+    std::error_code failure;
+    std::filesystem::create_directories(image.parent_path(), failure);
+    std::filesystem::remove(image, failure);
+
+    // counts per bin, centred on multiples of the bin
+    std::map<long, int> counts;
+    for (double value : errors_pct) ++counts[std::lround(value / bin_pct)];
+    std::ofstream out(data);
+    out << std::setprecision(10);
+    for (const auto& [bin, count] : counts) out << bin * bin_pct << ' ' << count << '\n';
+    out.close();
+    if (!out) throw Error(data.string() + ": write failed");
+
+    std::ofstream gp(script);
+    gp << "if (strstrt(GPVAL_TERMINALS, 'pngcairo') > 0) {\n"
+       << "    set terminal pngcairo size 800,520\n"
+       << "} else {\n"
+       << "    set terminal png size 800,520\n"
+       << "}\n"
+       << "set termoption noenhanced\n"
+       << "set output " << quoted(image.string()) << '\n'
+       << "set title " << quoted(title) << '\n'
+       << "set xlabel 'error against the kit table (%)'\n"
+       << "set ylabel 'entries'\n"
+       << "set grid\n"
+       << "set style fill solid 0.6\n"
+       << "set boxwidth " << bin_pct * 0.9 << '\n'
+       << "set arrow from " << marked_pct << ", graph 0 to " << marked_pct
+       << ", graph 1 nohead lw 2 lc rgb '#d62728'\n"
+       << "set label " << quoted(label) << " at graph 0.02, graph 0.95 tc rgb '#d62728'\n"
+       << "plot " << quoted(data.string()) << " using 1:2 with boxes lc rgb '#1f77b4' notitle\n"
+       << "unset output\n";
+    gp.close();
+    if (!gp) throw Error(script.string() + ": write failed");
+    run_gnuplot(script, log, image);
+}
+
 }  // namespace farwire::report

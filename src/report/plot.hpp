@@ -19,4 +19,8 @@ void plot_tau_vs_width(const std::vector<study::Point>& points, const study::Con
 void plot_tau_vs_length(const std::vector<study::Point>& points, const study::Constants& constants,
                         const std::filesystem::path& png, const std::string& title);
 
+// A histogram of signed errors in % with bins of bin_pct, a line at marked_pct and a label
+void plot_histogram(const std::vector<double>& errors_pct, double bin_pct, double marked_pct,
+                    const std::string& label, const std::filesystem::path& png, const std::string& title);
+
 }  // namespace farwire::report

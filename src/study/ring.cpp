@@ -61,15 +61,6 @@ std::string tau_name(double length_mm) {
     return buffer;
 }
 
-std::string kit_corner_text(const Kit& kit, const Corner& corner) {
-    std::ostringstream out;
-    out << "* " << kit.name << " " << corner.name << "\n";
-    for (const auto& line : kit.models(corner.process)) out << line << "\n";
-    out << ".temp " << number(corner.temp) << "\n";
-    out << ".param vdd=" << number(corner.vdd) << "\n";
-    return out.str();
-}
-
 spice::Job ring_job(const Kit& kit, const wire::PerLength& line, const RingDeck& ring,
                     const std::string& corner_text, double vdd, const std::filesystem::path& decks) {
     if (ring.lengths_mm.empty()) throw Error("ring deck " + ring.name + " has no lengths");
@@ -130,13 +121,13 @@ spice::Job ring_job(const Kit& kit, const wire::PerLength& line, const RingDeck&
         {"ring", netlist.str()},
         {"initial", initial.str()},
         {"points", points},
+        {"corner", corner_text},
     };
 
     spice::Job job;
     job.name = ring.name;
     job.deck = spice::render_file(decks / "ring.sp", values);
     job.expected = expected;
-    job.files["corner.spice"] = corner_text;
     std::string init;
     for (const auto& item : kit.spiceinit) init += item + "\n";
     if (!init.empty()) job.files[".spiceinit"] = init;

@@ -32,14 +32,11 @@ struct RingDeck {
 };
 
 // One ring transient per length in one deck, the lengths swept by alterparam and reset.
-// corner_text is what corner.spice holds: model lines, .temp and the vdd parameter.
+// corner_text (model lines, .temp and the vdd parameter) is placed inline.
 spice::Job ring_job(const Kit& kit, const wire::PerLength& line, const RingDeck& ring,
                     const std::string& corner_text, double vdd, const std::filesystem::path& decks);
 
 // Name of the measurement a ring deck prints for one length.
 std::string tau_name(double length_mm);
-
-// corner.spice for a standalone run: the kit's model lines, temperature and supply.
-std::string kit_corner_text(const Kit& kit, const Corner& corner);
 
 }  // namespace farwire::study

@@ -52,7 +52,7 @@ spice::Job inverter_job(const Kit& kit) {
                ".control\nset num_threads=1\nop\nlet current = -i(vsupply)\n"
                "echo \"farwire: current = $&current\"\n.endc\n.end\n";
     job.expected = {"current"};
-    job.files["corner.spice"] = study::kit_corner_text(kit, kit.study_corner("typ_1p20V_25C"));
+    job.files["corner.spice"] = kit_corner_text(kit, kit.study_corner("typ_1p20V_25C"));
     job.copies.push_back(kit.spiceinit_copy);
     job.env = kit.env;
     return job;

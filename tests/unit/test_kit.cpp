@@ -30,7 +30,8 @@ TEST(Kit, LoadsSky130A) {
     EXPECT_EQ(kit.study.sweep_widths_um.size(), 27u);
     EXPECT_DOUBLE_EQ(kit.study.sweep_widths_um.front(), 4);
     EXPECT_DOUBLE_EQ(kit.study.sweep_widths_um.back(), 30);
-    EXPECT_NE(kit.models("tt").front().find("/sky130A/libs.tech/combined/sky130.lib.spice tt"), std::string::npos);
+    EXPECT_NE(kit.models("tt").back().find("/sky130A/libs.tech/combined/rescap/res_typical__cap_typical__lin.spice"),
+              std::string::npos);
 }
 
 TEST(Kit, SweepOnlyAtHeldOutLengths) {

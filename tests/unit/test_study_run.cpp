@@ -7,6 +7,7 @@
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "report/study_report.hpp"
+#include "spice/cache.hpp"
 #include "support.hpp"
 #include "kit/kit.hpp"
 #include "study/ring.hpp"
@@ -106,10 +107,39 @@ TEST(StudyRun, PlanHasEveryDeckOnce) {
     for (const auto& job : jobs) {
         EXPECT_EQ(job.deck.find("${"), std::string::npos) << job.name;
         EXPECT_NE(job.deck.find("set num_threads=1"), std::string::npos) << job.name;
-        EXPECT_NE(job.deck.find(".include corner.spice"), std::string::npos) << job.name;
+        EXPECT_NE(job.deck.find("\n* corner\n"), std::string::npos) << job.name;
         EXPECT_EQ(job.deck.find(" m="), std::string::npos) << job.name;
-        EXPECT_EQ(job.files.at("corner.spice"), "* corner\n");
+        EXPECT_EQ(job.files.count("corner.spice"), 0u) << job.name;
     }
+}
+
+// A standalone run and a signoff bench render the same bytes, so CI never simulates a
+// point twice. The fixtures are signoff's own headers for these corners.
+TEST(StudyRun, StandaloneAndSignoffDecksShareTheCacheKey) {
+    const char* saved = std::getenv("PDK_ROOT");
+    const std::string previous = saved ? saved : "";
+    setenv("PDK_ROOT", "/opt/pdk", 1);
+    for (const auto& [kit_name, corner_name] : std::vector<std::pair<std::string, std::string>>{
+             {"sky130A", "tt_025C_1v80"}, {"ihp-sg13g2", "typ_1p20V_25C"}}) {
+        Kit kit = load_kit(kit_name, root);
+        const Corner& corner = kit.study_corner(corner_name);
+        const std::string signoff_header =
+            read_text(root / "tests" / "fixtures" / "signoff" / ("header_" + kit_name + "_" + corner_name + ".spice"));
+        EXPECT_EQ(kit_corner_text(kit, corner), signoff_header) << kit_name;
+
+        study::RingDeck ring{"serp_w10", study::Load::serpentine, 10, {0.96, 1.44}};
+        auto standalone = study::ring_job(kit, line(), ring, kit_corner_text(kit, corner), corner.vdd, root / "decks");
+        auto bench = study::ring_job(kit, line(), ring, signoff_header, corner.vdd, root / "decks");
+        auto folder = test::scratch_folder("study-key", kit_name);
+        std::vector<std::filesystem::path> extra;
+        for (const auto& [name, text] : standalone.files) {
+            write_text(folder / name, text);
+            extra.push_back(folder / name);
+        }
+        EXPECT_EQ(spice::cache_key(standalone.deck, folder, extra), spice::cache_key(bench.deck, folder, extra));
+        EXPECT_EQ(standalone.files, bench.files);
+    }
+    if (saved) setenv("PDK_ROOT", previous.c_str(), 1); else unsetenv("PDK_ROOT");
 }
 
 TEST(StudyRun, SerpentineDeckHoldsTenSegmentsAndOneTransientPerLength) {

@@ -1,0 +1,13 @@
+* ${name}: input ${edge} over ${slew} s, ${load} F on ${output}
+alter @vin[pwl] = [ 0 ${from} ${start} ${from} ${end} ${to} ${stop} ${to} ]
+alter cload = ${load}
+tran ${step} ${stop} 0 ${max_step}
+meas tran t_in when v(${input})=${input_level} ${input_edge}=1
+meas tran t_out when v(${output})=${output_level} ${output_edge}=1
+meas tran t_first when v(${output})=${first_level} ${output_edge}=1
+meas tran t_second when v(${output})=${second_level} ${output_edge}=1
+let delay = t_out - t_in
+let transition = (t_second - t_first) / ${derate}
+echo "farwire: d${name} = $&delay"
+echo "farwire: s${name} = $&transition"
+destroy all

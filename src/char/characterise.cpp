@@ -1,0 +1,581 @@
+#include "char/characterise.hpp"
+
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <set>
+#include <sstream>
+#include <tuple>
+
+#include "char/grid.hpp"
+#include "common/error.hpp"
+#include "common/text.hpp"
+#include "liberty/header.hpp"
+#include "liberty/writer.hpp"
+#include "spice/render.hpp"
+#include "verilog/model.hpp"
+
+namespace farwire::characterise {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+// Full-swing time of a slow ramp for pin capacitance
+constexpr double pin_ramp_s = 2.5e-9;
+// Input slew at which the lanes' far-end slews are read for the slew index
+constexpr double reach_slew_s = 1.5e-9;
+// Own capacitance of a driver's output, for sizing transients only
+constexpr double output_estimate_farad = 5e-15;
+
+std::string number(double value) {
+    char text[64];
+    std::snprintf(text, sizeof text, "%.8g", value);
+    return text;
+}
+
+using PointKey = std::tuple<std::size_t, std::size_t, double, double>;   // arc, state, slew, load
+
+struct Work {
+    CellSpec spec;
+    std::vector<Arc> arcs;
+    std::vector<double> slews;
+    std::vector<double> loads;
+    std::map<PointKey, Measured> points;
+    bool done = false;
+    int rounds = 0;
+    int transients = 0;
+    double worst_centre = 0;
+};
+
+struct PendingJob {
+    Work* work = nullptr;
+    std::size_t arc = 0;
+    std::size_t state = 0;
+    std::vector<std::pair<double, double>> points;  // slew, load
+};
+
+std::string state_text(const State& state) {
+    if (state.empty()) return "no side inputs";
+    std::string text;
+    for (const auto& [pin, level] : state) text += (text.empty() ? "" : " ") + pin + "=" + (level ? "1" : "0");
+    return text;
+}
+
+std::string supply_sources(const Kit& kit) {
+    std::ostringstream out;
+    for (const auto& supply : kit.supplies) {
+        const bool high = supply == kit.power || supply == kit.library.nwell;
+        out << "v" << supply << " " << supply << " 0 " << (high ? "{vdd}" : "0") << "\n";
+    }
+    return out.str();
+}
+
+std::string side_sources(const State& state) {
+    std::ostringstream out;
+    for (const auto& [pin, level] : state) out << "vside_" << pin << " " << pin << " 0 " << (level ? "{vdd}" : "0") << "\n";
+    return out.str();
+}
+
+std::string port_list(const CellSpec& spec) {
+    std::string text;
+    for (const auto& port : spec.ports) text += (text.empty() ? "" : " ") + port;
+    return text;
+}
+
+// Stop time: the ramp, then ten Elmore time constants of the driver and line and a margin
+// for the stages inside a kit cell.
+double stop_time(const CellSpec& spec, double ramp_end, double load) {
+    const double tau = spec.drive_ohm * (spec.line_farad + load + output_estimate_farad) +
+                       spec.line_ohm * (0.5 * spec.line_farad + load);
+    return ramp_end + 10 * tau + 0.5e-9;
+}
+
+double full_ramp(double slew, double lower, double upper, double derate) {
+    return slew * derate / (upper - lower);
+}
+
+}  // namespace
+
+spice::Job arc_job(const Kit& kit, const Corner& corner, const liberty::Header& header, const CellSpec& spec,
+                   const Arc& arc, const State& state, const std::vector<std::pair<double, double>>& slew_loads,
+                   const std::string& job_name, const std::string& corner_text, const fs::path& decks) {
+    const double vdd = corner.vdd;
+    const bool positive = arc.sense == "positive_unate";
+
+    std::string points;
+    std::vector<std::string> expected;
+    for (std::size_t k = 0; k < slew_loads.size(); ++k) {
+        const auto [slew, load] = slew_loads[k];
+        for (bool input_rises : {true, false}) {
+            const bool output_rises = input_rises == positive;
+            const double lower = input_rises ? header.slew_lower_rise : header.slew_lower_fall;
+            const double upper = input_rises ? header.slew_upper_rise : header.slew_upper_fall;
+            const double ramp = full_ramp(slew, lower, upper, header.slew_derate);
+            const double start = 0.1e-9;
+            const double stop = stop_time(spec, start + ramp, load);
+            const std::string name = std::to_string(k) + (input_rises ? "r" : "f");
+            const double out_lower = vdd * (output_rises ? header.slew_lower_rise : header.slew_lower_fall);
+            const double out_upper = vdd * (output_rises ? header.slew_upper_rise : header.slew_upper_fall);
+            points += spice::render_file(
+                decks / "arc_point.sp",
+                {{"name", name},
+                 {"edge", input_rises ? "rising" : "falling"},
+                 {"slew", number(slew)},
+                 {"load", number(load)},
+                 {"output", spec.output},
+                 {"input", arc.input},
+                 {"from", input_rises ? "0" : number(vdd)},
+                 {"to", input_rises ? number(vdd) : "0"},
+                 {"start", number(start)},
+                 {"end", number(start + ramp)},
+                 {"stop", number(stop)},
+                 {"step", number(stop / 2000)},
+                 {"max_step", number(stop / 1000)},
+                 {"input_level", number(vdd * (input_rises ? header.input_threshold_rise : header.input_threshold_fall))},
+                 {"input_edge", input_rises ? "rise" : "fall"},
+                 {"output_level",
+                  number(vdd * (output_rises ? header.output_threshold_rise : header.output_threshold_fall))},
+                 {"output_edge", output_rises ? "rise" : "fall"},
+                 {"first_level", number(output_rises ? out_lower : out_upper)},
+                 {"second_level", number(output_rises ? out_upper : out_lower)},
+                 {"derate", number(header.slew_derate)}});
+            expected.push_back("d" + name);
+            expected.push_back("s" + name);
+        }
+    }
+
+    spice::Job job;
+    job.name = job_name;
+    job.deck = spice::render_file(decks / "arc.sp",
+                                  {{"cell", spec.name},
+                                   {"input", arc.input},
+                                   {"output", spec.output},
+                                   {"sense", arc.sense},
+                                   {"state", state_text(state)},
+                                   {"corner", corner_text},
+                                   {"netlist", spec.netlist},
+                                   {"supplies", supply_sources(kit)},
+                                   {"sides", side_sources(state)},
+                                   {"ports", port_list(spec)},
+                                   {"points", points}});
+    job.expected = expected;
+    std::string init;
+    for (const auto& item : kit.spiceinit) init += item + "\n";
+    if (!init.empty()) job.files[".spiceinit"] = init;
+    if (!kit.spiceinit_copy.empty()) job.copies.push_back(kit.spiceinit_copy);
+    job.env = kit.env;
+    return job;
+}
+
+spice::Job pin_job(const Kit& kit, const Corner& corner, const CellSpec& spec, const std::string& input,
+                   const State& state, const std::string& job_name, const std::string& corner_text,
+                   const fs::path& decks) {
+    const double start = 0.1e-9;
+    const double stop = stop_time(spec, start + pin_ramp_s, 0) + 1e-9;
+    spice::Job job;
+    job.name = job_name;
+    job.deck = spice::render_file(decks / "pincap.sp", {{"cell", spec.name},
+                                                        {"input", input},
+                                                        {"state", state_text(state)},
+                                                        {"ramp", number(pin_ramp_s)},
+                                                        {"corner", corner_text},
+                                                        {"netlist", spec.netlist},
+                                                        {"supplies", supply_sources(kit)},
+                                                        {"sides", side_sources(state)},
+                                                        {"ports", port_list(spec)},
+                                                        {"start", number(start)},
+                                                        {"end", number(start + pin_ramp_s)},
+                                                        {"stop", number(stop)},
+                                                        {"step", number(stop / 2000)},
+                                                        {"max_step", number(stop / 2000)},
+                                                        {"vdd", number(corner.vdd)}});
+    job.expected = {"rise", "fall"};
+    std::string init;
+    for (const auto& item : kit.spiceinit) init += item + "\n";
+    if (!init.empty()) job.files[".spiceinit"] = init;
+    if (!kit.spiceinit_copy.empty()) job.copies.push_back(kit.spiceinit_copy);
+    job.env = kit.env;
+    return job;
+}
+
+namespace {
+
+// One state a pin's capacitance is measured in: the first that lets it move the output
+const State& pin_state(const std::vector<Arc>& arcs, const std::string& input) {
+    for (const auto& arc : arcs)
+        if (arc.input == input) return arc.side_states.front();
+    throw Error("input " + input + " has no arc");
+}
+
+using PinCaps = std::map<std::string, std::pair<double, double>>;   // rise, fall
+
+std::map<std::string, PinCaps> pin_capacitances(const Kit& kit, const Corner& corner,
+                                                const std::vector<CellSpec>& cells, const Options& options,
+                                                const std::string& corner_text, Result& result) {
+    std::vector<spice::Job> jobs;
+    std::vector<std::pair<std::string, std::string>> owners;
+    for (const auto& cell : cells) {
+        const auto arcs = arcs_of(Function(cell.function, cell.inputs), cell.inputs);
+        for (const auto& input : cell.inputs) {
+            jobs.push_back(pin_job(kit, corner, cell, input, pin_state(arcs, input), "pin_" + cell.name + "_" + input,
+                                   corner_text, options.decks));
+            owners.emplace_back(cell.name, input);
+        }
+    }
+    const auto results = spice::run_jobs(jobs, options.pool);
+    std::map<std::string, PinCaps> caps;
+    for (std::size_t k = 0; k < jobs.size(); ++k) {
+        const double rise = results[k].values.at("rise");
+        const double fall = results[k].values.at("fall");
+        if (!(rise > 0) || !(fall > 0))
+            throw Error(jobs[k].name + ": pin capacitance " + number(rise) + " F rising, " + number(fall) +
+                        " F falling is not positive");
+        caps[owners[k].first][owners[k].second] = {rise, fall};
+        result.runs += 1;
+        result.cached += results[k].cached ? 1 : 0;
+        result.transients += 2;
+    }
+    return caps;
+}
+
+// Rounds up to two significant digits
+double round_up(double value) {
+    const double step = std::pow(10.0, std::floor(std::log10(value)) - 1);
+    return std::ceil(value / step * (1 - 1e-12)) * step;
+}
+
+}  // namespace
+
+Measured read_point(const spice::Result& result, std::size_t k, bool positive) {
+    const auto value = [&](const std::string& name) { return result.values.at(name); };
+    const std::string rise_name = std::to_string(k) + "r";
+    const std::string fall_name = std::to_string(k) + "f";
+    Edge input_rise{value("d" + rise_name), value("s" + rise_name)};
+    Edge input_fall{value("d" + fall_name), value("s" + fall_name)};
+    Measured measured;
+    measured.rise = positive ? input_rise : input_fall;
+    measured.fall = positive ? input_fall : input_rise;
+    for (const Edge& edge : {measured.rise, measured.fall})
+        if (!std::isfinite(edge.delay) || !(edge.slew > 0))
+            throw Error("measured delay " + number(edge.delay) + " s or slew " + number(edge.slew) +
+                        " s is not usable");
+    return measured;
+}
+
+namespace {
+
+// Runs every pending job in one pool call and files the values under their points.
+void run_pending(const Kit& kit, const Corner& corner, const liberty::Header& header,
+                 std::vector<PendingJob>& pending, const std::string& prefix, const Options& options,
+                 const std::string& corner_text, Result& result) {
+    std::vector<spice::Job> jobs;
+    for (std::size_t k = 0; k < pending.size(); ++k)
+        jobs.push_back(arc_job(kit, corner, header, pending[k].work->spec, pending[k].work->arcs[pending[k].arc],
+                               pending[k].work->arcs[pending[k].arc].side_states[pending[k].state], pending[k].points,
+                               prefix + "_" + std::to_string(k), corner_text, options.decks));
+    const auto results = spice::run_jobs(jobs, options.pool);
+    for (std::size_t k = 0; k < pending.size(); ++k) {
+        auto& job = pending[k];
+        const bool positive = job.work->arcs[job.arc].sense == "positive_unate";
+        for (std::size_t p = 0; p < job.points.size(); ++p) {
+            Measured measured;
+            try {
+                measured = read_point(results[k], p, positive);
+            } catch (const Error& failure) {
+                throw Error(jobs[k].name + " (" + job.work->spec.name + "): " + failure.what());
+            }
+            job.work->points[{job.arc, job.state, job.points[p].first, job.points[p].second}] = measured;
+        }
+        job.work->transients += 2 * static_cast<int>(job.points.size());
+        result.transients += 2 * static_cast<int>(job.points.size());
+        result.runs += 1;
+        result.cached += results[k].cached ? 1 : 0;
+    }
+}
+
+// The slowest state's value at a point, for one table
+double table_value(const Work& work, std::size_t arc, double slew, double load, bool rise, bool delay) {
+    double worst = -INFINITY;
+    for (std::size_t state = 0; state < work.arcs[arc].side_states.size(); ++state) {
+        const auto found = work.points.find({arc, state, slew, load});
+        if (found == work.points.end())
+            throw Error(work.spec.name + ": no value at slew " + number(slew) + " s, load " + number(load) + " F");
+        const Edge& edge = rise ? found->second.rise : found->second.fall;
+        worst = std::max(worst, delay ? edge.delay : edge.slew);
+    }
+    return worst;
+}
+
+// Points of the grid and of every interval's centre that have no value yet, by arc and state
+std::vector<PendingJob> missing_points(Work& work) {
+    const auto centre_slews = centres(work.slews);
+    const auto centre_loads = centres(work.loads);
+    std::vector<PendingJob> jobs;
+    for (std::size_t arc = 0; arc < work.arcs.size(); ++arc)
+        for (std::size_t state = 0; state < work.arcs[arc].side_states.size(); ++state) {
+            std::map<double, std::vector<double>> rows;
+            const auto want = [&](const std::vector<double>& slews, const std::vector<double>& loads) {
+                for (double slew : slews)
+                    for (double load : loads)
+                        if (!work.points.count({arc, state, slew, load})) rows[slew].push_back(load);
+            };
+            want(work.slews, work.loads);
+            want(centre_slews, centre_loads);
+            for (const auto& [slew, loads] : rows) {
+                PendingJob job{&work, arc, state, {}};
+                for (double load : loads) job.points.emplace_back(slew, load);
+                jobs.push_back(job);
+            }
+        }
+    return jobs;
+}
+
+// Splits every interval whose centre misses in any table; true when none does.
+bool refine(Work& work, const Options& options) {
+    std::set<std::size_t> slew_splits, load_splits;
+    const auto centre_slews = centres(work.slews);
+    const auto centre_loads = centres(work.loads);
+    double worst = 0;
+    for (std::size_t arc = 0; arc < work.arcs.size(); ++arc)
+        for (bool rise : {true, false})
+            for (bool delay : {true, false}) {
+                std::vector<std::vector<double>> grid(work.slews.size()), centre(centre_slews.size());
+                for (std::size_t i = 0; i < work.slews.size(); ++i)
+                    for (double load : work.loads) grid[i].push_back(table_value(work, arc, work.slews[i], load, rise, delay));
+                for (std::size_t i = 0; i < centre_slews.size(); ++i)
+                    for (double load : centre_loads)
+                        centre[i].push_back(table_value(work, arc, centre_slews[i], load, rise, delay));
+                worst = std::max(worst, worst_centre_ratio(grid, centre));
+                for (const Miss& miss : centre_misses(grid, centre)) {
+                    const Axes axes = split_axes(grid, work.slews, work.loads, miss);
+                    if (axes.slew) slew_splits.insert(miss.slew_interval);
+                    if (axes.load) load_splits.insert(miss.load_interval);
+                }
+            }
+    work.worst_centre = worst;
+    if ((slew_splits.empty() && load_splits.empty()) || !options.refine) return true;
+    work.slews = split(work.slews, slew_splits);
+    work.loads = split(work.loads, load_splits);
+    if (static_cast<int>(work.slews.size()) > options.max_index_points ||
+        static_cast<int>(work.loads.size()) > options.max_index_points)
+        throw Error(work.spec.name + ": the centre check still misses with " + std::to_string(work.slews.size()) +
+                    " slews and " + std::to_string(work.loads.size()) + " loads");
+    return false;
+}
+
+liberty::Table make_table(const Work& work, std::size_t arc, bool rise, bool delay) {
+    liberty::Table table;
+    table.index_1 = work.slews;
+    table.index_2 = work.loads;
+    for (double slew : work.slews) {
+        std::vector<double> row;
+        for (double load : work.loads) row.push_back(table_value(work, arc, slew, load, rise, delay));
+        table.values.push_back(row);
+    }
+    return table;
+}
+
+liberty::Cell make_cell(const Kit& kit, const Work& work, const PinCaps& caps) {
+    liberty::Cell cell;
+    cell.name = work.spec.name;
+    cell.area = work.spec.area_um2;
+    cell.dont_use = work.spec.dont_use;
+    for (const auto& supply : kit.supplies) {
+        liberty::PgPin pin{supply, "", ""};
+        if (supply == kit.power) {
+            pin.type = "primary_power";
+            pin.related_bias = kit.library.nwell;
+        } else if (supply == kit.ground) {
+            pin.type = "primary_ground";
+            pin.related_bias = kit.library.pwell;
+        } else if (supply == kit.library.nwell) {
+            pin.type = "nwell";
+        } else if (supply == kit.library.pwell) {
+            pin.type = "pwell";
+        } else {
+            throw Error(kit.file.string() + ": supply " + supply + " is neither power, ground nor a well");
+        }
+        cell.pg_pins.push_back(pin);
+    }
+    std::sort(cell.pg_pins.begin(), cell.pg_pins.end(),
+              [](const auto& left, const auto& right) { return left.name < right.name; });
+
+    for (const auto& input : work.spec.inputs) {
+        liberty::Pin pin;
+        pin.name = input;
+        pin.direction = "input";
+        pin.rise_capacitance = caps.at(input).first;
+        pin.fall_capacitance = caps.at(input).second;
+        pin.related_power = kit.power;
+        pin.related_ground = kit.ground;
+        cell.pins.push_back(pin);
+    }
+    liberty::Pin output;
+    output.name = work.spec.output;
+    output.direction = "output";
+    output.function = work.spec.function;
+    output.related_power = kit.power;
+    output.related_ground = kit.ground;
+    for (std::size_t arc = 0; arc < work.arcs.size(); ++arc) {
+        liberty::Timing timing;
+        timing.related_pin = work.arcs[arc].input;
+        timing.sense = work.arcs[arc].sense;
+        timing.cell_rise = make_table(work, arc, true, true);
+        timing.cell_fall = make_table(work, arc, false, true);
+        timing.rise_transition = make_table(work, arc, true, false);
+        timing.fall_transition = make_table(work, arc, false, false);
+        output.timings.push_back(timing);
+    }
+    cell.pins.push_back(output);
+    return cell;
+}
+
+}  // namespace
+
+liberty::Header kit_header(const Kit& kit, const Corner& corner) {
+    std::string path = kit.library.liberty;
+    path.replace(path.find("{corner}"), 8, corner.name);
+    liberty::Header header = liberty::read_header(path);
+    if (std::fabs(header.voltage - corner.vdd) > 1e-9 || std::fabs(header.temperature - corner.temp) > 1e-9)
+        throw Error(path + ": operating conditions " + number(header.voltage) + " V, " + number(header.temperature) +
+                    " C differ from corner " + corner.name);
+    return header;
+}
+
+Result characterise(const Kit& kit, const Corner& corner, const wire::PerLength& wire,
+                    const std::vector<std::string>& names, const Options& options) {
+    const auto started = std::chrono::steady_clock::now();
+    Result result;
+    const liberty::Header header = kit_header(kit, corner);
+    const std::string corner_text = options.corner_text.empty() ? kit_corner_text(kit, corner) : options.corner_text;
+    const auto all = library_cells(kit, wire);
+    const auto picked = pick_cells(all, names);
+
+    // index ranges from every driver and lane of the kit
+    std::vector<CellSpec> drivers, lanes;
+    for (const auto& cell : all) (cell.kind == Kind::lane ? lanes : drivers).push_back(cell);
+    std::vector<CellSpec> measured = drivers;
+    for (const auto& cell : picked)
+        if (cell.kind == Kind::lane) measured.push_back(cell);
+    const auto caps = pin_capacitances(kit, corner, measured, options, corner_text, result);
+    double largest_input = 0;
+    for (const auto& driver : drivers)
+        for (const auto& [pin, cap] : caps.at(driver.name)) largest_input = std::max({largest_input, cap.first, cap.second});
+    Ranges& ranges = result.ranges;
+    ranges.slew_min = kit.library.fastest_slew_s;
+    ranges.lane_load_max = round_up(1.25 * largest_input);
+    double longest_line = 0;
+    for (const auto& lane : lanes) longest_line = std::max(longest_line, lane.line_farad);
+    ranges.driver_load_max = round_up(longest_line + ranges.lane_load_max);
+
+    // far-end slews of every lane at the largest pin load
+    {
+        std::vector<Work> reach(lanes.size());
+        std::vector<PendingJob> pending;
+        for (std::size_t k = 0; k < lanes.size(); ++k) {
+            reach[k].spec = lanes[k];
+            reach[k].arcs = arcs_of(Function(lanes[k].function, lanes[k].inputs), lanes[k].inputs);
+            for (std::size_t arc = 0; arc < reach[k].arcs.size(); ++arc)
+                for (std::size_t state = 0; state < reach[k].arcs[arc].side_states.size(); ++state)
+                    pending.push_back({&reach[k], arc, state, {{reach_slew_s, ranges.lane_load_max}}});
+        }
+        run_pending(kit, corner, header, pending, "reach", options, corner_text, result);
+        for (const auto& work : reach)
+            for (const auto& [key, value] : work.points) {
+                const double slowest = std::max(value.rise.slew, value.fall.slew);
+                if (slowest > ranges.slowest_lane_slew) {
+                    ranges.slowest_lane_slew = slowest;
+                    ranges.slowest_lane = work.spec.name;
+                }
+            }
+        ranges.slew_max = round_up(1.1 * ranges.slowest_lane_slew);
+    }
+    result.range_runs = result.runs;
+    result.range_transients = result.transients;
+
+    // grids, refined until every centre holds
+    const int points = options.grid_points > 0 ? options.grid_points : kit.library.grid_points;
+    std::vector<Work> works(picked.size());
+    for (std::size_t k = 0; k < picked.size(); ++k) {
+        Work& work = works[k];
+        work.spec = picked[k];
+        work.arcs = arcs_of(Function(work.spec.function, work.spec.inputs), work.spec.inputs);
+        work.slews = geometric(ranges.slew_min, ranges.slew_max, points);
+        const bool lane = work.spec.kind == Kind::lane;
+        work.loads = geometric(lane ? ranges.lane_load_min : ranges.driver_load_min,
+                               lane ? ranges.lane_load_max : ranges.driver_load_max, points);
+    }
+    for (int round = 0;; ++round) {
+        std::vector<PendingJob> pending;
+        for (auto& work : works)
+            if (!work.done)
+                for (auto& job : missing_points(work)) pending.push_back(job);
+        if (pending.empty()) break;
+        if (round >= options.max_rounds)
+            throw Error("the centre check has not settled after " + std::to_string(round) + " rounds");
+        run_pending(kit, corner, header, pending, "round" + std::to_string(round), options, corner_text, result);
+        for (auto& work : works)
+            if (!work.done) {
+                work.rounds = round + 1;
+                work.done = refine(work, options);
+            }
+    }
+
+    // library
+    auto& library = result.library;
+    library.name = "farwire_" + kit.name + "_" + options.library_name + "_" + corner.name;
+    std::replace(library.name.begin(), library.name.end(), '-', '_');
+    library.header = header;
+    library.voltage_map = header.voltage_map;
+    if (library.voltage_map.empty())
+        for (const auto& supply : kit.supplies) {
+            const bool high = supply == kit.power || supply == kit.library.nwell;
+            library.voltage_map.emplace_back(supply, high ? corner.vdd : 0.0);
+        }
+    for (const auto& work : works) {
+        library.cells.push_back(make_cell(kit, work, caps.at(work.spec.name)));
+        result.cells.push_back({work.spec.name, work.slews.size(), work.loads.size(), work.rounds, work.transients,
+                                100 * work.worst_centre});
+    }
+    result.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+    return result;
+}
+
+void write_outputs(const Kit& kit, const Corner& corner, const wire::PerLength& wire, const Result& result,
+                   const Options& options) {
+    const fs::path lib = options.out_dir / "lib" / corner.name;
+    const fs::path netlists = options.out_dir / "netlists" / corner.name;
+    fs::create_directories(lib);
+    fs::create_directories(netlists);
+    liberty::write_library(lib / (result.library.name + ".lib"), result.library);
+
+    const fs::path verilog = options.out_dir / "verilog";
+    fs::create_directories(verilog);
+    const auto all = library_cells(kit, wire);
+    for (const auto& cell : result.library.cells) {
+        const auto spec = pick_cells(all, {cell.name}).front();
+        write_text(netlists / (cell.name + ".sp"), "* " + cell.name + ", written by farwire char\n" + spec.netlist);
+        verilog::write_verilog_model(verilog / (cell.name + ".v"), cell);
+    }
+
+    std::ostringstream summary;
+    const auto& ranges = result.ranges;
+    summary << "kit = \"" << kit.name << "\"\ncorner = \"" << corner.name << "\"\nlibrary = \"" << result.library.name
+            << "\"\nseconds = " << number(result.seconds) << "\nruns = " << result.runs << "\ncached = " << result.cached
+            << "\ntransients = " << result.transients << "\nrange_runs = " << result.range_runs
+            << "\nrange_transients = " << result.range_transients
+            << "\nslew_min_s = " << number(ranges.slew_min) << "\nslew_max_s = " << number(ranges.slew_max)
+            << "\nslowest_lane_slew_s = " << number(ranges.slowest_lane_slew) << "\nslowest_lane = \""
+            << ranges.slowest_lane << "\"\nlane_load_max_F = " << number(ranges.lane_load_max)
+            << "\ndriver_load_max_F = " << number(ranges.driver_load_max) << "\n";
+    for (const auto& cell : result.cells)
+        summary << "\n[[cell]]\nname = \"" << cell.name << "\"\nslews = " << cell.slews << "\nloads = " << cell.loads
+                << "\nrounds = " << cell.rounds << "\ntransients = " << cell.transients
+                << "\nworst_centre_pct_of_bound = " << number(cell.worst_centre_pct) << "\n";
+    write_text(options.out_dir / ("char_" + corner.name + ".toml"), summary.str());
+}
+
+}  // namespace farwire::characterise

@@ -1,0 +1,100 @@
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "char/cells.hpp"
+#include "char/logic.hpp"
+#include "kit/kit.hpp"
+#include "liberty/library.hpp"
+#include "spice/pool.hpp"
+#include "wire/wire.hpp"
+
+namespace farwire::characterise {
+
+struct Options {
+    std::filesystem::path decks;        // the project's decks/
+    std::filesystem::path out_dir;      // build/KIT/NAME
+    std::string library_name;           // NAME of the run list entry: ci, release
+    std::string corner_text;            // empty: from the kit
+    spice::PoolOptions pool;
+    int grid_points = 0;                // 0: the kit's
+    bool refine = true;
+    int max_rounds = 6;
+    int max_index_points = 24;
+};
+
+// Index ranges that every cell of the kit's library shares at one corner.
+struct Ranges {
+    double slew_min = 0;                // the kit's fastest slew
+    double slew_max = 0;                // above the slowest far-end slew of the kit's lanes
+    double slowest_lane_slew = 0;
+    std::string slowest_lane;
+    double lane_load_min = 1e-15;
+    double lane_load_max = 0;           // above the largest input capacitance of the drivers
+    double driver_load_min = 1e-15;
+    double driver_load_max = 0;         // the largest total load of a driver's lanes
+};
+
+struct CellReport {
+    std::string name;
+    std::size_t slews = 0;
+    std::size_t loads = 0;
+    int rounds = 0;
+    int transients = 0;
+    double worst_centre_pct = 0;        // worst centre miss left, share of its bound in %
+};
+
+struct Result {
+    liberty::Library library;
+    Ranges ranges;
+    std::vector<CellReport> cells;
+    int runs = 0;
+    int cached = 0;
+    int transients = 0;
+    double seconds = 0;                 // wall time
+    int range_runs = 0;                 // of these, the passes that set the index ranges
+    int range_transients = 0;
+};
+
+struct Edge {
+    double delay = 0;
+    double slew = 0;
+};
+
+// The output's two edges at one point of a table
+struct Measured {
+    Edge rise;
+    Edge fall;
+};
+
+// One deck for an arc in one side state: each (slew, load) point is two transients, the input
+// rising and falling, printing d<k>r, s<k>r, d<k>f and s<k>f.
+spice::Job arc_job(const Kit& kit, const Corner& corner, const liberty::Header& header, const CellSpec& spec,
+                   const Arc& arc, const State& state, const std::vector<std::pair<double, double>>& slew_loads,
+                   const std::string& job_name, const std::string& corner_text, const std::filesystem::path& decks);
+
+// Point k of an arc deck's result, sorted into output edges by the arc's sense.
+Measured read_point(const spice::Result& result, std::size_t k, bool positive);
+
+// Input capacitance for each edge: the charge the source delivers over a slow ramp, over
+// the swing. Prints rise and fall in F.
+spice::Job pin_job(const Kit& kit, const Corner& corner, const CellSpec& spec, const std::string& input,
+                   const State& state, const std::string& job_name, const std::string& corner_text,
+                   const std::filesystem::path& decks);
+
+// The header of the kit's shipped Liberty at the corner, and the supplies' voltage maps.
+liberty::Header kit_header(const Kit& kit, const Corner& corner);
+
+// Characterises the named cells at one corner and returns the library; nothing is written.
+Result characterise(const Kit& kit, const Corner& corner, const wire::PerLength& wire,
+                    const std::vector<std::string>& names, const Options& options);
+
+// lib/CORNER/farwire_KIT_NAME.lib, netlists/CORNER/CELL.sp and verilog/CELL.v below out_dir,
+// and char.toml with the grid sizes and counts.
+void write_outputs(const Kit& kit, const Corner& corner, const wire::PerLength& wire, const Result& result,
+                   const Options& options);
+
+}  // namespace farwire::characterise

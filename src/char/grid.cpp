@@ -1,0 +1,107 @@
+#include "char/grid.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <string>
+
+#include "common/error.hpp"
+
+namespace farwire::characterise {
+
+std::vector<double> geometric(double low, double high, int points) {
+    if (!(low > 0) || !(high > low) || !std::isfinite(high) || points < 2)
+        throw Error("index from " + std::to_string(low) + " to " + std::to_string(high) + " in " +
+                    std::to_string(points) + " points is not a rising positive range");
+    std::vector<double> index;
+    const double ratio = std::pow(high / low, 1.0 / (points - 1));
+    for (int k = 0; k < points; ++k) index.push_back(k + 1 == points ? high : low * std::pow(ratio, k));
+    return index;
+}
+
+std::vector<double> centres(const std::vector<double>& index) {
+    std::vector<double> middle;
+    for (std::size_t k = 0; k + 1 < index.size(); ++k) middle.push_back(0.5 * (index[k] + index[k + 1]));
+    return middle;
+}
+
+double centre_bound(double simulated_s) {
+    if (!std::isfinite(simulated_s)) throw Error("centre check: simulated value is not a finite number");
+    return std::max(0.04 * std::fabs(simulated_s), 1.6e-12);
+}
+
+std::vector<Miss> centre_misses(const std::vector<std::vector<double>>& grid,
+                                const std::vector<std::vector<double>>& centre) {
+    if (grid.size() < 2 || centre.size() + 1 != grid.size())
+        throw Error("centre check: " + std::to_string(centre.size()) + " centre rows for " +
+                    std::to_string(grid.size()) + " grid rows");
+    std::vector<Miss> misses;
+    for (std::size_t i = 0; i < centre.size(); ++i) {
+        if (grid[i].size() < 2 || grid[i + 1].size() != grid[i].size() || centre[i].size() + 1 != grid[i].size())
+            throw Error("centre check: row " + std::to_string(i) + " is not rectangular");
+        for (std::size_t j = 0; j < centre[i].size(); ++j) {
+            const double bilinear = 0.25 * (grid[i][j] + grid[i][j + 1] + grid[i + 1][j] + grid[i + 1][j + 1]);
+            const double simulated = centre[i][j];
+            const double bound = centre_bound(simulated);
+            if (!std::isfinite(bilinear)) throw Error("centre check: grid value is not a finite number");
+            if (std::fabs(bilinear - simulated) > bound) misses.push_back({i, j, bilinear, simulated, bound});
+        }
+    }
+    return misses;
+}
+
+double worst_centre_ratio(const std::vector<std::vector<double>>& grid,
+                          const std::vector<std::vector<double>>& centre) {
+    centre_misses(grid, centre);
+    double worst = 0;
+    for (std::size_t i = 0; i < centre.size(); ++i)
+        for (std::size_t j = 0; j < centre[i].size(); ++j) {
+            const double bilinear = 0.25 * (grid[i][j] + grid[i][j + 1] + grid[i + 1][j] + grid[i + 1][j + 1]);
+            worst = std::max(worst, std::fabs(bilinear - centre[i][j]) / centre_bound(centre[i][j]));
+        }
+    return worst;
+}
+
+namespace {
+
+// f'' h^2 / 8 for the interval [k, k+1] of an index, from three neighbouring points
+double curvature_cost(const std::vector<double>& x, const std::vector<double>& f, std::size_t k) {
+    if (x.size() < 3) return INFINITY;
+    const std::size_t first = k == 0 ? 0 : std::min(k - 1, x.size() - 3);
+    const double x0 = x[first], x1 = x[first + 1], x2 = x[first + 2];
+    const double second = 2 * ((f[first + 2] - f[first + 1]) / (x2 - x1) - (f[first + 1] - f[first]) / (x1 - x0)) / (x2 - x0);
+    const double h = x[k + 1] - x[k];
+    return std::fabs(second) * h * h / 8;
+}
+
+}  // namespace
+
+Axes split_axes(const std::vector<std::vector<double>>& grid, const std::vector<double>& slews,
+                const std::vector<double>& loads, const Miss& miss) {
+    const std::size_t i = miss.slew_interval, j = miss.load_interval;
+    if (grid.size() != slews.size() || i + 1 >= slews.size() || j + 1 >= loads.size())
+        throw Error("split: interval (" + std::to_string(i) + ", " + std::to_string(j) + ") is not in the grid");
+    double slew_cost = 0, load_cost = 0;
+    for (std::size_t column : {j, j + 1}) {
+        std::vector<double> along;
+        for (const auto& row : grid) along.push_back(row.at(column));
+        slew_cost = std::max(slew_cost, curvature_cost(slews, along, i));
+    }
+    for (std::size_t row : {i, i + 1}) load_cost = std::max(load_cost, curvature_cost(loads, grid[row], j));
+
+    const double half = 0.5 * std::fabs(miss.bilinear - miss.simulated);
+    if (slew_cost >= half && load_cost < half) return {true, false};
+    if (load_cost >= half && slew_cost < half) return {false, true};
+    return {true, true};
+}
+
+std::vector<double> split(const std::vector<double>& index, const std::set<std::size_t>& intervals) {
+    std::vector<double> out = index;
+    for (std::size_t interval : intervals) {
+        if (interval + 1 >= index.size()) throw Error("split: no interval " + std::to_string(interval));
+        out.push_back(0.5 * (index[interval] + index[interval + 1]));
+    }
+    std::sort(out.begin(), out.end());
+    return out;
+}
+
+}  // namespace farwire::characterise

@@ -1,0 +1,50 @@
+#pragma once
+
+#include <set>
+#include <vector>
+
+namespace farwire::characterise {
+
+// points values from low to high in equal ratios, both ends included
+std::vector<double> geometric(double low, double high, int points);
+
+// The middle of each interval of an index
+std::vector<double> centres(const std::vector<double>& index);
+
+// A grid interval whose centre misses the bilinear value of its four corners.
+struct Miss {
+    std::size_t slew_interval = 0;
+    std::size_t load_interval = 0;
+    double bilinear = 0;
+    double simulated = 0;
+    double bound = 0;
+};
+
+// max(4% of the simulated value, 1.6 ps)
+double centre_bound(double simulated_s);
+
+// grid[i][j] at (slew i, load j); centre[i][j] simulated at the middle of interval (i, j).
+// Every interval whose bilinear value at its centre (the mean of its corners) misses the
+// simulated one by more than centre_bound, in index order.
+std::vector<Miss> centre_misses(const std::vector<std::vector<double>>& grid,
+                                const std::vector<std::vector<double>>& centre);
+
+// The worst |bilinear - simulated| over its bound among every interval's centre; at most 1 holds.
+double worst_centre_ratio(const std::vector<std::vector<double>>& grid,
+                          const std::vector<std::vector<double>>& centre);
+
+// Which index a missed interval is split in. The second difference of the neighbouring grid
+// points along each axis estimates what that axis's curvature costs at the centre
+// (f'' h^2 / 8); an axis that explains at least half the miss while the other does not is
+// split alone, and both are split otherwise.
+struct Axes {
+    bool slew = true;
+    bool load = true;
+};
+Axes split_axes(const std::vector<std::vector<double>>& grid, const std::vector<double>& slews,
+                const std::vector<double>& loads, const Miss& miss);
+
+// Adds the middle of each named interval to the index.
+std::vector<double> split(const std::vector<double>& index, const std::set<std::size_t>& intervals);
+
+}  // namespace farwire::characterise

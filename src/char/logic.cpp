@@ -1,0 +1,149 @@
+#include "char/logic.hpp"
+
+#include <algorithm>
+#include <cctype>
+
+#include "common/error.hpp"
+
+namespace farwire::characterise {
+
+Function::Function(const std::string& text, const std::vector<std::string>& inputs)
+    : text_(text), inputs_(inputs) {
+    std::size_t at = 0;
+    root_ = parse_or(at);
+    skip(at);
+    if (at != text_.size())
+        throw Error("function \"" + text_ + "\": unexpected '" + text_.substr(at) + "'");
+}
+
+void Function::skip(std::size_t& at) const {
+    while (at < text_.size() && std::isspace(static_cast<unsigned char>(text_[at]))) ++at;
+}
+
+int Function::parse_or(std::size_t& at) {
+    int left = parse_xor(at);
+    for (skip(at); at < text_.size() && (text_[at] == '|' || text_[at] == '+'); skip(at)) {
+        ++at;
+        const int right = parse_xor(at);
+        nodes_.push_back({'|', "", false, left, right});
+        left = static_cast<int>(nodes_.size()) - 1;
+    }
+    return left;
+}
+
+int Function::parse_xor(std::size_t& at) {
+    int left = parse_and(at);
+    for (skip(at); at < text_.size() && text_[at] == '^'; skip(at)) {
+        ++at;
+        const int right = parse_and(at);
+        nodes_.push_back({'^', "", false, left, right});
+        left = static_cast<int>(nodes_.size()) - 1;
+    }
+    return left;
+}
+
+int Function::parse_and(std::size_t& at) {
+    int left = parse_unary(at);
+    for (skip(at); at < text_.size() && (text_[at] == '&' || text_[at] == '*'); skip(at)) {
+        ++at;
+        const int right = parse_unary(at);
+        nodes_.push_back({'&', "", false, left, right});
+        left = static_cast<int>(nodes_.size()) - 1;
+    }
+    return left;
+}
+
+int Function::parse_unary(std::size_t& at) {
+    skip(at);
+    if (at >= text_.size()) throw Error("function \"" + text_ + "\": ends early");
+    int node = -1;
+    const char c = text_[at];
+    if (c == '!') {
+        ++at;
+        const int operand = parse_unary(at);
+        nodes_.push_back({'!', "", false, operand, -1});
+        node = static_cast<int>(nodes_.size()) - 1;
+    } else if (c == '(') {
+        ++at;
+        node = parse_or(at);
+        skip(at);
+        if (at >= text_.size() || text_[at] != ')') throw Error("function \"" + text_ + "\": missing ')'");
+        ++at;
+    } else if (c == '0' || c == '1') {
+        ++at;
+        nodes_.push_back({'c', "", c == '1', -1, -1});
+        node = static_cast<int>(nodes_.size()) - 1;
+    } else if (std::isalpha(static_cast<unsigned char>(c)) || c == '_') {
+        std::size_t end = at;
+        while (end < text_.size() &&
+               (std::isalnum(static_cast<unsigned char>(text_[end])) || text_[end] == '_'))
+            ++end;
+        const std::string name = text_.substr(at, end - at);
+        if (std::find(inputs_.begin(), inputs_.end(), name) == inputs_.end())
+            throw Error("function \"" + text_ + "\": " + name + " is not an input");
+        at = end;
+        nodes_.push_back({'v', name, false, -1, -1});
+        node = static_cast<int>(nodes_.size()) - 1;
+    } else {
+        throw Error("function \"" + text_ + "\": unexpected '" + std::string(1, c) + "'");
+    }
+
+    // postfix negation
+    for (skip(at); at < text_.size() && text_[at] == '\''; skip(at)) {
+        ++at;
+        nodes_.push_back({'!', "", false, node, -1});
+        node = static_cast<int>(nodes_.size()) - 1;
+    }
+    return node;
+}
+
+bool Function::evaluate(int index, const State& state) const {
+    const Node& node = nodes_[static_cast<std::size_t>(index)];
+    switch (node.op) {
+        case 'v': {
+            const auto found = state.find(node.name);
+            if (found == state.end()) throw Error("function \"" + text_ + "\": no value for " + node.name);
+            return found->second;
+        }
+        case 'c': return node.constant;
+        case '!': return !evaluate(node.left, state);
+        case '&': return evaluate(node.left, state) && evaluate(node.right, state);
+        case '|': return evaluate(node.left, state) || evaluate(node.right, state);
+        default: return evaluate(node.left, state) != evaluate(node.right, state);
+    }
+}
+
+bool Function::operator()(const State& state) const {
+    return evaluate(root_, state);
+}
+
+std::vector<Arc> arcs_of(const Function& function, const std::vector<std::string>& inputs) {
+    std::vector<Arc> arcs;
+    for (const auto& input : inputs) {
+        Arc positive{input, "positive_unate", {}};
+        Arc negative{input, "negative_unate", {}};
+
+        // every state of the other inputs
+        std::vector<std::string> others;
+        for (const auto& other : inputs)
+            if (other != input) others.push_back(other);
+        for (unsigned bits = 0; bits < (1u << others.size()); ++bits) {
+            State state;
+            for (std::size_t k = 0; k < others.size(); ++k) state[others[k]] = (bits >> k) & 1u;
+            state[input] = false;
+            const bool low = function(state);
+            state[input] = true;
+            const bool high = function(state);
+            state.erase(input);
+            if (!low && high) positive.side_states.push_back(state);
+            if (low && !high) negative.side_states.push_back(state);
+        }
+        if (!positive.side_states.empty()) arcs.push_back(positive);
+        if (!negative.side_states.empty()) arcs.push_back(negative);
+        if (positive.side_states.empty() && negative.side_states.empty())
+            throw Error("function \"" + function.text() + "\": input " + input + " never moves the output");
+    }
+    return arcs;
+}
+
+}  // namespace farwire::characterise

@@ -1,0 +1,51 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace farwire::characterise {
+
+using State = std::map<std::string, bool>;
+
+// A Liberty function ("(A0&!S) | (A1&S)"): ! and ' negate, & * and juxtaposition-free
+// conjunction, | + disjunction, ^ exclusive or, 0 and 1.
+class Function {
+public:
+    Function(const std::string& text, const std::vector<std::string>& inputs);
+    bool operator()(const State& state) const;
+    const std::string& text() const { return text_; }
+
+private:
+    struct Node {
+        char op = 0;            // 'v' variable, 'c' constant, '!', '&', '|', '^'
+        std::string name;
+        bool constant = false;
+        int left = -1, right = -1;
+    };
+    int parse_or(std::size_t& at);
+    int parse_xor(std::size_t& at);
+    int parse_and(std::size_t& at);
+    int parse_unary(std::size_t& at);
+    bool evaluate(int node, const State& state) const;
+    void skip(std::size_t& at) const;
+
+    std::string text_;
+    std::vector<std::string> inputs_;
+    std::vector<Node> nodes_;
+    int root_ = -1;
+};
+
+// One timing arc: an input, the sense of the output's response, and every state of the other
+// inputs in which a toggle of the input moves the output that way.
+struct Arc {
+    std::string input;
+    std::string sense;          // positive_unate, negative_unate
+    std::vector<State> side_states;
+};
+
+// Every arc the function implies, inputs in the given order, positive before negative.
+// An input that can move the output both ways gets one arc for each sense.
+std::vector<Arc> arcs_of(const Function& function, const std::vector<std::string>& inputs);
+
+}  // namespace farwire::characterise

@@ -1,0 +1,624 @@
+#include "liberty/reader.hpp"
+
+#include <cctype>
+#include <cerrno>
+#include <cmath>
+#include <cstdlib>
+#include <map>
+#include <optional>
+#include <sstream>
+
+#include "common/error.hpp"
+#include "common/text.hpp"
+#include "liberty/header.hpp"
+
+namespace farwire::liberty {
+
+namespace syntax {
+
+namespace {
+
+bool blank(char c) { return c == ' ' || c == '\t' || c == '\r' || c == '\f' || c == '\v'; }
+bool punctuation(char c) { return c == '(' || c == ')' || c == '{' || c == '}' || c == ':' || c == ';' || c == ','; }
+
+struct Token {
+    enum class Kind { word, string, punct, end };
+    Kind kind = Kind::end;
+    std::string text;       // a string without its quotes
+    std::string spelling;   // as written
+    std::string gap;        // blanks before it on its line, or one space after a line break
+    int line = 0;
+};
+
+std::string describe(const Token& token) {
+    switch (token.kind) {
+    case Token::Kind::end: return "end of file";
+    case Token::Kind::punct: return "'" + token.text + "'";
+    default: return "'" + token.spelling + "'";
+    }
+}
+
+// Reads the stream a line at a time, and only as far as the parser asks.
+class Lexer {
+public:
+    Lexer(std::istream& in, const std::string& file) : in_(in), file_(file) {}
+
+    const Token& peek() {
+        if (!peeked_) {
+            ahead_ = scan();
+            peeked_ = true;
+        }
+        return ahead_;
+    }
+
+    Token next() {
+        peek();
+        peeked_ = false;
+        return std::move(ahead_);
+    }
+
+    [[noreturn]] void fail(int line, const std::string& what) const {
+        throw Error(at_line(file_, line < 1 ? 1 : line) + ": " + what);
+    }
+
+private:
+    bool next_line() {
+        if (!std::getline(in_, text_)) return false;
+        ++line_;
+        if (!text_.empty() && text_.back() == '\r') text_.pop_back();
+        at_ = 0;
+        started_ = true;
+        return true;
+    }
+
+    // A backslash with nothing but blanks after it ends the line.
+    bool continuation() const {
+        for (std::size_t index = at_ + 1; index < text_.size(); ++index)
+            if (!blank(text_[index])) return false;
+        return true;
+    }
+
+    Token scan() {
+        std::string gap;
+        for (;;) {
+            if (!started_ || at_ >= text_.size()) {
+                if (!next_line()) {
+                    Token end;
+                    end.line = line_;
+                    return end;
+                }
+                gap = " ";
+                continue;
+            }
+            char c = text_[at_];
+            if (blank(c)) {
+                gap += c;
+                ++at_;
+            } else if (c == '\\' && continuation()) {
+                at_ = text_.size();
+            } else if (c == '/' && at_ + 1 < text_.size() && text_[at_ + 1] == '*') {
+                skip_comment();
+                gap += ' ';
+            } else {
+                break;
+            }
+        }
+        Token token;
+        token.gap = gap;
+        token.line = line_;
+        char c = text_[at_];
+        if (punctuation(c)) {
+            token.kind = Token::Kind::punct;
+            token.text = token.spelling = std::string(1, c);
+            ++at_;
+        } else if (c == '"') {
+            scan_string(token);
+        } else {
+            token.kind = Token::Kind::word;
+            std::size_t start = at_;
+            while (at_ < text_.size()) {
+                char d = text_[at_];
+                if (blank(d) || punctuation(d) || d == '"') break;
+                if (d == '/' && at_ + 1 < text_.size() && text_[at_ + 1] == '*') break;
+                if (d == '\\' && continuation()) break;
+                ++at_;
+            }
+            token.text = token.spelling = text_.substr(start, at_ - start);
+        }
+        return token;
+    }
+
+    void skip_comment() {
+        int opened = line_;
+        at_ += 2;
+        for (;;) {
+            std::size_t close = text_.find("*/", at_);
+            if (close != std::string::npos) {
+                at_ = close + 2;
+                return;
+            }
+            if (!next_line()) fail(opened, "comment opened here is not closed");
+        }
+    }
+
+    // A string may run over several lines; a backslash at the end of a line inside it
+    // continues the line, and \" is a quote.
+    void scan_string(Token& token) {
+        token.kind = Token::Kind::string;
+        int opened = line_;
+        token.spelling = "\"";
+        ++at_;
+        for (;;) {
+            if (at_ >= text_.size()) {
+                if (!next_line()) fail(opened, "string opened here is not closed");
+                token.text += '\n';
+                token.spelling += '\n';
+                continue;
+            }
+            char c = text_[at_];
+            if (c == '"') {
+                token.spelling += c;
+                ++at_;
+                return;
+            }
+            if (c == '\\' && continuation()) {
+                token.spelling += text_.substr(at_);
+                at_ = text_.size();
+                if (!next_line()) fail(opened, "string opened here is not closed");
+                token.spelling += '\n';
+                continue;
+            }
+            if (c == '\\' && at_ + 1 < text_.size() && text_[at_ + 1] == '"') {
+                token.text += '"';
+                token.spelling += "\\\"";
+                at_ += 2;
+                continue;
+            }
+            token.text += c;
+            token.spelling += c;
+            ++at_;
+        }
+    }
+
+    std::istream& in_;
+    std::string file_;
+    std::string text_;
+    std::size_t at_ = 0;
+    int line_ = 0;
+    bool started_ = false;
+    Token ahead_;
+    bool peeked_ = false;
+};
+
+bool is_punct(const Token& token, char c) {
+    return token.kind == Token::Kind::punct && token.text[0] == c;
+}
+
+bool is_value(const Token& token) {
+    return token.kind == Token::Kind::word || token.kind == Token::Kind::string;
+}
+
+class Parser {
+public:
+    Parser(std::istream& in, const std::string& file, bool stop_at_first_cell)
+        : lexer_(in, file), stop_at_first_cell_(stop_at_first_cell) {}
+
+    Statement library() {
+        Token first = lexer_.next();
+        if (first.kind == Token::Kind::end) lexer_.fail(first.line, "no library group");
+        if (first.kind != Token::Kind::word || first.text != "library")
+            lexer_.fail(first.line, "expected 'library (NAME) {', found " + describe(first));
+        Statement top = statement(std::move(first), 0);
+        if (top.kind != Statement::Kind::group) lexer_.fail(top.line, "'library' is not a group");
+        if (!stopped_) {
+            Token after = lexer_.next();
+            while (is_punct(after, ';')) after = lexer_.next();
+            if (after.kind != Token::Kind::end)
+                lexer_.fail(after.line, "unexpected " + describe(after) + " after the library group");
+        }
+        return top;
+    }
+
+private:
+    // The statement whose name is `name`; depth is that of the group holding it.
+    Statement statement(Token name, int depth) {
+        Statement out;
+        out.name = name.text;
+        out.line = name.line;
+        Token token = lexer_.next();
+        if (is_punct(token, ':')) {
+            out.kind = Statement::Kind::simple;
+            Token value = lexer_.next();
+            if (!is_value(value))
+                lexer_.fail(value.line, "expected a value after '" + out.name + " :', found " + describe(value));
+            int line = value.line;
+            std::string text = value.text;
+            bool quoted = value.kind == Token::Kind::string;
+            out.raw = value.spelling;
+            int words = 1;
+            while (is_value(lexer_.peek()) && lexer_.peek().line == line) {
+                Token more = lexer_.next();
+                out.raw += more.gap + more.spelling;
+                ++words;
+            }
+            if (words > 1) {
+                text = out.raw;
+                quoted = false;
+            }
+            out.values.push_back(Value{text, quoted, line});
+            end_of_attribute(out, line);
+            return out;
+        }
+        if (!is_punct(token, '('))
+            lexer_.fail(token.line, "expected ':' or '(' after '" + out.name + "', found " + describe(token));
+        arguments(out);
+        if (depth == 1 && stop_at_first_cell_ && out.name == "cell") {
+            stopped_ = true;
+            out.kind = Statement::Kind::group;
+            return out;
+        }
+        if (is_punct(lexer_.peek(), '{')) {
+            lexer_.next();
+            out.kind = Statement::Kind::group;
+            for (;;) {
+                Token inner = lexer_.next();
+                if (is_punct(inner, '}')) break;
+                if (is_punct(inner, ';')) continue;
+                if (inner.kind == Token::Kind::end)
+                    lexer_.fail(inner.line, "end of file inside the group '" + out.name + " (" + out.raw +
+                                                ")' opened at line " + std::to_string(out.line));
+                if (inner.kind != Token::Kind::word)
+                    lexer_.fail(inner.line, "expected an attribute or group name, found " + describe(inner));
+                Statement child = statement(std::move(inner), depth + 1);
+                if (stopped_) return out;   // at the first cell: the library holds what stands above it
+                out.body.push_back(std::move(child));
+            }
+            return out;
+        }
+        out.kind = Statement::Kind::complex;
+        end_of_attribute(out, last_line_);
+        return out;
+    }
+
+    // The arguments after '(' up to ')', split at the commas.
+    void arguments(Statement& out) {
+        std::vector<Token> current;
+        bool any = false;
+        auto close_argument = [&](int line) {
+            if (current.empty()) {
+                if (any) lexer_.fail(line, "empty argument in '" + out.name + " (...)'");
+                return;
+            }
+            Value value;
+            value.line = current.front().line;
+            if (current.size() == 1) {
+                value.text = current.front().text;
+                value.quoted = current.front().kind == Token::Kind::string;
+            } else {
+                for (std::size_t index = 0; index < current.size(); ++index)
+                    value.text += (index ? " " : "") + current[index].spelling;
+            }
+            out.values.push_back(std::move(value));
+            current.clear();
+        };
+        bool first = true;
+        for (;;) {
+            Token token = lexer_.next();
+            if (token.kind == Token::Kind::end || (token.kind == Token::Kind::punct && !is_punct(token, ',') &&
+                                                   !is_punct(token, ')')))
+                lexer_.fail(token.line, "unexpected " + describe(token) + " in the arguments of '" + out.name +
+                                            "' opened at line " + std::to_string(out.line));
+            if (is_punct(token, ')')) {
+                close_argument(token.line);
+                last_line_ = token.line;
+                return;
+            }
+            if (!first) out.raw += token.gap;
+            out.raw += token.spelling;
+            first = false;
+            if (is_punct(token, ',')) {
+                any = true;
+                close_argument(token.line);
+                continue;
+            }
+            current.push_back(std::move(token));
+        }
+    }
+
+    // An attribute ends at ';', at a '}' or at the end of its line.
+    void end_of_attribute(const Statement& out, int line) {
+        const Token& after = lexer_.peek();
+        if (is_punct(after, ';')) {
+            lexer_.next();
+            return;
+        }
+        if (after.kind == Token::Kind::end || is_punct(after, '}') || after.line != line) return;
+        lexer_.fail(after.line, "expected ';' after '" + out.name + "', found " + describe(after));
+    }
+
+    Lexer lexer_;
+    bool stop_at_first_cell_;
+    bool stopped_ = false;
+    int last_line_ = 0;
+};
+
+}  // namespace
+
+Statement parse(std::istream& in, const std::string& file, bool stop_at_first_cell) {
+    Parser parser(in, file, stop_at_first_cell);
+    return parser.library();
+}
+
+std::vector<const Statement*> all_of(const Statement& group, const std::string& name) {
+    std::vector<const Statement*> found;
+    for (const Statement& child : group.body)
+        if (child.name == name) found.push_back(&child);
+    return found;
+}
+
+const Statement* one_of(const Statement& group, const std::string& name, const std::string& file) {
+    const Statement* found = nullptr;
+    for (const Statement& child : group.body) {
+        if (child.name != name) continue;
+        if (found)
+            throw Error(at_line(file, child.line) + ": '" + name + "' is given twice (first at line " +
+                        std::to_string(found->line) + ")");
+        found = &child;
+    }
+    return found;
+}
+
+namespace {
+
+bool parse_double(const std::string& text, double& out) {
+    std::size_t start = 0, end = text.size();
+    while (start < end && std::isspace(static_cast<unsigned char>(text[start]))) ++start;
+    while (end > start && std::isspace(static_cast<unsigned char>(text[end - 1]))) --end;
+    if (start == end) return false;
+    std::string trimmed = text.substr(start, end - start);
+    char* stop = nullptr;
+    errno = 0;
+    out = std::strtod(trimmed.c_str(), &stop);
+    return stop == trimmed.c_str() + trimmed.size() && errno != ERANGE && std::isfinite(out);
+}
+
+}  // namespace
+
+double number(const Value& value, const std::string& file, const std::string& what) {
+    double out = 0;
+    if (!parse_double(value.text, out))
+        throw Error(at_line(file, value.line) + ": " + what + " '" + value.text + "' is not a number");
+    return out;
+}
+
+std::vector<double> numbers(const Value& value, const std::string& file, const std::string& what) {
+    std::vector<double> out;
+    std::string item;
+    auto flush = [&] {
+        if (item.empty()) return;
+        double parsed = 0;
+        if (!parse_double(item, parsed))
+            throw Error(at_line(file, value.line) + ": " + what + " holds '" + item + "', which is not a number");
+        out.push_back(parsed);
+        item.clear();
+    };
+    for (char c : value.text) {
+        if (c == ',' || std::isspace(static_cast<unsigned char>(c)))
+            flush();
+        else
+            item += c;
+    }
+    flush();
+    return out;
+}
+
+}  // namespace syntax
+
+namespace {
+
+using syntax::Statement;
+using syntax::Value;
+
+class LibraryReader {
+public:
+    explicit LibraryReader(const std::filesystem::path& file) : file_(file.string()) {}
+
+    Library read(const Statement& top) {
+        Library library;
+        if (top.values.size() != 1) fail(top.line, "library group needs one name");
+        library.name = top.values.front().text;
+        library.header = header_of(top, file_);
+        library.voltage_map = library.header.voltage_map;
+        header_ = &library.header;
+        for (const Statement* group : syntax::all_of(top, "lu_table_template")) template_of(*group);
+        for (const Statement* group : syntax::all_of(top, "cell")) library.cells.push_back(cell_of(*group));
+        return library;
+    }
+
+private:
+    struct Template {
+        std::vector<double> index_1, index_2;
+        bool has_1 = false, has_2 = false;
+        bool ours = false;   // variable_1 : input_net_transition, variable_2 : total_output_net_capacitance
+        int line = 0;
+    };
+
+    [[noreturn]] void fail(int line, const std::string& what) const { throw Error(at_line(file_, line) + ": " + what); }
+
+    const Statement* one(const Statement& group, const std::string& name) const {
+        const Statement* found = syntax::one_of(group, name, file_);
+        if (found && found->kind != Statement::Kind::simple)
+            fail(found->line, "'" + name + "' must be a simple attribute 'name : value ;'");
+        return found;
+    }
+
+    std::string text(const Statement& group, const std::string& name, const std::string& otherwise = "") const {
+        const Statement* found = one(group, name);
+        return found ? found->values.front().text : otherwise;
+    }
+
+    std::string single_name(const Statement& group) const {
+        if (group.values.size() != 1 || group.values.front().text.empty())
+            fail(group.line, "'" + group.name + "' needs one name");
+        return group.values.front().text;
+    }
+
+    // The one argument of index_1, index_2 or a template's index as numbers.
+    std::vector<double> index_of(const Statement& attribute, const std::string& what) const {
+        if (attribute.kind != Statement::Kind::complex || attribute.values.size() != 1)
+            fail(attribute.line, what + " must be written as " + attribute.name + " (\"v1, v2, ...\")");
+        return syntax::numbers(attribute.values.front(), file_, what);
+    }
+
+    void template_of(const Statement& group) {
+        std::string name = single_name(group);
+        Template out;
+        out.line = group.line;
+        out.ours = text(group, "variable_1") == "input_net_transition" &&
+                   text(group, "variable_2") == "total_output_net_capacitance";
+        if (const Statement* index = syntax::one_of(group, "index_1", file_)) {
+            out.index_1 = index_of(*index, "index_1 of " + name);
+            out.has_1 = true;
+        }
+        if (const Statement* index = syntax::one_of(group, "index_2", file_)) {
+            out.index_2 = index_of(*index, "index_2 of " + name);
+            out.has_2 = true;
+        }
+        templates_[name] = out;
+    }
+
+    Table table_of(const Statement& group, const std::string& where) const {
+        std::string what = where + " " + group.name;
+        if (group.kind != Statement::Kind::group) fail(group.line, what + " must be a group");
+        std::string name = single_name(group);
+        auto found = templates_.find(name);
+        if (found == templates_.end()) fail(group.line, what + " names no lu_table_template '" + name + "'");
+        if (!found->second.ours)
+            fail(group.line, what + " uses lu_table_template " + name + " (line " + std::to_string(found->second.line) +
+                                 "), which is not indexed by variable_1 : input_net_transition and variable_2 : "
+                                 "total_output_net_capacitance");
+        Table table;
+        const Statement* index_1 = syntax::one_of(group, "index_1", file_);
+        const Statement* index_2 = syntax::one_of(group, "index_2", file_);
+        if (index_1)
+            table.index_1 = index_of(*index_1, what + " index_1");
+        else if (found->second.has_1)
+            table.index_1 = found->second.index_1;
+        else
+            fail(group.line, what + " has no index_1, nor has its template");
+        if (index_2)
+            table.index_2 = index_of(*index_2, what + " index_2");
+        else if (found->second.has_2)
+            table.index_2 = found->second.index_2;
+        else
+            fail(group.line, what + " has no index_2, nor has its template");
+        const Statement* values = syntax::one_of(group, "values", file_);
+        if (!values || values->kind != Statement::Kind::complex) fail(group.line, what + " has no values (...)");
+        for (const Value& row : values->values) table.values.push_back(syntax::numbers(row, file_, what + " values"));
+        if (table.values.size() != table.index_1.size())
+            fail(values->line, what + " has " + std::to_string(table.values.size()) + " rows of values for " +
+                                   std::to_string(table.index_1.size()) + " index_1 points");
+        for (std::size_t row = 0; row < table.values.size(); ++row)
+            if (table.values[row].size() != table.index_2.size())
+                fail(values->values[row].line, what + " row " + std::to_string(row + 1) + " has " +
+                                                   std::to_string(table.values[row].size()) + " values for " +
+                                                   std::to_string(table.index_2.size()) + " index_2 points");
+        for (double& value : table.index_1) value *= header_->time_unit;
+        for (double& value : table.index_2) value *= header_->capacitance_unit;
+        for (auto& row : table.values)
+            for (double& value : row) value *= header_->time_unit;
+        return table;
+    }
+
+    Timing timing_of(const Statement& group, const std::string& where) const {
+        Timing timing;
+        timing.related_pin = text(group, "related_pin");
+        timing.sense = text(group, "timing_sense");
+        timing.type = text(group, "timing_type", "combinational");
+        timing.when = text(group, "when");
+        std::string what = where + " timing from " + timing.related_pin;
+        for (const Statement& child : group.body) {
+            Table* table = child.name == "cell_rise"         ? &timing.cell_rise
+                           : child.name == "cell_fall"       ? &timing.cell_fall
+                           : child.name == "rise_transition" ? &timing.rise_transition
+                           : child.name == "fall_transition" ? &timing.fall_transition
+                                                             : nullptr;
+            if (!table) continue;
+            if (!table->index_1.empty()) fail(child.line, what + " has a second " + child.name);
+            *table = table_of(child, what);
+        }
+        return timing;
+    }
+
+    double capacitance(const Statement& group, const std::string& name, const std::string& what) const {
+        const Statement* found = one(group, name);
+        return syntax::number(found->values.front(), file_, what + " " + name) * header_->capacitance_unit;
+    }
+
+    Pin pin_of(const Statement& group, const std::string& name, const std::string& cell) const {
+        Pin pin;
+        pin.name = name;
+        std::string what = "cell " + cell + " pin " + name;
+        pin.direction = text(group, "direction");
+        pin.function = text(group, "function");
+        pin.related_power = text(group, "related_power_pin");
+        pin.related_ground = text(group, "related_ground_pin");
+        bool has_rise = one(group, "rise_capacitance"), has_fall = one(group, "fall_capacitance");
+        if (one(group, "capacitance")) {
+            double both = capacitance(group, "capacitance", what);
+            pin.rise_capacitance = pin.fall_capacitance = both;
+        }
+        if (has_rise) pin.rise_capacitance = capacitance(group, "rise_capacitance", what);
+        if (has_fall) pin.fall_capacitance = capacitance(group, "fall_capacitance", what);
+        for (const Statement* timing : syntax::all_of(group, "timing")) {
+            if (timing->kind != Statement::Kind::group) fail(timing->line, what + " timing must be a group");
+            pin.timings.push_back(timing_of(*timing, what));
+        }
+        return pin;
+    }
+
+    Cell cell_of(const Statement& group) const {
+        if (group.kind != Statement::Kind::group) fail(group.line, "'cell' must be a group");
+        Cell cell;
+        cell.name = single_name(group);
+        if (const Statement* area = one(group, "area"))
+            cell.area = syntax::number(area->values.front(), file_, "cell " + cell.name + " area");
+        if (const Statement* dont_use = one(group, "dont_use")) {
+            const std::string& value = dont_use->values.front().text;
+            if (value != "true" && value != "false")
+                fail(dont_use->line, "cell " + cell.name + " dont_use '" + value + "' is neither true nor false");
+            cell.dont_use = value == "true";
+        }
+        for (const Statement& child : group.body) {
+            if (child.name == "pg_pin") {
+                if (child.kind != Statement::Kind::group) fail(child.line, "pg_pin must be a group");
+                PgPin pg;
+                pg.name = single_name(child);
+                pg.type = text(child, "pg_type");
+                pg.related_bias = text(child, "related_bias_pin");
+                cell.pg_pins.push_back(pg);
+            } else if (child.name == "pin") {
+                if (child.kind != Statement::Kind::group || child.values.empty())
+                    fail(child.line, "pin must be a group with a name");
+                for (const Value& name : child.values) cell.pins.push_back(pin_of(child, name.text, cell.name));
+            }
+        }
+        return cell;
+    }
+
+    std::string file_;
+    const Header* header_ = nullptr;
+    std::map<std::string, Template> templates_;
+};
+
+}  // namespace
+
+Library read_library(const std::filesystem::path& file) {
+    std::istringstream in(read_text(file));
+    Statement top = syntax::parse(in, file.string(), false);
+    Library library = LibraryReader(file).read(top);
+    library.header.source = file;
+    return library;
+}
+
+}  // namespace farwire::liberty

@@ -1,0 +1,51 @@
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+#include "kit/kit.hpp"
+#include "liberty/library.hpp"
+
+namespace farwire::report {
+
+// One lane of a chain of identical lanes, each driving the input pin of the next: the input
+// slew is the slew the lane itself produces, and the load is its own input capacitance (the
+// rise capacitance where the next input rises). The stage delay is the mean of the two edges,
+// as tauD is in the study's ring.
+struct ChainStage {
+    std::string lane;
+    double stage_delay = 0;     // s
+    double rise_slew = 0;       // s, at the lane's output
+    double fall_slew = 0;
+    int iterations = 0;
+};
+
+// The fixed point of an inverting lane's own slew; a lookup outside the tables or a slew that
+// does not settle within 100 steps is an Error naming the lane.
+ChainStage chain_stage(const liberty::Cell& lane);
+
+// Least-squares a + b/WG + c WG through (WG, delay); WG,opt = sqrt(b/c), or 0 where b or c
+// is not positive (no minimum inside).
+double fitted_minimum(const std::vector<std::pair<double, double>>& width_delay);
+
+// Signed errors in % of signoff's models/reference.CORNER.csv (own_ps against kit_ps). A
+// missing file, a wrong header or a garbled line is an Error naming the file and line.
+std::vector<double> reference_errors(const std::filesystem::path& csv);
+
+double median(std::vector<double> values);
+
+struct LibertyRuns {
+    std::filesystem::path library;      // build/KIT/NAME of a whole-library char run
+    std::string library_run;
+    std::filesystem::path signoff;      // build/signoff/NAME of the sample's signoff run
+    std::string signoff_run;
+    std::filesystem::path study;        // a study folder at the corner's supply
+    std::string study_run;
+};
+
+// doc/reports/liberty_KIT.md and liberty_KIT/ with the histogram.
+void write_liberty_report(const Kit& kit, const Corner& corner, const LibertyRuns& runs,
+                          const std::filesystem::path& reports_dir);
+
+}  // namespace farwire::report

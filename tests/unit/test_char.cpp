@@ -1,0 +1,328 @@
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdlib>
+
+#include "char/cells.hpp"
+#include "char/characterise.hpp"
+#include "char/grid.hpp"
+#include "char/logic.hpp"
+#include "common/error.hpp"
+#include "common/text.hpp"
+#include "liberty/header.hpp"
+#include "spice/pool.hpp"
+#include "support.hpp"
+
+using namespace farwire;
+using namespace farwire::characterise;
+
+namespace {
+
+const std::filesystem::path cases = FARWIRE_TEST_CASES;
+const std::filesystem::path root = cases.parent_path().parent_path();
+
+wire::PerLength met1() {
+    wire::PerLength values;
+    values.layer = "met1";
+    values.width_um = 0.14;
+    values.resistance_ohm_per_um = 0.8929;
+    values.capacitance_fF_per_um = 0.08476;
+    return values;
+}
+
+std::vector<std::vector<double>> table_of(double (*f)(double, double), const std::vector<double>& slews,
+                                          const std::vector<double>& loads) {
+    std::vector<std::vector<double>> table;
+    for (double slew : slews) {
+        std::vector<double> row;
+        for (double load : loads) row.push_back(f(slew, load));
+        table.push_back(row);
+    }
+    return table;
+}
+
+}  // namespace
+
+// Functions and arcs
+
+TEST(CharLogic, MuxFunction) {
+    Function mux("(A0&!S) | (A1&S)", {"A0", "A1", "S"});
+    EXPECT_TRUE(mux({{"A0", true}, {"A1", false}, {"S", false}}));
+    EXPECT_FALSE(mux({{"A0", true}, {"A1", false}, {"S", true}}));
+    EXPECT_TRUE(mux({{"A0", false}, {"A1", true}, {"S", true}}));
+    Function other("A' + B * 0 ^ 1", {"A", "B"});
+    EXPECT_TRUE(other({{"A", true}, {"B", true}}));   // !A | ((B & 0) ^ 1)
+}
+
+TEST(CharLogic, GarbledFunctionsFail) {
+    EXPECT_TRUE(test::mentions(test::error_of([] { Function("(!A", {"A"}); }), "missing ')'"));
+    EXPECT_TRUE(test::mentions(test::error_of([] { Function("!B", {"A"}); }), "B is not an input"));
+    EXPECT_TRUE(test::mentions(test::error_of([] { Function("A $ A", {"A"}); }), "unexpected"));
+    EXPECT_TRUE(test::mentions(test::error_of([] { Function("A &", {"A"}); }), "ends early"));
+}
+
+TEST(CharLogic, InverterHasOneNegativeArc) {
+    const auto arcs = arcs_of(Function("(!A)", {"A"}), {"A"});
+    ASSERT_EQ(arcs.size(), 1u);
+    EXPECT_EQ(arcs[0].sense, "negative_unate");
+    ASSERT_EQ(arcs[0].side_states.size(), 1u);
+    EXPECT_TRUE(arcs[0].side_states[0].empty());
+}
+
+TEST(CharLogic, MuxSelectHasBothSenses) {
+    const auto arcs = arcs_of(Function("(A0&!S) | (A1&S)", {"A0", "A1", "S"}), {"A0", "A1", "S"});
+    ASSERT_EQ(arcs.size(), 4u);
+    EXPECT_EQ(arcs[0].input, "A0");
+    EXPECT_EQ(arcs[0].sense, "positive_unate");
+    ASSERT_EQ(arcs[0].side_states.size(), 2u);   // S=0 with A1 either way
+    for (const auto& state : arcs[0].side_states) EXPECT_FALSE(state.at("S"));
+    EXPECT_EQ(arcs[2].input, "S");
+    EXPECT_EQ(arcs[2].sense, "positive_unate");
+    ASSERT_EQ(arcs[2].side_states.size(), 1u);
+    EXPECT_FALSE(arcs[2].side_states[0].at("A0"));
+    EXPECT_TRUE(arcs[2].side_states[0].at("A1"));
+    EXPECT_EQ(arcs[3].sense, "negative_unate");
+    EXPECT_TRUE(arcs[3].side_states[0].at("A0"));
+    EXPECT_FALSE(arcs[3].side_states[0].at("A1"));
+}
+
+TEST(CharLogic, InputThatNeverMovesTheOutputFails) {
+    EXPECT_TRUE(test::mentions(test::error_of([] { arcs_of(Function("A | !A | B", {"A", "B"}), {"A", "B"}); }),
+                               "never moves the output"));
+}
+
+// Grid
+
+TEST(CharGrid, GeometricIndex) {
+    const auto index = geometric(0.01e-9, 2.56e-9, 9);
+    ASSERT_EQ(index.size(), 9u);
+    EXPECT_DOUBLE_EQ(index.front(), 0.01e-9);
+    EXPECT_DOUBLE_EQ(index.back(), 2.56e-9);
+    EXPECT_NEAR(index[1], 0.02e-9, 1e-21);   // ratio 2
+    EXPECT_THROW(geometric(1, 1, 8), Error);
+    EXPECT_THROW(geometric(0, 1, 8), Error);
+    EXPECT_THROW(geometric(1, 2, 1), Error);
+    EXPECT_EQ(centres({1, 3, 7}), (std::vector<double>{2, 5}));
+}
+
+// The bound is 4% of the simulated centre or 1.6 ps, whichever is larger: 40 ps is the crossover.
+// Against a bilinear 100 ps, a miss of 3.99% of the simulated value is 100 / 0.9601 = 104.156 ps
+// and one of 4.01% is 100 / 0.9599 = 104.178 ps; below, 100 / 1.0399 and 100 / 1.0401.
+TEST(CharGrid, CentreJustInsideAndJustPastTheBound) {
+    const std::vector<std::vector<double>> grid = {{100e-12, 100e-12}, {100e-12, 100e-12}};
+    EXPECT_TRUE(centre_misses(grid, {{100e-12 / 0.9601}}).empty());
+    EXPECT_EQ(centre_misses(grid, {{100e-12 / 0.9599}}).size(), 1u);
+    EXPECT_TRUE(centre_misses(grid, {{100e-12 / 1.0399}}).empty());
+    EXPECT_EQ(centre_misses(grid, {{100e-12 / 1.0401}}).size(), 1u);
+
+    // at 20 ps the 1.6 ps floor holds
+    const std::vector<std::vector<double>> fast = {{20e-12, 20e-12}, {20e-12, 20e-12}};
+    EXPECT_TRUE(centre_misses(fast, {{21.59e-12}}).empty());
+    EXPECT_EQ(centre_misses(fast, {{21.61e-12}}).size(), 1u);
+    EXPECT_TRUE(centre_misses(fast, {{18.41e-12}}).empty());
+    EXPECT_EQ(centre_misses(fast, {{18.39e-12}}).size(), 1u);
+    EXPECT_DOUBLE_EQ(centre_bound(40e-12), 1.6e-12);
+    EXPECT_DOUBLE_EQ(centre_bound(-50e-12), 2e-12);
+}
+
+TEST(CharGrid, WorstCentreWhicheverComesFirst) {
+    const std::vector<std::vector<double>> grid = {{10e-12, 10e-12, 10e-12}, {10e-12, 10e-12, 10e-12}};
+    // misses of 0.8 ps and 1.2 ps against a 1.6 ps bound
+    EXPECT_NEAR(worst_centre_ratio(grid, {{10.8e-12, 11.2e-12}}), 0.75, 1e-9);
+    EXPECT_NEAR(worst_centre_ratio(grid, {{11.2e-12, 10.8e-12}}), 0.75, 1e-9);
+    const auto misses = centre_misses(grid, {{12e-12, 11.7e-12}});
+    ASSERT_EQ(misses.size(), 2u);
+    EXPECT_EQ(misses[0].load_interval, 0u);
+    EXPECT_EQ(misses[1].load_interval, 1u);
+}
+
+TEST(CharGrid, BadGridsFail) {
+    EXPECT_THROW(centre_misses({{1, 2}}, {}), Error);
+    EXPECT_THROW(centre_misses({{1, 2}, {1}}, {{1}}), Error);
+    EXPECT_THROW(centre_misses({{1, 2}, {1, NAN}}, {{1}}), Error);
+    EXPECT_THROW(centre_misses({{1, 2}, {1, 2}}, {{NAN}}), Error);
+    EXPECT_THROW(split({1, 2}, {1}), Error);
+}
+
+TEST(CharGrid, SplitAddsMiddles) {
+    EXPECT_EQ(split({1, 2, 4, 8}, {0, 2}), (std::vector<double>{1, 1.5, 2, 4, 6, 8}));
+    // a middle of the split index equals the centre the check simulated, bit for bit
+    const std::vector<double> index = {0.01e-9, 0.0237e-9, 0.0561e-9};
+    EXPECT_EQ(split(index, {1})[2], centres(index)[1]);
+}
+
+TEST(CharGrid, SplitsTheAxisThatCurves) {
+    const std::vector<double> slews = {1, 2, 3, 4};
+    const std::vector<double> loads = {1, 2, 3, 4};
+    const auto along_slew = table_of([](double s, double l) { return s * s + l; }, slews, loads);
+    Miss miss{1, 1, 0, 0.25, 0};   // (s^2)'' = 2, h = 1: 2 / 8 = 0.25
+    Axes axes = split_axes(along_slew, slews, loads, miss);
+    EXPECT_TRUE(axes.slew);
+    EXPECT_FALSE(axes.load);
+
+    const auto along_load = table_of([](double s, double l) { return s + l * l; }, slews, loads);
+    axes = split_axes(along_load, slews, loads, miss);
+    EXPECT_FALSE(axes.slew);
+    EXPECT_TRUE(axes.load);
+
+    const auto both = table_of([](double s, double l) { return s * s + l * l; }, slews, loads);
+    miss.simulated = 0.5;
+    axes = split_axes(both, slews, loads, miss);
+    EXPECT_TRUE(axes.slew);
+    EXPECT_TRUE(axes.load);
+}
+
+// Cells
+
+TEST(CharCells, Names) {
+    Kit kit = load_kit("sky130A", root);
+    EXPECT_EQ(own_name(10), "fw_invw10");
+    EXPECT_EQ(own_name(2.5), "fw_invw2p5");
+    EXPECT_EQ(lane_name(kit, "sky130_fd_sc_hd__mux2_4", Line::serpentine, 2.88), "fw_mux2_4_serp2880");
+    EXPECT_EQ(lane_name(kit, "fw_invw10", Line::comb, 0.96), "fw_invw10_comb0960");
+}
+
+TEST(CharCells, KitSubcktAsShipped) {
+    const std::string spice = read_text(cases / "char" / "cells.spice");
+    std::vector<std::string> ports;
+    const std::string subckt = kit_subckt(spice, "cells.spice", "cell_inv", &ports);
+    EXPECT_EQ(ports, (std::vector<std::string>{"A", "VGND", "VNB", "VPB", "VPWR", "Y"}));
+    EXPECT_EQ(subckt.rfind(".subckt cell_inv", 0), 0u);
+    EXPECT_TRUE(test::mentions(subckt, "w=1e+06u l=150000u\n.ends\n"));
+
+    EXPECT_TRUE(test::mentions(test::error_of([&] { kit_subckt(spice, "cells.spice", "cell_wrapped", &ports); }),
+                               "cells.spice:9: continuation lines"));
+    EXPECT_TRUE(test::mentions(test::error_of([&] { kit_subckt(spice, "cells.spice", "cell_open", &ports); }),
+                               "has no .ends"));
+    EXPECT_TRUE(test::mentions(test::error_of([&] { kit_subckt(spice, "cells.spice", "cell_absent", &ports); }),
+                               "no subckt cell_absent"));
+}
+
+// 1.380 um x 2.720 um = 3.7536 um^2
+TEST(CharCells, AreaFromTheLef) {
+    const std::string lef = read_text(cases / "char" / "cells.lef");
+    EXPECT_NEAR(lef_area(lef, "cells.lef", "cell_inv"), 3.7536, 1e-12);
+    EXPECT_TRUE(test::mentions(test::error_of([&] { lef_area(lef, "cells.lef", "cell_garbled"); }), "cells.lef:7"));
+    EXPECT_TRUE(test::mentions(test::error_of([&] { lef_area(lef, "cells.lef", "cell_nosize"); }), "no SIZE"));
+}
+
+TEST(CharCells, WholeSky130Library) {
+    Kit kit = load_kit("sky130A", root);
+    const auto cells = library_cells(kit, met1());
+    // three kit drivers and five own inverters, each with two loads at three lengths
+    ASSERT_EQ(cells.size(), 8u + 8u * 6u);
+    EXPECT_EQ(cells[0].name, "sky130_fd_sc_hd__inv_2");
+    EXPECT_NEAR(cells[0].area_um2, 3.7536, 1e-9);
+    EXPECT_EQ(cells[3].name, "fw_invw2");
+
+    const auto lane = pick_cells(cells, {"fw_invw10_serp2880"}).front();
+    EXPECT_TRUE(lane.dont_use);
+    EXPECT_NEAR(lane.line_ohm, 0.8929 * 2880, 1e-6);
+    EXPECT_NEAR(lane.line_farad, 0.08476e-15 * 2880, 1e-24);
+    EXPECT_TRUE(test::mentions(lane.netlist, ".subckt fw_invw10 A VGND VNB VPB VPWR Y\n"));
+    EXPECT_TRUE(test::mentions(lane.netlist, "xdriver A VGND VNB VPB VPWR near fw_invw10\nxline near Y"));
+    EXPECT_EQ(lane.netlist.find(" m="), std::string::npos);
+
+    const auto mux_lane = pick_cells(cells, {"fw_mux2_4_comb0960"}).front();
+    EXPECT_TRUE(test::mentions(mux_lane.netlist, "xdriver A0 A1 S VGND VNB VPB VPWR near sky130_fd_sc_hd__mux2_4\n"));
+
+    EXPECT_TRUE(test::mentions(test::error_of([&] { pick_cells(cells, {"fw_invw11"}); }), "unknown cell 'fw_invw11'"));
+}
+
+TEST(CharCells, KitWithoutLibraryFails) {
+    Kit kit = load_kit("ihp-sg13g2", root);
+    EXPECT_TRUE(test::mentions(test::error_of([&] { library_cells(kit, met1()); }), "has no [library]"));
+    EXPECT_TRUE(test::mentions(test::error_of([] { load_kit("nokit", root); }), "unknown kit 'nokit'"));
+}
+
+TEST(CharCells, ReleaseRunListHoldsTheWholeLibrary) {
+    Kit kit = load_kit("sky130A", root);
+    std::vector<std::string> names;
+    for (const auto& cell : library_cells(kit, met1())) names.push_back(cell.name);
+    const std::string release = read_text(root / "runs" / "release.toml");
+    for (const auto& name : names) EXPECT_TRUE(test::mentions(release, "\"" + name + "\"")) << name;
+    std::size_t quoted = 0;
+    for (std::size_t at = release.find("\"fw_"); at != std::string::npos; at = release.find("\"fw_", at + 1)) ++quoted;
+    EXPECT_EQ(quoted, names.size() - 3);
+}
+
+// Measurement decks against hand values
+
+namespace {
+
+CellSpec test_cell(const std::string& netlist_body) {
+    CellSpec cell;
+    cell.name = "testcell";
+    cell.inputs = {"A"};
+    cell.output = "Y";
+    cell.function = "(A)";
+    cell.ports = {"A", "VGND", "VNB", "VPB", "VPWR", "Y"};
+    cell.netlist = ".subckt testcell A VGND VNB VPB VPWR Y\n" + netlist_body + ".ends testcell\n";
+    cell.drive_ohm = 10e3;
+    return cell;
+}
+
+spice::PoolOptions pool_in(const std::filesystem::path& folder) {
+    spice::PoolOptions options;
+    options.jobs = 2;
+    options.run_root = folder / "runs";
+    options.cache_dir = folder / "cache";
+    options.progress = false;
+    return options;
+}
+
+}  // namespace
+
+// A 10 fF capacitor on A: the source delivers 10 fF x 1.8 V on each edge.
+TEST(CharDecks, PinCapacitanceOfACapacitor) {
+    Kit kit = load_kit("sky130A", root);
+    const Corner& corner = kit.library_corner("tt_025C_1v80");
+    const auto folder = test::scratch_folder("char-decks", "pin");
+    auto job = pin_job(kit, corner, test_cell("C1 A VGND 10f\nR1 Y VGND 1k\n"), "A", {}, "pin", "* corner\n.param vdd=1.8\n",
+                       root / "decks");
+    const auto result = spice::run_jobs({job}, pool_in(folder)).front();
+    EXPECT_NEAR(result.values.at("rise"), 10e-15, 0.005 * 10e-15);
+    EXPECT_NEAR(result.values.at("fall"), 10e-15, 0.005 * 10e-15);
+}
+
+// R = 10 kohm into 10 fF inside and a 1 fF load: RC = 110 ps. A 1 ps input edge is a step, so
+// the 50% delay is ln 2 RC = 76.2 ps and the 20-80% slew ln 4 RC = 152.5 ps on both edges.
+TEST(CharDecks, DelayAndSlewOfAnRcCell) {
+    Kit kit = load_kit("sky130A", root);
+    const Corner& corner = kit.library_corner("tt_025C_1v80");
+    liberty::Header header;   // 50% delay, 20-80% slew, derate 1
+    const CellSpec cell = test_cell("R1 A Y 10k\nC1 Y VGND 10f\n");
+    const auto arcs = arcs_of(Function(cell.function, cell.inputs), cell.inputs);
+    const auto folder = test::scratch_folder("char-decks", "rc");
+    auto job = arc_job(kit, corner, header, cell, arcs[0], arcs[0].side_states[0], {{1e-12, 1e-15}}, "rc",
+                       "* corner\n.param vdd=1.8\n", root / "decks");
+    const auto result = spice::run_jobs({job}, pool_in(folder)).front();
+    const Measured measured = read_point(result, 0, true);
+    for (const Edge& edge : {measured.rise, measured.fall}) {
+        EXPECT_NEAR(edge.delay, std::log(2.0) * 110e-12, 0.01 * 76.2e-12);
+        EXPECT_NEAR(edge.slew, std::log(4.0) * 110e-12, 0.01 * 152.5e-12);
+    }
+}
+
+TEST(CharDecks, OutputThatNeverMovesFailsNamingTheDeck) {
+    Kit kit = load_kit("sky130A", root);
+    const Corner& corner = kit.library_corner("tt_025C_1v80");
+    liberty::Header header;
+    const CellSpec cell = test_cell("R1 A VGND 1k\nR2 Y VGND 1k\n");
+    const auto arcs = arcs_of(Function(cell.function, cell.inputs), cell.inputs);
+    const auto folder = test::scratch_folder("char-decks", "stuck");
+    auto job = arc_job(kit, corner, header, cell, arcs[0], arcs[0].side_states[0], {{10e-12, 1e-15}}, "stuck",
+                       "* corner\n.param vdd=1.8\n", root / "decks");
+    const std::string message = test::error_of([&] { spice::run_jobs({job}, pool_in(folder)); });
+    EXPECT_TRUE(test::mentions(message, "stuck/deck.sp")) << message;
+    EXPECT_TRUE(!std::filesystem::exists(folder / "cache") || std::filesystem::is_empty(folder / "cache"));
+}
+
+TEST(CharDecks, KitHeaderAtTheCorner) {
+    Kit kit = load_kit("sky130A", root);
+    const auto header = kit_header(kit, kit.library_corner("tt_025C_1v80"));
+    EXPECT_DOUBLE_EQ(header.slew_lower_rise, 0.2);
+    EXPECT_DOUBLE_EQ(header.capacitance_unit, 1e-12);
+    EXPECT_TRUE(test::mentions(test::error_of([&] { kit.library_corner("tt_099C_9v99"); }), "no Liberty corner"));
+}
