@@ -166,7 +166,41 @@ The study's model changed as the architecture's section on the study now describ
      - serious
      - Handlers for SIGINT and SIGTERM are installed whatever the inherited disposition. They kill every registered ngspice run, the pool starts no further run, nothing killed is parsed or cached, and the verb prints one line and exits with 128 plus the signal.
      - ``Stop`` tests
-   * - The plan has a standalone deck and the same deck under signoff share one cache key. They do not: the kit file gives ``.lib ... sky130.lib.spice tt`` while signoff's header lists the library's includes, so a signoff run after ``farwire study`` found 0 of 35 decks cached.
+   * - The plan has a standalone deck and the same deck under signoff share one cache key. They did not: the kit file gave ``.lib ... sky130.lib.spice tt`` while signoff's header lists the library's includes, so a signoff run after ``farwire study`` found 0 of 35 decks cached.
      - minor
-     - Not built yet. It costs no CI time today, since CI runs the study only under signoff. It matters once CI characterises the sample library, and it stands on ``signoff/pending``.
-     - pending ``farwire:plan:shared-cache-key``
+     - The kit file holds the model lines of signoff's header for each process, the standalone header adds signoff's seed, temperature and supply lines byte for byte, and every deck holds its header inline instead of including a file.
+     - ``StudyRun.StandaloneAndSignoffDecksShareTheCacheKey`` against signoff's own headers in ``tests/fixtures/signoff/``
+
+Liberty for the sky130A drivers and lanes
+-----------------------------------------
+
+What the build of the first library found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Yosys's ``abc -liberty`` refuses a library of an inverter and a mux2 ("Library with only 2 cell classes cannot be used") and crashes with a buffer but no two-input gate, so the mapping bench could never pass on a driver library.
+     - serious
+     - The bench maps by function, as ``dfflibmap`` maps flip-flops: each cell's Liberty function is evaluated on every input vector and matched to Yosys's internal gates, least area first, and ``techmap`` puts the cells in. A gate with no cell stays unmapped and is counted.
+     - spec ``unmapped_cells`` and ``mapped_cells`` of ``signoff/sky130.toml``; ``Mapping.*`` tests
+   * - Splitting both indexes at every missed centre grew inv_2 from 8 by 8 to 18 by 21 (1682 transients).
+     - minor
+     - The second differences of the neighbouring grid points estimate each index's share of the miss, and only the index that explains it is split (15 by 16, 1018 transients). Both are split where neither does alone.
+     - ``CharGrid.SplitsTheAxisThatCurves``; the worst centre of every cell in ``char_CORNER.toml``
+   * - The slew index must reach the slowest far-end slew of all the kit's lanes, but the CI sample holds three of the 48 lanes.
+     - serious
+     - Every run first simulates each lane of the kit once, at 1.5 ns in and the largest pin load, and sets the slew index to 1.1 times the slowest far-end slew, rounded up (2.8 ns on sky130A, from fw_inv_2_serp2880 at 2.48 ns). The pin capacitance of every driver sets the lanes' load index the same way.
+     - the index ranges in ``char_CORNER.toml``; signoff's arcs check between grid points
+   * - Own inverters and lanes have no layout, so they have no true area, and an area of 0 would make synthesis prefer them.
+     - minor
+     - They are written ``dont_use`` with area 0, and the mapping bench fails if a ``dont_use`` cell is used.
+     - ``Mapping.GoodLibrary``
+   * - Pin capacitance and the delay measurement are compared by signoff only roughly (capacitance within 1.35) or not at all for our own deck conventions.
+     - minor
+     - A hand check of each deck: a 10 fF capacitor reads 10 fF within 0.5%, and an RC cell of 110 ps reads ln 2 RC and ln 4 RC within 1% on both edges.
+     - ``CharDecks.PinCapacitanceOfACapacitor``, ``CharDecks.DelayAndSlewOfAnRcCell``

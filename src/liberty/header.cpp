@@ -33,7 +33,7 @@ std::string lower(std::string text) {
     return text;
 }
 
-// A positive finite number at the start of text; the rest goes to `rest`.
+// Positive finite number at the start of text
 bool leading_number(const std::string& text, double& value, std::string& rest) {
     if (text.empty() || !(std::isdigit(static_cast<unsigned char>(text[0])) || text[0] == '.')) return false;
     char* stop = nullptr;
@@ -53,7 +53,7 @@ double prefix_value(const std::string& prefix) {
     return found == prefixes.end() ? not_a_unit : found->second;
 }
 
-// The header's attributes, in the order kept where a Header is made by hand.
+// Header attributes
 const std::vector<std::string> attribute_names = {
     "delay_model",
     "time_unit",
@@ -82,6 +82,7 @@ public:
     HeaderReader(const Statement& library, const std::string& file) : library_(library), file_(file) {}
 
     Header read() {
+        // Attributes in file order
         std::vector<const Statement*> conditions, maps;
         for (const Statement& statement : library_.body) {
             if (statement.name == "operating_conditions") {
@@ -108,9 +109,10 @@ public:
         }
         for (const std::string& name : attribute_names)
             if (name != "delay_model" && name != "default_operating_conditions") required(name);
-
         if (const Statement* model = optional("delay_model"); model && model->values.front().text != "table_lookup")
             fail(model->line, "delay_model '" + model->raw + "' is not table_lookup");
+
+        // Units
         header_.time_unit = unit("time_unit", "s", "\"1ns\"");
         header_.voltage_unit = unit("voltage_unit", "V", "\"1V\"");
         unit("current_unit", "A", "\"1mA\"");
@@ -121,6 +123,7 @@ public:
         if (std::isnan(header_.capacitance_unit))
             fail(load.line, "capacitive_load_unit (" + load.raw + ") is not a capacitance unit such as (1,pf) or (1,ff)");
 
+        // Thresholds
         header_.input_threshold_rise = share("input_threshold_pct_rise");
         header_.input_threshold_fall = share("input_threshold_pct_fall");
         header_.output_threshold_rise = share("output_threshold_pct_rise");
@@ -135,6 +138,8 @@ public:
         if (header_.slew_lower_fall >= header_.slew_upper_fall)
             fail(required("slew_upper_threshold_pct_fall").line,
                  "slew_upper_threshold_pct_fall is not above slew_lower_threshold_pct_fall");
+
+        // Derate and nominal corner
         header_.slew_derate = value("slew_derate_from_library");
         if (header_.slew_derate <= 0)
             fail(required("slew_derate_from_library").line, "slew_derate_from_library must be positive");
@@ -142,6 +147,7 @@ public:
         header_.nom_temperature = value("nom_temperature");
         header_.nom_voltage = value("nom_voltage") * header_.voltage_unit;
 
+        // Operating conditions and supplies
         operating_conditions(conditions);
         for (const Statement* map : maps) {
             if (map->kind != Statement::Kind::complex || map->values.size() != 2)
@@ -192,6 +198,8 @@ private:
         for (const Statement* group : groups)
             if (group->kind != Statement::Kind::group || group->values.size() != 1)
                 fail(group->line, "operating_conditions must be a group with one name");
+
+        // Named by default_operating_conditions, else the only group
         const Statement* chosen = nullptr;
         if (const Statement* named = optional("default_operating_conditions")) {
             const std::string& name = named->values.front().text;
@@ -208,6 +216,7 @@ private:
             throw Error(file_ + ": the library header has " + std::to_string(groups.size()) +
                         " operating_conditions groups and no default_operating_conditions");
         }
+
         header_.operating_conditions = chosen->values.front().text;
         auto field = [&](const std::string& name) {
             const Statement* found = syntax::one_of(*chosen, name, file_);

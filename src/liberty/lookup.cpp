@@ -30,7 +30,7 @@ void check_index(const std::vector<double>& index, const char* name) {
     }
 }
 
-// The interval [at, at + 1] of the index that holds x, and x's share of the way along it.
+// Interval [at, at + 1] holding x, and x's share along it
 std::size_t interval(const std::vector<double>& index, double x, const char* name, const char* what, double& share) {
     if (!std::isfinite(x)) throw Error(std::string("table lookup: the ") + what + " " + number(x) + " is not finite");
     if (x < index.front())
@@ -58,11 +58,12 @@ double lookup(const Table& table, double transition, double load) {
             throw Error("table lookup: values row " + std::to_string(row + 1) + " has " +
                         std::to_string(table.values[row].size()) + " values for " +
                         std::to_string(table.index_2.size()) + " index_2 points");
+
     double across = 0, down = 0;
     std::size_t i = interval(table.index_1, transition, "index_1", "transition", down);
     std::size_t j = interval(table.index_2, load, "index_2", "load", across);
     const auto& v = table.values;
-    // At a grid point the shares are exactly 0 or 1, so one term carries the whole value.
+    // Shares are exactly 0 or 1 on a grid line, which keeps grid points exact.
     double near = v[i][j] * (1 - across) + v[i][j + 1] * across;
     double far = v[i + 1][j] * (1 - across) + v[i + 1][j + 1] * across;
     return near * (1 - down) + far * down;

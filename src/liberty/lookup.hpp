@@ -4,12 +4,9 @@
 
 namespace farwire::liberty {
 
-// Bilinear interpolation of a table at (transition, load), both in the table's units (SI for
-// a Library's tables). Exact at grid points. A point below the first or above the last value
-// of either index is an Error that names the index and says by how much it misses; nothing
-// is extrapolated. Each index needs at least two strictly increasing finite points and the
-// values must be rectangular (one row per index_1 point, one value per index_2 point), or
-// that too is an Error.
+// Bilinear, in the table's own units (SI for a Library). Nothing is extrapolated: a point
+// outside either index is an Error naming the index and the distance by which it misses.
+// Each index needs at least two strictly increasing points.
 double lookup(const Table& table, double transition, double load);
 
 }  // namespace farwire::liberty

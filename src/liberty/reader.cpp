@@ -22,7 +22,7 @@ bool blank(char c) { return c == ' ' || c == '\t' || c == '\r' || c == '\f' || c
 bool punctuation(char c) { return c == '(' || c == ')' || c == '{' || c == '}' || c == ':' || c == ';' || c == ','; }
 
 struct Token {
-    enum class Kind { word, string, punct, end };
+    enum class Kind { word, string, punctuation, end };
     Kind kind = Kind::end;
     std::string text;       // a string without its quotes
     std::string spelling;   // as written
@@ -33,12 +33,13 @@ struct Token {
 std::string describe(const Token& token) {
     switch (token.kind) {
     case Token::Kind::end: return "end of file";
-    case Token::Kind::punct: return "'" + token.text + "'";
+    case Token::Kind::punctuation: return "'" + token.text + "'";
     default: return "'" + token.spelling + "'";
     }
 }
 
-// Reads the stream a line at a time, and only as far as the parser asks.
+// Lines are read only as the parser asks for tokens, so read_header reads nothing after the
+// first cell's opening.
 class Lexer {
 public:
     Lexer(std::istream& in, const std::string& file) : in_(in), file_(file) {}
@@ -108,7 +109,7 @@ private:
         token.line = line_;
         char c = text_[at_];
         if (punctuation(c)) {
-            token.kind = Token::Kind::punct;
+            token.kind = Token::Kind::punctuation;
             token.text = token.spelling = std::string(1, c);
             ++at_;
         } else if (c == '"') {
@@ -190,8 +191,8 @@ private:
     bool peeked_ = false;
 };
 
-bool is_punct(const Token& token, char c) {
-    return token.kind == Token::Kind::punct && token.text[0] == c;
+bool is_punctuation(const Token& token, char c) {
+    return token.kind == Token::Kind::punctuation && token.text[0] == c;
 }
 
 bool is_value(const Token& token) {
@@ -212,7 +213,7 @@ public:
         if (top.kind != Statement::Kind::group) lexer_.fail(top.line, "'library' is not a group");
         if (!stopped_) {
             Token after = lexer_.next();
-            while (is_punct(after, ';')) after = lexer_.next();
+            while (is_punctuation(after, ';')) after = lexer_.next();
             if (after.kind != Token::Kind::end)
                 lexer_.fail(after.line, "unexpected " + describe(after) + " after the library group");
         }
@@ -220,13 +221,13 @@ public:
     }
 
 private:
-    // The statement whose name is `name`; depth is that of the group holding it.
+    // depth is that of the enclosing group
     Statement statement(Token name, int depth) {
         Statement out;
         out.name = name.text;
         out.line = name.line;
         Token token = lexer_.next();
-        if (is_punct(token, ':')) {
+        if (is_punctuation(token, ':')) {
             out.kind = Statement::Kind::simple;
             Token value = lexer_.next();
             if (!is_value(value))
@@ -249,7 +250,7 @@ private:
             end_of_attribute(out, line);
             return out;
         }
-        if (!is_punct(token, '('))
+        if (!is_punctuation(token, '('))
             lexer_.fail(token.line, "expected ':' or '(' after '" + out.name + "', found " + describe(token));
         arguments(out);
         if (depth == 1 && stop_at_first_cell_ && out.name == "cell") {
@@ -257,13 +258,13 @@ private:
             out.kind = Statement::Kind::group;
             return out;
         }
-        if (is_punct(lexer_.peek(), '{')) {
+        if (is_punctuation(lexer_.peek(), '{')) {
             lexer_.next();
             out.kind = Statement::Kind::group;
             for (;;) {
                 Token inner = lexer_.next();
-                if (is_punct(inner, '}')) break;
-                if (is_punct(inner, ';')) continue;
+                if (is_punctuation(inner, '}')) break;
+                if (is_punctuation(inner, ';')) continue;
                 if (inner.kind == Token::Kind::end)
                     lexer_.fail(inner.line, "end of file inside the group '" + out.name + " (" + out.raw +
                                                 ")' opened at line " + std::to_string(out.line));
@@ -280,7 +281,7 @@ private:
         return out;
     }
 
-    // The arguments after '(' up to ')', split at the commas.
+    // Arguments up to ')', split at commas
     void arguments(Statement& out) {
         std::vector<Token> current;
         bool any = false;
@@ -304,11 +305,11 @@ private:
         bool first = true;
         for (;;) {
             Token token = lexer_.next();
-            if (token.kind == Token::Kind::end || (token.kind == Token::Kind::punct && !is_punct(token, ',') &&
-                                                   !is_punct(token, ')')))
+            if (token.kind == Token::Kind::end ||
+                (token.kind == Token::Kind::punctuation && !is_punctuation(token, ',') && !is_punctuation(token, ')')))
                 lexer_.fail(token.line, "unexpected " + describe(token) + " in the arguments of '" + out.name +
                                             "' opened at line " + std::to_string(out.line));
-            if (is_punct(token, ')')) {
+            if (is_punctuation(token, ')')) {
                 close_argument(token.line);
                 last_line_ = token.line;
                 return;
@@ -316,7 +317,7 @@ private:
             if (!first) out.raw += token.gap;
             out.raw += token.spelling;
             first = false;
-            if (is_punct(token, ',')) {
+            if (is_punctuation(token, ',')) {
                 any = true;
                 close_argument(token.line);
                 continue;
@@ -328,11 +329,11 @@ private:
     // An attribute ends at ';', at a '}' or at the end of its line.
     void end_of_attribute(const Statement& out, int line) {
         const Token& after = lexer_.peek();
-        if (is_punct(after, ';')) {
+        if (is_punctuation(after, ';')) {
             lexer_.next();
             return;
         }
-        if (after.kind == Token::Kind::end || is_punct(after, '}') || after.line != line) return;
+        if (after.kind == Token::Kind::end || is_punctuation(after, '}') || after.line != line) return;
         lexer_.fail(after.line, "expected ';' after '" + out.name + "', found " + describe(after));
     }
 
@@ -463,7 +464,7 @@ private:
         return group.values.front().text;
     }
 
-    // The one argument of index_1, index_2 or a template's index as numbers.
+    // index_1 or index_2 as numbers
     std::vector<double> index_of(const Statement& attribute, const std::string& what) const {
         if (attribute.kind != Statement::Kind::complex || attribute.values.size() != 1)
             fail(attribute.line, what + " must be written as " + attribute.name + " (\"v1, v2, ...\")");
@@ -497,6 +498,8 @@ private:
             fail(group.line, what + " uses lu_table_template " + name + " (line " + std::to_string(found->second.line) +
                                  "), which is not indexed by variable_1 : input_net_transition and variable_2 : "
                                  "total_output_net_capacitance");
+
+        // Indexes of the table, else of its template
         Table table;
         const Statement* index_1 = syntax::one_of(group, "index_1", file_);
         const Statement* index_2 = syntax::one_of(group, "index_2", file_);
@@ -512,6 +515,8 @@ private:
             table.index_2 = found->second.index_2;
         else
             fail(group.line, what + " has no index_2, nor has its template");
+
+        // Values
         const Statement* values = syntax::one_of(group, "values", file_);
         if (!values || values->kind != Statement::Kind::complex) fail(group.line, what + " has no values (...)");
         for (const Value& row : values->values) table.values.push_back(syntax::numbers(row, file_, what + " values"));
@@ -523,6 +528,8 @@ private:
                 fail(values->values[row].line, what + " row " + std::to_string(row + 1) + " has " +
                                                    std::to_string(table.values[row].size()) + " values for " +
                                                    std::to_string(table.index_2.size()) + " index_2 points");
+
+        // Header units to SI
         for (double& value : table.index_1) value *= header_->time_unit;
         for (double& value : table.index_2) value *= header_->capacitance_unit;
         for (auto& row : table.values)

@@ -48,7 +48,7 @@ bool identifier(const std::string& text) {
                        [](char c) { return std::isalnum(static_cast<unsigned char>(c)) || c == '_'; });
 }
 
-// A group's name: bare where it is an identifier, quoted otherwise.
+// Bare if an identifier, quoted otherwise
 std::string name_text(const std::string& name) { return identifier(name) ? name : quoted(name); }
 
 std::string unquoted(const std::string& text) {
@@ -98,7 +98,7 @@ private:
         throw Error("Liberty library " + library_.name + ": " + what);
     }
 
-    // --- checks, all made before a line is written -------------------------------------
+    // Checks
 
     void check_library() {
         if (!identifier(library_.name)) fail("its name must be an identifier");
@@ -123,7 +123,7 @@ private:
         return nullptr;
     }
 
-    // Every attribute read_header requires is stored and states the header's number.
+    // Stored attributes against the header's numbers
     void check_header() {
         std::string from = header_.source.empty() ? "" : " (header of " + header_.source.string() + ")";
         auto need = [&](const std::string& name) -> const std::string& {
@@ -136,6 +136,8 @@ private:
                 fail("the header" + from + " states " + name + " " + need(name) + " but holds " + number(field) +
                      unit + " for it");
         };
+
+        // Units
         agree("time_unit", unit_value(need("time_unit"), "s"), header_.time_unit, " s");
         agree("voltage_unit", unit_value(need("voltage_unit"), "V"), header_.voltage_unit, " V");
         agree("capacitive_load_unit", capacitance_unit_value(need("capacitive_load_unit")), header_.capacitance_unit,
@@ -145,6 +147,8 @@ private:
                                   {"pulling_resistance_unit", "ohm"}})
             if (std::isnan(unit_value(need(name), base)))
                 fail("the header" + from + " states " + name + " " + need(name) + ", which is no unit");
+
+        // Thresholds, derate and nominal corner
         const std::vector<std::pair<const char*, double>> shares = {
             {"input_threshold_pct_rise", header_.input_threshold_rise},
             {"input_threshold_pct_fall", header_.input_threshold_fall},
@@ -160,6 +164,8 @@ private:
         agree("nom_process", plain_number(need("nom_process")), header_.nom_process, "");
         agree("nom_temperature", plain_number(need("nom_temperature")), header_.nom_temperature, " C");
         agree("nom_voltage", plain_number(need("nom_voltage")) * header_.voltage_unit, header_.nom_voltage, " V");
+
+        // Delay model and operating conditions
         if (const std::string* model = stored("delay_model"); model && unquoted(*model) != "table_lookup")
             fail("the header" + from + " states delay_model " + *model + ", not table_lookup");
         if (header_.operating_conditions.empty()) fail("the header" + from + " names no operating conditions");
@@ -203,6 +209,8 @@ private:
         auto pg_pin = [&](const std::string& name) {
             return std::any_of(cell.pg_pins.begin(), cell.pg_pins.end(), [&](const PgPin& pg) { return pg.name == name; });
         };
+
+        // Supply pins
         std::set<std::string> names;
         for (const PgPin& pg : cell.pg_pins) {
             std::string where = what + " pg_pin " + pg.name;
@@ -215,6 +223,8 @@ private:
             if (!pg.related_bias.empty() && !pg_pin(pg.related_bias))
                 fail(where + ": related_bias_pin " + pg.related_bias + " is no pg_pin of the cell");
         }
+
+        // Signal pins and their arcs
         auto input = [&](const std::string& name) {
             return std::any_of(cell.pins.begin(), cell.pins.end(), [&](const Pin& pin) {
                 return pin.name == name && (pin.direction == "input" || pin.direction == "inout");
@@ -245,7 +255,7 @@ private:
         }
     }
 
-    // --- text --------------------------------------------------------------------------
+    // Text
 
     static std::string template_name(const Table& table) {
         return "farwire_" + std::to_string(table.index_1.size()) + "x" + std::to_string(table.index_2.size());
@@ -265,9 +275,9 @@ private:
             else
                 out_ << "  " << name << " : " << text << ";\n";
         }
-        // A header without default_operating_conditions gets one as its last attribute, so the
-        // text read back and written again is the same text. OpenSTA resolves the name at the
-        // end of the library, as for sky130's own files, which also state it above the group.
+        // Add default_operating_conditions last where the header has none, so a library read back
+        // writes the same text. Naming the group before it stands is fine for OpenSTA, which
+        // resolves the name at the end of the library; sky130's files do the same.
         if (!stored("default_operating_conditions"))
             out_ << "  default_operating_conditions : " << name_text(header_.operating_conditions) << ";\n";
         out_ << "\n  operating_conditions (" << name_text(header_.operating_conditions) << ") {\n"
@@ -279,6 +289,7 @@ private:
         for (const auto& [name, volts] : library_.voltage_map)
             out_ << "  voltage_map (" << name << ", " << number(in_voltage_unit(volts, header_)) << ");\n";
 
+        // One template per table size
         std::set<std::pair<std::size_t, std::size_t>> sizes;
         for (const Cell& cell : library_.cells)
             for (const Pin& pin : cell.pins)

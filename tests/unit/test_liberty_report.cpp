@@ -88,6 +88,7 @@ TEST(LibertyReport, ReferenceErrors) {
     EXPECT_NEAR(errors[0], 10, 1e-12);
     EXPECT_NEAR(errors[1], -10, 1e-12);
     EXPECT_NEAR(errors[2], 0, 1e-12);
+    EXPECT_EQ(report::reference_errors(cases / "good_crlf.csv"), errors);
     EXPECT_TRUE(test::mentions(test::error_of([] { report::reference_errors(cases / "garbled.csv"); }), "garbled.csv:3"));
     EXPECT_TRUE(test::mentions(test::error_of([] { report::reference_errors(cases / "header.csv"); }),
                                "header.csv:1: expected the header"));
