@@ -10,13 +10,13 @@ xdut ${ports} ${cell}
 .control
 set num_threads=1
 tran ${step} ${stop} 0 ${max_step}
-meas tran q_rise integ i(vin) from=0 to=${stop}
+meas tran q_rise integ i(vin) from=${start} to=${end}
 let c_rise = abs(q_rise) / ${vdd}
 echo "farwire: rise = $&c_rise"
 destroy all
 alter @vin[pwl] = [ 0 ${vdd} ${start} ${vdd} ${end} 0 ${stop} 0 ]
 tran ${step} ${stop} 0 ${max_step}
-meas tran q_fall integ i(vin) from=0 to=${stop}
+meas tran q_fall integ i(vin) from=${start} to=${end}
 let c_fall = abs(q_fall) / ${vdd}
 echo "farwire: fall = $&c_fall"
 .endc

@@ -204,3 +204,34 @@ What the build of the first library found.
      - minor
      - A hand check of each deck: a 10 fF capacitor reads 10 fF within 0.5%, and an RC cell of 110 ps reads ln 2 RC and ln 4 RC within 1% on both edges.
      - ``CharDecks.PinCapacitanceOfACapacitor``, ``CharDecks.DelayAndSlewOfAnRcCell``
+
+The characterisation as built had the review of one fresh reader, who got the requirements, the plan and the seven changes above, and ran the binary on copies. At tt, ss and ff every table point settled, every lane's far-end slew stayed inside the slew index, and signoff passed the CI sample and, in a scratch configuration, all 56 cells at tt. What it found:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The function reader bound ^ looser than &, so A&B^C at A=0 B=0 C=1 gave 1 where Liberty gives 0, with an arc Liberty's function does not have. No driver uses ^ yet.
+     - minor
+     - ^ binds tighter than &, as in Liberty, the Verilog writer and the mapping bench.
+     - ``CharLogic.XorBindsTighterThanAnd``
+   * - With ``--grid 2`` the refinement split every slew interval each round while slew explained about 1% of each miss, passed 24 points and stopped the whole run, writing nothing.
+     - minor
+     - An index is split where it explains a quarter of the miss or more, and the one that explains more where neither does. A cell that passes 24 points or 6 rounds is left out of the library with its worst centre, and the others are written.
+     - ``CharGrid.SplitsOnlyAnAxisWithAUsefulShare``, ``CharGrid.RefinementSettlesOnASmoothTableAndNotOnAStep``, ``Char.LeftOutCellIsNotWritten``
+   * - The rise and fall pin capacitances come out equal within 0.1% (inv_2 A 4.113 and 4.110 fF against the kit's 4.642 and 4.276 fF).
+     - minor
+     - None. The charge is taken over the ramp only, as the definition says, and over a full slow swing the charge that goes in on the rising edge comes out on the falling one. Signoff's comparison within 1.35 holds.
+     - ``CharDecks.PinCapacitanceOfACapacitor``; signoff's arcs check
+   * - The picks of the slowest side state, the slowest lane slew, the largest input capacitance and the longest line, the rounding and the stop time had no test.
+     - minor
+     - They are separate functions with tests in both orders and by hand.
+     - ``CharRanges.*``, ``CharGrid.RoundUpToTwoDigits``
+   * - buf_16's tables lie 17 to 42% below the kit's, so a library holding it has a kit-table median near 29% on that cell alone (11.7% over all 56 cells at tt).
+     - minor
+     - None yet. buf_16 is not in the CI sample and stands on ``signoff/pending``. The kit's netlist is plain and its tables are not, and a 16x buffer carries the most wiring of the three drivers.
+     - pending ``farwire:cell:sky130_fd_sc_hd__buf_16``

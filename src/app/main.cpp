@@ -152,6 +152,7 @@ struct CharRequest {
     fs::path wire;
     fs::path out;
     int grid = 0;
+    int max_rounds = 0;                 // 0: the characteriser's
     bool refine = true;
 };
 
@@ -170,6 +171,7 @@ int run_char(const Common& common, const Kit& kit, const CharRequest& request) {
     options.pool = pool_options(common, options.out_dir / "runs" / corner.name);
     options.grid_points = request.grid;
     options.refine = request.refine;
+    if (request.max_rounds > 0) options.max_rounds = request.max_rounds;
     const auto result = characterise::characterise(kit, corner, line, cells, options);
     characterise::write_outputs(kit, corner, line, result, options);
 
@@ -181,12 +183,15 @@ int run_char(const Common& common, const Kit& kit, const CharRequest& request) {
                  options.out_dir.string().c_str());
     std::fprintf(stderr, "  pin capacitances and index ranges: %d decks, %d transients\n", result.range_runs,
                  result.range_transients);
-    for (const auto& cell : result.cells)
+    for (const auto& cell : result.cells) {
         std::fprintf(stderr, "  %-28s %2zu x %2zu after %d round(s), %5d transients, worst centre %.0f%% of its bound\n",
                      cell.name.c_str(), cell.slews, cell.loads, cell.rounds, cell.transients, cell.worst_centre_pct);
+        if (!cell.left_out.empty())
+            std::fprintf(stderr, "  %-28s left out of the library: %s\n", cell.name.c_str(), cell.left_out.c_str());
+    }
     struct rusage children {};
     getrusage(RUSAGE_CHILDREN, &children);
-    std::fprintf(stderr, "  ngspice processes %d, CPU %.1f s\n", result.runs - result.cached,
+    std::fprintf(stderr, "  ngspice processes %d; CPU of every child process of this command so far %.1f s\n", result.runs - result.cached,
                  children.ru_utime.tv_sec + children.ru_stime.tv_sec +
                      1e-6 * (children.ru_utime.tv_usec + children.ru_stime.tv_usec));
     return 0;
@@ -267,7 +272,7 @@ int main(int argc, char** argv) {
     po::options_description described("options");
     std::string kit_name, corner, header, wire_path, out, runlist, root, from, run, cells, library_name, cache;
     std::string library_dir, library_run, study_dir, study_run;
-    int jobs = 0, grid = 0;
+    int jobs = 0, grid = 0, max_rounds = 0;
     bool no_refine = false;
     described.add_options()
         ("kit", po::value(&kit_name), "kit name (kits/NAME.toml)")
@@ -288,7 +293,8 @@ int main(int argc, char** argv) {
         ("cells", po::value(&cells), "cells to characterise, comma-separated (default: the whole library)")
         ("name", po::value(&library_name), "library name, build/KIT/NAME (default: library)")
         ("grid", po::value(&grid), "points of each index before refinement (default: the kit's)")
-        ("no-refine", po::bool_switch(&no_refine), "keep the first grid, with no centre check");
+        ("no-refine", po::bool_switch(&no_refine), "keep the first grid, with no centre check")
+        ("max-rounds", po::value(&max_rounds), "refinement rounds before a cell is left out (default 6)");
     po::positional_options_description positional;
     positional.add("runlist", 1);
 
@@ -324,6 +330,7 @@ int main(int argc, char** argv) {
             request.wire = wire_path;
             request.out = out;
             request.grid = grid;
+            request.max_rounds = max_rounds;
             request.refine = !no_refine;
             if (!library_name.empty()) request.name = library_name;
             std::stringstream list(cells);

@@ -45,6 +45,7 @@ struct Work {
     std::vector<double> loads;
     std::map<PointKey, Measured> points;
     bool done = false;
+    std::string left_out;               // why the cell is not written
     int rounds = 0;
     int transients = 0;
     double worst_centre = 0;
@@ -83,14 +84,6 @@ std::string port_list(const CellSpec& spec) {
     std::string text;
     for (const auto& port : spec.ports) text += (text.empty() ? "" : " ") + port;
     return text;
-}
-
-// Stop time: the ramp, then ten Elmore time constants of the driver and line and a margin
-// for the stages inside a kit cell.
-double stop_time(const CellSpec& spec, double ramp_end, double load) {
-    const double tau = spec.drive_ohm * (spec.line_farad + load + output_estimate_farad) +
-                       spec.line_ohm * (0.5 * spec.line_farad + load);
-    return ramp_end + 10 * tau + 0.5e-9;
 }
 
 double full_ramp(double slew, double lower, double upper, double derate) {
@@ -241,12 +234,6 @@ std::map<std::string, PinCaps> pin_capacitances(const Kit& kit, const Corner& co
     return caps;
 }
 
-// Rounds up to two significant digits
-double round_up(double value) {
-    const double step = std::pow(10.0, std::floor(std::log10(value)) - 1);
-    return std::ceil(value / step * (1 - 1e-12)) * step;
-}
-
 }  // namespace
 
 Measured read_point(const spice::Result& result, std::size_t k, bool positive) {
@@ -298,15 +285,16 @@ void run_pending(const Kit& kit, const Corner& corner, const liberty::Header& he
 
 // The slowest state's value at a point, for one table
 double table_value(const Work& work, std::size_t arc, double slew, double load, bool rise, bool delay) {
-    double worst = -INFINITY;
+    std::vector<Measured> states;
     for (std::size_t state = 0; state < work.arcs[arc].side_states.size(); ++state) {
         const auto found = work.points.find({arc, state, slew, load});
         if (found == work.points.end())
             throw Error(work.spec.name + ": no value at slew " + number(slew) + " s, load " + number(load) + " F");
-        const Edge& edge = rise ? found->second.rise : found->second.fall;
-        worst = std::max(worst, delay ? edge.delay : edge.slew);
+        states.push_back(found->second);
     }
-    return worst;
+    const Measured worst = slowest(states);
+    const Edge& edge = rise ? worst.rise : worst.fall;
+    return delay ? edge.delay : edge.slew;
 }
 
 // Points of the grid and of every interval's centre that have no value yet, by arc and state
@@ -333,36 +321,36 @@ std::vector<PendingJob> missing_points(Work& work) {
     return jobs;
 }
 
-// Splits every interval whose centre misses in any table; true when none does.
+// Moves the cell to its next grid; true when every centre holds.
 bool refine(Work& work, const Options& options) {
-    std::set<std::size_t> slew_splits, load_splits;
     const auto centre_slews = centres(work.slews);
     const auto centre_loads = centres(work.loads);
-    double worst = 0;
+    std::vector<Sample> tables;
     for (std::size_t arc = 0; arc < work.arcs.size(); ++arc)
         for (bool rise : {true, false})
             for (bool delay : {true, false}) {
-                std::vector<std::vector<double>> grid(work.slews.size()), centre(centre_slews.size());
+                Sample table{std::vector<std::vector<double>>(work.slews.size()),
+                             std::vector<std::vector<double>>(centre_slews.size())};
                 for (std::size_t i = 0; i < work.slews.size(); ++i)
-                    for (double load : work.loads) grid[i].push_back(table_value(work, arc, work.slews[i], load, rise, delay));
+                    for (double load : work.loads)
+                        table.grid[i].push_back(table_value(work, arc, work.slews[i], load, rise, delay));
                 for (std::size_t i = 0; i < centre_slews.size(); ++i)
                     for (double load : centre_loads)
-                        centre[i].push_back(table_value(work, arc, centre_slews[i], load, rise, delay));
-                worst = std::max(worst, worst_centre_ratio(grid, centre));
-                for (const Miss& miss : centre_misses(grid, centre)) {
-                    const Axes axes = split_axes(grid, work.slews, work.loads, miss);
-                    if (axes.slew) slew_splits.insert(miss.slew_interval);
-                    if (axes.load) load_splits.insert(miss.load_interval);
-                }
+                        table.centre[i].push_back(table_value(work, arc, centre_slews[i], load, rise, delay));
+                tables.push_back(table);
             }
-    work.worst_centre = worst;
-    if ((slew_splits.empty() && load_splits.empty()) || !options.refine) return true;
-    work.slews = split(work.slews, slew_splits);
-    work.loads = split(work.loads, load_splits);
-    if (static_cast<int>(work.slews.size()) > options.max_index_points ||
-        static_cast<int>(work.loads.size()) > options.max_index_points)
-        throw Error(work.spec.name + ": the centre check still misses with " + std::to_string(work.slews.size()) +
-                    " slews and " + std::to_string(work.loads.size()) + " loads");
+    const Step step = refine_step(work.slews, work.loads, tables);
+    work.worst_centre = step.worst;
+    if (step.settled || !options.refine) return true;
+    if (static_cast<int>(step.slews.size()) > options.max_index_points ||
+        static_cast<int>(step.loads.size()) > options.max_index_points) {
+        work.left_out = "the centre check still misses by " + number(100 * step.worst) + "% of its bound after " +
+                        std::to_string(work.rounds) + " rounds, and the next grid would hold " +
+                        std::to_string(step.slews.size()) + " slews and " + std::to_string(step.loads.size()) + " loads";
+        return true;
+    }
+    work.slews = step.slews;
+    work.loads = step.loads;
     return false;
 }
 
@@ -461,17 +449,16 @@ Result characterise(const Kit& kit, const Corner& corner, const wire::PerLength&
     for (const auto& cell : picked)
         if (cell.kind == Kind::lane) measured.push_back(cell);
     const auto caps = pin_capacitances(kit, corner, measured, options, corner_text, result);
-    double largest_input = 0;
+    std::vector<double> input_caps, line_farads;
     for (const auto& driver : drivers)
-        for (const auto& [pin, cap] : caps.at(driver.name)) largest_input = std::max({largest_input, cap.first, cap.second});
-    Ranges& ranges = result.ranges;
-    ranges.slew_min = kit.library.fastest_slew_s;
-    ranges.lane_load_max = round_up(1.25 * largest_input);
-    double longest_line = 0;
-    for (const auto& lane : lanes) longest_line = std::max(longest_line, lane.line_farad);
-    ranges.driver_load_max = round_up(longest_line + ranges.lane_load_max);
+        for (const auto& [pin, cap] : caps.at(driver.name)) {
+            input_caps.push_back(cap.first);
+            input_caps.push_back(cap.second);
+        }
+    for (const auto& lane : lanes) line_farads.push_back(lane.line_farad);
 
     // far-end slews of every lane at the largest pin load
+    const double lane_load_max = lane_load_limit(input_caps);
     {
         std::vector<Work> reach(lanes.size());
         std::vector<PendingJob> pending;
@@ -480,19 +467,16 @@ Result characterise(const Kit& kit, const Corner& corner, const wire::PerLength&
             reach[k].arcs = arcs_of(Function(lanes[k].function, lanes[k].inputs), lanes[k].inputs);
             for (std::size_t arc = 0; arc < reach[k].arcs.size(); ++arc)
                 for (std::size_t state = 0; state < reach[k].arcs[arc].side_states.size(); ++state)
-                    pending.push_back({&reach[k], arc, state, {{reach_slew_s, ranges.lane_load_max}}});
+                    pending.push_back({&reach[k], arc, state, {{reach_slew_s, lane_load_max}}});
         }
         run_pending(kit, corner, header, pending, "reach", options, corner_text, result);
+        std::vector<std::pair<std::string, double>> lane_slews;
         for (const auto& work : reach)
-            for (const auto& [key, value] : work.points) {
-                const double slowest = std::max(value.rise.slew, value.fall.slew);
-                if (slowest > ranges.slowest_lane_slew) {
-                    ranges.slowest_lane_slew = slowest;
-                    ranges.slowest_lane = work.spec.name;
-                }
-            }
-        ranges.slew_max = round_up(1.1 * ranges.slowest_lane_slew);
+            for (const auto& [key, value] : work.points)
+                lane_slews.emplace_back(work.spec.name, std::max(value.rise.slew, value.fall.slew));
+        result.ranges = index_ranges(kit.library.fastest_slew_s, input_caps, line_farads, lane_slews);
     }
+    const Ranges& ranges = result.ranges;
     result.range_runs = result.runs;
     result.range_transients = result.transients;
 
@@ -514,8 +498,15 @@ Result characterise(const Kit& kit, const Corner& corner, const wire::PerLength&
             if (!work.done)
                 for (auto& job : missing_points(work)) pending.push_back(job);
         if (pending.empty()) break;
-        if (round >= options.max_rounds)
-            throw Error("the centre check has not settled after " + std::to_string(round) + " rounds");
+        if (round >= options.max_rounds) {
+            for (auto& work : works)
+                if (!work.done) {
+                    work.done = true;
+                    work.left_out = "the centre check still misses by " + number(100 * work.worst_centre) +
+                                    "% of its bound after " + std::to_string(round) + " rounds";
+                }
+            break;
+        }
         run_pending(kit, corner, header, pending, "round" + std::to_string(round), options, corner_text, result);
         for (auto& work : works)
             if (!work.done) {
@@ -536,9 +527,9 @@ Result characterise(const Kit& kit, const Corner& corner, const wire::PerLength&
             library.voltage_map.emplace_back(supply, high ? corner.vdd : 0.0);
         }
     for (const auto& work : works) {
-        library.cells.push_back(make_cell(kit, work, caps.at(work.spec.name)));
         result.cells.push_back({work.spec.name, work.slews.size(), work.loads.size(), work.rounds, work.transients,
-                                100 * work.worst_centre});
+                                100 * work.worst_centre, work.left_out});
+        if (work.left_out.empty()) library.cells.push_back(make_cell(kit, work, caps.at(work.spec.name)));
     }
     result.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
     return result;
@@ -574,8 +565,50 @@ void write_outputs(const Kit& kit, const Corner& corner, const wire::PerLength& 
     for (const auto& cell : result.cells)
         summary << "\n[[cell]]\nname = \"" << cell.name << "\"\nslews = " << cell.slews << "\nloads = " << cell.loads
                 << "\nrounds = " << cell.rounds << "\ntransients = " << cell.transients
-                << "\nworst_centre_pct_of_bound = " << number(cell.worst_centre_pct) << "\n";
+                << "\nworst_centre_pct_of_bound = " << number(cell.worst_centre_pct) << "\nleft_out = \""
+                << cell.left_out << "\"\n";
     write_text(options.out_dir / ("char_" + corner.name + ".toml"), summary.str());
+}
+
+Measured slowest(const std::vector<Measured>& states) {
+    if (states.empty()) throw Error("no side state to take the slowest of");
+    Measured worst = states.front();
+    for (const Measured& state : states) {
+        worst.rise.delay = std::max(worst.rise.delay, state.rise.delay);
+        worst.rise.slew = std::max(worst.rise.slew, state.rise.slew);
+        worst.fall.delay = std::max(worst.fall.delay, state.fall.delay);
+        worst.fall.slew = std::max(worst.fall.slew, state.fall.slew);
+    }
+    return worst;
+}
+
+double lane_load_limit(const std::vector<double>& input_caps) {
+    if (input_caps.empty()) throw Error("index ranges: no input capacitance to take the lane loads from");
+    return round_up(1.25 * *std::max_element(input_caps.begin(), input_caps.end()));
+}
+
+Ranges index_ranges(double fastest_slew, const std::vector<double>& input_caps, const std::vector<double>& line_farads,
+                    const std::vector<std::pair<std::string, double>>& lane_slews) {
+    if (input_caps.empty() || line_farads.empty() || lane_slews.empty())
+        throw Error("index ranges: no drivers, lines or lanes to take them from");
+    Ranges ranges;
+    ranges.slew_min = fastest_slew;
+    for (const auto& [lane, slew] : lane_slews)
+        if (slew > ranges.slowest_lane_slew) {
+            ranges.slowest_lane_slew = slew;
+            ranges.slowest_lane = lane;
+        }
+    ranges.slew_max = round_up(1.1 * ranges.slowest_lane_slew);
+    ranges.lane_load_max = lane_load_limit(input_caps);
+    ranges.driver_load_max = round_up(*std::max_element(line_farads.begin(), line_farads.end()) + ranges.lane_load_max);
+    if (!(ranges.slew_max > ranges.slew_min)) throw Error("index ranges: the slowest lane slew is below the fastest slew");
+    return ranges;
+}
+
+double stop_time(const CellSpec& spec, double ramp_end, double load) {
+    const double tau = spec.drive_ohm * (spec.line_farad + load + output_estimate_farad) +
+                       spec.line_ohm * (0.5 * spec.line_farad + load);
+    return ramp_end + 10 * tau + 0.5e-9;
 }
 
 }  // namespace farwire::characterise

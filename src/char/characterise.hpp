@@ -45,6 +45,7 @@ struct CellReport {
     int rounds = 0;
     int transients = 0;
     double worst_centre_pct = 0;        // worst centre miss left, share of its bound in %
+    std::string left_out;               // why the cell is not in the library; empty when it is
 };
 
 struct Result {
@@ -84,6 +85,22 @@ Measured read_point(const spice::Result& result, std::size_t k, bool positive);
 spice::Job pin_job(const Kit& kit, const Corner& corner, const CellSpec& spec, const std::string& input,
                    const State& state, const std::string& job_name, const std::string& corner_text,
                    const std::filesystem::path& decks);
+
+// Each field's largest value over the side states
+Measured slowest(const std::vector<Measured>& states);
+
+// 1.25 times the largest input capacitance, rounded up to two digits
+double lane_load_limit(const std::vector<double>& input_caps);
+
+// Slew index from the kit's fastest slew to 1.1 times the slowest lane slew, lane loads up to
+// 1.25 times the largest input capacitance, plain-cell loads up to the longest line plus that,
+// each rounded up to two digits.
+Ranges index_ranges(double fastest_slew, const std::vector<double>& input_caps, const std::vector<double>& line_farads,
+                    const std::vector<std::pair<std::string, double>>& lane_slews);
+
+// Stop time of a transient: the ramp's end, ten Elmore time constants of the driver and line
+// (drive_ohm is a rough figure), and 0.5 ns for the stages inside a kit cell.
+double stop_time(const CellSpec& spec, double ramp_end, double load);
 
 // The header of the kit's shipped Liberty at the corner, and the supplies' voltage maps.
 liberty::Header kit_header(const Kit& kit, const Corner& corner);

@@ -88,10 +88,38 @@ Axes split_axes(const std::vector<std::vector<double>>& grid, const std::vector<
     }
     for (std::size_t row : {i, i + 1}) load_cost = std::max(load_cost, curvature_cost(loads, grid[row], j));
 
-    const double half = 0.5 * std::fabs(miss.bilinear - miss.simulated);
-    if (slew_cost >= half && load_cost < half) return {true, false};
-    if (load_cost >= half && slew_cost < half) return {false, true};
-    return {true, true};
+    const double quarter = 0.25 * std::fabs(miss.bilinear - miss.simulated);
+    Axes axes{slew_cost >= quarter, load_cost >= quarter};
+    if (!axes.slew && !axes.load) {
+        axes.slew = slew_cost >= load_cost;
+        axes.load = !axes.slew;
+    }
+    return axes;
+}
+
+Step refine_step(const std::vector<double>& slews, const std::vector<double>& loads,
+                 const std::vector<Sample>& tables) {
+    Step step{slews, loads, true, 0};
+    std::set<std::size_t> slew_splits, load_splits;
+    for (const Sample& table : tables) {
+        step.worst = std::max(step.worst, worst_centre_ratio(table.grid, table.centre));
+        for (const Miss& miss : centre_misses(table.grid, table.centre)) {
+            const Axes axes = split_axes(table.grid, slews, loads, miss);
+            if (axes.slew) slew_splits.insert(miss.slew_interval);
+            if (axes.load) load_splits.insert(miss.load_interval);
+        }
+    }
+    if (slew_splits.empty() && load_splits.empty()) return step;
+    step.settled = false;
+    step.slews = split(slews, slew_splits);
+    step.loads = split(loads, load_splits);
+    return step;
+}
+
+double round_up(double value) {
+    if (!(value > 0) || !std::isfinite(value)) throw Error("round_up: " + std::to_string(value) + " is not positive");
+    const double step = std::pow(10.0, std::floor(std::log10(value)) - 1);
+    return std::ceil(value / step * (1 - 1e-12)) * step;
 }
 
 std::vector<double> split(const std::vector<double>& index, const std::set<std::size_t>& intervals) {

@@ -35,14 +35,34 @@ double worst_centre_ratio(const std::vector<std::vector<double>>& grid,
 
 // Which index a missed interval is split in. The second difference of the neighbouring grid
 // points along each axis estimates what that axis's curvature costs at the centre
-// (f'' h^2 / 8); an axis that explains at least half the miss while the other does not is
-// split alone, and both are split otherwise.
+// (f'' h^2 / 8). Every axis that explains a quarter of the miss or more is split, and the one
+// that explains more where neither does.
 struct Axes {
     bool slew = true;
     bool load = true;
 };
 Axes split_axes(const std::vector<std::vector<double>>& grid, const std::vector<double>& slews,
                 const std::vector<double>& loads, const Miss& miss);
+
+// One table's values on the grid and at the centre of every interval
+struct Sample {
+    std::vector<std::vector<double>> grid;
+    std::vector<std::vector<double>> centre;
+};
+
+// The next grid of a cell from all its tables. settled: no centre misses, and the indexes are
+// returned as they came.
+struct Step {
+    std::vector<double> slews;
+    std::vector<double> loads;
+    bool settled = false;
+    double worst = 0;               // worst centre miss over its bound
+};
+Step refine_step(const std::vector<double>& slews, const std::vector<double>& loads,
+                 const std::vector<Sample>& tables);
+
+// Rounds up to two significant digits
+double round_up(double value);
 
 // Adds the middle of each named interval to the index.
 std::vector<double> split(const std::vector<double>& index, const std::set<std::size_t>& intervals);

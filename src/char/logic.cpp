@@ -21,21 +21,22 @@ void Function::skip(std::size_t& at) const {
 }
 
 int Function::parse_or(std::size_t& at) {
-    int left = parse_xor(at);
+    int left = parse_and(at);
     for (skip(at); at < text_.size() && (text_[at] == '|' || text_[at] == '+'); skip(at)) {
         ++at;
-        const int right = parse_xor(at);
+        const int right = parse_and(at);
         nodes_.push_back({'|', "", false, left, right});
         left = static_cast<int>(nodes_.size()) - 1;
     }
     return left;
 }
 
+// Liberty binds ^ tighter than &
 int Function::parse_xor(std::size_t& at) {
-    int left = parse_and(at);
+    int left = parse_unary(at);
     for (skip(at); at < text_.size() && text_[at] == '^'; skip(at)) {
         ++at;
-        const int right = parse_and(at);
+        const int right = parse_unary(at);
         nodes_.push_back({'^', "", false, left, right});
         left = static_cast<int>(nodes_.size()) - 1;
     }
@@ -43,10 +44,10 @@ int Function::parse_xor(std::size_t& at) {
 }
 
 int Function::parse_and(std::size_t& at) {
-    int left = parse_unary(at);
+    int left = parse_xor(at);
     for (skip(at); at < text_.size() && (text_[at] == '&' || text_[at] == '*'); skip(at)) {
         ++at;
-        const int right = parse_unary(at);
+        const int right = parse_xor(at);
         nodes_.push_back({'&', "", false, left, right});
         left = static_cast<int>(nodes_.size()) - 1;
     }

@@ -8,8 +8,8 @@ namespace farwire::characterise {
 
 using State = std::map<std::string, bool>;
 
-// A Liberty function ("(A0&!S) | (A1&S)"): ! and ' negate, & * and juxtaposition-free
-// conjunction, | + disjunction, ^ exclusive or, 0 and 1.
+// A Liberty function ("(A0&!S) | (A1&S)"): ! and ' negate, ^ exclusive or, & and * and,
+// | and + or, binding in that order, with 0 and 1.
 class Function {
 public:
     Function(const std::string& text, const std::vector<std::string>& inputs);

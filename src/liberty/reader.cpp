@@ -529,6 +529,14 @@ private:
                                                    std::to_string(table.values[row].size()) + " values for " +
                                                    std::to_string(table.index_2.size()) + " index_2 points");
 
+        // Indexes rise
+        for (const auto& [index, statement] : {std::pair{&table.index_1, index_1}, {&table.index_2, index_2}}) {
+            const int line = statement ? statement->line : group.line;
+            if (index->empty()) fail(line, what + " has an empty index");
+            for (std::size_t k = 1; k < index->size(); ++k)
+                if (!((*index)[k] > (*index)[k - 1])) fail(line, what + " has an index that does not rise");
+        }
+
         // Header units to SI
         for (double& value : table.index_1) value *= header_->time_unit;
         for (double& value : table.index_2) value *= header_->capacitance_unit;
@@ -554,6 +562,11 @@ private:
             if (!table->index_1.empty()) fail(child.line, what + " has a second " + child.name);
             *table = table_of(child, what);
         }
+        if (timing.type == "combinational")
+            for (const auto& [table, name] : {std::pair{&timing.cell_rise, "cell_rise"}, {&timing.cell_fall, "cell_fall"},
+                                              {&timing.rise_transition, "rise_transition"},
+                                              {&timing.fall_transition, "fall_transition"}})
+                if (table->index_1.empty()) fail(group.line, what + " has no " + name);
         return timing;
     }
 

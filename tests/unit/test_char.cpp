@@ -52,7 +52,21 @@ TEST(CharLogic, MuxFunction) {
     EXPECT_FALSE(mux({{"A0", true}, {"A1", false}, {"S", true}}));
     EXPECT_TRUE(mux({{"A0", false}, {"A1", true}, {"S", true}}));
     Function other("A' + B * 0 ^ 1", {"A", "B"});
-    EXPECT_TRUE(other({{"A", true}, {"B", true}}));   // !A | ((B & 0) ^ 1)
+    EXPECT_FALSE(other({{"A", true}, {"B", false}}));   // !A | (B & (0 ^ 1))
+    EXPECT_TRUE(other({{"A", true}, {"B", true}}));
+}
+
+// Liberty reads A&B^C as A&(B^C): at A=0 B=0 C=1 that is 0, where (A&B)^C would be 1,
+// and A then has only a positive arc.
+TEST(CharLogic, XorBindsTighterThanAnd) {
+    Function function("A&B^C", {"A", "B", "C"});
+    EXPECT_FALSE(function({{"A", false}, {"B", false}, {"C", true}}));
+    EXPECT_TRUE(function({{"A", true}, {"B", false}, {"C", true}}));
+    const auto arcs = arcs_of(function, {"A", "B", "C"});
+    ASSERT_FALSE(arcs.empty());
+    EXPECT_EQ(arcs[0].input, "A");
+    EXPECT_EQ(arcs[0].sense, "positive_unate");
+    EXPECT_NE(arcs[1].input, "A");
 }
 
 TEST(CharLogic, GarbledFunctionsFail) {
@@ -171,6 +185,113 @@ TEST(CharGrid, SplitsTheAxisThatCurves) {
     axes = split_axes(both, slews, loads, miss);
     EXPECT_TRUE(axes.slew);
     EXPECT_TRUE(axes.load);
+}
+
+TEST(CharGrid, SplitsOnlyAnAxisWithAUsefulShare) {
+    const std::vector<double> slews = {1, 2, 3, 4};
+    const std::vector<double> loads = {1, 2, 3, 4};
+    // slew costs 0.01 x 2 / 8 = 0.0025, load 0.02 x 2 / 8 = 0.005, against a miss of 0.25
+    const auto faint = table_of([](double s, double l) { return 0.01 * s * s + 0.02 * l * l; }, slews, loads);
+    Axes axes = split_axes(faint, slews, loads, {1, 1, 0, 0.25, 0});
+    EXPECT_FALSE(axes.slew);
+    EXPECT_TRUE(axes.load);
+    const auto faint_slew = table_of([](double s, double l) { return 0.02 * s * s + 0.01 * l * l; }, slews, loads);
+    axes = split_axes(faint_slew, slews, loads, {1, 1, 0, 0.25, 0});
+    EXPECT_TRUE(axes.slew);
+    EXPECT_FALSE(axes.load);
+    // load explains 0.3 of the miss and slew 0.02: load alone
+    const auto mostly_load = table_of([](double s, double l) { return 0.02 * s * s + 0.3 * l * l; }, slews, loads);
+    axes = split_axes(mostly_load, slews, loads, {1, 1, 0, 0.25, 0});
+    EXPECT_FALSE(axes.slew);
+    EXPECT_TRUE(axes.load);
+}
+
+namespace {
+
+// Refines an analytic table from a 3 by 3 grid until it settles, passes 24 points or has run
+// ten rounds; -1 where it never settles
+int rounds_to_settle(double (*f)(double, double), std::size_t* points) {
+    std::vector<double> slews = {0.01, 1.0, 2.0}, loads = {1, 50, 100};
+    for (int round = 1; round <= 10; ++round) {
+        Sample table{table_of(f, slews, loads), table_of(f, centres(slews), centres(loads))};
+        const Step step = refine_step(slews, loads, {table});
+        *points = std::max(step.slews.size(), step.loads.size());
+        if (step.settled) return round;
+        if (*points > 24) return -1;
+        slews = step.slews;
+        loads = step.loads;
+    }
+    return -1;
+}
+
+}  // namespace
+
+TEST(CharGrid, RefinementSettlesOnASmoothTableAndNotOnAStep) {
+    std::size_t points = 0;
+    // delay in s against slew in ns and load in fF
+    const int smooth = rounds_to_settle([](double s, double l) { return 1e-12 * (20 + 30 * s * s + 2 * l); }, &points);
+    EXPECT_GT(smooth, 1);
+    EXPECT_LE(points, 24u);
+    const int step = rounds_to_settle([](double s, double l) { return 1e-12 * (20 + (s > 1.3 ? 100 : 0) + l); }, &points);
+    EXPECT_EQ(step, -1);
+}
+
+TEST(CharGrid, RoundUpToTwoDigits) {
+    EXPECT_DOUBLE_EQ(round_up(2.8e-9), 2.8e-9);
+    EXPECT_DOUBLE_EQ(round_up(2.7999e-9), 2.8e-9);
+    EXPECT_DOUBLE_EQ(round_up(2.8001e-9), 2.9e-9);
+    EXPECT_DOUBLE_EQ(round_up(141.875e-15), 150e-15);
+    EXPECT_THROW(round_up(0), Error);
+    EXPECT_THROW(round_up(NAN), Error);
+}
+
+// Ranges
+
+// 1.25 x 113.5 fF = 141.9 fF -> 150 fF; 244.1 + 150 = 394.1 fF -> 400 fF; 1.1 x 2.48 ns = 2.728 -> 2.8 ns
+TEST(CharRanges, LargestAndSlowestWhateverTheOrder) {
+    for (bool reversed : {false, true}) {
+        std::vector<double> caps = {4e-15, 113.5e-15, 10e-15};
+        std::vector<double> lines = {81.4e-15, 244.1e-15};
+        std::vector<std::pair<std::string, double>> slews = {{"fw_inv_2_serp2880", 2.48e-9}, {"fw_invw30_comb0960", 0.3e-9}};
+        if (reversed) {
+            std::reverse(caps.begin(), caps.end());
+            std::reverse(lines.begin(), lines.end());
+            std::reverse(slews.begin(), slews.end());
+        }
+        const Ranges ranges = index_ranges(10e-12, caps, lines, slews);
+        EXPECT_DOUBLE_EQ(ranges.slew_min, 10e-12);
+        EXPECT_NEAR(ranges.slew_max, 2.8e-9, 1e-21);
+        EXPECT_EQ(ranges.slowest_lane, "fw_inv_2_serp2880");
+        EXPECT_NEAR(ranges.lane_load_max, 150e-15, 1e-27);
+        EXPECT_NEAR(ranges.driver_load_max, 400e-15, 1e-27);
+    }
+    EXPECT_THROW(index_ranges(10e-12, {}, {1e-15}, {{"a", 1e-9}}), Error);
+    EXPECT_THROW(index_ranges(10e-12, {1e-15}, {1e-15}, {{"a", 5e-12}}), Error);
+}
+
+TEST(CharRanges, SlowestSideStatePerEntry) {
+    const Measured first{{100e-12, 50e-12}, {80e-12, 70e-12}};
+    const Measured second{{90e-12, 60e-12}, {85e-12, 65e-12}};
+    for (const auto& states : {std::vector<Measured>{first, second}, std::vector<Measured>{second, first}}) {
+        const Measured worst = slowest(states);
+        EXPECT_DOUBLE_EQ(worst.rise.delay, 100e-12);
+        EXPECT_DOUBLE_EQ(worst.rise.slew, 60e-12);
+        EXPECT_DOUBLE_EQ(worst.fall.delay, 85e-12);
+        EXPECT_DOUBLE_EQ(worst.fall.slew, 70e-12);
+    }
+    EXPECT_THROW(slowest({}), Error);
+}
+
+// 1 kohm into 10 fF and the 5 fF estimate of the output's own capacitance: 15 ps, so the stop
+// is ten of them and 0.5 ns after the ramp.
+TEST(CharRanges, StopTimeByHand) {
+    CellSpec cell;
+    cell.drive_ohm = 1e3;
+    EXPECT_NEAR(stop_time(cell, 1e-9, 10e-15), 1e-9 + 150e-12 + 0.5e-9, 1e-18);
+    cell.line_ohm = 2000;
+    cell.line_farad = 200e-15;
+    // 1k x (200 + 10 + 5) fF + 2k x (100 + 10) fF = 215 + 220 ps
+    EXPECT_NEAR(stop_time(cell, 1e-9, 10e-15), 1e-9 + 4.35e-9 + 0.5e-9, 1e-18);
 }
 
 // Cells

@@ -577,6 +577,21 @@ TEST(LibertyReader, GarbledLineNamesFileAndLine) {
     // a row of values short of one
     message = garbled("row.lib", "\"0.0215, 0.04825, 0.190125\"", "\"0.0215, 0.04825\"");
     EXPECT_TRUE(mentions(message, "row 1 has 2 values for 3")) << message;
+    // an index that falls
+    message = garbled("falls.lib", "index_2 (\"0.001, 0.02, 0.15\");", "index_2 (\"0.001, 0.2, 0.15\");");
+    EXPECT_TRUE(mentions(message, "does not rise")) << message;
+}
+
+TEST(LibertyReader, TimingWithoutATableFails) {
+    const std::string text = read_text(liberty_cases / "inverter_pf.lib");
+    const auto start = text.find("        cell_rise (");
+    ASSERT_NE(start, std::string::npos);
+    const auto end = text.find("        }\n", start) + std::string("        }\n").size();
+    const fs::path file = scratch("missing-table") / "no_rise.lib";
+    write_text(file, text.substr(0, start) + text.substr(end));
+    const std::string message = error_of([&] { read_library(file); });
+    EXPECT_TRUE(mentions(message, "no_rise.lib:")) << message;
+    EXPECT_TRUE(mentions(message, "has no cell_rise")) << message;
 }
 
 // Lookup
