@@ -155,11 +155,7 @@ spice::Job arc_job(const Kit& kit, const Corner& corner, const liberty::Header& 
                                    {"ports", port_list(spec)},
                                    {"points", points}});
     job.expected = expected;
-    std::string init;
-    for (const auto& item : kit.spiceinit) init += item + "\n";
-    if (!init.empty()) job.files[".spiceinit"] = init;
-    if (!kit.spiceinit_copy.empty()) job.copies.push_back(kit.spiceinit_copy);
-    job.env = kit.env;
+    set_up_run(kit, job);
     return job;
 }
 
@@ -186,11 +182,7 @@ spice::Job pin_job(const Kit& kit, const Corner& corner, const CellSpec& spec, c
                                                         {"max_step", number(stop / 2000)},
                                                         {"vdd", number(corner.vdd)}});
     job.expected = {"rise", "fall"};
-    std::string init;
-    for (const auto& item : kit.spiceinit) init += item + "\n";
-    if (!init.empty()) job.files[".spiceinit"] = init;
-    if (!kit.spiceinit_copy.empty()) job.copies.push_back(kit.spiceinit_copy);
-    job.env = kit.env;
+    set_up_run(kit, job);
     return job;
 }
 

@@ -273,4 +273,12 @@ std::string kit_corner_text(const Kit& kit, const Corner& corner) {
     return out.str();
 }
 
+void set_up_run(const Kit& kit, spice::Job& job) {
+    std::string init;
+    for (const auto& item : kit.spiceinit) init += item + "\n";
+    if (!init.empty()) job.files[".spiceinit"] = init;
+    if (!kit.spiceinit_copy.empty()) job.copies.push_back(kit.spiceinit_copy);
+    job.env = kit.env;
+}
+
 }  // namespace farwire

@@ -5,6 +5,8 @@
 #include <string>
 #include <vector>
 
+#include "spice/pool.hpp"
+
 namespace farwire {
 
 struct Corner {
@@ -107,6 +109,10 @@ struct Kit {
 // The corner header of a standalone run, byte for byte what signoff gives a bench for the
 // same corner: title, the kit's model lines, seed, temperature and supply.
 std::string kit_corner_text(const Kit& kit, const Corner& corner);
+
+// What every run folder of the kit needs beside the deck: .spiceinit lines or a copy of the
+// kit's own, and the environment.
+void set_up_run(const Kit& kit, spice::Job& job);
 
 // Reads kits/NAME.toml below root; an unknown kit name or a malformed file is an Error
 // that names the file and line.

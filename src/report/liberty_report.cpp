@@ -13,6 +13,7 @@
 #include "common/text.hpp"
 #include "liberty/lookup.hpp"
 #include "liberty/reader.hpp"
+#include "report/format.hpp"
 #include "report/plot.hpp"
 #include "study/fit.hpp"
 #include "study/run.hpp"
@@ -22,12 +23,6 @@ namespace farwire::report {
 namespace fs = std::filesystem;
 
 namespace {
-
-std::string fixed(double value, int digits) {
-    char text[48];
-    std::snprintf(text, sizeof text, "%.*f", digits, value);
-    return text;
-}
 
 const liberty::Pin& pin_of(const liberty::Cell& cell, const std::string& direction) {
     for (const auto& pin : cell.pins)

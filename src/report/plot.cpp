@@ -114,6 +114,33 @@ std::vector<std::pair<double, double>> sample(double low, double high, Model mod
     return line;
 }
 
+struct PlotFiles {
+    std::filesystem::path image, data, script, log;
+};
+
+// NAME.dat, NAME.gp and NAME.log beside the image, whose folder is made and whose old image is
+// removed first, so a failed run cannot leave a stale PNG that looks fine.
+PlotFiles plot_files(const std::filesystem::path& png) {
+    PlotFiles files{std::filesystem::absolute(png), {}, {}, {}};
+    files.data = files.script = files.log = files.image;
+    files.data.replace_extension(".dat");
+    files.script.replace_extension(".gp");
+    files.log.replace_extension(".log");
+    std::error_code failure;
+    std::filesystem::create_directories(files.image.parent_path(), failure);
+    if (failure)
+        throw Error(files.image.parent_path().string() + ": cannot create plot folder (" + failure.message() + ")");
+    std::filesystem::remove(files.image, failure);
+    return files;
+}
+
+// pngcairo where gnuplot has it, else the plain png terminal
+std::string terminal(int width, int height) {
+    const std::string size = std::to_string(width) + "," + std::to_string(height);
+    return "if (strstrt(GPVAL_TERMINALS, 'pngcairo') > 0) {\n    set terminal pngcairo size " + size +
+           "\n} else {\n    set terminal png size " + size + "\n}\n";
+}
+
 void run_gnuplot(const std::filesystem::path& script, const std::filesystem::path& log,
                  const std::filesystem::path& png) {
     posix_spawn_file_actions_t actions;
@@ -166,19 +193,8 @@ void run_gnuplot(const std::filesystem::path& script, const std::filesystem::pat
 
 void draw(const std::vector<Curve>& curves, const Axes& axes, const std::filesystem::path& png,
           const std::string& title) {
-    const std::filesystem::path image = std::filesystem::absolute(png);
-    std::filesystem::path data = image, script = image, log = image;
-    data.replace_extension(".dat");
-    script.replace_extension(".gp");
-    log.replace_extension(".log");
-
-    std::error_code failure;
-    std::filesystem::create_directories(image.parent_path(), failure);
-    if (failure)
-        throw Error(image.parent_path().string() + ": cannot create plot folder (" + failure.message() + ")");
-
-    // Remove the old image first, so a failed run cannot leave a stale PNG that looks fine.
-    std::filesystem::remove(image, failure);
+    const PlotFiles files = plot_files(png);
+    const std::filesystem::path &image = files.image, &data = files.data, &script = files.script, &log = files.log;
 
     // Blocks: measured and model for every curve, then the optima. gnuplot does not count
     // an empty block, so none is written.
@@ -209,11 +225,7 @@ void draw(const std::vector<Curve>& curves, const Axes& axes, const std::filesys
     std::ofstream gp(script);
     if (!gp)
         throw Error(script.string() + ": cannot write gnuplot script");
-    gp << "if (strstrt(GPVAL_TERMINALS, 'pngcairo') > 0) {\n"
-       << "    set terminal pngcairo size 960,640\n"
-       << "} else {\n"
-       << "    set terminal png size 960,640\n"
-       << "}\n"
+    gp << terminal(960, 640)
        << "set termoption noenhanced\n"
        << "set output " << quoted(image.string()) << '\n'
        << "set title " << quoted(title) << '\n'
@@ -304,14 +316,8 @@ void plot_histogram(const std::vector<double>& errors_pct, double bin_pct, doubl
     for (double value : errors_pct)
         if (!std::isfinite(value)) throw Error(png.string() + ": a histogram value is not finite");
 
-    const std::filesystem::path image = std::filesystem::absolute(png);
-    std::filesystem::path data = image, script = image, log = image;
-    data.replace_extension(".dat");
-    script.replace_extension(".gp");
-    log.replace_extension(".log");
-    std::error_code failure;
-    std::filesystem::create_directories(image.parent_path(), failure);
-    std::filesystem::remove(image, failure);
+    const PlotFiles files = plot_files(png);
+    const std::filesystem::path &image = files.image, &data = files.data, &script = files.script, &log = files.log;
 
     // counts per bin, centred on multiples of the bin
     std::map<long, int> counts;
@@ -323,11 +329,7 @@ void plot_histogram(const std::vector<double>& errors_pct, double bin_pct, doubl
     if (!out) throw Error(data.string() + ": write failed");
 
     std::ofstream gp(script);
-    gp << "if (strstrt(GPVAL_TERMINALS, 'pngcairo') > 0) {\n"
-       << "    set terminal pngcairo size 800,520\n"
-       << "} else {\n"
-       << "    set terminal png size 800,520\n"
-       << "}\n"
+    gp << terminal(800, 520)
        << "set termoption noenhanced\n"
        << "set output " << quoted(image.string()) << '\n'
        << "set title " << quoted(title) << '\n'

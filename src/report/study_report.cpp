@@ -7,6 +7,7 @@
 
 #include "common/error.hpp"
 #include "common/text.hpp"
+#include "report/format.hpp"
 #include "report/table.hpp"
 
 namespace farwire::report {
@@ -14,24 +15,6 @@ namespace farwire::report {
 namespace fs = std::filesystem;
 
 namespace {
-
-std::string fixed(double value, int digits) {
-    char text[48];
-    std::snprintf(text, sizeof text, "%.*f", digits, value);
-    return text;
-}
-
-std::string signed_pct(double value) {
-    char text[48];
-    std::snprintf(text, sizeof text, "%+.2f%%", value);
-    return text;
-}
-
-std::string trimmed(double value) {
-    char text[48];
-    std::snprintf(text, sizeof text, "%.4g", value);
-    return text;
-}
 
 // Worst |error| of one kind of check, as "+4.93% (30 um, 2.40 mm)"
 std::string worst(const std::vector<study::Check>& checks, const std::string& kind, bool study_form) {

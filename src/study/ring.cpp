@@ -128,11 +128,7 @@ spice::Job ring_job(const Kit& kit, const wire::PerLength& line, const RingDeck&
     job.name = ring.name;
     job.deck = spice::render_file(decks / "ring.sp", values);
     job.expected = expected;
-    std::string init;
-    for (const auto& item : kit.spiceinit) init += item + "\n";
-    if (!init.empty()) job.files[".spiceinit"] = init;
-    if (!kit.spiceinit_copy.empty()) job.copies.push_back(kit.spiceinit_copy);
-    job.env = kit.env;
+    set_up_run(kit, job);
     return job;
 }
 
