@@ -185,7 +185,7 @@ void write_liberty_report(const Kit& kit, const Corner& corner, const LibertyRun
 
     // cells and grids
     out << "## Cells and grids\n\n"
-        << "Each table starts on a " << kit.library.grid_points << " by " << kit.library.grid_points
+        << "Each table starts on an " << kit.library.grid_points << " by " << kit.library.grid_points
         << " grid. The centre of every interval is simulated and an interval is split where the bilinear value "
            "misses it by more than 4% or 1.6 ps, until none does. The slew index runs from "
         << fixed(number_of(summary, "slew_min_s") * 1e9, 3) << " to " << fixed(number_of(summary, "slew_max_s") * 1e9, 2)
