@@ -1,4 +1,5 @@
 * ${name}: input ${edge} over ${slew} s, ${load} F on ${output}
+${after}
 alter @vin[pwl] = [ 0 ${from} ${start} ${from} ${end} ${to} ${stop} ${to} ]
 alter cload = ${load}
 tran ${step} ${stop} 0 ${max_step}
@@ -10,4 +11,5 @@ let delay = t_out - t_in
 let transition = (t_second - t_first) / ${derate}
 echo "farwire: d${name} = $&delay"
 echo "farwire: s${name} = $&transition"
+${supply}
 destroy all

@@ -235,3 +235,37 @@ The characterisation as built had the review of one fresh reader, who got the re
      - minor
      - None yet. buf_16 is not in the CI sample and stands on ``signoff/pending``. The kit's netlist is plain and its tables are not, and a 16x buffer carries the most wiring of the three drivers.
      - pending ``farwire:cell:sky130_fd_sc_hd__buf_16``
+
+Power on sky130A
+----------------
+
+What the build of the power tables found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The written energies have no second measurement, so a load counted twice (a fault of 32.4 fJ on a 10 fF rising output) would pass every other check; signoff compares energy only within a factor of 1.35.
+     - serious
+     - A separate deck integrates v i of the supplies less v i into a probed load at every point of every internal and hidden table, and a bench holds each arc class to max(5%, 1 fJ). On a switch inverter with 5 fF inside and 10 fF outside both give 16.2 fJ on the rising edge by hand.
+     - spec ``vi_internal_rise``, ``vi_internal_fall``, ``vi_hidden_rise``, ``vi_hidden_fall``; fault ``load_energy_twice``; ``CharDecks.InternalEnergyOfASwitchInverterByHand``
+   * - The planted fault changes only the bookkeeping, but the bench reads the library that CI wrote before the fault was planted.
+     - serious
+     - The fault's build rebuilds farwire in signoff's copy and writes the CI sample again with it (``scripts/fault-char``); the decks come from the copied cache.
+     - faults check of ``signoff/sky130.toml``
+   * - ``find at`` the last time point of a transient is out of ngspice's interval, so the supply current after the edge could not be read.
+     - minor
+     - The current after the edge is read one maximum step before the end.
+     - every arc deck
+   * - OpenSTA takes no input activity without a clock, caps a density at one over the slew without a word, and books the switching power of a net to the instance that drives it, so the lane's input net belongs to no instance.
+     - minor
+     - The bench gives the input a density, reads back the output pin's activity and fails unless it is two transitions a period at duty 0.5, and compares the lane instance's power (internal, its output net's switching, leakage) with the lane's own supply power in ngspice.
+     - spec ``lane_power``; ``StaLanePower`` tests
+   * - A side state that gives a lower energy than the slowest one would make the written energy of an arc depend on which state is simulated.
+     - minor
+     - Each arc's ``internal_power`` carries the ``when`` of its side states and holds the largest energy over them, which the v i bench takes the same way.
+     - ``CharRanges.SlowestSideStatePerEntry``; spec rows of the v i bench

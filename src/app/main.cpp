@@ -15,10 +15,13 @@
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "char/characterise.hpp"
+#include "char/energy_check.hpp"
+#include "char/lane_power.hpp"
 #include "kit/kit.hpp"
 #include "liberty/reader.hpp"
 #include "liberty/writer.hpp"
 #include "report/liberty_report.hpp"
+#include "report/power_report.hpp"
 #include "report/study_report.hpp"
 #include "spice/pool.hpp"
 #include "study/run.hpp"
@@ -36,10 +39,16 @@ const char* usage =
     "  extract --kit KIT [--out DIR]                  Magic extraction of the routing layer\n"
     "  study   --kit KIT --corner NAME [--header F]   the ring-oscillator study at one corner\n"
     "  ladder  --kit KIT [--wire F]                   the serpentine ladder against a uniform RC line\n"
-    "  all     RUNLIST                                 every stage of a run list (runs/ci.toml)\n"
+    "  all     RUNLIST [--libraries]                   every stage of a run list (runs/ci.toml)\n"
     "  char    --kit KIT --corner NAME [--cells A,B] [--name N] [--grid N] [--no-refine]\n"
     "                                                  Liberty, netlists and Verilog of the kit's drivers and lanes\n"
+    "  energy-check --kit KIT --corner NAME --library DIR [--header F]\n"
+    "                                                  every written energy against the v i deck\n"
+    "  lane-power --kit KIT --corner NAME --library DIR --cell CELL --period S --slew S --load F [--cycles N]\n"
+    "                                                  ngspice's supply power of one cell toggling into a load\n"
     "  sample  --from LIB --cells A,B --out FILE [--run TEXT]  a few cells of a written library\n"
+    "  report-power --kit KIT --corner NAME --library DIR --library-run TEXT --from DIR --run TEXT\n"
+    "                                                  the power report of a library and its signoff run\n"
     "  report-liberty --kit KIT --corner NAME --library DIR --library-run TEXT --from DIR --run TEXT\n"
     "                 --study DIR --study-run TEXT     the Liberty report of a library and its signoff run\n"
     "  report  --kit KIT --from DIR --run TEXT [--out DIR]\n"
@@ -209,7 +218,7 @@ std::vector<std::string> strings(const toml::table& entry, const std::string& ke
     return out;
 }
 
-int run_all(const Common& common, const fs::path& runlist) {
+int run_all(const Common& common, const fs::path& runlist, bool libraries_only) {
     toml::table document;
     try {
         document = toml::parse_file(runlist.string());
@@ -221,7 +230,7 @@ int run_all(const Common& common, const fs::path& runlist) {
     const toml::array* libraries = document.get_as<toml::array>("library");
     if ((!kits || kits->empty()) && (!libraries || libraries->empty()))
         throw Error(runlist.string() + ": no [[kit]] or [[library]] entries");
-    if (kits) for (const auto& node : *kits) {
+    if (kits && !libraries_only) for (const auto& node : *kits) {
         const toml::table* entry = node.as_table();
         auto name = entry ? (*entry)["name"].value<std::string>() : std::nullopt;
         const toml::array* corners = entry ? entry->get_as<toml::array>("study_corners") : nullptr;
@@ -273,7 +282,10 @@ int main(int argc, char** argv) {
     std::string kit_name, corner, header, wire_path, out, runlist, root, from, run, cells, library_name, cache;
     std::string library_dir, library_run, study_dir, study_run;
     int jobs = 0, grid = 0, max_rounds = 0;
-    bool no_refine = false;
+    bool no_refine = false, libraries_only = false;
+    std::string lane_cell;
+    double period = 0, slew = 0, load = 0;
+    int cycles = 6;
     described.add_options()
         ("kit", po::value(&kit_name), "kit name (kits/NAME.toml)")
         ("corner", po::value(&corner), "study corner")
@@ -294,7 +306,13 @@ int main(int argc, char** argv) {
         ("name", po::value(&library_name), "library name, build/KIT/NAME (default: library)")
         ("grid", po::value(&grid), "points of each index before refinement (default: the kit's)")
         ("no-refine", po::bool_switch(&no_refine), "keep the first grid, with no centre check")
-        ("max-rounds", po::value(&max_rounds), "refinement rounds before a cell is left out (default 6)");
+        ("libraries", po::bool_switch(&libraries_only), "all: only the [[library]] entries of the run list")
+        ("max-rounds", po::value(&max_rounds), "refinement rounds before a cell is left out (default 6)")
+        ("cell", po::value(&lane_cell), "lane-power: the cell that toggles")
+        ("period", po::value(&period), "lane-power: input period (s)")
+        ("slew", po::value(&slew), "lane-power: input slew between the kit's slew thresholds (s)")
+        ("load", po::value(&load), "lane-power: load on the output (F)")
+        ("cycles", po::value(&cycles), "lane-power: cycles simulated, the first left out of the average (default 6)");
     po::positional_options_description positional;
     positional.add("runlist", 1);
 
@@ -310,7 +328,7 @@ int main(int argc, char** argv) {
 
         if (verb == "all") {
             if (runlist.empty()) throw Error("all needs a run list, e.g. runs/ci.toml");
-            return finished(run_all(common, runlist));
+            return finished(run_all(common, runlist, libraries_only));
         }
         if (kit_name.empty() && verb != "sample") throw Error(verb + " needs --kit");
         Kit kit = verb == "sample" ? Kit{} : load_kit(kit_name, common.root);
@@ -345,6 +363,63 @@ int main(int argc, char** argv) {
             std::fprintf(stderr, "wrote %s\n", (reports / ("study_" + kit.name + ".md")).string().c_str());
             return 0;
         }
+        if (verb == "energy-check") {
+            if (corner.empty() || library_dir.empty()) throw Error("energy-check needs --corner and --library");
+            const Corner& at = kit.library_corner(corner);
+            std::vector<fs::path> files;
+            for (const auto& entry : fs::directory_iterator(fs::path(library_dir) / "lib" / at.name))
+                if (entry.path().extension() == ".lib") files.push_back(entry.path());
+            if (files.size() != 1)
+                throw Error(library_dir + "/lib/" + at.name + ": " + std::to_string(files.size()) +
+                            " Liberty files, expected one");
+            const auto library = liberty::read_library(files.front());
+            const auto line = wire::read_wire_file(wire_path.empty() ? default_wire_file(common, kit) : fs::path(wire_path));
+            const fs::path runs = out.empty() ? fs::path(library_dir) / "energy" / at.name : fs::path(out);
+            const std::string corner_text = header.empty() ? kit_corner_text(kit, at) : read_text(header);
+            const auto check = characterise::check_energies(kit, at, line, library, corner_text, common.root / "decks",
+                                                            pool_options(common, runs));
+            std::fprintf(stderr, "%s: %d energies of %zu cells against the v i deck, %d decks (%d cached)\n",
+                         files.front().string().c_str(), check.points, library.cells.size(), check.runs, check.cached);
+            std::ostringstream summary;
+            summary << "library = \"" << files.front().string() << "\"\npoints = " << check.points << "\n";
+            for (const auto& [name, worst] : {std::pair{"internal_rise", check.internal_rise},
+                                              {"internal_fall", check.internal_fall}, {"hidden_rise", check.hidden_rise},
+                                              {"hidden_fall", check.hidden_fall}}) {
+                if (worst.error_of_bound < 0) {
+                    std::fprintf(stderr, "  %s: no energy of this class in the library\n", name);
+                    continue;
+                }
+                summary << "\n[" << name << "]\nerror_of_bound = " << worst.error_of_bound << "\nwritten_J = "
+                        << worst.value << "\nvi_J = " << worst.reference << "\nwhere = \"" << worst.where << "\"\n";
+                std::fprintf(stderr, "  %s: worst %.3g of its bound, %.4g fJ written against %.4g fJ (%s)\n", name,
+                             worst.error_of_bound, worst.value * 1e15, worst.reference * 1e15, worst.where.c_str());
+                figure(std::string(name) + "_error_of_bound", worst.error_of_bound);
+            }
+            fs::create_directories(runs);
+            write_text(runs / "energy_check.toml", summary.str());
+            return finished(0);
+        }
+        if (verb == "lane-power") {
+            if (corner.empty() || library_dir.empty() || lane_cell.empty() || !parsed.count("period") ||
+                !parsed.count("slew") || !parsed.count("load"))
+                throw Error("lane-power needs --corner, --library, --cell, --period, --slew and --load");
+            const Corner& at = kit.library_corner(corner);
+            const auto cell = characterise::written_cell(library_dir, at, lane_cell);
+            characterise::Toggling toggling;
+            toggling.period_s = period;
+            toggling.slew_s = slew;
+            toggling.load_farad = load;
+            toggling.cycles = cycles;
+            const fs::path runs = out.empty() ? fs::path(library_dir) / "lane_power" / at.name : fs::path(out);
+            bool cached = false;
+            const double power = characterise::lane_power(kit, at, cell, toggling, common.root / "decks",
+                                                          pool_options(common, runs), &cached);
+            std::fprintf(stderr, "%s %s: %s to %s, %d cycles of %.4g ns, %.4g ns slew, %.4g fF load: %.6g uW%s\n",
+                         cell.name.c_str(), at.name.c_str(), cell.input.c_str(), cell.output.c_str(), cycles,
+                         period * 1e9, slew * 1e9, load * 1e15, power * 1e6, cached ? " (cached)" : "");
+            figure("spice_power_W", power);
+            return finished(0);
+        }
         if (verb == "sample") {
             if (from.empty() || cells.empty() || out.empty()) throw Error("sample needs --from LIB, --cells and --out");
             auto library = liberty::read_library(from);
@@ -360,6 +435,14 @@ int main(int argc, char** argv) {
             library.comment = "Generated by farwire sample from " + fs::path(from).filename().string() +
                               (run.empty() ? std::string() : ", " + run) + "; two cells of the library, not the library";
             liberty::write_library(out, library);
+            return 0;
+        }
+        if (verb == "report-power") {
+            if (corner.empty() || library_dir.empty() || library_run.empty() || from.empty() || run.empty())
+                throw Error("report-power needs --corner, --library, --library-run, --from and --run");
+            fs::path reports = out.empty() ? common.root / "doc" / "reports" : fs::path(out);
+            report::write_power_report(kit, kit.library_corner(corner), {library_dir, library_run, from, run}, reports);
+            std::fprintf(stderr, "wrote %s\n", (reports / ("power_" + kit.name + ".md")).string().c_str());
             return 0;
         }
         if (verb == "report-liberty") {

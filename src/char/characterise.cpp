@@ -9,6 +9,7 @@
 #include <sstream>
 #include <tuple>
 
+#include "char/energy.hpp"
 #include "char/grid.hpp"
 #include "common/error.hpp"
 #include "common/text.hpp"
@@ -44,6 +45,10 @@ struct Work {
     std::vector<double> slews;
     std::vector<double> loads;
     std::map<PointKey, Measured> points;
+    std::vector<Hidden> hidden;
+    std::map<std::tuple<std::size_t, std::size_t, double>, std::pair<double, double>> hidden_energy;  // rise, fall
+    std::vector<State> states;          // every input state, for leakage
+    std::vector<double> leakage;        // W, by state
     bool done = false;
     std::string left_out;               // why the cell is not written
     int rounds = 0;
@@ -92,6 +97,94 @@ double full_ramp(double slew, double lower, double upper, double derate) {
 
 }  // namespace
 
+namespace {
+
+std::vector<std::string> high_supplies(const Kit& kit) {
+    std::vector<std::string> high;
+    for (const auto& supply : kit.supplies)
+        if (supply == kit.power || supply == kit.library.nwell) high.push_back(supply);
+    return high;
+}
+
+std::string joined(const std::vector<std::string>& names, const std::string& prefix, const std::string& suffix) {
+    std::string text;
+    for (const auto& name : names) text += (text.empty() ? "" : " + ") + prefix + name + suffix;
+    return text;
+}
+
+// One transient's stimulus, shared by every kind of point deck
+spice::Values stimulus(const Kit& kit, const Corner& corner, const liberty::Header& header, const CellSpec& spec,
+                       const std::string& input, bool input_rises, double slew, double load, const std::string& name,
+                       const fs::path& decks) {
+    const double vdd = corner.vdd;
+    const double lower = input_rises ? header.slew_lower_rise : header.slew_lower_fall;
+    const double upper = input_rises ? header.slew_upper_rise : header.slew_upper_fall;
+    const double ramp = full_ramp(slew, lower, upper, header.slew_derate);
+    const double start = 0.1e-9;
+    const double stop = stop_time(spec, start + ramp, load);
+
+    // supply charge and currents
+    const auto high = high_supplies(kit);
+    std::string supply;
+    for (const auto& name_of_supply : high)
+        supply += spice::render_file(decks / "supply.sp",
+                                     {{"supply", name_of_supply}, {"start", number(start)}, {"stop", number(stop)}});
+    supply += spice::render_file(decks / "supply_total.sp", {{"charges", joined(high, "q_", "")},
+                                                            {"befores", joined(high, "b_", "")},
+                                                            {"name", name},
+                                                            {"window", number(stop - start)}});
+    // Leakage after the edge comes from a DC solution at the new input level, since the end of a
+    // transient still holds currents of a few hundred nA where trap integration rings.
+    const std::string after = spice::render_file(decks / "supply_after.sp",
+                                                 {{"to", input_rises ? number(vdd) : "0"},
+                                                  {"stop", number(stop)},
+                                                  {"load", number(load)},
+                                                  {"currents", joined(high, "i(v", ")")},
+                                                  {"name", name}});
+    return {{"name", name},
+            {"edge", input_rises ? "rising" : "falling"},
+            {"slew", number(slew)},
+            {"load", number(load)},
+            {"output", spec.output},
+            {"input", input},
+            {"from", input_rises ? "0" : number(vdd)},
+            {"to", input_rises ? number(vdd) : "0"},
+            {"start", number(start)},
+            {"end", number(start + ramp)},
+            {"stop", number(stop)},
+            {"step", number(stop / 2000)},
+            {"max_step", number(stop / 1000)},
+            {"supply", supply},
+            {"after", after}};
+}
+
+std::string supply_power(const Kit& kit) {
+    std::string text;
+    for (const auto& supply : high_supplies(kit)) text += (text.empty() ? "" : " + ") + ("v(" + supply + ")*i(v" + supply + ")");
+    return text;
+}
+
+spice::Job cell_job(const Kit& kit, const CellSpec& spec, const std::string& template_name, spice::Values values,
+                    const std::string& job_name, const std::vector<std::string>& expected, const fs::path& decks) {
+    values["cell"] = spec.name;
+    values["netlist"] = spec.netlist;
+    values["supplies"] = supply_sources(kit);
+    values["ports"] = port_list(spec);
+    values["output"] = spec.output;
+    spice::Job job;
+    job.name = job_name;
+    job.deck = spice::render_file(decks / template_name, values);
+    job.expected = expected;
+    set_up_run(kit, job);
+    return job;
+}
+
+void expect_supply(std::vector<std::string>& expected, const std::string& name) {
+    for (const char* kind : {"q", "b", "a", "w"}) expected.push_back(kind + name);
+}
+
+}  // namespace
+
 spice::Job arc_job(const Kit& kit, const Corner& corner, const liberty::Header& header, const CellSpec& spec,
                    const Arc& arc, const State& state, const std::vector<std::pair<double, double>>& slew_loads,
                    const std::string& job_name, const std::string& corner_text, const fs::path& decks) {
@@ -104,59 +197,94 @@ spice::Job arc_job(const Kit& kit, const Corner& corner, const liberty::Header& 
         const auto [slew, load] = slew_loads[k];
         for (bool input_rises : {true, false}) {
             const bool output_rises = input_rises == positive;
-            const double lower = input_rises ? header.slew_lower_rise : header.slew_lower_fall;
-            const double upper = input_rises ? header.slew_upper_rise : header.slew_upper_fall;
-            const double ramp = full_ramp(slew, lower, upper, header.slew_derate);
-            const double start = 0.1e-9;
-            const double stop = stop_time(spec, start + ramp, load);
             const std::string name = std::to_string(k) + (input_rises ? "r" : "f");
+            auto values = stimulus(kit, corner, header, spec, arc.input, input_rises, slew, load, name, decks);
             const double out_lower = vdd * (output_rises ? header.slew_lower_rise : header.slew_lower_fall);
             const double out_upper = vdd * (output_rises ? header.slew_upper_rise : header.slew_upper_fall);
-            points += spice::render_file(
-                decks / "arc_point.sp",
-                {{"name", name},
-                 {"edge", input_rises ? "rising" : "falling"},
-                 {"slew", number(slew)},
-                 {"load", number(load)},
-                 {"output", spec.output},
-                 {"input", arc.input},
-                 {"from", input_rises ? "0" : number(vdd)},
-                 {"to", input_rises ? number(vdd) : "0"},
-                 {"start", number(start)},
-                 {"end", number(start + ramp)},
-                 {"stop", number(stop)},
-                 {"step", number(stop / 2000)},
-                 {"max_step", number(stop / 1000)},
-                 {"input_level", number(vdd * (input_rises ? header.input_threshold_rise : header.input_threshold_fall))},
-                 {"input_edge", input_rises ? "rise" : "fall"},
-                 {"output_level",
-                  number(vdd * (output_rises ? header.output_threshold_rise : header.output_threshold_fall))},
-                 {"output_edge", output_rises ? "rise" : "fall"},
-                 {"first_level", number(output_rises ? out_lower : out_upper)},
-                 {"second_level", number(output_rises ? out_upper : out_lower)},
-                 {"derate", number(header.slew_derate)}});
+            values["input_level"] = number(vdd * (input_rises ? header.input_threshold_rise : header.input_threshold_fall));
+            values["input_edge"] = input_rises ? "rise" : "fall";
+            values["output_level"] = number(vdd * (output_rises ? header.output_threshold_rise : header.output_threshold_fall));
+            values["output_edge"] = output_rises ? "rise" : "fall";
+            values["first_level"] = number(output_rises ? out_lower : out_upper);
+            values["second_level"] = number(output_rises ? out_upper : out_lower);
+            values["derate"] = number(header.slew_derate);
+            points += spice::render_file(decks / "arc_point.sp", values);
             expected.push_back("d" + name);
             expected.push_back("s" + name);
+            expect_supply(expected, name);
         }
     }
+    return cell_job(kit, spec, "arc.sp",
+                    {{"input", arc.input}, {"sense", arc.sense}, {"state", state_text(state)}, {"corner", corner_text},
+                     {"sides", side_sources(state)}, {"points", points}},
+                    job_name, expected, decks);
+}
 
-    spice::Job job;
-    job.name = job_name;
-    job.deck = spice::render_file(decks / "arc.sp",
-                                  {{"cell", spec.name},
-                                   {"input", arc.input},
-                                   {"output", spec.output},
-                                   {"sense", arc.sense},
-                                   {"state", state_text(state)},
-                                   {"corner", corner_text},
-                                   {"netlist", spec.netlist},
-                                   {"supplies", supply_sources(kit)},
-                                   {"sides", side_sources(state)},
-                                   {"ports", port_list(spec)},
-                                   {"points", points}});
-    job.expected = expected;
-    set_up_run(kit, job);
-    return job;
+spice::Job hidden_job(const Kit& kit, const Corner& corner, const liberty::Header& header, const CellSpec& spec,
+                      const std::string& input, const State& state, const std::vector<double>& slews, double load,
+                      const std::string& job_name, const std::string& corner_text, const fs::path& decks) {
+    std::string points;
+    std::vector<std::string> expected;
+    for (std::size_t k = 0; k < slews.size(); ++k)
+        for (bool input_rises : {true, false}) {
+            const std::string name = std::to_string(k) + (input_rises ? "r" : "f");
+            points += spice::render_file(decks / "hidden_point.sp",
+                                         stimulus(kit, corner, header, spec, input, input_rises, slews[k], load, name, decks));
+            expect_supply(expected, name);
+        }
+    return cell_job(kit, spec, "arc.sp",
+                    {{"input", input}, {"sense", "output still"}, {"state", state_text(state)}, {"corner", corner_text},
+                     {"sides", side_sources(state)}, {"points", points}},
+                    job_name, expected, decks);
+}
+
+spice::Job power_job(const Kit& kit, const Corner& corner, const liberty::Header& header, const CellSpec& spec,
+                     const std::string& input, const State& state, const std::vector<std::pair<double, double>>& slew_loads,
+                     const std::string& job_name, const std::string& corner_text, const fs::path& decks) {
+    std::string points;
+    std::vector<std::string> expected;
+    for (std::size_t k = 0; k < slew_loads.size(); ++k)
+        for (bool input_rises : {true, false}) {
+            const std::string name = std::to_string(k) + (input_rises ? "r" : "f");
+            auto values = stimulus(kit, corner, header, spec, input, input_rises, slew_loads[k].first,
+                                   slew_loads[k].second, name, decks);
+            values["supply_power"] = supply_power(kit);
+            points += spice::render_file(decks / "power_point.sp", values);
+            expect_supply(expected, name);
+            expected.push_back("e" + name);
+            expected.push_back("o" + name);
+        }
+    return cell_job(kit, spec, "power.sp",
+                    {{"input", input}, {"what", "toggling"}, {"state", state_text(state)}, {"corner", corner_text},
+                     {"sides", side_sources(state)}, {"points", points}},
+                    job_name, expected, decks);
+}
+
+spice::Job leakage_job(const Kit& kit, const Corner& corner, const CellSpec& spec, const std::vector<State>& states,
+                       const std::string& job_name, const std::string& corner_text, const fs::path& decks) {
+    std::string inputs, rendered;
+    for (const auto& input : spec.inputs) inputs += "vin_" + input + " " + input + " 0 0\n";
+    std::string currents;
+    for (const auto& supply : high_supplies(kit)) currents += (currents.empty() ? "" : " + ") + ("i(v" + supply + ")");
+    std::vector<std::string> expected;
+    for (std::size_t k = 0; k < states.size(); ++k) {
+        std::string levels;
+        for (const auto& [pin, level] : states[k])
+            levels += "alter @vin_" + pin + "[dc] = " + (level ? number(corner.vdd) : std::string("0")) + "\n";
+        const std::string name = "l" + std::to_string(k);
+        rendered += spice::render_file(decks / "leakage_state.sp", {{"name", name},
+                                                                    {"state", state_text(states[k])},
+                                                                    {"levels", levels},
+                                                                    {"currents", currents}});
+        expected.push_back(name);
+    }
+    return cell_job(kit, spec, "leakage.sp", {{"corner", corner_text}, {"inputs", inputs}, {"states", rendered}},
+                    job_name, expected, decks);
+}
+
+ChargeRecord read_charge(const spice::Result& result, const std::string& name) {
+    const auto value = [&](const std::string& kind) { return result.values.at(kind + name); };
+    return {value("q"), value("b"), value("a"), value("w")};
 }
 
 spice::Job pin_job(const Kit& kit, const Corner& corner, const CellSpec& spec, const std::string& input,
@@ -228,12 +356,14 @@ std::map<std::string, PinCaps> pin_capacitances(const Kit& kit, const Corner& co
 
 }  // namespace
 
-Measured read_point(const spice::Result& result, std::size_t k, bool positive) {
+Measured read_point(const spice::Result& result, std::size_t k, bool positive, double vdd, double load) {
     const auto value = [&](const std::string& name) { return result.values.at(name); };
     const std::string rise_name = std::to_string(k) + "r";
     const std::string fall_name = std::to_string(k) + "f";
-    Edge input_rise{value("d" + rise_name), value("s" + rise_name)};
-    Edge input_fall{value("d" + fall_name), value("s" + fall_name)};
+    Edge input_rise{value("d" + rise_name), value("s" + rise_name),
+                    internal_energy(read_charge(result, rise_name), vdd, load, positive)};
+    Edge input_fall{value("d" + fall_name), value("s" + fall_name),
+                    internal_energy(read_charge(result, fall_name), vdd, load, !positive)};
     Measured measured;
     measured.rise = positive ? input_rise : input_fall;
     measured.fall = positive ? input_fall : input_rise;
@@ -262,7 +392,7 @@ void run_pending(const Kit& kit, const Corner& corner, const liberty::Header& he
         for (std::size_t p = 0; p < job.points.size(); ++p) {
             Measured measured;
             try {
-                measured = read_point(results[k], p, positive);
+                measured = read_point(results[k], p, positive, corner.vdd, job.points[p].second);
             } catch (const Error& failure) {
                 throw Error(jobs[k].name + " (" + job.work->spec.name + "): " + failure.what());
             }
@@ -275,8 +405,27 @@ void run_pending(const Kit& kit, const Corner& corner, const liberty::Header& he
     }
 }
 
+enum class Field { delay, slew, energy };
+
+std::vector<std::string> others(const std::vector<std::string>& inputs, const std::string& input) {
+    std::vector<std::string> out;
+    for (const auto& pin : inputs)
+        if (pin != input) out.push_back(pin);
+    return out;
+}
+
+std::vector<State> every_state(const std::vector<std::string>& inputs) {
+    std::vector<State> states;
+    for (unsigned bits = 0; bits < (1u << inputs.size()); ++bits) {
+        State state;
+        for (std::size_t k = 0; k < inputs.size(); ++k) state[inputs[k]] = (bits >> k) & 1u;
+        states.push_back(state);
+    }
+    return states;
+}
+
 // The slowest state's value at a point, for one table
-double table_value(const Work& work, std::size_t arc, double slew, double load, bool rise, bool delay) {
+double table_value(const Work& work, std::size_t arc, double slew, double load, bool rise, Field field) {
     std::vector<Measured> states;
     for (std::size_t state = 0; state < work.arcs[arc].side_states.size(); ++state) {
         const auto found = work.points.find({arc, state, slew, load});
@@ -286,7 +435,7 @@ double table_value(const Work& work, std::size_t arc, double slew, double load, 
     }
     const Measured worst = slowest(states);
     const Edge& edge = rise ? worst.rise : worst.fall;
-    return delay ? edge.delay : edge.slew;
+    return field == Field::delay ? edge.delay : field == Field::slew ? edge.slew : edge.energy;
 }
 
 // Points of the grid and of every interval's centre that have no value yet, by arc and state
@@ -320,15 +469,15 @@ bool refine(Work& work, const Options& options) {
     std::vector<Sample> tables;
     for (std::size_t arc = 0; arc < work.arcs.size(); ++arc)
         for (bool rise : {true, false})
-            for (bool delay : {true, false}) {
+            for (Field field : {Field::delay, Field::slew}) {
                 Sample table{std::vector<std::vector<double>>(work.slews.size()),
                              std::vector<std::vector<double>>(centre_slews.size())};
                 for (std::size_t i = 0; i < work.slews.size(); ++i)
                     for (double load : work.loads)
-                        table.grid[i].push_back(table_value(work, arc, work.slews[i], load, rise, delay));
+                        table.grid[i].push_back(table_value(work, arc, work.slews[i], load, rise, field));
                 for (std::size_t i = 0; i < centre_slews.size(); ++i)
                     for (double load : centre_loads)
-                        table.centre[i].push_back(table_value(work, arc, centre_slews[i], load, rise, delay));
+                        table.centre[i].push_back(table_value(work, arc, centre_slews[i], load, rise, field));
                 tables.push_back(table);
             }
     const Step step = refine_step(work.slews, work.loads, tables);
@@ -346,13 +495,13 @@ bool refine(Work& work, const Options& options) {
     return false;
 }
 
-liberty::Table make_table(const Work& work, std::size_t arc, bool rise, bool delay) {
+liberty::Table make_table(const Work& work, std::size_t arc, bool rise, Field field) {
     liberty::Table table;
     table.index_1 = work.slews;
     table.index_2 = work.loads;
     for (double slew : work.slews) {
         std::vector<double> row;
-        for (double load : work.loads) row.push_back(table_value(work, arc, slew, load, rise, delay));
+        for (double load : work.loads) row.push_back(table_value(work, arc, slew, load, rise, field));
         table.values.push_back(row);
     }
     return table;
@@ -403,13 +552,46 @@ liberty::Cell make_cell(const Kit& kit, const Work& work, const PinCaps& caps) {
         liberty::Timing timing;
         timing.related_pin = work.arcs[arc].input;
         timing.sense = work.arcs[arc].sense;
-        timing.cell_rise = make_table(work, arc, true, true);
-        timing.cell_fall = make_table(work, arc, false, true);
-        timing.rise_transition = make_table(work, arc, true, false);
-        timing.fall_transition = make_table(work, arc, false, false);
+        timing.cell_rise = make_table(work, arc, true, Field::delay);
+        timing.cell_fall = make_table(work, arc, false, Field::delay);
+        timing.rise_transition = make_table(work, arc, true, Field::slew);
+        timing.fall_transition = make_table(work, arc, false, Field::slew);
         output.timings.push_back(timing);
+
+        liberty::InternalPower power;
+        power.related_pin = work.arcs[arc].input;
+        power.when = condition(work.arcs[arc].side_states, others(work.spec.inputs, work.arcs[arc].input));
+        power.rise_power = make_table(work, arc, true, Field::energy);
+        power.fall_power = make_table(work, arc, false, Field::energy);
+        output.internal_powers.push_back(power);
     }
     cell.pins.push_back(output);
+
+    // hidden power under each input, by the input's edge
+    for (std::size_t index = 0; index < work.hidden.size(); ++index) {
+        const Hidden& hidden = work.hidden[index];
+        liberty::InternalPower power;
+        power.when = condition(hidden.side_states, others(work.spec.inputs, hidden.input));
+        power.rise_power.index_1 = power.fall_power.index_1 = work.slews;
+        power.rise_power.values.resize(1);
+        power.fall_power.values.resize(1);
+        for (double slew : work.slews) {
+            double rise = -INFINITY, fall = -INFINITY;
+            for (std::size_t state = 0; state < hidden.side_states.size(); ++state) {
+                const auto& energy = work.hidden_energy.at({index, state, slew});
+                rise = std::max(rise, energy.first);
+                fall = std::max(fall, energy.second);
+            }
+            power.rise_power.values[0].push_back(rise);
+            power.fall_power.values[0].push_back(fall);
+        }
+        for (auto& pin : cell.pins)
+            if (pin.name == hidden.input) pin.internal_powers.push_back(power);
+    }
+
+    // leakage per state
+    for (std::size_t state = 0; state < work.states.size(); ++state)
+        cell.leakage.push_back({condition({work.states[state]}, work.spec.inputs), work.leakage.at(state)});
     return cell;
 }
 
@@ -507,6 +689,61 @@ Result characterise(const Kit& kit, const Corner& corner, const wire::PerLength&
             }
     }
 
+    // hidden power and leakage of every cell that is written
+    {
+        std::vector<spice::Job> jobs;
+        struct Owner {
+            Work* work;
+            int hidden;                 // -1: leakage
+            std::size_t state;
+        };
+        std::vector<Owner> owners;
+        for (auto& work : works) {
+            if (!work.left_out.empty()) continue;
+            work.hidden = hidden_of(Function(work.spec.function, work.spec.inputs), work.spec.inputs);
+            work.states = every_state(work.spec.inputs);
+            for (std::size_t index = 0; index < work.hidden.size(); ++index)
+                for (std::size_t state = 0; state < work.hidden[index].side_states.size(); ++state) {
+                    jobs.push_back(hidden_job(kit, corner, header, work.spec, work.hidden[index].input,
+                                              work.hidden[index].side_states[state], work.slews, work.loads.front(),
+                                              "hidden_" + work.spec.name + "_" + std::to_string(index) + "_" +
+                                                  std::to_string(state),
+                                              corner_text, options.decks));
+                    owners.push_back({&work, static_cast<int>(index), state});
+                }
+            jobs.push_back(leakage_job(kit, corner, work.spec, work.states, "leakage_" + work.spec.name, corner_text,
+                                       options.decks));
+            owners.push_back({&work, -1, 0});
+        }
+        const auto results = spice::run_jobs(jobs, options.pool);
+        for (std::size_t k = 0; k < jobs.size(); ++k) {
+            Work& work = *owners[k].work;
+            result.runs += 1;
+            result.cached += results[k].cached ? 1 : 0;
+            try {
+                if (owners[k].hidden < 0) {
+                    for (std::size_t state = 0; state < work.states.size(); ++state) {
+                        const double current = results[k].values.at("l" + std::to_string(state));
+                        if (!std::isfinite(current) || current < 0)
+                            throw Error("leakage current " + number(current) + " A is not a positive number");
+                        work.leakage.push_back(current * corner.vdd);
+                    }
+                    continue;
+                }
+                const auto index = static_cast<std::size_t>(owners[k].hidden);
+                for (std::size_t p = 0; p < work.slews.size(); ++p) {
+                    const double rise = internal_energy(read_charge(results[k], std::to_string(p) + "r"), corner.vdd, 0, false);
+                    const double fall = internal_energy(read_charge(results[k], std::to_string(p) + "f"), corner.vdd, 0, false);
+                    work.hidden_energy[{index, owners[k].state, work.slews[p]}] = {rise, fall};
+                }
+                work.transients += 2 * static_cast<int>(work.slews.size());
+                result.transients += 2 * static_cast<int>(work.slews.size());
+            } catch (const Error& failure) {
+                throw Error(jobs[k].name + " (" + work.spec.name + "): " + failure.what());
+            }
+        }
+    }
+
     // library
     auto& library = result.library;
     library.name = "farwire_" + kit.name + "_" + options.library_name + "_" + corner.name;
@@ -570,6 +807,8 @@ Measured slowest(const std::vector<Measured>& states) {
         worst.rise.slew = std::max(worst.rise.slew, state.rise.slew);
         worst.fall.delay = std::max(worst.fall.delay, state.fall.delay);
         worst.fall.slew = std::max(worst.fall.slew, state.fall.slew);
+        worst.rise.energy = std::max(worst.rise.energy, state.rise.energy);
+        worst.fall.energy = std::max(worst.fall.energy, state.fall.energy);
     }
     return worst;
 }

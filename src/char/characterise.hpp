@@ -6,6 +6,7 @@
 #include <vector>
 
 #include "char/cells.hpp"
+#include "char/energy.hpp"
 #include "char/logic.hpp"
 #include "kit/kit.hpp"
 #include "liberty/library.hpp"
@@ -63,6 +64,7 @@ struct Result {
 struct Edge {
     double delay = 0;
     double slew = 0;
+    double energy = 0;                  // internal energy of the transition, J
 };
 
 // The output's two edges at one point of a table
@@ -77,8 +79,27 @@ spice::Job arc_job(const Kit& kit, const Corner& corner, const liberty::Header& 
                    const Arc& arc, const State& state, const std::vector<std::pair<double, double>>& slew_loads,
                    const std::string& job_name, const std::string& corner_text, const std::filesystem::path& decks);
 
-// Point k of an arc deck's result, sorted into output edges by the arc's sense.
-Measured read_point(const spice::Result& result, std::size_t k, bool positive);
+// Point k of an arc deck's result, sorted into output edges by the arc's sense, with the
+// internal energy of each edge at that load.
+Measured read_point(const spice::Result& result, std::size_t k, bool positive, double vdd, double load);
+
+// A deck of input transitions that leave the output still, at each slew, both edges
+spice::Job hidden_job(const Kit& kit, const Corner& corner, const liberty::Header& header, const CellSpec& spec,
+                      const std::string& input, const State& state, const std::vector<double>& slews, double load,
+                      const std::string& job_name, const std::string& corner_text, const std::filesystem::path& decks);
+
+// The independent energy deck: v i of the supplies less v i into a probed load
+spice::Job power_job(const Kit& kit, const Corner& corner, const liberty::Header& header, const CellSpec& spec,
+                     const std::string& input, const State& state,
+                     const std::vector<std::pair<double, double>>& slew_loads, const std::string& job_name,
+                     const std::string& corner_text, const std::filesystem::path& decks);
+
+// DC supply current (A) of the cell in each state, printed as l0, l1, ...
+spice::Job leakage_job(const Kit& kit, const Corner& corner, const CellSpec& spec, const std::vector<State>& states,
+                       const std::string& job_name, const std::string& corner_text, const std::filesystem::path& decks);
+
+// The supply record of point NAME (q, b, a and w NAME)
+ChargeRecord read_charge(const spice::Result& result, const std::string& name);
 
 // Input capacitance for each edge: the charge the source delivers over a slow ramp, over
 // the swing. Prints rise and fall in F.

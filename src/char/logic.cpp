@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cctype>
+#include <set>
 
 #include "common/error.hpp"
 
@@ -145,6 +146,63 @@ std::vector<Arc> arcs_of(const Function& function, const std::vector<std::string
             throw Error("function \"" + function.text() + "\": input " + input + " never moves the output");
     }
     return arcs;
+}
+
+std::vector<Hidden> hidden_of(const Function& function, const std::vector<std::string>& inputs) {
+    std::vector<Hidden> hidden;
+    for (const auto& input : inputs) {
+        Hidden still{input, {}};
+        std::vector<std::string> others;
+        for (const auto& other : inputs)
+            if (other != input) others.push_back(other);
+        for (unsigned bits = 0; bits < (1u << others.size()); ++bits) {
+            State state;
+            for (std::size_t k = 0; k < others.size(); ++k) state[others[k]] = (bits >> k) & 1u;
+            state[input] = false;
+            const bool low = function(state);
+            state[input] = true;
+            const bool high = function(state);
+            state.erase(input);
+            if (low == high) still.side_states.push_back(state);
+        }
+        if (!still.side_states.empty()) hidden.push_back(still);
+    }
+    return hidden;
+}
+
+namespace {
+
+std::string literal(const std::string& pin, bool level) {
+    return (level ? "" : "!") + pin;
+}
+
+std::string conjunction(const State& state, const std::vector<std::string>& pins) {
+    std::string text;
+    for (const auto& pin : pins) {
+        const auto found = state.find(pin);
+        if (found == state.end()) throw Error("condition: state has no value for " + pin);
+        text += (text.empty() ? "" : "&") + literal(pin, found->second);
+    }
+    return text;
+}
+
+}  // namespace
+
+std::string condition(const std::vector<State>& states, const std::vector<std::string>& pins) {
+    if (states.empty()) throw Error("condition: no states");
+    std::vector<std::string> fixed, free;
+    for (const auto& pin : pins) {
+        const bool level = states.front().at(pin);
+        const bool same = std::all_of(states.begin(), states.end(), [&](const State& state) { return state.at(pin) == level; });
+        (same ? fixed : free).push_back(pin);
+    }
+    std::set<std::string> distinct;
+    for (const auto& state : states) distinct.insert(conjunction(state, pins));
+    if (distinct.size() == (std::size_t{1} << free.size())) return conjunction(states.front(), fixed);
+
+    std::string text;
+    for (const auto& term : distinct) text += (text.empty() ? "(" : " | (") + term + ")";
+    return text;
 }
 
 }  // namespace farwire::characterise

@@ -44,6 +44,19 @@ struct Arc {
     std::vector<State> side_states;
 };
 
+// A transition of an input that leaves the output still, in every state of the other inputs
+// that allows it
+struct Hidden {
+    std::string input;
+    std::vector<State> side_states;
+};
+std::vector<Hidden> hidden_of(const Function& function, const std::vector<std::string>& inputs);
+
+// The Liberty condition that holds in exactly these states of the pins: the pins that keep
+// one value, joined by &, where the states are every combination of the rest; otherwise the
+// states themselves joined by |. Empty where the states are every combination of every pin.
+std::string condition(const std::vector<State>& states, const std::vector<std::string>& pins);
+
 // Every arc the function implies, inputs in the given order, positive before negative.
 // An input that can move the output both ways gets one arc for each sense.
 std::vector<Arc> arcs_of(const Function& function, const std::vector<std::string>& inputs);

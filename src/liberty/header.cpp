@@ -116,7 +116,7 @@ public:
         header_.time_unit = unit("time_unit", "s", "\"1ns\"");
         header_.voltage_unit = unit("voltage_unit", "V", "\"1V\"");
         unit("current_unit", "A", "\"1mA\"");
-        unit("leakage_power_unit", "W", "\"1nW\"");
+        header_.leakage_unit = unit("leakage_power_unit", "W", "\"1nW\"");
         unit("pulling_resistance_unit", "ohm", "\"1kohm\"");
         const Statement& load = required("capacitive_load_unit");
         header_.capacitance_unit = capacitance_unit_value(load.raw);

@@ -10,7 +10,8 @@ namespace farwire::liberty {
 // Every number here is in SI units (s, F, V, W); the writer scales to the header's units.
 
 // index_1 is the input transition, index_2 the output load; values[i][j] belongs to
-// index_1[i] and index_2[j].
+// index_1[i] and index_2[j]. A table of the input transition alone (hidden power) has an
+// empty index_2 and one row of values, values[0][i] belonging to index_1[i].
 struct Table {
     std::vector<double> index_1;
     std::vector<double> index_2;
@@ -28,6 +29,22 @@ struct Timing {
     Table fall_transition;
 };
 
+// Energy per transition in J: on an output pin, of an arc from related_pin (rise_power and
+// fall_power by the output's edge, input transition by output load); on an input pin, of a
+// transition of that pin that leaves every output still (by the input's edge, input
+// transition only), under its when.
+struct InternalPower {
+    std::string related_pin;            // output pins only
+    std::string when;                   // empty: no condition
+    Table rise_power;
+    Table fall_power;
+};
+
+struct Leakage {
+    std::string when;
+    double power = 0;                   // W
+};
+
 struct Pin {
     std::string name;
     std::string direction;              // input, output
@@ -37,6 +54,7 @@ struct Pin {
     std::string related_power = "VPWR";
     std::string related_ground = "VGND";
     std::vector<Timing> timings;        // outputs only
+    std::vector<InternalPower> internal_powers;
 };
 
 struct PgPin {
@@ -49,6 +67,7 @@ struct Cell {
     std::string name;
     double area = 0;                    // um^2, as Liberty states area
     bool dont_use = false;
+    std::vector<Leakage> leakage;       // per input state; cell_leakage_power is their mean
     std::vector<PgPin> pg_pins;
     std::vector<Pin> pins;
 };
@@ -59,6 +78,7 @@ struct Header {
     double time_unit = 1e-9;            // s
     double capacitance_unit = 1e-12;    // F
     double voltage_unit = 1;            // V
+    double leakage_unit = 1e-9;         // W, leakage_power_unit
     double input_threshold_rise = 0.5;  // shares of the swing
     double input_threshold_fall = 0.5;
     double output_threshold_rise = 0.5;

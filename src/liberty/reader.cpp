@@ -1,5 +1,6 @@
 #include "liberty/reader.hpp"
 
+#include <algorithm>
 #include <cctype>
 #include <cerrno>
 #include <cmath>
@@ -431,7 +432,17 @@ public:
         library.header = header_of(top, file_);
         library.voltage_map = library.header.voltage_map;
         header_ = &library.header;
-        for (const Statement* group : syntax::all_of(top, "lu_table_template")) template_of(*group);
+        for (const Statement* group : syntax::all_of(top, "lu_table_template")) template_of(*group, timing_templates_);
+        for (const Statement* group : syntax::all_of(top, "power_lut_template")) template_of(*group, power_templates_);
+
+        // Table forms and their value units
+        const double energy_unit = header_->capacitance_unit * header_->voltage_unit * header_->voltage_unit;
+        timing_form_ = {&timing_templates_, "lu_table_template", "input_net_transition", "total_output_net_capacitance",
+                        header_->time_unit};
+        power_form_ = {&power_templates_, "power_lut_template", "input_transition_time", "total_output_net_capacitance",
+                       energy_unit};
+        hidden_form_ = {&power_templates_, "power_lut_template", "input_transition_time", "", energy_unit};
+
         for (const Statement* group : syntax::all_of(top, "cell")) library.cells.push_back(cell_of(*group));
         return library;
     }
@@ -440,8 +451,17 @@ private:
     struct Template {
         std::vector<double> index_1, index_2;
         bool has_1 = false, has_2 = false;
-        bool ours = false;   // variable_1 : input_net_transition, variable_2 : total_output_net_capacitance
+        std::string variable_1, variable_2;
         int line = 0;
+    };
+
+    // What a table's template must be indexed by, and the unit of its values. A form without
+    // variable_2 is a table of the input transition alone: no index_2 and one row of values.
+    struct Form {
+        const std::map<std::string, Template>* templates = nullptr;
+        std::string template_group;
+        std::string variable_1, variable_2;
+        double value_unit = 1;
     };
 
     [[noreturn]] void fail(int line, const std::string& what) const { throw Error(at_line(file_, line) + ": " + what); }
@@ -471,12 +491,12 @@ private:
         return syntax::numbers(attribute.values.front(), file_, what);
     }
 
-    void template_of(const Statement& group) {
+    void template_of(const Statement& group, std::map<std::string, Template>& templates) {
         std::string name = single_name(group);
         Template out;
         out.line = group.line;
-        out.ours = text(group, "variable_1") == "input_net_transition" &&
-                   text(group, "variable_2") == "total_output_net_capacitance";
+        out.variable_1 = text(group, "variable_1");
+        out.variable_2 = text(group, "variable_2");
         if (const Statement* index = syntax::one_of(group, "index_1", file_)) {
             out.index_1 = index_of(*index, "index_1 of " + name);
             out.has_1 = true;
@@ -485,19 +505,21 @@ private:
             out.index_2 = index_of(*index, "index_2 of " + name);
             out.has_2 = true;
         }
-        templates_[name] = out;
+        templates[name] = out;
     }
 
-    Table table_of(const Statement& group, const std::string& where) const {
+    Table table_of(const Statement& group, const std::string& where, const Form& form) const {
         std::string what = where + " " + group.name;
         if (group.kind != Statement::Kind::group) fail(group.line, what + " must be a group");
         std::string name = single_name(group);
-        auto found = templates_.find(name);
-        if (found == templates_.end()) fail(group.line, what + " names no lu_table_template '" + name + "'");
-        if (!found->second.ours)
-            fail(group.line, what + " uses lu_table_template " + name + " (line " + std::to_string(found->second.line) +
-                                 "), which is not indexed by variable_1 : input_net_transition and variable_2 : "
-                                 "total_output_net_capacitance");
+        auto found = form.templates->find(name);
+        if (found == form.templates->end()) fail(group.line, what + " names no " + form.template_group + " '" + name + "'");
+        const bool flat = form.variable_2.empty();
+        if (found->second.variable_1 != form.variable_1 || found->second.variable_2 != form.variable_2)
+            fail(group.line, what + " uses " + form.template_group + " " + name + " (line " +
+                                 std::to_string(found->second.line) + "), which is not indexed by variable_1 : " +
+                                 form.variable_1 +
+                                 (flat ? " alone" : " and variable_2 : " + form.variable_2));
 
         // Indexes of the table, else of its template
         Table table;
@@ -509,28 +531,37 @@ private:
             table.index_1 = found->second.index_1;
         else
             fail(group.line, what + " has no index_1, nor has its template");
+        if (flat && (index_2 || found->second.has_2))
+            fail(index_2 ? index_2->line : group.line, what + " has an index_2, but " + name + " is indexed by " +
+                                                           form.variable_1 + " alone");
         if (index_2)
             table.index_2 = index_of(*index_2, what + " index_2");
         else if (found->second.has_2)
             table.index_2 = found->second.index_2;
-        else
+        else if (!flat)
             fail(group.line, what + " has no index_2, nor has its template");
 
         // Values
         const Statement* values = syntax::one_of(group, "values", file_);
         if (!values || values->kind != Statement::Kind::complex) fail(group.line, what + " has no values (...)");
         for (const Value& row : values->values) table.values.push_back(syntax::numbers(row, file_, what + " values"));
-        if (table.values.size() != table.index_1.size())
+        if (flat && table.values.size() != 1)
+            fail(values->line, what + " has " + std::to_string(table.values.size()) +
+                                   " rows of values where a table of the input transition alone has one");
+        if (!flat && table.values.size() != table.index_1.size())
             fail(values->line, what + " has " + std::to_string(table.values.size()) + " rows of values for " +
                                    std::to_string(table.index_1.size()) + " index_1 points");
+        const std::vector<double>& across = flat ? table.index_1 : table.index_2;
+        const std::string across_name = flat ? "index_1" : "index_2";
         for (std::size_t row = 0; row < table.values.size(); ++row)
-            if (table.values[row].size() != table.index_2.size())
+            if (table.values[row].size() != across.size())
                 fail(values->values[row].line, what + " row " + std::to_string(row + 1) + " has " +
                                                    std::to_string(table.values[row].size()) + " values for " +
-                                                   std::to_string(table.index_2.size()) + " index_2 points");
+                                                   std::to_string(across.size()) + " " + across_name + " points");
 
         // Indexes rise
         for (const auto& [index, statement] : {std::pair{&table.index_1, index_1}, {&table.index_2, index_2}}) {
+            if (flat && index == &table.index_2) continue;
             const int line = statement ? statement->line : group.line;
             if (index->empty()) fail(line, what + " has an empty index");
             for (std::size_t k = 1; k < index->size(); ++k)
@@ -541,7 +572,7 @@ private:
         for (double& value : table.index_1) value *= header_->time_unit;
         for (double& value : table.index_2) value *= header_->capacitance_unit;
         for (auto& row : table.values)
-            for (double& value : row) value *= header_->time_unit;
+            for (double& value : row) value *= form.value_unit;
         return table;
     }
 
@@ -560,7 +591,7 @@ private:
                                                              : nullptr;
             if (!table) continue;
             if (!table->index_1.empty()) fail(child.line, what + " has a second " + child.name);
-            *table = table_of(child, what);
+            *table = table_of(child, what, timing_form_);
         }
         if (timing.type == "combinational")
             for (const auto& [table, name] : {std::pair{&timing.cell_rise, "cell_rise"}, {&timing.cell_fall, "cell_fall"},
@@ -568,6 +599,40 @@ private:
                                               {&timing.fall_transition, "fall_transition"}})
                 if (table->index_1.empty()) fail(group.line, what + " has no " + name);
         return timing;
+    }
+
+    // Hidden power, on a pin that is no output, is indexed by transition alone
+    InternalPower internal_power_of(const Statement& group, const std::string& where, bool output) const {
+        if (group.kind != Statement::Kind::group) fail(group.line, where + " internal_power must be a group");
+        InternalPower power;
+        power.related_pin = text(group, "related_pin");
+        power.when = text(group, "when");
+        std::string what = where + " internal_power" + (power.related_pin.empty() ? "" : " from " + power.related_pin) +
+                           (power.when.empty() ? "" : " when " + power.when);
+        for (const Statement& child : group.body) {
+            Table* table = child.name == "rise_power" ? &power.rise_power
+                           : child.name == "fall_power" ? &power.fall_power
+                                                        : nullptr;
+            if (!table) continue;
+            if (!table->index_1.empty()) fail(child.line, what + " has a second " + child.name);
+            *table = table_of(child, what, output ? power_form_ : hidden_form_);
+        }
+        for (const auto& [table, name] : {std::pair{&power.rise_power, "rise_power"}, {&power.fall_power, "fall_power"}})
+            if (table->index_1.empty()) fail(group.line, what + " has no " + name);
+        return power;
+    }
+
+    Leakage leakage_of(const Statement& group, const std::string& cell) const {
+        std::string what = "cell " + cell + " leakage_power";
+        if (group.kind != Statement::Kind::group) fail(group.line, what + " must be a group");
+        Leakage leakage;
+        leakage.when = text(group, "when");
+        if (!leakage.when.empty()) what += " when " + leakage.when;
+        const Statement* value = one(group, "value");
+        if (!value) fail(group.line, what + " has no value");
+        leakage.power = syntax::number(value->values.front(), file_, what + " value") * header_->leakage_unit;
+        if (leakage.power < 0) fail(value->line, what + " value " + value->raw + " is negative");
+        return leakage;
     }
 
     double capacitance(const Statement& group, const std::string& name, const std::string& what) const {
@@ -594,6 +659,8 @@ private:
             if (timing->kind != Statement::Kind::group) fail(timing->line, what + " timing must be a group");
             pin.timings.push_back(timing_of(*timing, what));
         }
+        for (const Statement* power : syntax::all_of(group, "internal_power"))
+            pin.internal_powers.push_back(internal_power_of(*power, what, pin.direction == "output"));
         return pin;
     }
 
@@ -621,14 +688,29 @@ private:
                 if (child.kind != Statement::Kind::group || child.values.empty())
                     fail(child.line, "pin must be a group with a name");
                 for (const Value& name : child.values) cell.pins.push_back(pin_of(child, name.text, cell.name));
+            } else if (child.name == "leakage_power") {
+                cell.leakage.push_back(leakage_of(child, cell.name));
             }
+        }
+
+        // cell_leakage_power has no field of its own, so it must agree with the states read.
+        if (const Statement* total = one(group, "cell_leakage_power")) {
+            std::string what = "cell " + cell.name + " cell_leakage_power";
+            double stated = syntax::number(total->values.front(), file_, what) * header_->leakage_unit;
+            if (cell.leakage.empty()) fail(total->line, what + " is given without leakage_power groups");
+            double mean = 0;
+            for (const Leakage& leakage : cell.leakage) mean += leakage.power / cell.leakage.size();
+            if (std::fabs(stated - mean) > 1e-6 * std::max(std::fabs(stated), std::fabs(mean)))
+                fail(total->line, what + " " + total->raw + " is not the mean of the cell's leakage_power values");
         }
         return cell;
     }
 
     std::string file_;
     const Header* header_ = nullptr;
-    std::map<std::string, Template> templates_;
+    std::map<std::string, Template> timing_templates_;
+    std::map<std::string, Template> power_templates_;
+    Form timing_form_, power_form_, hidden_form_;
 };
 
 }  // namespace

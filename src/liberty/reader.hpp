@@ -54,8 +54,12 @@ std::vector<double> numbers(const Value& value, const std::string& file, const s
 // attributes, read as read_header reads a kit's file, and header.voltage_map equals the
 // library's voltage_map. A pin without related_power_pin or related_ground_pin gets an empty
 // name rather than the VPWR and VGND defaults. Well-formed statements it does not know are
-// skipped. A table that is ragged or not indexed by input_net_transition and
-// total_output_net_capacitance is an Error naming file:line.
+// skipped. Energies are read in capacitive_load_unit times voltage_unit squared, leakage in
+// leakage_power_unit, and cell_leakage_power must be the mean of the cell's leakage_power
+// values. A table that is ragged or not indexed as write_library indexes it (input_net_transition
+// and total_output_net_capacitance for timing, input_transition_time and
+// total_output_net_capacitance for an output pin's power, input_transition_time alone for an
+// input pin's) is an Error naming file:line.
 Library read_library(const std::filesystem::path& file);
 
 }  // namespace farwire::liberty

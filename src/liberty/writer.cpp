@@ -23,6 +23,12 @@ double in_capacitance_unit(double farads, const Header& header) { return farads 
 
 double in_voltage_unit(double volts, const Header& header) { return volts / header.voltage_unit; }
 
+double in_energy_unit(double joules, const Header& header) {
+    return joules / (header.capacitance_unit * header.voltage_unit * header.voltage_unit);
+}
+
+double in_leakage_unit(double watts, const Header& header) { return watts / header.leakage_unit; }
+
 namespace {
 
 // Ten significant digits: a written and re-read number agrees to 5e-10 relative.
@@ -142,8 +148,8 @@ private:
         agree("voltage_unit", unit_value(need("voltage_unit"), "V"), header_.voltage_unit, " V");
         agree("capacitive_load_unit", capacitance_unit_value(need("capacitive_load_unit")), header_.capacitance_unit,
               " F");
+        agree("leakage_power_unit", unit_value(need("leakage_power_unit"), "W"), header_.leakage_unit, " W");
         for (auto [name, base] : {std::pair<const char*, const char*>{"current_unit", "A"},
-                                  {"leakage_power_unit", "W"},
                                   {"pulling_resistance_unit", "ohm"}})
             if (std::isnan(unit_value(need(name), base)))
                 fail("the header" + from + " states " + name + " " + need(name) + ", which is no unit");
@@ -177,9 +183,11 @@ private:
             if (!std::isfinite(value)) fail("the header" + from + " holds operating conditions that are not finite");
     }
 
-    void check_table(const Table& table, const std::string& what) const {
+    // flat: a table of the input transition alone, with no index_2 and one row of values
+    void check_table(const Table& table, const std::string& what, bool flat = false) const {
         auto bad = [&](const std::string& why) { fail(what + ": " + why); };
-        if (table.index_1.empty() || table.index_2.empty()) bad("an index is empty");
+        if (table.index_1.empty() || (!flat && table.index_2.empty())) bad("an index is empty");
+        if (flat && !table.index_2.empty()) bad("index_2 must be empty in a table of the input transition alone");
         for (const auto* index : {&table.index_1, &table.index_2}) {
             const char* name = index == &table.index_1 ? "index_1" : "index_2";
             for (std::size_t at = 0; at < index->size(); ++at) {
@@ -189,14 +197,19 @@ private:
             }
         }
         if (table.index_1.front() < 0) bad("index_1 (input transition) starts below zero");
-        if (table.index_2.front() <= 0) bad("index_2 (load) must be positive");
-        if (table.values.size() != table.index_1.size())
+        if (!flat && table.index_2.front() <= 0) bad("index_2 (load) must be positive");
+        if (flat && table.values.size() != 1)
+            bad("values has " + std::to_string(table.values.size()) +
+                " rows where a table of the input transition alone has one");
+        if (!flat && table.values.size() != table.index_1.size())
             bad("values has " + std::to_string(table.values.size()) + " rows for " +
                 std::to_string(table.index_1.size()) + " index_1 points");
+        const std::vector<double>& across = flat ? table.index_1 : table.index_2;
+        const std::string across_name = flat ? "index_1" : "index_2";
         for (std::size_t row = 0; row < table.values.size(); ++row) {
-            if (table.values[row].size() != table.index_2.size())
+            if (table.values[row].size() != across.size())
                 bad("values row " + std::to_string(row + 1) + " has " + std::to_string(table.values[row].size()) +
-                    " values for " + std::to_string(table.index_2.size()) + " index_2 points");
+                    " values for " + std::to_string(across.size()) + " " + across_name + " points");
             for (double value : table.values[row])
                 if (!std::isfinite(value)) bad("values row " + std::to_string(row + 1) + " holds a value that is not finite");
         }
@@ -252,6 +265,49 @@ private:
                 check_table(timing.rise_transition, arc + " rise_transition");
                 check_table(timing.fall_transition, arc + " fall_transition");
             }
+
+            // Internal and hidden power
+            bool output = pin.direction == "output";
+            for (const InternalPower& power : pin.internal_powers) {
+                std::string group = where + " internal_power" +
+                                    (output && !power.related_pin.empty() ? " from " + power.related_pin : "") +
+                                    (power.when.empty() ? "" : " when " + power.when);
+                if (output && !input(power.related_pin)) fail(group + ": related_pin is no input pin of the cell");
+                if (!output && !power.related_pin.empty())
+                    fail(group + ": related_pin " + power.related_pin + " is set on a pin that is no output");
+                check_when(cell, power.when, group);
+                check_table(power.rise_power, group + " rise_power", !output);
+                check_table(power.fall_power, group + " fall_power", !output);
+            }
+        }
+
+        // Leakage by state
+        for (const Leakage& leakage : cell.leakage) {
+            std::string state = what + " leakage_power" + (leakage.when.empty() ? "" : " when " + leakage.when);
+            check_when(cell, leakage.when, state);
+            if (!std::isfinite(leakage.power)) fail(state + ": the value is not finite");
+            if (leakage.power < 0) fail(state + ": the value " + number(leakage.power) + " W is negative");
+        }
+    }
+
+    // Identifiers must be signal pins of the cell, and the rest Liberty's boolean operators
+    void check_when(const Cell& cell, const std::string& when, const std::string& what) const {
+        const std::string operators = "!'&*|+^() \t01";
+        for (std::size_t at = 0; at < when.size();) {
+            const auto c = static_cast<unsigned char>(when[at]);
+            if (std::isalpha(c) || c == '_') {
+                std::size_t end = at;
+                while (end < when.size() && (std::isalnum(static_cast<unsigned char>(when[end])) || when[end] == '_'))
+                    ++end;
+                const std::string name = when.substr(at, end - at);
+                if (std::none_of(cell.pins.begin(), cell.pins.end(), [&](const Pin& pin) { return pin.name == name; }))
+                    fail(what + ": when \"" + when + "\" names " + name + ", which is no pin of the cell");
+                at = end;
+            } else if (operators.find(when[at]) != std::string::npos) {
+                ++at;
+            } else {
+                fail(what + ": when \"" + when + "\" holds '" + when[at] + "', which is no Liberty operator");
+            }
         }
     }
 
@@ -259,6 +315,11 @@ private:
 
     static std::string template_name(const Table& table) {
         return "farwire_" + std::to_string(table.index_1.size()) + "x" + std::to_string(table.index_2.size());
+    }
+
+    static std::string power_template_name(const Table& table) {
+        std::string name = "farwire_power_" + std::to_string(table.index_1.size());
+        return table.index_2.empty() ? name : name + "x" + std::to_string(table.index_2.size());
     }
 
     void write_header() {
@@ -302,6 +363,28 @@ private:
                  << "    variable_1 : input_net_transition;\n"
                  << "    variable_2 : total_output_net_capacitance;\n"
                  << "  }\n";
+
+        // Power templates, two-dimensional before flat
+        std::set<std::pair<std::size_t, std::size_t>> power_sizes;
+        std::set<std::size_t> flat_sizes;
+        for (const Cell& cell : library_.cells)
+            for (const Pin& pin : cell.pins)
+                for (const InternalPower& power : pin.internal_powers)
+                    for (const Table* table : {&power.rise_power, &power.fall_power}) {
+                        if (table->index_2.empty())
+                            flat_sizes.insert(table->index_1.size());
+                        else
+                            power_sizes.emplace(table->index_1.size(), table->index_2.size());
+                    }
+        for (const auto& [rows, columns] : power_sizes)
+            out_ << "\n  power_lut_template (farwire_power_" << rows << "x" << columns << ") {\n"
+                 << "    variable_1 : input_transition_time;\n"
+                 << "    variable_2 : total_output_net_capacitance;\n"
+                 << "  }\n";
+        for (std::size_t points : flat_sizes)
+            out_ << "\n  power_lut_template (farwire_power_" << points << ") {\n"
+                 << "    variable_1 : input_transition_time;\n"
+                 << "  }\n";
     }
 
     void write_list(const std::vector<double>& values, double (*scale)(double, const Header&)) {
@@ -310,25 +393,47 @@ private:
         out_ << "\"";
     }
 
-    void write_table(const std::string& name, const Table& table) {
+    void write_table(const std::string& name, const std::string& template_name, const Table& table,
+                     double (*value_scale)(double, const Header&)) {
         const std::string indent = "        ";
-        out_ << indent << name << " (" << template_name(table) << ") {\n";
+        out_ << indent << name << " (" << template_name << ") {\n";
         out_ << indent << "  index_1 (";
         write_list(table.index_1, in_time_unit);
-        out_ << ");\n" << indent << "  index_2 (";
-        write_list(table.index_2, in_capacitance_unit);
+        if (!table.index_2.empty()) {
+            out_ << ");\n" << indent << "  index_2 (";
+            write_list(table.index_2, in_capacitance_unit);
+        }
         out_ << ");\n" << indent << "  values (";
         for (std::size_t row = 0; row < table.values.size(); ++row) {
             if (row) out_ << ", \\\n" << indent << "          ";
-            write_list(table.values[row], in_time_unit);
+            write_list(table.values[row], value_scale);
         }
         out_ << ");\n" << indent << "}\n";
+    }
+
+    void write_timing_table(const std::string& name, const Table& table) {
+        write_table(name, template_name(table), table, in_time_unit);
+    }
+
+    void write_power_table(const std::string& name, const Table& table) {
+        write_table(name, power_template_name(table), table, in_energy_unit);
     }
 
     void write_cell(const Cell& cell) {
         out_ << "\n  cell (" << cell.name << ") {\n";
         out_ << "    area : " << number(cell.area) << ";\n";
         if (cell.dont_use) out_ << "    dont_use : true;\n";
+        if (!cell.leakage.empty()) {
+            double sum = 0;
+            for (const Leakage& leakage : cell.leakage) sum += leakage.power;
+            out_ << "    cell_leakage_power : " << number(in_leakage_unit(sum / cell.leakage.size(), header_)) << ";\n";
+        }
+        for (const Leakage& leakage : cell.leakage) {
+            out_ << "    leakage_power () {\n";
+            if (!leakage.when.empty()) out_ << "      when : " << quoted(leakage.when) << ";\n";
+            out_ << "      value : " << number(in_leakage_unit(leakage.power, header_)) << ";\n"
+                 << "    }\n";
+        }
         for (const PgPin& pg : cell.pg_pins) {
             out_ << "    pg_pin (" << pg.name << ") {\n"
                  << "      pg_type : " << pg.type << ";\n"
@@ -354,10 +459,18 @@ private:
                      << "        timing_sense : " << timing.sense << ";\n"
                      << "        timing_type : " << timing.type << ";\n";
                 if (!timing.when.empty()) out_ << "        when : " << quoted(timing.when) << ";\n";
-                write_table("cell_rise", timing.cell_rise);
-                write_table("cell_fall", timing.cell_fall);
-                write_table("rise_transition", timing.rise_transition);
-                write_table("fall_transition", timing.fall_transition);
+                write_timing_table("cell_rise", timing.cell_rise);
+                write_timing_table("cell_fall", timing.cell_fall);
+                write_timing_table("rise_transition", timing.rise_transition);
+                write_timing_table("fall_transition", timing.fall_transition);
+                out_ << "      }\n";
+            }
+            for (const InternalPower& power : pin.internal_powers) {
+                out_ << "      internal_power () {\n";
+                if (!power.related_pin.empty()) out_ << "        related_pin : " << quoted(power.related_pin) << ";\n";
+                if (!power.when.empty()) out_ << "        when : " << quoted(power.when) << ";\n";
+                write_power_table("rise_power", power.rise_power);
+                write_power_table("fall_power", power.fall_power);
                 out_ << "      }\n";
             }
             out_ << "    }\n";

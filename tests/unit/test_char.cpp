@@ -419,11 +419,66 @@ TEST(CharDecks, DelayAndSlewOfAnRcCell) {
     auto job = arc_job(kit, corner, header, cell, arcs[0], arcs[0].side_states[0], {{1e-12, 1e-15}}, "rc",
                        "* corner\n.param vdd=1.8\n", root / "decks");
     const auto result = spice::run_jobs({job}, pool_in(folder)).front();
-    const Measured measured = read_point(result, 0, true);
+    const Measured measured = read_point(result, 0, true, 1.8, 1e-15);
     for (const Edge& edge : {measured.rise, measured.fall}) {
         EXPECT_NEAR(edge.delay, std::log(2.0) * 110e-12, 0.01 * 76.2e-12);
         EXPECT_NEAR(edge.slew, std::log(4.0) * 110e-12, 0.01 * 152.5e-12);
     }
+}
+
+namespace {
+
+// An inverter of two ideal switches: the pull-up is on while A is below 0.9 V, the pull-down
+// while it is above, 1 kohm on and 1 Gohm off, with 5 fF inside on Y.
+CellSpec switch_inverter() {
+    CellSpec cell = test_cell(".model pull_up sw vt=-0.9 vh=0.01 ron=1k roff=1g\n"
+                              ".model pull_down sw vt=0.9 vh=0.01 ron=1k roff=1g\n"
+                              "S1 Y VPWR 0 A pull_up\nS2 Y VGND A 0 pull_down\nC1 Y VGND 5f\n");
+    cell.function = "(!A)";
+    cell.drive_ohm = 1e3;
+    return cell;
+}
+
+}  // namespace
+
+// Rising Y: the supply charges the 5 fF inside and the 10 fF load, (5 + 10) fF x 1.8 V = 27 fC,
+// 48.6 fJ, of which the load's C V^2 = 32.4 fJ is taken off: 16.2 fJ. Falling Y: the supply gives
+// nothing, so about 0. A factor of 2 or a swapped edge misses by more than 8 fJ.
+TEST(CharDecks, InternalEnergyOfASwitchInverterByHand) {
+    Kit kit = load_kit("sky130A", root);
+    const Corner& corner = kit.library_corner("tt_025C_1v80");
+    liberty::Header header;
+    const CellSpec cell = switch_inverter();
+    const auto arcs = arcs_of(Function(cell.function, cell.inputs), cell.inputs);
+    const auto folder = test::scratch_folder("char-decks", "switch");
+    const std::string corner_text = "* corner\n.param vdd=1.8\n";
+    auto job = arc_job(kit, corner, header, cell, arcs[0], arcs[0].side_states[0], {{1e-12, 10e-15}}, "switch",
+                       corner_text, root / "decks");
+    auto power = power_job(kit, corner, header, cell, "A", {}, {{1e-12, 10e-15}}, "power", corner_text, root / "decks");
+    const auto results = spice::run_jobs({job, power}, pool_in(folder));
+
+    const Measured measured = read_point(results[0], 0, false, 1.8, 10e-15);
+    EXPECT_NEAR(measured.rise.energy, 16.2e-15, 0.5e-15);
+    EXPECT_NEAR(measured.fall.energy, 0, 0.5e-15);
+
+    // the v i deck: input falling is Y rising
+    const ChargeRecord falling = read_charge(results[1], "0f");
+    const PowerRecord record{results[1].values.at("e0f"), results[1].values.at("o0f"), falling.current_before,
+                             falling.current_after, falling.window};
+    EXPECT_NEAR(power_energy(record, 1.8, 10e-15, true), measured.rise.energy, 0.05e-15);
+}
+
+// A=1: the pull-up is off, 1.8 V over 1 Gohm and 1 kohm draws 1.8 nA, so 3.24 nW.
+// A=0: the pull-down is off and nothing flows from the supply but through it, again 1.8 nA.
+TEST(CharDecks, LeakageOfOneStateByHand) {
+    Kit kit = load_kit("sky130A", root);
+    const Corner& corner = kit.library_corner("tt_025C_1v80");
+    const auto folder = test::scratch_folder("char-decks", "leakage");
+    auto job = leakage_job(kit, corner, switch_inverter(), {{{"A", true}}, {{"A", false}}}, "leakage",
+                           "* corner\n.param vdd=1.8\n", root / "decks");
+    const auto result = spice::run_jobs({job}, pool_in(folder)).front();
+    EXPECT_NEAR(result.values.at("l0") * 1.8, 3.24e-9, 0.01e-9);
+    EXPECT_NEAR(result.values.at("l1") * 1.8, 3.24e-9, 0.01e-9);
 }
 
 TEST(CharDecks, OutputThatNeverMovesFailsNamingTheDeck) {

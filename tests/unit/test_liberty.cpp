@@ -63,6 +63,8 @@ std::string replaced(std::string text, const std::string& from, const std::strin
 
 constexpr double ps = 1e-12;
 constexpr double fF = 1e-15;
+constexpr double fJ = 1e-15;
+constexpr double nW = 1e-9;
 
 // Two transitions by three loads, no two values alike
 Table table_of(double scale) {
@@ -74,7 +76,29 @@ Table table_of(double scale) {
     return table;
 }
 
-// Inverter with sky130 supply pins at the header's voltage
+// Energy by transition and load, on table_of's grid
+Table power_table(const std::vector<std::vector<double>>& femtojoules) {
+    Table table;
+    table.index_1 = {10 * ps, 200 * ps};
+    table.index_2 = {1 * fF, 20 * fF, 150 * fF};
+    for (const auto& row : femtojoules) {
+        table.values.emplace_back();
+        for (double energy : row) table.values.back().push_back(energy * fJ);
+    }
+    return table;
+}
+
+// Energy by transition alone, three points so its template differs from the timing grid
+Table hidden_table(const std::vector<double>& femtojoules) {
+    Table table;
+    table.index_1 = {10 * ps, 60 * ps, 200 * ps};
+    table.values.emplace_back();
+    for (double energy : femtojoules) table.values.back().push_back(energy * fJ);
+    return table;
+}
+
+// Inverter with sky130 supply pins at the header's voltage, and a spare input S that moves no
+// output
 Library test_library(const Header& header) {
     Library library;
     library.name = "farwire_test";
@@ -105,7 +129,32 @@ Library test_library(const Header& header) {
     timing.rise_transition = table_of(1.5);
     timing.fall_transition = table_of(1.25);
     y.timings.push_back(timing);
-    cell.pins = {a, y};
+
+    // Internal power from A. In a pF and V library energies are in pJ: 12.3 fJ is written
+    // 0.0123, 14.85 fJ 0.01485, 33.05 fJ 0.03305 and -0.42 fJ -0.00042. The fall at the
+    // shortest transition and lightest load is negative, as a falling output can return charge
+    // to the supply.
+    InternalPower arc;
+    arc.related_pin = "A";
+    arc.rise_power = power_table({{12.3, 14.85, 31.2}, {13.95, 16.4, 33.05}});
+    arc.fall_power = power_table({{-0.42, 2.35, 17.8}, {1.15, 3.6, 19.25}});
+    y.internal_powers.push_back(arc);
+
+    // Hidden power of S while A is high: 0.82 fJ is written 0.00082
+    Pin spare;
+    spare.name = "S";
+    spare.direction = "input";
+    spare.rise_capacitance = 1.7 * fF;
+    spare.fall_capacitance = 1.6 * fF;
+    InternalPower hidden;
+    hidden.when = "A";
+    hidden.rise_power = hidden_table({0.82, 1.04, 1.37});
+    hidden.fall_power = hidden_table({0.64, 0.87, 1.21});
+    spare.internal_powers.push_back(hidden);
+
+    // Leakage by state, in a nW library 7.9 and 0.55; cell_leakage_power (7.9 + 0.55) / 2 = 4.225
+    cell.leakage = {{"A", 7.9 * nW}, {"!A", 0.55 * nW}};
+    cell.pins = {a, y, spare};
     library.cells.push_back(cell);
     return library;
 }
@@ -136,6 +185,7 @@ void expect_same(const Library& a, const Library& b) {
     for (auto [x, y, what] : {std::tuple{h.time_unit, g.time_unit, "time_unit"},
                               {h.capacitance_unit, g.capacitance_unit, "capacitance_unit"},
                               {h.voltage_unit, g.voltage_unit, "voltage_unit"},
+                              {h.leakage_unit, g.leakage_unit, "leakage_unit"},
                               {h.input_threshold_rise, g.input_threshold_rise, "input_threshold_rise"},
                               {h.input_threshold_fall, g.input_threshold_fall, "input_threshold_fall"},
                               {h.output_threshold_rise, g.output_threshold_rise, "output_threshold_rise"},
@@ -165,6 +215,11 @@ void expect_same(const Library& a, const Library& b) {
         EXPECT_EQ(x.name, y.name);
         expect_close(x.area, y.area, x.name + " area");
         EXPECT_EQ(x.dont_use, y.dont_use);
+        ASSERT_EQ(x.leakage.size(), y.leakage.size());
+        for (std::size_t l = 0; l < x.leakage.size(); ++l) {
+            EXPECT_EQ(x.leakage[l].when, y.leakage[l].when);
+            expect_close(x.leakage[l].power, y.leakage[l].power, x.name + " leakage_power");
+        }
         ASSERT_EQ(x.pg_pins.size(), y.pg_pins.size());
         for (std::size_t p = 0; p < x.pg_pins.size(); ++p) {
             EXPECT_EQ(x.pg_pins[p].name, y.pg_pins[p].name);
@@ -195,19 +250,66 @@ void expect_same(const Library& a, const Library& b) {
                 expect_same_table(s.rise_transition, r.rise_transition, "rise_transition");
                 expect_same_table(s.fall_transition, r.fall_transition, "fall_transition");
             }
+            ASSERT_EQ(u.internal_powers.size(), v.internal_powers.size());
+            for (std::size_t w = 0; w < u.internal_powers.size(); ++w) {
+                const InternalPower &s = u.internal_powers[w], &r = v.internal_powers[w];
+                EXPECT_EQ(s.related_pin, r.related_pin);
+                EXPECT_EQ(s.when, r.when);
+                expect_same_table(s.rise_power, r.rise_power, u.name + " rise_power");
+                expect_same_table(s.fall_power, r.fall_power, u.name + " fall_power");
+            }
         }
     }
 }
 
-// OpenSTA's output for read_liberty and a cell count; status 127 means no sta on PATH
-std::string run_sta(const fs::path& lib, const fs::path& folder, int& status) {
-    const fs::path script = folder / "read.tcl";
+// OpenSTA's output for a script; status 127 means no sta on PATH
+std::string run_sta_script(const std::string& commands, const fs::path& folder, int& status) {
+    const fs::path script = folder / "run.tcl";
     const fs::path log = folder / "sta.log";
-    write_text(script, "read_liberty " + lib.string() + "\nputs \"farwire: [llength [get_lib_cells */*]] cells\"\nexit\n");
+    write_text(script, commands);
     std::string command = "sta -no_splash -no_init -exit '" + script.string() + "' > '" + log.string() + "' 2>&1";
     int raw = std::system(command.c_str());
     status = raw == -1 ? -1 : WIFEXITED(raw) ? WEXITSTATUS(raw) : 128 + WTERMSIG(raw);
     return fs::exists(log) ? read_text(log) : "";
+}
+
+// OpenSTA's output for read_liberty and a cell count
+std::string run_sta(const fs::path& lib, const fs::path& folder, int& status) {
+    return run_sta_script("read_liberty " + lib.string() + "\nputs \"farwire: [llength [get_lib_cells */*]] cells\"\nexit\n",
+                          folder, status);
+}
+
+// Internal and leakage power in W of one fw_inv_test in OpenSTA's report_power: inputs at 100 ps
+// and activity 0.1 on a 10 ns clock, Y loaded with 50 fF. SDC numbers are in the library's units.
+std::pair<double, double> sta_power(const Library& library, const std::string& name) {
+    const fs::path folder = scratch("sta-power-" + name);
+    const fs::path lib = folder / (name + ".lib");
+    write_library(lib, library);
+    write_text(folder / "top.v", "module top (a, s, y);\n  input a, s;\n  output y;\n"
+                                 "  fw_inv_test u1 (.A(a), .S(s), .Y(y));\nendmodule\n");
+    const Header& header = library.header;
+    std::ostringstream commands;
+    commands << "read_liberty " << lib.string() << "\nread_verilog " << (folder / "top.v").string()
+             << "\nlink_design top\ncreate_clock -name clk -period " << in_time_unit(10e-9, header)
+             << "\nset_input_transition " << in_time_unit(100 * ps, header) << " [all_inputs]"
+             << "\nset_load " << in_capacitance_unit(50 * fF, header) << " [all_outputs]"
+             << "\nset_power_activity -input -activity 0.1\nreport_power -digits 6\nexit\n";
+    int status = 0;
+    const std::string printed = run_sta_script(commands.str(), folder, status);
+    EXPECT_EQ(status, 0) << "sta (OpenSTA) must be on PATH and report the power of " << lib << ":\n" << printed;
+    EXPECT_FALSE(mentions(printed, "Warning")) << printed;
+    EXPECT_FALSE(mentions(printed, "Error")) << printed;
+
+    // Group, internal, switching, leakage, total
+    std::istringstream lines(printed);
+    for (std::string line; std::getline(lines, line);) {
+        std::istringstream row(line);
+        std::string group;
+        double internal = 0, switching = 0, leakage = 0;
+        if (row >> group >> internal >> switching >> leakage && group == "Combinational") return {internal, leakage};
+    }
+    ADD_FAILURE() << "no Combinational row in OpenSTA's report_power:\n" << printed;
+    return {std::nan(""), std::nan("")};
 }
 
 void expect_sta_reads(const Library& library, const std::string& name) {
@@ -232,6 +334,7 @@ TEST(LibertyHeader, ReadsSky130Header) {
     EXPECT_DOUBLE_EQ(header.time_unit, 1e-9);
     EXPECT_DOUBLE_EQ(header.capacitance_unit, 1e-12);
     EXPECT_DOUBLE_EQ(header.voltage_unit, 1);
+    EXPECT_DOUBLE_EQ(header.leakage_unit, 1e-9);
     EXPECT_DOUBLE_EQ(header.input_threshold_rise, 0.5);
     EXPECT_DOUBLE_EQ(header.input_threshold_fall, 0.5);
     EXPECT_DOUBLE_EQ(header.output_threshold_rise, 0.5);
@@ -275,6 +378,7 @@ TEST(LibertyHeader, ReadsIhpHeader) {
     EXPECT_DOUBLE_EQ(header.time_unit, 1e-9);
     EXPECT_DOUBLE_EQ(header.capacitance_unit, 1e-12);
     EXPECT_DOUBLE_EQ(header.voltage_unit, 1);
+    EXPECT_DOUBLE_EQ(header.leakage_unit, 1e-12);
     EXPECT_DOUBLE_EQ(header.input_threshold_rise, 0.5);
     EXPECT_DOUBLE_EQ(header.output_threshold_fall, 0.5);
     EXPECT_DOUBLE_EQ(header.slew_lower_rise, 0.2);
@@ -311,6 +415,7 @@ TEST(LibertyHeader, ReadsFemtofaradHeaderAndStopsAtFirstCell) {
     EXPECT_DOUBLE_EQ(header.capacitance_unit, 1e-15);
     EXPECT_DOUBLE_EQ(header.time_unit, 1e-12);
     EXPECT_DOUBLE_EQ(header.voltage_unit, 1e-3);
+    EXPECT_DOUBLE_EQ(header.leakage_unit, 1e-12);
     EXPECT_DOUBLE_EQ(header.input_threshold_rise, 0.55);
     EXPECT_DOUBLE_EQ(header.input_threshold_fall, 0.45);
     EXPECT_DOUBLE_EQ(header.output_threshold_rise, 0.52);
@@ -388,6 +493,13 @@ TEST(LibertyWriter, ScalesToHeaderUnits) {
     EXPECT_NEAR(in_time_unit(214.8765432109 * ps, ff), 214.8765432109, 1e-10);
     EXPECT_NEAR(in_voltage_unit(1.32, ff), 1320, 1e-9);
 
+    // Energy in pF x V^2 = pJ, and in fF x mV^2 = 1e-21 J
+    EXPECT_NEAR(in_energy_unit(12.3 * fJ, pf), 0.0123, 1e-15);
+    EXPECT_NEAR(in_energy_unit(12.3 * fJ, ff), 12.3e6, 1e-6);
+    EXPECT_NEAR(in_energy_unit(-0.42 * fJ, pf), -0.00042, 1e-15);
+    EXPECT_NEAR(in_leakage_unit(7.9 * nW, pf), 7.9, 1e-12);
+    EXPECT_NEAR(in_leakage_unit(0.55 * nW, ff), 550, 1e-9);
+
     std::string in_pf = liberty_text(test_library(pf));
     EXPECT_TRUE(mentions(in_pf, "      capacitance : 0.0123;\n")) << in_pf;
     EXPECT_TRUE(mentions(in_pf, "      rise_capacitance : 0.0123;\n")) << in_pf;
@@ -395,6 +507,11 @@ TEST(LibertyWriter, ScalesToHeaderUnits) {
     EXPECT_TRUE(mentions(in_pf, "index_2 (\"0.001, 0.02, 0.15\");")) << in_pf;
     EXPECT_TRUE(mentions(in_pf, "0.2148765432\");")) << in_pf;
     EXPECT_TRUE(mentions(in_pf, "    voltage : 1.8;\n")) << in_pf;
+    EXPECT_TRUE(mentions(in_pf, "values (\"0.0123, 0.01485, 0.0312\", \\\n")) << in_pf;
+    EXPECT_TRUE(mentions(in_pf, "values (\"-0.00042, 0.00235, 0.0178\", \\\n")) << in_pf;
+    EXPECT_TRUE(mentions(in_pf, "values (\"0.00082, 0.00104, 0.00137\");")) << in_pf;
+    EXPECT_TRUE(mentions(in_pf, "    cell_leakage_power : 4.225;\n")) << in_pf;
+    EXPECT_TRUE(mentions(in_pf, "      value : 0.55;\n")) << in_pf;
 
     std::string in_ff = liberty_text(test_library(ff));
     EXPECT_TRUE(mentions(in_ff, "  capacitive_load_unit (1,ff);\n")) << in_ff;
@@ -406,6 +523,10 @@ TEST(LibertyWriter, ScalesToHeaderUnits) {
     EXPECT_TRUE(mentions(in_ff, "214.8765432\");")) << in_ff;
     EXPECT_TRUE(mentions(in_ff, "    voltage : 1320;\n")) << in_ff;
     EXPECT_TRUE(mentions(in_ff, "  voltage_map (VPWR, 1320);\n")) << in_ff;
+    EXPECT_TRUE(mentions(in_ff, "values (\"12300000, 14850000, 31200000\", \\\n")) << in_ff;
+    EXPECT_TRUE(mentions(in_ff, "values (\"820000, 1040000, 1370000\");")) << in_ff;
+    EXPECT_TRUE(mentions(in_ff, "    cell_leakage_power : 4225;\n")) << in_ff;
+    EXPECT_TRUE(mentions(in_ff, "      value : 7900;\n")) << in_ff;
 }
 
 TEST(LibertyWriter, BadTableFailsNamingCellPinAndTable) {
@@ -445,6 +566,11 @@ TEST(LibertyWriter, HeaderMustStateItsNumbers) {
     EXPECT_TRUE(mentions(message, "stores no leakage_power_unit")) << message;
 
     library = test_library(pf_header());
+    library.header.leakage_unit = 1e-12;
+    message = error_of([&] { liberty_text(library); });
+    EXPECT_TRUE(mentions(message, "states leakage_power_unit \"1nW\" but holds 1e-12 W")) << message;
+
+    library = test_library(pf_header());
     library.header.slew_upper_rise = 0.9;
     message = error_of([&] { liberty_text(library); });
     EXPECT_TRUE(mentions(message, "slew_upper_threshold_pct_rise")) << message;
@@ -466,6 +592,131 @@ TEST(LibertyWriter, PinsMustNameWhatTheCellHas) {
     library.cells[0].pins[0].related_power = "VDD";
     message = error_of([&] { liberty_text(library); });
     EXPECT_TRUE(mentions(message, "pin A: related pg pin VDD")) << message;
+}
+
+TEST(LibertyWriter, PowerTemplatesOnlyForSizesUsed) {
+    Library library = test_library(pf_header());
+    std::string text = liberty_text(library);
+    EXPECT_TRUE(mentions(text, "  power_lut_template (farwire_power_2x3) {\n"
+                               "    variable_1 : input_transition_time;\n"
+                               "    variable_2 : total_output_net_capacitance;\n  }\n")) << text;
+    EXPECT_TRUE(mentions(text, "  power_lut_template (farwire_power_3) {\n"
+                               "    variable_1 : input_transition_time;\n  }\n")) << text;
+
+    // A fourth transition point
+    Table& rise = library.cells[0].pins[2].internal_powers[0].rise_power;
+    rise.index_1.push_back(400 * ps);
+    rise.values[0].push_back(1.88 * fJ);
+    text = liberty_text(library);
+    EXPECT_TRUE(mentions(text, "power_lut_template (farwire_power_3)")) << text;
+    EXPECT_TRUE(mentions(text, "power_lut_template (farwire_power_4)")) << text;
+    EXPECT_TRUE(mentions(text, "rise_power (farwire_power_4)")) << text;
+
+    // No power at all
+    library = test_library(pf_header());
+    library.cells[0].leakage.clear();
+    for (Pin& pin : library.cells[0].pins) pin.internal_powers.clear();
+    text = liberty_text(library);
+    EXPECT_FALSE(mentions(text, "power_lut_template")) << text;
+    EXPECT_FALSE(mentions(text, "internal_power")) << text;
+    EXPECT_FALSE(mentions(text, "leakage_power ()")) << text;
+    EXPECT_FALSE(mentions(text, "cell_leakage_power")) << text;
+}
+
+TEST(LibertyWriter, BadPowerTableFailsNamingCellPinAndTable) {
+    const Library good = test_library(pf_header());
+    auto fails = [&](std::size_t pin, const std::function<void(InternalPower&)>& spoil, const std::string& where,
+                     const std::string& why) {
+        Library bad = good;
+        spoil(bad.cells[0].pins[pin].internal_powers[0]);
+        std::string message = error_of([&] { liberty_text(bad); });
+        EXPECT_TRUE(mentions(message, "cell fw_inv_test")) << message;
+        EXPECT_TRUE(mentions(message, where)) << message;
+        EXPECT_TRUE(mentions(message, why)) << message;
+    };
+    const double nan = std::numeric_limits<double>::quiet_NaN();
+
+    // Output pin: transition by load
+    fails(1, [](InternalPower& p) { p.rise_power.values[1].pop_back(); }, "pin Y internal_power from A rise_power",
+          "row 2 has 2 values for 3 index_2 points");
+    fails(1, [&](InternalPower& p) { p.fall_power.values[0][2] = nan; }, "pin Y internal_power from A fall_power",
+          "not finite");
+    fails(1, [](InternalPower& p) { p.fall_power.index_1 = {200 * ps, 10 * ps}; }, "fall_power",
+          "index_1 is not strictly increasing");
+    fails(1, [](InternalPower& p) { p.rise_power = hidden_table({1, 2, 3}); }, "rise_power", "an index is empty");
+
+    // Input pin: transition alone
+    fails(2, [](InternalPower& p) { p.rise_power.index_2 = {1 * fF}; }, "pin S internal_power when A rise_power",
+          "index_2 must be empty");
+    fails(2, [](InternalPower& p) { p.fall_power.values.push_back({0.5 * fJ, 0.6 * fJ, 0.7 * fJ}); },
+          "pin S internal_power when A fall_power", "values has 2 rows where a table of the input transition alone has one");
+    fails(2, [](InternalPower& p) { p.rise_power.values[0].pop_back(); }, "rise_power",
+          "row 1 has 2 values for 3 index_1 points");
+    fails(2, [](InternalPower& p) { p.fall_power.index_1 = {10 * ps, 10 * ps, 200 * ps}; }, "fall_power",
+          "index_1 is not strictly increasing");
+    fails(2, [](InternalPower& p) { p.rise_power = Table{}; }, "rise_power", "an index is empty");
+    fails(2, [](InternalPower& p) { p.fall_power = power_table({{1, 2, 3}, {4, 5, 6}}); }, "fall_power",
+          "index_2 must be empty");
+
+    // Energies below zero are written
+    Library negative = good;
+    for (auto& row : negative.cells[0].pins[1].internal_powers[0].fall_power.values)
+        for (double& energy : row) energy = -std::fabs(energy);
+    negative.cells[0].pins[2].internal_powers[0].rise_power.values[0][0] = -0.1 * fJ;
+    const std::string text = liberty_text(negative);
+    EXPECT_TRUE(mentions(text, "values (\"-0.00042, -0.00235, -0.0178\", \\\n")) << text;
+    EXPECT_TRUE(mentions(text, "values (\"-0.0001, 0.00104, 0.00137\");")) << text;
+}
+
+TEST(LibertyWriter, PowerMustNamePinsOfTheCell) {
+    const Library good = test_library(pf_header());
+    auto message_for = [&](const std::function<void(Cell&)>& spoil) {
+        Library bad = good;
+        spoil(bad.cells[0]);
+        return error_of([&] { liberty_text(bad); });
+    };
+
+    // related_pin
+    std::string message = message_for([](Cell& c) { c.pins[1].internal_powers[0].related_pin = "Y"; });
+    EXPECT_TRUE(mentions(message, "pin Y internal_power from Y: related_pin is no input pin of the cell")) << message;
+    message = message_for([](Cell& c) { c.pins[1].internal_powers[0].related_pin = "B"; });
+    EXPECT_TRUE(mentions(message, "internal_power from B: related_pin is no input pin of the cell")) << message;
+    message = message_for([](Cell& c) { c.pins[1].internal_powers[0].related_pin.clear(); });
+    EXPECT_TRUE(mentions(message, "related_pin is no input pin of the cell")) << message;
+    message = message_for([](Cell& c) { c.pins[2].internal_powers[0].related_pin = "A"; });
+    EXPECT_TRUE(mentions(message, "pin S internal_power when A: related_pin A is set on a pin that is no output"))
+        << message;
+
+    // when
+    message = message_for([](Cell& c) { c.pins[2].internal_powers[0].when = "!B"; });
+    EXPECT_TRUE(mentions(message, "pin S internal_power when !B: when \"!B\" names B, which is no pin of the cell"))
+        << message;
+    message = message_for([](Cell& c) { c.pins[1].internal_powers[0].when = "S & VPWR"; });
+    EXPECT_TRUE(mentions(message, "names VPWR, which is no pin of the cell")) << message;
+    message = message_for([](Cell& c) { c.pins[1].internal_powers[0].when = "S == 1"; });
+    EXPECT_TRUE(mentions(message, "holds '=', which is no Liberty operator")) << message;
+    message = message_for([](Cell& c) { c.leakage[1].when = "!A & B1"; });
+    EXPECT_TRUE(mentions(message, "cell fw_inv_test leakage_power when !A & B1: when \"!A & B1\" names B1")) << message;
+    EXPECT_EQ(message_for([](Cell& c) { c.pins[1].internal_powers[0].when = "(S' + !S) * 1"; }), "no error");
+}
+
+TEST(LibertyWriter, LeakageMayBeZeroButNotNegative) {
+    Library library = test_library(pf_header());
+    library.cells[0].leakage[1].power = 0;
+    std::string text = liberty_text(library);
+    // (7.9 + 0) / 2
+    EXPECT_TRUE(mentions(text, "    cell_leakage_power : 3.95;\n")) << text;
+    EXPECT_TRUE(mentions(text, "      when : \"!A\";\n      value : 0;\n")) << text;
+
+    library.cells[0].leakage[1].power = -1e-21;
+    std::string message = error_of([&] { liberty_text(library); });
+    EXPECT_TRUE(mentions(message, "cell fw_inv_test leakage_power when !A: the value -1e-21 W is negative")) << message;
+
+    for (double bad : {std::numeric_limits<double>::quiet_NaN(), std::numeric_limits<double>::infinity()}) {
+        library.cells[0].leakage[0].power = bad;
+        message = error_of([&] { liberty_text(library); });
+        EXPECT_TRUE(mentions(message, "leakage_power when A: the value is not finite")) << message;
+    }
 }
 
 TEST(LibertyWriter, FailedWriteLeavesOldFile) {
@@ -498,6 +749,22 @@ TEST(LibertyWriter, StaReadsWrittenLibraryWithoutWarnings) {
     expect_sta_reads(ihp, "ihp");
 }
 
+// At 100 ps and 50 fF the arc from A is bilinear with t = 90/190 and u = 30/130: rise 18.62308
+// and 20.24231 fJ at the two transitions, 19.39008 fJ between; fall 5.91538, 7.21154 and
+// 6.52935 fJ. Y switches 1e7 times a second (activity 0.1 per 10 ns), half each way:
+// 5e6 x 25.91943 fJ = 129.5972 nW.
+// S's hidden energy at 100 ps (t = 40/140) is 1.13429 fJ rising and 0.96714 fJ falling, paid
+// only while A is high, half the time: 2.5e6 x 2.10143 fJ = 5.2536 nW. Internal 134.8507 nW;
+// leakage (7.9 + 0.55) / 2 = 4.225 nW. The same in a fF, ps, mV and pW library.
+TEST(LibertyWriter, StaReportsPowerOfWrittenTablesInWatts) {
+    for (const auto& [header, name] : {std::pair{pf_header(), "pf"}, {ff_header(), "ff"}}) {
+        SCOPED_TRACE(name);
+        const auto [internal, leakage] = sta_power(test_library(header), name);
+        EXPECT_NEAR(internal, 134.8507e-9, 1e-5 * 134.8507e-9);
+        EXPECT_NEAR(leakage, 4.225e-9, 1e-5 * 4.225e-9);
+    }
+}
+
 // Reader
 
 TEST(LibertyReader, RoundTripEqualsOriginal) {
@@ -525,7 +792,7 @@ TEST(LibertyReader, SkipsWellFormedUnknownStatements) {
     std::string text = liberty_text(original);
     text = replaced(text, "    area : 3.7536;\n",
                     "    area : 3.7536;\n    /* unknown to the reader */\n    cell_footprint : \"inv\";\n"
-                    "    leakage_power () {\n      value : 0.0079;\n      when : \"A\";\n    }\n"
+                    "    mode_definition (test) {\n      mode_value (on) {\n        when : \"A\";\n      }\n    }\n"
                     "    define_thing (a, b, \\\n      c);\n");
     write_text(file, text);
     expect_same(read_library(file), original);
@@ -592,6 +859,90 @@ TEST(LibertyReader, TimingWithoutATableFails) {
     const std::string message = error_of([&] { read_library(file); });
     EXPECT_TRUE(mentions(message, "no_rise.lib:")) << message;
     EXPECT_TRUE(mentions(message, "has no cell_rise")) << message;
+}
+
+TEST(LibertyReader, GarbledPowerNamesFileAndLine) {
+    const fs::path folder = scratch("garbled-power");
+    const std::string text = read_text(liberty_cases / "inverter_pf.lib");
+    auto garbled = [&](const std::string& name, const std::string& from, const std::string& to) {
+        write_text(folder / name, replaced(text, from, to));
+        std::string message = error_of([&] { read_library(folder / name); });
+        EXPECT_TRUE(mentions(message, name + ":" + std::to_string(line_of(text, from)) + ":")) << message;
+        return message;
+    };
+
+    // Output pin
+    std::string message = garbled("energy.lib", "\"0.0123, 0.01485, 0.0312\"", "\"0.0123, 0.01y485, 0.0312\"");
+    EXPECT_TRUE(mentions(message, "pin Y internal_power from A rise_power values holds '0.01y485'")) << message;
+    message = garbled("energy_row.lib", "\"0.00115, 0.0036, 0.01925\"", "\"0.00115, 0.0036\"");
+    EXPECT_TRUE(mentions(message, "fall_power row 2 has 2 values for 3 index_2 points")) << message;
+    message = garbled("flat_template.lib", "rise_power (farwire_power_2x3)", "rise_power (farwire_power_3)");
+    EXPECT_TRUE(mentions(message, "which is not indexed by variable_1 : input_transition_time and variable_2 : "
+                                  "total_output_net_capacitance")) << message;
+    message = garbled("timing_template.lib", "fall_power (farwire_power_2x3)", "fall_power (farwire_2x3)");
+    EXPECT_TRUE(mentions(message, "fall_power names no power_lut_template 'farwire_2x3'")) << message;
+
+    // Input pin
+    message = garbled("hidden_index_2.lib", "          values (\"0.00082, 0.00104, 0.00137\");",
+                      "          index_2 (\"0.001, 0.02, 0.15\");\n          values (\"0.00082, 0.00104, 0.00137\");");
+    EXPECT_TRUE(mentions(message, "pin S internal_power when A rise_power has an index_2, but farwire_power_3 is "
+                                  "indexed by input_transition_time alone")) << message;
+    message = garbled("hidden_rows.lib", "values (\"0.00064, 0.00087, 0.00121\");",
+                      "values (\"0.00064, 0.00087, 0.00121\", \"0.001, 0.002, 0.003\");");
+    EXPECT_TRUE(mentions(message, "fall_power has 2 rows of values where a table of the input transition alone has one"))
+        << message;
+    message = garbled("hidden_short.lib", "values (\"0.00064, 0.00087, 0.00121\");", "values (\"0.00064, 0.00087\");");
+    EXPECT_TRUE(mentions(message, "fall_power row 1 has 2 values for 3 index_1 points")) << message;
+    message = garbled("hidden_falls.lib", "index_1 (\"0.01, 0.06, 0.2\");", "index_1 (\"0.01, 0.3, 0.2\");");
+    EXPECT_TRUE(mentions(message, "rise_power has an index that does not rise")) << message;
+
+    // A template is faulted where a table first uses it
+    write_text(folder / "hidden_axis.lib",
+               replaced(text, "power_lut_template (farwire_power_3) {\n    variable_1 : input_transition_time;",
+                        "power_lut_template (farwire_power_3) {\n    variable_1 : input_net_transition;"));
+    message = error_of([&] { read_library(folder / "hidden_axis.lib"); });
+    EXPECT_TRUE(mentions(message, "hidden_axis.lib:" + std::to_string(line_of(text, "rise_power (farwire_power_3)")) +
+                                      ": cell fw_inv_test pin S internal_power when A rise_power uses power_lut_template "
+                                      "farwire_power_3 (line " +
+                                      std::to_string(line_of(text, "power_lut_template (farwire_power_3)")) +
+                                      "), which is not indexed by variable_1 : input_transition_time alone"))
+        << message;
+
+    // Leakage
+    message = garbled("leakage_unit.lib", "      value : 7.9;", "      value : 7.9nW;");
+    EXPECT_TRUE(mentions(message, "cell fw_inv_test leakage_power when A value '7.9nW' is not a number")) << message;
+    message = garbled("negative.lib", "      value : 0.55;", "      value : -0.55;");
+    EXPECT_TRUE(mentions(message, "leakage_power when !A value -0.55 is negative")) << message;
+    message = garbled("mean.lib", "    cell_leakage_power : 4.225;", "    cell_leakage_power : 4.2251;");
+    EXPECT_TRUE(mentions(message, "cell_leakage_power 4.2251 is not the mean of the cell's leakage_power values"))
+        << message;
+}
+
+TEST(LibertyReader, PowerWithoutItsPartsFails) {
+    const std::string text = read_text(liberty_cases / "inverter_pf.lib");
+    const fs::path folder = scratch("power-parts");
+    auto cut = [&](const std::string& name, const std::string& start, const std::string& end) {
+        const auto from = text.find(start);
+        EXPECT_NE(from, std::string::npos) << start;
+        const auto to = text.find(end, from) + end.size();
+        write_text(folder / name, text.substr(0, from) + text.substr(to));
+        return error_of([&] { read_library(folder / name); });
+    };
+
+    std::string message = cut("no_fall_power.lib", "        fall_power (farwire_power_3)", "        }\n");
+    EXPECT_TRUE(mentions(message, "no_fall_power.lib:" + std::to_string(line_of(text, "      internal_power () {\n        when")) +
+                                  ":")) << message;
+    EXPECT_TRUE(mentions(message, "pin S internal_power when A has no fall_power")) << message;
+
+    message = cut("no_value.lib", "      value : 7.9;\n", "\n");
+    EXPECT_TRUE(mentions(message, "no_value.lib:" + std::to_string(line_of(text, "    leakage_power () {")) + ":"))
+        << message;
+    EXPECT_TRUE(mentions(message, "leakage_power when A has no value")) << message;
+
+    message = cut("no_states.lib", "    leakage_power () {", "      value : 0.55;\n    }\n");
+    EXPECT_TRUE(mentions(message, "no_states.lib:" + std::to_string(line_of(text, "    cell_leakage_power")) + ":"))
+        << message;
+    EXPECT_TRUE(mentions(message, "cell_leakage_power is given without leakage_power groups")) << message;
 }
 
 // Lookup

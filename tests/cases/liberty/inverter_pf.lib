@@ -36,9 +36,27 @@ library (farwire_test) {
     variable_2 : total_output_net_capacitance;
   }
 
+  power_lut_template (farwire_power_2x3) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+  }
+
+  power_lut_template (farwire_power_3) {
+    variable_1 : input_transition_time;
+  }
+
   cell (fw_inv_test) {
     area : 3.7536;
     dont_use : true;
+    cell_leakage_power : 4.225;
+    leakage_power () {
+      when : "A";
+      value : 7.9;
+    }
+    leakage_power () {
+      when : "!A";
+      value : 0.55;
+    }
     pg_pin (VGND) {
       pg_type : primary_ground;
       voltage_name : "VGND";
@@ -97,6 +115,40 @@ library (farwire_test) {
           index_2 ("0.001, 0.02, 0.15");
           values ("0.026875, 0.0603125, 0.23765625", \
                   "0.0446875, 0.083125, 0.268595679");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (farwire_power_2x3) {
+          index_1 ("0.01, 0.2");
+          index_2 ("0.001, 0.02, 0.15");
+          values ("0.0123, 0.01485, 0.0312", \
+                  "0.01395, 0.0164, 0.03305");
+        }
+        fall_power (farwire_power_2x3) {
+          index_1 ("0.01, 0.2");
+          index_2 ("0.001, 0.02, 0.15");
+          values ("-0.00042, 0.00235, 0.0178", \
+                  "0.00115, 0.0036, 0.01925");
+        }
+      }
+    }
+    pin (S) {
+      direction : input;
+      capacitance : 0.0017;
+      rise_capacitance : 0.0017;
+      fall_capacitance : 0.0016;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      internal_power () {
+        when : "A";
+        rise_power (farwire_power_3) {
+          index_1 ("0.01, 0.06, 0.2");
+          values ("0.00082, 0.00104, 0.00137");
+        }
+        fall_power (farwire_power_3) {
+          index_1 ("0.01, 0.06, 0.2");
+          values ("0.00064, 0.00087, 0.00121");
         }
       }
     }

@@ -1,0 +1,200 @@
+#include "char/lane_power.hpp"
+
+#include <algorithm>
+#include <cctype>
+#include <cstdio>
+#include <sstream>
+
+#include "char/characterise.hpp"
+#include "common/error.hpp"
+#include "common/text.hpp"
+#include "liberty/reader.hpp"
+#include "spice/render.hpp"
+
+namespace farwire::characterise {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+std::string number(double value) {
+    char text[64];
+    std::snprintf(text, sizeof text, "%.8g", value);
+    return text;
+}
+
+std::string lower(std::string text) {
+    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
+    return text;
+}
+
+bool high_supply(const Kit& kit, const std::string& supply) {
+    return supply == kit.power || supply == kit.library.nwell;
+}
+
+std::string supply_sources(const Kit& kit) {
+    std::ostringstream out;
+    for (const auto& supply : kit.supplies)
+        out << "v" << supply << " " << supply << " 0 " << (high_supply(kit, supply) ? "{vdd}" : "0") << "\n";
+    return out.str();
+}
+
+double full_ramp(double slew, double lower, double upper, double derate, const liberty::Header& header) {
+    if (!(upper > lower))
+        throw Error(header.source.string() + ": slew thresholds " + number(lower) + " and " + number(upper) +
+                    " leave no swing between them");
+    return slew * derate / (upper - lower);
+}
+
+fs::path only_liberty(const fs::path& folder) {
+    std::error_code error;
+    if (!fs::is_directory(folder, error)) throw Error(folder.string() + ": no such folder");
+    std::vector<fs::path> found;
+    for (const auto& entry : fs::directory_iterator(folder))
+        if (entry.is_regular_file() && entry.path().extension() == ".lib") found.push_back(entry.path());
+    if (found.empty()) throw Error(folder.string() + ": no Liberty file");
+    if (found.size() > 1)
+        throw Error(folder.string() + ": " + std::to_string(found.size()) + " Liberty files where one was expected");
+    return found.front();
+}
+
+}  // namespace
+
+std::vector<std::string> subckt_ports(const std::string& netlist, const std::string& source, const std::string& cell) {
+    // continuation lines joined, numbered by their first line
+    std::vector<std::pair<int, std::string>> statements;
+    std::istringstream in(netlist);
+    std::string line;
+    for (int line_number = 1; std::getline(in, line); ++line_number) {
+        if (!line.empty() && line.back() == '\r') line.pop_back();
+        if (!line.empty() && line.front() == '+' && !statements.empty())
+            statements.back().second += " " + line.substr(1);
+        else
+            statements.emplace_back(line_number, line);
+    }
+
+    std::vector<std::string> ports;
+    int defined_at = 0;
+    for (const auto& [line_number, text] : statements) {
+        std::istringstream words(text);
+        std::string keyword, name;
+        if (!(words >> keyword >> name) || lower(keyword) != ".subckt" || name != cell) continue;
+        if (defined_at > 0)
+            throw Error(at_line(source, line_number) + ": a second .subckt " + cell + " (the first is on line " +
+                        std::to_string(defined_at) + ")");
+        defined_at = line_number;
+        for (std::string word; words >> word;) {
+            if (word.find('=') != std::string::npos || lower(word) == "params:") break;
+            ports.push_back(word);
+        }
+    }
+    if (defined_at == 0) throw Error(source + ": no .subckt " + cell);
+    if (ports.empty()) throw Error(at_line(source, defined_at) + ": .subckt " + cell + " has no ports");
+    return ports;
+}
+
+LaneCell written_cell(const fs::path& library_dir, const Corner& corner, const std::string& name) {
+    LaneCell cell;
+    cell.name = name;
+    const fs::path netlist = library_dir / "netlists" / corner.name / (name + ".sp");
+    cell.netlist = read_text(netlist);
+    cell.ports = subckt_ports(cell.netlist, netlist.string(), name);
+
+    const fs::path file = only_liberty(library_dir / "lib" / corner.name);
+    const auto library = liberty::read_library(file);
+    const auto found = std::find_if(library.cells.begin(), library.cells.end(),
+                                    [&](const liberty::Cell& entry) { return entry.name == name; });
+    if (found == library.cells.end()) throw Error(file.string() + ": no cell " + name);
+
+    std::vector<std::string> inputs, outputs;
+    for (const auto& pin : found->pins) {
+        if (pin.direction == "input") inputs.push_back(pin.name);
+        if (pin.direction == "output") outputs.push_back(pin.name);
+    }
+    if (inputs.size() != 1 || outputs.size() != 1)
+        throw Error(file.string() + ": cell " + name + " has " + std::to_string(inputs.size()) + " inputs and " +
+                    std::to_string(outputs.size()) + " outputs, where the lane-power deck drives one of each");
+    cell.input = inputs.front();
+    cell.output = outputs.front();
+    return cell;
+}
+
+spice::Job lane_power_job(const Kit& kit, const Corner& corner, const liberty::Header& header, const LaneCell& cell,
+                          const Toggling& toggling, const std::string& job_name, const std::string& corner_text,
+                          const fs::path& decks) {
+    for (const auto& pin : {cell.input, cell.output})
+        if (std::find(cell.ports.begin(), cell.ports.end(), pin) == cell.ports.end())
+            throw Error(cell.name + ": pin " + pin + " is not a port of its subckt");
+    if (!(toggling.period_s > 0)) throw Error(cell.name + ": period " + number(toggling.period_s) + " s is not positive");
+    if (!(toggling.slew_s > 0)) throw Error(cell.name + ": slew " + number(toggling.slew_s) + " s is not positive");
+    if (!(toggling.load_farad >= 0)) throw Error(cell.name + ": load " + number(toggling.load_farad) + " F is negative");
+    if (toggling.cycles < 2)
+        throw Error(cell.name + ": " + std::to_string(toggling.cycles) +
+                    " cycles leave none to average once the first is left out");
+
+    const double rise = full_ramp(toggling.slew_s, header.slew_lower_rise, header.slew_upper_rise, header.slew_derate,
+                                  header);
+    const double fall = full_ramp(toggling.slew_s, header.slew_lower_fall, header.slew_upper_fall, header.slew_derate,
+                                  header);
+    const double width = 0.5 * (toggling.period_s - rise - fall);
+    if (!(width > 0))
+        throw Error(cell.name + ": ramps of " + number(rise) + " s and " + number(fall) +
+                    " s do not fit in a period of " + number(toggling.period_s) + " s");
+
+    // The step is held to a thousandth of the period and a tenth of the shorter ramp: the supply
+    // charge is summed over the transient's points, and 60 ps steps read fw_invw10_serp2880 0.3%
+    // low at a 10 ns period.
+    const double max_step = std::min(toggling.period_s / 1000, std::min(rise, fall) / 10);
+    const double from = toggling.period_s;
+    const double stop = toggling.cycles * toggling.period_s;
+
+    std::string charges, charge_sum;
+    for (const auto& supply : kit.supplies) {
+        if (!high_supply(kit, supply)) continue;
+        charges += (charges.empty() ? "" : "\n") + std::string("meas tran q_") + supply + " integ i(v" + supply +
+                   ") from=" + number(from) + " to=" + number(stop);
+        charge_sum += (charge_sum.empty() ? "q_" : " + q_") + supply;
+    }
+    if (charge_sum.empty()) throw Error(kit.file.string() + ": no supply at vdd to draw the lane's power from");
+
+    std::string ports;
+    for (const auto& port : cell.ports) ports += (ports.empty() ? "" : " ") + port;
+
+    spice::Job job;
+    job.name = job_name;
+    job.deck = spice::render_file(decks / "lane_power.sp", {{"cell", cell.name},
+                                                            {"cycles", std::to_string(toggling.cycles)},
+                                                            {"period", number(toggling.period_s)},
+                                                            {"slew", number(toggling.slew_s)},
+                                                            {"load", number(toggling.load_farad)},
+                                                            {"output", cell.output},
+                                                            {"input", cell.input},
+                                                            {"corner", corner_text},
+                                                            {"netlist", cell.netlist},
+                                                            {"supplies", supply_sources(kit)},
+                                                            {"rise", number(rise)},
+                                                            {"fall", number(fall)},
+                                                            {"width", number(width)},
+                                                            {"ports", ports},
+                                                            {"step", number(max_step)},
+                                                            {"stop", number(stop)},
+                                                            {"max_step", number(max_step)},
+                                                            {"from", number(from)},
+                                                            {"charges", charges},
+                                                            {"charge_sum", charge_sum},
+                                                            {"vdd", number(corner.vdd)}});
+    job.expected = {"power"};
+    set_up_run(kit, job);
+    return job;
+}
+
+double lane_power(const Kit& kit, const Corner& corner, const LaneCell& cell, const Toggling& toggling,
+                  const fs::path& decks, const spice::PoolOptions& pool, bool* cached) {
+    const auto job = lane_power_job(kit, corner, kit_header(kit, corner), cell, toggling, "lane_power_" + cell.name,
+                                    kit_corner_text(kit, corner), decks);
+    const auto result = spice::run_jobs({job}, pool).front();
+    if (cached) *cached = result.cached;
+    return result.values.at("power");
+}
+
+}  // namespace farwire::characterise

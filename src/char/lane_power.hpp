@@ -1,0 +1,48 @@
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+#include "kit/kit.hpp"
+#include "liberty/library.hpp"
+#include "spice/pool.hpp"
+
+namespace farwire::characterise {
+
+// A single-input cell of a written library, as the lane-power deck drives it.
+struct LaneCell {
+    std::string name;
+    std::vector<std::string> ports;     // subckt order
+    std::string input;
+    std::string output;
+    std::string netlist;                // every subckt the cell needs
+};
+
+struct Toggling {
+    double period_s = 0;
+    double slew_s = 0;                  // between the header's slew thresholds
+    double load_farad = 0;              // on the output
+    int cycles = 6;                     // the first is left out of the average
+};
+
+// Ports of the one .subckt named cell in a netlist, in order. None, or a second definition,
+// is an Error naming source (and line).
+std::vector<std::string> subckt_ports(const std::string& netlist, const std::string& source, const std::string& cell);
+
+// The cell's netlist from DIR/netlists/CORNER/CELL.sp and its pins from the one Liberty file
+// in DIR/lib/CORNER. A cell with other than one input and one output is an Error.
+LaneCell written_cell(const std::filesystem::path& library_dir, const Corner& corner, const std::string& cell);
+
+// The input toggles as a periodic pulse of straight ramps whose 50% points lie half a period
+// apart. The deck prints power: the supply's voltage times the average current drawn from
+// the high supplies (power and n-well) over cycles 2 to N, in W.
+spice::Job lane_power_job(const Kit& kit, const Corner& corner, const liberty::Header& header, const LaneCell& cell,
+                          const Toggling& toggling, const std::string& job_name, const std::string& corner_text,
+                          const std::filesystem::path& decks);
+
+// Runs that deck on the kit's corner header and returns its power in W.
+double lane_power(const Kit& kit, const Corner& corner, const LaneCell& cell, const Toggling& toggling,
+                  const std::filesystem::path& decks, const spice::PoolOptions& pool, bool* cached = nullptr);
+
+}  // namespace farwire::characterise

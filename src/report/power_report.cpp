@@ -1,0 +1,225 @@
+#include "report/power_report.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <regex>
+#include <sstream>
+
+#include <toml++/toml.hpp>
+
+#include "char/cells.hpp"
+#include "common/error.hpp"
+#include "common/text.hpp"
+#include "liberty/lookup.hpp"
+#include "liberty/reader.hpp"
+#include "report/format.hpp"
+
+namespace farwire::report {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+// Linear in the input transition; nothing outside the index
+double lookup_1d(const liberty::Table& table, double slew, const std::string& what) {
+    const auto& index = table.index_1;
+    if (index.size() < 2 || table.values.size() != 1 || table.values[0].size() != index.size())
+        throw Error(what + ": not a table of the input transition alone");
+    if (slew < index.front() || slew > index.back())
+        throw Error(what + ": slew " + fixed(slew * 1e9, 3) + " ns lies outside its index");
+    std::size_t k = 0;
+    while (k + 2 < index.size() && slew > index[k + 1]) ++k;
+    const double share = (slew - index[k]) / (index[k + 1] - index[k]);
+    return table.values[0][k] + share * (table.values[0][k + 1] - table.values[0][k]);
+}
+
+const liberty::Cell& cell_named(const liberty::Library& library, const std::string& name) {
+    for (const auto& cell : library.cells)
+        if (cell.name == name) return cell;
+    throw Error("library " + library.name + " has no cell " + name);
+}
+
+const liberty::Pin& pin_named(const liberty::Cell& cell, const std::string& name) {
+    for (const auto& pin : cell.pins)
+        if (pin.name == name) return pin;
+    throw Error(cell.name + ": no pin " + name);
+}
+
+fs::path only_library(const fs::path& folder) {
+    std::vector<fs::path> found;
+    for (const auto& entry : fs::directory_iterator(folder))
+        if (entry.path().extension() == ".lib") found.push_back(entry.path());
+    if (found.size() != 1)
+        throw Error(folder.string() + ": " + std::to_string(found.size()) + " Liberty files, expected one");
+    return found.front();
+}
+
+toml::table parse_toml(const fs::path& file) {
+    try {
+        return toml::parse(read_text(file), file.string());
+    } catch (const toml::parse_error& error) {
+        throw Error(at_line(file.string(), static_cast<int>(error.source().begin.line)) + ": " +
+                    std::string(error.description()));
+    }
+}
+
+}  // namespace
+
+std::map<std::string, double> bench_figures(const fs::path& log) {
+    std::istringstream lines(read_text(log));
+    const std::regex form(R"(^([A-Za-z_][A-Za-z0-9_]*) = (.*)$)");
+    std::map<std::string, double> figures;
+    int number = 0;
+    for (std::string line; std::getline(lines, line);) {
+        ++number;
+        std::smatch match;
+        if (!std::regex_match(line, match, form)) continue;
+        const std::string text = match[2];
+        std::size_t used = 0;
+        double value = 0;
+        try {
+            value = std::stod(text, &used);
+        } catch (const std::exception&) {
+            used = 0;
+        }
+        if (used == 0 || used != text.size() || !std::isfinite(value))
+            throw Error(at_line(log.string(), number) + ": " + match[1].str() + " = '" + text + "' is no number");
+        figures[match[1]] = value;
+    }
+    return figures;
+}
+
+IdleShare idle_share(const liberty::Cell& mux, double slew, double load, double vdd) {
+    IdleShare share;
+    const liberty::Pin& unselected = pin_named(mux, "A0");
+    const auto hidden = std::find_if(unselected.internal_powers.begin(), unselected.internal_powers.end(),
+                                     [](const liberty::InternalPower& power) { return power.when == "S"; });
+    if (hidden == unselected.internal_powers.end()) throw Error(mux.name + ": no hidden power of A0 when S");
+    share.hidden = lookup_1d(hidden->rise_power, slew, mux.name + " A0 rise_power") +
+                   lookup_1d(hidden->fall_power, slew, mux.name + " A0 fall_power");
+
+    const liberty::Pin& output = pin_named(mux, "X");
+    const auto active = std::find_if(output.internal_powers.begin(), output.internal_powers.end(),
+                                     [](const liberty::InternalPower& power) { return power.related_pin == "A1"; });
+    if (active == output.internal_powers.end()) throw Error(mux.name + ": no internal power from A1");
+    share.active = liberty::lookup(active->rise_power, slew, load) + liberty::lookup(active->fall_power, slew, load) +
+                   load * vdd * vdd;
+    return share;
+}
+
+void write_power_report(const Kit& kit, const Corner& corner, const PowerRuns& runs, const fs::path& reports_dir) {
+    const liberty::Library library = liberty::read_library(only_library(runs.library / "lib" / corner.name));
+    const fs::path energy_file = runs.signoff / "spec" / "energy" / corner.name / "runs" / "energy_check.toml";
+    const toml::table energy = parse_toml(energy_file);
+    const auto lane_power = bench_figures(runs.signoff / "spec" / "lane_power" / corner.name / "command.log");
+    const auto figure = [&](const std::string& name) {
+        const auto found = lane_power.find(name);
+        if (found == lane_power.end()) throw Error("the lane power bench printed no " + name);
+        return found->second;
+    };
+
+    std::ostringstream out;
+    out << "# " << kit.name << " power at " << corner.name << "\n\n"
+        << "This file is generated by `farwire report-power`. The tables come from " << runs.library_run
+        << ". The v i proof and the OpenSTA comparison come from " << runs.signoff_run << ", on the CI sample.\n\n"
+        << "The internal energy of an arc is the charge that the supplies deliver over the transition, times VDD, "
+           "less the leakage over the same window and less the energy that goes into the external load. On a "
+           "rising output the supply delivers C VDD^2 for the load, so that is taken off. On a falling output the "
+           "supply gives the load nothing. OpenSTA adds C VDD^2 / 2 for each transition of the load as switching "
+           "power, so the load is counted once. A lane's own line is inside the cell and its energy stays in the "
+           "internal energy. Hidden power is the energy of an input transition that leaves the output still, "
+           "written under the input pin with its when, and leakage is the DC supply power of each input state.\n\n";
+
+    // v i proof
+    out << "## The v i proof\n\n"
+        << "Every internal and hidden energy of the CI sample is simulated again in a separate deck, which "
+           "integrates v i of the supplies less v i into the probed load and takes C VDD^2 / 2 off both edges. "
+           "The bound is max(5%, 1 fJ) for each transition. "
+        << energy["points"].value_or(0) << " points were compared.\n\n"
+        << "| class | worst error, share of its bound | written (fJ) | v i deck (fJ) | where |\n|---|---:|---:|---:|---|\n";
+    for (const char* name : {"internal_rise", "internal_fall", "hidden_rise", "hidden_fall"}) {
+        const toml::table* row = energy[name].as_table();
+        if (!row) throw Error(energy_file.string() + ": no [" + std::string(name) + "]");
+        const auto value = [&](const char* key) {
+            const auto number = (*row)[key].value<double>();
+            if (!number) throw Error(energy_file.string() + ": [" + std::string(name) + "] has no " + key);
+            return *number;
+        };
+        std::string label = name;
+        std::replace(label.begin(), label.end(), '_', ' ');
+        out << "| " << label << " | " << fixed(100 * value("error_of_bound"), 1) << "% | " << fixed(value("written_J") * 1e15, 3)
+            << " | " << fixed(value("vi_J") * 1e15, 3) << " | " << (*row)["where"].value_or(std::string("?")) << " |\n";
+    }
+
+    // hidden power of mux2_4
+    const std::string mux_name = kit.library.prefix + "mux2_4";
+    const liberty::Cell& mux = cell_named(library, mux_name);
+    const liberty::Pin& a0 = pin_named(mux, "A0");
+    const liberty::Pin& x = pin_named(mux, "X");
+    const auto hidden = std::find_if(a0.internal_powers.begin(), a0.internal_powers.end(),
+                                     [](const liberty::InternalPower& power) { return power.when == "S"; });
+    const auto active = std::find_if(x.internal_powers.begin(), x.internal_powers.end(),
+                                     [](const liberty::InternalPower& power) { return power.related_pin == "A0"; });
+    if (hidden == a0.internal_powers.end() || active == x.internal_powers.end())
+        throw Error(mux_name + ": no hidden power of A0 when S or no internal power from A0");
+    const double smallest_load = active->rise_power.index_2.front();
+    out << "\n## Hidden power of mux2_4\n\n"
+        << "A0 toggles while A1 is selected (when S), beside A0 toggling X through the same cell at its smallest "
+        << "load index (" << fixed(smallest_load * 1e15, 1) << " fF). Energies in fJ.\n\n"
+        << "| A0 slew (ns) | hidden, A0 rising | hidden, A0 falling | internal, X rising | internal, X falling |\n"
+        << "|---:|---:|---:|---:|---:|\n";
+    for (std::size_t k = 0; k < hidden->rise_power.index_1.size(); k += 2) {
+        const double slew = hidden->rise_power.index_1[k];
+        out << "| " << fixed(slew * 1e9, 3) << " | " << fixed(hidden->rise_power.values[0][k] * 1e15, 2) << " | "
+            << fixed(hidden->fall_power.values[0][k] * 1e15, 2) << " | "
+            << fixed(liberty::lookup(active->rise_power, slew, smallest_load) * 1e15, 2) << " | "
+            << fixed(liberty::lookup(active->fall_power, slew, smallest_load) * 1e15, 2) << " |\n";
+    }
+
+    // leakage
+    out << "\n## Leakage per state\n\n| cell | state | leakage (nW) |\n|---|---|---:|\n";
+    for (const std::string& name : {kit.library.prefix + "inv_2", mux_name, std::string("fw_invw10"),
+                                    std::string("fw_invw10_serp2880")}) {
+        const liberty::Cell& cell = cell_named(library, name);
+        double sum = 0;
+        for (const auto& state : cell.leakage) {
+            out << "| " << name << " | " << state.when << " | " << fixed(state.power * 1e9, 3) << " |\n";
+            sum += state.power;
+        }
+        if (cell.leakage.empty()) throw Error(name + ": no leakage states");
+        out << "| " << name << " | mean (cell_leakage_power) | " << fixed(sum / cell.leakage.size() * 1e9, 3) << " |\n";
+    }
+
+    // OpenSTA against ngspice
+    out << "\n## OpenSTA against ngspice\n\n"
+        << "fw_invw10_serp2880 is driven with a 0.2 ns input slew at a 10 ns period into 20 fF on its far end. "
+           "OpenSTA reads the written library and reports the lane's power (internal, switching of its output net "
+           "and leakage), and ngspice draws the average supply power of the same lane over five cycles.\n\n"
+        << "| OpenSTA (uW) | ngspice (uW) | error | bound |\n|---:|---:|---:|---:|\n"
+        << "| " << fixed(figure("sta_power_uW"), 3) << " | " << fixed(figure("spice_power_uW"), 3) << " | "
+        << fixed(figure("lane_power_error_pct"), 2) << "% | 5% |\n";
+
+    // idle bus
+    const double pin_load = std::max(pin_named(cell_named(library, "fw_invw10"), "A").rise_capacitance,
+                                     pin_named(cell_named(library, "fw_invw10"), "A").fall_capacitance);
+    out << "\n## Idle buses\n\n"
+        << "A mux lane on a bus spends energy even while its output holds, whenever the unselected input toggles. "
+           "Below, one cycle of the unselected input (both edges, hidden) is set beside one cycle of the selected "
+           "input moving the far end (internal energy of both edges and the far-end pin's C VDD^2), at 0.2 ns "
+           "input slew into the input pin of fw_invw10 ("
+        << fixed(pin_load * 1e15, 1) << " fF).\n\n"
+        << "| lane | idle cycle (fJ) | active cycle (fJ) | idle against active |\n|---|---:|---:|---:|\n";
+    for (const char* line : {"comb", "serp"})
+        for (double length : kit.library.lane_lengths_mm) {
+            const std::string name =
+                characterise::lane_name(kit, mux_name, std::string(line) == "comb" ? characterise::Line::comb
+                                                                                   : characterise::Line::serpentine,
+                                        length);
+            const IdleShare share = idle_share(cell_named(library, name), 0.2e-9, pin_load, corner.vdd);
+            out << "| " << name << " | " << fixed(share.hidden * 1e15, 1) << " | " << fixed(share.active * 1e15, 1)
+                << " | " << fixed(100 * share.hidden / share.active, 1) << "% |\n";
+        }
+    write_text(reports_dir / ("power_" + kit.name + ".md"), out.str());
+}
+
+}  // namespace farwire::report

@@ -1,0 +1,311 @@
+#include <sys/wait.h>
+
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <map>
+#include <string>
+
+#include <gtest/gtest.h>
+
+#include "char/lane_power.hpp"
+#include "common/error.hpp"
+#include "common/text.hpp"
+#include "kit/kit.hpp"
+#include "liberty/library.hpp"
+#include "spice/pool.hpp"
+#include "support.hpp"
+
+using namespace farwire;
+using namespace farwire::characterise;
+
+namespace {
+
+const std::filesystem::path cases = std::filesystem::path(FARWIRE_TEST_CASES) / "lane_power";
+const std::filesystem::path root = cases.parent_path().parent_path().parent_path();
+const std::string plain_corner = "* corner\n.param vdd=1.8\n";
+
+LaneCell test_cell(const std::string& body) {
+    LaneCell cell;
+    cell.name = "powercell";
+    cell.ports = {"A", "VGND", "VNB", "VPB", "VPWR", "Y"};
+    cell.input = "A";
+    cell.output = "Y";
+    cell.netlist = ".subckt powercell A VGND VNB VPB VPWR Y\n" + body + ".ends powercell\n";
+    return cell;
+}
+
+Toggling toggling(double period, double slew, double load, int cycles = 6) {
+    Toggling values;
+    values.period_s = period;
+    values.slew_s = slew;
+    values.load_farad = load;
+    values.cycles = cycles;
+    return values;
+}
+
+double simulate(const LaneCell& cell, const Toggling& values, const liberty::Header& header, const std::string& name) {
+    Kit kit = load_kit("sky130A", root);
+    const Corner& corner = kit.library_corner("tt_025C_1v80");
+    const auto folder = test::scratch_folder("lane-power", name);
+    spice::PoolOptions pool;
+    pool.jobs = 1;
+    pool.run_root = folder / "runs";
+    pool.cache_dir = folder / "cache";
+    pool.progress = false;
+    const auto job = lane_power_job(kit, corner, header, cell, values, name, plain_corner, root / "decks");
+    return spice::run_jobs({job}, pool).front().values.at("power");
+}
+
+struct Outcome {
+    int status = -1;
+    std::string output;
+};
+
+Outcome run(const std::string& command) {
+    Outcome outcome;
+    FILE* pipe = popen((command + " 2>&1").c_str(), "r");
+    if (!pipe) return outcome;
+    char buffer[512];
+    while (std::fgets(buffer, sizeof buffer, pipe)) outcome.output += buffer;
+    const int raw = pclose(pipe);
+    outcome.status = WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
+    return outcome;
+}
+
+// The figures sta/lane_power.tcl prints, by name
+std::map<std::string, double> figures_of(const std::string& output) {
+    std::map<std::string, double> figures;
+    std::size_t start = 0;
+    while (start < output.size()) {
+        std::size_t end = output.find('\n', start);
+        if (end == std::string::npos) end = output.size();
+        const std::string line = output.substr(start, end - start);
+        const std::size_t equals = line.find(" = ");
+        if (equals != std::string::npos) figures[line.substr(0, equals)] = std::stod(line.substr(equals + 3));
+        start = end + 1;
+    }
+    return figures;
+}
+
+Outcome sta_lane_power(const std::filesystem::path& liberty, const std::string& name) {
+    const auto folder = test::scratch_folder("lane-power", name);
+    return run("FARWIRE_LANE_LIBERTY='" + liberty.string() + "' FARWIRE_LANE_NETLIST='" + (cases / "lane.v").string() +
+               "' FARWIRE_LANE_REPORT='" + (folder / "report.txt").string() +
+               "' FARWIRE_LANE_PERIOD=10e-9 FARWIRE_LANE_SLEW=350e-12 FARWIRE_LANE_LOAD=65e-15 "
+               "sta -no_init -no_splash -exit '" + (root / "sta" / "lane_power.tcl").string() + "'");
+}
+
+Outcome parse_report(const std::string& report) {
+    const auto folder = test::scratch_folder("lane-power", "parse_" + report);
+    write_text(folder / "parse.tcl", "source {" + (root / "sta" / "power_report.tcl").string() +
+                                         "}\nputs [power_report::instance_power {" + (cases / report).string() +
+                                         "} lane]\n");
+    return run("sta -no_init -no_splash -exit '" + (folder / "parse.tcl").string() + "'");
+}
+
+}  // namespace
+
+// Deck limits
+
+TEST(LanePowerDeck, CyclesPeriodSlewAndLoadLimits) {
+    Kit kit = load_kit("sky130A", root);
+    const Corner& corner = kit.library_corner("tt_025C_1v80");
+    const liberty::Header header;
+    const LaneCell cell = test_cell("R1 A Y 1k\n");
+    auto job = [&](const Toggling& values) {
+        return test::error_of([&] { lane_power_job(kit, corner, header, cell, values, "limits", plain_corner, root / "decks"); });
+    };
+
+    EXPECT_TRUE(test::mentions(job(toggling(10e-9, 0.2e-9, 20e-15, 1)), "1 cycles leave none to average"));
+    EXPECT_EQ(job(toggling(10e-9, 0.2e-9, 20e-15, 2)), "no error");
+
+    // 20-80% ramps take slew / 0.6 each, so 3 ns is the longest slew that a 10 ns period holds
+    EXPECT_TRUE(test::mentions(job(toggling(10e-9, 3.001e-9, 20e-15)), "do not fit in a period of 1e-08 s"));
+    EXPECT_EQ(job(toggling(10e-9, 2.999e-9, 20e-15)), "no error");
+
+    EXPECT_TRUE(test::mentions(job(toggling(0, 0.2e-9, 20e-15)), "period 0 s is not positive"));
+    EXPECT_TRUE(test::mentions(job(toggling(10e-9, 0, 20e-15)), "slew 0 s is not positive"));
+    EXPECT_TRUE(test::mentions(job(toggling(10e-9, 0.2e-9, -1e-18)), "load -1e-18 F is negative"));
+    EXPECT_EQ(job(toggling(10e-9, 0.2e-9, 0)), "no error");
+
+    LaneCell unported = cell;
+    unported.output = "Z";
+    EXPECT_TRUE(test::mentions(
+        test::error_of([&] {
+            lane_power_job(kit, corner, header, unported, toggling(10e-9, 0.2e-9, 0), "limits", plain_corner,
+                           root / "decks");
+        }),
+        "pin Z is not a port of its subckt"));
+}
+
+TEST(LanePowerDeck, DeckSumsEveryHighSupplyOverTheLaterCycles) {
+    Kit kit = load_kit("sky130A", root);
+    const liberty::Header header;
+    const auto job = lane_power_job(kit, kit.library_corner("tt_025C_1v80"), header, test_cell("R1 A Y 1k\n"),
+                                    toggling(10e-9, 0.3e-9, 20e-15, 4), "deck", plain_corner, root / "decks");
+    EXPECT_TRUE(test::mentions(job.deck, "vin A 0 pulse(0 {vdd} 0 5e-10 5e-10 4.5e-09 1e-08)")) << job.deck;
+    EXPECT_TRUE(test::mentions(job.deck, "meas tran q_VPWR integ i(vVPWR) from=1e-08 to=4e-08")) << job.deck;
+    EXPECT_TRUE(test::mentions(job.deck, "meas tran q_VPB integ i(vVPB) from=1e-08 to=4e-08")) << job.deck;
+    EXPECT_FALSE(test::mentions(job.deck, "i(vVGND)")) << job.deck;
+    EXPECT_TRUE(test::mentions(job.deck, "let power = -(q_VPWR + q_VPB) * 1.8 / (4e-08 - 1e-08)")) << job.deck;
+    EXPECT_TRUE(test::mentions(job.deck, "cload Y 0 2e-14")) << job.deck;
+}
+
+// Decks with known answers
+
+// 100 fF behind 1 kohm from the input: the input source delivers every charge.
+TEST(LanePowerDeck, RcCellDrawsNothingFromTheSupplies) {
+    const double power = simulate(test_cell("R1 A Y 1k\nC1 Y VGND 100f\n"), toggling(10e-9, 0.2e-9, 20e-15),
+                                  liberty::Header(), "rc");
+    EXPECT_NEAR(power, 0, 1e-12);
+}
+
+// 1.8^2 / 10 kohm = 324 uW from VPWR and 1.8^2 / 20 kohm = 162 uW from VPB
+TEST(LanePowerDeck, ResistorsOnBothHighSupplies) {
+    const double power = simulate(test_cell("R1 A Y 1k\nC1 Y VGND 100f\nR2 VPWR VGND 10k\nR3 VPB VNB 20k\n"),
+                                  toggling(10e-9, 0.2e-9, 20e-15), liberty::Header(), "resistors");
+    EXPECT_NEAR(power, 486e-6, 486e-6 * 1e-5);
+}
+
+// VPWR feeds v(A)^2 / (1.8 V x 10 kohm). A straight ramp of T holds v^2 at a third of its top
+// value on average, so the power is 1.8^2 / 10 kohm x (1/2 - (Tr + Tf) / 6P). With 10-90% rising,
+// 30-70% falling and a derate of 0.8, a 0.6 ns slew gives Tr = 0.6 ns and Tf = 1.2 ns: 152.28 uW.
+TEST(LanePowerDeck, RampsFollowTheThresholdsAndDerate) {
+    liberty::Header header;
+    header.slew_lower_rise = 0.1;
+    header.slew_upper_rise = 0.9;
+    header.slew_lower_fall = 0.3;
+    header.slew_upper_fall = 0.7;
+    header.slew_derate = 0.8;
+    const double power = simulate(test_cell("B1 VPWR VGND I = v(A) * v(A) / 18000\n"), toggling(10e-9, 0.6e-9, 20e-15),
+                                  header, "ramps");
+    EXPECT_NEAR(power, 3.24e-4 * (0.5 - 1.8 / 60), 152.28e-6 * 1e-4);
+}
+
+// 1 mA over the first 5 ns and 0.1 mA after: only the later cycles count, 1.8 V x 0.1 mA.
+TEST(LanePowerDeck, FirstCycleIsLeftOut) {
+    const LaneCell cell = test_cell("B1 VPWR VGND I = time < 5e-9 ? 1e-3 : 1e-4\n");
+    EXPECT_NEAR(simulate(cell, toggling(10e-9, 0.2e-9, 20e-15), liberty::Header(), "first6"), 180e-6, 180e-6 * 1e-5);
+    EXPECT_NEAR(simulate(cell, toggling(10e-9, 0.2e-9, 20e-15, 2), liberty::Header(), "first2"), 180e-6,
+                180e-6 * 1e-5);
+}
+
+// Netlists and libraries
+
+TEST(LanePowerCell, SubcktPortsAcrossContinuationLines) {
+    const std::string netlist =
+        "* two cells\n.subckt inner A Y\nR1 A Y 1k\n.ends\n"
+        ".SUBCKT lane A VGND\n+ VPWR Y params: w=1\nxinner A Y inner\n.ends lane\n";
+    EXPECT_EQ(subckt_ports(netlist, "lane.sp", "lane"), (std::vector<std::string>{"A", "VGND", "VPWR", "Y"}));
+    EXPECT_EQ(subckt_ports(netlist, "lane.sp", "inner"), (std::vector<std::string>{"A", "Y"}));
+}
+
+TEST(LanePowerCell, MissingOrRepeatedSubcktFails) {
+    EXPECT_EQ(test::error_of([] { subckt_ports("* empty\n.subckt other A Y\n.ends\n", "lane.sp", "lane"); }),
+              "lane.sp: no .subckt lane");
+    EXPECT_TRUE(test::mentions(test::error_of([] {
+                                   subckt_ports(".subckt lane A Y\n.ends\n\n.subckt lane A Y\n.ends\n", "lane.sp", "lane");
+                               }),
+                               "lane.sp:4: a second .subckt lane (the first is on line 1)"));
+    EXPECT_TRUE(test::mentions(test::error_of([] { subckt_ports(".subckt lane\n.ends\n", "lane.sp", "lane"); }),
+                               "lane.sp:1: .subckt lane has no ports"));
+}
+
+TEST(LanePowerCell, WrittenCellFromNetlistAndLiberty) {
+    const auto folder = test::scratch_folder("lane-power", "written");
+    Kit kit = load_kit("sky130A", root);
+    const Corner& corner = kit.library_corner("tt_025C_1v80");
+    std::filesystem::create_directories(folder / "netlists" / corner.name);
+    std::filesystem::create_directories(folder / "lib" / corner.name);
+    const std::string netlist = "* written\n.subckt fw_invw4_serp1000 A VGND VNB VPB VPWR Y\nR1 A Y 1k\n.ends\n";
+    write_text(folder / "netlists" / corner.name / "fw_invw4_serp1000.sp", netlist);
+
+    EXPECT_EQ(test::error_of([&] { written_cell(folder, corner, "fw_invw4_serp1000"); }),
+              (folder / "lib" / corner.name).string() + ": no Liberty file");
+
+    std::filesystem::copy_file(cases / "lane.lib", folder / "lib" / corner.name / "lane.lib");
+    const LaneCell cell = written_cell(folder, corner, "fw_invw4_serp1000");
+    EXPECT_EQ(cell.input, "A");
+    EXPECT_EQ(cell.output, "Y");
+    EXPECT_EQ(cell.ports, (std::vector<std::string>{"A", "VGND", "VNB", "VPB", "VPWR", "Y"}));
+    EXPECT_EQ(cell.netlist, netlist);
+
+    EXPECT_TRUE(test::mentions(test::error_of([&] { written_cell(folder, corner, "fw_invw9_serp1000"); }),
+                               "fw_invw9_serp1000.sp: cannot read"));
+    write_text(folder / "netlists" / corner.name / "fw_invw9_serp1000.sp", ".subckt fw_invw9_serp1000 A Y\n.ends\n");
+    EXPECT_EQ(test::error_of([&] { written_cell(folder, corner, "fw_invw9_serp1000"); }),
+              (folder / "lib" / corner.name / "lane.lib").string() + ": no cell fw_invw9_serp1000");
+
+    std::filesystem::copy_file(cases / "lane.lib", folder / "lib" / corner.name / "second.lib");
+    EXPECT_TRUE(test::mentions(test::error_of([&] { written_cell(folder, corner, "fw_invw4_serp1000"); }),
+                               "2 Liberty files where one was expected"));
+}
+
+TEST(LanePowerCell, CellOfSeveralInputsFails) {
+    const auto folder = test::scratch_folder("lane-power", "mux");
+    Kit kit = load_kit("sky130A", root);
+    const Corner& corner = kit.library_corner("tt_025C_1v80");
+    std::filesystem::create_directories(folder / "netlists" / corner.name);
+    std::filesystem::create_directories(folder / "lib" / corner.name);
+    write_text(folder / "netlists" / corner.name / "fw_mux.sp", ".subckt fw_mux A0 A1 S VGND VPWR X\n.ends\n");
+    write_text(folder / "lib" / corner.name / "mux.lib", read_text(cases / "mux.lib"));
+    EXPECT_EQ(test::error_of([&] { written_cell(folder, corner, "fw_mux"); }),
+              (folder / "lib" / corner.name / "mux.lib").string() +
+                  ": cell fw_mux has 3 inputs and 1 outputs, where the lane-power deck drives one of each");
+}
+
+// OpenSTA on a library of our own
+
+// At 350 ps and 65 fF both tables are read in their last interval, a quarter along the slew
+// index and three quarters along the load index:
+//   rise 0.1875 x 115 + 0.5625 x 136 + 0.0625 x 124 + 0.1875 x 150 = 133.9375 fJ
+//   fall 0.1875 x 26 + 0.5625 x 30 + 0.0625 x 35 + 0.1875 x 41 = 31.625 fJ
+// Internal (133.9375 + 31.625) fJ / 10 ns = 16.55625 uW, switching 0.5 x 65 fF x 1.8^2 x 2 / 10 ns
+// = 21.06 uW, leakage half of 3 nW and half of 5 nW = 4 nW, total 37.62025 uW.
+TEST(StaLanePower, HandTotalOnOwnLibrary) {
+    const Outcome outcome = sta_lane_power(cases / "lane.lib", "hand");
+    ASSERT_EQ(outcome.status, 0) << outcome.output;
+    const auto figures = figures_of(outcome.output);
+    ASSERT_EQ(figures.size(), 4u) << outcome.output;
+    EXPECT_NEAR(figures.at("sta_power_W"), 37.62025e-6, 37.62025e-6 * 1e-6);
+    EXPECT_NEAR(figures.at("sta_internal_W"), 16.55625e-6, 16.55625e-6 * 1e-6);
+    EXPECT_NEAR(figures.at("sta_switching_W"), 21.06e-6, 21.06e-6 * 1e-6);
+    EXPECT_NEAR(figures.at("sta_leakage_W"), 4e-9, 4e-9 * 1e-6);
+}
+
+TEST(StaLanePower, LibraryWithoutPowerGroupsFails) {
+    const Outcome outcome = sta_lane_power(cases / "no_power.lib", "no_power");
+    EXPECT_NE(outcome.status, 0);
+    EXPECT_TRUE(test::mentions(outcome.output, "no_power.lib: no internal power for fw_invw4_serp1000")) << outcome.output;
+    EXPECT_FALSE(test::mentions(outcome.output, "sta_power_W")) << outcome.output;
+}
+
+TEST(StaLanePower, MissingSettingFails) {
+    const Outcome outcome = run("env -u FARWIRE_LANE_LIBERTY sta -no_init -no_splash -exit '" +
+                                (root / "sta" / "lane_power.tcl").string() + "'");
+    EXPECT_NE(outcome.status, 0);
+    EXPECT_TRUE(test::mentions(outcome.output, "FARWIRE_LANE_LIBERTY is not set")) << outcome.output;
+}
+
+TEST(StaPowerReport, GoodReport) {
+    const Outcome outcome = parse_report("report_good.txt");
+    ASSERT_EQ(outcome.status, 0) << outcome.output;
+    EXPECT_TRUE(test::mentions(outcome.output, "internal 1.65562487e-05 switching 2.10599992e-05 leakage "
+                                               "3.99999989e-09 total 3.76202515e-05"))
+        << outcome.output;
+}
+
+TEST(StaPowerReport, UnparsableReportsFail) {
+    const std::map<std::string, std::string> expected = {
+        {"report_milliwatts.txt", "report_milliwatts.txt:2: power in (mW), where Watts was expected"},
+        {"report_nan.txt", "report_nan.txt:4: 'NaN' is not a number"},
+        {"report_stray_line.txt", "report_stray_line.txt:5: unexpected line 'Warning: lane has no activity'"},
+        {"report_no_row.txt", "report_no_row.txt: no row for lane"},
+    };
+    for (const auto& [report, message] : expected) {
+        const Outcome outcome = parse_report(report);
+        EXPECT_NE(outcome.status, 0) << report;
+        EXPECT_TRUE(test::mentions(outcome.output, message)) << outcome.output;
+    }
+}
