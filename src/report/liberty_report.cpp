@@ -166,7 +166,8 @@ void write_liberty_report(const Kit& kit, const Corner& corner, const LibertyRun
     for (double error : errors)
         if (std::fabs(error) <= drawn_pct) drawn.push_back(error);
     const std::size_t beyond = errors.size() - drawn.size();
-    const fs::path plots = reports_dir / ("liberty_" + kit.name);
+    // drawn beside the library's run, and only the image is copied into the reports
+    const fs::path plots = runs.library / "report";
     plot_histogram(drawn, 2, median_signed,
                    "median |error| " + fixed(median_magnitude, 1) + "%, signed median " + fixed(median_signed, 1) +
                        "%, " + std::to_string(beyond) + " beyond 60% not drawn",
@@ -251,6 +252,10 @@ void write_liberty_report(const Kit& kit, const Corner& corner, const LibertyRun
             << " |\n| the study's WG,opt(L) | " << fixed(study::optimum_width(study.constants, length), 2)
             << " um | |\n\n";
     }
+    const fs::path images = reports_dir / ("liberty_" + kit.name);
+    fs::create_directories(images);
+    const std::string image = "kit_tables_" + corner.name + ".png";
+    fs::copy_file(plots / image, images / image, fs::copy_options::overwrite_existing);
     write_text(reports_dir / ("liberty_" + kit.name + ".md"), out.str());
 }
 
