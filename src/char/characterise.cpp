@@ -407,23 +407,6 @@ void run_pending(const Kit& kit, const Corner& corner, const liberty::Header& he
 
 enum class Field { delay, slew, energy };
 
-std::vector<std::string> others(const std::vector<std::string>& inputs, const std::string& input) {
-    std::vector<std::string> out;
-    for (const auto& pin : inputs)
-        if (pin != input) out.push_back(pin);
-    return out;
-}
-
-std::vector<State> every_state(const std::vector<std::string>& inputs) {
-    std::vector<State> states;
-    for (unsigned bits = 0; bits < (1u << inputs.size()); ++bits) {
-        State state;
-        for (std::size_t k = 0; k < inputs.size(); ++k) state[inputs[k]] = (bits >> k) & 1u;
-        states.push_back(state);
-    }
-    return states;
-}
-
 // The slowest state's value at a point, for one table
 double table_value(const Work& work, std::size_t arc, double slew, double load, bool rise, Field field) {
     std::vector<Measured> states;

@@ -20,13 +20,6 @@ std::string number(double value) {
     return text;
 }
 
-std::vector<std::string> others(const std::vector<std::string>& inputs, const std::string& input) {
-    std::vector<std::string> out;
-    for (const auto& pin : inputs)
-        if (pin != input) out.push_back(pin);
-    return out;
-}
-
 // A group of the written library to check, with the side states its when stands for
 struct Group {
     const liberty::Cell* cell = nullptr;

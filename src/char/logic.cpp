@@ -119,24 +119,42 @@ bool Function::operator()(const State& state) const {
     return evaluate(root_, state);
 }
 
+std::vector<State> every_state(const std::vector<std::string>& pins) {
+    std::vector<State> states;
+    for (unsigned bits = 0; bits < (1u << pins.size()); ++bits) {
+        State state;
+        for (std::size_t k = 0; k < pins.size(); ++k) state[pins[k]] = (bits >> k) & 1u;
+        states.push_back(state);
+    }
+    return states;
+}
+
+std::vector<std::string> others(const std::vector<std::string>& inputs, const std::string& input) {
+    std::vector<std::string> out;
+    for (const auto& pin : inputs)
+        if (pin != input) out.push_back(pin);
+    return out;
+}
+
+namespace {
+
+// The output with the input low and high, in one state of the other inputs
+std::pair<bool, bool> output_levels(const Function& function, State state, const std::string& input) {
+    state[input] = false;
+    const bool low = function(state);
+    state[input] = true;
+    return {low, function(state)};
+}
+
+}  // namespace
+
 std::vector<Arc> arcs_of(const Function& function, const std::vector<std::string>& inputs) {
     std::vector<Arc> arcs;
     for (const auto& input : inputs) {
         Arc positive{input, "positive_unate", {}};
         Arc negative{input, "negative_unate", {}};
-
-        // every state of the other inputs
-        std::vector<std::string> others;
-        for (const auto& other : inputs)
-            if (other != input) others.push_back(other);
-        for (unsigned bits = 0; bits < (1u << others.size()); ++bits) {
-            State state;
-            for (std::size_t k = 0; k < others.size(); ++k) state[others[k]] = (bits >> k) & 1u;
-            state[input] = false;
-            const bool low = function(state);
-            state[input] = true;
-            const bool high = function(state);
-            state.erase(input);
+        for (const State& state : every_state(others(inputs, input))) {
+            const auto [low, high] = output_levels(function, state, input);
             if (!low && high) positive.side_states.push_back(state);
             if (low && !high) negative.side_states.push_back(state);
         }
@@ -152,17 +170,8 @@ std::vector<Hidden> hidden_of(const Function& function, const std::vector<std::s
     std::vector<Hidden> hidden;
     for (const auto& input : inputs) {
         Hidden still{input, {}};
-        std::vector<std::string> others;
-        for (const auto& other : inputs)
-            if (other != input) others.push_back(other);
-        for (unsigned bits = 0; bits < (1u << others.size()); ++bits) {
-            State state;
-            for (std::size_t k = 0; k < others.size(); ++k) state[others[k]] = (bits >> k) & 1u;
-            state[input] = false;
-            const bool low = function(state);
-            state[input] = true;
-            const bool high = function(state);
-            state.erase(input);
+        for (const State& state : every_state(others(inputs, input))) {
+            const auto [low, high] = output_levels(function, state, input);
             if (low == high) still.side_states.push_back(state);
         }
         if (!still.side_states.empty()) hidden.push_back(still);

@@ -36,6 +36,10 @@ private:
     int root_ = -1;
 };
 
+// Every state of the pins, the first pin lowest; and the inputs but one
+std::vector<State> every_state(const std::vector<std::string>& pins);
+std::vector<std::string> others(const std::vector<std::string>& inputs, const std::string& input);
+
 // One timing arc: an input, the sense of the output's response, and every state of the other
 // inputs in which a toggle of the input moves the output that way.
 struct Arc {
