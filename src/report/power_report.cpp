@@ -45,6 +45,13 @@ const liberty::Pin& pin_named(const liberty::Cell& cell, const std::string& name
     throw Error(cell.name + ": no pin " + name);
 }
 
+// A table cell may hold the | of a Liberty condition
+std::string escaped(const std::string& text) {
+    std::string out;
+    for (char c : text) out += c == '|' ? std::string("\\|") : std::string(1, c);
+    return out;
+}
+
 fs::path only_library(const fs::path& folder) {
     std::vector<fs::path> found;
     for (const auto& entry : fs::directory_iterator(folder))
@@ -148,7 +155,8 @@ void write_power_report(const Kit& kit, const Corner& corner, const PowerRuns& r
         std::string label = name;
         std::replace(label.begin(), label.end(), '_', ' ');
         out << "| " << label << " | " << fixed(100 * value("error_of_bound"), 1) << "% | " << fixed(value("written_J") * 1e15, 3)
-            << " | " << fixed(value("vi_J") * 1e15, 3) << " | " << (*row)["where"].value_or(std::string("?")) << " |\n";
+            << " | " << fixed(value("vi_J") * 1e15, 3) << " | " << escaped((*row)["where"].value_or(std::string("?")))
+            << " |\n";
     }
 
     // hidden power of mux2_4
@@ -202,22 +210,31 @@ void write_power_report(const Kit& kit, const Corner& corner, const PowerRuns& r
     // idle bus
     const double pin_load = std::max(pin_named(cell_named(library, "fw_invw10"), "A").rise_capacitance,
                                      pin_named(cell_named(library, "fw_invw10"), "A").fall_capacitance);
+    constexpr double period = 10e-9;
     out << "\n## Idle buses\n\n"
-        << "A mux lane on a bus spends energy even while its output holds, whenever the unselected input toggles. "
-           "Below, one cycle of the unselected input (both edges, hidden) is set beside one cycle of the selected "
-           "input moving the far end (internal energy of both edges and the far-end pin's C VDD^2), at 0.2 ns "
-           "input slew into the input pin of fw_invw10 ("
+        << "A mux lane on a bus spends energy while its output holds whenever the unselected input toggles. Over "
+           "one 10 ns cycle of the unselected input (both edges, hidden power) that energy is set beside the lane's "
+           "leakage over the same cycle, and beside one cycle of the selected input moving the far end (internal "
+           "energy of both edges and the far-end pin's C VDD^2), at 0.2 ns input slew into the input pin of "
+           "fw_invw10 ("
         << fixed(pin_load * 1e15, 1) << " fF).\n\n"
-        << "| lane | idle cycle (fJ) | active cycle (fJ) | idle against active |\n|---|---:|---:|---:|\n";
+        << "| lane | hidden, a cycle (fJ) | leakage, a cycle (fJ) | hidden share of the idle cycle | active cycle (fJ) |\n"
+        << "|---|---:|---:|---:|---:|\n";
     for (const char* line : {"comb", "serp"})
         for (double length : kit.library.lane_lengths_mm) {
             const std::string name =
                 characterise::lane_name(kit, mux_name, std::string(line) == "comb" ? characterise::Line::comb
                                                                                    : characterise::Line::serpentine,
                                         length);
-            const IdleShare share = idle_share(cell_named(library, name), 0.2e-9, pin_load, corner.vdd);
-            out << "| " << name << " | " << fixed(share.hidden * 1e15, 1) << " | " << fixed(share.active * 1e15, 1)
-                << " | " << fixed(100 * share.hidden / share.active, 1) << "% |\n";
+            const liberty::Cell& lane = cell_named(library, name);
+            const IdleShare share = idle_share(lane, 0.2e-9, pin_load, corner.vdd);
+            double leakage = 0;
+            for (const auto& state : lane.leakage) leakage += state.power;
+            if (lane.leakage.empty()) throw Error(name + ": no leakage states");
+            leakage = leakage / static_cast<double>(lane.leakage.size()) * period;
+            out << "| " << name << " | " << fixed(share.hidden * 1e15, 2) << " | " << fixed(leakage * 1e15, 5) << " | "
+                << fixed(100 * share.hidden / (share.hidden + leakage), 2) << "% | " << fixed(share.active * 1e15, 1)
+                << " |\n";
         }
     write_text(reports_dir / ("power_" + kit.name + ".md"), out.str());
 }
