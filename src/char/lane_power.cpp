@@ -46,18 +46,6 @@ double full_ramp(double slew, double lower, double upper, double derate, const l
     return slew * derate / (upper - lower);
 }
 
-fs::path only_liberty(const fs::path& folder) {
-    std::error_code error;
-    if (!fs::is_directory(folder, error)) throw Error(folder.string() + ": no such folder");
-    std::vector<fs::path> found;
-    for (const auto& entry : fs::directory_iterator(folder))
-        if (entry.is_regular_file() && entry.path().extension() == ".lib") found.push_back(entry.path());
-    if (found.empty()) throw Error(folder.string() + ": no Liberty file");
-    if (found.size() > 1)
-        throw Error(folder.string() + ": " + std::to_string(found.size()) + " Liberty files where one was expected");
-    return found.front();
-}
-
 }  // namespace
 
 std::vector<std::string> subckt_ports(const std::string& netlist, const std::string& source, const std::string& cell) {
@@ -100,7 +88,7 @@ LaneCell written_cell(const fs::path& library_dir, const Corner& corner, const s
     cell.netlist = read_text(netlist);
     cell.ports = subckt_ports(cell.netlist, netlist.string(), name);
 
-    const fs::path file = only_liberty(library_dir / "lib" / corner.name);
+    const fs::path file = liberty::library_file(library_dir / "lib" / corner.name);
     const auto library = liberty::read_library(file);
     const auto found = std::find_if(library.cells.begin(), library.cells.end(),
                                     [&](const liberty::Cell& entry) { return entry.name == name; });

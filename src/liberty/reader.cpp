@@ -723,4 +723,22 @@ Library read_library(const std::filesystem::path& file) {
     return library;
 }
 
+std::filesystem::path library_file(const std::filesystem::path& folder) {
+    std::error_code error;
+    if (!std::filesystem::is_directory(folder, error)) throw Error(folder.string() + ": no such folder");
+    std::vector<std::filesystem::path> found;
+    for (const auto& entry : std::filesystem::directory_iterator(folder))
+        if (entry.is_regular_file() && entry.path().extension() == ".lib") found.push_back(entry.path());
+    if (found.empty()) throw Error(folder.string() + ": no Liberty file");
+    if (found.size() > 1)
+        throw Error(folder.string() + ": " + std::to_string(found.size()) + " Liberty files where one was expected");
+    return found.front();
+}
+
+const Cell& cell_named(const Library& library, const std::string& name) {
+    for (const auto& cell : library.cells)
+        if (cell.name == name) return cell;
+    throw Error("library " + library.name + " has no cell " + name);
+}
+
 }  // namespace farwire::liberty

@@ -62,4 +62,10 @@ std::vector<double> numbers(const Value& value, const std::string& file, const s
 // input pin's) is an Error naming file:line.
 Library read_library(const std::filesystem::path& file);
 
+// The one Liberty file of a folder such as build/KIT/NAME/lib/CORNER; none or several is an Error
+std::filesystem::path library_file(const std::filesystem::path& folder);
+
+// A cell of the library by name, or an Error naming the library
+const Cell& cell_named(const Library& library, const std::string& name);
+
 }  // namespace farwire::liberty

@@ -30,17 +30,6 @@ const liberty::Pin& pin_of(const liberty::Cell& cell, const std::string& directi
     throw Error(cell.name + ": no " + direction + " pin");
 }
 
-fs::path only_library(const fs::path& folder) {
-    std::vector<fs::path> found;
-    std::error_code error;
-    for (const auto& entry : fs::directory_iterator(folder, error))
-        if (entry.path().extension() == ".lib") found.push_back(entry.path());
-    if (error) throw Error(folder.string() + ": cannot list (" + error.message() + ")");
-    if (found.size() != 1)
-        throw Error(folder.string() + ": " + std::to_string(found.size()) + " Liberty files, expected one");
-    return found.front();
-}
-
 }  // namespace
 
 ChainStage chain_stage(const liberty::Cell& lane) {
@@ -147,7 +136,7 @@ void write_liberty_report(const Kit& kit, const Corner& corner, const LibertyRun
         if (!value) throw Error(char_file.string() + ": no number " + key);
         return *value;
     };
-    const liberty::Library library = liberty::read_library(only_library(runs.library / "lib" / corner.name));
+    const liberty::Library library = liberty::read_library(liberty::library_file(runs.library / "lib" / corner.name));
     const std::vector<double> errors =
         reference_errors(runs.signoff / "models" / ("reference." + corner.name + ".csv"));
     const study::StudyResult study = study::read_study(runs.study);
@@ -235,10 +224,7 @@ void write_liberty_report(const Kit& kit, const Corner& corner, const LibertyRun
             for (int k = 0; k < 2; ++k) {
                 const std::string name = characterise::lane_name(kit, characterise::own_name(width),
                                                                   k == 0 ? Line::serpentine : Line::comb, length);
-                const auto found = std::find_if(library.cells.begin(), library.cells.end(),
-                                                [&](const liberty::Cell& cell) { return cell.name == name; });
-                if (found == library.cells.end()) throw Error(runs.library.string() + ": the library has no " + name);
-                delays[k] = chain_stage(*found).stage_delay;
+                delays[k] = chain_stage(liberty::cell_named(library, name)).stage_delay;
             }
             serpentine.emplace_back(width, delays[0]);
             comb.emplace_back(width, delays[1]);
@@ -256,6 +242,7 @@ void write_liberty_report(const Kit& kit, const Corner& corner, const LibertyRun
     fs::create_directories(images);
     const std::string image = "kit_tables_" + corner.name + ".png";
     fs::copy_file(plots / image, images / image, fs::copy_options::overwrite_existing);
+    fs::create_directories(reports_dir);
     write_text(reports_dir / ("liberty_" + kit.name + ".md"), out.str());
 }
 

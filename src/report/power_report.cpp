@@ -33,12 +33,6 @@ double lookup_1d(const liberty::Table& table, double slew, const std::string& wh
     return table.values[0][k] + share * (table.values[0][k + 1] - table.values[0][k]);
 }
 
-const liberty::Cell& cell_named(const liberty::Library& library, const std::string& name) {
-    for (const auto& cell : library.cells)
-        if (cell.name == name) return cell;
-    throw Error("library " + library.name + " has no cell " + name);
-}
-
 const liberty::Pin& pin_named(const liberty::Cell& cell, const std::string& name) {
     for (const auto& pin : cell.pins)
         if (pin.name == name) return pin;
@@ -50,15 +44,6 @@ std::string escaped(const std::string& text) {
     std::string out;
     for (char c : text) out += c == '|' ? std::string("\\|") : std::string(1, c);
     return out;
-}
-
-fs::path only_library(const fs::path& folder) {
-    std::vector<fs::path> found;
-    for (const auto& entry : fs::directory_iterator(folder))
-        if (entry.path().extension() == ".lib") found.push_back(entry.path());
-    if (found.size() != 1)
-        throw Error(folder.string() + ": " + std::to_string(found.size()) + " Liberty files, expected one");
-    return found.front();
 }
 
 toml::table parse_toml(const fs::path& file) {
@@ -115,7 +100,7 @@ IdleShare idle_share(const liberty::Cell& mux, double slew, double load, double 
 }
 
 void write_power_report(const Kit& kit, const Corner& corner, const PowerRuns& runs, const fs::path& reports_dir) {
-    const liberty::Library library = liberty::read_library(only_library(runs.library / "lib" / corner.name));
+    const liberty::Library library = liberty::read_library(liberty::library_file(runs.library / "lib" / corner.name));
     const fs::path energy_file = runs.signoff / "spec" / "energy" / corner.name / "runs" / "energy_check.toml";
     const toml::table energy = parse_toml(energy_file);
     const auto lane_power = bench_figures(runs.signoff / "spec" / "lane_power" / corner.name / "command.log");
@@ -161,7 +146,7 @@ void write_power_report(const Kit& kit, const Corner& corner, const PowerRuns& r
 
     // hidden power of mux2_4
     const std::string mux_name = kit.library.prefix + "mux2_4";
-    const liberty::Cell& mux = cell_named(library, mux_name);
+    const liberty::Cell& mux = liberty::cell_named(library, mux_name);
     const liberty::Pin& a0 = pin_named(mux, "A0");
     const liberty::Pin& x = pin_named(mux, "X");
     const auto hidden = std::find_if(a0.internal_powers.begin(), a0.internal_powers.end(),
@@ -188,7 +173,7 @@ void write_power_report(const Kit& kit, const Corner& corner, const PowerRuns& r
     out << "\n## Leakage per state\n\n| cell | state | leakage (nW) |\n|---|---|---:|\n";
     for (const std::string& name : {kit.library.prefix + "inv_2", mux_name, std::string("fw_invw10"),
                                     std::string("fw_invw10_serp2880")}) {
-        const liberty::Cell& cell = cell_named(library, name);
+        const liberty::Cell& cell = liberty::cell_named(library, name);
         double sum = 0;
         for (const auto& state : cell.leakage) {
             out << "| " << name << " | " << state.when << " | " << fixed(state.power * 1e9, 3) << " |\n";
@@ -208,8 +193,8 @@ void write_power_report(const Kit& kit, const Corner& corner, const PowerRuns& r
         << fixed(figure("lane_power_error_pct"), 2) << "% | 5% |\n";
 
     // idle bus
-    const double pin_load = std::max(pin_named(cell_named(library, "fw_invw10"), "A").rise_capacitance,
-                                     pin_named(cell_named(library, "fw_invw10"), "A").fall_capacitance);
+    const double pin_load = std::max(pin_named(liberty::cell_named(library, "fw_invw10"), "A").rise_capacitance,
+                                     pin_named(liberty::cell_named(library, "fw_invw10"), "A").fall_capacitance);
     constexpr double period = 10e-9;
     out << "\n## Idle buses\n\n"
         << "A mux lane on a bus spends energy while its output holds whenever the unselected input toggles. Over "
@@ -226,7 +211,7 @@ void write_power_report(const Kit& kit, const Corner& corner, const PowerRuns& r
                 characterise::lane_name(kit, mux_name, std::string(line) == "comb" ? characterise::Line::comb
                                                                                    : characterise::Line::serpentine,
                                         length);
-            const liberty::Cell& lane = cell_named(library, name);
+            const liberty::Cell& lane = liberty::cell_named(library, name);
             const IdleShare share = idle_share(lane, 0.2e-9, pin_load, corner.vdd);
             double leakage = 0;
             for (const auto& state : lane.leakage) leakage += state.power;
@@ -236,6 +221,7 @@ void write_power_report(const Kit& kit, const Corner& corner, const PowerRuns& r
                 << fixed(100 * share.hidden / (share.hidden + leakage), 2) << "% | " << fixed(share.active * 1e15, 1)
                 << " |\n";
         }
+    std::filesystem::create_directories(reports_dir);
     write_text(reports_dir / ("power_" + kit.name + ".md"), out.str());
 }
 

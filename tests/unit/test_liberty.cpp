@@ -945,6 +945,20 @@ TEST(LibertyReader, PowerWithoutItsPartsFails) {
     EXPECT_TRUE(mentions(message, "cell_leakage_power is given without leakage_power groups")) << message;
 }
 
+TEST(LibertyReader, OneLibraryFileOfAFolderAndCellsByName) {
+    const fs::path folder = scratch("library-file");
+    EXPECT_TRUE(mentions(error_of([&] { library_file(folder / "absent"); }), "no such folder"));
+    EXPECT_TRUE(mentions(error_of([&] { library_file(folder); }), "no Liberty file"));
+    write_text(folder / "one.lib", read_text(liberty_cases / "inverter_pf.lib"));
+    write_text(folder / "notes.txt", "not a library\n");
+    EXPECT_EQ(library_file(folder), folder / "one.lib");
+    const Library library = read_library(library_file(folder));
+    EXPECT_EQ(cell_named(library, library.cells.front().name).name, library.cells.front().name);
+    EXPECT_TRUE(mentions(error_of([&] { cell_named(library, "fw_absent"); }), "has no cell fw_absent"));
+    write_text(folder / "two.lib", read_text(liberty_cases / "inverter_pf.lib"));
+    EXPECT_TRUE(mentions(error_of([&] { library_file(folder); }), "2 Liberty files where one was expected"));
+}
+
 // Lookup
 
 namespace {
