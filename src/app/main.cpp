@@ -17,6 +17,7 @@
 #include "char/characterise.hpp"
 #include "char/energy_check.hpp"
 #include "char/lane_power.hpp"
+#include "char/outputs.hpp"
 #include "kit/kit.hpp"
 #include "liberty/reader.hpp"
 #include "liberty/writer.hpp"
@@ -167,12 +168,6 @@ struct CharRequest {
 
 int run_char(const Common& common, const Kit& kit, const CharRequest& request) {
     const Corner& corner = kit.library_corner(request.corner);
-    const fs::path wire_path = request.wire.empty() ? default_wire_file(common, kit) : request.wire;
-    const auto line = wire::read_wire_file(wire_path);
-    std::vector<std::string> cells = request.cells;
-    if (cells.empty())
-        for (const auto& cell : characterise::library_cells(kit, line)) cells.push_back(cell.name);
-
     characterise::Options options;
     options.decks = common.root / "decks";
     options.out_dir = request.out.empty() ? common.root / "build" / kit.name / request.name : request.out;
@@ -181,28 +176,57 @@ int run_char(const Common& common, const Kit& kit, const CharRequest& request) {
     options.grid_points = request.grid;
     options.refine = request.refine;
     if (request.max_rounds > 0) options.max_rounds = request.max_rounds;
-    const auto result = characterise::characterise(kit, corner, line, cells, options);
-    characterise::write_outputs(kit, corner, line, result, options);
+
+    // A run that does not finish leaves no earlier result where it would look like its own.
+    characterise::Result result;
+    try {
+        const fs::path wire_path = request.wire.empty() ? default_wire_file(common, kit) : request.wire;
+        const auto line = wire::read_wire_file(wire_path);
+        std::vector<std::string> cells = request.cells;
+        if (cells.empty())
+            for (const auto& cell : characterise::library_cells(kit, line)) cells.push_back(cell.name);
+        result = characterise::characterise(kit, corner, line, cells, options);
+        characterise::write_outputs(kit, corner, line, result, options);
+    } catch (const std::exception& failure) {
+        std::string note;
+        try {
+            const fs::path earlier = characterise::record_failure(kit, corner, options, failure.what());
+            if (!earlier.empty()) note = "the earlier result is kept in " + earlier.string();
+        } catch (const std::exception& unrecorded) {
+            note = "the failure could not be recorded: " + std::string(unrecorded.what());
+        }
+        if (dynamic_cast<const spice::Stopped*>(&failure)) {
+            if (!note.empty()) std::fprintf(stderr, "farwire char: %s\n", note.c_str());
+            throw;
+        }
+        throw Error(failure.what() + (note.empty() ? "" : "\n" + note));
+    }
 
     std::fprintf(stderr, "%s %s %s: %zu cells, %d decks (%d cached), %d transients, slews %.3g to %.3g ns "
                  "(slowest lane %.3g ns, %s), wrote %s\n",
-                 kit.name.c_str(), request.name.c_str(), corner.name.c_str(), result.cells.size(), result.runs,
+                 kit.name.c_str(), request.name.c_str(), corner.name.c_str(), result.library.cells.size(), result.runs,
                  result.cached, result.transients, result.ranges.slew_min * 1e9, result.ranges.slew_max * 1e9,
                  result.ranges.slowest_lane_slew * 1e9, result.ranges.slowest_lane.c_str(),
                  options.out_dir.string().c_str());
     std::fprintf(stderr, "  pin capacitances and index ranges: %d decks, %d transients\n", result.range_runs,
                  result.range_transients);
-    for (const auto& cell : result.cells) {
+    for (const auto& cell : result.cells)
         std::fprintf(stderr, "  %-28s %2zu x %2zu after %d round(s), %5d transients, worst centre %.0f%% of its bound\n",
                      cell.name.c_str(), cell.slews, cell.loads, cell.rounds, cell.transients, cell.worst_centre_pct);
-        if (!cell.left_out.empty())
-            std::fprintf(stderr, "  %-28s left out of the library: %s\n", cell.name.c_str(), cell.left_out.c_str());
-    }
     struct rusage children {};
     getrusage(RUSAGE_CHILDREN, &children);
     std::fprintf(stderr, "  ngspice processes %d; CPU of every child process of this command so far %.1f s\n", result.runs - result.cached,
                  children.ru_utime.tv_sec + children.ru_stime.tv_sec +
                      1e-6 * (children.ru_utime.tv_usec + children.ru_stime.tv_usec));
+
+    // every cell left out, last, where it is seen
+    const std::size_t left_out = result.cells.size() - result.library.cells.size();
+    if (left_out > 0) {
+        std::fprintf(stderr, "%zu of %zu cells left out of the library, listed in %s:\n", left_out, result.cells.size(),
+                     (options.out_dir / ("char_" + corner.name + ".toml")).string().c_str());
+        for (const auto& cell : result.cells)
+            if (!cell.left_out.empty()) std::fprintf(stderr, "  %s: %s\n", cell.name.c_str(), cell.left_out.c_str());
+    }
     return 0;
 }
 

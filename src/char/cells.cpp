@@ -74,6 +74,8 @@ CellSpec lane_of(const Kit& kit, const wire::PerLength& wire, const CellSpec& dr
     lane.dont_use = true;
     lane.drive_ohm = driver.drive_ohm;
     lane.driver = driver.name;
+    if (!driver.left_out.empty())
+        lane.left_out = "its driver " + driver.name + " is left out, and the lane is simulated from the same netlist";
     lane.line = line;
     lane.length_mm = length_mm;
     lane.line_ohm = wire.resistance_ohm_per_um * length_mm * 1000;
@@ -188,6 +190,7 @@ std::vector<CellSpec> library_cells(const Kit& kit, const wire::PerLength& wire)
                        kit_subckt(spice, library.spice, driver.name, &cell.ports);
         cell.area_um2 = lef_area(lef, library.lef, driver.name);
         cell.drive_ohm = driver.drive_ohm;
+        cell.left_out = driver.left_out;
         for (const auto& pin : cell.inputs)
             if (std::find(cell.ports.begin(), cell.ports.end(), pin) == cell.ports.end())
                 throw Error(library.spice + ": subckt " + driver.name + " has no port " + pin);

@@ -23,6 +23,7 @@ struct CellSpec {
     double area_um2 = 0;
     bool dont_use = false;
     double drive_ohm = 0;               // sizes transients only
+    std::string left_out;               // why the cell stays out of the library; empty when it goes in
 
     // lanes
     std::string driver;                 // the driving cell's name

@@ -4,7 +4,6 @@
 #include <chrono>
 #include <cmath>
 #include <cstdio>
-#include <fstream>
 #include <set>
 #include <sstream>
 #include <tuple>
@@ -14,9 +13,7 @@
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "liberty/header.hpp"
-#include "liberty/writer.hpp"
 #include "spice/render.hpp"
-#include "verilog/model.hpp"
 
 namespace farwire::characterise {
 
@@ -648,6 +645,12 @@ Result characterise(const Kit& kit, const Corner& corner, const wire::PerLength&
         const bool lane = work.spec.kind == Kind::lane;
         work.loads = geometric(lane ? ranges.lane_load_min : ranges.driver_load_min,
                                lane ? ranges.lane_load_max : ranges.driver_load_max, points);
+        if (!work.spec.left_out.empty()) {
+            work.done = true;
+            work.left_out = work.spec.left_out;
+            work.slews.clear();
+            work.loads.clear();
+        }
     }
     for (int round = 0;; ++round) {
         std::vector<PendingJob> pending;
@@ -745,41 +748,6 @@ Result characterise(const Kit& kit, const Corner& corner, const wire::PerLength&
     }
     result.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
     return result;
-}
-
-void write_outputs(const Kit& kit, const Corner& corner, const wire::PerLength& wire, const Result& result,
-                   const Options& options) {
-    const fs::path lib = options.out_dir / "lib" / corner.name;
-    const fs::path netlists = options.out_dir / "netlists" / corner.name;
-    fs::create_directories(lib);
-    fs::create_directories(netlists);
-    liberty::write_library(lib / (result.library.name + ".lib"), result.library);
-
-    const fs::path verilog = options.out_dir / "verilog";
-    fs::create_directories(verilog);
-    const auto all = library_cells(kit, wire);
-    for (const auto& cell : result.library.cells) {
-        const auto spec = pick_cells(all, {cell.name}).front();
-        write_text(netlists / (cell.name + ".sp"), "* " + cell.name + ", written by farwire char\n" + spec.netlist);
-        verilog::write_verilog_model(verilog / (cell.name + ".v"), cell);
-    }
-
-    std::ostringstream summary;
-    const auto& ranges = result.ranges;
-    summary << "kit = \"" << kit.name << "\"\ncorner = \"" << corner.name << "\"\nlibrary = \"" << result.library.name
-            << "\"\nseconds = " << number(result.seconds) << "\nruns = " << result.runs << "\ncached = " << result.cached
-            << "\ntransients = " << result.transients << "\nrange_runs = " << result.range_runs
-            << "\nrange_transients = " << result.range_transients
-            << "\nslew_min_s = " << number(ranges.slew_min) << "\nslew_max_s = " << number(ranges.slew_max)
-            << "\nslowest_lane_slew_s = " << number(ranges.slowest_lane_slew) << "\nslowest_lane = \""
-            << ranges.slowest_lane << "\"\nlane_load_max_F = " << number(ranges.lane_load_max)
-            << "\ndriver_load_max_F = " << number(ranges.driver_load_max) << "\n";
-    for (const auto& cell : result.cells)
-        summary << "\n[[cell]]\nname = \"" << cell.name << "\"\nslews = " << cell.slews << "\nloads = " << cell.loads
-                << "\nrounds = " << cell.rounds << "\ntransients = " << cell.transients
-                << "\nworst_centre_pct_of_bound = " << number(cell.worst_centre_pct) << "\nleft_out = \""
-                << cell.left_out << "\"\n";
-    write_text(options.out_dir / ("char_" + corner.name + ".toml"), summary.str());
 }
 
 Measured slowest(const std::vector<Measured>& states) {

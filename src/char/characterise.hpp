@@ -130,9 +130,4 @@ liberty::Header kit_header(const Kit& kit, const Corner& corner);
 Result characterise(const Kit& kit, const Corner& corner, const wire::PerLength& wire,
                     const std::vector<std::string>& names, const Options& options);
 
-// lib/CORNER/farwire_KIT_NAME.lib, netlists/CORNER/CELL.sp and verilog/CELL.v below out_dir,
-// and char.toml with the grid sizes and counts.
-void write_outputs(const Kit& kit, const Corner& corner, const wire::PerLength& wire, const Result& result,
-                   const Options& options);
-
 }  // namespace farwire::characterise

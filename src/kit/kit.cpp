@@ -247,6 +247,12 @@ Kit load_kit_file(const std::filesystem::path& file) {
             driver.output = text(*entry, "output", file);
             driver.function = text(*entry, "function", file);
             driver.drive_ohm = number(*entry, "drive_ohm", file);
+            if (entry->contains("left_out")) {
+                driver.left_out = text(*entry, "left_out", file);
+                if (driver.left_out.empty())
+                    throw Error(where(file, (*entry)["left_out"].node()->source()) + ": driver " + driver.name +
+                                " has an empty left_out, which must give the reason");
+            }
             if (driver.name.rfind(cells.prefix, 0) != 0)
                 throw Error(where(file, entry->source()) + ": driver " + driver.name + " does not start with " +
                             cells.prefix);

@@ -65,6 +65,7 @@ struct Driver {
     std::string output;
     std::string function;           // Liberty syntax
     double drive_ohm = 0;           // rough output resistance, sizes transients only
+    std::string left_out;           // why the driver and its lanes stay out of every library
 };
 
 // What the characteriser needs of the kit's standard-cell library.

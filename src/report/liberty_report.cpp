@@ -131,6 +131,8 @@ void write_liberty_report(const Kit& kit, const Corner& corner, const LibertyRun
         throw Error(at_line(char_file.string(), static_cast<int>(error.source().begin.line)) + ": " +
                     std::string(error.description()));
     }
+    if (summary["status"].value_or(std::string("finished")) != "finished")
+        throw Error(char_file.string() + ": the run did not finish: " + summary["error"].value_or(std::string("no error given")));
     const auto number_of = [&](const toml::table& table, const std::string& key) {
         const auto value = table[key].value<double>();
         if (!value) throw Error(char_file.string() + ": no number " + key);
@@ -188,13 +190,23 @@ void write_liberty_report(const Kit& kit, const Corner& corner, const LibertyRun
         << "| cell | grid | rounds | transients | worst centre, share of its bound |\n|---|---:|---:|---:|---:|\n";
     const toml::array* cells = summary["cell"].as_array();
     if (!cells || cells->empty()) throw Error(char_file.string() + ": no [[cell]]");
+    std::string left_out;
     for (const auto& node : *cells) {
         const toml::table* cell = node.as_table();
         if (!cell) throw Error(char_file.string() + ": a cell is not a table");
-        out << "| " << (*cell)["name"].value_or(std::string("?")) << " | " << number_of(*cell, "slews") << " x "
-            << number_of(*cell, "loads") << " | " << number_of(*cell, "rounds") << " | " << number_of(*cell, "transients")
-            << " | " << fixed(number_of(*cell, "worst_centre_pct_of_bound"), 0) << "% |\n";
+        const std::string name = (*cell)["name"].value_or(std::string("?"));
+        const auto reason = (*cell)["left_out"].value<std::string>();
+        if (!reason) throw Error(char_file.string() + ": cell " + name + " has no left_out");
+        if (!reason->empty()) {
+            left_out += "- " + name + ": " + *reason + ".\n";
+            continue;
+        }
+        out << "| " << name << " | " << number_of(*cell, "slews") << " x " << number_of(*cell, "loads") << " | "
+            << number_of(*cell, "rounds") << " | " << number_of(*cell, "transients") << " | "
+            << fixed(number_of(*cell, "worst_centre_pct_of_bound"), 0) << "% |\n";
     }
+    if (!left_out.empty())
+        out << "\nThese cells of the run were left out of the library, each for the reason given:\n\n" << left_out;
     out << "\nThe run simulated " << number_of(summary, "transients") << " transients in "
         << number_of(summary, "runs") - number_of(summary, "cached") << " ngspice decks ("
         << number_of(summary, "cached") << " more came from the cache) and took "
