@@ -269,3 +269,33 @@ What the build of the power tables found.
      - minor
      - Each arc's ``internal_power`` carries the ``when`` of its side states and holds the largest energy over them, which the v i bench takes the same way.
      - ``CharRanges.SlowestSideStatePerEntry``; spec rows of the v i bench
+
+Repairs to the characteriser
+----------------------------
+
+A review of the landed sky130A library, tried as a new user would, found the faults below. Each row's test fails on the landed code and passes on the repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - ``farwire char --cells sky130_fd_sc_hd__inv_2 --max-rounds 1`` printed that inv_2 was left out, exited 0 and wrote a Liberty file with no cell in it.
+     - serious
+     - A run that would write no cell fails with the reason of every cell, and writes nothing. A run that leaves some cells out writes the others, lists each left-out cell with its reason and measured miss on stderr, and records it in ``char_CORNER.toml``.
+     - ``Char.RerunsIntoOneFolder``, ``Char.LeftOutCellIsNotWritten``
+   * - Rerun into the same ``--out`` folder, a run that left a cell out kept the earlier run's netlist and Verilog of that cell beside the new library.
+     - minor
+     - The corner's result is written into a staging folder and swapped in whole, and netlists and models of cells that no finished result of the folder holds are removed.
+     - ``Char.RerunsIntoOneFolder``, ``CharOutputs.WrittenCellsOfFinishedResultsOnly``
+   * - A run that failed (a failed ngspice run, an unparsed result) left the earlier Liberty, netlists, Verilog and summary as they were, so the folder looked like a finished result of the current inputs.
+     - serious
+     - The earlier result is moved whole into ``earlier/CORNER/``, and ``char_CORNER.toml`` says ``status = "failed"`` with the error. Nothing of it is lost, and signoff finds no library where a stale one stood. A finished run replaces both.
+     - ``Char.RerunsIntoOneFolder`` (no cell written, then a planted failing ngspice), ``CharOutputs.GarbledSummaryFails``
+   * - sky130_fd_sc_hd__buf_16 reads 29.2% below the kit's tables (median of 360 delays and slews at tt_025C_1v80, signoff's reference item on the cell alone, farwire at 8998737), against 25% for plain netlists. The kit layout runs its output and internal node in li1 to a pin at the cell's edge, which the plain netlist lacks.
+     - serious
+     - buf_16 carries a ``left_out`` reason with that figure in the kit file, so it and its six lanes, whose driver is the same plain netlist, stay out of every library and stand on ``signoff/pending``. It still sets the index ranges, as a receiver the kit offers. It returns with the kit drivers characterised on their extracted layout.
+     - ``CharOutputs.LeftOutDriverTakesItsLanes``, ``CharOutputs.EmptyLeftOutReasonFails``; pending ``farwire:cell:sky130_fd_sc_hd__buf_16``
