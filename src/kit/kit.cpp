@@ -1,6 +1,8 @@
 #include "kit/kit.hpp"
 
+#include <algorithm>
 #include <cmath>
+#include <cstdint>
 #include <cstdio>
 #include <cstdlib>
 #include <sstream>
@@ -27,10 +29,70 @@ const toml::node& need(const toml::table& table, const std::string& key,
     return *node;
 }
 
-double number(const toml::table& table, const std::string& key, const std::filesystem::path& file) {
+std::string shown(double value) {
+    std::ostringstream out;
+    out << value;
+    return out.str();
+}
+
+// What a number of the kit must satisfy beyond being finite
+struct Rule {
+    bool (*holds)(double);
+    const char* words;
+};
+
+const Rule any_value{[](double) { return true; }, ""};
+const Rule above_zero{[](double value) { return value > 0; }, "must be greater than zero"};
+const Rule whole_above_zero{[](double value) { return value >= 1 && value == std::floor(value); },
+                            "must be a whole number of at least 1"};
+const Rule permittivity{[](double value) { return value >= 1; }, "must be at least 1"};
+const Rule temperature{[](double value) { return value > -273.15 && value <= 200; },
+                       "must be above -273.15 C and at most 200 C"};
+
+void check(double value, const Rule& rule, const std::string& name, const toml::node& node,
+           const std::filesystem::path& file) {
+    const std::string at = where(file, node.source());
+    if (!std::isfinite(value)) throw Error(at + ": " + name + " must be finite, not " + shown(value));
+    if (!rule.holds(value)) throw Error(at + ": " + name + " " + rule.words + ", not " + shown(value));
+}
+
+double number(const toml::table& table, const std::string& key, const std::filesystem::path& file,
+              const Rule& rule = any_value) {
     const toml::node& node = need(table, key, file);
-    if (auto value = node.value<double>()) return *value;
-    throw Error(where(file, node.source()) + ": '" + key + "' must be a number");
+    auto value = node.value<double>();
+    if (!value) throw Error(where(file, node.source()) + ": '" + key + "' must be a number");
+    check(*value, rule, "'" + key + "'", node, file);
+    return *value;
+}
+
+std::vector<double> numbers(const toml::table& table, const std::string& key, const std::filesystem::path& file,
+                            const Rule& rule, std::size_t least = 1) {
+    const toml::node& node = need(table, key, file);
+    const toml::array* array = node.as_array();
+    if (!array) throw Error(where(file, node.source()) + ": '" + key + "' must be a list");
+    if (array->size() < least) {
+        throw Error(where(file, node.source()) + ": '" + key + "' must hold at least " + std::to_string(least) +
+                    (least == 1 ? " value" : " values") + ", not " + std::to_string(array->size()));
+    }
+    std::vector<double> out;
+    for (const auto& item : *array) {
+        auto value = item.value<double>();
+        if (!value) throw Error(where(file, item.source()) + ": an entry of '" + key + "' must be a number");
+        check(*value, rule, "an entry of '" + key + "'", item, file);
+        out.push_back(*value);
+    }
+    return out;
+}
+
+int count(const toml::table& table, const std::string& key, const std::filesystem::path& file, int low, int high) {
+    const toml::node& node = need(table, key, file);
+    auto value = node.value_exact<std::int64_t>();
+    if (!value) throw Error(where(file, node.source()) + ": '" + key + "' must be an integer");
+    if (*value < low || *value > high) {
+        throw Error(where(file, node.source()) + ": '" + key + "' must be from " + std::to_string(low) + " to " +
+                    std::to_string(high) + ", not " + std::to_string(*value));
+    }
+    return static_cast<int>(*value);
 }
 
 std::string text(const toml::table& table, const std::string& key, const std::filesystem::path& file) {
@@ -60,6 +122,13 @@ std::vector<T> list(const toml::table& table, const std::string& key, const std:
     return out;
 }
 
+void need_supply(const Kit& kit, const toml::table& table, const std::string& key, const std::filesystem::path& file) {
+    const std::string net = *table[key].value<std::string>();
+    if (std::find(kit.supplies.begin(), kit.supplies.end(), net) != kit.supplies.end()) return;
+    throw Error(where(file, table[key].node()->source()) + ": '" + key + "' net " + net +
+                " is not one of the supply names");
+}
+
 std::vector<Corner> corners_of(const Kit& kit, const toml::table& table, const std::filesystem::path& file,
                                const std::string& what) {
     const toml::array* corners = table.get_as<toml::array>("corner");
@@ -71,8 +140,8 @@ std::vector<Corner> corners_of(const Kit& kit, const toml::table& table, const s
         Corner corner;
         corner.name = text(*entry, "name", file);
         corner.process = text(*entry, "process", file);
-        corner.vdd = number(*entry, "vdd", file);
-        corner.temp = number(*entry, "temp", file);
+        corner.vdd = number(*entry, "vdd", file, above_zero);
+        corner.temp = number(*entry, "temp", file, temperature);
         kit.models(corner.process);
         out.push_back(corner);
     }
@@ -157,16 +226,25 @@ Kit load_kit_file(const std::filesystem::path& file) {
     // supplies
     const auto& supplies = subtable(document, "supplies", file);
     kit.supplies = list<std::string>(supplies, "names", file);
+    if (kit.supplies.empty()) {
+        throw Error(where(file, supplies["names"].node()->source()) + ": 'names' must hold at least one net");
+    }
     kit.power = text(supplies, "power", file);
     kit.ground = text(supplies, "ground", file);
+    need_supply(kit, supplies, "power", file);
+    need_supply(kit, supplies, "ground", file);
+    if (kit.power == kit.ground) {
+        throw Error(where(file, supplies["ground"].node()->source()) + ": 'ground' must differ from 'power' (" +
+                    kit.power + ")");
+    }
 
     // own inverter
     const auto& inverter = subtable(document, "inverter", file);
     kit.inverter.nmos = text(inverter, "nmos", file);
     kit.inverter.pmos = text(inverter, "pmos", file);
-    kit.inverter.length_um = number(inverter, "length_um", file);
-    kit.inverter.nmos_finger_um = number(inverter, "nmos_finger_um", file);
-    kit.inverter.pmos_finger_um = number(inverter, "pmos_finger_um", file);
+    kit.inverter.length_um = number(inverter, "length_um", file, above_zero);
+    kit.inverter.nmos_finger_um = number(inverter, "nmos_finger_um", file, above_zero);
+    kit.inverter.pmos_finger_um = number(inverter, "pmos_finger_um", file, above_zero);
     if (inverter.contains("prefix")) kit.inverter.prefix = text(inverter, "prefix", file);
     if (inverter.contains("unit")) kit.inverter.unit = text(inverter, "unit", file);
 
@@ -174,24 +252,26 @@ Kit load_kit_file(const std::filesystem::path& file) {
     const auto& wire = subtable(document, "wire", file);
     kit.wire.layer = text(wire, "layer", file);
     kit.wire.magic_layer = text(wire, "magic_layer", file);
-    kit.wire.width_um = number(wire, "width_um", file);
-    kit.wire.sheet_ohm = number(wire, "sheet_ohm", file);
+    kit.wire.width_um = number(wire, "width_um", file, above_zero);
+    kit.wire.sheet_ohm = number(wire, "sheet_ohm", file, above_zero);
     kit.wire.tc1 = number(wire, "tc1", file);
     kit.wire.tc2 = number(wire, "tc2", file);
-    kit.wire.tref_c = number(wire, "tref_c", file);
-    kit.wire.thickness_um = number(wire, "thickness_um", file);
-    kit.wire.height_um = number(wire, "height_um", file);
-    kit.wire.eps_r = number(wire, "eps_r", file);
+    kit.wire.tref_c = number(wire, "tref_c", file, temperature);
+    kit.wire.thickness_um = number(wire, "thickness_um", file, above_zero);
+    kit.wire.height_um = number(wire, "height_um", file, above_zero);
+    kit.wire.eps_r = number(wire, "eps_r", file, permittivity);
     kit.wire.magicrc = expand_variables(text(wire, "magicrc", file), file.string());
     kit.wire.magic_tech = expand_variables(text(wire, "magic_tech", file), file.string());
 
     // study plan and corners
     const auto& study = subtable(document, "study", file);
-    kit.study.fit_widths_um = list<double>(study, "fit_widths_um", file);
-    kit.study.unseen_widths_um = list<double>(study, "unseen_widths_um", file);
-    kit.study.fit_lengths_mm = list<double>(study, "fit_lengths_mm", file);
-    kit.study.heldout_lengths_mm = list<double>(study, "heldout_lengths_mm", file);
-    kit.study.sweep_lengths_mm = list<double>(study, "sweep_lengths_mm", file);
+    // Study widths are whole numbers because each ring inverter is built from that many fingers,
+    // and the fit needs three widths and three lengths.
+    kit.study.fit_widths_um = numbers(study, "fit_widths_um", file, whole_above_zero, 3);
+    kit.study.unseen_widths_um = numbers(study, "unseen_widths_um", file, whole_above_zero);
+    kit.study.fit_lengths_mm = numbers(study, "fit_lengths_mm", file, above_zero, 3);
+    kit.study.heldout_lengths_mm = numbers(study, "heldout_lengths_mm", file, above_zero);
+    kit.study.sweep_lengths_mm = numbers(study, "sweep_lengths_mm", file, above_zero);
     for (double length : kit.study.sweep_lengths_mm) {
         bool held_out = false;
         for (double heldout : kit.study.heldout_lengths_mm) held_out = held_out || std::fabs(length - heldout) < 1e-9;
@@ -202,19 +282,31 @@ Kit load_kit_file(const std::filesystem::path& file) {
             throw Error(message.str());
         }
     }
-    double from = number(study, "sweep_from_um", file);
-    double to = number(study, "sweep_to_um", file);
-    double step = number(study, "sweep_step_um", file);
-    if (step <= 0 || to < from) throw Error(where(file, study.source()) + ": bad sweep range");
-    for (int k = 0; from + k * step <= to + 1e-9; ++k) kit.study.sweep_widths_um.push_back(from + k * step);
-    kit.study.stages = static_cast<int>(number(study, "stages", file));
-    if (kit.study.stages < 3 || kit.study.stages % 2 == 0) {
-        throw Error(where(file, study.source()) + ": a ring needs an odd number of stages, at least 3");
+    double from = number(study, "sweep_from_um", file, whole_above_zero);
+    double to = number(study, "sweep_to_um", file, whole_above_zero);
+    double step = number(study, "sweep_step_um", file, whole_above_zero);
+    if (to <= from) {
+        throw Error(where(file, study["sweep_to_um"].node()->source()) + ": 'sweep_to_um' must be greater than " +
+                    "'sweep_from_um' (" + shown(from) + "), not " + shown(to));
+    }
+    // The sweep minimum fits three terms, so it needs three widths. The upper limit catches a slip
+    // in sweep_to_um before it turns into a run of thousands of rings.
+    const double sweep_count = std::floor((to - from) / step) + 1;
+    if (sweep_count < 3 || sweep_count > 1000) {
+        throw Error(where(file, study["sweep_step_um"].node()->source()) + ": 'sweep_from_um', 'sweep_to_um' and " +
+                    "'sweep_step_um' give " + shown(sweep_count) + " widths (" + shown(from) + " to " + shown(to) +
+                    " um in steps of " + shown(step) + " um), and the sweep must hold from 3 to 1000");
+    }
+    for (int k = 0; k < static_cast<int>(sweep_count); ++k) kit.study.sweep_widths_um.push_back(from + k * step);
+    kit.study.stages = count(study, "stages", file, 3, 99);
+    if (kit.study.stages % 2 == 0) {
+        throw Error(where(file, study["stages"].node()->source()) +
+                    ": 'stages' must be odd for the ring to oscillate, not " + std::to_string(kit.study.stages));
     }
     const auto& estimate = subtable(study, "estimate", file);
-    kit.estimate.driver_ohm_um = number(estimate, "driver_ohm_um", file);
-    kit.estimate.gate_farad_per_um = number(estimate, "gate_farad_per_um", file);
-    kit.estimate.intrinsic_s = number(estimate, "intrinsic_s", file);
+    kit.estimate.driver_ohm_um = number(estimate, "driver_ohm_um", file, above_zero);
+    kit.estimate.gate_farad_per_um = number(estimate, "gate_farad_per_um", file, above_zero);
+    kit.estimate.intrinsic_s = number(estimate, "intrinsic_s", file, above_zero);
 
     kit.study_corners = corners_of(kit, study, file, "[[study.corner]]");
 
@@ -225,13 +317,29 @@ Kit load_kit_file(const std::filesystem::path& file) {
         cells.lef = expand_variables(text(*library, "lef", file), file.string());
         cells.liberty = expand_variables(text(*library, "liberty", file), file.string());
         cells.prefix = text(*library, "prefix", file);
-        cells.own_widths_um = list<double>(*library, "own_widths_um", file);
-        cells.lane_lengths_mm = list<double>(*library, "lane_lengths_mm", file);
-        cells.fastest_slew_s = number(*library, "fastest_slew_ns", file) * 1e-9;
-        cells.grid_points = static_cast<int>(number(*library, "grid_points", file));
-        if (cells.grid_points < 2) throw Error(where(file, library->source()) + ": grid_points must be 2 or more");
-        if (library->contains("nwell")) cells.nwell = text(*library, "nwell", file);
-        if (library->contains("pwell")) cells.pwell = text(*library, "pwell", file);
+        cells.own_widths_um = numbers(*library, "own_widths_um", file, above_zero);
+        const toml::array& own_entries = *library->get_as<toml::array>("own_widths_um");
+        for (std::size_t index = 0; index < own_entries.size(); ++index) {
+            const double width = cells.own_widths_um[index];
+            const double fingers = std::round(width / kit.inverter.nmos_finger_um);
+            if (fingers < 1 || std::fabs(fingers * kit.inverter.nmos_finger_um - width) > 1e-9) {
+                throw Error(where(file, own_entries[index].source()) + ": an entry of 'own_widths_um' must be " +
+                            "a whole number of " + shown(kit.inverter.nmos_finger_um) + " um fingers, not " +
+                            shown(width));
+            }
+        }
+        cells.lane_lengths_mm = numbers(*library, "lane_lengths_mm", file, above_zero);
+        cells.fastest_slew_s = number(*library, "fastest_slew_ns", file, above_zero) * 1e-9;
+        // Refinement grows an index to 24 points at most, so a larger first grid can only be a slip.
+        cells.grid_points = count(*library, "grid_points", file, 2, 24);
+        if (library->contains("nwell")) {
+            cells.nwell = text(*library, "nwell", file);
+            need_supply(kit, *library, "nwell", file);
+        }
+        if (library->contains("pwell")) {
+            cells.pwell = text(*library, "pwell", file);
+            need_supply(kit, *library, "pwell", file);
+        }
         if (cells.liberty.find("{corner}") == std::string::npos)
             throw Error(where(file, library->source()) + ": liberty must hold {corner}");
         cells.corners = corners_of(kit, *library, file, "[[library.corner]]");
@@ -246,13 +354,12 @@ Kit load_kit_file(const std::filesystem::path& file) {
             driver.inputs = list<std::string>(*entry, "inputs", file);
             driver.output = text(*entry, "output", file);
             driver.function = text(*entry, "function", file);
-            driver.drive_ohm = number(*entry, "drive_ohm", file);
+            driver.drive_ohm = number(*entry, "drive_ohm", file, above_zero);
             if (driver.name.rfind(cells.prefix, 0) != 0)
                 throw Error(where(file, entry->source()) + ": driver " + driver.name + " does not start with " +
                             cells.prefix);
-            if (driver.inputs.empty() || !(driver.drive_ohm > 0))
-                throw Error(where(file, entry->source()) + ": driver " + driver.name +
-                            " needs inputs and a positive drive_ohm");
+            if (driver.inputs.empty())
+                throw Error(where(file, entry->source()) + ": driver " + driver.name + " needs inputs");
             cells.drivers.push_back(driver);
         }
     }
