@@ -269,3 +269,19 @@ What the build of the power tables found.
      - minor
      - Each arc's ``internal_power`` carries the ``when`` of its side states and holds the largest energy over them, which the v i bench takes the same way.
      - ``CharRanges.SlowestSideStatePerEntry``; spec rows of the v i bench
+
+Repairs to the characteriser
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The kit loader took any number where it read one. A negative lane length failed only as "ladder name 'fw_inv_2_serp-960_line' is not a SPICE name", and a negative device length only as ngspice errors inside five decks.
+     - minor
+     - Every number of a kit file is checked where it is read, and a bad one is an error that names the file, the line and the key. Lengths, widths, supplies, sheet resistance, the estimates, drive_ohm and fastest_slew_ns must be greater than zero, temperatures above -273.15 C and at most 200 C, and eps_r at least 1. Every number must be finite, so tc1 and tc2 may be negative but not nan. Study widths and the sweep are whole numbers because each ring inverter is built from that many fingers, and the sweep holds 3 to 1000 widths. Own widths are whole numbers of fingers, stages is an odd integer from 3 to 99 and grid_points an integer from 2 to 24. The fit lists hold three values or more and the other lists at least one. The supply names must hold the power, ground and well nets, and a string where a number belongs fails too.
+     - ``KitLimits.LengthsAndWidthsAboveZero``, ``KitLimits.NegativeDeviceLengthFailsInTheKit``, ``KitLimits.NegativeLaneLengthFailsInTheKit``, ``KitLimits.StudyWidthsAreWholeNumbers``, ``KitLimits.OwnWidthsAreWholeFingers``, ``KitLimits.SweepHoldsThreeToAThousandWidths``, ``KitLimits.SuppliesAboveZero``, ``KitLimits.DeviceFiguresAboveZero``, ``KitLimits.TemperaturesAboveAbsoluteZeroAndAtMost200C``, ``KitLimits.PermittivityAtLeastOne``, ``KitLimits.TemperatureCoefficientsFiniteAndOfEitherSign``, ``KitLimits.StagesOddFrom3To99``, ``KitLimits.GridPointsFrom2To24``, ``KitLimits.ListSizes``, ``KitLimits.SupplyNamesHoldPowerGroundAndWells``, ``KitLimits.WrongTypeNamesFileLineAndKey``, ``KitLimits.MissingNumberNamesItsTable``
