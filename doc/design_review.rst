@@ -299,3 +299,7 @@ A review of the landed sky130A library, tried as a new user would, found the fau
      - serious
      - buf_16 carries a ``left_out`` reason with that figure in the kit file, so it and its six lanes, whose driver is the same plain netlist, stay out of every library and stand on ``signoff/pending``. It still sets the index ranges, as a receiver the kit offers. It returns with the kit drivers characterised on their extracted layout.
      - ``CharOutputs.LeftOutDriverTakesItsLanes``, ``CharOutputs.EmptyLeftOutReasonFails``; pending ``farwire:cell:sky130_fd_sc_hd__buf_16``
+   * - The kit loader took any number where it read one. A negative lane length failed only as "ladder name 'fw_inv_2_serp-960_line' is not a SPICE name", and a negative device length only as ngspice errors inside five decks.
+     - minor
+     - Every number of a kit file is checked where it is read, and a bad one is an error that names the file, the line and the key. Lengths, widths, supplies, sheet resistance, the estimates, drive_ohm and fastest_slew_ns must be greater than zero, temperatures above -273.15 C and at most 200 C, and eps_r at least 1. Every number must be finite, so tc1 and tc2 may be negative but not nan. Study widths and the sweep are whole numbers because each ring inverter is built from that many fingers, and the sweep holds 3 to 1000 widths. Own widths are whole numbers of fingers, stages is an odd integer from 3 to 99 and grid_points an integer from 2 to 24. The fit lists hold three values or more and the other lists at least one. The supply names must hold the power, ground and well nets, and a string where a number belongs fails too.
+     - ``KitLimits.LengthsAndWidthsAboveZero``, ``KitLimits.NegativeDeviceLengthFailsInTheKit``, ``KitLimits.NegativeLaneLengthFailsInTheKit``, ``KitLimits.StudyWidthsAreWholeNumbers``, ``KitLimits.OwnWidthsAreWholeFingers``, ``KitLimits.SweepHoldsThreeToAThousandWidths``, ``KitLimits.SuppliesAboveZero``, ``KitLimits.DeviceFiguresAboveZero``, ``KitLimits.TemperaturesAboveAbsoluteZeroAndAtMost200C``, ``KitLimits.PermittivityAtLeastOne``, ``KitLimits.TemperatureCoefficientsFiniteAndOfEitherSign``, ``KitLimits.StagesOddFrom3To99``, ``KitLimits.GridPointsFrom2To24``, ``KitLimits.ListSizes``, ``KitLimits.SupplyNamesHoldPowerGroundAndWells``, ``KitLimits.WrongTypeNamesFileLineAndKey``, ``KitLimits.MissingNumberNamesItsTable``
