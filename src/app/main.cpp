@@ -367,6 +367,10 @@ int main(int argc, char** argv) {
         }
         if (verb == "char") {
             if (corner.empty()) throw Error("char needs --corner (one of the kit's Liberty corners)");
+            if (parsed.count("grid") && (grid < 2 || grid > 24))
+                throw Error("--grid " + std::to_string(grid) + ": an index needs 2 to 24 points");
+            if (parsed.count("max-rounds") && max_rounds < 1)
+                throw Error("--max-rounds " + std::to_string(max_rounds) + ": at least one round is needed");
             CharRequest request;
             request.corner = corner;
             request.wire = wire_path;
