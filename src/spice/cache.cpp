@@ -311,6 +311,9 @@ std::string cache_key(const std::string& deck, const fs::path& deck_dir, const s
     return sha256_hex(material);
 }
 
+CorruptEntry::CorruptEntry(fs::path path, const std::string& reason)
+    : Error(path.string() + ": " + reason), path_(std::move(path)) {}
+
 Cache::Cache(fs::path dir) : dir_(std::move(dir)) {}
 
 std::optional<Measures> Cache::load(const std::string& key) const {
@@ -330,21 +333,21 @@ std::optional<Measures> Cache::load(const std::string& key) const {
         exact.numbers = boost::json::number_precision::precise;
         document = boost::json::parse(read_text(path), {}, exact);
     } catch (const boost::system::system_error& failure) {
-        throw Error(path.string() + ": bad JSON: " + failure.what());
+        throw CorruptEntry(path, "bad JSON: " + failure.code().message());
     }
     if (!document.is_object()) {
-        throw Error(path.string() + ": expected a JSON object of measurement values");
+        throw CorruptEntry(path, "not a JSON object of measurement values");
     }
 
     Measures values;
     for (const auto& item : document.as_object()) {
         const std::string name(item.key());
         if (!item.value().is_number()) {
-            throw Error(path.string() + ": " + name + " is not a number");
+            throw CorruptEntry(path, name + " is not a number");
         }
         const double value = item.value().to_number<double>();
         if (!std::isfinite(value)) {
-            throw Error(path.string() + ": " + name + " is not finite");
+            throw CorruptEntry(path, name + " is not finite");
         }
         values.emplace(name, value);
     }

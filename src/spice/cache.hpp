@@ -6,6 +6,7 @@
 #include <string>
 #include <vector>
 
+#include "common/error.hpp"
 #include "spice/measure.hpp"
 
 namespace farwire::spice {
@@ -32,10 +33,20 @@ std::vector<std::filesystem::path> osdi_inputs(const std::filesystem::path& spic
 std::string cache_key(const std::string& deck, const std::filesystem::path& deck_dir,
                       const std::vector<std::filesystem::path>& extra);
 
+// A cache entry that is not a JSON object of finite numbers
+class CorruptEntry : public Error {
+public:
+    CorruptEntry(std::filesystem::path path, const std::string& reason);
+    const std::filesystem::path& path() const { return path_; }
+
+private:
+    std::filesystem::path path_;
+};
+
 class Cache {
 public:
     explicit Cache(std::filesystem::path dir);
-    std::optional<Measures> load(const std::string& key) const;
+    std::optional<Measures> load(const std::string& key) const;      // throws CorruptEntry
     void store(const std::string& key, const Measures& values) const;  // measurement lines only
 private:
     std::filesystem::path dir_;

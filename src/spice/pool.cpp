@@ -10,7 +10,9 @@
 
 #include <algorithm>
 #include <atomic>
+#include <cerrno>
 #include <cstdio>
+#include <cstring>
 #include <fstream>
 #include <mutex>
 #include <set>
@@ -44,6 +46,8 @@ struct Failure {
     std::size_t index = 0;
     fs::path folder;
     std::string reason;
+    bool started = false;    // ngspice had been spawned
+    bool hint = false;       // the .spiceinit hint applies
     std::string log_line;
 };
 
@@ -69,6 +73,20 @@ public:
         }
     }
 
+    // Several workers can meet the same bad cache entry, and it is reported by the first.
+    void warn_once(const std::string& topic, const std::string& text) {
+        std::lock_guard<std::mutex> lock(mutex_);
+        if (!warned_.insert(topic).second) {
+            return;
+        }
+        if (enabled_) {
+            std::fputc('\n', stderr);
+        }
+        std::fprintf(stderr, "farwire: warning: %s\n", text.c_str());
+        std::fflush(stderr);
+        draw_locked();
+    }
+
 private:
     void draw() {
         std::lock_guard<std::mutex> lock(mutex_);
@@ -89,15 +107,63 @@ private:
     std::size_t cached_ = 0;
     std::size_t failed_ = 0;
     bool enabled_;
+    std::set<std::string> warned_;
 };
 
-void write_text(const fs::path& path, const std::string& text) {
-    std::ofstream out(path, std::ios::binary | std::ios::trunc);
-    out << text;
-    out.close();
-    if (!out) {
-        throw Error(path.string() + ": cannot write");
+void write_file(const fs::path& path, const std::string& text) {
+    std::FILE* out = std::fopen(path.c_str(), "wb");
+    if (out == nullptr) {
+        throw Error(path.string() + ": cannot write: " + std::strerror(errno));
     }
+    const bool written = std::fwrite(text.data(), 1, text.size(), out) == text.size();
+    const int write_errno = errno;
+    if (std::fclose(out) != 0 || !written) {
+        throw Error(path.string() + ": cannot write: " + std::strerror(written ? errno : write_errno));
+    }
+}
+
+void make_folder(const fs::path& folder, const std::string& what) {
+    std::error_code error;
+    fs::create_directories(folder, error);
+    if (!error && !fs::is_directory(folder, error)) {
+        error = std::make_error_code(std::errc::not_a_directory);
+    }
+    if (error) {
+        throw Error(folder.string() + ": cannot create " + what + ": " + error.message());
+    }
+}
+
+// A kit whose device models are OSDI files loads them from .spiceinit. The job shows this
+// by writing or copying one, or by copying a file with osdi lines under another name.
+bool wants_spiceinit(const Job& job) {
+    if (job.files.count(".spiceinit") > 0) {
+        return true;
+    }
+    for (const auto& source : job.copies) {
+        if (source.filename() == ".spiceinit") {
+            return true;
+        }
+        std::ifstream in(source);
+        std::string line;
+        while (std::getline(in, line)) {
+            std::istringstream words(line);
+            std::string command;
+            if (words >> command && command == "osdi") {
+                return true;
+            }
+        }
+    }
+    return false;
+}
+
+// A failure's text with the job's own folder taken out, so set-up failures that are the
+// same for every job compare equal.
+std::string without_folder(std::string text, const fs::path& folder) {
+    const std::string name = folder.string();
+    for (std::size_t at = text.find(name); at != std::string::npos; at = text.find(name, at + 1)) {
+        text.replace(at, name.size(), "\x01");
+    }
+    return text;
 }
 
 // First line of an ngspice log that reports a problem.
@@ -172,21 +238,19 @@ std::string job_key(const Job& job, const fs::path& folder, const std::vector<fs
     return sha256_hex(material);
 }
 
-Result run_one(const Job& job, const fs::path& folder, const fs::path& ngspice, const Cache& cache) {
+Result run_one(const Job& job, const fs::path& folder, const fs::path& ngspice, const Cache& cache,
+               Progress& progress, bool& started) {
     // run folder
     std::error_code error;
-    fs::create_directories(folder, error);
-    if (error) {
-        throw Error(folder.string() + ": cannot create run folder: " + error.message());
-    }
+    make_folder(folder, "run folder");
     const fs::path deck = folder / "deck.sp";
     const fs::path log = folder / "ngspice.log";
     fs::remove(log, error);
-    write_text(deck, job.deck);
+    write_file(deck, job.deck);
 
     std::vector<fs::path> extra;
     for (const auto& [name, text] : job.files) {
-        write_text(folder / name, text);
+        write_file(folder / name, text);
         extra.push_back(folder / name);
     }
     for (const auto& source : job.copies) {
@@ -200,7 +264,15 @@ Result run_one(const Job& job, const fs::path& folder, const fs::path& ngspice, 
 
     // cache lookup
     const std::string key = job_key(job, folder, extra, ngspice);
-    if (auto values = cache.load(key)) {
+    std::optional<Measures> stored;
+    try {
+        stored = cache.load(key);
+    } catch (const CorruptEntry& corrupt) {
+        // A garbled entry counts as a miss. The store below replaces it by a rename, so
+        // workers that share the key never read a half-written file.
+        progress.warn_once(corrupt.path().string(), std::string(corrupt.what()) + ", simulating the deck again");
+    }
+    if (const auto& values = stored) {
         Measures wanted;
         for (const auto& name : job.expected) {
             const auto found = values->find(name);
@@ -225,6 +297,7 @@ Result run_one(const Job& job, const fs::path& folder, const fs::path& ngspice, 
     ChildSlot slot;
     bp::child child(ngspice, "-b", "deck.sp", bp::start_dir = folder, bp::std_in < bp::null,
                     (bp::std_out & bp::std_err) > log, environment);
+    started = true;
     slot.hold(child.id());
     slot.wait();
     child.wait();
@@ -268,6 +341,60 @@ Stopped stopped_error(const std::vector<Outcome>& outcomes) {
     return Stopped(stop_signal(), detail);
 }
 
+// Set-up failures come first, one line for each distinct cause with the number of jobs it
+// stopped. Runs that started ngspice follow, one block each.
+std::string failure_report(std::vector<Failure> failures, std::size_t total) {
+    std::sort(failures.begin(), failures.end(),
+              [](const Failure& a, const Failure& b) { return a.index < b.index; });
+
+    std::vector<std::pair<const Failure*, std::size_t>> causes;
+    std::map<std::string, std::size_t> cause_of;
+    std::size_t set_up = 0;
+    for (const auto& failure : failures) {
+        if (failure.started) {
+            continue;
+        }
+        ++set_up;
+        const auto [found, added] = cause_of.emplace(without_folder(failure.reason, failure.folder), causes.size());
+        if (added) {
+            causes.emplace_back(&failure, 0);
+        }
+        ++causes[found->second].second;
+    }
+
+    std::string message;
+    for (const auto& [failure, count] : causes) {
+        std::string text = failure->reason;
+        if (count > 1) {
+            const auto line_end = std::min(text.find('\n'), text.size());
+            text.insert(line_end, " (the same in " + std::to_string(count) + " of " + std::to_string(total) +
+                                      " runs)");
+        }
+        message += (message.empty() ? "" : "\n") + text;
+    }
+
+    const std::size_t ran = failures.size() - set_up;
+    if (ran > 0) {
+        message += std::string(message.empty() ? "" : "\n") + std::to_string(ran) + " of " +
+                   std::to_string(total - set_up) + " ngspice runs failed:";
+    }
+    for (const auto& failure : failures) {
+        if (!failure.started) {
+            continue;
+        }
+        message += "\n  " + failure.folder.string() + ": " + failure.log_line;
+        if (failure.hint) {
+            message += "\n    the run folder has no .spiceinit, so no OSDI model file was loaded";
+        }
+        std::istringstream reasons(failure.reason);
+        std::string reason;
+        while (std::getline(reasons, reason)) {
+            message += "\n    " + reason;
+        }
+    }
+    return message;
+}
+
 }  // namespace
 
 int available_cores() {
@@ -297,6 +424,10 @@ std::vector<Result> run_jobs(const std::vector<Job>& jobs, const PoolOptions& op
     }
     const fs::path ngspice = find_ngspice(options.ngspice);
 
+    // Folders every job shares are made here, so a bad --out is one error and not one per job.
+    make_folder(options.run_root, "run folder");
+    make_folder(options.cache_dir, "cache folder");
+
     std::size_t workers = static_cast<std::size_t>(options.jobs > 0 ? options.jobs : available_cores());
     workers = std::min(workers, jobs.size());
 
@@ -316,17 +447,24 @@ std::vector<Result> run_jobs(const std::vector<Job>& jobs, const PoolOptions& op
                 }
                 const Job& job = jobs[index];
                 const fs::path folder = options.run_root / job.name;
+                bool started = false;
                 try {
-                    results[index] = run_one(job, folder, ngspice, cache);
+                    results[index] = run_one(job, folder, ngspice, cache, progress, started);
                     outcomes[index] = Outcome::finished;
                     progress.finished(results[index].cached, false);
                 } catch (const RunStopped& stopped) {
                     outcomes[index] = stopped.started ? Outcome::killed : Outcome::not_started;
-                } catch (const std::exception& failure) {
+                } catch (const std::exception& error) {
                     outcomes[index] = Outcome::failed;
+                    Failure failure{index, folder, error.what(), started, false, ""};
+                    if (started) {
+                        std::error_code missing;
+                        failure.hint = wants_spiceinit(job) && !fs::exists(folder / ".spiceinit", missing);
+                        failure.log_line = first_error_line(folder / "ngspice.log");
+                    }
                     {
                         std::lock_guard<std::mutex> lock(failures_mutex);
-                        failures.push_back({index, folder, failure.what(), first_error_line(folder / "ngspice.log")});
+                        failures.push_back(std::move(failure));
                     }
                     progress.finished(false, true);
                 }
@@ -340,26 +478,7 @@ std::vector<Result> run_jobs(const std::vector<Job>& jobs, const PoolOptions& op
         throw stopped_error(outcomes);
     }
     if (!failures.empty()) {
-        std::sort(failures.begin(), failures.end(),
-                  [](const Failure& a, const Failure& b) { return a.index < b.index; });
-        std::string message = std::to_string(failures.size()) + " of " + std::to_string(jobs.size()) +
-                              " ngspice runs failed:";
-        for (const auto& failure : failures) {
-            message += "\n  " + failure.folder.string() + ": " + failure.log_line;
-
-            // A kit whose device models are OSDI files loads them from .spiceinit, and a
-            // folder without one fails on an unknown model with no word of the cause.
-            std::error_code missing;
-            if (!fs::exists(failure.folder / ".spiceinit", missing)) {
-                message += "\n    the run folder has no .spiceinit, so no OSDI model file was loaded";
-            }
-            std::istringstream reasons(failure.reason);
-            std::string reason;
-            while (std::getline(reasons, reason)) {
-                message += "\n    " + reason;
-            }
-        }
-        throw Error(message);
+        throw Error(failure_report(failures, jobs.size()));
     }
     return results;
 }

@@ -37,7 +37,9 @@ int available_cores();
 
 // Runs every job, one ngspice process with one thread each, at most `jobs` at once.
 // Results come back in job order. A failed run, a failed meas or a missing value throws
-// an Error naming the deck, after the other jobs have finished; nothing failed is cached.
+// an Error naming the deck, after the other jobs have finished, and nothing failed is cached.
+// A failure before ngspice starts (a folder or file that cannot be made) is listed once with the
+// number of jobs it stopped. A cache entry that does not parse is a miss with a warning on stderr.
 // The cache key also covers job.env and the ngspice binary.
 // Once a stop is requested (install_stop_handlers), running ngspice processes are killed,
 // queued jobs do not start, and Stopped is thrown with the counts; only runs that finished

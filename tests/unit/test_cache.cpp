@@ -12,6 +12,7 @@ namespace fs = std::filesystem;
 using farwire::Error;
 using farwire::spice::Cache;
 using farwire::spice::cache_key;
+using farwire::spice::CorruptEntry;
 using farwire::spice::deck_inputs;
 using farwire::spice::Measures;
 using farwire::spice::sha256_hex;
@@ -169,7 +170,8 @@ TEST_F(SpiceCache, GarbledCacheFileFails) {
         try {
             cache.load(key);
             ADD_FAILURE() << "accepted " << text;
-        } catch (const Error& failure) {
+        } catch (const CorruptEntry& failure) {
+            EXPECT_EQ(failure.path(), root / "cache" / (key + ".json"));
             EXPECT_NE(std::string(failure.what()).find(key + ".json"), std::string::npos) << failure.what();
         }
     }

@@ -136,13 +136,16 @@ TEST(IhpNgspice, RunFolderHoldsSpiceinitAndRunsWithoutItFail) {
     EXPECT_TRUE(fs::exists(options.run_root / "inverter" / ".spiceinit"));
     EXPECT_GT(results.front().values.at("current"), 0);
 
+    // The kit's .spiceinit copied under another name, which ngspice never reads.
+    fs::copy_file(kit.spiceinit_copy, folder / "spiceinit", fs::copy_options::overwrite_existing);
     spice::Job bare = inverter_job(kit);
-    bare.copies.clear();
+    bare.copies = {folder / "spiceinit"};
     bare.name = "bare";
     try {
         spice::run_jobs({bare}, options);
         FAIL() << "a deck without .spiceinit ran";
     } catch (const Error& error) {
-        EXPECT_NE(std::string(error.what()).find(".spiceinit"), std::string::npos) << error.what();
+        EXPECT_NE(std::string(error.what()).find("the run folder has no .spiceinit"), std::string::npos)
+            << error.what();
     }
 }

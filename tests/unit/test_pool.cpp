@@ -1,5 +1,7 @@
 #include <stdlib.h>
 
+#include <cerrno>
+#include <cstring>
 #include <filesystem>
 #include <fstream>
 
@@ -8,16 +10,33 @@
 #include <sched.h>
 
 #include "common/error.hpp"
+#include "spice/cache.hpp"
 #include "spice/pool.hpp"
 
 namespace fs = std::filesystem;
 using farwire::Error;
+using farwire::spice::Cache;
 using farwire::spice::Job;
 using farwire::spice::PoolOptions;
 using farwire::spice::Result;
 using farwire::spice::run_jobs;
 
 namespace {
+
+const std::string spiceinit_hint = "the run folder has no .spiceinit";
+
+std::size_t occurrences(const std::string& text, const std::string& part) {
+    std::size_t count = 0;
+    for (std::size_t at = text.find(part); at != std::string::npos; at = text.find(part, at + 1)) {
+        ++count;
+    }
+    return count;
+}
+
+std::string with_unknown_subckt(std::string deck) {
+    deck.insert(deck.find(".control"), "X1 a b nosubckt\n");
+    return deck;
+}
 
 // RC step, tau is the 50 % delay (0.693 RC)
 std::string rc_deck(const std::string& resistor, const std::string& extra_control = "") {
@@ -135,11 +154,9 @@ TEST_F(SpicePool, ChangedCopyMisses) {
 }
 
 TEST_F(SpicePool, FailuresAreListedAndNotCached) {
-    std::string syntax = rc_deck("1k");
-    syntax.insert(syntax.find(".control"), "X1 a b nosubckt\n");
     const std::vector<Job> jobs{
         job("good", rc_deck("1k")),
-        job("syntax", syntax),
+        job("syntax", with_unknown_subckt(rc_deck("1k"))),
         job("never", rc_deck("1k", "meas tran never trig v(in) val=5 rise=1 targ v(out) val=0.5 rise=1\n")),
     };
 
@@ -159,6 +176,100 @@ TEST_F(SpicePool, FailuresAreListedAndNotCached) {
     EXPECT_NE(error_of(jobs).find("2 of 3 ngspice runs failed"), std::string::npos);
     EXPECT_EQ(cache_files(), 1u);
     EXPECT_TRUE(run_jobs({jobs[0]}, options)[0].cached);
+}
+
+TEST_F(SpicePool, RunRootThatCannotBeMadeIsOneLine) {
+    std::ofstream(root / "plain") << "a file, not a folder\n";
+    options.run_root = root / "plain" / "runs";
+    const std::vector<Job> jobs{job("fast", rc_deck("1k")), job("slow", rc_deck("2k"))};
+    const std::string message = error_of(jobs);
+    EXPECT_EQ(message, options.run_root.string() + ": cannot create run folder: " + std::strerror(ENOTDIR));
+    EXPECT_EQ(message.find("ngspice"), std::string::npos) << message;
+    EXPECT_EQ(message.find(".spiceinit"), std::string::npos) << message;
+
+    options.run_root = root / "runs";
+    options.cache_dir = root / "plain" / "cache";
+    EXPECT_EQ(error_of(jobs), options.cache_dir.string() + ": cannot create cache folder: " + std::strerror(ENOTDIR));
+    EXPECT_FALSE(fs::exists(options.run_root / "fast"));
+}
+
+TEST_F(SpicePool, SetUpFailureOfEveryJobIsOneLine) {
+    fs::create_directories(options.run_root);
+    std::vector<Job> jobs;
+    for (const std::string name : {"a", "b", "c"}) {
+        std::ofstream(options.run_root / name) << "in the way\n";
+        jobs.push_back(job(name, rc_deck("1k")));
+    }
+    const std::string message = error_of(jobs);
+    EXPECT_EQ(message.find('\n'), std::string::npos) << message;
+    EXPECT_EQ(message.rfind((options.run_root / "a").string() + ": cannot create run folder: ", 0), 0u) << message;
+    EXPECT_NE(message.find("(the same in 3 of 3 runs)"), std::string::npos) << message;
+    EXPECT_EQ(message.find("ngspice"), std::string::npos) << message;
+    EXPECT_EQ(message.find(".spiceinit"), std::string::npos) << message;
+
+    // a genuine ngspice failure beside them keeps its own lines and its own count
+    jobs.push_back(job("syntax", with_unknown_subckt(rc_deck("1k"))));
+    jobs.push_back(job("good", rc_deck("1k")));
+    const std::string mixed = error_of(jobs);
+    EXPECT_NE(mixed.find("(the same in 3 of 5 runs)\n1 of 2 ngspice runs failed:\n  " +
+                         (options.run_root / "syntax").string() + ": Error: unknown subckt"),
+              std::string::npos)
+        << mixed;
+    EXPECT_EQ(occurrences(mixed, "cannot create run folder"), 1u) << mixed;
+    EXPECT_EQ(mixed.find(spiceinit_hint), std::string::npos) << mixed;
+}
+
+TEST_F(SpicePool, SpiceinitHintOnlyForJobsThatCarryOne) {
+    // A kit .spiceinit copied under another name, so ngspice never reads it.
+    fs::create_directories(root / "kit");
+    std::ofstream(root / "kit" / "spiceinit") << "osdi '${PDK_ROOT}/models.osdi'\n";
+    const std::string failing = with_unknown_subckt(rc_deck("1k"));
+    Job copied = job("copied", failing);
+    copied.copies = {root / "kit" / "spiceinit"};
+    Job plain = job("plain", failing);
+    Job written = job("written", failing);
+    written.files[".spiceinit"] = "set ngbehavior=hsa\n";
+
+    const std::string message = error_of({copied, plain, written});
+    EXPECT_NE(message.find("3 of 3 ngspice runs failed"), std::string::npos) << message;
+    EXPECT_EQ(occurrences(message, spiceinit_hint), 1u) << message;
+    const auto hint = message.find(spiceinit_hint);
+    EXPECT_GT(hint, message.find((options.run_root / "copied").string()));
+    EXPECT_LT(hint, message.find((options.run_root / "plain").string()));
+}
+
+TEST_F(SpicePool, CorruptCacheEntryIsSimulatedAgain) {
+    // Both jobs share one cache key, so two workers meet the same entry.
+    const std::vector<Job> jobs{job("first", rc_deck("1k")), job("second", rc_deck("1k"))};
+    const auto fresh = run_jobs(jobs, options);
+    ASSERT_EQ(cache_files(), 1u);
+    const fs::path entry = fs::directory_iterator(options.cache_dir)->path();
+    const std::string key = entry.stem().string();
+
+    for (const std::string text : {"{\"tau\": 6.9e-10, \"omp\": ", "[6.9e-10, 1]", "{\"tau\": \"6.9e-10\", \"omp\": 1}"}) {
+        std::ofstream(entry, std::ios::trunc) << text;
+        testing::internal::CaptureStderr();
+        std::vector<farwire::spice::Result> again;
+        EXPECT_NO_THROW(again = run_jobs(jobs, options)) << text;
+        const std::string warnings = testing::internal::GetCapturedStderr();
+
+        EXPECT_EQ(occurrences(warnings, "warning"), 1u) << text << ": " << warnings;
+        EXPECT_EQ(occurrences(warnings, entry.string()), 1u) << text << ": " << warnings;
+        ASSERT_EQ(again.size(), 2u);
+        EXPECT_FALSE(again[0].cached || again[1].cached) << text;
+        EXPECT_EQ(again[0].values, fresh[0].values) << text;
+        EXPECT_EQ(again[1].values, fresh[1].values) << text;
+        EXPECT_EQ(Cache(options.cache_dir).load(key), fresh[0].values) << text;
+        EXPECT_EQ(cache_files(), 1u) << text;
+    }
+
+    // A missing value is a plain miss, with no warning.
+    std::ofstream(entry, std::ios::trunc) << "{\"tau\": 6.9e-10}\n";
+    testing::internal::CaptureStderr();
+    const auto missing = run_jobs(jobs, options);
+    EXPECT_EQ(testing::internal::GetCapturedStderr(), "");
+    EXPECT_FALSE(missing[0].cached);
+    EXPECT_EQ(Cache(options.cache_dir).load(key), fresh[0].values);
 }
 
 TEST_F(SpicePool, MissingValueFails) {
