@@ -269,3 +269,21 @@ What the build of the power tables found.
      - minor
      - Each arc's ``internal_power`` carries the ``when`` of its side states and holds the largest energy over them, which the v i bench takes the same way.
      - ``CharRanges.SlowestSideStatePerEntry``; spec rows of the v i bench
+
+Repairs to the characteriser
+----------------------------
+
+Faults that users met in runs of the characteriser, and what was done about them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A failure that never reached ngspice was reported as "N of N ngspice runs failed", with the ``.spiceinit`` hint under every run (31 lines for an ``--out`` below a file). A corrupt cache entry failed the run in the same way, and a deck template that had lost its ``.end`` failed every deck in ngspice (157 lines) without naming the template.
+     - minor
+     - The pool makes the run and cache folders before any job starts and gives each set-up failure one line with its path, the system's reason and the number of jobs it stopped. The count line counts only runs that started ngspice, and the hint is given only to a job that writes or copies a ``.spiceinit``. A cache entry that does not parse is one warning on stderr and a miss, and the new result replaces it by a rename. ``render_file`` checks each template once for cut placeholders, and a template with a dot statement outside a subcircuit is a deck that needs a ``*`` title line, an ``.endc`` for every ``.control`` and ``.end`` as its last statement.
+     - ``SpicePool.RunRootThatCannotBeMadeIsOneLine``, ``SpicePool.SetUpFailureOfEveryJobIsOneLine``, ``SpicePool.SpiceinitHintOnlyForJobsThatCarryOne``, ``SpicePool.CorruptCacheEntryIsSimulatedAgain``, ``SpiceRender.TruncatedTemplateIsNamedOnce``, ``SpiceRender.DeckTemplateRules``, ``SpiceRender.ProjectTemplatesPassTheCheck``, ``SpiceRender.ChangedTemplateIsCheckedAgain``, ``SpiceCache.GarbledCacheFileFails``, ``IhpNgspice.RunFolderHoldsSpiceinitAndRunsWithoutItFail``
