@@ -303,3 +303,7 @@ A review of the landed sky130A library, tried as a new user would, found the fau
      - minor
      - Every number of a kit file is checked where it is read, and a bad one is an error that names the file, the line and the key. Lengths, widths, supplies, sheet resistance, the estimates, drive_ohm and fastest_slew_ns must be greater than zero, temperatures above -273.15 C and at most 200 C, and eps_r at least 1. Every number must be finite, so tc1 and tc2 may be negative but not nan. Study widths and the sweep are whole numbers because each ring inverter is built from that many fingers, and the sweep holds 3 to 1000 widths. Own widths are whole numbers of fingers, stages is an odd integer from 3 to 99 and grid_points an integer from 2 to 24. The fit lists hold three values or more and the other lists at least one. The supply names must hold the power, ground and well nets, and a string where a number belongs fails too.
      - ``KitLimits.LengthsAndWidthsAboveZero``, ``KitLimits.NegativeDeviceLengthFailsInTheKit``, ``KitLimits.NegativeLaneLengthFailsInTheKit``, ``KitLimits.StudyWidthsAreWholeNumbers``, ``KitLimits.OwnWidthsAreWholeFingers``, ``KitLimits.SweepHoldsThreeToAThousandWidths``, ``KitLimits.SuppliesAboveZero``, ``KitLimits.DeviceFiguresAboveZero``, ``KitLimits.TemperaturesAboveAbsoluteZeroAndAtMost200C``, ``KitLimits.PermittivityAtLeastOne``, ``KitLimits.TemperatureCoefficientsFiniteAndOfEitherSign``, ``KitLimits.StagesOddFrom3To99``, ``KitLimits.GridPointsFrom2To24``, ``KitLimits.ListSizes``, ``KitLimits.SupplyNamesHoldPowerGroundAndWells``, ``KitLimits.WrongTypeNamesFileLineAndKey``, ``KitLimits.MissingNumberNamesItsTable``
+   * - A failure that never reached ngspice was reported as "N of N ngspice runs failed", with the ``.spiceinit`` hint under every run (31 lines for an ``--out`` below a file). A corrupt cache entry failed the run in the same way, and a deck template that had lost its ``.end`` failed every deck in ngspice (157 lines) without naming the template.
+     - minor
+     - The pool makes the run and cache folders before any job starts and gives each set-up failure one line with its path, the system's reason and the number of jobs it stopped. The count line counts only runs that started ngspice, and the hint is given only to a job that writes or copies a ``.spiceinit``. A cache entry that does not parse is one warning on stderr and a miss, and the new result replaces it by a rename. ``render_file`` checks each template once for cut placeholders, and a template with a dot statement outside a subcircuit is a deck that needs a ``*`` title line, an ``.endc`` for every ``.control`` and ``.end`` as its last statement.
+     - ``SpicePool.RunRootThatCannotBeMadeIsOneLine``, ``SpicePool.SetUpFailureOfEveryJobIsOneLine``, ``SpicePool.SpiceinitHintOnlyForJobsThatCarryOne``, ``SpicePool.CorruptCacheEntryIsSimulatedAgain``, ``SpiceRender.TruncatedTemplateIsNamedOnce``, ``SpiceRender.DeckTemplateRules``, ``SpiceRender.ProjectTemplatesPassTheCheck``, ``SpiceRender.ChangedTemplateIsCheckedAgain``, ``SpiceCache.GarbledCacheFileFails``, ``IhpNgspice.RunFolderHoldsSpiceinitAndRunsWithoutItFail``
