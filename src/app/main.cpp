@@ -1,4 +1,3 @@
-#include <sys/resource.h>
 #include <unistd.h>
 
 #include <algorithm>
@@ -154,6 +153,25 @@ int run_study(const Common& common, const Kit& kit, const std::string& corner_na
     return 0;
 }
 
+// Cell lines, then the share of each pass in the characterisation's CPU time
+void print_cells_and_passes(const characterise::Result& result) {
+    for (const auto& cell : result.cells) {
+        char centre[64] = "worst centre not measured";
+        if (cell.worst_centre_pct)
+            std::snprintf(centre, sizeof centre, "worst centre %.0f%% of its bound", *cell.worst_centre_pct);
+        std::fprintf(stderr, "  %-28s %2zu x %2zu after %d round(s), %5d transients, %s\n", cell.name.c_str(),
+                     cell.slews, cell.loads, cell.rounds, cell.transients, centre);
+        if (!cell.left_out.empty())
+            std::fprintf(stderr, "  %-28s left out of the library: %s\n", cell.name.c_str(), cell.left_out.c_str());
+    }
+    for (const auto& pass : result.passes)
+        std::fprintf(stderr, "  pass %-16s %5d ngspice processes (%d cached), %5d transients, %7.1f s CPU, %3.0f%% of the total\n",
+                     pass.name.c_str(), pass.processes, pass.cached, pass.transients, pass.cpu_seconds,
+                     result.cpu_seconds > 0 ? 100 * pass.cpu_seconds / result.cpu_seconds : 0.0);
+    std::fprintf(stderr, "  total: %.1f s wall, %.1f s CPU, %d ngspice processes, %d transients\n", result.seconds,
+                 result.cpu_seconds, result.runs - result.cached, result.transients);
+}
+
 struct CharRequest {
     std::string corner;
     std::string name = "library";
@@ -190,19 +208,7 @@ int run_char(const Common& common, const Kit& kit, const CharRequest& request) {
                  result.cached, result.transients, result.ranges.slew_min * 1e9, result.ranges.slew_max * 1e9,
                  result.ranges.slowest_lane_slew * 1e9, result.ranges.slowest_lane.c_str(),
                  options.out_dir.string().c_str());
-    std::fprintf(stderr, "  pin capacitances and index ranges: %d decks, %d transients\n", result.range_runs,
-                 result.range_transients);
-    for (const auto& cell : result.cells) {
-        std::fprintf(stderr, "  %-28s %2zu x %2zu after %d round(s), %5d transients, worst centre %.0f%% of its bound\n",
-                     cell.name.c_str(), cell.slews, cell.loads, cell.rounds, cell.transients, cell.worst_centre_pct);
-        if (!cell.left_out.empty())
-            std::fprintf(stderr, "  %-28s left out of the library: %s\n", cell.name.c_str(), cell.left_out.c_str());
-    }
-    struct rusage children {};
-    getrusage(RUSAGE_CHILDREN, &children);
-    std::fprintf(stderr, "  ngspice processes %d; CPU of every child process of this command so far %.1f s\n", result.runs - result.cached,
-                 children.ru_utime.tv_sec + children.ru_stime.tv_sec +
-                     1e-6 * (children.ru_utime.tv_usec + children.ru_stime.tv_usec));
+    print_cells_and_passes(result);
     return 0;
 }
 
@@ -305,7 +311,7 @@ int main(int argc, char** argv) {
         ("cells", po::value(&cells), "cells to characterise, comma-separated (default: the whole library)")
         ("name", po::value(&library_name), "library name, build/KIT/NAME (default: library)")
         ("grid", po::value(&grid), "points of each index before refinement (default: the kit's)")
-        ("no-refine", po::bool_switch(&no_refine), "keep the first grid, with no centre check")
+        ("no-refine", po::bool_switch(&no_refine), "keep the first grid and simulate no interval centre")
         ("libraries", po::bool_switch(&libraries_only), "all: only the [[library]] entries of the run list")
         ("max-rounds", po::value(&max_rounds), "refinement rounds before a cell is left out (default 6)")
         ("cell", po::value(&lane_cell), "lane-power: the cell that toggles")

@@ -1,9 +1,14 @@
 #include "char/characterise.hpp"
 
+#include <sys/resource.h>
+#include <sys/wait.h>
+
 #include <algorithm>
+#include <cerrno>
 #include <chrono>
 #include <cmath>
 #include <cstdio>
+#include <cstring>
 #include <fstream>
 #include <set>
 #include <sstream>
@@ -53,7 +58,7 @@ struct Work {
     std::string left_out;               // why the cell is not written
     int rounds = 0;
     int transients = 0;
-    double worst_centre = 0;
+    std::optional<double> worst_centre;
 };
 
 struct PendingJob {
@@ -93,6 +98,13 @@ std::string port_list(const CellSpec& spec) {
 
 double full_ramp(double slew, double lower, double upper, double derate) {
     return slew * derate / (upper - lower);
+}
+
+// User and system time of this process (RUSAGE_SELF) or of its reaped children (RUSAGE_CHILDREN)
+double cpu_seconds(int who) {
+    struct rusage usage {};
+    if (getrusage(who, &usage) != 0) throw Error("getrusage failed: " + std::string(std::strerror(errno)));
+    return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
 }
 
 }  // namespace
@@ -327,7 +339,7 @@ using PinCaps = std::map<std::string, std::pair<double, double>>;   // rise, fal
 
 std::map<std::string, PinCaps> pin_capacitances(const Kit& kit, const Corner& corner,
                                                 const std::vector<CellSpec>& cells, const Options& options,
-                                                const std::string& corner_text, Result& result) {
+                                                const std::string& corner_text, Pass& pass) {
     std::vector<spice::Job> jobs;
     std::vector<std::pair<std::string, std::string>> owners;
     for (const auto& cell : cells) {
@@ -338,7 +350,7 @@ std::map<std::string, PinCaps> pin_capacitances(const Kit& kit, const Corner& co
             owners.emplace_back(cell.name, input);
         }
     }
-    const auto results = spice::run_jobs(jobs, options.pool);
+    const auto results = run_pass(jobs, options.pool, pass);
     std::map<std::string, PinCaps> caps;
     for (std::size_t k = 0; k < jobs.size(); ++k) {
         const double rise = results[k].values.at("rise");
@@ -347,9 +359,7 @@ std::map<std::string, PinCaps> pin_capacitances(const Kit& kit, const Corner& co
             throw Error(jobs[k].name + ": pin capacitance " + number(rise) + " F rising, " + number(fall) +
                         " F falling is not positive");
         caps[owners[k].first][owners[k].second] = {rise, fall};
-        result.runs += 1;
-        result.cached += results[k].cached ? 1 : 0;
-        result.transients += 2;
+        pass.transients += 2;
     }
     return caps;
 }
@@ -379,13 +389,13 @@ namespace {
 // Runs every pending job in one pool call and files the values under their points.
 void run_pending(const Kit& kit, const Corner& corner, const liberty::Header& header,
                  std::vector<PendingJob>& pending, const std::string& prefix, const Options& options,
-                 const std::string& corner_text, Result& result) {
+                 const std::string& corner_text, Pass& pass) {
     std::vector<spice::Job> jobs;
     for (std::size_t k = 0; k < pending.size(); ++k)
         jobs.push_back(arc_job(kit, corner, header, pending[k].work->spec, pending[k].work->arcs[pending[k].arc],
                                pending[k].work->arcs[pending[k].arc].side_states[pending[k].state], pending[k].points,
                                prefix + "_" + std::to_string(k), corner_text, options.decks));
-    const auto results = spice::run_jobs(jobs, options.pool);
+    const auto results = run_pass(jobs, options.pool, pass);
     for (std::size_t k = 0; k < pending.size(); ++k) {
         auto& job = pending[k];
         const bool positive = job.work->arcs[job.arc].sense == "positive_unate";
@@ -399,9 +409,7 @@ void run_pending(const Kit& kit, const Corner& corner, const liberty::Header& he
             job.work->points[{job.arc, job.state, job.points[p].first, job.points[p].second}] = measured;
         }
         job.work->transients += 2 * static_cast<int>(job.points.size());
-        result.transients += 2 * static_cast<int>(job.points.size());
-        result.runs += 1;
-        result.cached += results[k].cached ? 1 : 0;
+        pass.transients += 2 * static_cast<int>(job.points.size());
     }
 }
 
@@ -421,21 +429,15 @@ double table_value(const Work& work, std::size_t arc, double slew, double load, 
     return field == Field::delay ? edge.delay : field == Field::slew ? edge.slew : edge.energy;
 }
 
-// Points of the grid and of every interval's centre that have no value yet, by arc and state
-std::vector<PendingJob> missing_points(Work& work) {
-    const auto centre_slews = centres(work.slews);
-    const auto centre_loads = centres(work.loads);
+// Points the grid needs that have no value yet, one job a slew row, by arc and state
+std::vector<PendingJob> missing_points(Work& work, bool with_centres) {
+    const auto wanted = grid_points(work.slews, work.loads, with_centres);
     std::vector<PendingJob> jobs;
     for (std::size_t arc = 0; arc < work.arcs.size(); ++arc)
         for (std::size_t state = 0; state < work.arcs[arc].side_states.size(); ++state) {
             std::map<double, std::vector<double>> rows;
-            const auto want = [&](const std::vector<double>& slews, const std::vector<double>& loads) {
-                for (double slew : slews)
-                    for (double load : loads)
-                        if (!work.points.count({arc, state, slew, load})) rows[slew].push_back(load);
-            };
-            want(work.slews, work.loads);
-            want(centre_slews, centre_loads);
+            for (const auto& [slew, load] : wanted)
+                if (!work.points.count({arc, state, slew, load})) rows[slew].push_back(load);
             for (const auto& [slew, loads] : rows) {
                 PendingJob job{&work, arc, state, {}};
                 for (double load : loads) job.points.emplace_back(slew, load);
@@ -445,7 +447,7 @@ std::vector<PendingJob> missing_points(Work& work) {
     return jobs;
 }
 
-// Moves the cell to its next grid; true when every centre holds.
+// Moves the cell to its next grid; true when every centre holds or the cell is left out.
 bool refine(Work& work, const Options& options) {
     const auto centre_slews = centres(work.slews);
     const auto centre_loads = centres(work.loads);
@@ -465,7 +467,7 @@ bool refine(Work& work, const Options& options) {
             }
     const Step step = refine_step(work.slews, work.loads, tables);
     work.worst_centre = step.worst;
-    if (step.settled || !options.refine) return true;
+    if (step.settled) return true;
     if (static_cast<int>(step.slews.size()) > options.max_index_points ||
         static_cast<int>(step.loads.size()) > options.max_index_points) {
         work.left_out = "the centre check still misses by " + number(100 * step.worst) + "% of its bound after " +
@@ -580,6 +582,54 @@ liberty::Cell make_cell(const Kit& kit, const Work& work, const PinCaps& caps) {
 
 }  // namespace
 
+std::vector<CellSpec> reach_lanes(const std::vector<CellSpec>& lanes) {
+    if (lanes.empty()) throw Error("index ranges: no lanes to read the far-end slews of");
+    std::vector<std::string> drivers;
+    std::map<std::string, const CellSpec*> longest;
+    for (const auto& lane : lanes) {
+        if (lane.kind != Kind::lane || lane.driver.empty() || lane.line == Line::none)
+            throw Error("index ranges: " + lane.name + " is not a lane with a driver and a line");
+        if (std::find(drivers.begin(), drivers.end(), lane.driver) == drivers.end()) drivers.push_back(lane.driver);
+        if (lane.line != Line::serpentine) continue;
+        const CellSpec*& found = longest[lane.driver];
+        if (!found || lane.length_mm > found->length_mm) found = &lane;
+    }
+    std::vector<CellSpec> picked;
+    for (const auto& driver : drivers) {
+        const auto found = longest.find(driver);
+        if (found == longest.end()) throw Error("index ranges: driver " + driver + " has no serpentine lane");
+        picked.push_back(*found->second);
+    }
+    return picked;
+}
+
+std::vector<std::pair<double, double>> grid_points(const std::vector<double>& slews, const std::vector<double>& loads,
+                                                   bool with_centres) {
+    std::vector<std::pair<double, double>> points;
+    for (double slew : slews)
+        for (double load : loads) points.emplace_back(slew, load);
+    if (with_centres) {
+        const auto centre_loads = centres(loads);
+        for (double slew : centres(slews))
+            for (double load : centre_loads) points.emplace_back(slew, load);
+    }
+    return points;
+}
+
+std::vector<spice::Result> run_pass(const std::vector<spice::Job>& jobs, const spice::PoolOptions& pool, Pass& pass) {
+    const double before = cpu_seconds(RUSAGE_CHILDREN);
+    auto results = spice::run_jobs(jobs, pool);
+
+    // A terminated child that has not been waited for is missing from RUSAGE_CHILDREN.
+    siginfo_t info {};
+    if (waitid(P_ALL, 0, &info, WEXITED | WNOHANG | WNOWAIT) == 0 && info.si_pid != 0)
+        throw Error(pass.name + ": child process " + std::to_string(info.si_pid) +
+                    " has ended but is not reaped, so the pass's CPU time is not known");
+    pass.cpu_seconds += cpu_seconds(RUSAGE_CHILDREN) - before;
+    for (const auto& result : results) (result.cached ? pass.cached : pass.processes) += 1;
+    return results;
+}
+
 liberty::Header kit_header(const Kit& kit, const Corner& corner) {
     std::string path = kit.library.liberty;
     path.replace(path.find("{corner}"), 8, corner.name);
@@ -593,19 +643,23 @@ liberty::Header kit_header(const Kit& kit, const Corner& corner) {
 Result characterise(const Kit& kit, const Corner& corner, const wire::PerLength& wire,
                     const std::vector<std::string>& names, const Options& options) {
     const auto started = std::chrono::steady_clock::now();
+    const double cpu_started = cpu_seconds(RUSAGE_SELF) + cpu_seconds(RUSAGE_CHILDREN);
+    if (options.max_rounds < 1) throw Error("characterise: max_rounds " + std::to_string(options.max_rounds) + " is below 1");
     Result result;
     const liberty::Header header = kit_header(kit, corner);
     const std::string corner_text = options.corner_text.empty() ? kit_corner_text(kit, corner) : options.corner_text;
     const auto all = library_cells(kit, wire);
     const auto picked = pick_cells(all, names);
 
-    // index ranges from every driver and lane of the kit
+    // pin capacitances of every driver, which set the lanes' load index
     std::vector<CellSpec> drivers, lanes;
     for (const auto& cell : all) (cell.kind == Kind::lane ? lanes : drivers).push_back(cell);
     std::vector<CellSpec> measured = drivers;
     for (const auto& cell : picked)
         if (cell.kind == Kind::lane) measured.push_back(cell);
-    const auto caps = pin_capacitances(kit, corner, measured, options, corner_text, result);
+    Pass pins{"pin capacitance"};
+    const auto caps = pin_capacitances(kit, corner, measured, options, corner_text, pins);
+    result.passes.push_back(pins);
     std::vector<double> input_caps, line_farads;
     for (const auto& driver : drivers)
         for (const auto& [pin, cap] : caps.at(driver.name)) {
@@ -614,19 +668,22 @@ Result characterise(const Kit& kit, const Corner& corner, const wire::PerLength&
         }
     for (const auto& lane : lanes) line_farads.push_back(lane.line_farad);
 
-    // far-end slews of every lane at the largest pin load
+    // far-end slews of the lanes that can set the slew index, at the largest pin load
     const double lane_load_max = lane_load_limit(input_caps);
     {
-        std::vector<Work> reach(lanes.size());
+        const auto reach_specs = reach_lanes(lanes);
+        std::vector<Work> reach(reach_specs.size());
         std::vector<PendingJob> pending;
-        for (std::size_t k = 0; k < lanes.size(); ++k) {
-            reach[k].spec = lanes[k];
-            reach[k].arcs = arcs_of(Function(lanes[k].function, lanes[k].inputs), lanes[k].inputs);
+        for (std::size_t k = 0; k < reach_specs.size(); ++k) {
+            reach[k].spec = reach_specs[k];
+            reach[k].arcs = arcs_of(Function(reach_specs[k].function, reach_specs[k].inputs), reach_specs[k].inputs);
             for (std::size_t arc = 0; arc < reach[k].arcs.size(); ++arc)
                 for (std::size_t state = 0; state < reach[k].arcs[arc].side_states.size(); ++state)
                     pending.push_back({&reach[k], arc, state, {{reach_slew_s, lane_load_max}}});
         }
-        run_pending(kit, corner, header, pending, "reach", options, corner_text, result);
+        Pass index{"index"};
+        run_pending(kit, corner, header, pending, "reach", options, corner_text, index);
+        result.passes.push_back(index);
         std::vector<std::pair<std::string, double>> lane_slews;
         for (const auto& work : reach)
             for (const auto& [key, value] : work.points)
@@ -634,8 +691,6 @@ Result characterise(const Kit& kit, const Corner& corner, const wire::PerLength&
         result.ranges = index_ranges(kit.library.fastest_slew_s, input_caps, line_farads, lane_slews);
     }
     const Ranges& ranges = result.ranges;
-    result.range_runs = result.runs;
-    result.range_transients = result.transients;
 
     // grids, refined until every centre holds
     const int points = options.grid_points > 0 ? options.grid_points : kit.library.grid_points;
@@ -653,38 +708,39 @@ Result characterise(const Kit& kit, const Corner& corner, const wire::PerLength&
         std::vector<PendingJob> pending;
         for (auto& work : works)
             if (!work.done)
-                for (auto& job : missing_points(work)) pending.push_back(job);
+                for (auto& job : missing_points(work, options.refine)) pending.push_back(job);
         if (pending.empty()) break;
         if (round >= options.max_rounds) {
             for (auto& work : works)
                 if (!work.done) {
                     work.done = true;
-                    work.left_out = "the centre check still misses by " + number(100 * work.worst_centre) +
+                    work.left_out = "the centre check still misses by " + number(100 * *work.worst_centre) +
                                     "% of its bound after " + std::to_string(round) + " rounds";
                 }
             break;
         }
-        run_pending(kit, corner, header, pending, "round" + std::to_string(round), options, corner_text, result);
+        Pass pass{"round " + std::to_string(round + 1)};
+        run_pending(kit, corner, header, pending, "round" + std::to_string(round), options, corner_text, pass);
+        result.passes.push_back(pass);
         for (auto& work : works)
             if (!work.done) {
                 work.rounds = round + 1;
-                work.done = refine(work, options);
+                work.done = options.refine ? refine(work, options) : true;
             }
     }
 
-    // hidden power and leakage of every cell that is written
+    // hidden power of every cell that is written
     {
         std::vector<spice::Job> jobs;
         struct Owner {
             Work* work;
-            int hidden;                 // -1: leakage
+            std::size_t hidden;
             std::size_t state;
         };
         std::vector<Owner> owners;
         for (auto& work : works) {
             if (!work.left_out.empty()) continue;
             work.hidden = hidden_of(Function(work.spec.function, work.spec.inputs), work.spec.inputs);
-            work.states = every_state(work.spec.inputs);
             for (std::size_t index = 0; index < work.hidden.size(); ++index)
                 for (std::size_t state = 0; state < work.hidden[index].side_states.size(); ++state) {
                     jobs.push_back(hidden_job(kit, corner, header, work.spec, work.hidden[index].input,
@@ -692,39 +748,52 @@ Result characterise(const Kit& kit, const Corner& corner, const wire::PerLength&
                                               "hidden_" + work.spec.name + "_" + std::to_string(index) + "_" +
                                                   std::to_string(state),
                                               corner_text, options.decks));
-                    owners.push_back({&work, static_cast<int>(index), state});
+                    owners.push_back({&work, index, state});
                 }
-            jobs.push_back(leakage_job(kit, corner, work.spec, work.states, "leakage_" + work.spec.name, corner_text,
-                                       options.decks));
-            owners.push_back({&work, -1, 0});
         }
-        const auto results = spice::run_jobs(jobs, options.pool);
+        Pass pass{"hidden power"};
+        const auto results = run_pass(jobs, options.pool, pass);
         for (std::size_t k = 0; k < jobs.size(); ++k) {
             Work& work = *owners[k].work;
-            result.runs += 1;
-            result.cached += results[k].cached ? 1 : 0;
             try {
-                if (owners[k].hidden < 0) {
-                    for (std::size_t state = 0; state < work.states.size(); ++state) {
-                        const double current = results[k].values.at("l" + std::to_string(state));
-                        if (!std::isfinite(current) || current < 0)
-                            throw Error("leakage current " + number(current) + " A is not a positive number");
-                        work.leakage.push_back(current * corner.vdd);
-                    }
-                    continue;
-                }
-                const auto index = static_cast<std::size_t>(owners[k].hidden);
                 for (std::size_t p = 0; p < work.slews.size(); ++p) {
                     const double rise = internal_energy(read_charge(results[k], std::to_string(p) + "r"), corner.vdd, 0, false);
                     const double fall = internal_energy(read_charge(results[k], std::to_string(p) + "f"), corner.vdd, 0, false);
-                    work.hidden_energy[{index, owners[k].state, work.slews[p]}] = {rise, fall};
+                    work.hidden_energy[{owners[k].hidden, owners[k].state, work.slews[p]}] = {rise, fall};
                 }
-                work.transients += 2 * static_cast<int>(work.slews.size());
-                result.transients += 2 * static_cast<int>(work.slews.size());
             } catch (const Error& failure) {
                 throw Error(jobs[k].name + " (" + work.spec.name + "): " + failure.what());
             }
+            work.transients += 2 * static_cast<int>(work.slews.size());
+            pass.transients += 2 * static_cast<int>(work.slews.size());
         }
+        result.passes.push_back(pass);
+    }
+
+    // leakage of every cell that is written
+    {
+        std::vector<spice::Job> jobs;
+        std::vector<Work*> owners;
+        for (auto& work : works) {
+            if (!work.left_out.empty()) continue;
+            work.states = every_state(work.spec.inputs);
+            jobs.push_back(leakage_job(kit, corner, work.spec, work.states, "leakage_" + work.spec.name, corner_text,
+                                       options.decks));
+            owners.push_back(&work);
+        }
+        Pass pass{"leakage"};
+        const auto results = run_pass(jobs, options.pool, pass);
+        for (std::size_t k = 0; k < jobs.size(); ++k) {
+            Work& work = *owners[k];
+            for (std::size_t state = 0; state < work.states.size(); ++state) {
+                const double current = results[k].values.at("l" + std::to_string(state));
+                if (!std::isfinite(current) || current < 0)
+                    throw Error(jobs[k].name + " (" + work.spec.name + "): leakage current " + number(current) +
+                                " A is not a positive number");
+                work.leakage.push_back(current * corner.vdd);
+            }
+        }
+        result.passes.push_back(pass);
     }
 
     // library
@@ -739,11 +808,21 @@ Result characterise(const Kit& kit, const Corner& corner, const wire::PerLength&
             library.voltage_map.emplace_back(supply, high ? corner.vdd : 0.0);
         }
     for (const auto& work : works) {
+        std::optional<double> worst_centre_pct;
+        if (work.worst_centre) worst_centre_pct = 100 * *work.worst_centre;
         result.cells.push_back({work.spec.name, work.slews.size(), work.loads.size(), work.rounds, work.transients,
-                                100 * work.worst_centre, work.left_out});
+                                worst_centre_pct, work.left_out});
         if (work.left_out.empty()) library.cells.push_back(make_cell(kit, work, caps.at(work.spec.name)));
     }
+
+    // totals
+    for (const Pass& pass : result.passes) {
+        result.runs += pass.processes + pass.cached;
+        result.cached += pass.cached;
+        result.transients += pass.transients;
+    }
     result.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+    result.cpu_seconds = cpu_seconds(RUSAGE_SELF) + cpu_seconds(RUSAGE_CHILDREN) - cpu_started;
     return result;
 }
 
@@ -768,8 +847,7 @@ void write_outputs(const Kit& kit, const Corner& corner, const wire::PerLength& 
     const auto& ranges = result.ranges;
     summary << "kit = \"" << kit.name << "\"\ncorner = \"" << corner.name << "\"\nlibrary = \"" << result.library.name
             << "\"\nseconds = " << number(result.seconds) << "\nruns = " << result.runs << "\ncached = " << result.cached
-            << "\ntransients = " << result.transients << "\nrange_runs = " << result.range_runs
-            << "\nrange_transients = " << result.range_transients
+            << "\ntransients = " << result.transients
             << "\nslew_min_s = " << number(ranges.slew_min) << "\nslew_max_s = " << number(ranges.slew_max)
             << "\nslowest_lane_slew_s = " << number(ranges.slowest_lane_slew) << "\nslowest_lane = \""
             << ranges.slowest_lane << "\"\nlane_load_max_F = " << number(ranges.lane_load_max)
@@ -777,8 +855,12 @@ void write_outputs(const Kit& kit, const Corner& corner, const wire::PerLength& 
     for (const auto& cell : result.cells)
         summary << "\n[[cell]]\nname = \"" << cell.name << "\"\nslews = " << cell.slews << "\nloads = " << cell.loads
                 << "\nrounds = " << cell.rounds << "\ntransients = " << cell.transients
-                << "\nworst_centre_pct_of_bound = " << number(cell.worst_centre_pct) << "\nleft_out = \""
-                << cell.left_out << "\"\n";
+                << (cell.worst_centre_pct ? "\nworst_centre_pct_of_bound = " + number(*cell.worst_centre_pct) : "")
+                << "\nleft_out = \"" << cell.left_out << "\"\n";
+    for (const auto& pass : result.passes)
+        summary << "\n[[pass]]\nname = \"" << pass.name << "\"\nprocesses = " << pass.processes << "\ncached = "
+                << pass.cached << "\ntransients = " << pass.transients << "\ncpu_seconds = " << number(pass.cpu_seconds)
+                << "\n";
     write_text(options.out_dir / ("char_" + corner.name + ".toml"), summary.str());
 }
 

@@ -2,6 +2,7 @@
 
 #include <filesystem>
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -45,20 +46,29 @@ struct CellReport {
     std::size_t loads = 0;
     int rounds = 0;
     int transients = 0;
-    double worst_centre_pct = 0;        // worst centre miss left, share of its bound in %
+    std::optional<double> worst_centre_pct;     // worst centre miss left, % of its bound (none without refinement)
     std::string left_out;               // why the cell is not in the library; empty when it is
+};
+
+// One pass of simulations: pin capacitance, index, a round of grids, hidden power, leakage
+struct Pass {
+    std::string name;
+    int processes = 0;                  // ngspice runs, not from the cache
+    int cached = 0;
+    int transients = 0;
+    double cpu_seconds = 0;             // user and system time of its ngspice processes
 };
 
 struct Result {
     liberty::Library library;
     Ranges ranges;
     std::vector<CellReport> cells;
-    int runs = 0;
+    std::vector<Pass> passes;
+    int runs = 0;                       // sums over the passes
     int cached = 0;
     int transients = 0;
     double seconds = 0;                 // wall time
-    int range_runs = 0;                 // of these, the passes that set the index ranges
-    int range_transients = 0;
+    double cpu_seconds = 0;             // farwire and its child processes
 };
 
 struct Edge {
@@ -125,6 +135,23 @@ double stop_time(const CellSpec& spec, double ramp_end, double load);
 
 // The header of the kit's shipped Liberty at the corner, and the supplies' voltage maps.
 liberty::Header kit_header(const Kit& kit, const Corner& corner);
+
+// The lanes whose far-end slew can set the slew index: the longest serpentine lane of each
+// driver, in the order the drivers first appear. For one driver the far-end slew grows with
+// the line's length, and the ladder's far end is slower than a lumped C of the same length. A
+// driver with no serpentine lane is an Error rather than a fall back to its comb lanes, because
+// the rule says nothing about which comb lane is slowest.
+std::vector<CellSpec> reach_lanes(const std::vector<CellSpec>& lanes);
+
+// The (slew, load) points a grid needs: every grid point, then with centres the middle of
+// every interval.
+std::vector<std::pair<double, double>> grid_points(const std::vector<double>& slews, const std::vector<double>& loads,
+                                                   bool with_centres);
+
+// Runs the jobs as part of a pass and adds their processes, cached runs and CPU time to it; the
+// caller adds the transients. The CPU time is the change in the reaped children's usage, so a
+// terminated child that is still unreaped afterwards is an Error.
+std::vector<spice::Result> run_pass(const std::vector<spice::Job>& jobs, const spice::PoolOptions& pool, Pass& pass);
 
 // Characterises the named cells at one corner and returns the library; nothing is written.
 Result characterise(const Kit& kit, const Corner& corner, const wire::PerLength& wire,

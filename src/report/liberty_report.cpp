@@ -193,7 +193,11 @@ void write_liberty_report(const Kit& kit, const Corner& corner, const LibertyRun
         if (!cell) throw Error(char_file.string() + ": a cell is not a table");
         out << "| " << (*cell)["name"].value_or(std::string("?")) << " | " << number_of(*cell, "slews") << " x "
             << number_of(*cell, "loads") << " | " << number_of(*cell, "rounds") << " | " << number_of(*cell, "transients")
-            << " | " << fixed(number_of(*cell, "worst_centre_pct_of_bound"), 0) << "% |\n";
+            << " | "
+            << (cell->contains("worst_centre_pct_of_bound")
+                    ? fixed(number_of(*cell, "worst_centre_pct_of_bound"), 0) + "%"
+                    : std::string("not measured"))
+            << " |\n";
     }
     out << "\nThe run simulated " << number_of(summary, "transients") << " transients in "
         << number_of(summary, "runs") - number_of(summary, "cached") << " ngspice decks ("

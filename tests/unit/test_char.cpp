@@ -1,5 +1,8 @@
 #include <gtest/gtest.h>
 
+#include <sys/wait.h>
+#include <unistd.h>
+
 #include <algorithm>
 #include <cmath>
 #include <cstdlib>
@@ -236,6 +239,23 @@ TEST(CharGrid, RefinementSettlesOnASmoothTableAndNotOnAStep) {
     EXPECT_EQ(step, -1);
 }
 
+// Without refinement a fresh 7 by 7 grid asks for its 49 points and none of the 36 centres.
+TEST(CharGrid, NoCentrePointWithoutRefinement) {
+    const auto slews = geometric(10e-12, 2.8e-9, 7);
+    const auto loads = geometric(1e-15, 400e-15, 7);
+    const auto plain = grid_points(slews, loads, false);
+    ASSERT_EQ(plain.size(), 49u);
+    for (const auto& [slew, load] : plain) {
+        EXPECT_NE(std::find(slews.begin(), slews.end(), slew), slews.end());
+        EXPECT_NE(std::find(loads.begin(), loads.end(), load), loads.end());
+    }
+    const auto refined = grid_points(slews, loads, true);
+    ASSERT_EQ(refined.size(), 85u);
+    const auto centre_slews = centres(slews);
+    for (std::size_t k = 49; k < refined.size(); ++k)
+        EXPECT_NE(std::find(centre_slews.begin(), centre_slews.end(), refined[k].first), centre_slews.end());
+}
+
 TEST(CharGrid, RoundUpToTwoDigits) {
     EXPECT_DOUBLE_EQ(round_up(2.8e-9), 2.8e-9);
     EXPECT_DOUBLE_EQ(round_up(2.7999e-9), 2.8e-9);
@@ -292,6 +312,52 @@ TEST(CharRanges, StopTimeByHand) {
     cell.line_farad = 200e-15;
     // 1k x (200 + 10 + 5) fF + 2k x (100 + 10) fF = 215 + 220 ps
     EXPECT_NEAR(stop_time(cell, 1e-9, 10e-15), 1e-9 + 4.35e-9 + 0.5e-9, 1e-18);
+}
+
+namespace {
+
+CellSpec lane_spec(const std::string& driver, Line line, double length_mm) {
+    CellSpec lane;
+    lane.kind = Kind::lane;
+    lane.driver = driver;
+    lane.line = line;
+    lane.length_mm = length_mm;
+    lane.name = "fw_" + driver + (line == Line::comb ? "_comb" : "_serp") +
+                std::to_string(static_cast<int>(std::lround(length_mm * 1000)));
+    return lane;
+}
+
+std::vector<std::string> sorted_names(const std::vector<CellSpec>& cells) {
+    std::vector<std::string> names;
+    for (const auto& cell : cells) names.push_back(cell.name);
+    std::sort(names.begin(), names.end());
+    return names;
+}
+
+}  // namespace
+
+// invw2 has a comb lane longer than its longest serpentine, which still is the one picked.
+TEST(CharRanges, ReachLanesLongestSerpentineWhateverTheOrder) {
+    std::vector<CellSpec> lanes = {lane_spec("inv_2", Line::comb, 2.88),    lane_spec("inv_2", Line::serpentine, 0.96),
+                                   lane_spec("inv_2", Line::serpentine, 2.88), lane_spec("inv_2", Line::serpentine, 1.92),
+                                   lane_spec("mux2_4", Line::serpentine, 1.92), lane_spec("mux2_4", Line::serpentine, 2.88),
+                                   lane_spec("invw2", Line::serpentine, 1.92), lane_spec("invw2", Line::comb, 2.88)};
+    for (bool reversed : {false, true}) {
+        if (reversed) std::reverse(lanes.begin(), lanes.end());
+        const auto picked = reach_lanes(lanes);
+        EXPECT_EQ(sorted_names(picked),
+                  (std::vector<std::string>{"fw_inv_2_serp2880", "fw_invw2_serp1920", "fw_mux2_4_serp2880"}));
+    }
+}
+
+TEST(CharRanges, ReachLanesOfADriverWithOnlyCombLanesFail) {
+    const std::vector<CellSpec> lanes = {lane_spec("inv_2", Line::serpentine, 2.88), lane_spec("buf_16", Line::comb, 0.96),
+                                         lane_spec("buf_16", Line::comb, 2.88)};
+    EXPECT_TRUE(test::mentions(test::error_of([&] { reach_lanes(lanes); }), "driver buf_16 has no serpentine lane"));
+    EXPECT_TRUE(test::mentions(test::error_of([] { reach_lanes({}); }), "no lanes"));
+    CellSpec driver;
+    driver.name = "sky130_fd_sc_hd__inv_2";
+    EXPECT_TRUE(test::mentions(test::error_of([&] { reach_lanes({driver}); }), "sky130_fd_sc_hd__inv_2 is not a lane"));
 }
 
 // Cells
@@ -501,4 +567,56 @@ TEST(CharDecks, KitHeaderAtTheCorner) {
     EXPECT_DOUBLE_EQ(header.slew_lower_rise, 0.2);
     EXPECT_DOUBLE_EQ(header.capacitance_unit, 1e-12);
     EXPECT_TRUE(test::mentions(test::error_of([&] { kit.library_corner("tt_099C_9v99"); }), "no Liberty corner"));
+}
+
+// Passes
+
+namespace {
+
+spice::Job pass_job(const std::string& name) {
+    spice::Job job;
+    job.name = name;
+    job.deck = "* pass " + name + "\nv1 a 0 1\nr1 a 0 1k\n.control\nset num_threads=1\nop\n"
+               "echo \"farwire: current = $&v1#branch\"\n.endc\n.end\n";
+    job.expected = {"current"};
+    return job;
+}
+
+}  // namespace
+
+TEST(CharPasses, AllCachedCountsNoProcesses) {
+    const auto folder = test::scratch_folder("char-passes", "cached");
+    const std::vector<spice::Job> jobs = {pass_job("first"), pass_job("second")};
+    Pass simulated{"simulated"};
+    run_pass(jobs, pool_in(folder), simulated);
+    EXPECT_EQ(simulated.processes, 2);
+    EXPECT_EQ(simulated.cached, 0);
+    EXPECT_GT(simulated.cpu_seconds, 0);
+
+    Pass cached{"cached"};
+    const auto results = run_pass(jobs, pool_in(folder), cached);
+    EXPECT_NEAR(results[0].values.at("current"), -1e-3, 1e-9);
+    EXPECT_EQ(cached.processes, 0);
+    EXPECT_EQ(cached.cached, 2);
+    EXPECT_EQ(cached.transients, 0);
+    EXPECT_EQ(cached.cpu_seconds, 0);
+}
+
+// A child that has ended but is not reaped holds CPU time that RUSAGE_CHILDREN does not count yet.
+TEST(CharPasses, UnreapedChildFails) {
+    const auto folder = test::scratch_folder("char-passes", "unreaped");
+    const pid_t child = fork();
+    ASSERT_GE(child, 0);
+    if (child == 0) _exit(0);
+    siginfo_t info{};
+    ASSERT_EQ(waitid(P_PID, child, &info, WEXITED | WNOWAIT), 0);
+
+    Pass pass{"unreaped"};
+    const std::string message = test::error_of([&] { run_pass({}, pool_in(folder), pass); });
+    EXPECT_TRUE(test::mentions(message, "unreaped: child process " + std::to_string(child) + " has ended but is not reaped"))
+        << message;
+    ASSERT_EQ(waitpid(child, nullptr, 0), child);
+    Pass reaped{"reaped"};
+    EXPECT_NO_THROW(run_pass({}, pool_in(folder), reaped));
+    EXPECT_EQ(reaped.processes + reaped.cached, 0);
 }
