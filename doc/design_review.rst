@@ -269,3 +269,19 @@ What the build of the power tables found.
      - minor
      - Each arc's ``internal_power`` carries the ``when`` of its side states and holds the largest energy over them, which the v i bench takes the same way.
      - ``CharRanges.SlowestSideStatePerEntry``; spec rows of the v i bench
+
+Repairs to the characteriser
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - ``scripts/bench-char`` is meant to time inv_2 on a 7 by 7 grid without refinement, but ``--no-refine`` still simulated the 36 centres, and the index pass simulated every lane of the kit first (78 decks). At commit 8998737 a run with a 2 by 2 grid took 47.4 s of child CPU in 92 decks, 88 of them for pin capacitance and the index.
+     - minor
+     - With ``--no-refine`` no centre is simulated and the worst centre is reported as not measured. The index pass simulates only the longest serpentine lane of each driver, in every arc and side state (13 decks). At tt_025C_1v80 it finds fw_inv_2_serp2880 at 2.48039 ns and a slew index to 2.8 ns, exactly as the pass over all 78 decks did, and on every driver the longest serpentine lane was its slowest lane (``farwire char --kit sky130A --corner tt_025C_1v80 --cells sky130_fd_sc_hd__inv_2 --grid 2 --no-refine --jobs 2`` with a cold cache, at commit 8998737 with a local print of each lane's slew and at commit 7bfb9bb). ``farwire char`` now prints the processes, transients and CPU time of each pass. ``scripts/bench-char`` at commit 836d584 took 5.6 s wall and 16.8 s CPU on 8 cores at a load average of 5.5 from other work, in 31 ngspice processes and 144 transients, shared as follows: pin capacitance 38%, index 34%, the grid 22%, leakage 1%.
+     - ``CharRanges.ReachLanesLongestSerpentineWhateverTheOrder``, ``CharRanges.ReachLanesOfADriverWithOnlyCombLanesFail``, ``CharGrid.NoCentrePointWithoutRefinement``, ``Char.NoRefineSimulatesNoCentre``, ``CharPasses.AllCachedCountsNoProcesses``, ``CharPasses.UnreapedChildFails``
