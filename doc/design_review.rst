@@ -307,3 +307,7 @@ A review of the landed sky130A library, tried as a new user would, found the fau
      - minor
      - The pool makes the run and cache folders before any job starts and gives each set-up failure one line with its path, the system's reason and the number of jobs it stopped. The count line counts only runs that started ngspice, and the hint is given only to a job that writes or copies a ``.spiceinit``. A cache entry that does not parse is one warning on stderr and a miss, and the new result replaces it by a rename. ``render_file`` checks each template once for cut placeholders, and a template with a dot statement outside a subcircuit is a deck that needs a ``*`` title line, an ``.endc`` for every ``.control`` and ``.end`` as its last statement.
      - ``SpicePool.RunRootThatCannotBeMadeIsOneLine``, ``SpicePool.SetUpFailureOfEveryJobIsOneLine``, ``SpicePool.SpiceinitHintOnlyForJobsThatCarryOne``, ``SpicePool.CorruptCacheEntryIsSimulatedAgain``, ``SpiceRender.TruncatedTemplateIsNamedOnce``, ``SpiceRender.DeckTemplateRules``, ``SpiceRender.ProjectTemplatesPassTheCheck``, ``SpiceRender.ChangedTemplateIsCheckedAgain``, ``SpiceCache.GarbledCacheFileFails``, ``IhpNgspice.RunFolderHoldsSpiceinitAndRunsWithoutItFail``
+   * - ``scripts/bench-char`` is meant to time inv_2 on a 7 by 7 grid without refinement, but ``--no-refine`` still simulated the 36 centres, and the index pass simulated every lane of the kit first (78 decks). At commit 8998737 a run with a 2 by 2 grid took 47.4 s of child CPU in 92 decks, 88 of them for pin capacitance and the index.
+     - minor
+     - With ``--no-refine`` no centre is simulated and the worst centre is reported as not measured. The index pass simulates only the longest serpentine lane of each driver, in every arc and side state (13 decks). At tt_025C_1v80 it finds fw_inv_2_serp2880 at 2.48039 ns and a slew index to 2.8 ns, exactly as the pass over all 78 decks did, and on every driver the longest serpentine lane was its slowest lane (``farwire char --kit sky130A --corner tt_025C_1v80 --cells sky130_fd_sc_hd__inv_2 --grid 2 --no-refine --jobs 2`` with a cold cache, at commit 8998737 with a local print of each lane's slew and at commit 7bfb9bb). ``farwire char`` now prints the processes, transients and CPU time of each pass. ``scripts/bench-char`` at commit 836d584 took 5.6 s wall and 16.8 s CPU on 8 cores at a load average of 5.5 from other work, in 31 ngspice processes and 144 transients, shared as follows: pin capacitance 38%, index 34%, the grid 22%, leakage 1%.
+     - ``CharRanges.ReachLanesLongestSerpentineWhateverTheOrder``, ``CharRanges.ReachLanesOfADriverWithOnlyCombLanesFail``, ``CharGrid.NoCentrePointWithoutRefinement``, ``Char.NoRefineSimulatesNoCentre``, ``CharPasses.AllCachedCountsNoProcesses``, ``CharPasses.UnreapedChildFails``

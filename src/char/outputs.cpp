@@ -65,8 +65,7 @@ std::string summary_text(const Kit& kit, const Corner& corner, const Result& res
             << "\nlibrary = " << toml_quoted(result.library.name) << "\ncells_written = " << result.library.cells.size()
             << "\ncells_left_out = " << result.cells.size() - result.library.cells.size()
             << "\nseconds = " << number(result.seconds) << "\nruns = " << result.runs << "\ncached = " << result.cached
-            << "\ntransients = " << result.transients << "\nrange_runs = " << result.range_runs
-            << "\nrange_transients = " << result.range_transients
+            << "\ntransients = " << result.transients << "\ncpu_seconds = " << number(result.cpu_seconds)
             << "\nslew_min_s = " << number(ranges.slew_min) << "\nslew_max_s = " << number(ranges.slew_max)
             << "\nslowest_lane_slew_s = " << number(ranges.slowest_lane_slew)
             << "\nslowest_lane = " << toml_quoted(ranges.slowest_lane)
@@ -75,8 +74,12 @@ std::string summary_text(const Kit& kit, const Corner& corner, const Result& res
     for (const auto& cell : result.cells)
         summary << "\n[[cell]]\nname = " << toml_quoted(cell.name) << "\nslews = " << cell.slews
                 << "\nloads = " << cell.loads << "\nrounds = " << cell.rounds << "\ntransients = " << cell.transients
-                << "\nworst_centre_pct_of_bound = " << number(cell.worst_centre_pct)
+                << (cell.worst_centre_pct ? "\nworst_centre_pct_of_bound = " + number(*cell.worst_centre_pct) : "")
                 << "\nleft_out = " << toml_quoted(cell.left_out) << "\n";
+    for (const auto& pass : result.passes)
+        summary << "\n[[pass]]\nname = " << toml_quoted(pass.name) << "\nprocesses = " << pass.processes
+                << "\ncached = " << pass.cached << "\ntransients = " << pass.transients
+                << "\ncpu_seconds = " << number(pass.cpu_seconds) << "\n";
     return summary.str();
 }
 

@@ -203,7 +203,10 @@ void write_liberty_report(const Kit& kit, const Corner& corner, const LibertyRun
         }
         out << "| " << name << " | " << number_of(*cell, "slews") << " x " << number_of(*cell, "loads") << " | "
             << number_of(*cell, "rounds") << " | " << number_of(*cell, "transients") << " | "
-            << fixed(number_of(*cell, "worst_centre_pct_of_bound"), 0) << "% |\n";
+            << (cell->contains("worst_centre_pct_of_bound")
+                    ? fixed(number_of(*cell, "worst_centre_pct_of_bound"), 0) + "%"
+                    : std::string("not measured"))
+            << " |\n";
     }
     if (!left_out.empty())
         out << "\nThese cells of the run were left out of the library, each for the reason given:\n\n" << left_out;

@@ -56,9 +56,9 @@ Every deck is rendered from a template in `decks/` and runs in its own folder un
 | own inverter | fw_invw2, 5, 10, 15, 30 (N um of 1 um NMOS and 2 um PMOS fingers) | our netlist from the kit's MOS devices | Y |
 | lane | fw_DRIVER_LOADLLLL, for example fw_mux2_4_serp2880 or fw_invw10_comb0960 | the driver, the comb or 10-segment serpentine line and nothing else | at the far end of the line |
 
-Own inverters and lanes are marked `dont_use`, so synthesis never picks them. Every table is input transition by output load. The slew index runs from the kit's fastest slew (10 ps) to a little above the slowest far-end slew of all the kit's lanes, which a pass over every lane measures first. A plain cell's load index reaches the largest total load of its lanes (the longest line plus the largest pin load), and a lane's load index is the far-end pin load only. The input is a straight ramp whose time between the kit's slew thresholds equals the index value, and delay and slew use the thresholds of the kit's shipped header, which is the only part of that file we read. Where side inputs matter (mux2_4), each arc holds the slowest side state its function allows, and S to X has an arc of each sense. Pin capacitance is the charge the input source delivers over a 2.5 ns ramp, over the swing, for each edge.
+Own inverters and lanes are marked `dont_use`, so synthesis never picks them. Every table is input transition by output load. The slew index runs from the kit's fastest slew (10 ps) to 1.1 times the slowest far-end slew of all the kit's lanes, rounded up to two digits and read at 1.5 ns input and the largest lane load. For one driver that slew grows with the line's length, and the serpentine's far end is slower than the comb's of the same length, so the index pass simulates only the longest serpentine lane of each driver, in every arc and side state. A plain cell's load index reaches the largest total load of its lanes (the longest line plus the largest pin load), and a lane's load index is the far-end pin load only. The input is a straight ramp whose time between the kit's slew thresholds equals the index value, and delay and slew use the thresholds of the kit's shipped header, which is the only part of that file we read. Where side inputs matter (mux2_4), each arc holds the slowest side state its function allows, and S to X has an arc of each sense. Pin capacitance is the charge the input source delivers over a 2.5 ns ramp, over the swing, for each edge. It is measured on the inputs of every driver, whichever cells are asked for, because any of them can set the top of the lanes' load index.
 
-Tables start on an 8 by 8 grid. The characteriser simulates the centre of every interval and splits an interval whose bilinear value misses by more than 4% or 1.6 ps. The second differences of the neighbouring grid points say which index the miss comes from, and only that one is split where one explains it. A cell whose centres still miss after 6 rounds, or whose next grid would pass 24 points, is left out of the library. A failed run stops with an error that names its deck, and nothing is ever filled in.
+Tables start on an 8 by 8 grid. The characteriser simulates the centre of every interval and splits an interval whose bilinear value misses by more than 4% or 1.6 ps. The second differences of the neighbouring grid points say which index the miss comes from, and only that one is split where one explains it. A cell whose centres still miss after 6 rounds, or whose next grid would pass 24 points, is left out of the library. A failed run stops with an error that names its deck, and nothing is ever filled in. With `--no-refine` the first grid is the table and no centre is simulated, so the worst centre is reported as not measured.
 
 sky130_fd_sc_hd__buf_16 and its six lanes are left out of every library for now. Its plain netlist reads 29.2% below the kit's tables, against 25% for plain netlists, because the kit layout runs its output and internal node in li1 to a pin at the cell's edge. A driver's `left_out` key in the kit file holds such a reason with its measured figure, and the characteriser then simulates neither the driver nor its lanes for the library. They come back when the kit drivers are characterised on their extracted layout.
 
@@ -71,12 +71,14 @@ A run writes its corner's result into a staging folder and swaps it in only when
 | `lib/CORNER/farwire_KIT_NAME_CORNER.lib` | the library |
 | `netlists/CORNER/CELL.sp` | the netlist that each written cell was simulated from |
 | `verilog/CELL.v` | a model of each written cell, with a specify block at the delays of the last corner written |
-| `char_CORNER.toml` | the run's summary: `status`, index ranges, counts, and each cell's grid, worst centre and `left_out` reason |
+| `char_CORNER.toml` | the run's summary: `status`, index ranges, counts, each cell's grid, worst centre and `left_out` reason, and each pass's figures |
 | `earlier/CORNER/` | the result that a failed run moved aside |
 
 Netlists and models of cells that no finished result of the folder holds are removed, so a cell that a rerun leaves out leaves no file behind. A run that leaves some cells out writes the others, exits 0 and lists every cell it left out with its reason and measured miss, on stderr and in the summary. A run that would write no cell fails. When a run fails (a failed ngspice run, an unparsed result, no cell written, or a stop), the corner's earlier result is moved whole into `earlier/CORNER/`, and `char_CORNER.toml` says `status = "failed"` with the error. Nothing of the earlier result is lost, and nothing of it stands where a current result would. The next finished run replaces both.
 
-`signoff/sky130.toml` judges the CI sample (logic, liberty, arcs, the kit-table median of 25% for plain netlists) and runs the mapping bench and the two power benches below, in which Yosys maps `synth/bus4.v` onto the written library by function (`scripts/bench-map`). `scripts/bench-char` times inv_2 on a 7 by 7 grid with a cold cache. The reports in `doc/reports/liberty_*.md` are generated by `farwire report-liberty` and name their runs.
+`signoff/sky130.toml` judges the CI sample (logic, liberty, arcs, the kit-table median of 25% for plain netlists) and runs the mapping bench and the two power benches below, in which Yosys maps `synth/bus4.v` onto the written library by function (`scripts/bench-map`). `scripts/bench-char` times inv_2 on a 7 by 7 grid without refinement and with a cold cache, to set beside other characterisers on the same work. The reports in `doc/reports/liberty_*.md` are generated by `farwire report-liberty` and name their runs.
+
+`farwire char` ends with one line for each pass (pin capacitance, index, each round of grids, hidden power and leakage) that gives its ngspice processes, cached runs, transients and CPU time, with its share of the characterisation's CPU, and a total line with the wall time, CPU, processes and transients. A pass's CPU time is the change in the user and system time of the reaped child processes over the pass. The same figures go into `char_CORNER.toml` as one `[[pass]]` table each.
 
 ## Power
 
