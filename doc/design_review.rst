@@ -269,3 +269,21 @@ What the build of the power tables found.
      - minor
      - Each arc's ``internal_power`` carries the ``when`` of its side states and holds the largest energy over them, which the v i bench takes the same way.
      - ``CharRanges.SlowestSideStatePerEntry``; spec rows of the v i bench
+
+Repairs to the characteriser
+----------------------------
+
+What was found wrong in the characteriser after it was built, and repaired.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The internal energy took C VDD^2 of the load off a rising output and nothing off a falling one. The cycle added up, but each edge did not: the specification takes the stored C VDD^2 / 2 off every edge, as the kit's tables do (inv_2 at 0.331 pF and 1.5 ns: fall_power -0.540 pJ against C VDD^2 / 2 = 0.537 pJ), so the written rising value was the planted fault's ("load energy subtracted twice") and the falling one was C VDD^2 / 2 too high (inv_2 at 0.2 ns and 100 fF: 10.2 and -3.0 fJ written against 172.2 and -165.0 fJ by hand). The v i deck took the load's C VDD^2 / 2 from the load index, besides v(out) i(out), so its load term was no measurement.
+     - serious
+     - ``internal_energy`` takes C VDD^2 / 2 of the load index off every edge where the output moves, rising and falling (parameter ``output_moves``), and nothing off a hidden edge; the leakage over the window stays. The v i deck integrates i(vprobe) into its load capacitor over the same window and takes half the magnitude of that charge times VDD off each moving edge, so the load term is measured; the v(out) i(out) integral is gone. The planted fault now takes C VDD^2 / 2 off a second time on both edges. On the CI sample the v i check gives 0.046, 0.336, 0.012 and 0.014 of the bound for internal rise and fall and hidden rise and fall (0.639, 0.407, 0.012 and 0.014 before, in the power report of commit 84cdc54), and 19.7 and 196 for internal rise and fall with the fault planted. OpenSTA's lane power is unchanged (0.056%), since the cycle's sum is.
+     - ``Energy.KitInverterRiseAndFallByHand``, ``Energy.RisingAndFallingBookkeepingByHand``, ``Energy.PowerDeckAgreesOnAnIdealLoad``, ``Energy.HiddenEdgeTakesNoLoadEnergyOff``, ``CharDecks.InternalEnergyOfASwitchInverterByHand``; spec ``vi_internal_rise``, ``vi_internal_fall``, ``vi_hidden_rise``, ``vi_hidden_fall``, ``lane_power``; fault ``load_energy_twice``

@@ -252,7 +252,7 @@ spice::Job power_job(const Kit& kit, const Corner& corner, const liberty::Header
             points += spice::render_file(decks / "power_point.sp", values);
             expect_supply(expected, name);
             expected.push_back("e" + name);
-            expected.push_back("o" + name);
+            expected.push_back("c" + name);
         }
     return cell_job(kit, spec, "power.sp",
                     {{"input", input}, {"what", "toggling"}, {"state", state_text(state)}, {"corner", corner_text},
@@ -360,10 +360,11 @@ Measured read_point(const spice::Result& result, std::size_t k, bool positive, d
     const auto value = [&](const std::string& name) { return result.values.at(name); };
     const std::string rise_name = std::to_string(k) + "r";
     const std::string fall_name = std::to_string(k) + "f";
+    // the output moves from rail to rail on both edges
     Edge input_rise{value("d" + rise_name), value("s" + rise_name),
-                    internal_energy(read_charge(result, rise_name), vdd, load, positive)};
+                    internal_energy(read_charge(result, rise_name), vdd, load, true)};
     Edge input_fall{value("d" + fall_name), value("s" + fall_name),
-                    internal_energy(read_charge(result, fall_name), vdd, load, !positive)};
+                    internal_energy(read_charge(result, fall_name), vdd, load, true)};
     Measured measured;
     measured.rise = positive ? input_rise : input_fall;
     measured.fall = positive ? input_fall : input_rise;

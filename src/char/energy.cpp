@@ -22,21 +22,20 @@ double leakage_energy(const ChargeRecord& record, double vdd) {
     return vdd * 0.5 * (record.current_before + record.current_after) * record.window;
 }
 
-double internal_energy(const ChargeRecord& record, double vdd, double load, bool output_rises) {
+double internal_energy(const ChargeRecord& record, double vdd, double load, bool output_moves) {
     check(record.charge, "the supply charge");
     check(load, "the load");
     const double supply = record.charge * vdd;
-    const double external = output_rises ? load * vdd * vdd : 0.0;
-    return supply - leakage_energy(record, vdd) - external;
+    const double stored = output_moves ? 0.5 * load * vdd * vdd : 0.0;
+    return supply - leakage_energy(record, vdd) - stored;
 }
 
-double power_energy(const PowerRecord& record, double vdd, double load, bool output_moves) {
+double power_energy(const PowerRecord& record, double vdd, bool output_moves) {
     check(record.supply_energy, "the supply energy");
-    check(record.output_energy, "the energy into the output");
-    check(load, "the load");
+    check(record.load_charge, "the charge into the load");
     const ChargeRecord leakage{0, record.current_before, record.current_after, record.window};
-    const double stored = output_moves ? 0.5 * load * vdd * vdd : 0.0;
-    return record.supply_energy - record.output_energy - stored - leakage_energy(leakage, vdd);
+    const double stored = output_moves ? 0.5 * std::fabs(record.load_charge) * vdd : 0.0;
+    return record.supply_energy - stored - leakage_energy(leakage, vdd);
 }
 
 double energy_bound(double reference) {

@@ -120,9 +120,9 @@ EnergyCheck check_energies(const Kit& kit, const Corner& corner, const wire::Per
                 const std::string name = std::to_string(p) + (edge == 0 ? "r" : "f");
                 try {
                     const ChargeRecord charge = read_charge(results[k], name);
-                    const PowerRecord record{results[k].values.at("e" + name), results[k].values.at("o" + name),
+                    const PowerRecord record{results[k].values.at("e" + name), results[k].values.at("c" + name),
                                              charge.current_before, charge.current_after, charge.window};
-                    by_input[edge] = power_energy(record, corner.vdd, group.points[p].second, !group.hidden);
+                    by_input[edge] = power_energy(record, corner.vdd, !group.hidden);
                 } catch (const std::exception& failure) {
                     throw Error(jobs[k].name + ": point " + name + ": " + failure.what());
                 }

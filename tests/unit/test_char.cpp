@@ -442,8 +442,11 @@ CellSpec switch_inverter() {
 }  // namespace
 
 // Rising Y: the supply charges the 5 fF inside and the 10 fF load, (5 + 10) fF x 1.8 V = 27 fC,
-// 48.6 fJ, of which the load's C V^2 = 32.4 fJ is taken off: 16.2 fJ. Falling Y: the supply gives
-// nothing, so about 0. A factor of 2 or a swapped edge misses by more than 8 fJ.
+// 48.6 fJ, of which the C V^2 / 2 = 16.2 fJ left stored on the load is taken off: 32.4 fJ.
+// Falling Y: the supply gives nothing, and the 16.2 fJ the load gives back is taken off: -16.2 fJ.
+// C V^2 off both edges (a factor of 2, the planted fault) gives 16.2 and -32.4 fJ, the convention
+// before the repair 16.2 and 0 fJ, a swapped edge -16.2 and 32.4 fJ: each misses by 16.2 fJ or more,
+// against 0.5 fJ.
 TEST(CharDecks, InternalEnergyOfASwitchInverterByHand) {
     Kit kit = load_kit("sky130A", root);
     const Corner& corner = kit.library_corner("tt_025C_1v80");
@@ -458,14 +461,20 @@ TEST(CharDecks, InternalEnergyOfASwitchInverterByHand) {
     const auto results = spice::run_jobs({job, power}, pool_in(folder));
 
     const Measured measured = read_point(results[0], 0, false, 1.8, 10e-15);
-    EXPECT_NEAR(measured.rise.energy, 16.2e-15, 0.5e-15);
-    EXPECT_NEAR(measured.fall.energy, 0, 0.5e-15);
+    EXPECT_NEAR(measured.rise.energy, 32.4e-15, 0.5e-15);
+    EXPECT_NEAR(measured.fall.energy, -16.2e-15, 0.5e-15);
 
-    // the v i deck: input falling is Y rising
-    const ChargeRecord falling = read_charge(results[1], "0f");
-    const PowerRecord record{results[1].values.at("e0f"), results[1].values.at("o0f"), falling.current_before,
-                             falling.current_after, falling.window};
-    EXPECT_NEAR(power_energy(record, 1.8, 10e-15, true), measured.rise.energy, 0.05e-15);
+    // the v i deck measures the load term: 10 fF x 1.8 V = 18 fC into the probe as Y rises (input
+    // falling) and 18 fC back as it falls, so it agrees with the arc deck on both edges
+    for (const char* name : {"0f", "0r"}) {
+        const bool y_rises = name[1] == 'f';
+        const ChargeRecord supply = read_charge(results[1], name);
+        const auto value = [&](const char* kind) { return results[1].values.at(kind + std::string(name)); };
+        const PowerRecord record{value("e"), value("c"), supply.current_before, supply.current_after, supply.window};
+        EXPECT_NEAR(record.load_charge, y_rises ? 18e-15 : -18e-15, 0.1e-15) << name;
+        EXPECT_NEAR(power_energy(record, 1.8, true), y_rises ? measured.rise.energy : measured.fall.energy, 0.05e-15)
+            << name;
+    }
 }
 
 // A=1: the pull-up is off, 1.8 V over 1 Gohm and 1 kohm draws 1.8 nA, so 3.24 nW.
