@@ -311,7 +311,7 @@ A review of the landed sky130A library, tried as a new user would, found the fau
      - minor
      - With ``--no-refine`` no centre is simulated and the worst centre is reported as not measured. The index pass simulates only the longest serpentine lane of each driver, in every arc and side state (13 decks). At tt_025C_1v80 it finds fw_inv_2_serp2880 at 2.48039 ns and a slew index to 2.8 ns, exactly as the pass over all 78 decks did, and on every driver the longest serpentine lane was its slowest lane (``farwire char --kit sky130A --corner tt_025C_1v80 --cells sky130_fd_sc_hd__inv_2 --grid 2 --no-refine --jobs 2`` with a cold cache, at commit 8998737 with a local print of each lane's slew and at commit 7bfb9bb). ``farwire char`` now prints the processes, transients and CPU time of each pass. ``scripts/bench-char`` at commit 836d584 took 5.6 s wall and 16.8 s CPU on 8 cores at a load average of 5.5 from other work, in 31 ngspice processes and 144 transients, shared as follows: pin capacitance 38%, index 34%, the grid 22%, leakage 1%.
      - ``CharRanges.ReachLanesLongestSerpentineWhateverTheOrder``, ``CharRanges.ReachLanesOfADriverWithOnlyCombLanesFail``, ``CharGrid.NoCentrePointWithoutRefinement``, ``Char.NoRefineSimulatesNoCentre``, ``CharPasses.AllCachedCountsNoProcesses``, ``CharPasses.UnreapedChildFails``
-   * - The internal energy took C VDD^2 of the load off a rising output and nothing off a falling one. The cycle added up, but each edge did not: the specification takes the stored C VDD^2 / 2 off every edge, as the kit's tables do (inv_2 at 0.331 pF and 1.5 ns: fall_power -0.540 pJ against C VDD^2 / 2 = 0.537 pJ), so the written rising value was the planted fault's ("load energy subtracted twice") and the falling one was C VDD^2 / 2 too high (inv_2 at 0.2 ns and 100 fF: 10.2 and -3.0 fJ written against 172.2 and -165.0 fJ by hand). The v i deck took the load's C VDD^2 / 2 from the load index, besides v(out) i(out), so its load term was no measurement.
+   * - The internal energy took C VDD^2 of the load off a rising output and nothing off a falling one. That adds up over a cycle but not on each edge. The specification takes the stored C VDD^2 / 2 off every edge, as the kit's tables do (inv_2 at 0.331 pF and 1.5 ns has a fall_power of -0.540 pJ against C VDD^2 / 2 = 0.537 pJ). The written rising value was therefore the planted fault's ("load energy subtracted twice"), and the falling one was C VDD^2 / 2 too high. For inv_2 at 0.2 ns and 100 fF the library held 10.2 and -3.0 fJ against 172.2 and -165.0 fJ by hand. The v i deck also took the load's C VDD^2 / 2 from the load index, besides integrating v(out) i(out), so its load term was not a measurement.
      - serious
-     - ``internal_energy`` takes C VDD^2 / 2 of the load index off every edge where the output moves, rising and falling (parameter ``output_moves``), and nothing off a hidden edge; the leakage over the window stays. The v i deck integrates i(vprobe) into its load capacitor over the same window and takes half the magnitude of that charge times VDD off each moving edge, so the load term is measured; the v(out) i(out) integral is gone. The planted fault now takes C VDD^2 / 2 off a second time on both edges. On the CI sample the v i check gives 0.046, 0.336, 0.012 and 0.014 of the bound for internal rise and fall and hidden rise and fall (0.639, 0.407, 0.012 and 0.014 before, in the power report of commit 84cdc54), and 19.7 and 196 for internal rise and fall with the fault planted. OpenSTA's lane power is unchanged (0.056%), since the cycle's sum is.
+     - ``internal_energy`` takes C VDD^2 / 2 of the load index off every edge where the output moves, rising and falling (parameter ``output_moves``), and nothing off a hidden edge. The leakage over the window is still taken off. The v i deck integrates i(vprobe) into its load capacitor over the same window and takes half the magnitude of that charge times VDD off each moving edge, so its load term is measured. It no longer integrates v(out) i(out). The planted fault now takes C VDD^2 / 2 off a second time on both edges. On the CI sample the v i check gives 0.046, 0.336, 0.012 and 0.014 of the bound for internal rise and fall and hidden rise and fall, against 0.639, 0.407, 0.012 and 0.014 in the power report of commit 84cdc54. With the fault planted, internal rise and fall reach 19.7 and 196 times the bound. OpenSTA's lane power is unchanged (0.056%), because the sum over a cycle is unchanged.
      - ``Energy.KitInverterRiseAndFallByHand``, ``Energy.RisingAndFallingBookkeepingByHand``, ``Energy.PowerDeckAgreesOnAnIdealLoad``, ``Energy.HiddenEdgeTakesNoLoadEnergyOff``, ``CharDecks.InternalEnergyOfASwitchInverterByHand``; spec ``vi_internal_rise``, ``vi_internal_fall``, ``vi_hidden_rise``, ``vi_hidden_fall``, ``lane_power``; fault ``load_energy_twice``

@@ -374,7 +374,7 @@ Measured read_point(const spice::Result& result, std::size_t k, bool positive, d
     const auto value = [&](const std::string& name) { return result.values.at(name); };
     const std::string rise_name = std::to_string(k) + "r";
     const std::string fall_name = std::to_string(k) + "f";
-    // the output moves from rail to rail on both edges
+    // output moves on both edges
     Edge input_rise{value("d" + rise_name), value("s" + rise_name),
                     internal_energy(read_charge(result, rise_name), vdd, load, true)};
     Edge input_fall{value("d" + fall_name), value("s" + fall_name),

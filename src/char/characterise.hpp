@@ -98,9 +98,9 @@ spice::Job hidden_job(const Kit& kit, const Corner& corner, const liberty::Heade
                       const std::string& input, const State& state, const std::vector<double>& slews, double load,
                       const std::string& job_name, const std::string& corner_text, const std::filesystem::path& decks);
 
-// The independent energy deck: at each (slew, load) point, both input edges, the integral of v i
-// of the supplies (e<k>r, e<k>f), the charge into a probed load capacitor (c<k>r, c<k>f) and the
-// supply record (q, b, a and w) of the same window
+// The independent energy deck. Each (slew, load) point is two transients, the input rising and
+// falling, printing the v i integral of the supplies (e<k>r, e<k>f), the charge into the probed
+// load (c<k>r, c<k>f) and the supply record (q, b, a and w).
 spice::Job power_job(const Kit& kit, const Corner& corner, const liberty::Header& header, const CellSpec& spec,
                      const std::string& input, const State& state,
                      const std::vector<std::pair<double, double>>& slew_loads, const std::string& job_name,

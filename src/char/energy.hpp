@@ -17,30 +17,25 @@ struct ChargeRecord {
 // The leakage over the window: vdd times the mean of the currents before and after
 double leakage_energy(const ChargeRecord& record, double vdd);
 
-// Internal energy of one transition (J): the supply charge times vdd, less the leakage over the
-// window, less the C vdd^2 / 2 stored on the external load (the table's load index) on every edge
-// where the output moves from rail to rail, rising or falling. On a rising output the supply
-// delivers C vdd^2 for the load, so C vdd^2 / 2 stays in; on a falling output it delivers next to
-// nothing, so the value is about -C vdd^2 / 2, as in the kit's tables (sky130A inv_2 at 0.331 pF
-// and 1.5 ns: fall_power -0.540 pJ against C vdd^2 / 2 = 0.537 pJ). OpenSTA's switching power of
-// C vdd^2 / 2 per transition then gives the supply energy of each edge. A transition that leaves
-// the output still (hidden power) has no load term.
+// Internal energy of one transition (J). This is the supply charge times vdd, less the leakage
+// over the window, and on an edge where the output moves also less the C vdd^2 / 2 stored on or
+// given back by the load index C. A falling output therefore comes out near -C vdd^2 / 2, as in the
+// kit's own tables (sky130A inv_2 at 0.331 pF and 1.5 ns has fall_power -0.540 pJ against
+// C vdd^2 / 2 = 0.537 pJ). OpenSTA adds C vdd^2 / 2 per transition as switching power, which
+// brings each edge back to its supply energy.
 double internal_energy(const ChargeRecord& record, double vdd, double load, bool output_moves);
 
-// What the independent deck records over the same window: the integral of v(supply) i(supply),
-// the charge delivered into the probed load capacitor, and the supply currents before and after.
+// Record of the independent v i deck over the same window
 struct PowerRecord {
     double supply_energy = 0;       // J
-    double load_charge = 0;         // C into the load, negative where the load gives it back
+    double load_charge = 0;         // C into the probed load, negative where the load gives it back
     double current_before = 0;
     double current_after = 0;
     double window = 0;
 };
 
-// The same internal energy from v i, with the load term measured rather than taken from the
-// index: the supply energy less the leakage over the window, less |load charge| vdd / 2 (the
-// energy stored on or taken from the load) where the output moves. Where the output holds (hidden
-// power) nothing is taken off.
+// The same internal energy from v i. The load term is |load_charge| vdd / 2 from the probe instead
+// of the load index, and a hidden edge has none.
 double power_energy(const PowerRecord& record, double vdd, bool output_moves);
 
 // max(5% of the reference, 1 fJ)

@@ -28,9 +28,9 @@ double in_leakage_unit(double watts, const Header& header);
 // and tables must be rectangular, finite and strictly increasing, with loads above zero and
 // transitions not below it. An output pin's internal power is related to an input and indexed
 // by transition and load; an input pin's has no related_pin and is indexed by transition alone.
-// A when may name only the cell's pins. Energies may be negative, as a falling output's internal
-// energy has the C VDD^2 / 2 its load gives back taken off; leakage may not. Anything else is an
-// Error, and a bad table names its cell, pin and table.
+// A when may name only the cell's pins. Energies may be negative, because a falling output's
+// internal energy has the C VDD^2 / 2 given back by the load taken off. Leakage may not. Anything
+// else is an Error, and a bad table names its cell, pin and table.
 std::string liberty_text(const Library& library);
 
 // A failed write leaves an existing file as it was

@@ -507,12 +507,11 @@ CellSpec switch_inverter() {
 
 }  // namespace
 
-// Rising Y: the supply charges the 5 fF inside and the 10 fF load, (5 + 10) fF x 1.8 V = 27 fC,
-// 48.6 fJ, of which the C V^2 / 2 = 16.2 fJ left stored on the load is taken off: 32.4 fJ.
-// Falling Y: the supply gives nothing, and the 16.2 fJ the load gives back is taken off: -16.2 fJ.
-// C V^2 off both edges (a factor of 2, the planted fault) gives 16.2 and -32.4 fJ, the convention
-// before the repair 16.2 and 0 fJ, a swapped edge -16.2 and 32.4 fJ: each misses by 16.2 fJ or more,
-// against 0.5 fJ.
+// Rising Y: the supply charges the 5 fF inside and the 10 fF load with (5 + 10) fF x 1.8 V = 27 fC,
+// or 48.6 fJ. Taking off the C V^2 / 2 = 16.2 fJ left on the load gives 32.4 fJ.
+// Falling Y: the supply gives nothing and the load gives back 16.2 fJ, so the energy is -16.2 fJ.
+// The planted fault (C V^2 off both edges) gives 16.2 and -32.4 fJ, the old convention 16.2 and 0 fJ,
+// and a swapped edge -16.2 and 32.4 fJ. Each misses by 16.2 fJ or more against 0.5 fJ.
 TEST(CharDecks, InternalEnergyOfASwitchInverterByHand) {
     Kit kit = load_kit("sky130A", root);
     const Corner& corner = kit.library_corner("tt_025C_1v80");
@@ -530,8 +529,7 @@ TEST(CharDecks, InternalEnergyOfASwitchInverterByHand) {
     EXPECT_NEAR(measured.rise.energy, 32.4e-15, 0.5e-15);
     EXPECT_NEAR(measured.fall.energy, -16.2e-15, 0.5e-15);
 
-    // the v i deck measures the load term: 10 fF x 1.8 V = 18 fC into the probe as Y rises (input
-    // falling) and 18 fC back as it falls, so it agrees with the arc deck on both edges
+    // v i deck, with 18 fC (10 fF x 1.8 V) into the probe as Y rises and back out as Y falls
     for (const char* name : {"0f", "0r"}) {
         const bool y_rises = name[1] == 'f';
         const ChargeRecord supply = read_charge(results[1], name);

@@ -14,30 +14,31 @@
 using namespace farwire;
 using namespace farwire::characterise;
 
-// 20 fC from the supply at 1.8 V is 36 fJ. Leakage: 1.8 V x (1 + 3) / 2 nA x 2 ns = 0.0072 fJ.
-// 10 fF on a moving output stores or gives back C V^2 / 2 = 10 fF x 1.8^2 / 2 = 16.2 fJ, taken off on
-// either edge: 36 - 0.0072 - 16.2 = 19.7928 fJ. Taking off C V^2 (32.4 fJ, the planted fault's value)
-// gives 3.5928 fJ and nothing gives 35.9928 fJ; both miss by 16.2 fJ, against a bound of 1 fJ.
-// A falling output's supply delivers about nothing, so its energy is about -16.2 fJ: with 0.5 fC
-// (0.9 fJ) it is 0.9 - 0.0072 - 16.2 = -15.3072 fJ.
+// 20 fC from the supply at 1.8 V is 36 fJ, and the leakage is 1.8 V x (1 + 3) / 2 nA x 2 ns = 0.0072 fJ.
+// A moving output on 10 fF stores or gives back C V^2 / 2 = 10 fF x 1.8^2 / 2 = 16.2 fJ, so either edge
+// gives 36 - 0.0072 - 16.2 = 19.7928 fJ. Taking off C V^2 (32.4 fJ, as the planted fault does) gives
+// 3.5928 fJ and taking off nothing gives 35.9928 fJ. Both miss by 16.2 fJ against a bound of 1 fJ.
+// A falling output draws about nothing from the supply, so with 0.5 fC (0.9 fJ) it comes to
+// 0.9 - 0.0072 - 16.2 = -15.3072 fJ.
 TEST(Energy, RisingAndFallingBookkeepingByHand) {
     const ChargeRecord record{20e-15, 1e-9, 3e-9, 2e-9};
     EXPECT_NEAR(leakage_energy(record, 1.8), 0.0072e-15, 1e-24);
     EXPECT_NEAR(internal_energy(record, 1.8, 10e-15, true), 19.7928e-15, 1e-22);
     EXPECT_NEAR(internal_energy(record, 1.8, 0, true), 35.9928e-15, 1e-22);
     EXPECT_NEAR(internal_energy({0.5e-15, 1e-9, 3e-9, 2e-9}, 1.8, 10e-15, true), -15.3072e-15, 1e-22);
-    // the load taken off twice, or not at all, is 16.2 fJ off: past the bound of max(5%, 1 fJ)
+    // load taken off twice or not at all
     EXPECT_GT(energy_error_of_bound(3.5928e-15, internal_energy(record, 1.8, 10e-15, true)), 16);
     EXPECT_GT(energy_error_of_bound(35.9928e-15, internal_energy(record, 1.8, 10e-15, true)), 16);
 }
 
-// The v i deck on the same edges measures the load term: the probe sees +18 fC (10 fF x 1.8 V) into
-// the load on the rising edge and -18 fC back on the falling one, and 18 fC x 1.8 V / 2 = 16.2 fJ is
-// taken off either way. Rising: the supply's 36 fJ gives 36 - 16.2 - 0.0072 = 19.7928 fJ, as the arc
-// deck does from the load index. Falling: 0.9 fJ from the supply gives 0.9 - 16.2 - 0.0072 = -15.3072 fJ.
-// A probe charge short of C V raises the rising value by 0.9 fJ a fC. Against the v i value V the bound
-// is max(5% of V, 1 fJ), so the arc deck's 19.7928 fJ holds while the shortfall d in fJ stays below
-// 0.05 (19.7928 + d), that is d < 1.0417 fJ: 16.86 fC (d = 1.026 fJ) holds, 16.84 fC (1.044 fJ) does not.
+// The v i deck on the same edges, with the load term from the probe. 10 fF x 1.8 V = 18 fC goes into
+// the load on the rising edge and comes back on the falling one, and 18 fC x 1.8 V / 2 = 16.2 fJ is
+// taken off either way. Rising gives 36 - 16.2 - 0.0072 = 19.7928 fJ, as the arc deck gets from the
+// load index, and falling gives 0.9 - 16.2 - 0.0072 = -15.3072 fJ.
+// Each fC of probe charge short of C V raises the rising value by 0.9 fJ. With the v i value V as
+// reference the bound is max(5% of V, 1 fJ), so 19.7928 fJ holds while the shortfall d stays below
+// 0.05 (19.7928 + d), that is d < 1.0417 fJ. A probe charge of 16.86 fC (d = 1.026 fJ) holds and
+// 16.84 fC (d = 1.044 fJ) does not.
 TEST(Energy, PowerDeckAgreesOnAnIdealLoad) {
     const PowerRecord rising{36e-15, 18e-15, 1e-9, 3e-9, 2e-9};
     const PowerRecord falling{0.9e-15, -18e-15, 1e-9, 3e-9, 2e-9};
@@ -51,13 +52,13 @@ TEST(Energy, PowerDeckAgreesOnAnIdealLoad) {
     EXPECT_GT(energy_error_of_bound(reference, power_energy({36e-15, 16.84e-15, 1e-9, 3e-9, 2e-9}, 1.8, true)), 1);
 }
 
-// An input edge that leaves the output still stores nothing on the load: 36 - 0.0072 fJ, whatever
-// the probe or the load index says.
+// An input edge that leaves the output still stores nothing on the load, so it gives 36 - 0.0072 fJ
+// whatever the probe or the load index says.
 TEST(Energy, HiddenEdgeTakesNoLoadEnergyOff) {
     const PowerRecord still{36e-15, 0.2e-15, 1e-9, 3e-9, 2e-9};
     EXPECT_NEAR(power_energy(still, 1.8, false), 35.9928e-15, 1e-22);
     EXPECT_NEAR(internal_energy({20e-15, 1e-9, 3e-9, 2e-9}, 1.8, 10e-15, false), 35.9928e-15, 1e-22);
-    // a hidden edge that took the load off would be 16.2 fJ low, past the bound
+    // load taken off a hidden edge
     EXPECT_GT(energy_error_of_bound(internal_energy({20e-15, 1e-9, 3e-9, 2e-9}, 1.8, 10e-15, true), 35.9928e-15), 1);
 }
 
@@ -103,29 +104,28 @@ TEST(Energy, MissingOrGarbledMeasurementFails) {
     EXPECT_THROW(energy_error_of_bound(NAN, 1e-15), Error);
 }
 
-// sky130_fd_sc_hd__inv_2 at tt_025C_1v80, 0.2 ns input slew and 100 fF on Y, one arc deck of the kit.
-// The hand value of each output edge, from the supply record of the same transient:
+// sky130_fd_sc_hd__inv_2 at tt_025C_1v80 with a 0.2 ns input slew and 100 fF on Y, in one arc deck of
+// the kit. The hand value of each output edge comes from the supply record of the same transient:
 //     E = q VDD - VDD (I_before + I_after) / 2 window - C VDD^2 / 2,  C VDD^2 / 2 = 100 fF x 1.8^2 / 2 = 162 fJ
-// With ngspice 45 (window 3.5633 ns on both edges):
-//   Y rising (A falling): q = 185.681 fC, q VDD = 334.226 fJ; leakage 1.8 V x (6.627 + 3.846) / 2 pA
-//     x 3.5633 ns = 0.00003 fJ; E = 334.226 - 0.00003 - 162 = 172.226 fJ.
-//   Y falling (A rising): q = -1.643 fC, q VDD = -2.957 fJ; leakage 1.8 V x (3.510 + 6.627) / 2 pA
-//     x 3.5633 ns = 0.00003 fJ; E = -2.957 - 0.00003 - 162 = -164.957 fJ.
-// Then the physics, which a factor of 2 on the load term or a swapped edge cannot pass. Beyond the load,
-// the supply only charges the cell's own few fF (its output diffusion and, through the gate
-// capacitance, the charge the input moves into or out of VPWR and VPB) and feeds the short-circuit
-// current while both devices conduct. That share is of the order of the cell's own capacitance times
-// VDD^2, and 16.2 fJ (a tenth of C VDD^2 / 2, and more than the input pin's whole 4.1 fF x 3.24 V^2 =
-// 13.3 fJ) bounds it on either edge:
-//  - Falling Y: the supply charges nothing outside the cell, and here takes back a little more than the
-//    short-circuit current draws: q VDD = -2.96 fJ. E lies within 16.2 fJ of -C VDD^2 / 2, in
-//    [-178.2, -145.8] fJ.
-//  - Rising Y: q is the load's C VDD = 180 fC (324 fJ) plus the cell's own share, which the supply
-//    delivers too: 5.68 fC, 10.23 fJ here. E lies in [C VDD^2 / 2, C VDD^2 / 2 + 16.2 fJ], that is
-//    [162, 178.2] fJ.
-// The convention before the repair (C VDD^2 off a rising output, nothing off a falling one) gives
-// +10.2 fJ and -3.0 fJ, the planted fault (C VDD^2 off both) +10.2 fJ and -327.0 fJ, a swapped edge
-// -165.0 fJ and +172.2 fJ: each misses its interval by more than 140 fJ.
+// With ngspice 45 the window is 3.5633 ns on both edges.
+//   Y rising (A falling): q = 185.681 fC, q VDD = 334.226 fJ, leakage 1.8 V x (6.627 + 3.846) / 2 pA
+//     x 3.5633 ns = 0.00003 fJ, E = 334.226 - 0.00003 - 162 = 172.226 fJ.
+//   Y falling (A rising): q = -1.643 fC, q VDD = -2.957 fJ, leakage 1.8 V x (3.510 + 6.627) / 2 pA
+//     x 3.5633 ns = 0.00003 fJ, E = -2.957 - 0.00003 - 162 = -164.957 fJ.
+// Each edge is also held to its physics, which a factor of 2 on the load term or a swapped edge cannot
+// pass. Besides the load, the supply charges only the cell's own few fF (its output diffusion, and
+// through the gate capacitance the charge the input moves into or out of VPWR and VPB) and feeds the
+// short-circuit current while both devices conduct. That share is of the order of the cell's own
+// capacitance times VDD^2, and 16.2 fJ bounds it on either edge. This is a tenth of C VDD^2 / 2 and
+// more than the input pin's whole 4.1 fF x 3.24 V^2 = 13.3 fJ.
+//   Falling Y: the supply charges nothing outside the cell and here takes back a little more than the
+//     short-circuit current draws (q VDD = -2.96 fJ), so E lies within 16.2 fJ of -C VDD^2 / 2, in
+//     [-178.2, -145.8] fJ.
+//   Rising Y: q is the load's C VDD = 180 fC (324 fJ) plus the cell's own share of 5.68 fC (10.23 fJ),
+//     so E lies in [C VDD^2 / 2, C VDD^2 / 2 + 16.2 fJ], that is [162, 178.2] fJ.
+// The old convention (C VDD^2 off a rising output, nothing off a falling one) gives +10.2 and -3.0 fJ,
+// the planted fault (C VDD^2 off both) +10.2 and -327.0 fJ, and a swapped edge -165.0 and +172.2 fJ.
+// Each misses its interval by more than 140 fJ.
 TEST(Energy, KitInverterRiseAndFallByHand) {
     const std::filesystem::path root = std::filesystem::path(FARWIRE_TEST_CASES).parent_path().parent_path();
     Kit kit = load_kit("sky130A", root);
@@ -155,7 +155,7 @@ TEST(Energy, KitInverterRiseAndFallByHand) {
 
     const double stored = load * vdd * vdd / 2;
     EXPECT_NEAR(stored, 162e-15, 1e-27);
-    // the negative arc: A falling is Y rising
+    // negative arc, so A falling is Y rising
     const ChargeRecord rising = read_charge(result, "0f");
     const ChargeRecord falling = read_charge(result, "0r");
     const auto by_hand = [&](const ChargeRecord& r) {
@@ -165,19 +165,18 @@ TEST(Energy, KitInverterRiseAndFallByHand) {
     EXPECT_NEAR(rise, 172.226e-15, 1e-15);
     EXPECT_NEAR(fall, -164.957e-15, 1e-15);
 
-    // the written energies are the hand values
+    // written energies
     EXPECT_NEAR(measured.rise.energy, rise, 1e-18);
     EXPECT_NEAR(measured.fall.energy, fall, 1e-18);
 
-    // falling Y: within 16.2 fJ of -C VDD^2 / 2
+    // falling Y within 16.2 fJ of -C VDD^2 / 2
     const double margin = 16.2e-15;
     EXPECT_GE(measured.fall.energy, -stored - margin);
     EXPECT_LE(measured.fall.energy, -stored + margin);
-    // rising Y: C VDD^2 / 2 and the cell's own share, at most 16.2 fJ
+    // rising Y up to 16.2 fJ above C VDD^2 / 2
     EXPECT_GE(measured.rise.energy, stored);
     EXPECT_LE(measured.rise.energy, stored + margin);
-    // the supply charge: the load's C VDD and a little more on the rising output, a little either way
-    // on the falling one
+    // supply charge just above C VDD rising, near zero falling
     EXPECT_GT(rising.charge, load * vdd);
     EXPECT_LT(rising.charge * vdd, load * vdd * vdd + margin);
     EXPECT_LT(std::fabs(falling.charge * vdd), margin);

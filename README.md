@@ -82,7 +82,7 @@ Netlists and models of cells that no finished result of the folder holds are rem
 
 ## Power
 
-The energy comes from the same transients as delay and slew, on the same grid. The internal energy of an arc is the charge the supplies deliver from the start of the input ramp to the end of the transient, times VDD, less the leakage over that window (the mean of the supply currents before and after) and less the energy stored in the external load, C VDD^2 / 2 for the table's load index C, on every edge where the output moves from rail to rail, rising or falling. On a rising output the supply delivers C VDD^2, half of it stored on the load, so C VDD^2 / 2 stays in the internal energy. On a falling output the supply delivers next to nothing and the load gives its C VDD^2 / 2 back, so the internal energy is usually negative, about -C VDD^2 / 2, as in the kit's own tables (sky130A inv_2 at 0.331 pF and 1.5 ns: fall_power -0.540 pJ against C VDD^2 / 2 = 0.537 pJ). OpenSTA adds C VDD^2 / 2 for each transition of the load as switching power, so each edge's internal and switching energy together is the supply energy of that edge, and the load is counted once over a cycle. Hidden power takes nothing off. A lane's line is inside the cell, so its energy stays in the internal energy. Each arc's `internal_power` group carries the `when` of its side states, and holds the largest energy over them.
+The energy comes from the same transients as delay and slew, on the same grid. The internal energy of an arc is the charge the supplies deliver from the start of the input ramp to the end of the transient, times VDD, less the leakage over that window (the mean of the supply currents before and after). On every edge where the output moves from rail to rail, rising or falling, we also take off the C VDD^2 / 2 stored in the external load, with C the table's load index. On a rising output the supply delivers C VDD^2 and half of it is stored on the load, so C VDD^2 / 2 stays in the internal energy. On a falling output the supply delivers next to nothing and the load gives its C VDD^2 / 2 back, so the internal energy is usually negative, near -C VDD^2 / 2. The kit's own tables behave the same way (sky130A inv_2 at 0.331 pF and 1.5 ns has a fall_power of -0.540 pJ, against C VDD^2 / 2 = 0.537 pJ). OpenSTA adds C VDD^2 / 2 for each transition of the load as switching power. The internal and switching energy of an edge then add up to the supply energy of that edge, and the load is counted once over a cycle. Hidden power takes nothing off. A lane's line is inside the cell, so its energy stays in the internal energy. Each arc's `internal_power` group carries the `when` of its side states, and holds the largest energy over them.
 
 | group | where | indexed by | what |
 |---|---|---|---|
@@ -92,7 +92,7 @@ The energy comes from the same transients as delay and slew, on the same grid. T
 
 Energies are written in the header's capacitance unit times its voltage unit squared (pJ for sky130A), and leakage in its `leakage_power_unit`.
 
-Two benches of `signoff/sky130.toml` check the convention. `farwire energy-check` simulates every internal and hidden energy of the written library again in a separate deck that integrates v i of the supplies, less the leakage, and measures the charge Q delivered into a probed load capacitor over the same window. Where the output moves it takes |Q| VDD / 2 off, so the load term is measured rather than taken from the index. On an ideal load the two agree, so any difference is a bookkeeping error. The spec rows hold each arc class (internal rise and fall, hidden rise and fall) to max(5%, 1 fJ) a transition. `scripts/bench-lane-power` sets OpenSTA's total power of fw_invw10_serp2880 against ngspice's average supply power of the same stimulus, within 5%. The planted fault `load_energy_twice` takes the load's C VDD^2 / 2 off a second time on every moving edge and fails the internal rise and fall rows.
+Two benches of `signoff/sky130.toml` check the convention. `farwire energy-check` simulates every internal and hidden energy of the written library again in a separate deck. That deck integrates v i of the supplies less the leakage, and measures the charge Q delivered into a probed load capacitor over the same window. Where the output moves it takes |Q| VDD / 2 off, so the load term is measured instead of taken from the index. On an ideal load the two agree, so any difference is a bookkeeping error. The spec rows hold each arc class (internal rise and fall, hidden rise and fall) to max(5%, 1 fJ) a transition. `scripts/bench-lane-power` sets OpenSTA's total power of fw_invw10_serp2880 against ngspice's average supply power of the same stimulus, within 5%. The planted fault `load_energy_twice` takes the load's C VDD^2 / 2 off a second time on every moving edge and fails the internal rise and fall rows.
 
 ## Repository
 
