@@ -249,9 +249,9 @@ What the build of the power tables found.
      - Severity
      - Fix, or reason for none
      - Covered by
-   * - The written energies have no second measurement, so a load counted twice (a fault of 32.4 fJ on a 10 fF rising output) would pass every other check; signoff compares energy only within a factor of 1.35.
+   * - The written energies have no second measurement, so a load counted twice (a fault of 16.2 fJ on each edge of a 10 fF output) would pass every other check; signoff compares energy only within a factor of 1.35.
      - serious
-     - A separate deck integrates v i of the supplies less v i into a probed load at every point of every internal and hidden table, and a bench holds each arc class to max(5%, 1 fJ). On a switch inverter with 5 fF inside and 10 fF outside both give 16.2 fJ on the rising edge by hand.
+     - A separate deck integrates v i of the supplies and the charge into a probed load at every point of every internal and hidden table, and a bench holds each arc class to max(5%, 1 fJ). On a switch inverter with 5 fF inside and 10 fF outside both give 32.4 fJ on the rising edge and -16.2 fJ on the falling edge by hand, under the convention of the repairs below.
      - spec ``vi_internal_rise``, ``vi_internal_fall``, ``vi_hidden_rise``, ``vi_hidden_fall``; fault ``load_energy_twice``; ``CharDecks.InternalEnergyOfASwitchInverterByHand``
    * - The planted fault changes only the bookkeeping, but the bench reads the library that CI wrote before the fault was planted.
      - serious
@@ -273,7 +273,7 @@ What the build of the power tables found.
 Repairs to the characteriser
 ----------------------------
 
-A review of the landed sky130A library, tried as a new user would, found the faults below. Each row's test fails on the landed code and passes on the repair.
+These faults were found in the landed sky130A library by running it with a new user's inputs. Each row's test fails on the landed code and passes on the repair.
 
 .. list-table::
    :header-rows: 1
