@@ -33,12 +33,6 @@ constexpr double reach_slew_s = 1.5e-9;
 // Own capacitance of a driver's output, for sizing transients only
 constexpr double output_estimate_farad = 5e-15;
 
-std::string number(double value) {
-    char text[64];
-    std::snprintf(text, sizeof text, "%.8g", value);
-    return text;
-}
-
 // "1583%" for a share of 15.83
 std::string whole_percent(double share) {
     char text[64];
@@ -144,32 +138,32 @@ spice::Values stimulus(const Kit& kit, const Corner& corner, const liberty::Head
     std::string supply;
     for (const auto& name_of_supply : high)
         supply += spice::render_file(decks / "supply.sp",
-                                     {{"supply", name_of_supply}, {"start", number(start)}, {"stop", number(stop)}});
+                                     {{"supply", name_of_supply}, {"start", number_text(start)}, {"stop", number_text(stop)}});
     supply += spice::render_file(decks / "supply_total.sp", {{"charges", joined(high, "q_", "")},
                                                             {"befores", joined(high, "b_", "")},
                                                             {"name", name},
-                                                            {"window", number(stop - start)}});
+                                                            {"window", number_text(stop - start)}});
     // Leakage after the edge comes from a DC solution at the new input level, since the end of a
     // transient still holds currents of a few hundred nA where trap integration rings.
     const std::string after = spice::render_file(decks / "supply_after.sp",
-                                                 {{"to", input_rises ? number(vdd) : "0"},
-                                                  {"stop", number(stop)},
-                                                  {"load", number(load)},
+                                                 {{"to", input_rises ? number_text(vdd) : "0"},
+                                                  {"stop", number_text(stop)},
+                                                  {"load", number_text(load)},
                                                   {"currents", joined(high, "i(v", ")")},
                                                   {"name", name}});
     return {{"name", name},
             {"edge", input_rises ? "rising" : "falling"},
-            {"slew", number(slew)},
-            {"load", number(load)},
+            {"slew", number_text(slew)},
+            {"load", number_text(load)},
             {"output", spec.output},
             {"input", input},
-            {"from", input_rises ? "0" : number(vdd)},
-            {"to", input_rises ? number(vdd) : "0"},
-            {"start", number(start)},
-            {"end", number(start + ramp)},
-            {"stop", number(stop)},
-            {"step", number(stop / 2000)},
-            {"max_step", number(stop / 1000)},
+            {"from", input_rises ? "0" : number_text(vdd)},
+            {"to", input_rises ? number_text(vdd) : "0"},
+            {"start", number_text(start)},
+            {"end", number_text(start + ramp)},
+            {"stop", number_text(stop)},
+            {"step", number_text(stop / 2000)},
+            {"max_step", number_text(stop / 1000)},
             {"supply", supply},
             {"after", after}};
 }
@@ -217,13 +211,13 @@ spice::Job arc_job(const Kit& kit, const Corner& corner, const liberty::Header& 
             auto values = stimulus(kit, corner, header, spec, arc.input, input_rises, slew, load, name, decks);
             const double out_lower = vdd * (output_rises ? header.slew_lower_rise : header.slew_lower_fall);
             const double out_upper = vdd * (output_rises ? header.slew_upper_rise : header.slew_upper_fall);
-            values["input_level"] = number(vdd * (input_rises ? header.input_threshold_rise : header.input_threshold_fall));
+            values["input_level"] = number_text(vdd * (input_rises ? header.input_threshold_rise : header.input_threshold_fall));
             values["input_edge"] = input_rises ? "rise" : "fall";
-            values["output_level"] = number(vdd * (output_rises ? header.output_threshold_rise : header.output_threshold_fall));
+            values["output_level"] = number_text(vdd * (output_rises ? header.output_threshold_rise : header.output_threshold_fall));
             values["output_edge"] = output_rises ? "rise" : "fall";
-            values["first_level"] = number(output_rises ? out_lower : out_upper);
-            values["second_level"] = number(output_rises ? out_upper : out_lower);
-            values["derate"] = number(header.slew_derate);
+            values["first_level"] = number_text(output_rises ? out_lower : out_upper);
+            values["second_level"] = number_text(output_rises ? out_upper : out_lower);
+            values["derate"] = number_text(header.slew_derate);
             points += spice::render_file(decks / "arc_point.sp", values);
             expected.push_back("d" + name);
             expected.push_back("s" + name);
@@ -286,7 +280,7 @@ spice::Job leakage_job(const Kit& kit, const Corner& corner, const CellSpec& spe
     for (std::size_t k = 0; k < states.size(); ++k) {
         std::string levels;
         for (const auto& [pin, level] : states[k])
-            levels += "alter @vin_" + pin + "[dc] = " + (level ? number(corner.vdd) : std::string("0")) + "\n";
+            levels += "alter @vin_" + pin + "[dc] = " + (level ? number_text(corner.vdd) : std::string("0")) + "\n";
         const std::string name = "l" + std::to_string(k);
         rendered += spice::render_file(decks / "leakage_state.sp", {{"name", name},
                                                                     {"state", state_text(states[k])},
@@ -313,18 +307,18 @@ spice::Job pin_job(const Kit& kit, const Corner& corner, const CellSpec& spec, c
     job.deck = spice::render_file(decks / "pincap.sp", {{"cell", spec.name},
                                                         {"input", input},
                                                         {"state", state_text(state)},
-                                                        {"ramp", number(pin_ramp_s)},
+                                                        {"ramp", number_text(pin_ramp_s)},
                                                         {"corner", corner_text},
                                                         {"netlist", spec.netlist},
                                                         {"supplies", supply_sources(kit)},
                                                         {"sides", side_sources(state)},
                                                         {"ports", port_list(spec)},
-                                                        {"start", number(start)},
-                                                        {"end", number(start + pin_ramp_s)},
-                                                        {"stop", number(stop)},
-                                                        {"step", number(stop / 2000)},
-                                                        {"max_step", number(stop / 2000)},
-                                                        {"vdd", number(corner.vdd)}});
+                                                        {"start", number_text(start)},
+                                                        {"end", number_text(start + pin_ramp_s)},
+                                                        {"stop", number_text(stop)},
+                                                        {"step", number_text(stop / 2000)},
+                                                        {"max_step", number_text(stop / 2000)},
+                                                        {"vdd", number_text(corner.vdd)}});
     job.expected = {"rise", "fall"};
     set_up_run(kit, job);
     return job;
@@ -360,7 +354,7 @@ std::map<std::string, PinCaps> pin_capacitances(const Kit& kit, const Corner& co
         const double rise = results[k].values.at("rise");
         const double fall = results[k].values.at("fall");
         if (!(rise > 0) || !(fall > 0))
-            throw Error(jobs[k].name + ": pin capacitance " + number(rise) + " F rising, " + number(fall) +
+            throw Error(jobs[k].name + ": pin capacitance " + number_text(rise) + " F rising, " + number_text(fall) +
                         " F falling is not positive");
         caps[owners[k].first][owners[k].second] = {rise, fall};
         pass.transients += 2;
@@ -384,7 +378,7 @@ Measured read_point(const spice::Result& result, std::size_t k, bool positive, d
     measured.fall = positive ? input_fall : input_rise;
     for (const Edge& edge : {measured.rise, measured.fall})
         if (!std::isfinite(edge.delay) || !(edge.slew > 0))
-            throw Error("measured delay " + number(edge.delay) + " s or slew " + number(edge.slew) +
+            throw Error("measured delay " + number_text(edge.delay) + " s or slew " + number_text(edge.slew) +
                         " s is not usable");
     return measured;
 }
@@ -426,7 +420,7 @@ double table_value(const Work& work, std::size_t arc, double slew, double load, 
     for (std::size_t state = 0; state < work.arcs[arc].side_states.size(); ++state) {
         const auto found = work.points.find({arc, state, slew, load});
         if (found == work.points.end())
-            throw Error(work.spec.name + ": no value at slew " + number(slew) + " s, load " + number(load) + " F");
+            throw Error(work.spec.name + ": no value at slew " + number_text(slew) + " s, load " + number_text(load) + " F");
         states.push_back(found->second);
     }
     const Measured worst = slowest(states);
@@ -640,7 +634,7 @@ liberty::Header kit_header(const Kit& kit, const Corner& corner) {
     path.replace(path.find("{corner}"), 8, corner.name);
     liberty::Header header = liberty::read_header(path);
     if (std::fabs(header.voltage - corner.vdd) > 1e-9 || std::fabs(header.temperature - corner.temp) > 1e-9)
-        throw Error(path + ": operating conditions " + number(header.voltage) + " V, " + number(header.temperature) +
+        throw Error(path + ": operating conditions " + number_text(header.voltage) + " V, " + number_text(header.temperature) +
                     " C differ from corner " + corner.name);
     return header;
 }
@@ -799,7 +793,7 @@ Result characterise(const Kit& kit, const Corner& corner, const wire::PerLength&
             for (std::size_t state = 0; state < work.states.size(); ++state) {
                 const double current = results[k].values.at("l" + std::to_string(state));
                 if (!std::isfinite(current) || current < 0)
-                    throw Error(jobs[k].name + " (" + work.spec.name + "): leakage current " + number(current) +
+                    throw Error(jobs[k].name + " (" + work.spec.name + "): leakage current " + number_text(current) +
                                 " A is not a positive number");
                 work.leakage.push_back(current * corner.vdd);
             }

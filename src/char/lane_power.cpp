@@ -17,12 +17,6 @@ namespace fs = std::filesystem;
 
 namespace {
 
-std::string number(double value) {
-    char text[64];
-    std::snprintf(text, sizeof text, "%.8g", value);
-    return text;
-}
-
 std::string lower(std::string text) {
     std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
     return text;
@@ -41,7 +35,7 @@ std::string supply_sources(const Kit& kit) {
 
 double full_ramp(double slew, double lower, double upper, double derate, const liberty::Header& header) {
     if (!(upper > lower))
-        throw Error(header.source.string() + ": slew thresholds " + number(lower) + " and " + number(upper) +
+        throw Error(header.source.string() + ": slew thresholds " + number_text(lower) + " and " + number_text(upper) +
                     " leave no swing between them");
     return slew * derate / (upper - lower);
 }
@@ -113,9 +107,9 @@ spice::Job lane_power_job(const Kit& kit, const Corner& corner, const liberty::H
     for (const auto& pin : {cell.input, cell.output})
         if (std::find(cell.ports.begin(), cell.ports.end(), pin) == cell.ports.end())
             throw Error(cell.name + ": pin " + pin + " is not a port of its subckt");
-    if (!(toggling.period_s > 0)) throw Error(cell.name + ": period " + number(toggling.period_s) + " s is not positive");
-    if (!(toggling.slew_s > 0)) throw Error(cell.name + ": slew " + number(toggling.slew_s) + " s is not positive");
-    if (!(toggling.load_farad >= 0)) throw Error(cell.name + ": load " + number(toggling.load_farad) + " F is negative");
+    if (!(toggling.period_s > 0)) throw Error(cell.name + ": period " + number_text(toggling.period_s) + " s is not positive");
+    if (!(toggling.slew_s > 0)) throw Error(cell.name + ": slew " + number_text(toggling.slew_s) + " s is not positive");
+    if (!(toggling.load_farad >= 0)) throw Error(cell.name + ": load " + number_text(toggling.load_farad) + " F is negative");
     if (toggling.cycles < 2)
         throw Error(cell.name + ": " + std::to_string(toggling.cycles) +
                     " cycles leave none to average once the first is left out");
@@ -126,8 +120,8 @@ spice::Job lane_power_job(const Kit& kit, const Corner& corner, const liberty::H
                                   header);
     const double width = 0.5 * (toggling.period_s - rise - fall);
     if (!(width > 0))
-        throw Error(cell.name + ": ramps of " + number(rise) + " s and " + number(fall) +
-                    " s do not fit in a period of " + number(toggling.period_s) + " s");
+        throw Error(cell.name + ": ramps of " + number_text(rise) + " s and " + number_text(fall) +
+                    " s do not fit in a period of " + number_text(toggling.period_s) + " s");
 
     // The step is held to a thousandth of the period and a tenth of the shorter ramp: the supply
     // charge is summed over the transient's points, and 60 ps steps read fw_invw10_serp2880 0.3%
@@ -140,7 +134,7 @@ spice::Job lane_power_job(const Kit& kit, const Corner& corner, const liberty::H
     for (const auto& supply : kit.supplies) {
         if (!high_supply(kit, supply)) continue;
         charges += (charges.empty() ? "" : "\n") + std::string("meas tran q_") + supply + " integ i(v" + supply +
-                   ") from=" + number(from) + " to=" + number(stop);
+                   ") from=" + number_text(from) + " to=" + number_text(stop);
         charge_sum += (charge_sum.empty() ? "q_" : " + q_") + supply;
     }
     if (charge_sum.empty()) throw Error(kit.file.string() + ": no supply at vdd to draw the lane's power from");
@@ -152,25 +146,25 @@ spice::Job lane_power_job(const Kit& kit, const Corner& corner, const liberty::H
     job.name = job_name;
     job.deck = spice::render_file(decks / "lane_power.sp", {{"cell", cell.name},
                                                             {"cycles", std::to_string(toggling.cycles)},
-                                                            {"period", number(toggling.period_s)},
-                                                            {"slew", number(toggling.slew_s)},
-                                                            {"load", number(toggling.load_farad)},
+                                                            {"period", number_text(toggling.period_s)},
+                                                            {"slew", number_text(toggling.slew_s)},
+                                                            {"load", number_text(toggling.load_farad)},
                                                             {"output", cell.output},
                                                             {"input", cell.input},
                                                             {"corner", corner_text},
                                                             {"netlist", cell.netlist},
                                                             {"supplies", supply_sources(kit)},
-                                                            {"rise", number(rise)},
-                                                            {"fall", number(fall)},
-                                                            {"width", number(width)},
+                                                            {"rise", number_text(rise)},
+                                                            {"fall", number_text(fall)},
+                                                            {"width", number_text(width)},
                                                             {"ports", ports},
-                                                            {"step", number(max_step)},
-                                                            {"stop", number(stop)},
-                                                            {"max_step", number(max_step)},
-                                                            {"from", number(from)},
+                                                            {"step", number_text(max_step)},
+                                                            {"stop", number_text(stop)},
+                                                            {"max_step", number_text(max_step)},
+                                                            {"from", number_text(from)},
                                                             {"charges", charges},
                                                             {"charge_sum", charge_sum},
-                                                            {"vdd", number(corner.vdd)}});
+                                                            {"vdd", number_text(corner.vdd)}});
     job.expected = {"power"};
     set_up_run(kit, job);
     return job;

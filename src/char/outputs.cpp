@@ -19,12 +19,6 @@ namespace fs = std::filesystem;
 
 namespace {
 
-std::string number(double value) {
-    char text[64];
-    std::snprintf(text, sizeof text, "%.8g", value);
-    return text;
-}
-
 std::string summary_name(const std::string& corner) {
     return "char_" + corner + ".toml";
 }
@@ -64,22 +58,22 @@ std::string summary_text(const Kit& kit, const Corner& corner, const Result& res
             << "\nstatus = \"finished\"\nfinished = " << toml_quoted(now_text())
             << "\nlibrary = " << toml_quoted(result.library.name) << "\ncells_written = " << result.library.cells.size()
             << "\ncells_left_out = " << result.cells.size() - result.library.cells.size()
-            << "\nseconds = " << number(result.seconds) << "\nruns = " << result.runs << "\ncached = " << result.cached
-            << "\ntransients = " << result.transients << "\ncpu_seconds = " << number(result.cpu_seconds)
-            << "\nslew_min_s = " << number(ranges.slew_min) << "\nslew_max_s = " << number(ranges.slew_max)
-            << "\nslowest_lane_slew_s = " << number(ranges.slowest_lane_slew)
+            << "\nseconds = " << number_text(result.seconds) << "\nruns = " << result.runs << "\ncached = " << result.cached
+            << "\ntransients = " << result.transients << "\ncpu_seconds = " << number_text(result.cpu_seconds)
+            << "\nslew_min_s = " << number_text(ranges.slew_min) << "\nslew_max_s = " << number_text(ranges.slew_max)
+            << "\nslowest_lane_slew_s = " << number_text(ranges.slowest_lane_slew)
             << "\nslowest_lane = " << toml_quoted(ranges.slowest_lane)
-            << "\nlane_load_max_F = " << number(ranges.lane_load_max)
-            << "\ndriver_load_max_F = " << number(ranges.driver_load_max) << "\n";
+            << "\nlane_load_max_F = " << number_text(ranges.lane_load_max)
+            << "\ndriver_load_max_F = " << number_text(ranges.driver_load_max) << "\n";
     for (const auto& cell : result.cells)
         summary << "\n[[cell]]\nname = " << toml_quoted(cell.name) << "\nslews = " << cell.slews
                 << "\nloads = " << cell.loads << "\nrounds = " << cell.rounds << "\ntransients = " << cell.transients
-                << (cell.worst_centre_pct ? "\nworst_centre_pct_of_bound = " + number(*cell.worst_centre_pct) : "")
+                << (cell.worst_centre_pct ? "\nworst_centre_pct_of_bound = " + number_text(*cell.worst_centre_pct) : "")
                 << "\nleft_out = " << toml_quoted(cell.left_out) << "\n";
     for (const auto& pass : result.passes)
         summary << "\n[[pass]]\nname = " << toml_quoted(pass.name) << "\nprocesses = " << pass.processes
                 << "\ncached = " << pass.cached << "\ntransients = " << pass.transients
-                << "\ncpu_seconds = " << number(pass.cpu_seconds) << "\n";
+                << "\ncpu_seconds = " << number_text(pass.cpu_seconds) << "\n";
     return summary.str();
 }
 

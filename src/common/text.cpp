@@ -1,6 +1,7 @@
 #include "common/text.hpp"
 
 #include <cctype>
+#include <cstdio>
 #include <cstdlib>
 #include <fstream>
 #include <sstream>
@@ -16,6 +17,12 @@ std::string read_text(const std::filesystem::path& file) {
     text << in.rdbuf();
     if (in.bad()) throw Error(file.string() + ": read error");
     return text.str();
+}
+
+std::string number_text(double value) {
+    char text[64];
+    std::snprintf(text, sizeof text, "%.8g", value);
+    return text;
 }
 
 void write_text(const std::filesystem::path& file, const std::string& text) {

@@ -13,6 +13,9 @@ std::string read_text(const std::filesystem::path& file);
 // old file as it was.
 void write_text(const std::filesystem::path& file, const std::string& text);
 
+// A number with eight significant digits, as summaries and decks print it
+std::string number_text(double value);
+
 // Expands $NAME and ${NAME}, taking NAME from `given` first and then from the process
 // environment. A name set in neither is an Error naming origin.
 std::string expand_variables(const std::string& text, const std::string& origin,
