@@ -194,7 +194,7 @@ What the build of the first library found.
      - ``CharGrid.SplitsTheAxisThatCurves``; the worst centre of every cell in ``char_CORNER.toml``
    * - The slew index must reach the slowest far-end slew of all the kit's lanes, but the CI sample holds three of the 48 lanes.
      - serious
-     - Every run first simulates each lane of the kit once, at 1.5 ns in and the largest pin load, and sets the slew index to 1.1 times the slowest far-end slew, rounded up (2.8 ns on sky130A, from fw_inv_2_serp2880 at 2.48 ns). The pin capacitance of every driver sets the lanes' load index the same way.
+     - Every run first simulates each lane of the kit once, at 1.5 ns in and the largest pin load, and sets the slew index to 1.1 times the slowest far-end slew, rounded up (2.8 ns on sky130A, from fw_inv_2_serp2880 at 2.48 ns). The pin capacitance of every driver sets the lanes' load index the same way. The pass now runs only the longest serpentine lane of each driver, which gives the same slowest lane and slew (row of the benchmark under the repairs below).
      - the index ranges in ``char_CORNER.toml``; signoff's arcs check between grid points
    * - Own inverters and lanes have no layout, so they have no true area, and an area of 0 would make synthesis prefer them.
      - minor
