@@ -77,20 +77,6 @@ std::string summary_text(const Kit& kit, const Corner& corner, const Result& res
     return summary.str();
 }
 
-toml::table read_summary(const fs::path& path) {
-    try {
-        return toml::parse(read_text(path), path.string());
-    } catch (const toml::parse_error& failure) {
-        throw Error(at_line(path.string(), static_cast<int>(failure.source().begin.line)) + ": " +
-                    std::string(failure.description()));
-    }
-}
-
-// Summaries written before the status key are finished results.
-bool finished(const toml::table& summary) {
-    return summary["status"].value_or(std::string("finished")) == "finished";
-}
-
 // Verilog models in the folder that no finished result holds
 std::vector<fs::path> orphan_models(const fs::path& out_dir) {
     const fs::path verilog = out_dir / "verilog";
@@ -105,6 +91,19 @@ std::vector<fs::path> orphan_models(const fs::path& out_dir) {
 }
 
 }  // namespace
+
+toml::table read_summary(const fs::path& path) {
+    try {
+        return toml::parse(read_text(path), path.string());
+    } catch (const toml::parse_error& failure) {
+        throw Error(at_line(path.string(), static_cast<int>(failure.source().begin.line)) + ": " +
+                    std::string(failure.description()));
+    }
+}
+
+bool finished(const toml::table& summary) {
+    return summary["status"].value_or(std::string("finished")) == "finished";
+}
 
 std::string toml_quoted(const std::string& text) {
     std::string out = "\"";

@@ -4,9 +4,17 @@
 #include <set>
 #include <string>
 
+#include <toml++/toml.hpp>
+
 #include "char/characterise.hpp"
 
 namespace farwire::characterise {
+
+// A run's summary, char_CORNER.toml; a file that does not parse is an Error naming its line
+toml::table read_summary(const std::filesystem::path& path);
+
+// Summaries written before the status key are finished results.
+bool finished(const toml::table& summary);
 
 // A TOML basic string with its quotes
 std::string toml_quoted(const std::string& text);

@@ -9,6 +9,7 @@
 #include <toml++/toml.hpp>
 
 #include "char/cells.hpp"
+#include "char/outputs.hpp"
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "liberty/lookup.hpp"
@@ -124,14 +125,8 @@ void write_liberty_report(const Kit& kit, const Corner& corner, const LibertyRun
 
     // inputs
     const fs::path char_file = runs.library / ("char_" + corner.name + ".toml");
-    toml::table summary;
-    try {
-        summary = toml::parse(read_text(char_file), char_file.string());
-    } catch (const toml::parse_error& error) {
-        throw Error(at_line(char_file.string(), static_cast<int>(error.source().begin.line)) + ": " +
-                    std::string(error.description()));
-    }
-    if (summary["status"].value_or(std::string("finished")) != "finished")
+    const toml::table summary = characterise::read_summary(char_file);
+    if (!characterise::finished(summary))
         throw Error(char_file.string() + ": the run did not finish: " + summary["error"].value_or(std::string("no error given")));
     const auto number_of = [&](const toml::table& table, const std::string& key) {
         const auto value = table[key].value<double>();
