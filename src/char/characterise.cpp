@@ -15,6 +15,7 @@
 
 #include "char/energy.hpp"
 #include "char/grid.hpp"
+#include "char/jobs.hpp"
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "liberty/header.hpp"
@@ -26,12 +27,8 @@ namespace fs = std::filesystem;
 
 namespace {
 
-// Full-swing time of a slow ramp for pin capacitance
-constexpr double pin_ramp_s = 2.5e-9;
 // Input slew at which the lanes' far-end slews are read for the slew index
 constexpr double reach_slew_s = 1.5e-9;
-// Own capacitance of a driver's output, for sizing transients only
-constexpr double output_estimate_farad = 5e-15;
 
 // "1583%" for a share of 15.83
 std::string whole_percent(double share) {
@@ -66,38 +63,6 @@ struct PendingJob {
     std::vector<std::pair<double, double>> points;  // slew, load
 };
 
-std::string state_text(const State& state) {
-    if (state.empty()) return "no side inputs";
-    std::string text;
-    for (const auto& [pin, level] : state) text += (text.empty() ? "" : " ") + pin + "=" + (level ? "1" : "0");
-    return text;
-}
-
-std::string supply_sources(const Kit& kit) {
-    std::ostringstream out;
-    for (const auto& supply : kit.supplies) {
-        const bool high = supply == kit.power || supply == kit.library.nwell;
-        out << "v" << supply << " " << supply << " 0 " << (high ? "{vdd}" : "0") << "\n";
-    }
-    return out.str();
-}
-
-std::string side_sources(const State& state) {
-    std::ostringstream out;
-    for (const auto& [pin, level] : state) out << "vside_" << pin << " " << pin << " 0 " << (level ? "{vdd}" : "0") << "\n";
-    return out.str();
-}
-
-std::string port_list(const CellSpec& spec) {
-    std::string text;
-    for (const auto& port : spec.ports) text += (text.empty() ? "" : " ") + port;
-    return text;
-}
-
-double full_ramp(double slew, double lower, double upper, double derate) {
-    return slew * derate / (upper - lower);
-}
-
 // User and system time of this process (RUSAGE_SELF) or of its reaped children (RUSAGE_CHILDREN)
 double cpu_seconds(int who) {
     struct rusage usage {};
@@ -107,222 +72,7 @@ double cpu_seconds(int who) {
 
 }  // namespace
 
-namespace {
 
-std::vector<std::string> high_supplies(const Kit& kit) {
-    std::vector<std::string> high;
-    for (const auto& supply : kit.supplies)
-        if (supply == kit.power || supply == kit.library.nwell) high.push_back(supply);
-    return high;
-}
-
-std::string joined(const std::vector<std::string>& names, const std::string& prefix, const std::string& suffix) {
-    std::string text;
-    for (const auto& name : names) text += (text.empty() ? "" : " + ") + prefix + name + suffix;
-    return text;
-}
-
-// One transient's stimulus, shared by every kind of point deck
-spice::Values stimulus(const Kit& kit, const Corner& corner, const liberty::Header& header, const CellSpec& spec,
-                       const std::string& input, bool input_rises, double slew, double load, const std::string& name,
-                       const fs::path& decks) {
-    const double vdd = corner.vdd;
-    const double lower = input_rises ? header.slew_lower_rise : header.slew_lower_fall;
-    const double upper = input_rises ? header.slew_upper_rise : header.slew_upper_fall;
-    const double ramp = full_ramp(slew, lower, upper, header.slew_derate);
-    const double start = 0.1e-9;
-    const double stop = stop_time(spec, start + ramp, load);
-
-    // supply charge and currents
-    const auto high = high_supplies(kit);
-    std::string supply;
-    for (const auto& name_of_supply : high)
-        supply += spice::render_file(decks / "supply.sp",
-                                     {{"supply", name_of_supply}, {"start", number_text(start)}, {"stop", number_text(stop)}});
-    supply += spice::render_file(decks / "supply_total.sp", {{"charges", joined(high, "q_", "")},
-                                                            {"befores", joined(high, "b_", "")},
-                                                            {"name", name},
-                                                            {"window", number_text(stop - start)}});
-    // Leakage after the edge comes from a DC solution at the new input level, since the end of a
-    // transient still holds currents of a few hundred nA where trap integration rings.
-    const std::string after = spice::render_file(decks / "supply_after.sp",
-                                                 {{"to", input_rises ? number_text(vdd) : "0"},
-                                                  {"stop", number_text(stop)},
-                                                  {"load", number_text(load)},
-                                                  {"currents", joined(high, "i(v", ")")},
-                                                  {"name", name}});
-    return {{"name", name},
-            {"edge", input_rises ? "rising" : "falling"},
-            {"slew", number_text(slew)},
-            {"load", number_text(load)},
-            {"output", spec.output},
-            {"input", input},
-            {"from", input_rises ? "0" : number_text(vdd)},
-            {"to", input_rises ? number_text(vdd) : "0"},
-            {"start", number_text(start)},
-            {"end", number_text(start + ramp)},
-            {"stop", number_text(stop)},
-            {"step", number_text(stop / 2000)},
-            {"max_step", number_text(stop / 1000)},
-            {"supply", supply},
-            {"after", after}};
-}
-
-std::string supply_power(const Kit& kit) {
-    std::string text;
-    for (const auto& supply : high_supplies(kit)) text += (text.empty() ? "" : " + ") + ("v(" + supply + ")*i(v" + supply + ")");
-    return text;
-}
-
-spice::Job cell_job(const Kit& kit, const CellSpec& spec, const std::string& template_name, spice::Values values,
-                    const std::string& job_name, const std::vector<std::string>& expected, const fs::path& decks) {
-    values["cell"] = spec.name;
-    values["netlist"] = spec.netlist;
-    values["supplies"] = supply_sources(kit);
-    values["ports"] = port_list(spec);
-    values["output"] = spec.output;
-    spice::Job job;
-    job.name = job_name;
-    job.deck = spice::render_file(decks / template_name, values);
-    job.expected = expected;
-    set_up_run(kit, job);
-    return job;
-}
-
-void expect_supply(std::vector<std::string>& expected, const std::string& name) {
-    for (const char* kind : {"q", "b", "a", "w"}) expected.push_back(kind + name);
-}
-
-}  // namespace
-
-spice::Job arc_job(const Kit& kit, const Corner& corner, const liberty::Header& header, const CellSpec& spec,
-                   const Arc& arc, const State& state, const std::vector<std::pair<double, double>>& slew_loads,
-                   const std::string& job_name, const std::string& corner_text, const fs::path& decks) {
-    const double vdd = corner.vdd;
-    const bool positive = arc.sense == "positive_unate";
-
-    std::string points;
-    std::vector<std::string> expected;
-    for (std::size_t k = 0; k < slew_loads.size(); ++k) {
-        const auto [slew, load] = slew_loads[k];
-        for (bool input_rises : {true, false}) {
-            const bool output_rises = input_rises == positive;
-            const std::string name = std::to_string(k) + (input_rises ? "r" : "f");
-            auto values = stimulus(kit, corner, header, spec, arc.input, input_rises, slew, load, name, decks);
-            const double out_lower = vdd * (output_rises ? header.slew_lower_rise : header.slew_lower_fall);
-            const double out_upper = vdd * (output_rises ? header.slew_upper_rise : header.slew_upper_fall);
-            values["input_level"] = number_text(vdd * (input_rises ? header.input_threshold_rise : header.input_threshold_fall));
-            values["input_edge"] = input_rises ? "rise" : "fall";
-            values["output_level"] = number_text(vdd * (output_rises ? header.output_threshold_rise : header.output_threshold_fall));
-            values["output_edge"] = output_rises ? "rise" : "fall";
-            values["first_level"] = number_text(output_rises ? out_lower : out_upper);
-            values["second_level"] = number_text(output_rises ? out_upper : out_lower);
-            values["derate"] = number_text(header.slew_derate);
-            points += spice::render_file(decks / "arc_point.sp", values);
-            expected.push_back("d" + name);
-            expected.push_back("s" + name);
-            expect_supply(expected, name);
-        }
-    }
-    return cell_job(kit, spec, "arc.sp",
-                    {{"input", arc.input}, {"sense", arc.sense}, {"state", state_text(state)}, {"corner", corner_text},
-                     {"sides", side_sources(state)}, {"points", points}},
-                    job_name, expected, decks);
-}
-
-spice::Job hidden_job(const Kit& kit, const Corner& corner, const liberty::Header& header, const CellSpec& spec,
-                      const std::string& input, const State& state, const std::vector<double>& slews, double load,
-                      const std::string& job_name, const std::string& corner_text, const fs::path& decks) {
-    std::string points;
-    std::vector<std::string> expected;
-    for (std::size_t k = 0; k < slews.size(); ++k)
-        for (bool input_rises : {true, false}) {
-            const std::string name = std::to_string(k) + (input_rises ? "r" : "f");
-            points += spice::render_file(decks / "hidden_point.sp",
-                                         stimulus(kit, corner, header, spec, input, input_rises, slews[k], load, name, decks));
-            expect_supply(expected, name);
-        }
-    return cell_job(kit, spec, "arc.sp",
-                    {{"input", input}, {"sense", "output still"}, {"state", state_text(state)}, {"corner", corner_text},
-                     {"sides", side_sources(state)}, {"points", points}},
-                    job_name, expected, decks);
-}
-
-spice::Job power_job(const Kit& kit, const Corner& corner, const liberty::Header& header, const CellSpec& spec,
-                     const std::string& input, const State& state, const std::vector<std::pair<double, double>>& slew_loads,
-                     const std::string& job_name, const std::string& corner_text, const fs::path& decks) {
-    std::string points;
-    std::vector<std::string> expected;
-    for (std::size_t k = 0; k < slew_loads.size(); ++k)
-        for (bool input_rises : {true, false}) {
-            const std::string name = std::to_string(k) + (input_rises ? "r" : "f");
-            auto values = stimulus(kit, corner, header, spec, input, input_rises, slew_loads[k].first,
-                                   slew_loads[k].second, name, decks);
-            values["supply_power"] = supply_power(kit);
-            points += spice::render_file(decks / "power_point.sp", values);
-            expect_supply(expected, name);
-            expected.push_back("e" + name);
-            expected.push_back("c" + name);
-        }
-    return cell_job(kit, spec, "power.sp",
-                    {{"input", input}, {"what", "toggling"}, {"state", state_text(state)}, {"corner", corner_text},
-                     {"sides", side_sources(state)}, {"points", points}},
-                    job_name, expected, decks);
-}
-
-spice::Job leakage_job(const Kit& kit, const Corner& corner, const CellSpec& spec, const std::vector<State>& states,
-                       const std::string& job_name, const std::string& corner_text, const fs::path& decks) {
-    std::string inputs, rendered;
-    for (const auto& input : spec.inputs) inputs += "vin_" + input + " " + input + " 0 0\n";
-    std::string currents;
-    for (const auto& supply : high_supplies(kit)) currents += (currents.empty() ? "" : " + ") + ("i(v" + supply + ")");
-    std::vector<std::string> expected;
-    for (std::size_t k = 0; k < states.size(); ++k) {
-        std::string levels;
-        for (const auto& [pin, level] : states[k])
-            levels += "alter @vin_" + pin + "[dc] = " + (level ? number_text(corner.vdd) : std::string("0")) + "\n";
-        const std::string name = "l" + std::to_string(k);
-        rendered += spice::render_file(decks / "leakage_state.sp", {{"name", name},
-                                                                    {"state", state_text(states[k])},
-                                                                    {"levels", levels},
-                                                                    {"currents", currents}});
-        expected.push_back(name);
-    }
-    return cell_job(kit, spec, "leakage.sp", {{"corner", corner_text}, {"inputs", inputs}, {"states", rendered}},
-                    job_name, expected, decks);
-}
-
-ChargeRecord read_charge(const spice::Result& result, const std::string& name) {
-    const auto value = [&](const std::string& kind) { return result.values.at(kind + name); };
-    return {value("q"), value("b"), value("a"), value("w")};
-}
-
-spice::Job pin_job(const Kit& kit, const Corner& corner, const CellSpec& spec, const std::string& input,
-                   const State& state, const std::string& job_name, const std::string& corner_text,
-                   const fs::path& decks) {
-    const double start = 0.1e-9;
-    const double stop = stop_time(spec, start + pin_ramp_s, 0) + 1e-9;
-    spice::Job job;
-    job.name = job_name;
-    job.deck = spice::render_file(decks / "pincap.sp", {{"cell", spec.name},
-                                                        {"input", input},
-                                                        {"state", state_text(state)},
-                                                        {"ramp", number_text(pin_ramp_s)},
-                                                        {"corner", corner_text},
-                                                        {"netlist", spec.netlist},
-                                                        {"supplies", supply_sources(kit)},
-                                                        {"sides", side_sources(state)},
-                                                        {"ports", port_list(spec)},
-                                                        {"start", number_text(start)},
-                                                        {"end", number_text(start + pin_ramp_s)},
-                                                        {"stop", number_text(stop)},
-                                                        {"step", number_text(stop / 2000)},
-                                                        {"max_step", number_text(stop / 2000)},
-                                                        {"vdd", number_text(corner.vdd)}});
-    job.expected = {"rise", "fall"};
-    set_up_run(kit, job);
-    return job;
-}
 
 namespace {
 
@@ -364,24 +114,6 @@ std::map<std::string, PinCaps> pin_capacitances(const Kit& kit, const Corner& co
 
 }  // namespace
 
-Measured read_point(const spice::Result& result, std::size_t k, bool positive, double vdd, double load) {
-    const auto value = [&](const std::string& name) { return result.values.at(name); };
-    const std::string rise_name = std::to_string(k) + "r";
-    const std::string fall_name = std::to_string(k) + "f";
-    // output moves on both edges
-    Edge input_rise{value("d" + rise_name), value("s" + rise_name),
-                    internal_energy(read_charge(result, rise_name), vdd, load, true)};
-    Edge input_fall{value("d" + fall_name), value("s" + fall_name),
-                    internal_energy(read_charge(result, fall_name), vdd, load, true)};
-    Measured measured;
-    measured.rise = positive ? input_rise : input_fall;
-    measured.fall = positive ? input_fall : input_rise;
-    for (const Edge& edge : {measured.rise, measured.fall})
-        if (!std::isfinite(edge.delay) || !(edge.slew > 0))
-            throw Error("measured delay " + number_text(edge.delay) + " s or slew " + number_text(edge.slew) +
-                        " s is not usable");
-    return measured;
-}
 
 namespace {
 
@@ -868,10 +600,5 @@ Ranges index_ranges(double fastest_slew, const std::vector<double>& input_caps, 
     return ranges;
 }
 
-double stop_time(const CellSpec& spec, double ramp_end, double load) {
-    const double tau = spec.drive_ohm * (spec.line_farad + load + output_estimate_farad) +
-                       spec.line_ohm * (0.5 * spec.line_farad + load);
-    return ramp_end + 10 * tau + 0.5e-9;
-}
 
 }  // namespace farwire::characterise

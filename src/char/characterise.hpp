@@ -8,6 +8,7 @@
 
 #include "char/cells.hpp"
 #include "char/energy.hpp"
+#include "char/jobs.hpp"
 #include "char/logic.hpp"
 #include "kit/kit.hpp"
 #include "liberty/library.hpp"
@@ -71,54 +72,6 @@ struct Result {
     double cpu_seconds = 0;             // farwire and its child processes
 };
 
-struct Edge {
-    double delay = 0;
-    double slew = 0;
-    double energy = 0;                  // internal energy of the transition, J
-};
-
-// The output's two edges at one point of a table
-struct Measured {
-    Edge rise;
-    Edge fall;
-};
-
-// One deck for an arc in one side state: each (slew, load) point is two transients, the input
-// rising and falling, printing d<k>r, s<k>r, d<k>f and s<k>f.
-spice::Job arc_job(const Kit& kit, const Corner& corner, const liberty::Header& header, const CellSpec& spec,
-                   const Arc& arc, const State& state, const std::vector<std::pair<double, double>>& slew_loads,
-                   const std::string& job_name, const std::string& corner_text, const std::filesystem::path& decks);
-
-// Point k of an arc deck's result, sorted into output edges by the arc's sense, with the
-// internal energy of each edge at that load.
-Measured read_point(const spice::Result& result, std::size_t k, bool positive, double vdd, double load);
-
-// A deck of input transitions that leave the output still, at each slew, both edges
-spice::Job hidden_job(const Kit& kit, const Corner& corner, const liberty::Header& header, const CellSpec& spec,
-                      const std::string& input, const State& state, const std::vector<double>& slews, double load,
-                      const std::string& job_name, const std::string& corner_text, const std::filesystem::path& decks);
-
-// The independent energy deck. Each (slew, load) point is two transients, the input rising and
-// falling, printing the v i integral of the supplies (e<k>r, e<k>f), the charge into the probed
-// load (c<k>r, c<k>f) and the supply record (q, b, a and w).
-spice::Job power_job(const Kit& kit, const Corner& corner, const liberty::Header& header, const CellSpec& spec,
-                     const std::string& input, const State& state,
-                     const std::vector<std::pair<double, double>>& slew_loads, const std::string& job_name,
-                     const std::string& corner_text, const std::filesystem::path& decks);
-
-// DC supply current (A) of the cell in each state, printed as l0, l1, ...
-spice::Job leakage_job(const Kit& kit, const Corner& corner, const CellSpec& spec, const std::vector<State>& states,
-                       const std::string& job_name, const std::string& corner_text, const std::filesystem::path& decks);
-
-// The supply record of point NAME (q, b, a and w NAME)
-ChargeRecord read_charge(const spice::Result& result, const std::string& name);
-
-// Input capacitance for each edge: the charge the source delivers over a slow ramp, over
-// the swing. Prints rise and fall in F.
-spice::Job pin_job(const Kit& kit, const Corner& corner, const CellSpec& spec, const std::string& input,
-                   const State& state, const std::string& job_name, const std::string& corner_text,
-                   const std::filesystem::path& decks);
-
 // Each field's largest value over the side states
 Measured slowest(const std::vector<Measured>& states);
 
@@ -130,11 +83,6 @@ double lane_load_limit(const std::vector<double>& input_caps);
 // each rounded up to two digits.
 Ranges index_ranges(double fastest_slew, const std::vector<double>& input_caps, const std::vector<double>& line_farads,
                     const std::vector<std::pair<std::string, double>>& lane_slews);
-
-// Stop time of a transient: the ramp's end, ten Elmore time constants of the driver and line
-// (drive_ohm is a rough figure), and 0.5 ns for the stages inside a kit cell.
-double stop_time(const CellSpec& spec, double ramp_end, double load);
-
 // The header of the kit's shipped Liberty at the corner, and the supplies' voltage maps.
 liberty::Header kit_header(const Kit& kit, const Corner& corner);
 

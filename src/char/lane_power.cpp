@@ -26,13 +26,6 @@ bool high_supply(const Kit& kit, const std::string& supply) {
     return supply == kit.power || supply == kit.library.nwell;
 }
 
-std::string supply_sources(const Kit& kit) {
-    std::ostringstream out;
-    for (const auto& supply : kit.supplies)
-        out << "v" << supply << " " << supply << " 0 " << (high_supply(kit, supply) ? "{vdd}" : "0") << "\n";
-    return out.str();
-}
-
 double full_ramp(double slew, double lower, double upper, double derate, const liberty::Header& header) {
     if (!(upper > lower))
         throw Error(header.source.string() + ": slew thresholds " + number_text(lower) + " and " + number_text(upper) +

@@ -1,0 +1,99 @@
+#pragma once
+
+// The decks of the characteriser: one transient stimulus shared by every kind of point, and
+// the jobs of each pass with the readers of their results.
+
+#include <filesystem>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "char/cells.hpp"
+#include "char/energy.hpp"
+#include "char/logic.hpp"
+#include "kit/kit.hpp"
+#include "liberty/library.hpp"
+#include "spice/pool.hpp"
+#include "spice/render.hpp"
+
+namespace farwire::characterise {
+
+struct Edge {
+    double delay = 0;
+    double slew = 0;
+    double energy = 0;                  // internal energy of the transition, J
+};
+
+// The output's two edges at one point of a table
+struct Measured {
+    Edge rise;
+    Edge fall;
+};
+
+// One deck for an arc in one side state: each (slew, load) point is two transients, the input
+// rising and falling, printing d<k>r, s<k>r, d<k>f and s<k>f.
+spice::Job arc_job(const Kit& kit, const Corner& corner, const liberty::Header& header, const CellSpec& spec,
+                   const Arc& arc, const State& state, const std::vector<std::pair<double, double>>& slew_loads,
+                   const std::string& job_name, const std::string& corner_text, const std::filesystem::path& decks);
+
+// Point k of an arc deck's result, sorted into output edges by the arc's sense, with the
+// internal energy of each edge at that load.
+Measured read_point(const spice::Result& result, std::size_t k, bool positive, double vdd, double load);
+
+// A deck of input transitions that leave the output still, at each slew, both edges
+spice::Job hidden_job(const Kit& kit, const Corner& corner, const liberty::Header& header, const CellSpec& spec,
+                      const std::string& input, const State& state, const std::vector<double>& slews, double load,
+                      const std::string& job_name, const std::string& corner_text, const std::filesystem::path& decks);
+
+// The independent energy deck. Each (slew, load) point is two transients, the input rising and
+// falling, printing the v i integral of the supplies (e<k>r, e<k>f), the charge into the probed
+// load (c<k>r, c<k>f) and the supply record (q, b, a and w).
+spice::Job power_job(const Kit& kit, const Corner& corner, const liberty::Header& header, const CellSpec& spec,
+                     const std::string& input, const State& state,
+                     const std::vector<std::pair<double, double>>& slew_loads, const std::string& job_name,
+                     const std::string& corner_text, const std::filesystem::path& decks);
+
+// DC supply current (A) of the cell in each state, printed as l0, l1, ...
+spice::Job leakage_job(const Kit& kit, const Corner& corner, const CellSpec& spec, const std::vector<State>& states,
+                       const std::string& job_name, const std::string& corner_text, const std::filesystem::path& decks);
+
+// The supply record of point NAME (q, b, a and w NAME)
+ChargeRecord read_charge(const spice::Result& result, const std::string& name);
+
+// Input capacitance for each edge: the charge the source delivers over a slow ramp, over
+// the swing. Prints rise and fall in F.
+spice::Job pin_job(const Kit& kit, const Corner& corner, const CellSpec& spec, const std::string& input,
+                   const State& state, const std::string& job_name, const std::string& corner_text,
+                   const std::filesystem::path& decks);
+
+
+
+// Stop time of a transient: the ramp's end, ten Elmore time constants of the driver and line
+// (drive_ohm is a rough figure), and 0.5 ns for the stages inside a kit cell.
+double stop_time(const CellSpec& spec, double ramp_end, double load);
+
+// Shared by the job builders
+
+// "A=0 TE_B=1", or "no side inputs"
+std::string state_text(const State& state);
+// One DC source for each supply of the kit, at vdd or 0
+std::string supply_sources(const Kit& kit);
+// One DC source for each side input, at its level
+std::string side_sources(const State& state);
+// The supplies at vdd: the power pin and the n-well
+std::vector<std::string> high_supplies(const Kit& kit);
+// Full-swing time of a ramp whose time between the slew thresholds is slew
+double full_ramp(double slew, double lower, double upper, double derate);
+// One transient's values: the input ramp, the stop time sized by load, and the supply
+// record's lines (q, b, a and w NAME)
+spice::Values stimulus(const Kit& kit, const Corner& corner, const liberty::Header& header, const CellSpec& spec,
+                       const std::string& input, bool input_rises, double slew, double load, const std::string& name,
+                       const std::filesystem::path& decks);
+// The job of a deck template around the cell's netlist, supplies and ports
+spice::Job cell_job(const Kit& kit, const CellSpec& spec, const std::string& template_name, spice::Values values,
+                    const std::string& job_name, const std::vector<std::string>& expected,
+                    const std::filesystem::path& decks);
+// Adds the names of a point's supply record to a job's expected values
+void expect_supply(std::vector<std::string>& expected, const std::string& name);
+
+}  // namespace farwire::characterise
