@@ -18,10 +18,13 @@ struct Table {
     std::vector<std::vector<double>> values;
 };
 
+// A three_state_enable group's cell_rise is Z to 1 and cell_fall Z to 0; a
+// three_state_disable group's cell_rise is 0 to Z and cell_fall 1 to Z, and it has no
+// transition tables (empty here), since the output floats.
 struct Timing {
     std::string related_pin;
     std::string sense;                  // positive_unate, negative_unate, non_unate
-    std::string type = "combinational";
+    std::string type = "combinational"; // combinational, three_state_enable, three_state_disable
     std::string when;                   // empty: no condition
     Table cell_rise;
     Table cell_fall;
@@ -49,7 +52,8 @@ struct Pin {
     std::string name;
     std::string direction;              // input, output
     std::string function;               // outputs only, in Liberty syntax: "(!A)"
-    double rise_capacitance = 0;        // inputs only
+    std::string three_state;            // outputs only: where it holds, the output floats
+    double rise_capacitance = 0;        // inputs, and three-state outputs with the driver off
     double fall_capacitance = 0;
     std::string related_power = "VPWR";
     std::string related_ground = "VGND";

@@ -593,11 +593,14 @@ private:
             if (!table->index_1.empty()) fail(child.line, what + " has a second " + child.name);
             *table = table_of(child, what, timing_form_);
         }
-        if (timing.type == "combinational")
+        // A disable arc leaves the output floating, so its transition tables are not needed
+        const bool disable = timing.type == "three_state_disable";
+        if (timing.type == "combinational" || timing.type == "three_state_enable" || disable)
             for (const auto& [table, name] : {std::pair{&timing.cell_rise, "cell_rise"}, {&timing.cell_fall, "cell_fall"},
                                               {&timing.rise_transition, "rise_transition"},
                                               {&timing.fall_transition, "fall_transition"}})
-                if (table->index_1.empty()) fail(group.line, what + " has no " + name);
+                if (table->index_1.empty() && !(disable && std::string(name).find("transition") != std::string::npos))
+                    fail(group.line, what + " has no " + name);
         return timing;
     }
 
@@ -646,6 +649,7 @@ private:
         std::string what = "cell " + cell + " pin " + name;
         pin.direction = text(group, "direction");
         pin.function = text(group, "function");
+        pin.three_state = text(group, "three_state");
         pin.related_power = text(group, "related_power_pin");
         pin.related_ground = text(group, "related_ground_pin");
         bool has_rise = one(group, "rise_capacitance"), has_fall = one(group, "fall_capacitance");

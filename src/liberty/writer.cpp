@@ -251,19 +251,33 @@ private:
             for (const std::string* related : {&pin.related_power, &pin.related_ground})
                 if (!related->empty() && !pg_pin(*related))
                     fail(where + ": related pg pin " + *related + " is no pg_pin of the cell");
-            if (pin.direction != "output")
+            const bool carries_capacitance = pin.direction != "output" || !pin.three_state.empty();
+            if (carries_capacitance)
                 for (double capacitance : {pin.rise_capacitance, pin.fall_capacitance})
                     if (!std::isfinite(capacitance) || capacitance < 0)
                         fail(where + ": capacitance must be finite and not negative");
+            if (!pin.three_state.empty()) {
+                if (pin.direction != "output") fail(where + ": three_state is set on a pin that is no output");
+                check_when(cell, pin.three_state, where + " three_state");
+                if (!(pin.rise_capacitance > 0) || !(pin.fall_capacitance > 0))
+                    fail(where + ": a three-state output needs its capacitance with the driver off");
+            }
             for (const Timing& timing : pin.timings) {
                 std::string arc = where + " timing from " + timing.related_pin + (timing.when.empty() ? "" : " when " + timing.when);
                 if (!input(timing.related_pin)) fail(arc + ": related_pin is no input pin of the cell");
                 if (!one_of(timing.sense, senses)) fail(arc + ": timing_sense '" + timing.sense + "' is not a Liberty timing_sense");
                 if (!identifier(timing.type)) fail(arc + ": timing_type '" + timing.type + "' is not a Liberty timing_type");
+                if (timing.type != "combinational" && pin.three_state.empty())
+                    fail(arc + ": timing_type " + timing.type + " on an output with no three_state");
                 check_table(timing.cell_rise, arc + " cell_rise");
                 check_table(timing.cell_fall, arc + " cell_fall");
-                check_table(timing.rise_transition, arc + " rise_transition");
-                check_table(timing.fall_transition, arc + " fall_transition");
+                if (timing.type == "three_state_disable") {
+                    if (!timing.rise_transition.index_1.empty() || !timing.fall_transition.index_1.empty())
+                        fail(arc + ": a disable arc leaves the output floating and has no transition table");
+                } else {
+                    check_table(timing.rise_transition, arc + " rise_transition");
+                    check_table(timing.fall_transition, arc + " fall_transition");
+                }
             }
 
             // Internal and hidden power
@@ -357,7 +371,7 @@ private:
                 for (const Timing& timing : pin.timings)
                     for (const Table* table : {&timing.cell_rise, &timing.cell_fall, &timing.rise_transition,
                                                &timing.fall_transition})
-                        sizes.emplace(table->index_1.size(), table->index_2.size());
+                        if (!table->index_1.empty()) sizes.emplace(table->index_1.size(), table->index_2.size());
         for (const auto& [rows, columns] : sizes)
             out_ << "\n  lu_table_template (farwire_" << rows << "x" << columns << ") {\n"
                  << "    variable_1 : input_net_transition;\n"
@@ -444,13 +458,14 @@ private:
         for (const Pin& pin : cell.pins) {
             out_ << "    pin (" << pin.name << ") {\n"
                  << "      direction : " << pin.direction << ";\n";
-            if (pin.direction != "output") {
+            if (pin.direction != "output" || !pin.three_state.empty()) {
                 double larger = std::max(pin.rise_capacitance, pin.fall_capacitance);
                 out_ << "      capacitance : " << number(in_capacitance_unit(larger, header_)) << ";\n"
                      << "      rise_capacitance : " << number(in_capacitance_unit(pin.rise_capacitance, header_)) << ";\n"
                      << "      fall_capacitance : " << number(in_capacitance_unit(pin.fall_capacitance, header_)) << ";\n";
             }
             if (!pin.function.empty()) out_ << "      function : " << quoted(pin.function) << ";\n";
+            if (!pin.three_state.empty()) out_ << "      three_state : " << quoted(pin.three_state) << ";\n";
             if (!pin.related_power.empty()) out_ << "      related_power_pin : " << quoted(pin.related_power) << ";\n";
             if (!pin.related_ground.empty()) out_ << "      related_ground_pin : " << quoted(pin.related_ground) << ";\n";
             for (const Timing& timing : pin.timings) {
@@ -461,8 +476,8 @@ private:
                 if (!timing.when.empty()) out_ << "        when : " << quoted(timing.when) << ";\n";
                 write_timing_table("cell_rise", timing.cell_rise);
                 write_timing_table("cell_fall", timing.cell_fall);
-                write_timing_table("rise_transition", timing.rise_transition);
-                write_timing_table("fall_transition", timing.fall_transition);
+                if (!timing.rise_transition.index_1.empty()) write_timing_table("rise_transition", timing.rise_transition);
+                if (!timing.fall_transition.index_1.empty()) write_timing_table("fall_transition", timing.fall_transition);
                 out_ << "      }\n";
             }
             for (const InternalPower& power : pin.internal_powers) {

@@ -224,13 +224,18 @@ std::vector<std::string> related_pins(const std::string& text) {
 }
 
 // One path per related input in the order the groups name them; two groups from one input
-// (a non_unate select, a when) leave the larger first entry of each table.
+// (a non_unate select, a when) leave the larger first entry of each table. An input that
+// enables and disables a three-state output gets its own path of six delays.
 std::vector<Path> output_paths(const liberty::Cell& cell, const liberty::Pin& output) {
     std::vector<Path> paths;
     for (const auto& timing : output.timings) {
         const std::string arc = "cell " + cell.name + ": " + timing.related_pin + " -> " + output.name;
         if (!timing.type.empty() && timing.type != "combinational") {
-            throw Error(arc + ": timing_type " + timing.type + " has no Verilog model here");
+            if (timing.type != "three_state_enable" && timing.type != "three_state_disable")
+                throw Error(arc + ": timing_type " + timing.type + " has no Verilog model here");
+            if (output.three_state.empty())
+                throw Error(arc + ": timing_type " + timing.type + " on an output with no three_state");
+            continue;
         }
         check_table(timing.cell_rise, arc + " cell_rise");
         check_table(timing.cell_fall, arc + " cell_fall");
@@ -257,6 +262,39 @@ std::vector<Path> output_paths(const liberty::Cell& cell, const liberty::Pin& ou
             }
         }
     }
+    return paths;
+}
+
+// A three-state path of one enable input: its enable and its disable group
+struct EnablePath {
+    std::string input;
+    const liberty::Timing* enable = nullptr;
+    const liberty::Timing* disable = nullptr;
+};
+
+std::vector<EnablePath> enable_paths(const liberty::Cell& cell, const liberty::Pin& output) {
+    std::vector<EnablePath> paths;
+    for (const auto& timing : output.timings) {
+        const bool enable = timing.type == "three_state_enable";
+        if (!enable && timing.type != "three_state_disable") continue;
+        const std::string arc = "cell " + cell.name + ": " + timing.related_pin + " -> " + output.name + " " + timing.type;
+        if (!is_input(cell, timing.related_pin)) throw Error(arc + ": " + timing.related_pin + " is no input pin of the cell");
+        check_table(timing.cell_rise, arc + " cell_rise");
+        check_table(timing.cell_fall, arc + " cell_fall");
+        auto found = std::find_if(paths.begin(), paths.end(),
+                                  [&](const EnablePath& path) { return path.input == timing.related_pin; });
+        if (found == paths.end()) {
+            paths.push_back({timing.related_pin});
+            found = paths.end() - 1;
+        }
+        const liberty::Timing*& slot = enable ? found->enable : found->disable;
+        if (slot) throw Error(arc + ": a second " + timing.type + " group from " + timing.related_pin);
+        slot = &timing;
+    }
+    for (const auto& path : paths)
+        if (!path.enable || !path.disable)
+            throw Error("cell " + cell.name + ": " + path.input + " -> " + output.name + " has " +
+                        (path.enable ? "an enable but no disable" : "a disable but no enable") + " group");
     return paths;
 }
 
@@ -296,10 +334,25 @@ std::string verilog_model(const liberty::Cell& cell) {
     std::string assignments;
     std::string paths;
     for (const liberty::Pin* output : outputs) {
-        assignments += "    assign " + output->name + " = " + verilog_function(cell, *output) + ";\n";
+        if (output->three_state.empty()) {
+            assignments += "    assign " + output->name + " = " + verilog_function(cell, *output) + ";\n";
+        } else {
+            const std::string origin = "cell " + cell.name + ", pin " + output->name + " three_state";
+            assignments += "    assign " + output->name + " = " + FunctionParser(output->three_state, cell, origin).parse()
+                           + " ? 1'bz : " + verilog_function(cell, *output) + ";\n";
+        }
         for (const Path& path : output_paths(cell, *output)) {
             paths += "        (" + path.input + " => " + output->name + ") = (" + first_entry_ns(*path.rise)
                      + ", " + first_entry_ns(*path.fall) + ");\n";
+        }
+        // Verilog's six delays: 0 to 1, 1 to 0, 0 to z, z to 1, 1 to z, z to 0. An enable input
+        // moves the output between 0 and 1 only through z, so those two take the enable's.
+        for (const EnablePath& path : enable_paths(cell, *output)) {
+            const std::string z1 = first_entry_ns(path.enable->cell_rise);
+            const std::string z0 = first_entry_ns(path.enable->cell_fall);
+            paths += "        (" + path.input + " => " + output->name + ") = (" + z1 + ", " + z0 + ", "
+                     + first_entry_ns(path.disable->cell_rise) + ", " + z1 + ", "
+                     + first_entry_ns(path.disable->cell_fall) + ", " + z0 + ");\n";
         }
     }
 
