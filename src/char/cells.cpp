@@ -5,6 +5,7 @@
 #include <cstdio>
 #include <sstream>
 
+#include "char/logic.hpp"
 #include "common/error.hpp"
 #include "common/text.hpp"
 
@@ -70,6 +71,7 @@ CellSpec lane_of(const Kit& kit, const wire::PerLength& wire, const CellSpec& dr
     lane.inputs = driver.inputs;
     lane.output = driver.output;
     lane.function = driver.function;
+    lane.three_state = driver.three_state;
     lane.ports = driver.ports;
     lane.dont_use = true;
     lane.drive_ohm = driver.drive_ohm;
@@ -186,6 +188,7 @@ std::vector<CellSpec> library_cells(const Kit& kit, const wire::PerLength& wire)
         cell.inputs = driver.inputs;
         cell.output = driver.output;
         cell.function = driver.function;
+        cell.three_state = driver.three_state;
         cell.netlist = "* " + driver.name + " as shipped in " + library.spice + "\n" +
                        kit_subckt(spice, library.spice, driver.name, &cell.ports);
         cell.area_um2 = lef_area(lef, library.lef, driver.name);
@@ -194,6 +197,12 @@ std::vector<CellSpec> library_cells(const Kit& kit, const wire::PerLength& wire)
         for (const auto& pin : cell.inputs)
             if (std::find(cell.ports.begin(), cell.ports.end(), pin) == cell.ports.end())
                 throw Error(library.spice + ": subckt " + driver.name + " has no port " + pin);
+        try {
+            Function(cell.function, cell.inputs);
+            if (!cell.three_state.empty()) Function(cell.three_state, cell.inputs);
+        } catch (const Error& failure) {
+            throw Error(kit.file.string() + ": driver " + driver.name + ": " + failure.what());
+        }
         drivers.push_back(cell);
     }
     for (double width : library.own_widths_um) {

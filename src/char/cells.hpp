@@ -18,6 +18,7 @@ struct CellSpec {
     std::vector<std::string> inputs;
     std::string output;
     std::string function;
+    std::string three_state;            // Liberty syntax; empty for an output that never floats
     std::vector<std::string> ports;     // subckt order
     std::string netlist;                // every subckt the cell needs, its own last
     double area_um2 = 0;

@@ -16,6 +16,7 @@
 #include "char/energy.hpp"
 #include "char/grid.hpp"
 #include "char/jobs.hpp"
+#include "char/three_state.hpp"
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "liberty/header.hpp"
@@ -39,9 +40,14 @@ std::string whole_percent(double share) {
 
 using PointKey = std::tuple<std::size_t, std::size_t, double, double>;   // arc, state, slew, load
 
+// Loads are outside the cell. A three-state cell's tables are written with its Z capacitance
+// added to them, so that they are indexed by the net total that an STA tool computes.
 struct Work {
     CellSpec spec;
     std::vector<Arc> arcs;
+    std::vector<Arc> disables;          // three-state: measured at one load, by slew
+    ZCapacitance z;                     // three-state: as written
+    std::map<std::tuple<std::size_t, std::size_t, double>, double> disable_delay;   // arc, state, slew
     std::vector<double> slews;
     std::vector<double> loads;
     std::map<PointKey, Measured> points;
@@ -76,14 +82,15 @@ double cpu_seconds(int who) {
 
 namespace {
 
-// One state a pin's capacitance is measured in: the first that lets it move the output
+// One state a pin's capacitance is measured in: the first of the first arc from it
 const State& pin_state(const std::vector<Arc>& arcs, const std::string& input) {
     for (const auto& arc : arcs)
         if (arc.input == input) return arc.side_states.front();
     throw Error("input " + input + " has no arc");
 }
 
-using PinCaps = std::map<std::string, std::pair<double, double>>;   // rise, fall
+// rise, fall; a three-state output's entry is its written Z capacitance
+using PinCaps = std::map<std::string, std::pair<double, double>>;
 
 std::map<std::string, PinCaps> pin_capacitances(const Kit& kit, const Corner& corner,
                                                 const std::vector<CellSpec>& cells, const Options& options,
@@ -91,16 +98,46 @@ std::map<std::string, PinCaps> pin_capacitances(const Kit& kit, const Corner& co
     std::vector<spice::Job> jobs;
     std::vector<std::pair<std::string, std::string>> owners;
     for (const auto& cell : cells) {
-        const auto arcs = arcs_of(Function(cell.function, cell.inputs), cell.inputs);
+        const auto arcs = timed_arcs(cell);
         for (const auto& input : cell.inputs) {
             jobs.push_back(pin_job(kit, corner, cell, input, pin_state(arcs, input), "pin_" + cell.name + "_" + input,
                                    corner_text, options.decks));
             owners.emplace_back(cell.name, input);
         }
     }
+
+    // Z with the driver off, in every state that lets it float
+    std::vector<spice::Job> z_jobs;
+    std::vector<const CellSpec*> z_owners;
+    for (const auto& cell : cells) {
+        if (cell.three_state.empty()) continue;
+        const auto states = floating_states(cell);
+        for (std::size_t state = 0; state < states.size(); ++state) {
+            z_jobs.push_back(z_job(kit, corner, cell, states[state], "z_" + cell.name + "_" + std::to_string(state),
+                                   corner_text, options.decks));
+            z_owners.push_back(&cell);
+        }
+    }
+    const std::size_t inputs = jobs.size();
+    jobs.insert(jobs.end(), z_jobs.begin(), z_jobs.end());
+
     const auto results = run_pass(jobs, options.pool, pass);
     std::map<std::string, PinCaps> caps;
-    for (std::size_t k = 0; k < jobs.size(); ++k) {
+    std::map<std::string, std::vector<ZCapacitance>> z_states;
+    for (std::size_t k = inputs; k < jobs.size(); ++k) {
+        try {
+            z_states[z_owners[k - inputs]->name].push_back(read_z(results[k]));
+        } catch (const Error& failure) {
+            throw Error(jobs[k].name + ": " + failure.what());
+        }
+        pass.transients += 2;
+    }
+    for (const auto& [name, states] : z_states) {
+        const auto cell = std::find_if(cells.begin(), cells.end(), [&](const CellSpec& spec) { return spec.name == name; });
+        const ZCapacitance written = written_z(largest_z(states));
+        caps[name][cell->output] = {written.rise, written.fall};
+    }
+    for (std::size_t k = 0; k < inputs; ++k) {
         const double rise = results[k].values.at("rise");
         const double fall = results[k].values.at("fall");
         if (!(rise > 0) || !(fall > 0))
@@ -122,29 +159,50 @@ void run_pending(const Kit& kit, const Corner& corner, const liberty::Header& he
                  std::vector<PendingJob>& pending, const std::string& prefix, const Options& options,
                  const std::string& corner_text, Pass& pass) {
     std::vector<spice::Job> jobs;
-    for (std::size_t k = 0; k < pending.size(); ++k)
-        jobs.push_back(arc_job(kit, corner, header, pending[k].work->spec, pending[k].work->arcs[pending[k].arc],
-                               pending[k].work->arcs[pending[k].arc].side_states[pending[k].state], pending[k].points,
-                               prefix + "_" + std::to_string(k), corner_text, options.decks));
+    for (std::size_t k = 0; k < pending.size(); ++k) {
+        const CellSpec& spec = pending[k].work->spec;
+        const Arc& arc = pending[k].work->arcs[pending[k].arc];
+        const State& state = arc.side_states[pending[k].state];
+        const std::string name = prefix + "_" + std::to_string(k);
+        jobs.push_back(arc.type == "three_state_enable"
+                           ? enable_job(kit, corner, header, spec, arc, state, pending[k].points, name, corner_text,
+                                        options.decks)
+                           : arc_job(kit, corner, header, spec, arc, state, pending[k].points, name, corner_text,
+                                     options.decks));
+    }
     const auto results = run_pass(jobs, options.pool, pass);
     for (std::size_t k = 0; k < pending.size(); ++k) {
         auto& job = pending[k];
-        const bool positive = job.work->arcs[job.arc].sense == "positive_unate";
+        const Arc& arc = job.work->arcs[job.arc];
+        const bool enable = arc.type == "three_state_enable";
+        const bool positive = arc.sense == "positive_unate";
+        const bool rises = enable && enable_rises(job.work->spec, arc, arc.side_states[job.state]);
         for (std::size_t p = 0; p < job.points.size(); ++p) {
             Measured measured;
             try {
-                measured = read_point(results[k], p, positive, corner.vdd, job.points[p].second);
+                measured = enable ? read_enable_point(results[k], p, rises)
+                                  : read_point(results[k], p, positive, corner.vdd, job.points[p].second);
             } catch (const Error& failure) {
                 throw Error(jobs[k].name + " (" + job.work->spec.name + "): " + failure.what());
             }
             job.work->points[{job.arc, job.state, job.points[p].first, job.points[p].second}] = measured;
         }
-        job.work->transients += 2 * static_cast<int>(job.points.size());
-        pass.transients += 2 * static_cast<int>(job.points.size());
+        const int transients = (enable ? 1 : 2) * static_cast<int>(job.points.size());
+        job.work->transients += transients;
+        pass.transients += transients;
     }
 }
 
 enum class Field { delay, slew, energy };
+
+// The written load index of one output edge: the loads outside the cell, with a three-state
+// output's own capacitance added
+std::vector<double> z_indexed(const Work& work, bool rise) {
+    std::vector<double> index = work.loads;
+    if (!work.spec.three_state.empty())
+        for (double& load : index) load += rise ? work.z.rise : work.z.fall;
+    return index;
+}
 
 // The slowest state's value at a point, for one table
 double table_value(const Work& work, std::size_t arc, double slew, double load, bool rise, Field field) {
@@ -156,6 +214,9 @@ double table_value(const Work& work, std::size_t arc, double slew, double load, 
         states.push_back(found->second);
     }
     const Measured worst = slowest(states);
+    if (!(rise ? worst.has_rise : worst.has_fall))
+        throw Error(work.spec.name + ": no side state of the " + work.arcs[arc].input + " arc moves the output " +
+                    (rise ? "up" : "down"));
     const Edge& edge = rise ? worst.rise : worst.fall;
     return field == Field::delay ? edge.delay : field == Field::slew ? edge.slew : edge.energy;
 }
@@ -214,7 +275,7 @@ bool refine(Work& work, const Options& options) {
 liberty::Table make_table(const Work& work, std::size_t arc, bool rise, Field field) {
     liberty::Table table;
     table.index_1 = work.slews;
-    table.index_2 = work.loads;
+    table.index_2 = z_indexed(work, rise);
     for (double slew : work.slews) {
         std::vector<double> row;
         for (double load : work.loads) row.push_back(table_value(work, arc, slew, load, rise, field));
@@ -264,22 +325,54 @@ liberty::Cell make_cell(const Kit& kit, const Work& work, const PinCaps& caps) {
     output.function = work.spec.function;
     output.related_power = kit.power;
     output.related_ground = kit.ground;
+    const bool three_state = !work.spec.three_state.empty();
+    if (three_state) {
+        output.three_state = work.spec.three_state;
+        output.rise_capacitance = work.z.rise;
+        output.fall_capacitance = work.z.fall;
+    }
     for (std::size_t arc = 0; arc < work.arcs.size(); ++arc) {
         liberty::Timing timing;
         timing.related_pin = work.arcs[arc].input;
         timing.sense = work.arcs[arc].sense;
+        timing.type = work.arcs[arc].type;
         timing.cell_rise = make_table(work, arc, true, Field::delay);
         timing.cell_fall = make_table(work, arc, false, Field::delay);
         timing.rise_transition = make_table(work, arc, true, Field::slew);
         timing.fall_transition = make_table(work, arc, false, Field::slew);
         output.timings.push_back(timing);
 
+        // the bus cells' power comes with their own convention for C_Z
+        if (three_state) continue;
         liberty::InternalPower power;
         power.related_pin = work.arcs[arc].input;
         power.when = condition(work.arcs[arc].side_states, others(work.spec.inputs, work.arcs[arc].input));
         power.rise_power = make_table(work, arc, true, Field::energy);
         power.fall_power = make_table(work, arc, false, Field::energy);
         output.internal_powers.push_back(power);
+    }
+    for (std::size_t arc = 0; arc < work.disables.size(); ++arc) {
+        liberty::Timing timing;
+        timing.related_pin = work.disables[arc].input;
+        timing.sense = work.disables[arc].sense;
+        timing.type = work.disables[arc].type;
+        for (bool rise : {true, false}) {
+            liberty::Table& table = rise ? timing.cell_rise : timing.cell_fall;
+            table.index_1 = work.slews;
+            table.index_2 = z_indexed(work, rise);
+            for (double slew : work.slews) {
+                double slowest_state = -INFINITY;
+                for (std::size_t state = 0; state < work.disables[arc].side_states.size(); ++state)
+                    if (enable_rises(work.spec, work.disables[arc], work.disables[arc].side_states[state]) == rise)
+                        slowest_state = std::max(slowest_state, work.disable_delay.at({arc, state, slew}));
+                if (!std::isfinite(slowest_state))
+                    throw Error(work.spec.name + ": no side state of the " + work.disables[arc].input +
+                                " disable arc starts from " + (rise ? "0" : "1"));
+                // the output floats, so the delay does not depend on the load
+                table.values.emplace_back(work.loads.size(), slowest_state);
+            }
+        }
+        output.timings.push_back(timing);
     }
     cell.pins.push_back(output);
 
@@ -394,6 +487,7 @@ Result characterise(const Kit& kit, const Corner& corner, const wire::PerLength&
     std::vector<double> input_caps, line_farads;
     for (const auto& driver : drivers)
         for (const auto& [pin, cap] : caps.at(driver.name)) {
+            if (pin == driver.output) continue;
             input_caps.push_back(cap.first);
             input_caps.push_back(cap.second);
         }
@@ -407,7 +501,7 @@ Result characterise(const Kit& kit, const Corner& corner, const wire::PerLength&
         std::vector<PendingJob> pending;
         for (std::size_t k = 0; k < reach_specs.size(); ++k) {
             reach[k].spec = reach_specs[k];
-            reach[k].arcs = arcs_of(Function(reach_specs[k].function, reach_specs[k].inputs), reach_specs[k].inputs);
+            reach[k].arcs = timed_arcs(reach_specs[k]);
             for (std::size_t arc = 0; arc < reach[k].arcs.size(); ++arc)
                 for (std::size_t state = 0; state < reach[k].arcs[arc].side_states.size(); ++state)
                     pending.push_back({&reach[k], arc, state, {{reach_slew_s, lane_load_max}}});
@@ -429,7 +523,14 @@ Result characterise(const Kit& kit, const Corner& corner, const wire::PerLength&
     for (std::size_t k = 0; k < picked.size(); ++k) {
         Work& work = works[k];
         work.spec = picked[k];
-        work.arcs = arcs_of(Function(work.spec.function, work.spec.inputs), work.spec.inputs);
+        work.arcs = timed_arcs(work.spec);
+        if (!work.spec.three_state.empty()) {
+            work.disables = three_state_arcs(Function(work.spec.function, work.spec.inputs),
+                                             Function(work.spec.three_state, work.spec.inputs), work.spec.inputs)
+                                .disables;
+            const auto& z = caps.at(work.spec.name).at(work.spec.output);
+            work.z = {z.first, z.second};
+        }
         work.slews = geometric(ranges.slew_min, ranges.slew_max, points);
         const bool lane = work.spec.kind == Kind::lane;
         work.loads = geometric(lane ? ranges.lane_load_min : ranges.driver_load_min,
@@ -466,7 +567,44 @@ Result characterise(const Kit& kit, const Corner& corner, const wire::PerLength&
             }
     }
 
-    // hidden power of every cell that is written
+    // disable arcs of every three-state cell that is written, one load a slew
+    {
+        std::vector<spice::Job> jobs;
+        struct Owner {
+            Work* work;
+            std::size_t arc;
+            std::size_t state;
+        };
+        std::vector<Owner> owners;
+        for (auto& work : works) {
+            if (!work.left_out.empty()) continue;
+            for (std::size_t arc = 0; arc < work.disables.size(); ++arc)
+                for (std::size_t state = 0; state < work.disables[arc].side_states.size(); ++state) {
+                    jobs.push_back(disable_job(kit, corner, header, work.spec, work.disables[arc],
+                                               work.disables[arc].side_states[state], work.slews,
+                                               "disable_" + work.spec.name + "_" + std::to_string(arc) + "_" +
+                                                   std::to_string(state),
+                                               corner_text, options.decks));
+                    owners.push_back({&work, arc, state});
+                }
+        }
+        Pass pass{"disable arcs"};
+        const auto results = run_pass(jobs, options.pool, pass);
+        for (std::size_t k = 0; k < jobs.size(); ++k) {
+            Work& work = *owners[k].work;
+            try {
+                for (std::size_t p = 0; p < work.slews.size(); ++p)
+                    work.disable_delay[{owners[k].arc, owners[k].state, work.slews[p]}] = read_disable_point(results[k], p);
+            } catch (const Error& failure) {
+                throw Error(jobs[k].name + " (" + work.spec.name + "): " + failure.what());
+            }
+            work.transients += static_cast<int>(work.slews.size());
+            pass.transients += static_cast<int>(work.slews.size());
+        }
+        if (!jobs.empty()) result.passes.push_back(pass);
+    }
+
+    // hidden power of every cell that is written; the bus cells' power is not built yet
     {
         std::vector<spice::Job> jobs;
         struct Owner {
@@ -476,7 +614,7 @@ Result characterise(const Kit& kit, const Corner& corner, const wire::PerLength&
         };
         std::vector<Owner> owners;
         for (auto& work : works) {
-            if (!work.left_out.empty()) continue;
+            if (!work.left_out.empty() || !work.spec.three_state.empty()) continue;
             work.hidden = hidden_of(Function(work.spec.function, work.spec.inputs), work.spec.inputs);
             for (std::size_t index = 0; index < work.hidden.size(); ++index)
                 for (std::size_t state = 0; state < work.hidden[index].side_states.size(); ++state) {
@@ -512,7 +650,7 @@ Result characterise(const Kit& kit, const Corner& corner, const wire::PerLength&
         std::vector<spice::Job> jobs;
         std::vector<Work*> owners;
         for (auto& work : works) {
-            if (!work.left_out.empty()) continue;
+            if (!work.left_out.empty() || !work.spec.three_state.empty()) continue;
             work.states = every_state(work.spec.inputs);
             jobs.push_back(leakage_job(kit, corner, work.spec, work.states, "leakage_" + work.spec.name, corner_text,
                                        options.decks));
@@ -565,14 +703,18 @@ Result characterise(const Kit& kit, const Corner& corner, const wire::PerLength&
 
 Measured slowest(const std::vector<Measured>& states) {
     if (states.empty()) throw Error("no side state to take the slowest of");
-    Measured worst = states.front();
+    Measured worst;
+    worst.has_rise = worst.has_fall = false;
+    const auto take = [](Edge& into, const Edge& edge, bool first) {
+        into.delay = first ? edge.delay : std::max(into.delay, edge.delay);
+        into.slew = first ? edge.slew : std::max(into.slew, edge.slew);
+        into.energy = first ? edge.energy : std::max(into.energy, edge.energy);
+    };
     for (const Measured& state : states) {
-        worst.rise.delay = std::max(worst.rise.delay, state.rise.delay);
-        worst.rise.slew = std::max(worst.rise.slew, state.rise.slew);
-        worst.fall.delay = std::max(worst.fall.delay, state.fall.delay);
-        worst.fall.slew = std::max(worst.fall.slew, state.fall.slew);
-        worst.rise.energy = std::max(worst.rise.energy, state.rise.energy);
-        worst.fall.energy = std::max(worst.fall.energy, state.fall.energy);
+        if (state.has_rise) take(worst.rise, state.rise, !worst.has_rise);
+        if (state.has_fall) take(worst.fall, state.fall, !worst.has_fall);
+        worst.has_rise = worst.has_rise || state.has_rise;
+        worst.has_fall = worst.has_fall || state.has_fall;
     }
     return worst;
 }

@@ -24,10 +24,13 @@ struct Edge {
     double energy = 0;                  // internal energy of the transition, J
 };
 
-// The output's two edges at one point of a table
+// The output's two edges at one point of a table. A side state of an enable arc moves the
+// output one way only, so it holds one edge.
 struct Measured {
     Edge rise;
     Edge fall;
+    bool has_rise = true;
+    bool has_fall = true;
 };
 
 // One deck for an arc in one side state: each (slew, load) point is two transients, the input

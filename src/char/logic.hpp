@@ -46,6 +46,7 @@ struct Arc {
     std::string input;
     std::string sense;          // positive_unate, negative_unate
     std::vector<State> side_states;
+    std::string type = "combinational";     // or three_state_enable, three_state_disable
 };
 
 // A transition of an input that leaves the output still, in every state of the other inputs

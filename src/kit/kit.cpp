@@ -355,6 +355,12 @@ Kit load_kit_file(const std::filesystem::path& file) {
             driver.output = text(*entry, "output", file);
             driver.function = text(*entry, "function", file);
             driver.drive_ohm = number(*entry, "drive_ohm", file, above_zero);
+            if (entry->contains("three_state")) {
+                driver.three_state = text(*entry, "three_state", file);
+                if (driver.three_state.empty())
+                    throw Error(where(file, (*entry)["three_state"].node()->source()) + ": driver " + driver.name +
+                                " has an empty three_state");
+            }
             if (entry->contains("left_out")) {
                 driver.left_out = text(*entry, "left_out", file);
                 if (driver.left_out.empty())

@@ -64,6 +64,7 @@ struct Driver {
     std::vector<std::string> inputs;
     std::string output;
     std::string function;           // Liberty syntax
+    std::string three_state;        // Liberty syntax: the output floats where it holds; empty for none
     double drive_ohm = 0;           // rough output resistance, sizes transients only
     std::string left_out;           // why the driver and its lanes stay out of every library
 };

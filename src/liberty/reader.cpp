@@ -590,6 +590,13 @@ private:
                            : child.name == "fall_transition" ? &timing.fall_transition
                                                              : nullptr;
             if (!table) continue;
+            // a floating output's transition, which the kits write as a scalar zero
+            if (timing.type == "three_state_disable" &&
+                (table == &timing.rise_transition || table == &timing.fall_transition)) {
+                if (child.kind != Statement::Kind::group || single_name(child) != "scalar")
+                    fail(child.line, what + " " + child.name + " of a disable arc must be a scalar table");
+                continue;
+            }
             if (!table->index_1.empty()) fail(child.line, what + " has a second " + child.name);
             *table = table_of(child, what, timing_form_);
         }

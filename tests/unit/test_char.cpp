@@ -397,11 +397,18 @@ TEST(CharCells, AreaFromTheLef) {
 TEST(CharCells, WholeSky130Library) {
     Kit kit = load_kit("sky130A", root);
     const auto cells = library_cells(kit, met1());
-    // three kit drivers and five own inverters, each with two loads at three lengths
-    ASSERT_EQ(cells.size(), 8u + 8u * 6u);
+    // four kit drivers and five own inverters, each with two loads at three lengths
+    ASSERT_EQ(cells.size(), 9u + 9u * 6u);
     EXPECT_EQ(cells[0].name, "sky130_fd_sc_hd__inv_2");
     EXPECT_NEAR(cells[0].area_um2, 3.7536, 1e-9);
-    EXPECT_EQ(cells[3].name, "fw_invw2");
+    EXPECT_EQ(cells[4].name, "fw_invw2");
+
+    // a bus lane keeps its driver's three-state condition
+    const auto bus_lane = pick_cells(cells, {"fw_ebufn_2_serp2880"}).front();
+    EXPECT_EQ(bus_lane.three_state, "(TE_B)");
+    EXPECT_EQ(bus_lane.output, "Z");
+    EXPECT_TRUE(test::mentions(bus_lane.netlist, "xdriver A TE_B VGND VNB VPB VPWR near sky130_fd_sc_hd__ebufn_2\n"));
+    EXPECT_TRUE(pick_cells(cells, {"fw_inv_2_serp2880"}).front().three_state.empty());
 
     const auto lane = pick_cells(cells, {"fw_invw10_serp2880"}).front();
     EXPECT_TRUE(lane.dont_use);
@@ -431,7 +438,7 @@ TEST(CharCells, ReleaseRunListHoldsTheWholeLibrary) {
     for (const auto& name : names) EXPECT_TRUE(test::mentions(release, "\"" + name + "\"")) << name;
     std::size_t quoted = 0;
     for (std::size_t at = release.find("\"fw_"); at != std::string::npos; at = release.find("\"fw_", at + 1)) ++quoted;
-    EXPECT_EQ(quoted, names.size() - 3);
+    EXPECT_EQ(quoted, names.size() - 4);
 }
 
 // Measurement decks against hand values

@@ -1,0 +1,261 @@
+#include "char/three_state.hpp"
+
+#include <algorithm>
+#include <cmath>
+
+#include "common/error.hpp"
+#include "common/text.hpp"
+#include "spice/render.hpp"
+
+namespace farwire::characterise {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+// Full-swing time of the ramp that drives Z for C_Z, as for input pins
+constexpr double z_ramp_s = 2.5e-9;
+// Conductance that holds Z at its starting rail before an enable edge
+constexpr double hold_siemens = 1e-3;
+// The hold is let go this long before the input ramp starts
+constexpr double hold_until_s = 0.02e-9;
+constexpr double released_s = 0.04e-9;
+
+bool holds(const Function& function, State state, const std::string& pin, bool level) {
+    state[pin] = level;
+    return function(state);
+}
+
+// Whether an input level is driven (the three-state condition false) in a state of the others
+bool driven(const Function& three_state, const State& state, const std::string& input, bool level) {
+    return !holds(three_state, state, input, level);
+}
+
+}  // namespace
+
+bool edges_agree(const ZCapacitance& measured) {
+    if (!(measured.rise > 0) || !(measured.fall > 0))
+        throw Error("Z capacitance " + number_text(measured.rise) + " F rising, " + number_text(measured.fall) +
+                    " F falling is not positive");
+    return std::fabs(measured.rise - measured.fall) <= z_edges_agree * std::min(measured.rise, measured.fall);
+}
+
+ZCapacitance written_z(const ZCapacitance& measured) {
+    if (!edges_agree(measured)) return measured;
+    const double mean = 0.5 * (measured.rise + measured.fall);
+    return {mean, mean};
+}
+
+ZCapacitance largest_z(const std::vector<ZCapacitance>& states) {
+    if (states.empty()) throw Error("no floating state to take Z's capacitance from");
+    ZCapacitance largest = states.front();
+    for (const auto& state : states) {
+        largest.rise = std::max(largest.rise, state.rise);
+        largest.fall = std::max(largest.fall, state.fall);
+    }
+    return largest;
+}
+
+double outside_load(double index, double z_capacitance) {
+    if (!std::isfinite(index) || !std::isfinite(z_capacitance) || !(z_capacitance > 0))
+        throw Error("index " + number_text(index) + " F or Z capacitance " + number_text(z_capacitance) +
+                    " F is not usable");
+    const double outside = index - z_capacitance;
+    if (!(outside > 0))
+        throw Error("index " + number_text(index) + " F does not exceed Z's own " + number_text(z_capacitance) +
+                    " F, so it leaves no load outside the cell");
+    return outside;
+}
+
+ThreeStateArcs three_state_arcs(const Function& function, const Function& three_state,
+                                const std::vector<std::string>& inputs) {
+    ThreeStateArcs arcs;
+    for (const auto& input : inputs) {
+        Arc positive{input, "positive_unate", {}};
+        Arc negative{input, "negative_unate", {}};
+        Arc enable_falling{input, "negative_unate", {}, "three_state_enable"};
+        Arc enable_rising{input, "positive_unate", {}, "three_state_enable"};
+        Arc disable_rising{input, "positive_unate", {}, "three_state_disable"};
+        Arc disable_falling{input, "negative_unate", {}, "three_state_disable"};
+        for (const State& state : every_state(others(inputs, input))) {
+            const bool low_driven = driven(three_state, state, input, false);
+            const bool high_driven = driven(three_state, state, input, true);
+            if (low_driven && high_driven) {
+                const bool low = holds(function, state, input, false);
+                const bool high = holds(function, state, input, true);
+                if (!low && high) positive.side_states.push_back(state);
+                if (low && !high) negative.side_states.push_back(state);
+            } else if (high_driven && !low_driven) {
+                enable_rising.side_states.push_back(state);
+                disable_falling.side_states.push_back(state);
+            } else if (low_driven && !high_driven) {
+                enable_falling.side_states.push_back(state);
+                disable_rising.side_states.push_back(state);
+            }
+        }
+        for (Arc* arc : {&positive, &negative})
+            if (!arc->side_states.empty()) arcs.data.push_back(*arc);
+        for (Arc* arc : {&enable_falling, &enable_rising})
+            if (!arc->side_states.empty()) arcs.enables.push_back(*arc);
+        for (Arc* arc : {&disable_rising, &disable_falling})
+            if (!arc->side_states.empty()) arcs.disables.push_back(*arc);
+        if (!enable_falling.side_states.empty() && !enable_rising.side_states.empty())
+            throw Error("three_state \"" + three_state.text() + "\": input " + input +
+                        " enables the output on both of its edges, which is not handled");
+        if (positive.side_states.empty() && negative.side_states.empty() && enable_falling.side_states.empty() &&
+            enable_rising.side_states.empty())
+            throw Error("function \"" + function.text() + "\" with three_state \"" + three_state.text() + "\": input " +
+                        input + " never moves the output");
+    }
+    if (arcs.enables.empty())
+        throw Error("three_state \"" + three_state.text() + "\": no input enables the output");
+    return arcs;
+}
+
+std::vector<Arc> timed_arcs(const CellSpec& spec) {
+    const Function function(spec.function, spec.inputs);
+    if (spec.three_state.empty()) return arcs_of(function, spec.inputs);
+    auto arcs = three_state_arcs(function, Function(spec.three_state, spec.inputs), spec.inputs);
+    std::vector<Arc> timed = arcs.data;
+    timed.insert(timed.end(), arcs.enables.begin(), arcs.enables.end());
+    return timed;
+}
+
+bool enable_rises(const CellSpec& spec, const Arc& arc, const State& state) {
+    const Function function(spec.function, spec.inputs);
+    const bool to = arc.sense == "positive_unate";
+    const bool enable = arc.type == "three_state_enable";
+    // an enable arc ends at the function, a disable arc starts from it
+    const bool level = holds(function, state, arc.input, enable ? to : !to);
+    return enable ? level : !level;
+}
+
+std::vector<State> floating_states(const CellSpec& spec) {
+    const Function three_state(spec.three_state, spec.inputs);
+    std::vector<State> states;
+    for (const State& state : every_state(spec.inputs))
+        if (three_state(state)) states.push_back(state);
+    if (states.empty()) throw Error(spec.name + ": three_state \"" + spec.three_state + "\" never holds");
+    return states;
+}
+
+spice::Job z_job(const Kit& kit, const Corner& corner, const CellSpec& spec, const State& state,
+                 const std::string& job_name, const std::string& corner_text, const fs::path& decks) {
+    const double start = 0.1e-9;
+    const double stop = stop_time(spec, start + z_ramp_s, 0) + 1e-9;
+    return cell_job(kit, spec, "zcap.sp",
+                    {{"state", state_text(state)},
+                     {"ramp", number_text(z_ramp_s)},
+                     {"corner", corner_text},
+                     {"sides", side_sources(state)},
+                     {"start", number_text(start)},
+                     {"end", number_text(start + z_ramp_s)},
+                     {"stop", number_text(stop)},
+                     {"step", number_text(stop / 2000)},
+                     {"max_step", number_text(stop / 2000)},
+                     {"vdd", number_text(corner.vdd)}},
+                    job_name, {"rise", "fall"}, decks);
+}
+
+ZCapacitance read_z(const spice::Result& result) {
+    ZCapacitance measured;
+    for (const auto& [name, value] : {std::pair{"rise", &measured.rise}, {"fall", &measured.fall}}) {
+        const auto found = result.values.find(name);
+        if (found == result.values.end()) throw Error("Z capacitance: no " + std::string(name) + " value");
+        *value = found->second;
+        if (!std::isfinite(*value) || !(*value > 0))
+            throw Error("Z capacitance: " + std::string(name) + " value " + number_text(*value) + " F is not positive");
+    }
+    return measured;
+}
+
+spice::Job enable_job(const Kit& kit, const Corner& corner, const liberty::Header& header, const CellSpec& spec,
+                      const Arc& arc, const State& state, const std::vector<std::pair<double, double>>& slew_loads,
+                      const std::string& job_name, const std::string& corner_text, const fs::path& decks) {
+    if (arc.type != "three_state_enable") throw Error(spec.name + ": " + arc.input + " arc is no enable arc");
+    const double vdd = corner.vdd;
+    const bool input_rises = arc.sense == "positive_unate";
+    const bool output_rises = enable_rises(spec, arc, state);
+
+    std::string points;
+    std::vector<std::string> expected;
+    for (std::size_t k = 0; k < slew_loads.size(); ++k) {
+        const auto [slew, load] = slew_loads[k];
+        const std::string name = std::to_string(k);
+        auto values = stimulus(kit, corner, header, spec, arc.input, input_rises, slew, load, name, decks);
+        const double out_lower = vdd * (output_rises ? header.slew_lower_rise : header.slew_lower_fall);
+        const double out_upper = vdd * (output_rises ? header.slew_upper_rise : header.slew_upper_fall);
+        values["input_level"] = number_text(vdd * (input_rises ? header.input_threshold_rise : header.input_threshold_fall));
+        values["input_edge"] = input_rises ? "rise" : "fall";
+        values["output_level"] = number_text(vdd * (output_rises ? header.output_threshold_rise : header.output_threshold_fall));
+        values["output_edge"] = output_rises ? "rise" : "fall";
+        values["first_level"] = number_text(output_rises ? out_lower : out_upper);
+        values["second_level"] = number_text(output_rises ? out_upper : out_lower);
+        values["derate"] = number_text(header.slew_derate);
+        values["held"] = output_rises ? "0" : number_text(vdd);
+        values["hold"] = number_text(hold_siemens);
+        values["hold_until"] = number_text(hold_until_s);
+        values["released"] = number_text(released_s);
+        points += spice::render_file(decks / "enable_point.sp", values);
+        expected.push_back("d" + name);
+        expected.push_back("s" + name);
+        expect_supply(expected, name);
+    }
+    return cell_job(kit, spec, "enable.sp",
+                    {{"input", arc.input}, {"sense", arc.sense}, {"state", state_text(state)}, {"corner", corner_text},
+                     {"sides", side_sources(state)}, {"points", points}},
+                    job_name, expected, decks);
+}
+
+Measured read_enable_point(const spice::Result& result, std::size_t k, bool rises) {
+    const std::string name = std::to_string(k);
+    const auto value = [&](const std::string& key) {
+        const auto found = result.values.find(key);
+        if (found == result.values.end()) throw Error("enable point " + name + ": no value " + key);
+        return found->second;
+    };
+    Edge edge{value("d" + name), value("s" + name), 0};
+    if (!std::isfinite(edge.delay) || !(edge.slew > 0))
+        throw Error("enable point " + name + ": delay " + number_text(edge.delay) + " s or slew " +
+                    number_text(edge.slew) + " s is not usable");
+    Measured measured;
+    measured.has_rise = rises;
+    measured.has_fall = !rises;
+    (rises ? measured.rise : measured.fall) = edge;
+    return measured;
+}
+
+spice::Job disable_job(const Kit& kit, const Corner& corner, const liberty::Header& header, const CellSpec& spec,
+                       const Arc& arc, const State& state, const std::vector<double>& slews,
+                       const std::string& job_name, const std::string& corner_text, const fs::path& decks) {
+    if (arc.type != "three_state_disable") throw Error(spec.name + ": " + arc.input + " arc is no disable arc");
+    const double vdd = corner.vdd;
+    const bool input_rises = arc.sense == "positive_unate";
+    std::string points;
+    std::vector<std::string> expected;
+    for (std::size_t k = 0; k < slews.size(); ++k) {
+        const std::string name = std::to_string(k);
+        auto values = stimulus(kit, corner, header, spec, arc.input, input_rises, slews[k], 0, name, decks);
+        values["input_level"] = number_text(vdd * (input_rises ? header.input_threshold_rise : header.input_threshold_fall));
+        values["input_edge"] = input_rises ? "rise" : "fall";
+        values["mid"] = number_text(0.5 * vdd);
+        points += spice::render_file(decks / "disable_point.sp", values);
+        expected.push_back("d" + name);
+    }
+    return cell_job(kit, spec, "disable.sp",
+                    {{"input", arc.input}, {"sense", arc.sense}, {"state", state_text(state)}, {"corner", corner_text},
+                     {"sides", side_sources(state)}, {"points", points}, {"mid", number_text(0.5 * vdd)}},
+                    job_name, expected, decks);
+}
+
+double read_disable_point(const spice::Result& result, std::size_t k) {
+    const std::string key = "d" + std::to_string(k);
+    const auto found = result.values.find(key);
+    if (found == result.values.end()) throw Error("disable point " + std::to_string(k) + ": no value " + key);
+    // a slow edge can turn the output stage off before the input reaches its threshold
+    if (!std::isfinite(found->second))
+        throw Error("disable point " + std::to_string(k) + ": delay " + number_text(found->second) + " s is not a number");
+    return found->second;
+}
+
+}  // namespace farwire::characterise

@@ -1,0 +1,92 @@
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "char/cells.hpp"
+#include "char/jobs.hpp"
+#include "char/logic.hpp"
+#include "kit/kit.hpp"
+#include "liberty/library.hpp"
+#include "spice/pool.hpp"
+
+namespace farwire::characterise {
+
+// Z's capacitance with the driver off, the charge over swing of each edge
+struct ZCapacitance {
+    double rise = 0;
+    double fall = 0;
+};
+
+// Edges closer than this share one written value
+constexpr double z_edges_agree = 0.02;
+
+// True when the two edges differ by at most z_edges_agree of the smaller
+bool edges_agree(const ZCapacitance& measured);
+
+// What is written: the mean of both edges where they agree, else each edge's own
+ZCapacitance written_z(const ZCapacitance& measured);
+
+// The largest value of each edge over the states in which the output floats
+ZCapacitance largest_z(const std::vector<ZCapacitance>& states);
+
+// The load outside the cell at a table index that holds C_Z: an index at or below C_Z is an
+// Error, since no point may ask for a negative outside load.
+double outside_load(double index, double z_capacitance);
+
+// The arcs of a three-state output. Data arcs are those of the function in the states where
+// the output is driven; an enable arc moves the output from floating to driven, a disable arc
+// the other way. Enable and disable arcs keep the states of the other inputs in which the
+// input does that, and each state moves the output one way only.
+struct ThreeStateArcs {
+    std::vector<Arc> data;
+    std::vector<Arc> enables;
+    std::vector<Arc> disables;
+};
+ThreeStateArcs three_state_arcs(const Function& function, const Function& three_state,
+                                const std::vector<std::string>& inputs);
+
+// Every arc of a cell: the function's for a plain output, data then enable arcs for a
+// three-state one (disable arcs are measured apart, at one load)
+std::vector<Arc> timed_arcs(const CellSpec& spec);
+
+// The output edge that an enable or disable arc moves in a side state: an enable arc rises
+// where the function is 1; a disable arc's rise (0 to Z) starts where it is 0.
+bool enable_rises(const CellSpec& spec, const Arc& arc, const State& state);
+
+// Every state of the other inputs in which the output floats, for C_Z
+std::vector<State> floating_states(const CellSpec& spec);
+
+// C_Z in one state: Z driven by a slow ramp with the driver off, the charge integrated until
+// the line has settled, over the swing. Prints rise and fall in F.
+spice::Job z_job(const Kit& kit, const Corner& corner, const CellSpec& spec, const State& state,
+                 const std::string& job_name, const std::string& corner_text, const std::filesystem::path& decks);
+
+// The two edges of a z_job's result; a value that is missing, not a number or not positive
+// is an Error.
+ZCapacitance read_z(const spice::Result& result);
+
+// One deck of an enable arc in one side state: Z is held at the rail it leaves until just
+// before the edge, then floats, and each (slew, load) point is one transient printing d<k>,
+// s<k> and the supply record of point k. Loads are outside the cell.
+spice::Job enable_job(const Kit& kit, const Corner& corner, const liberty::Header& header, const CellSpec& spec,
+                      const Arc& arc, const State& state, const std::vector<std::pair<double, double>>& slew_loads,
+                      const std::string& job_name, const std::string& corner_text, const std::filesystem::path& decks);
+
+// Point k of an enable deck, as the one edge that the state moves
+Measured read_enable_point(const spice::Result& result, std::size_t k, bool rises);
+
+// One deck of a disable arc in one side state: Z is held at mid-swing by a source, and the
+// delay runs from the input's threshold to the moment the current the cell drives into Z has
+// fallen to a tenth of its value before the edge. Each slew is one transient printing d<k>.
+spice::Job disable_job(const Kit& kit, const Corner& corner, const liberty::Header& header, const CellSpec& spec,
+                       const Arc& arc, const State& state, const std::vector<double>& slews,
+                       const std::string& job_name, const std::string& corner_text, const std::filesystem::path& decks);
+
+// The disable delay of slew k, negative where the output stage turns off before the input
+// reaches its threshold; not a number is an Error.
+double read_disable_point(const spice::Result& result, std::size_t k);
+
+}  // namespace farwire::characterise
