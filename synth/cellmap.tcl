@@ -124,15 +124,15 @@ proc cellmap::attribute {found name} {
 
 # Liberty functions
 
-# Compiles a function into a Tcl expression over value(pin). Inversion binds first, then
-# xor, then and, then or; operands side by side are an and.
+# Compiles a function or three_state into a Tcl expression over value(pin). Inversion binds
+# first, then xor, then and, then or; operands side by side are an and.
 proc cellmap::compile {function pins} {
     variable tokens
     variable position
     set tokens [regexp -all -inline {[A-Za-z_]\w*|[0-9]+|[()!'&*|+^]|\S} $function]
     set position 0
     if {[llength $tokens] == 0} {
-        error "function is empty"
+        error "expression is empty"
     }
 
     set expression [parse_or $pins]
@@ -220,7 +220,7 @@ proc cellmap::parse_primary {pins} {
         return "\$value($token)"
     }
     if {$token eq ""} {
-        error "function ends early"
+        error "expression ends early"
     }
     error "unexpected \"$token\""
 }
@@ -314,11 +314,11 @@ proc cellmap::library_cells {path} {
         # Pins and groups
         set inputs {}
         set outputs {}
-        set usable [expr {![dict get $cell dont_use]}]
+        set eligible 1
         foreach child $children($open) {
             lassign [header $path $text $child] child_kind pin
             if {$child_kind in $unusable_groups} {
-                set usable 0
+                set eligible 0
             }
             if {$child_kind ne "pin"} {
                 continue
@@ -327,17 +327,36 @@ proc cellmap::library_cells {path} {
             switch -- [attribute $pin_attributes direction] {
                 input   { lappend inputs $pin }
                 output  { lappend outputs [list $pin $pin_attributes] }
-                default { set usable 0 }
+                default { set eligible 0 }
             }
         }
+        set three_state 0
         if {[llength $outputs] != 1} {
-            set usable 0
+            set eligible 0
         } else {
             lassign [lindex $outputs 0] output output_attributes
-            if {![dict exists $output_attributes function]
-                    || [dict exists $output_attributes three_state]} {
-                set usable 0
+            if {![dict exists $output_attributes function]} {
+                set eligible 0
+            } elseif {[dict exists $output_attributes three_state]} {
+                set three_state 1
             }
+        }
+        set usable [expr {$eligible && ![dict get $cell dont_use]}]
+
+        # Three-state driver
+        # The expressions of dont_use cells are read as well, because every lane of a bus
+        # library is dont_use and nothing else reads them.
+        if {$three_state} {
+            if {$eligible} {
+                set driver [three_state_driver $path $text $name $inputs $output $output_attributes]
+                if {$usable && [llength $driver] > 0} {
+                    dict set cell area [cell_area $path $text $name $open $found]
+                    dict set cell output $output
+                    dict set cell three_state $driver
+                }
+            }
+            lappend cells $cell
+            continue
         }
 
         # Function and area
@@ -348,14 +367,7 @@ proc cellmap::library_cells {path} {
             } on error message {
                 error "$path:[line_of $text $offset]: cell $name, pin $output, function \"$function\": $message"
             }
-            if {![dict exists $found area]} {
-                error "$path:[line_of $text $open]: cell $name has no area"
-            }
-            lassign [dict get $found area] area offset
-            if {![string is double -strict $area] || $area < 0} {
-                error "$path:[line_of $text $offset]: cell $name: area \"$area\" is not a number"
-            }
-            dict set cell area $area
+            dict set cell area [cell_area $path $text $name $open $found]
             dict set cell inputs $inputs
             dict set cell output $output
             if {[llength $inputs] <= 3} {
@@ -365,6 +377,56 @@ proc cellmap::library_cells {path} {
         lappend cells $cell
     }
     return $cells
+}
+
+proc cellmap::cell_area {path text name open found} {
+    if {![dict exists $found area]} {
+        error "$path:[line_of $text $open]: cell $name has no area"
+    }
+    lassign [dict get $found area] area offset
+    if {![string is double -strict $area] || $area < 0} {
+        error "$path:[line_of $text $offset]: cell $name: area \"$area\" is not a number"
+    }
+    return $area
+}
+
+# A buffer whose three_state is one input or its inverse and whose function is the other
+# input: {data enable enable_low}, or empty for any other three-state cell.
+proc cellmap::three_state_driver {path text name inputs output output_attributes} {
+    set expressions {}
+    foreach attribute {function three_state} {
+        lassign [dict get $output_attributes $attribute] expression offset
+        try {
+            lappend expressions [compile $expression $inputs]
+        } on error message {
+            error "$path:[line_of $text $offset]: cell $name, pin $output, $attribute \"$expression\": $message"
+        }
+    }
+    if {[llength $inputs] != 2} {
+        return {}
+    }
+    set function_table [truth_table [lindex $expressions 0] $inputs]
+    set off_table [truth_table [lindex $expressions 1] $inputs]
+
+    set data ""
+    set enable ""
+    foreach pin $inputs {
+        set table [truth_table "\$value($pin)" $inputs]
+        if {$function_table eq $table} {
+            set data $pin
+        }
+        if {$off_table eq $table} {
+            set enable $pin
+            set enable_low 1
+        } elseif {$off_table eq [string map {0 1 1 0} $table]} {
+            set enable $pin
+            set enable_low 0
+        }
+    }
+    if {$data eq "" || $enable eq "" || $data eq $enable} {
+        return {}
+    }
+    return [list $data $enable $enable_low]
 }
 
 # Choice and map
@@ -396,6 +458,25 @@ proc cellmap::choose {cells} {
         if {$best ne ""} {
             dict set choices $gate $best
         }
+    }
+
+    # Three-state buffer
+    set best ""
+    foreach cell $cells {
+        if {![dict exists $cell three_state]} {
+            continue
+        }
+        set area [dict get $cell area]
+        set name [dict get $cell name]
+        if {$best eq "" || $area < $best_area
+                || ($area == $best_area && [string compare $name $best_name] < 0)} {
+            set best [list $name {*}[dict get $cell three_state] [dict get $cell output]]
+            set best_area $area
+            set best_name $name
+        }
+    }
+    if {$best ne ""} {
+        dict set choices \$_TBUF_ $best
     }
     return $choices
 }
@@ -433,6 +514,32 @@ proc cellmap::write_techmap {path choices} {
     close $handle
 }
 
+# $_TBUF_ drives its output while E is high. A cell whose output is off while its enable
+# pin is high gets E through an inverter, which opt_expr cancels against the one that
+# tribuf puts in front of an active-low enable of the design.
+proc cellmap::write_three_state_map {path choices} {
+    set handle [open $path w]
+    if {[dict exists $choices \$_TBUF_]} {
+        lassign [dict get $choices \$_TBUF_] cell data enable enable_low output
+        puts $handle "module \\\$_TBUF_ (A, E, Y);"
+        puts $handle "    input A;"
+        puts $handle "    input E;"
+        puts $handle "    output Y;"
+        if {$enable_low} {
+            puts $handle "    wire E_n;"
+            puts $handle "    \\\$_NOT_ invert (.A(E), .Y(E_n));"
+            set driven E_n
+        } else {
+            set driven E
+        }
+        set connections [list ".[verilog_name $data](A)" ".[verilog_name $enable]($driven)" \
+            ".[verilog_name $output](Y)"]
+        puts $handle "    [verilog_name $cell] _TECHMAP_REPLACE_ ([join $connections {, }]);"
+        puts $handle "endmodule"
+    }
+    close $handle
+}
+
 proc cellmap::describe {choices} {
     variable gates
     set lines {}
@@ -447,6 +554,14 @@ proc cellmap::describe {choices} {
             lappend pins "$port=$pin"
         }
         lappend lines "$gate -> $cell ([join [concat $pins Y=$output] {, }])"
+    }
+
+    if {![dict exists $choices \$_TBUF_]} {
+        lappend lines "\$_TBUF_ -> no cell"
+    } else {
+        lassign [dict get $choices \$_TBUF_] cell data enable enable_low output
+        set sense [expr {$enable_low ? "!" : ""}]
+        lappend lines "\$_TBUF_ -> $cell (A=$data, E=$sense$enable, Y=$output)"
     }
     return $lines
 }
