@@ -1,0 +1,5 @@
+* ${name}: ${state}, outputs pulled ${direction}
+${levels}
+op
+${reads}
+destroy all
