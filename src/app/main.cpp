@@ -16,6 +16,7 @@
 #include "char/characterise.hpp"
 #include "char/energy_check.hpp"
 #include "char/lane_power.hpp"
+#include "char/logic_check.hpp"
 #include "char/outputs.hpp"
 #include "kit/kit.hpp"
 #include "liberty/reader.hpp"
@@ -44,6 +45,9 @@ const char* usage =
     "                                                  Liberty, netlists and Verilog of the kit's drivers and lanes\n"
     "  energy-check --kit KIT --corner NAME --library DIR [--header F]\n"
     "                                                  every written energy against the v i deck\n"
+    "  logic-check --kit KIT --corner NAME --library DIR [--header F] --out DIR\n"
+    "                                                  every cell's transistors in every input state against\n"
+    "                                                  its Liberty function and three_state and its Verilog model\n"
     "  lane-power --kit KIT --corner NAME --library DIR --cell CELL --period S --slew S --load F [--cycles N]\n"
     "                                                  ngspice's supply power of one cell toggling into a load\n"
     "  sample  --from LIB --cells A,B --out FILE [--run TEXT]  a few cells of a written library\n"
@@ -234,6 +238,63 @@ int run_char(const Common& common, const Kit& kit, const CharRequest& request) {
         for (const auto& cell : result.cells)
             if (!cell.left_out.empty()) std::fprintf(stderr, "  %s: %s\n", cell.name.c_str(), cell.left_out.c_str());
     }
+    return 0;
+}
+
+std::string quoted_text(const std::string& text) {
+    std::string out = "\"";
+    for (char c : text) out += c == '"' || c == '\\' ? std::string("\\") + c : std::string(1, c);
+    return out + "\"";
+}
+
+int run_logic_check(const Common& common, const Kit& kit, const std::string& corner_name, const fs::path& library_dir,
+                    const std::string& header, const fs::path& out) {
+    const Corner& corner = kit.library_corner(corner_name);
+    const fs::path file = liberty::library_file(library_dir / "lib" / corner.name);
+    const auto library = liberty::read_library(file);
+    const std::string corner_text = header.empty() ? kit_corner_text(kit, corner) : read_text(header);
+    const auto check = characterise::check_logic(kit, corner, library, file, library_dir, corner_text,
+                                                 common.root / "decks", pool_options(common, out / "runs"), out);
+
+    std::fprintf(stderr, "%s: %zu states of %zu cells at %.4g V, outputs pulled through %.3g ohm, %d decks (%d cached)\n",
+                 file.string().c_str(), check.states.size(), library.cells.size(), check.vdd,
+                 characterise::logic_pull_ohm, check.runs, check.cached);
+    std::ostringstream summary;
+    summary.precision(10);
+    summary << "library = " << quoted_text(file.string()) << "\nvdd_V = " << check.vdd
+            << "\npull_ohm = " << characterise::logic_pull_ohm << "\nstates_checked = " << check.states.size()
+            << "\nliberty_disagreements = " << check.liberty_disagreements
+            << "\nverilog_disagreements = " << check.verilog_disagreements << "\n";
+    for (const auto& state : check.states) {
+        std::string outputs;
+        for (const auto& output : state.outputs) {
+            char text[256];
+            std::snprintf(text, sizeof text, "%s%s %.7g V up, %.7g V down: %s (Liberty %s, Verilog %s)",
+                          outputs.empty() ? "" : "; ", output.output.c_str(), output.pulled_up, output.pulled_down,
+                          characterise::drive_text(output.transistors).c_str(),
+                          characterise::drive_text(output.liberty).c_str(),
+                          characterise::drive_text(output.verilog).c_str());
+            outputs += text;
+            summary << "\n[[output]]\ncell = " << quoted_text(state.cell) << "\nstate = "
+                    << quoted_text(characterise::state_text(state.state)) << "\npin = " << quoted_text(output.output)
+                    << "\npulled_up_V = " << output.pulled_up << "\npulled_down_V = " << output.pulled_down
+                    << "\ntransistors = \"" << characterise::drive_text(output.transistors) << "\"\nliberty = \""
+                    << characterise::drive_text(output.liberty) << "\"\nverilog = \""
+                    << characterise::drive_text(output.verilog) << "\"\n";
+        }
+        const char* mark = state.liberty_differs && state.verilog_differs ? "  <- Liberty and Verilog differ"
+                           : state.liberty_differs                       ? "  <- Liberty differs"
+                           : state.verilog_differs                       ? "  <- Verilog differs"
+                                                                         : "";
+        std::fprintf(stderr, "  %-28s %-16s %s%s\n", state.cell.c_str(),
+                     characterise::state_text(state.state).c_str(), outputs.c_str(), mark);
+    }
+    fs::create_directories(out);
+    write_text(out / "logic_check.toml", summary.str());
+
+    figure("liberty_disagreements", check.liberty_disagreements);
+    figure("verilog_disagreements", check.verilog_disagreements);
+    figure("states_checked", static_cast<double>(check.states.size()));
     return 0;
 }
 
@@ -428,6 +489,11 @@ int main(int argc, char** argv) {
             fs::create_directories(runs);
             write_text(runs / "energy_check.toml", summary.str());
             return finished(0);
+        }
+        if (verb == "logic-check") {
+            if (corner.empty() || library_dir.empty() || out.empty())
+                throw Error("logic-check needs --corner, --library and --out");
+            return finished(run_logic_check(common, kit, corner, library_dir, header, out));
         }
         if (verb == "lane-power") {
             if (corner.empty() || library_dir.empty() || lane_cell.empty() || !parsed.count("period") ||
