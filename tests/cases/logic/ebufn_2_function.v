@@ -1,0 +1,14 @@
+`timescale 1ns/1ps
+
+module sky130_fd_sc_hd__ebufn_2 (A, TE_B, Z);
+    input A;
+    input TE_B;
+    output Z;
+
+    assign Z = TE_B ? 1'bz : ~A;
+
+    specify
+        (A => Z) = (0.1, 0.1);
+        (TE_B => Z) = (0.1, 0.1, 0.1, 0.1, 0.1, 0.1);
+    endspecify
+endmodule
