@@ -87,6 +87,22 @@ The bus libraries hold only three-state cells, so the mapping bench takes the th
 | `three_state_drivers` | `$_TBUF_` drivers of the design after synthesis (4 for tribus4) |
 | `enables_on_three_state_pin` | mapped drivers whose enable pin `oe_n` drives with no cell between |
 
+### Logic check
+
+signoff's own logic check cannot run on three-state cells such as sky130_fd_sc_hd__ebufn_2 and its lanes. It puts a capacitor of -C_Z on the output, which leaves the floating output with about zero net capacitance (or a negative one behind the line), and ngspice then never finishes or stops with "timestep too small". `farwire logic-check --kit KIT --corner NAME --library DIR [--header F] --out DIR` stands in for it on any written library, plain cells included. For every cell and every state of its inputs it solves two DC operating points of the written netlist, with each output pulled through 1 Mohm to VDD and then to ground. An output is driven to 1 or 0 when both points lie within 10% of VDD of that rail, and floating when each lies that close to its own pull. Anything else is an error that names the cell and state.
+
+The pull is chosen so that both cases keep a wide margin. On sky130A at tt_025C_1v80 the ebufn_2 drives about 4.3 kohm pulling up and 1.4 kohm pulling down, so even behind the lane's 2.6 kohm line an on driver moves the output by 0.7% of the swing. An off driver leaks about 10 pA, and it would take 180 nA to move the output by 10%.
+
+Each state is then held against the written Liberty (the output floats where `three_state` holds, otherwise it follows `function`, so a plain output is never expected to float) and against the written Verilog model, which Icarus runs for 1 us per state. The verb prints three figures.
+
+| figure | counts |
+|---|---|
+| `liberty_disagreements` | states in which an output of the transistors differs from the Liberty |
+| `verilog_disagreements` | states in which an output differs from the Verilog model (an x always differs) |
+| `states_checked` | every state of every cell, so that a run that checked nothing shows |
+
+A disagreement is a figure for the spec row to judge. A missing netlist or model, a garbled Liberty, an operating point that does not converge, an Icarus failure or an unparsed line of its output fails the verb. The decks run under `--out DIR/runs` and the cache like every other deck, Icarus runs in `DIR/verilog/CELL/`, and `DIR/logic_check.toml` holds the figures and both voltages of every output in every state.
+
 `farwire char` ends with one line for each pass (pin capacitance, index, each round of grids, hidden power and leakage) that gives its ngspice processes, cached runs, transients and CPU time, with its share of the characterisation's CPU, and a total line with the wall time, CPU, processes and transients. A pass's CPU time is the change in the user and system time of the reaped child processes over the pass. The same figures go into `char_CORNER.toml` as one `[[pass]]` table each.
 
 ## Power
