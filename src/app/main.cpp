@@ -13,6 +13,7 @@
 
 #include "common/error.hpp"
 #include "common/text.hpp"
+#include "char/cap_check.hpp"
 #include "char/characterise.hpp"
 #include "char/energy_check.hpp"
 #include "char/lane_power.hpp"
@@ -44,6 +45,8 @@ const char* usage =
     "                                                  Liberty, netlists and Verilog of the kit's drivers and lanes\n"
     "  energy-check --kit KIT --corner NAME --library DIR [--header F]\n"
     "                                                  every written energy against the v i deck\n"
+    "  cap-check --kit KIT --corner NAME --library DIR [--header F] --out DIR\n"
+    "                                                  pin capacitances of the three-state cells against the AC deck\n"
     "  lane-power --kit KIT --corner NAME --library DIR --cell CELL --period S --slew S --load F [--cycles N]\n"
     "                                                  ngspice's supply power of one cell toggling into a load\n"
     "  sample  --from LIB --cells A,B --out FILE [--run TEXT]  a few cells of a written library\n"
@@ -84,6 +87,41 @@ int finished(int status) {
 // Figures go to stdout as "name = value", the form signoff's benches read.
 void figure(const std::string& name, double value) {
     std::printf("%s = %.6g\n", name.c_str(), value);
+}
+
+int run_cap_check(const Common& common, const Kit& kit, const std::string& corner_name, const fs::path& library_dir,
+                  const fs::path& wire_path, const fs::path& header, const fs::path& out) {
+    const Corner& corner = kit.library_corner(corner_name);
+    const fs::path file = liberty::library_file(library_dir / "lib" / corner.name);
+    const auto cells = characterise::three_state_cells(kit, file, library_dir / "netlists" / corner.name);
+    const auto line = wire::read_wire_file(wire_path.empty() ? default_wire_file(common, kit) : wire_path);
+    const std::string corner_text = header.empty() ? kit_corner_text(kit, corner) : read_text(header);
+    const auto check = characterise::check_capacitances(kit, corner, cells, line, corner_text, common.root / "decks",
+                                                        pool_options(common, out / "runs"));
+
+    std::fprintf(stderr, "%s: %zu three-state cells, %zu pins against the AC deck, %d decks (%d cached)\n",
+                 file.string().c_str(), cells.size(), check.pins.size(), check.runs, check.cached);
+    for (const auto& pin : check.pins)
+        for (std::size_t s = 0; s < pin.states.size(); ++s)
+            std::fprintf(stderr, "  %-28s %-5s %-16s %8.4f fF, written %.4f fF rise, %.4f fF fall\n", pin.cell.c_str(),
+                         pin.pin.c_str(), characterise::state_text(pin.states[s]).c_str(), pin.measured[s] * 1e15,
+                         pin.written_rise * 1e15, pin.written_fall * 1e15);
+    for (const auto& [name, worst, against] :
+         {std::tuple{"output_cap_error_pct", &check.output, "the AC deck"},
+          {"input_cap_error_pct", &check.input, "the AC deck"},
+          {"lane_cap_hand_error_pct", &check.lane, "C'L and the driver's C_Z"}}) {
+        if (worst->error_pct < 0) {
+            std::fprintf(stderr, "  %s: %s\n", name, worst == &check.lane ? "no lane in the library" : "no such pin");
+            continue;
+        }
+        std::fprintf(stderr, "  %s: %.3g%% (%s 5%%), %.4f fF written against %.4f fF from %s, %s\n", name,
+                     worst->error_pct, worst->error_pct <= characterise::cap_bound_pct ? "within" : "outside",
+                     worst->written * 1e15, worst->reference * 1e15, against, worst->where.c_str());
+        figure(name, worst->error_pct);
+    }
+    fs::create_directories(out);
+    write_text(out / "cap_check.toml", characterise::cap_summary(check, file, corner));
+    return 0;
 }
 
 int run_extract(const Common& common, const Kit& kit, fs::path out) {
@@ -428,6 +466,11 @@ int main(int argc, char** argv) {
             fs::create_directories(runs);
             write_text(runs / "energy_check.toml", summary.str());
             return finished(0);
+        }
+        if (verb == "cap-check") {
+            if (corner.empty() || library_dir.empty() || out.empty())
+                throw Error("cap-check needs --corner, --library and --out");
+            return finished(run_cap_check(common, kit, corner, library_dir, wire_path, header, out));
         }
         if (verb == "lane-power") {
             if (corner.empty() || library_dir.empty() || lane_cell.empty() || !parsed.count("period") ||
