@@ -258,7 +258,7 @@ private:
                         fail(where + ": capacitance must be finite and not negative");
             if (!pin.three_state.empty()) {
                 if (pin.direction != "output") fail(where + ": three_state is set on a pin that is no output");
-                check_when(cell, pin.three_state, where + " three_state");
+                check_when(cell, pin.three_state, where, "three_state");
                 if (!(pin.rise_capacitance > 0) || !(pin.fall_capacitance > 0))
                     fail(where + ": a three-state output needs its capacitance with the driver off");
             }
@@ -267,7 +267,8 @@ private:
                 if (!input(timing.related_pin)) fail(arc + ": related_pin is no input pin of the cell");
                 if (!one_of(timing.sense, senses)) fail(arc + ": timing_sense '" + timing.sense + "' is not a Liberty timing_sense");
                 if (!identifier(timing.type)) fail(arc + ": timing_type '" + timing.type + "' is not a Liberty timing_type");
-                if (timing.type != "combinational" && pin.three_state.empty())
+                const bool three_state_type = timing.type == "three_state_enable" || timing.type == "three_state_disable";
+                if (three_state_type && pin.three_state.empty())
                     fail(arc + ": timing_type " + timing.type + " on an output with no three_state");
                 check_table(timing.cell_rise, arc + " cell_rise");
                 check_table(timing.cell_fall, arc + " cell_fall");
@@ -304,25 +305,42 @@ private:
         }
     }
 
-    // Identifiers must be signal pins of the cell, and the rest Liberty's boolean operators
-    void check_when(const Cell& cell, const std::string& when, const std::string& what) const {
-        const std::string operators = "!'&*|+^() \t01";
+    // Identifiers must be signal pins of the cell, and the rest Liberty's boolean operators in an
+    // order that parses. Two operands side by side are an AND in Liberty, so "A B" passes.
+    void check_when(const Cell& cell, const std::string& when, const std::string& what,
+                    const std::string& attribute = "when") const {
+        const std::string stated = what + ": " + attribute + " \"" + when + "\"";
+        bool operand = false;
+        int depth = 0;
         for (std::size_t at = 0; at < when.size();) {
-            const auto c = static_cast<unsigned char>(when[at]);
-            if (std::isalpha(c) || c == '_') {
+            const char c = when[at];
+            if (std::isalpha(static_cast<unsigned char>(c)) || c == '_') {
                 std::size_t end = at;
                 while (end < when.size() && (std::isalnum(static_cast<unsigned char>(when[end])) || when[end] == '_'))
                     ++end;
                 const std::string name = when.substr(at, end - at);
                 if (std::none_of(cell.pins.begin(), cell.pins.end(), [&](const Pin& pin) { return pin.name == name; }))
-                    fail(what + ": when \"" + when + "\" names " + name + ", which is no pin of the cell");
+                    fail(stated + " names " + name + ", which is no pin of the cell");
+                operand = true;
                 at = end;
-            } else if (operators.find(when[at]) != std::string::npos) {
-                ++at;
-            } else {
-                fail(what + ": when \"" + when + "\" holds '" + when[at] + "', which is no Liberty operator");
+                continue;
             }
+            if (c == '0' || c == '1') {
+                operand = true;
+            } else if (c == '!' || c == '(') {
+                operand = false;
+                if (c == '(') ++depth;
+            } else if (std::string("&*|+^)'").find(c) != std::string::npos) {
+                if (!operand) fail(stated + " has '" + c + "' where an operand belongs");
+                if (c == ')' && --depth < 0) fail(stated + " closes a parenthesis that was not opened");
+                if (c != ')' && c != '\'') operand = false;
+            } else if (c != ' ' && c != '\t') {
+                fail(stated + " holds '" + c + "', which is no Liberty operator");
+            }
+            ++at;
         }
+        if (!when.empty() && !operand) fail(stated + " ends where an operand belongs");
+        if (depth > 0) fail(stated + " leaves a parenthesis open");
     }
 
     // Text
