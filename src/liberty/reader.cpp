@@ -576,6 +576,18 @@ private:
         return table;
     }
 
+    // The writer gives a disable arc scalar zero transitions, which OpenSTA wants on every delay
+    // arc; they are read as no table.
+    bool scalar_zero(const Statement& group, const std::string& what) const {
+        if (group.kind != Statement::Kind::group || group.values.size() != 1 || group.values.front().text != "scalar")
+            return false;
+        const Statement* values = syntax::one_of(group, "values", file_);
+        if (!values || values->kind != Statement::Kind::complex || values->values.size() != 1 ||
+            syntax::numbers(values->values.front(), file_, what) != std::vector<double>{0})
+            fail(group.line, what + " (scalar) must hold the one value 0");
+        return true;
+    }
+
     Timing timing_of(const Statement& group, const std::string& where) const {
         Timing timing;
         timing.related_pin = text(group, "related_pin");
@@ -583,6 +595,7 @@ private:
         timing.type = text(group, "timing_type", "combinational");
         timing.when = text(group, "when");
         std::string what = where + " timing from " + timing.related_pin;
+        const bool disable = timing.type == "three_state_disable";
         for (const Statement& child : group.body) {
             Table* table = child.name == "cell_rise"         ? &timing.cell_rise
                            : child.name == "cell_fall"       ? &timing.cell_fall
@@ -591,10 +604,11 @@ private:
                                                              : nullptr;
             if (!table) continue;
             if (!table->index_1.empty()) fail(child.line, what + " has a second " + child.name);
+            const bool transition = table == &timing.rise_transition || table == &timing.fall_transition;
+            if (disable && transition && scalar_zero(child, what + " " + child.name)) continue;
             *table = table_of(child, what, timing_form_);
         }
         // A disable arc leaves the output floating, so its transition tables are not needed
-        const bool disable = timing.type == "three_state_disable";
         if (timing.type == "combinational" || timing.type == "three_state_enable" || disable)
             for (const auto& [table, name] : {std::pair{&timing.cell_rise, "cell_rise"}, {&timing.cell_fall, "cell_fall"},
                                               {&timing.rise_transition, "rise_transition"},

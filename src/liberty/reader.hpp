@@ -59,7 +59,8 @@ std::vector<double> numbers(const Value& value, const std::string& file, const s
 // values. A table that is ragged or not indexed as write_library indexes it (input_net_transition
 // and total_output_net_capacitance for timing, input_transition_time and
 // total_output_net_capacitance for an output pin's power, input_transition_time alone for an
-// input pin's) is an Error naming file:line.
+// input pin's) is an Error naming file:line. The scalar 0 transitions of a three_state_disable
+// group are read as no table.
 Library read_library(const std::filesystem::path& file);
 
 // The one Liberty file of a folder such as build/KIT/NAME/lib/CORNER; none or several is an Error

@@ -494,8 +494,15 @@ private:
                 if (!timing.when.empty()) out_ << "        when : " << quoted(timing.when) << ";\n";
                 write_timing_table("cell_rise", timing.cell_rise);
                 write_timing_table("cell_fall", timing.cell_fall);
-                if (!timing.rise_transition.index_1.empty()) write_timing_table("rise_transition", timing.rise_transition);
-                if (!timing.fall_transition.index_1.empty()) write_timing_table("fall_transition", timing.fall_transition);
+                if (timing.type == "three_state_disable") {
+                    // OpenSTA warns about a delay arc without transitions, so a disable arc gets
+                    // scalar zeros, as sky130 writes them.
+                    for (const char* name : {"rise_transition", "fall_transition"})
+                        out_ << "        " << name << " (scalar) {\n          values (\"0\");\n        }\n";
+                } else {
+                    write_timing_table("rise_transition", timing.rise_transition);
+                    write_timing_table("fall_transition", timing.fall_transition);
+                }
                 out_ << "      }\n";
             }
             for (const InternalPower& power : pin.internal_powers) {

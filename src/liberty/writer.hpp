@@ -28,7 +28,10 @@ double in_leakage_unit(double watts, const Header& header);
 // and tables must be rectangular, finite and strictly increasing, with loads above zero and
 // transitions not below it. An output pin's internal power is related to an input and indexed
 // by transition and load; an input pin's has no related_pin and is indexed by transition alone.
-// A when may name only the cell's pins. Energies may be negative, because a falling output's
+// A when or three_state must parse and may name only the cell's pins. A three-state output
+// needs its capacitance with the driver off, and its three_state_disable groups have no
+// transition tables; their transitions are written as scalar 0, because OpenSTA warns about a
+// delay arc without them. Energies may be negative, because a falling output's
 // internal energy has the C VDD^2 / 2 given back by the load taken off. Leakage may not. Anything
 // else is an Error, and a bad table names its cell, pin and table.
 std::string liberty_text(const Library& library);
