@@ -18,6 +18,7 @@
 #include "liberty/reader.hpp"
 #include "liberty/writer.hpp"
 #include "support.hpp"
+#include "three_state.hpp"
 
 using namespace farwire;
 using namespace farwire::liberty;
@@ -27,6 +28,7 @@ namespace {
 
 using farwire::test::error_of;
 using farwire::test::mentions;
+using farwire::test::table_in_ps;
 
 const fs::path cases = FARWIRE_TEST_CASES;
 const fs::path liberty_cases = cases / "liberty";
@@ -34,6 +36,10 @@ const fs::path sky130_lib = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky13
 const fs::path ihp_lib = "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib";
 
 fs::path scratch(const std::string& name) { return farwire::test::scratch_folder("liberty", name); }
+
+// What a three_state_disable group holds in place of transition tables
+const std::string scalar_transitions = "        rise_transition (scalar) {\n          values (\"0\");\n        }\n"
+                                       "        fall_transition (scalar) {\n          values (\"0\");\n        }\n";
 
 std::vector<std::string> names_of(const Header& header) {
     std::vector<std::string> names;
@@ -234,7 +240,8 @@ void expect_same(const Library& a, const Library& b) {
             EXPECT_EQ(u.function, v.function);
             EXPECT_EQ(u.related_power, v.related_power);
             EXPECT_EQ(u.related_ground, v.related_ground);
-            if (u.direction == "input") {
+            EXPECT_EQ(u.three_state, v.three_state);
+            if (u.direction == "input" || !u.three_state.empty()) {
                 expect_close(u.rise_capacitance, v.rise_capacitance, u.name + " rise_capacitance");
                 expect_close(u.fall_capacitance, v.fall_capacitance, u.name + " fall_capacitance");
             }
@@ -765,6 +772,142 @@ TEST(LibertyWriter, StaReportsPowerOfWrittenTablesInWatts) {
     }
 }
 
+// Three-state outputs
+
+TEST(LibertyWriter, WritesThreeStateGoldenText) {
+    const std::string text = liberty_text(farwire::test::three_state_library(pf_header()));
+    const std::string golden = read_text(liberty_cases / "three_state_pf.lib");
+    EXPECT_EQ(text, golden);
+    if (text != golden) write_text(scratch("golden") / "three_state_pf.lib", text);
+}
+
+// Z's 247 fF with the driver off is 0.247 in a pF library and 247 in a fF one
+TEST(LibertyWriter, ThreeStateOutputCapacitanceInHeaderUnits) {
+    const std::string in_pf = liberty_text(farwire::test::three_state_library(pf_header()));
+    const std::string pin_z = in_pf.substr(in_pf.find("    pin (Z) {\n"));
+    EXPECT_EQ(pin_z.rfind("    pin (Z) {\n"
+                          "      direction : output;\n"
+                          "      capacitance : 0.247;\n"
+                          "      rise_capacitance : 0.247;\n"
+                          "      fall_capacitance : 0.2415;\n"
+                          "      function : \"A\";\n"
+                          "      three_state : \"TE_B\";\n",
+                          0),
+              0u)
+        << pin_z;
+
+    const std::string in_ff = liberty_text(farwire::test::three_state_library(ff_header()));
+    EXPECT_TRUE(mentions(in_ff, "      capacitance : 247;\n      rise_capacitance : 247;\n      fall_capacitance : 241.5;\n"))
+        << in_ff;
+
+    // The larger of the two goes into capacitance
+    Library falling_larger = farwire::test::three_state_library(pf_header());
+    falling_larger.cells[0].pins[2].fall_capacitance = 251e-15;
+    EXPECT_TRUE(mentions(liberty_text(falling_larger), "      capacitance : 0.251;\n      rise_capacitance : 0.247;\n"));
+}
+
+// Each group keeps its type and sense, and the disable group has scalar zeros for transitions
+TEST(LibertyWriter, ThreeStateGroupsAsWritten) {
+    const std::string text = liberty_text(farwire::test::three_state_library(pf_header()));
+    const auto enable = text.find("        timing_type : three_state_enable;\n");
+    const auto disable = text.find("        timing_type : three_state_disable;\n");
+    ASSERT_NE(enable, std::string::npos) << text;
+    ASSERT_NE(disable, std::string::npos) << text;
+    EXPECT_TRUE(mentions(text, "        related_pin : \"TE_B\";\n        timing_sense : negative_unate;\n"
+                               "        timing_type : three_state_enable;\n"));
+    EXPECT_TRUE(mentions(text, "        related_pin : \"TE_B\";\n        timing_sense : positive_unate;\n"
+                               "        timing_type : three_state_disable;\n"));
+    const std::string enable_group = text.substr(enable, disable - enable);
+    const std::string disable_group = text.substr(disable, text.find("\n      }\n", disable) + 1 - disable);
+    for (const char* table : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"})
+        EXPECT_TRUE(mentions(enable_group, std::string("        ") + table + " (farwire_2x2)")) << table;
+    EXPECT_TRUE(mentions(disable_group, "        cell_rise (farwire_2x2)")) << disable_group;
+    EXPECT_TRUE(mentions(disable_group, "        cell_fall (farwire_2x2)")) << disable_group;
+    EXPECT_FALSE(mentions(disable_group, "transition (farwire")) << disable_group;
+    EXPECT_TRUE(mentions(disable_group, scalar_transitions)) << disable_group;
+    EXPECT_FALSE(mentions(text, "template (scalar)")) << text;
+}
+
+TEST(LibertyWriter, ThreeStateRefusalsNameCellAndPin) {
+    const Library good = farwire::test::three_state_library(pf_header());
+    auto refused = [&](const std::function<void(Cell&)>& spoil, const std::string& pin, const std::string& why) {
+        Library bad = good;
+        spoil(bad.cells[0]);
+        const std::string message = error_of([&] { liberty_text(bad); });
+        EXPECT_TRUE(mentions(message, "cell fw_ebuf_test pin " + pin)) << message;
+        EXPECT_TRUE(mentions(message, why)) << message;
+    };
+    auto enable_arc = [](Cell& cell) -> Timing& { return cell.pins[2].timings[1]; };
+    auto disable_arc = [](Cell& cell) -> Timing& { return cell.pins[2].timings[2]; };
+
+    // three_state on an input
+    refused([](Cell& cell) { cell.pins[0].three_state = "TE_B"; }, "A", "three_state is set on a pin that is no output");
+
+    // three_state naming a pin the cell lacks, or garbled
+    auto garbled = [&](const std::string& three_state, const std::string& why) {
+        refused([&](Cell& cell) { cell.pins[2].three_state = three_state; }, "Z",
+                "Z: three_state \"" + three_state + "\" " + why);
+    };
+    garbled("OE", "names OE, which is no pin of the cell");
+    garbled("!TE_B | OE", "names OE, which is no pin of the cell");
+    garbled("TE_B $", "holds '$', which is no Liberty operator");
+    garbled("TE_B &", "ends where an operand belongs");
+    garbled("& TE_B", "has '&' where an operand belongs");
+    garbled("(TE_B", "leaves a parenthesis open");
+    garbled("TE_B)", "closes a parenthesis that was not opened");
+    garbled("()", "has ')' where an operand belongs");
+
+    // capacitance with the driver off: none, one edge missing, not finite
+    refused([](Cell& cell) { cell.pins[2].rise_capacitance = cell.pins[2].fall_capacitance = 0; }, "Z",
+            "a three-state output needs its capacitance with the driver off");
+    refused([](Cell& cell) { cell.pins[2].fall_capacitance = 0; }, "Z",
+            "a three-state output needs its capacitance with the driver off");
+    refused([](Cell& cell) { cell.pins[2].rise_capacitance = 0; }, "Z",
+            "a three-state output needs its capacitance with the driver off");
+    refused([](Cell& cell) { cell.pins[2].rise_capacitance = std::nan(""); }, "Z",
+            "capacitance must be finite and not negative");
+
+    // enable or disable groups on an output with no three_state
+    refused([](Cell& cell) { cell.pins[2].three_state.clear(); }, "Z timing from TE_B",
+            "timing_type three_state_enable on an output with no three_state");
+    refused(
+        [&](Cell& cell) {
+            cell.pins[2].three_state.clear();
+            cell.pins[2].timings.erase(cell.pins[2].timings.begin() + 1);
+        },
+        "Z timing from TE_B", "timing_type three_state_disable on an output with no three_state");
+
+    // a disable group that carries a transition table, either one
+    refused([&](Cell& cell) { disable_arc(cell).rise_transition = table_in_ps(41, 52, 88, 99); }, "Z timing from TE_B",
+            "a disable arc leaves the output floating and has no transition table");
+    refused([&](Cell& cell) { disable_arc(cell).fall_transition = table_in_ps(41, 52, 88, 99); }, "Z timing from TE_B",
+            "a disable arc leaves the output floating and has no transition table");
+
+    // an enable group without a transition table, a disable group without a delay table
+    refused([&](Cell& cell) { enable_arc(cell).fall_transition = Table{}; }, "Z timing from TE_B fall_transition",
+            "an index is empty");
+    refused([&](Cell& cell) { disable_arc(cell).cell_fall = Table{}; }, "Z timing from TE_B cell_fall",
+            "an index is empty");
+
+    // Just inside the limits
+    for (const std::string three_state : {"(TE_B)", "!TE_B", "TE_B'", "!(TE_B & !A)", "TE_B A", "TE_B + 0"}) {
+        Library fine = good;
+        fine.cells[0].pins[2].three_state = three_state;
+        EXPECT_EQ(error_of([&] { liberty_text(fine); }), "no error") << three_state;
+    }
+    Library least = good;
+    least.cells[0].pins[2].rise_capacitance = least.cells[0].pins[2].fall_capacitance = 1e-18;
+    EXPECT_EQ(error_of([&] { liberty_text(least); }), "no error");
+}
+
+// Only the three-state timing types need a three_state on their output
+TEST(LibertyWriter, OtherTimingTypeOnPlainOutputIsWritten) {
+    Library library = test_library(pf_header());
+    library.cells[0].pins[1].timings[0].type = "preset";
+    EXPECT_EQ(error_of([&] { liberty_text(library); }), "no error");
+    EXPECT_TRUE(mentions(liberty_text(library), "        timing_type : preset;\n"));
+}
+
 // Reader
 
 TEST(LibertyReader, RoundTripEqualsOriginal) {
@@ -957,6 +1100,128 @@ TEST(LibertyReader, OneLibraryFileOfAFolderAndCellsByName) {
     EXPECT_TRUE(mentions(error_of([&] { cell_named(library, "fw_absent"); }), "has no cell fw_absent"));
     write_text(folder / "two.lib", read_text(liberty_cases / "inverter_pf.lib"));
     EXPECT_TRUE(mentions(error_of([&] { library_file(folder); }), "2 Liberty files where one was expected"));
+}
+
+TEST(LibertyReader, ThreeStateRoundTrip) {
+    for (const Header& header : {pf_header(), ff_header()}) {
+        SCOPED_TRACE(header.source.string());
+        const fs::path file = scratch("three-state-round-trip") / "farwire_three_state.lib";
+        const Library original = farwire::test::three_state_library(header);
+        write_library(file, original);
+        const Library again = read_library(file);
+        Library expected = original;
+        if (attribute(expected.header, "default_operating_conditions") == "(none)")
+            expected.header.attributes.emplace_back("default_operating_conditions", expected.header.operating_conditions);
+        expect_same(again, expected);
+
+        const Pin& z = again.cells.at(0).pins.at(2);
+        EXPECT_EQ(z.three_state, "TE_B");
+        expect_close(z.rise_capacitance, 247e-15, "Z rise_capacitance");
+        expect_close(z.fall_capacitance, 241.5e-15, "Z fall_capacitance");
+        ASSERT_EQ(z.timings.size(), 3u);
+        EXPECT_EQ(z.timings[1].type, "three_state_enable");
+        EXPECT_EQ(z.timings[1].sense, "negative_unate");
+        EXPECT_EQ(z.timings[2].type, "three_state_disable");
+        EXPECT_EQ(z.timings[2].sense, "positive_unate");
+        EXPECT_TRUE(z.timings[2].rise_transition.index_1.empty());
+        EXPECT_TRUE(z.timings[2].fall_transition.index_1.empty());
+        EXPECT_EQ(liberty_text(again), read_text(file));
+    }
+}
+
+TEST(LibertyReader, ReadsDisableGroupWithoutTransitionTables) {
+    const fs::path file = scratch("three-state-no-transitions") / "no_transitions.lib";
+    write_text(file, replaced(read_text(liberty_cases / "three_state_pf.lib"), "\n" + scalar_transitions, "\n"));
+    expect_same(read_library(file), farwire::test::three_state_library(pf_header()));
+}
+
+// Scalar transitions on a disable group must be zero, and only a disable group may have them.
+// A full table on a disable group is read as written and refused by the writer.
+TEST(LibertyReader, DisableTransitionsAreScalarZeros) {
+    const std::string text = read_text(liberty_cases / "three_state_pf.lib");
+    const fs::path folder = scratch("three-state-scalar");
+    const int scalar_line = line_of(text, "        rise_transition (scalar) {");
+    ASSERT_GT(scalar_line, 0);
+
+    write_text(folder / "nonzero.lib", replaced(text, "          values (\"0\");", "          values (\"0.01\");"));
+    std::string message = error_of([&] { read_library(folder / "nonzero.lib"); });
+    EXPECT_TRUE(mentions(message, "nonzero.lib:" + std::to_string(scalar_line) +
+                                      ": cell fw_ebuf_test pin Z timing from TE_B rise_transition (scalar) must hold "
+                                      "the one value 0"))
+        << message;
+
+    write_text(folder / "two_values.lib", replaced(text, "          values (\"0\");", "          values (\"0, 0\");"));
+    message = error_of([&] { read_library(folder / "two_values.lib"); });
+    EXPECT_TRUE(mentions(message, "two_values.lib:" + std::to_string(scalar_line) + ":")) << message;
+
+    // on an enable group
+    const std::string scalar_rise = "        rise_transition (scalar) {\n          values (\"0\");\n        }\n";
+    const std::string closing = "        }\n";
+    const auto enable_start = text.find("        rise_transition (farwire_2x2)", text.find("three_state_enable"));
+    const std::string enable_table =
+        text.substr(enable_start, text.find(closing, enable_start) + closing.size() - enable_start);
+    write_text(folder / "enable.lib", replaced(text, enable_table, scalar_rise));
+    message = error_of([&] { read_library(folder / "enable.lib"); });
+    EXPECT_TRUE(mentions(message, "rise_transition names no lu_table_template 'scalar'")) << message;
+
+    // a full table on the disable group
+    write_text(folder / "full.lib", replaced(text, scalar_rise, enable_table));
+    const Library full = read_library(folder / "full.lib");
+    EXPECT_EQ(full.cells.at(0).pins.at(2).timings.at(2).rise_transition.index_1.size(), 2u);
+    message = error_of([&] { liberty_text(full); });
+    EXPECT_TRUE(mentions(message, "cell fw_ebuf_test pin Z timing from TE_B: a disable arc leaves the output floating"))
+        << message;
+}
+
+TEST(LibertyReader, ThreeStateGroupsWithoutTheirTablesFail) {
+    const std::string text = read_text(liberty_cases / "three_state_pf.lib");
+    const fs::path folder = scratch("three-state-tables");
+    const auto enable = text.find("timing_type : three_state_enable;");
+    const auto disable = text.find("timing_type : three_state_disable;");
+    ASSERT_NE(enable, std::string::npos);
+    ASSERT_NE(disable, std::string::npos);
+    const int enable_line = line_of(text, "        related_pin : \"TE_B\";\n        timing_sense : negative_unate;") - 1;
+    const int disable_line = line_of(text, "        related_pin : \"TE_B\";\n        timing_sense : positive_unate;") - 1;
+
+    // Cuts the first table of that name after `after`
+    auto cut = [&](const std::string& name, std::size_t after, const std::string& table) {
+        const auto from = text.find("        " + table + " (", after);
+        EXPECT_NE(from, std::string::npos) << table;
+        const auto to = text.find("        }\n", from) + std::string("        }\n").size();
+        write_text(folder / name, text.substr(0, from) + text.substr(to));
+        return error_of([&] { read_library(folder / name); });
+    };
+
+    std::string message = cut("enable_no_rise_transition.lib", enable, "rise_transition");
+    EXPECT_TRUE(mentions(message, "enable_no_rise_transition.lib:" + std::to_string(enable_line) +
+                                      ": cell fw_ebuf_test pin Z timing from TE_B has no rise_transition"))
+        << message;
+    message = cut("enable_no_fall_transition.lib", enable, "fall_transition");
+    EXPECT_TRUE(mentions(message, "enable_no_fall_transition.lib:" + std::to_string(enable_line) +
+                                      ": cell fw_ebuf_test pin Z timing from TE_B has no fall_transition"))
+        << message;
+    message = cut("disable_no_cell_fall.lib", disable, "cell_fall");
+    EXPECT_TRUE(mentions(message, "disable_no_cell_fall.lib:" + std::to_string(disable_line) +
+                                      ": cell fw_ebuf_test pin Z timing from TE_B has no cell_fall"))
+        << message;
+}
+
+// The reader takes three_state as written; the writer is where it is checked
+TEST(LibertyReader, GarbledThreeStateIsReadAsWritten) {
+    const std::string text = read_text(liberty_cases / "three_state_pf.lib");
+    const fs::path folder = scratch("three-state-garbled");
+    for (const auto& [name, from, to, read] :
+         {std::tuple<std::string, std::string, std::string, std::string>{
+              "quoted.lib", "three_state : \"TE_B\";", "three_state : \"TE_B &| $(\";", "TE_B &| $("},
+          {"bare.lib", "three_state : \"TE_B\";", "three_state : TE_B & ;", "TE_B &"},
+          {"absent.lib", "three_state : \"TE_B\";", "three_state : \"OE\";", "OE"}}) {
+        SCOPED_TRACE(name);
+        write_text(folder / name, replaced(text, from, to));
+        const Library library = read_library(folder / name);
+        EXPECT_EQ(library.cells.at(0).pins.at(2).three_state, read);
+        const std::string message = error_of([&] { liberty_text(library); });
+        EXPECT_TRUE(mentions(message, "cell fw_ebuf_test pin Z: three_state \"" + read + "\"")) << message;
+    }
 }
 
 // Lookup

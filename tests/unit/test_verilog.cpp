@@ -11,6 +11,7 @@
 #include "common/text.hpp"
 #include "liberty/library.hpp"
 #include "support.hpp"
+#include "three_state.hpp"
 #include "verilog/model.hpp"
 
 namespace fs = std::filesystem;
@@ -26,6 +27,7 @@ namespace {
 
 using farwire::test::error_of;
 using farwire::test::mentions;
+using farwire::test::three_state_buffer;
 
 fs::path scratch(const std::string& name) {
     return farwire::test::scratch_folder("verilog", name);
@@ -281,8 +283,15 @@ TEST(Verilog, NotANumberFails) {
 
 TEST(Verilog, OtherTimingTypeFails) {
     Cell cell = inverter();
-    cell.pins[1].timings[0].type = "three_state_enable";
-    EXPECT_TRUE(mentions(error_of([&] { verilog_model(cell); }), "fw_invw2: A -> Y: timing_type three_state_enable"));
+    cell.pins[1].timings[0].type = "rising_edge";
+    EXPECT_TRUE(mentions(error_of([&] { verilog_model(cell); }),
+                         "cell fw_invw2: A -> Y: timing_type rising_edge has no Verilog model here"));
+
+    // on a three-state output too
+    Cell buffer = three_state_buffer();
+    buffer.pins[2].timings[0].type = "preset";
+    EXPECT_TRUE(mentions(error_of([&] { verilog_model(buffer); }),
+                         "cell fw_ebuf_test: A -> Z: timing_type preset has no Verilog model here"));
 
     cell.pins[1].timings[0].type.clear();
     EXPECT_EQ(verilog_model(cell), verilog_model(inverter()));
@@ -310,6 +319,81 @@ TEST(Verilog, NarrowRangeGetsMoreDecimals) {
     rise.index_2 = {2e-15};
     rise.values = {{12.3456e-12}};
     EXPECT_EQ(specify_line(inverter_with_rise(rise)), "(A => Y) = (0.0123456, 0.0220);");
+}
+
+// three-state
+
+// Six delays in Verilog's order 0-1, 1-0, 0-z, z-1, 1-z, z-0: the enable's Z to 1 (83 ps) and
+// Z to 0 (77 ps) stand in for 0-1 and 1-0, and the disable gives 0 to Z (46 ps) and 1 to Z (39 ps).
+TEST(Verilog, ThreeStateBufferModel) {
+    EXPECT_EQ(verilog_model(three_state_buffer()),
+              "`timescale 1ns/1ps\n"
+              "\n"
+              "module fw_ebuf_test (A, TE_B, Z);\n"
+              "    input A;\n"
+              "    input TE_B;\n"
+              "    output Z;\n"
+              "\n"
+              "    assign Z = TE_B ? 1'bz : A;\n"
+              "\n"
+              "    specify\n"
+              "        (A => Z) = (0.0610, 0.0540);\n"
+              "        (TE_B => Z) = (0.0830, 0.0770, 0.0460, 0.0830, 0.0390, 0.0770);\n"
+              "    endspecify\n"
+              "endmodule\n");
+}
+
+TEST(Verilog, ThreeStateGroupsInEitherOrder) {
+    Cell cell = three_state_buffer();
+    std::reverse(cell.pins[2].timings.begin(), cell.pins[2].timings.end());
+    EXPECT_EQ(verilog_model(cell), verilog_model(three_state_buffer()));
+}
+
+TEST(Verilog, ThreeStateConditionKeepsItsOperators) {
+    Cell cell = three_state_buffer();
+    cell.pins[2].three_state = "!(TE_B & !A)";
+    EXPECT_TRUE(mentions(verilog_model(cell), "    assign Z = ~(TE_B & ~A) ? 1'bz : A;\n"));
+}
+
+TEST(Verilog, EnableWithoutDisableFails) {
+    Cell cell = three_state_buffer();
+    cell.pins[2].timings.pop_back();
+    EXPECT_EQ(error_of([&] { verilog_model(cell); }),
+              "cell fw_ebuf_test: TE_B -> Z has an enable but no disable group");
+
+    cell = three_state_buffer();
+    cell.pins[2].timings.erase(cell.pins[2].timings.begin() + 1);
+    EXPECT_EQ(error_of([&] { verilog_model(cell); }),
+              "cell fw_ebuf_test: TE_B -> Z has a disable but no enable group");
+
+    cell = three_state_buffer();
+    cell.pins[2].timings.push_back(cell.pins[2].timings[1]);
+    EXPECT_TRUE(mentions(error_of([&] { verilog_model(cell); }),
+                         "cell fw_ebuf_test: TE_B -> Z three_state_enable: a second three_state_enable group"));
+}
+
+TEST(Verilog, ThreeStateGroupOnPlainOutputFails) {
+    Cell cell = three_state_buffer();
+    cell.pins[2].three_state.clear();
+    EXPECT_TRUE(mentions(error_of([&] { verilog_model(cell); }),
+                         "cell fw_ebuf_test: TE_B -> Z: timing_type three_state_enable on an output with no three_state"));
+}
+
+TEST(Verilog, GarbledThreeStateFails) {
+    for (const std::string three_state : {"TE_B &", "OE", "Z", "TE_B $"}) {
+        Cell cell = three_state_buffer();
+        cell.pins[2].three_state = three_state;
+        const std::string message = error_of([&] { verilog_model(cell); });
+        EXPECT_TRUE(mentions(message, "cell fw_ebuf_test, pin Z three_state: function \"" + three_state + "\""))
+            << message;
+    }
+}
+
+TEST(Verilog, EmptyDisableTableFails) {
+    Cell cell = three_state_buffer();
+    cell.pins[2].timings[2].cell_fall.values.clear();
+    EXPECT_TRUE(mentions(error_of([&] { verilog_model(cell); }),
+                         "cell fw_ebuf_test: TE_B -> Z three_state_disable cell_fall is empty"));
 }
 
 // simulation
