@@ -27,6 +27,7 @@ test: run
 	scripts/timed signoff-sky130_study signoff run signoff/sky130_study.toml
 	scripts/timed signoff-ihp_study signoff run signoff/ihp_study.toml
 	scripts/timed signoff-sky130 signoff run signoff/sky130.toml
+	scripts/timed signoff-sky130_bus signoff run signoff/sky130_bus.toml
 
 clean:
 	rm -rf build

@@ -1,0 +1,3 @@
+[[cell]]
+name = "cell_gone"
+fixture = "cfixture Z 0 -3f"

@@ -1,0 +1,3 @@
+[[cell]]
+name = "cell_plain"
+fixture = "cfixture Y 0 -3f"

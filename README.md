@@ -16,9 +16,9 @@ It reduces to the study's form when C4 and C5 vanish. The study's C1 (the mean o
 Two commands do everything on a fresh Debian machine, as root (they install the Debian packages they need first):
 
     make run      # the main job: farwire all runs/ci.toml
-    make test     # the main job, unit tests, then signoff run on the studies and the sky130A library
+    make test     # the main job, unit tests, then signoff run on the studies and the sky130A libraries
 
-`make run` extracts the line on both kits, checks the ladder, runs the study at the three supplies of each kit and characterises the sky130A sample library at tt_025C_1v80. It writes `build/KIT/wire/`, `build/KIT/ladder/`, `build/KIT/study/CORNER/` (constants, every checked point, the table in the form of the study's Table 2, and the two plots) and `build/sky130A/ci/` (the Liberty file under `lib/CORNER/`, the netlist of every cell that signoff simulates under `netlists/CORNER/`, and a Verilog model of each cell under `verilog/`). Single stages run as verbs, for example `build/cmake/farwire study --kit ihp-sg13g2 --corner typ_1p08V_25C` or `build/cmake/farwire char --kit sky130A --corner tt_025C_1v80 --cells sky130_fd_sc_hd__inv_2`. `farwire all runs/release.toml` characterises the whole sky130A library at the three release corners, which takes hours.
+`make run` extracts the line on both kits, checks the ladder, runs the study at the three supplies of each kit and characterises the sky130A sample library and bus sample library at tt_025C_1v80. It writes `build/KIT/wire/`, `build/KIT/ladder/`, `build/KIT/study/CORNER/` (constants, every checked point, the table in the form of the study's Table 2, and the two plots) `build/sky130A/bus/` (the three-state cells) and `build/sky130A/ci/` (the Liberty file under `lib/CORNER/`, the netlist of every cell that signoff simulates under `netlists/CORNER/`, and a Verilog model of each cell under `verilog/`). Single stages run as verbs, for example `build/cmake/farwire study --kit ihp-sg13g2 --corner typ_1p08V_25C` or `build/cmake/farwire char --kit sky130A --corner tt_025C_1v80 --cells sky130_fd_sc_hd__inv_2`. `farwire all runs/release.toml` characterises the whole sky130A library at the three release corners, which takes hours.
 
 The project needs `signoff`, the sign-off command installed on the machine, besides ngspice 45, Magic, OpenSTA, Yosys, Icarus and gnuplot. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure stands on `signoff/pending`, the list of unmet items, which CI prints.
 
@@ -52,15 +52,33 @@ Every deck is rendered from a template in `decks/` and runs in its own folder un
 
 | kind | cells (sky130A) | simulated from | output pin |
 |---|---|---|---|
-| kit driver | sky130_fd_sc_hd__inv_2, __mux2_4 (__buf_16 is left out, see below) | the kit's SPICE subckt as shipped | the cell's own |
+| kit driver | sky130_fd_sc_hd__inv_2, __mux2_4, __ebufn_2 (__buf_16 is left out, see below) | the kit's SPICE subckt as shipped | the cell's own |
 | own inverter | fw_invw2, 5, 10, 15, 30 (N um of 1 um NMOS and 2 um PMOS fingers) | our netlist from the kit's MOS devices | Y |
 | lane | fw_DRIVER_LOADLLLL, for example fw_mux2_4_serp2880 or fw_invw10_comb0960 | the driver, the comb or 10-segment serpentine line and nothing else | at the far end of the line |
 
-Own inverters and lanes are marked `dont_use`, so synthesis never picks them. Every table is input transition by output load. The slew index runs from the kit's fastest slew (10 ps) to 1.1 times the slowest far-end slew of all the kit's lanes, rounded up to two digits and read at 1.5 ns input and the largest lane load. For one driver that slew grows with the line's length, and the serpentine's far end is slower than the comb's of the same length, so the index pass simulates only the longest serpentine lane of each driver, in every arc and side state. A plain cell's load index reaches the largest total load of its lanes (the longest line plus the largest pin load), and a lane's load index is the far-end pin load only. The input is a straight ramp whose time between the kit's slew thresholds equals the index value, and delay and slew use the thresholds of the kit's shipped header, which is the only part of that file we read. Where side inputs matter (mux2_4), each arc holds the slowest side state its function allows, and S to X has an arc of each sense. Pin capacitance is the charge the input source delivers over a 2.5 ns ramp, over the swing, for each edge. It is measured on the inputs of every driver, whichever cells are asked for, because any of them can set the top of the lanes' load index.
+Own inverters and lanes are marked `dont_use`, so synthesis never picks them. Every table is input transition by output load. The slew index runs from the kit's fastest slew (10 ps) to 1.1 times the slowest far-end slew of all the kit's lanes, rounded up to two digits and read at 1.5 ns input and the largest lane load. On sky130A the bus lane fw_ebufn_2_serp2880 is the slowest (4.58 ns at tt_025C_1v80), so every sky130A library's slew index tops out at 5.1 ns, the bus lanes' own and the plain cells' alike. For one driver that slew grows with the line's length, and the serpentine's far end is slower than the comb's of the same length, so the index pass simulates only the longest serpentine lane of each driver, in every arc and side state. A plain cell's load index reaches the largest total load of its lanes (the longest line plus the largest pin load), and a lane's load index is the far-end pin load only. The input is a straight ramp whose time between the kit's slew thresholds equals the index value, and delay and slew use the thresholds of the kit's shipped header, which is the only part of that file we read. Where side inputs matter (mux2_4), each arc holds the slowest side state its function allows, and S to X has an arc of each sense. Pin capacitance is the charge the input source delivers over a 2.5 ns ramp, over the swing, for each edge. It is measured on the inputs of every driver, whichever cells are asked for, because any of them can set the top of the lanes' load index.
 
 Tables start on an 8 by 8 grid. The characteriser simulates the centre of every interval and splits an interval whose bilinear value misses by more than 4% or 1.6 ps. The second differences of the neighbouring grid points say which index the miss comes from, and only that one is split where one explains it. A cell whose centres still miss after 6 rounds, or whose next grid would pass 24 points, is left out of the library. A failed run stops with an error that names its deck, and nothing is ever filled in. With `--no-refine` the first grid is the table and no centre is simulated, so the worst centre is reported as not measured.
 
 sky130_fd_sc_hd__buf_16 and its six lanes are left out of every library for now. Its plain netlist reads 29.2% below the kit's tables, against 25% for plain netlists, because the kit layout runs its output and internal node in li1 to a pin at the cell's edge. A driver's `left_out` key in the kit file holds such a reason with its measured figure, and the characteriser then simulates neither the driver nor its lanes for the library. They come back when the kit drivers are characterised on their extracted layout.
+
+### Three-state cells
+
+The kit's sky130_fd_sc_hd__ebufn_2 and its lanes fw_ebufn_2_{comb,serp}{0960,1920,2880} go into a Liberty file of their own, `farwire_sky130A_bus_CORNER.lib` (the `bus` library of `runs/ci.toml` and `runs/release.toml`). Each has output Z with `three_state : "(TE_B)"`, a data arc from A (positive_unate, measured with TE_B low), an enable arc from TE_B (`three_state_enable`, negative_unate, cell_rise for Z to 1 and cell_fall for Z to 0) and a disable arc (`three_state_disable`, cell_rise for 0 to Z and cell_fall for 1 to Z). The Verilog model is `assign Z = (TE_B) ? 1'bz : (A);` with a six-delay specify path for TE_B.
+
+Every three-state table is indexed by the net total that OpenSTA computes, C_Z plus the load outside the cell, and each point is simulated with the index less C_Z outside the cell. We chose this because OpenSTA adds every pin's capacitance on a net to the load it looks up, the driver's own output included. A sky130A ebufn_2 driving one inv_2 is looked up at 7.0 fF with the kit's Liberty, the inverter's 4.3 fF plus 2.754 fF of the ebufn_2's own Z. A table that put the whole index outside the cell would count C_Z twice, and for a bus lane, whose Z carries the line (247.2 fF at 2.88 mm), that is wrong by about 2 ns. C_Z is the charge into Z over the swing with the driver off, taken over a 2.5 ns ramp and integrated until the line has settled, in every state that leaves Z floating, and the larger state is kept for each edge. Where the two edges agree within 2% their mean is written, otherwise each edge keeps its own value and each edge's tables are offset by it. The kit's ebufn_2 reads 3.175 fF rising and 3.022 fF falling on its plain netlist (5% apart), and fw_ebufn_2_serp2880 reads 247.24 fF on both edges. The index runs from C_Z plus the smallest outside load (1 fF) to C_Z plus the largest (150 fF of pins for a bus lane, 400 fF, the longest line and those pins, for the kit ebufn_2), so no point asks for a negative load outside.
+
+An enable arc is measured as signoff's arcs check measures it: Z starts at the other rail. A conductance of 1 mS holds the floating Z at that rail from the operating point until 40 ps into the transient and is then let go, 60 ps before the TE_B ramp starts, so a lane's whole line starts at that rail too. Delay and slew then use the header's thresholds, as for a data arc. signoff does not simulate disable arcs, so their measurement is ours. Z is held at mid-swing by a voltage source, where the output stage drives its full current, and the delay runs from TE_B's threshold to the moment that current has fallen to a tenth of its value before the edge. It does not depend on the load, so one transient per slew and side state fills a row, and slow edges give negative delays because the output stage turns off before TE_B reaches its threshold. The transitions of a disable arc are written as scalar zeros, as the kit writes them, because the output floats.
+
+`signoff/sky130_bus.toml` judges the bus sample (ebufn_2 and fw_ebufn_2_serp2880) with a fixture of -C_Z on Z, the mean of the two written edges, and `differs` drops signoff's capacitance comparison. Our own benches cover what that leaves out:
+
+| bench | what it checks | spec rows |
+|---|---|---|
+| `farwire cap-check` | Z with the driver off, A and TE_B of every three-state cell in a second deck, against the written values, and a lane's C_Z against C'L plus its driver's C_Z | `cz_second_deck`, `inputs_second_deck` (5%), `lane_cz_by_hand` (1%) |
+| `farwire logic-check` | the transistors in every input state against the written function, three_state and Verilog model, in place of signoff's logic check | `bus_logic_liberty`, `bus_logic_verilog`, `bus_logic_states` |
+| `scripts/bench-map --design tribus4` | Yosys maps a tri-state bus with each enable on TE_B | `bus_unmapped_cells`, `bus_mapped_cells`, `bus_enables_on_te_b` |
+
+The second deck of `cap-check` biases the pin with a DC source stepped from 0 to VDD in 5 mV steps, reads C(v) from one AC point at 1 MHz on each step and integrates it over the swing. It shares nothing with the transient ramp of the characteriser, so an error in either shows against the other. signoff's logic check cannot run on the bus cells, because with the fixture and nothing else on Z the floating output's net capacitance is about zero or, behind the line, negative, and ngspice stops with "Timestep too small". That item stands on `signoff/pending` with a reason starting with "tool:". The planted fault `ebufn_enable_inverted` writes the three-state condition the other way round and fails `bus_logic_liberty`. The bus library has no power groups yet.
 
 ### Output folder
 
