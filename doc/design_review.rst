@@ -24,12 +24,12 @@ Findings on the plan
      - fault ``wopt_inverted``, caught on ``spec:wopt_error``
    * - OpenSTA counts a bus lane's line twice through the Z pin capacitance.
      - serious
-     - Not built yet. Three-state tables are indexed by C_Z plus the outside load, in their own signoff configuration with a -C_Z fixture.
-     - pending ``farwire:cell:sky130_fd_sc_hd__ebufn_2``, ``farwire:signoff:sky130_bus``
+     - Every three-state table is indexed by C_Z plus the outside load and simulated at the index less C_Z. The bus cells go into a Liberty file of their own, judged by ``signoff/sky130_bus.toml`` with a -C_Z fixture on Z. Built on sky130A; ihp-sg13g2 is not built yet.
+     - ``arcs`` of ``signoff run signoff/sky130_bus.toml`` (32 of 32); ``ZCapacitance.*``; pending ``farwire:cell:sg13g2_ebufn_2``
    * - The sky130A bus lane is timed outside every table (250 fF against 125 fF, 2.9 ns slew against 1.5 ns).
      - serious
-     - Not built yet. Load and slew indexes reach the largest load and slowest far-end slew of the kit's lanes.
-     - pending ``farwire:proof:timed-paths``
+     - The kit ebufn_2's load index reaches 400 fF plus its C_Z, and the index pass takes in the bus lanes, so every sky130A library's slew index tops out at 5.1 ns above fw_ebufn_2_serp2880's 4.58 ns. The timed path that would show an extrapolation is not built yet.
+     - ``CharCells.WholeSky130Library``; the summary of ``farwire all runs/ci.toml`` (``slowest_lane``); pending ``farwire:proof:timed-paths``
    * - The kit grid misses 5% or 2 ps between points, and signoff simulates one point between grid points per table.
      - serious
      - Not built yet. The characteriser simulates every interval's centre and splits intervals that miss by more than 4% or 1.6 ps.
@@ -315,3 +315,73 @@ These faults were found in the landed sky130A library by running it with a new u
      - serious
      - ``internal_energy`` takes C VDD^2 / 2 of the load index off every edge where the output moves, rising and falling (parameter ``output_moves``), and nothing off a hidden edge. The leakage over the window is still taken off. The v i deck integrates i(vprobe) into its load capacitor over the same window and takes half the magnitude of that charge times VDD off each moving edge, so its load term is measured. It no longer integrates v(out) i(out). The planted fault now takes C VDD^2 / 2 off a second time on both edges. On the CI sample the v i check gives 0.046, 0.336, 0.012 and 0.014 of the bound for internal rise and fall and hidden rise and fall, against 0.639, 0.407, 0.012 and 0.014 in the power report of commit 84cdc54. With the fault planted, internal rise and fall reach 19.7 and 196 times the bound. OpenSTA's lane power is unchanged (0.056%), because the sum over a cycle is unchanged.
      - ``Energy.KitInverterRiseAndFallByHand``, ``Energy.RisingAndFallingBookkeepingByHand``, ``Energy.PowerDeckAgreesOnAnIdealLoad``, ``Energy.HiddenEdgeTakesNoLoadEnergyOff``, ``CharDecks.InternalEnergyOfASwitchInverterByHand``; spec ``vi_internal_rise``, ``vi_internal_fall``, ``vi_hidden_rise``, ``vi_hidden_fall``, ``lane_power``; fault ``load_energy_twice``
+
+The three-state cells on sky130A
+--------------------------------
+
+These rows close the findings of the third review that the sky130A bus library builds, and add what its first runs showed. Figures are from ``farwire all runs/ci.toml`` and ``signoff run signoff/sky130_bus.toml`` at tt_025C_1v80 on 2026-12-23.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Review row 14: the release configurations would judge the three-state cells without the -C_Z fixture, about 2.1 ns too slow on bus_lane0.
+     - serious
+     - The bus cells are written to a library of their own (``bus`` in ``runs/release.toml``, ``ci_bus`` in ``runs/ci.toml``), judged by the bus configurations with the fixture. The release configuration ``sky130_bus_release`` is not written yet, like every release configuration.
+     - ``signoff run signoff/sky130_bus.toml``; pending ``farwire:signoff:sky130_release``
+   * - Review row 16: ``differs`` drops signoff's capacitance comparison for every pin of the bus cells, so a doubled TE_B capacitance would ship unseen.
+     - minor
+     - ``farwire cap-check`` measures Z with the driver off, A and TE_B of every three-state cell in a second deck (AC points on a bias sweep, integrated over the swing) and holds them to 5%. The bus sample reads 2.9% on Z (ebufn_2 falling, 3.022 against 3.112 fF) and 0.43% on the inputs.
+     - spec rows ``cz_second_deck``, ``inputs_second_deck``; ``CapCheck.*``, ``AcDeck.PlainCapacitorByHand``
+   * - Review row 19: the bus samples add transients and CI time on 2 cores.
+     - serious
+     - The bus sample is two cells (1534 transients). The index pass grows by one lane deck, and the slew index reaching 5.1 ns changes every sky130A grid. CI's 2-core time is measured at the landing and given in the README.
+     - ``.ci/run`` stage times on a 2-core run
+   * - Review row 20: the bus library offers no plain cell, so bus4 cannot be mapped onto it.
+     - serious
+     - The bus libraries map ``synth/tribus4.v``, four tri-state drivers on one net, and each enable lands on TE_B with no cell between (``scripts/bench-map --design tribus4``).
+     - spec rows ``bus_unmapped_cells``, ``bus_mapped_cells``, ``bus_enables_on_te_b``; ``Mapping.Bus.*``
+   * - Review row 21: bus_lane0's far-end slew lay above the slew index.
+     - serious
+     - The index pass takes in the longest serpentine lane of every driver, ebufn_2's included, so the top of every sky130A library's slew index is 5.1 ns. The receiver and the timed path come with bus_lane0.
+     - the run summary's ``slowest_lane``; pending ``farwire:proof:timed-paths``
+   * - Review row 24: a -C_Z fixture leaves an unloaded far end at about 12 fF less 247 fF behind 257 ohm.
+     - serious
+     - Tried first, as the review asked. signoff's arcs (32 of 32, enable arcs from the other rail included), liberty and reference items pass with the fixture, because every index point holds C_Z plus at least 1 fF. Its logic check loads Z with nothing, and ngspice stops with "Timestep too small" on both cells (with the kit's 2.754 fF in the fixture the ebufn_2 deck ran into signoff's 30-minute time-out). The convention stands. The item is pending with a reason that starts with ``tool:``, and ``farwire logic-check`` stands in for it.
+     - pending ``sky130_bus:logic``; spec rows ``bus_logic_liberty``, ``bus_logic_verilog``, ``bus_logic_states``; ``LogicCheck.*``
+   * - The planted fault ``ebufn_enable_inverted`` needs an item that sees the three-state sense, and signoff's logic check cannot run on the bus cells.
+     - serious
+     - The fault fails our own spec row ``bus_logic_liberty`` (every state of both cells disagrees). signoff's liberty item does not see it, since the function and the senses stay consistent with each other.
+     - faults check of ``signoff run signoff/sky130_bus.toml``
+   * - Review row 27: a bus lane's outside-load range was not set.
+     - minor
+     - A three-state table runs from C_Z plus 1 fF to C_Z plus 150 fF for a bus lane and C_Z plus 400 fF for the kit ebufn_2. The simulated points are the outside loads, so none can be negative, and ``outside_load`` refuses an index at or below C_Z.
+     - ``ZCapacitance.OutsideLoadJustAboveZ``
+   * - Review row 30: our ebufn_2 tables read faster than the kit's, which come from the layout.
+     - minor
+     - Expected, and inside the 25% bound for plain netlists: the reference median of the bus sample is 14.7%. The Liberty report gives the median with and without the C_Z shift.
+     - ``reference`` of ``signoff run signoff/sky130_bus.toml``; ``doc/reports/liberty_sky130A.md``
+   * - The two edges of ebufn_2's C_Z differ by 5% on its plain netlist (3.175 fF rising, 3.022 fF falling), past the 2% that lets one value be written.
+     - minor
+     - Each edge's tables are offset by its own C_Z. The fixture is one capacitor at the mean of the two, 0.077 fF off each edge, and signoff's arcs pass on both edges, so the cell is not a miss.
+     - ``ZCapacitance.KitDriverAsMeasuredDiffersByMoreThanTwoPercent``; ``arcs`` of ``signoff run signoff/sky130_bus.toml``
+   * - A fixture value that no longer matches the written C_Z would shift every signoff point of a lane by the difference, without a word.
+     - minor
+     - ``scripts/check-fixtures`` holds each fixture of the configuration against the mean of the written edges, to 0.1%, after ``make run``.
+     - ``Fixtures.Sky130Bus``, ``Fixtures.Inside``, ``Fixtures.Fails.*``
+   * - C_Z taken over the 2.5 ns ramp alone, as input pins are, reads a lane 8.4% low, because the far part of the line charges about RC/3 after the ramp.
+     - serious
+     - The Z deck integrates the charge until the line has settled (ten Elmore time constants after the ramp). The lane reads 247.24 fF against 244.11 fF of C'L plus 3.10 fF of the driver.
+     - spec row ``lane_cz_by_hand`` (0.045%)
+   * - signoff does not simulate disable arcs, and a slow TE_B edge turns the output stage off before TE_B reaches its threshold.
+     - minor
+     - The disable delay runs from TE_B's threshold to the moment the current into Z, held at mid-swing, has fallen to a tenth. It may be negative, and is read as any finite number. The transitions are scalar zeros, since OpenSTA warns about a delay arc without them.
+     - ``ThreeStateArcs.DisablePointMayBeNegativeButNotGarbled``, ``ThreeState.StaReadsTheLibrary``
+   * - An enable arc's delay rests on a hold that lets Z go just before the edge; a hold left on, or the wrong starting rail, would still print a number.
+     - minor
+     - One enable point is read by hand off its written waveform and must equal the printed delay to 0.2 ps and the Liberty's entry to 0.1% (39.98 ps, Z rising from 0 V at 10 ps and 1 fF outside).
+     - ``Char.EnableByHand``; enable arcs of ``arcs`` in ``signoff run signoff/sky130_bus.toml``

@@ -18,7 +18,7 @@ Two commands do everything on a fresh Debian machine, as root (they install the 
     make run      # the main job: farwire all runs/ci.toml
     make test     # the main job, unit tests, then signoff run on the studies and the sky130A libraries
 
-`make run` extracts the line on both kits, checks the ladder, runs the study at the three supplies of each kit and characterises the sky130A sample library and bus sample library at tt_025C_1v80. It writes `build/KIT/wire/`, `build/KIT/ladder/`, `build/KIT/study/CORNER/` (constants, every checked point, the table in the form of the study's Table 2, and the two plots) `build/sky130A/bus/` (the three-state cells) and `build/sky130A/ci/` (the Liberty file under `lib/CORNER/`, the netlist of every cell that signoff simulates under `netlists/CORNER/`, and a Verilog model of each cell under `verilog/`). Single stages run as verbs, for example `build/cmake/farwire study --kit ihp-sg13g2 --corner typ_1p08V_25C` or `build/cmake/farwire char --kit sky130A --corner tt_025C_1v80 --cells sky130_fd_sc_hd__inv_2`. `farwire all runs/release.toml` characterises the whole sky130A library at the three release corners, which takes hours.
+`make run` extracts the line on both kits, checks the ladder, runs the study at the three supplies of each kit and characterises the sky130A sample library and bus sample library at tt_025C_1v80. It writes `build/KIT/wire/`, `build/KIT/ladder/`, `build/KIT/study/CORNER/` (constants, every checked point, the table in the form of the study's Table 2, and the two plots) `build/sky130A/ci_bus/` (the three-state cells) and `build/sky130A/ci/` (the Liberty file under `lib/CORNER/`, the netlist of every cell that signoff simulates under `netlists/CORNER/`, and a Verilog model of each cell under `verilog/`). Single stages run as verbs, for example `build/cmake/farwire study --kit ihp-sg13g2 --corner typ_1p08V_25C` or `build/cmake/farwire char --kit sky130A --corner tt_025C_1v80 --cells sky130_fd_sc_hd__inv_2`. `farwire all runs/release.toml` characterises the whole sky130A library at the three release corners, which takes hours.
 
 The project needs `signoff`, the sign-off command installed on the machine, besides ngspice 45, Magic, OpenSTA, Yosys, Icarus and gnuplot. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure stands on `signoff/pending`, the list of unmet items, which CI prints.
 
@@ -64,7 +64,7 @@ sky130_fd_sc_hd__buf_16 and its six lanes are left out of every library for now.
 
 ### Three-state cells
 
-The kit's sky130_fd_sc_hd__ebufn_2 and its lanes fw_ebufn_2_{comb,serp}{0960,1920,2880} go into a Liberty file of their own, `farwire_sky130A_bus_CORNER.lib` (the `bus` library of `runs/ci.toml` and `runs/release.toml`). Each has output Z with `three_state : "(TE_B)"`, a data arc from A (positive_unate, measured with TE_B low), an enable arc from TE_B (`three_state_enable`, negative_unate, cell_rise for Z to 1 and cell_fall for Z to 0) and a disable arc (`three_state_disable`, cell_rise for 0 to Z and cell_fall for 1 to Z). The Verilog model is `assign Z = (TE_B) ? 1'bz : (A);` with a six-delay specify path for TE_B.
+The kit's sky130_fd_sc_hd__ebufn_2 and its lanes fw_ebufn_2_{comb,serp}{0960,1920,2880} go into a Liberty file of their own, `farwire_sky130A_bus_CORNER.lib` (the `bus` library of `runs/release.toml`; the CI sample of two of them is `ci_bus` in `runs/ci.toml`). Each has output Z with `three_state : "(TE_B)"`, a data arc from A (positive_unate, measured with TE_B low), an enable arc from TE_B (`three_state_enable`, negative_unate, cell_rise for Z to 1 and cell_fall for Z to 0) and a disable arc (`three_state_disable`, cell_rise for 0 to Z and cell_fall for 1 to Z). The Verilog model is `assign Z = (TE_B) ? 1'bz : (A);` with a six-delay specify path for TE_B.
 
 Every three-state table is indexed by the net total that OpenSTA computes, C_Z plus the load outside the cell, and each point is simulated with the index less C_Z outside the cell. We chose this because OpenSTA adds every pin's capacitance on a net to the load it looks up, the driver's own output included. A sky130A ebufn_2 driving one inv_2 is looked up at 7.0 fF with the kit's Liberty, the inverter's 4.3 fF plus 2.754 fF of the ebufn_2's own Z. A table that put the whole index outside the cell would count C_Z twice, and for a bus lane, whose Z carries the line (247.2 fF at 2.88 mm), that is wrong by about 2 ns. C_Z is the charge into Z over the swing with the driver off, taken over a 2.5 ns ramp and integrated until the line has settled, in every state that leaves Z floating, and the larger state is kept for each edge. Where the two edges agree within 2% their mean is written, otherwise each edge keeps its own value and each edge's tables are offset by it. The kit's ebufn_2 reads 3.175 fF rising and 3.022 fF falling on its plain netlist (5% apart), and fw_ebufn_2_serp2880 reads 247.24 fF on both edges. The index runs from C_Z plus the smallest outside load (1 fF) to C_Z plus the largest (150 fF of pins for a bus lane, 400 fF, the longest line and those pins, for the kit ebufn_2), so no point asks for a negative load outside.
 
