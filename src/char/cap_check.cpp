@@ -10,6 +10,7 @@
 #include <tuple>
 
 #include "char/cells.hpp"
+#include "char/outputs.hpp"
 #include "char/jobs.hpp"
 #include "char/lane_power.hpp"
 #include "common/error.hpp"
@@ -21,15 +22,6 @@ namespace farwire::characterise {
 namespace fs = std::filesystem;
 
 namespace {
-
-std::string quoted(const std::string& text) {
-    std::string out = "\"";
-    for (char c : text) {
-        if (c == '"' || c == '\\') out += '\\';
-        out += c;
-    }
-    return out + "\"";
-}
 
 std::string femtofarads(double farad) {
     char text[64];
@@ -274,7 +266,7 @@ CapCheck check_capacitances(const Kit& kit, const Corner& corner, const std::vec
 
 std::string cap_summary(const CapCheck& check, const fs::path& liberty_file, const Corner& corner, double bias_step) {
     std::ostringstream out;
-    out << "library = " << quoted(liberty_file.string()) << "\ncorner = " << quoted(corner.name)
+    out << "library = " << toml_quoted(liberty_file.string()) << "\ncorner = " << toml_quoted(corner.name)
         << "\nbound_pct = " << number_text(cap_bound_pct) << "\nfrequency_hz = " << number_text(ac_frequency_hz)
         << "\nbias_step_v = " << number_text(bias_sweep(corner.vdd, bias_step).step) << "\nruns = " << check.runs
         << "\ncached = " << check.cached << "\n";
@@ -284,7 +276,7 @@ std::string cap_summary(const CapCheck& check, const fs::path& liberty_file, con
                                                  {"input", &check.input, "ac_F"},
                                                  {"lane_hand", &check.lane, "hand_F"}}) {
         if (worst->error_pct < 0) continue;
-        out << "\n[" << name << "]\nerror_pct = " << number_text(worst->error_pct) << "\nwhere = " << quoted(worst->where)
+        out << "\n[" << name << "]\nerror_pct = " << number_text(worst->error_pct) << "\nwhere = " << toml_quoted(worst->where)
             << "\nwritten_F = " << number_text(worst->written) << "\n" << reference << " = "
             << number_text(worst->reference) << "\n";
     }
@@ -292,12 +284,12 @@ std::string cap_summary(const CapCheck& check, const fs::path& liberty_file, con
     // every pin and state
     for (const auto& pin : check.pins)
         for (std::size_t s = 0; s < pin.states.size() && s < pin.measured.size(); ++s)
-            out << "\n[[pin]]\ncell = " << quoted(pin.cell) << "\npin = " << quoted(pin.pin)
-                << "\nstate = " << quoted(state_text(pin.states[s])) << "\nac_F = " << number_text(pin.measured[s])
+            out << "\n[[pin]]\ncell = " << toml_quoted(pin.cell) << "\npin = " << toml_quoted(pin.pin)
+                << "\nstate = " << toml_quoted(state_text(pin.states[s])) << "\nac_F = " << number_text(pin.measured[s])
                 << "\nwritten_rise_F = " << number_text(pin.written_rise) << "\nwritten_fall_F = "
                 << number_text(pin.written_fall) << "\n";
     for (const auto& lane : check.lanes)
-        out << "\n[[lane]]\ncell = " << quoted(lane.cell) << "\nline_F = " << number_text(lane.line_farad)
+        out << "\n[[lane]]\ncell = " << toml_quoted(lane.cell) << "\nline_F = " << number_text(lane.line_farad)
             << "\ndriver_rise_F = " << number_text(lane.driver_rise) << "\ndriver_fall_F = "
             << number_text(lane.driver_fall) << "\nwritten_rise_F = " << number_text(lane.written_rise)
             << "\nwritten_fall_F = " << number_text(lane.written_fall) << "\n";

@@ -140,6 +140,19 @@ void expect_supply(std::vector<std::string>& expected, const std::string& name) 
     for (const char* kind : {"q", "b", "a", "w"}) expected.push_back(kind + name);
 }
 
+void add_thresholds(spice::Values& values, const liberty::Header& header, double vdd, bool input_rises,
+                    bool output_rises) {
+    const double out_lower = vdd * (output_rises ? header.slew_lower_rise : header.slew_lower_fall);
+    const double out_upper = vdd * (output_rises ? header.slew_upper_rise : header.slew_upper_fall);
+    values["input_level"] = number_text(vdd * (input_rises ? header.input_threshold_rise : header.input_threshold_fall));
+    values["input_edge"] = input_rises ? "rise" : "fall";
+    values["output_level"] = number_text(vdd * (output_rises ? header.output_threshold_rise : header.output_threshold_fall));
+    values["output_edge"] = output_rises ? "rise" : "fall";
+    values["first_level"] = number_text(output_rises ? out_lower : out_upper);
+    values["second_level"] = number_text(output_rises ? out_upper : out_lower);
+    values["derate"] = number_text(header.slew_derate);
+}
+
 spice::Job arc_job(const Kit& kit, const Corner& corner, const liberty::Header& header, const CellSpec& spec,
                    const Arc& arc, const State& state, const std::vector<std::pair<double, double>>& slew_loads,
                    const std::string& job_name, const std::string& corner_text, const fs::path& decks) {
@@ -154,15 +167,7 @@ spice::Job arc_job(const Kit& kit, const Corner& corner, const liberty::Header& 
             const bool output_rises = input_rises == positive;
             const std::string name = std::to_string(k) + (input_rises ? "r" : "f");
             auto values = stimulus(kit, corner, header, spec, arc.input, input_rises, slew, load, name, decks);
-            const double out_lower = vdd * (output_rises ? header.slew_lower_rise : header.slew_lower_fall);
-            const double out_upper = vdd * (output_rises ? header.slew_upper_rise : header.slew_upper_fall);
-            values["input_level"] = number_text(vdd * (input_rises ? header.input_threshold_rise : header.input_threshold_fall));
-            values["input_edge"] = input_rises ? "rise" : "fall";
-            values["output_level"] = number_text(vdd * (output_rises ? header.output_threshold_rise : header.output_threshold_fall));
-            values["output_edge"] = output_rises ? "rise" : "fall";
-            values["first_level"] = number_text(output_rises ? out_lower : out_upper);
-            values["second_level"] = number_text(output_rises ? out_upper : out_lower);
-            values["derate"] = number_text(header.slew_derate);
+            add_thresholds(values, header, vdd, input_rises, output_rises);
             points += spice::render_file(decks / "arc_point.sp", values);
             expected.push_back("d" + name);
             expected.push_back("s" + name);

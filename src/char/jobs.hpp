@@ -96,6 +96,9 @@ spice::Values stimulus(const Kit& kit, const Corner& corner, const liberty::Head
 spice::Job cell_job(const Kit& kit, const CellSpec& spec, const std::string& template_name, spice::Values values,
                     const std::string& job_name, const std::vector<std::string>& expected,
                     const std::filesystem::path& decks);
+// The input and output thresholds and slew levels of a transient whose edges go these ways
+void add_thresholds(spice::Values& values, const liberty::Header& header, double vdd, bool input_rises,
+                    bool output_rises);
 // Adds the names of a point's supply record to a job's expected values
 void expect_supply(std::vector<std::string>& expected, const std::string& name);
 

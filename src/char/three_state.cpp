@@ -183,15 +183,7 @@ spice::Job enable_job(const Kit& kit, const Corner& corner, const liberty::Heade
         const auto [slew, load] = slew_loads[k];
         const std::string name = std::to_string(k);
         auto values = stimulus(kit, corner, header, spec, arc.input, input_rises, slew, load, name, decks);
-        const double out_lower = vdd * (output_rises ? header.slew_lower_rise : header.slew_lower_fall);
-        const double out_upper = vdd * (output_rises ? header.slew_upper_rise : header.slew_upper_fall);
-        values["input_level"] = number_text(vdd * (input_rises ? header.input_threshold_rise : header.input_threshold_fall));
-        values["input_edge"] = input_rises ? "rise" : "fall";
-        values["output_level"] = number_text(vdd * (output_rises ? header.output_threshold_rise : header.output_threshold_fall));
-        values["output_edge"] = output_rises ? "rise" : "fall";
-        values["first_level"] = number_text(output_rises ? out_lower : out_upper);
-        values["second_level"] = number_text(output_rises ? out_upper : out_lower);
-        values["derate"] = number_text(header.slew_derate);
+        add_thresholds(values, header, vdd, input_rises, output_rises);
         values["held"] = output_rises ? "0" : number_text(vdd);
         values["hold"] = number_text(hold_siemens);
         values["hold_until"] = number_text(hold_until_s);
