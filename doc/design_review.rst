@@ -335,7 +335,7 @@ These rows close the findings of the third review that the sky130A bus library b
      - ``signoff run signoff/sky130_bus.toml``; pending ``farwire:signoff:sky130_release``
    * - Review row 16: ``differs`` drops signoff's capacitance comparison for every pin of the bus cells, so a doubled TE_B capacitance would ship unseen.
      - minor
-     - ``farwire cap-check`` measures Z with the driver off, A and TE_B of every three-state cell in a second deck (AC points on a bias sweep, integrated over the swing) and holds them to 5%. The bus sample reads 2.9% on Z (ebufn_2 falling, 3.022 against 3.112 fF) and 0.43% on the inputs.
+     - Tried with the fixture, signoff's capacitance items of A and TE_B pass (36 of 36 arcs items without ``differs``), so no ``differs`` is set and signoff keeps comparing them within its factor of 1.35. It compares no output's capacitance. ``farwire cap-check`` measures Z with the driver off, A and TE_B of every three-state cell in a second deck (AC points on a bias sweep, integrated over the swing) and holds them to 5%. The bus sample reads 2.9% on Z (ebufn_2 falling, 3.022 against 3.112 fF) and 0.43% on the inputs.
      - spec rows ``cz_second_deck``, ``inputs_second_deck``; ``CapCheck.*``, ``AcDeck.PlainCapacitorByHand``
    * - Review row 19: the bus samples add transients and CI time on 2 cores.
      - serious

@@ -70,7 +70,7 @@ Every three-state table is indexed by the net total that OpenSTA computes, C_Z p
 
 An enable arc is measured as signoff's arcs check measures it: Z starts at the other rail. A conductance of 1 mS holds the floating Z at that rail from the operating point until 40 ps into the transient and is then let go, 60 ps before the TE_B ramp starts, so a lane's whole line starts at that rail too. Delay and slew then use the header's thresholds, as for a data arc. signoff does not simulate disable arcs, so their measurement is ours. Z is held at mid-swing by a voltage source, where the output stage drives its full current, and the delay runs from TE_B's threshold to the moment that current has fallen to a tenth of its value before the edge. It does not depend on the load, so one transient per slew and side state fills a row, and slow edges give negative delays because the output stage turns off before TE_B reaches its threshold. The transitions of a disable arc are written as scalar zeros, as the kit writes them, because the output floats.
 
-`signoff/sky130_bus.toml` judges the bus sample (ebufn_2 and fw_ebufn_2_serp2880) with a fixture of -C_Z on Z, the mean of the two written edges, and `differs` drops signoff's capacitance comparison. Our own benches cover what that leaves out:
+`signoff/sky130_bus.toml` judges the bus sample (ebufn_2 and fw_ebufn_2_serp2880) with a fixture of -C_Z on Z, the mean of the two written edges. We tried the fixture on signoff's logic, liberty, arcs and reference items first. The arcs pass (enable arcs from the other rail included), and so do its capacitance items on A and TE_B, which it compares within a factor of 1.35, so no `differs` is set. signoff compares no output's capacitance, and its logic check cannot run with the fixture (below). Our own benches cover what that leaves out:
 
 | bench | what it checks | spec rows |
 |---|---|---|
