@@ -57,7 +57,9 @@ const char* usage =
     "  report-power --kit KIT --corner NAME --library DIR --library-run TEXT --from DIR --run TEXT\n"
     "                                                  the power report of a library and its signoff run\n"
     "  report-liberty --kit KIT --corner NAME --library DIR --library-run TEXT --from DIR --run TEXT\n"
-    "                 --study DIR --study-run TEXT     the Liberty report of a library and its signoff run\n"
+    "                 --study DIR --study-run TEXT --bus DIR --bus-run TEXT --bus-from DIR --bus-signoff-run TEXT\n"
+    "                                                  the Liberty report of a library, the three-state library\n"
+    "                                                  and their signoff runs\n"
     "  report  --kit KIT --from DIR --run TEXT [--out DIR]\n"
     "                                                  the study report from a signoff run's folder\n";
 
@@ -410,7 +412,7 @@ int main(int argc, char** argv) {
 
     po::options_description described("options");
     std::string kit_name, corner, header, wire_path, out, runlist, root, from, run, cells, library_name, cache;
-    std::string library_dir, library_run, study_dir, study_run;
+    std::string library_dir, library_run, study_dir, study_run, bus_dir, bus_run, bus_from, bus_signoff_run;
     int jobs = 0, grid = 0, max_rounds = 0;
     bool no_refine = false, libraries_only = false;
     std::string lane_cell;
@@ -432,6 +434,10 @@ int main(int argc, char** argv) {
         ("library-run", po::value(&library_run), "the run that wrote that library")
         ("study", po::value(&study_dir), "study folder at the corner's supply (report-liberty)")
         ("study-run", po::value(&study_run), "the run that made that study")
+        ("bus", po::value(&bus_dir), "folder of the three-state library's char run (report-liberty)")
+        ("bus-run", po::value(&bus_run), "the run that wrote that library")
+        ("bus-from", po::value(&bus_from), "signoff folder of the three-state sample (report-liberty)")
+        ("bus-signoff-run", po::value(&bus_signoff_run), "the run that made that signoff folder")
         ("cells", po::value(&cells), "cells to characterise, comma-separated (default: the whole library)")
         ("name", po::value(&library_name), "library name, build/KIT/NAME (default: library)")
         ("grid", po::value(&grid), "points of each index before refinement (default: the kit's)")
@@ -582,9 +588,12 @@ int main(int argc, char** argv) {
         }
         if (verb == "report-liberty") {
             if (corner.empty() || library_dir.empty() || library_run.empty() || from.empty() || run.empty() ||
-                study_dir.empty() || study_run.empty())
-                throw Error("report-liberty needs --corner, --library, --library-run, --from, --run, --study and --study-run");
-            report::LibertyRuns runs{library_dir, library_run, from, run, study_dir, study_run};
+                study_dir.empty() || study_run.empty() || bus_dir.empty() || bus_run.empty() || bus_from.empty() ||
+                bus_signoff_run.empty())
+                throw Error("report-liberty needs --corner, --library, --library-run, --from, --run, --study, --study-run, "
+                            "--bus, --bus-run, --bus-from and --bus-signoff-run");
+            const report::LibertyRuns runs{library_dir, library_run, from, run, study_dir, study_run,
+                                           bus_dir, bus_run, bus_from, bus_signoff_run};
             fs::path reports = out.empty() ? common.root / "doc" / "reports" : fs::path(out);
             report::write_liberty_report(kit, kit.library_corner(corner), runs, reports);
             std::fprintf(stderr, "wrote %s\n", (reports / ("liberty_" + kit.name + ".md")).string().c_str());

@@ -29,9 +29,37 @@ ChainStage chain_stage(const liberty::Cell& lane);
 // is not positive (no minimum inside).
 double fitted_minimum(const std::vector<std::pair<double, double>>& width_delay);
 
-// Signed errors in % of signoff's models/reference.CORNER.csv (own_ps against kit_ps). A
-// missing file, a wrong header or a garbled line is an Error naming the file and line.
+// One line of signoff's models/reference.CORNER.csv. The index counts along our own table's
+// index_1 and index_2, and kit_ps is the kit's table read at that point of ours.
+struct ReferenceRow {
+    int line = 0;
+    std::string cell;
+    std::string arc;                    // RELATED-PIN, as "A-Z"
+    std::string timing_type;
+    std::string table;                  // cell_rise, fall_transition, ...
+    std::vector<std::size_t> index;
+    double own_ps = 0;
+    double kit_ps = 0;
+};
+
+// A missing file, a wrong header or a garbled line is an Error naming the file and line.
+std::vector<ReferenceRow> read_reference(const std::filesystem::path& csv);
+
+// Signed errors in % of every row (own_ps against kit_ps)
 std::vector<double> reference_errors(const std::filesystem::path& csv);
+
+// A three-state cell's rows of the reference csv, each as signoff compared it (our table as
+// written, indexed by C_Z plus the outside load) and as it would read had the whole index been
+// placed outside the cell: our table at the same point with C_Z of the table's edge added to the
+// load. Every row's own_ps must be the written entry at its index, and every table of the data
+// and enable arcs must have rows that fill a rectangle of our grid; anything else is an Error
+// naming the file and line.
+struct ShiftedError {
+    std::string timing_type;            // combinational or three_state_enable
+    double with_shift_pct = 0;
+    double without_shift_pct = 0;
+};
+std::vector<ShiftedError> shift_errors(const liberty::Cell& cell, const std::filesystem::path& csv);
 
 double median(std::vector<double> values);
 
@@ -42,6 +70,10 @@ struct LibertyRuns {
     std::string signoff_run;
     std::filesystem::path study;        // a study folder at the corner's supply
     std::string study_run;
+    std::filesystem::path bus;          // build/KIT/NAME of the three-state library's char run
+    std::string bus_run;
+    std::filesystem::path bus_signoff;  // build/signoff/NAME of the three-state sample's signoff run
+    std::string bus_signoff_run;
 };
 
 // doc/reports/liberty_KIT.md and liberty_KIT/ with the histogram.

@@ -102,3 +102,125 @@ TEST(LibertyReport, MedianWhateverTheOrder) {
     EXPECT_DOUBLE_EQ(report::median({1, 2, 3, 4}), 2.5);
     EXPECT_THROW(report::median({}), Error);
 }
+
+namespace {
+
+// Rows of ps over slews 0.1 and 0.5 ns and loads 3, 5 and 9 fF, each entry its own value
+liberty::Table grid(std::vector<double> slow, std::vector<double> fast) {
+    liberty::Table table;
+    table.index_1 = {0.1e-9, 0.5e-9};
+    table.index_2 = {3e-15, 5e-15, 9e-15};
+    for (auto* row : {&slow, &fast}) {
+        for (double& value : *row) value *= 1e-12;
+        table.values.push_back(*row);
+    }
+    return table;
+}
+
+// C_Z differs between the edges, so a swap of the two shows.
+liberty::Cell buffer() {
+    liberty::Cell cell;
+    cell.name = "kit_ebuf";
+    liberty::Pin output;
+    output.name = "Z";
+    output.direction = "output";
+    output.three_state = "(TE_B)";
+    output.rise_capacitance = 2e-15;
+    output.fall_capacitance = 4e-15;
+
+    liberty::Timing data;
+    data.related_pin = "A";
+    data.sense = "positive_unate";
+    data.cell_rise = grid({100, 120, 170}, {140, 165, 230});
+    data.cell_fall = grid({90, 110, 150}, {130, 150, 210});
+    data.rise_transition = grid({20, 30, 50}, {40, 52, 80});
+    data.fall_transition = grid({15, 25, 45}, {35, 47, 71});
+
+    liberty::Timing enable;
+    enable.related_pin = "TE_B";
+    enable.sense = "negative_unate";
+    enable.type = "three_state_enable";
+    enable.cell_rise = grid({150, 170, 220}, {190, 215, 280});
+    enable.cell_fall = grid({140, 160, 200}, {180, 200, 260});
+    enable.rise_transition = grid({60, 70, 90}, {80, 92, 120});
+    enable.fall_transition = grid({55, 65, 85}, {75, 87, 111});
+
+    liberty::Timing disable;
+    disable.related_pin = "TE_B";
+    disable.sense = "positive_unate";
+    disable.type = "three_state_disable";
+    disable.cell_rise = grid({10, 10, 10}, {5, 5, 5});
+    disable.cell_fall = grid({12, 12, 12}, {6, 6, 6});
+
+    output.timings = {data, enable, disable};
+    cell.pins = {output};
+    return cell;
+}
+
+}  // namespace
+
+// A row's slew is a point of our own index, so only the load moves off the grid. With C_Z
+// outside, each row reads (own and kit in ps, load + C_Z in fF):
+//   data cell_rise 1 0: 140 vs 150, 3 + 2 = 5 on the grid: 165, so -6.667% and +10%
+//   data cell_rise 1 1: 165 vs 180, 5 + 2 = 7, halfway along the last interval: 165 + 65 / 2 = 197.5,
+//                       so -8.333% and +9.722%
+//   data cell_fall 0 1: 110 vs 100, 5 + 4 = 9, exactly the last load: 150, so +10% and +50%
+//   data rise_transition 0 0: 20 vs 25, 5: 30, so -20% and +20%
+//   data fall_transition 1 0: 35 vs 40, 7: 47 + 24 / 2 = 59, so -12.5% and +47.5%
+//   enable cell_rise 1 0: 190 vs 200, 5: 215, so -5% and +7.5%
+//   enable cell_fall 1 0: 180 vs 200, 7: 200 + 60 / 2 = 230, so -10% and +15%
+//   enable rise_transition 0 1: 70 vs 70, 7: 70 + 20 / 2 = 80, so 0% and +14.29%
+//   enable fall_transition 0 0: 55 vs 50, 7: 65 + 20 / 2 = 75, so +10% and +50%
+// The row of other_cell is not this cell's and is passed over.
+TEST(LibertyReport, ShiftErrorsByHand) {
+    const auto entries = report::shift_errors(buffer(), cases / "shift_good.csv");
+    const std::vector<std::pair<double, double>> expected = {
+        {-100.0 / 15, 10}, {-15.0 / 1.8, 17.5 / 1.8}, {10, 50}, {-20, 20}, {-12.5, 47.5},
+        {-5, 7.5},         {-10, 15},                 {0, 10.0 / 0.7}, {10, 50}};
+    ASSERT_EQ(entries.size(), expected.size());
+    for (std::size_t k = 0; k < entries.size(); ++k) {
+        EXPECT_NEAR(entries[k].with_shift_pct, expected[k].first, 1e-9) << "row " << k;
+        EXPECT_NEAR(entries[k].without_shift_pct, expected[k].second, 1e-9) << "row " << k;
+        EXPECT_EQ(entries[k].timing_type, k < 5 ? "combinational" : "three_state_enable") << "row " << k;
+    }
+}
+
+// own_ps carries six digits: 165.001 is the written 165 ps, 165.002 is not
+TEST(LibertyReport, ShiftErrorsOwnEntryMustBeWritten) {
+    EXPECT_NEAR(report::shift_errors(buffer(), cases / "shift_rounded.csv")[1].with_shift_pct,
+                100 * (165.001 - 180) / 180, 1e-9);
+    EXPECT_TRUE(test::mentions(test::error_of([] { report::shift_errors(buffer(), cases / "shift_other_library.csv"); }),
+                               "shift_other_library.csv:3: own_ps 165.002 is not the written 165 ps"));
+}
+
+TEST(LibertyReport, ShiftErrorsBadInputFails) {
+    const auto error = [](const std::string& file) {
+        return test::error_of([&] { report::shift_errors(buffer(), cases / file); });
+    };
+    EXPECT_TRUE(test::mentions(error("shift_missing_row.csv"),
+                               "no entry of kit_ebuf fall_transition of TE_B-Z (three_state_enable)"));
+    EXPECT_TRUE(test::mentions(error("shift_gap.csv"), "cell_rise of A-Z (combinational) leave gaps"));
+    EXPECT_TRUE(test::mentions(error("shift_garbled.csv"), "shift_garbled.csv:5: index '0 x'"));
+    EXPECT_TRUE(test::mentions(error("shift_past_top.csv"), "shift_past_top.csv:3: with C_Z outside"));
+    EXPECT_TRUE(test::mentions(error("shift_twice.csv"), "shift_twice.csv:3: a second entry at index 1 1"));
+    EXPECT_TRUE(test::mentions(error("shift_disable.csv"), "shift_disable.csv:12: timing_type three_state_disable"));
+    EXPECT_TRUE(test::mentions(error("shift_no_cell.csv"), "no entry of kit_ebuf"));
+    EXPECT_TRUE(test::mentions(error("absent.csv"), "cannot read"));
+}
+
+TEST(LibertyReport, ShiftErrorsMissingTableFails) {
+    auto cell = buffer();
+    cell.pins[0].timings[1].fall_transition = {};
+    EXPECT_TRUE(test::mentions(test::error_of([&] { report::shift_errors(cell, cases / "shift_good.csv"); }),
+                               "shift_good.csv:11: kit_ebuf has no fall_transition table of TE_B-Z"));
+
+    cell = buffer();
+    cell.pins[0].timings.erase(cell.pins[0].timings.begin() + 1);
+    EXPECT_TRUE(test::mentions(test::error_of([&] { report::shift_errors(cell, cases / "shift_good.csv"); }),
+                               "shift_good.csv:8: kit_ebuf has no three_state_enable arc from TE_B"));
+
+    cell = buffer();
+    cell.pins[0].three_state.clear();
+    EXPECT_TRUE(test::mentions(test::error_of([&] { report::shift_errors(cell, cases / "shift_good.csv"); }),
+                               "kit_ebuf: no three-state output"));
+}
