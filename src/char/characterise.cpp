@@ -331,6 +331,8 @@ liberty::Cell make_cell(const Kit& kit, const Work& work, const PinCaps& caps) {
         output.rise_capacitance = work.z.rise;
         output.fall_capacitance = work.z.fall;
     }
+    // an STA tool then reports a net past the index instead of extrapolating without a word
+    output.max_capacitance = std::min(z_indexed(work, true).back(), z_indexed(work, false).back());
     for (std::size_t arc = 0; arc < work.arcs.size(); ++arc) {
         liberty::Timing timing;
         timing.related_pin = work.arcs[arc].input;

@@ -55,6 +55,7 @@ struct Pin {
     std::string three_state;            // outputs only: where it holds, the output floats
     double rise_capacitance = 0;        // inputs, and three-state outputs with the driver off
     double fall_capacitance = 0;
+    double max_capacitance = 0;         // outputs: the top of their load index; 0 for none
     std::string related_power = "VPWR";
     std::string related_ground = "VGND";
     std::vector<Timing> timings;        // outputs only

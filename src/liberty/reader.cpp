@@ -606,6 +606,12 @@ private:
             if (!table->index_1.empty()) fail(child.line, what + " has a second " + child.name);
             const bool transition = table == &timing.rise_transition || table == &timing.fall_transition;
             if (disable && transition && scalar_zero(child, what + " " + child.name)) continue;
+            if (disable && transition) {
+                // a floating output's transition: farwire writes its enable arc's, which are read
+                // there, and the kits write zeros
+                table_of(child, what, timing_form_);
+                continue;
+            }
             *table = table_of(child, what, timing_form_);
         }
         // A disable arc leaves the output floating, so its transition tables are not needed
@@ -673,6 +679,7 @@ private:
         }
         if (has_rise) pin.rise_capacitance = capacitance(group, "rise_capacitance", what);
         if (has_fall) pin.fall_capacitance = capacitance(group, "fall_capacitance", what);
+        if (one(group, "max_capacitance")) pin.max_capacitance = capacitance(group, "max_capacitance", what);
         for (const Statement* timing : syntax::all_of(group, "timing")) {
             if (timing->kind != Statement::Kind::group) fail(timing->line, what + " timing must be a group");
             pin.timings.push_back(timing_of(*timing, what));

@@ -39,6 +39,13 @@ std::string number(double value) {
     return text;
 }
 
+// The enable group of an output from one input, if it has one
+const Timing* enable_of(const Pin& pin, const std::string& related_pin) {
+    for (const Timing& timing : pin.timings)
+        if (timing.type == "three_state_enable" && timing.related_pin == related_pin) return &timing;
+    return nullptr;
+}
+
 std::string quoted(const std::string& text) {
     std::string out = "\"";
     for (char c : text) {
@@ -256,6 +263,10 @@ private:
                 for (double capacitance : {pin.rise_capacitance, pin.fall_capacitance})
                     if (!std::isfinite(capacitance) || capacitance < 0)
                         fail(where + ": capacitance must be finite and not negative");
+            if (!std::isfinite(pin.max_capacitance) || pin.max_capacitance < 0)
+                fail(where + ": max_capacitance must be finite and not negative");
+            if (pin.max_capacitance > 0 && pin.direction != "output")
+                fail(where + ": max_capacitance is set on a pin that is no output");
             if (!pin.three_state.empty()) {
                 if (pin.direction != "output") fail(where + ": three_state is set on a pin that is no output");
                 check_when(cell, pin.three_state, where, "three_state");
@@ -275,6 +286,8 @@ private:
                 if (timing.type == "three_state_disable") {
                     if (!timing.rise_transition.index_1.empty() || !timing.fall_transition.index_1.empty())
                         fail(arc + ": a disable arc leaves the output floating and has no transition table");
+                    if (!enable_of(pin, timing.related_pin))
+                        fail(arc + ": a disable arc needs the enable arc of the same pin, whose transitions it is written with");
                 } else {
                     check_table(timing.rise_transition, arc + " rise_transition");
                     check_table(timing.fall_transition, arc + " fall_transition");
@@ -484,6 +497,8 @@ private:
             }
             if (!pin.function.empty()) out_ << "      function : " << quoted(pin.function) << ";\n";
             if (!pin.three_state.empty()) out_ << "      three_state : " << quoted(pin.three_state) << ";\n";
+            if (pin.max_capacitance > 0)
+                out_ << "      max_capacitance : " << number(in_capacitance_unit(pin.max_capacitance, header_)) << ";\n";
             if (!pin.related_power.empty()) out_ << "      related_power_pin : " << quoted(pin.related_power) << ";\n";
             if (!pin.related_ground.empty()) out_ << "      related_ground_pin : " << quoted(pin.related_ground) << ";\n";
             for (const Timing& timing : pin.timings) {
@@ -495,10 +510,13 @@ private:
                 write_timing_table("cell_rise", timing.cell_rise);
                 write_timing_table("cell_fall", timing.cell_fall);
                 if (timing.type == "three_state_disable") {
-                    // OpenSTA warns about a delay arc without transitions, so a disable arc gets
-                    // scalar zeros, as sky130 writes them.
-                    for (const char* name : {"rise_transition", "fall_transition"})
-                        out_ << "        " << name << " (scalar) {\n          values (\"0\");\n        }\n";
+                    // OpenSTA warns about a delay arc without transitions and takes the least
+                    // slew of every arc into a pin for its min paths, so the zeros that the kit
+                    // writes would make every min path behind Z too fast. A disable arc gets the
+                    // transitions of its enable arc instead.
+                    const Timing* enable = enable_of(pin, timing.related_pin);
+                    write_timing_table("rise_transition", enable->rise_transition);
+                    write_timing_table("fall_transition", enable->fall_transition);
                 } else {
                     write_timing_table("rise_transition", timing.rise_transition);
                     write_timing_table("fall_transition", timing.fall_transition);

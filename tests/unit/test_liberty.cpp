@@ -823,8 +823,18 @@ TEST(LibertyWriter, ThreeStateGroupsAsWritten) {
         EXPECT_TRUE(mentions(enable_group, std::string("        ") + table + " (farwire_2x2)")) << table;
     EXPECT_TRUE(mentions(disable_group, "        cell_rise (farwire_2x2)")) << disable_group;
     EXPECT_TRUE(mentions(disable_group, "        cell_fall (farwire_2x2)")) << disable_group;
-    EXPECT_FALSE(mentions(disable_group, "transition (farwire")) << disable_group;
-    EXPECT_TRUE(mentions(disable_group, scalar_transitions)) << disable_group;
+    // the disable group's transitions are its enable group's, never the kit's zeros
+    EXPECT_FALSE(mentions(disable_group, "(scalar)")) << disable_group;
+    for (const char* table : {"rise_transition", "fall_transition"}) {
+        const std::string start = std::string("        ") + table + " (farwire_2x2) {\n";
+        const auto in_enable = enable_group.find(start);
+        const auto in_disable = disable_group.find(start);
+        ASSERT_NE(in_enable, std::string::npos) << table;
+        ASSERT_NE(in_disable, std::string::npos) << table;
+        EXPECT_EQ(enable_group.substr(in_enable, enable_group.find("        }\n", in_enable) - in_enable),
+                  disable_group.substr(in_disable, disable_group.find("        }\n", in_disable) - in_disable))
+            << table;
+    }
     EXPECT_FALSE(mentions(text, "template (scalar)")) << text;
 }
 
@@ -1131,15 +1141,30 @@ TEST(LibertyReader, ThreeStateRoundTrip) {
 
 TEST(LibertyReader, ReadsDisableGroupWithoutTransitionTables) {
     const fs::path file = scratch("three-state-no-transitions") / "no_transitions.lib";
-    write_text(file, replaced(read_text(liberty_cases / "three_state_pf.lib"), "\n" + scalar_transitions, "\n"));
+    const std::string written = read_text(liberty_cases / "three_state_pf.lib");
+    const auto disable = written.find("timing_type : three_state_disable;");
+    ASSERT_NE(disable, std::string::npos);
+    const auto rise = written.find("        rise_transition (farwire_2x2) {", disable);
+    const auto fall_end = written.find("        }\n", written.find("        fall_transition (farwire_2x2) {", disable)) +
+                          std::string("        }\n").size();
+    write_text(file, written.substr(0, rise) + written.substr(fall_end));
     expect_same(read_library(file), farwire::test::three_state_library(pf_header()));
 }
 
 // Scalar transitions on a disable group must be zero, and only a disable group may have them.
 // A full table on a disable group is read as written and refused by the writer.
 TEST(LibertyReader, DisableTransitionsAreScalarZeros) {
-    const std::string text = read_text(liberty_cases / "three_state_pf.lib");
+    // the kits' form: the disable group's transitions as scalar zeros
+    const std::string written = read_text(liberty_cases / "three_state_pf.lib");
+    const auto disable = written.find("timing_type : three_state_disable;");
+    ASSERT_NE(disable, std::string::npos);
+    const auto rise = written.find("        rise_transition (farwire_2x2) {", disable);
+    const auto fall_end = written.find("        }\n", written.find("        fall_transition (farwire_2x2) {", disable)) +
+                          std::string("        }\n").size();
+    const std::string text = written.substr(0, rise) + scalar_transitions + written.substr(fall_end);
     const fs::path folder = scratch("three-state-scalar");
+    EXPECT_TRUE(read_library((write_text(folder / "scalar.lib", text), folder / "scalar.lib"))
+                    .cells.at(0).pins.at(2).timings.at(2).rise_transition.index_1.empty());
     const int scalar_line = line_of(text, "        rise_transition (scalar) {");
     ASSERT_GT(scalar_line, 0);
 
@@ -1164,11 +1189,14 @@ TEST(LibertyReader, DisableTransitionsAreScalarZeros) {
     message = error_of([&] { read_library(folder / "enable.lib"); });
     EXPECT_TRUE(mentions(message, "rise_transition names no lu_table_template 'scalar'")) << message;
 
-    // a full table on the disable group
-    write_text(folder / "full.lib", replaced(text, scalar_rise, enable_table));
-    const Library full = read_library(folder / "full.lib");
-    EXPECT_EQ(full.cells.at(0).pins.at(2).timings.at(2).rise_transition.index_1.size(), 2u);
-    message = error_of([&] { liberty_text(full); });
+    // full tables on the disable group, as farwire writes them, are read and left with the
+    // enable group, and the model writes the same text again
+    const Library full = read_library(liberty_cases / "three_state_pf.lib");
+    EXPECT_TRUE(full.cells.at(0).pins.at(2).timings.at(2).rise_transition.index_1.empty());
+    EXPECT_EQ(liberty_text(full), written);
+    Library with_table = full;
+    with_table.cells.at(0).pins.at(2).timings.at(2).rise_transition = full.cells.at(0).pins.at(2).timings.at(1).rise_transition;
+    message = error_of([&] { liberty_text(with_table); });
     EXPECT_TRUE(mentions(message, "cell fw_ebuf_test pin Z timing from TE_B: a disable arc leaves the output floating"))
         << message;
 }
@@ -1325,4 +1353,25 @@ TEST(LibertyLookup, OnePointAxisOrRaggedTableFails) {
     short_rows.values.pop_back();
     message = error_of([&] { lookup(short_rows, 1.5, 15); });
     EXPECT_TRUE(mentions(message, "2 rows for 3")) << message;
+}
+
+// The top of an output's load index as max_capacitance, in the header's unit
+TEST(LibertyWriter, MaxCapacitanceOfAnOutput) {
+    Library library = farwire::test::three_state_library(pf_header());
+    library.cells[0].pins[2].max_capacitance = 397.2425e-15;
+    const std::string text = liberty_text(library);
+    EXPECT_TRUE(mentions(text, "      max_capacitance : 0.3972425;\n")) << text;
+    const fs::path file = scratch("max-capacitance") / "max.lib";
+    write_text(file, text);
+    EXPECT_NEAR(read_library(file).cells.at(0).pins.at(2).max_capacitance, 397.2425e-15, 1e-21);
+
+    Library on_input = library;
+    on_input.cells[0].pins[0].max_capacitance = 1e-13;
+    EXPECT_TRUE(mentions(error_of([&] { liberty_text(on_input); }), "pin A: max_capacitance is set on a pin that is no output"));
+    Library negative = library;
+    negative.cells[0].pins[2].max_capacitance = -1e-15;
+    EXPECT_TRUE(mentions(error_of([&] { liberty_text(negative); }), "pin Z: max_capacitance must be finite and not negative"));
+    Library none = library;
+    none.cells[0].pins[2].max_capacitance = 0;
+    EXPECT_FALSE(mentions(liberty_text(none), "max_capacitance"));
 }

@@ -28,9 +28,9 @@ liberty::Table by_slew(double first, double last) {
 liberty::Cell mux() {
     liberty::Cell cell;
     cell.name = "fw_mux2_4_serp2880";
-    liberty::Pin a0{"A0", "input", "", "", 2e-15, 2e-15, "VPWR", "VGND", {}, {}};
+    liberty::Pin a0{"A0", "input", "", "", 2e-15, 2e-15, 0, "VPWR", "VGND", {}, {}};
     a0.internal_powers.push_back({"", "S", by_slew(2e-15, 11e-15), by_slew(1e-15, 10e-15)});
-    liberty::Pin x{"X", "output", "(A0&!S) | (A1&S)", "", 0, 0, "VPWR", "VGND", {}, {}};
+    liberty::Pin x{"X", "output", "(A0&!S) | (A1&S)", "", 0, 0, 0, "VPWR", "VGND", {}, {}};
     x.internal_powers.push_back({"A1", "S", constant(10e-15), constant(4e-15)});
     cell.pins = {a0, x};
     return cell;

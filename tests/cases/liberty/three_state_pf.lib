@@ -155,11 +155,17 @@ library (farwire_three_state) {
           values ("0.039, 0.051", \
                   "0.085, 0.097");
         }
-        rise_transition (scalar) {
-          values ("0");
+        rise_transition (farwire_2x2) {
+          index_1 ("0.02, 0.4");
+          index_2 ("0.002, 0.08");
+          values ("0.037, 0.614", \
+                  "0.075, 0.662");
         }
-        fall_transition (scalar) {
-          values ("0");
+        fall_transition (farwire_2x2) {
+          index_1 ("0.02, 0.4");
+          index_2 ("0.002, 0.08");
+          values ("0.031, 0.438", \
+                  "0.069, 0.483");
         }
       }
     }

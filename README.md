@@ -68,7 +68,11 @@ The kit's sky130_fd_sc_hd__ebufn_2 and its lanes fw_ebufn_2_{comb,serp}{0960,192
 
 Every three-state table is indexed by the net total that OpenSTA computes, C_Z plus the load outside the cell, and each point is simulated with the index less C_Z outside the cell. We chose this because OpenSTA adds every pin's capacitance on a net to the load it looks up, the driver's own output included. A sky130A ebufn_2 driving one inv_2 is looked up at 7.0 fF with the kit's Liberty, the inverter's 4.3 fF plus 2.754 fF of the ebufn_2's own Z. A table that put the whole index outside the cell would count C_Z twice, and for a bus lane, whose Z carries the line (247.2 fF at 2.88 mm), that is wrong by about 2 ns. C_Z is the charge into Z over the swing with the driver off, taken over a 2.5 ns ramp and integrated until the line has settled, in every state that leaves Z floating, and the larger state is kept for each edge. Where the two edges agree within 2% their mean is written, otherwise each edge keeps its own value and each edge's tables are offset by it. The kit's ebufn_2 reads 3.175 fF rising and 3.022 fF falling on its plain netlist (5% apart), and fw_ebufn_2_serp2880 reads 247.24 fF on both edges. The index runs from C_Z plus the smallest outside load (1 fF) to C_Z plus the largest (150 fF of pins for a bus lane, 400 fF, the longest line and those pins, for the kit ebufn_2), so no point asks for a negative load outside.
 
-An enable arc is measured as signoff's arcs check measures it: Z starts at the other rail. A conductance of 1 mS holds the floating Z at that rail from the operating point until 40 ps into the transient and is then let go, 60 ps before the TE_B ramp starts, so a lane's whole line starts at that rail too. Delay and slew then use the header's thresholds, as for a data arc. signoff does not simulate disable arcs, so their measurement is ours. Z is held at mid-swing by a voltage source, where the output stage drives its full current, and the delay runs from TE_B's threshold to the moment that current has fallen to a tenth of its value before the edge. It does not depend on the load, so one transient per slew and side state fills a row, and slow edges give negative delays because the output stage turns off before TE_B reaches its threshold. The transitions of a disable arc are written as scalar zeros, as the kit writes them, because the output floats.
+An enable arc is measured as signoff's arcs check measures it: Z starts at the other rail. A conductance of 1 mS holds the floating Z at that rail from the operating point until 40 ps into the transient and is then let go, 60 ps before the TE_B ramp starts, so a lane's whole line starts at that rail too. Delay and slew then use the header's thresholds, as for a data arc. signoff does not simulate disable arcs, so their measurement is ours. Z is held at mid-swing by a voltage source, where the output stage drives its full current, and the delay runs from TE_B's threshold to the moment that current has fallen to a tenth of its value before the edge. It does not depend on the load, so one transient per slew and side state fills a row, and slow edges give negative delays because the output stage turns off before TE_B reaches its threshold. On a lane the current is read at the far end, so the delay holds the line draining into the held node after the driver has turned off (about 680 ps against the driver's own 33 ps at 10 ps on fw_ebufn_2_serp2880). The output floats, so a disable arc has no transition of its own. The kit writes zeros there, but OpenSTA takes the least slew of every arc into a pin for its min paths, and a zero would make every min path behind Z too fast, so a disable arc is written with the transition tables of its enable arc.
+
+Every output carries `max_capacitance`, the top of its load index (C_Z plus 150 fF on a bus lane), so that OpenSTA reports a net past the index instead of extrapolating without a word. Two bus lanes on one net (about 500 fF) are past it.
+
+The kit cells of these libraries keep the kit's names, because signoff compares them with the kit's tables by name. Read a farwire library in place of the kit's library for those cells, never beside it. Given both, OpenSTA names one library in its reports and times with the other, without a warning.
 
 `signoff/sky130_bus.toml` judges the bus sample (ebufn_2 and fw_ebufn_2_serp2880) with a fixture of -C_Z on Z, the mean of the two written edges. We tried the fixture on signoff's logic, liberty, arcs and reference items first. The arcs pass (enable arcs from the other rail included), and so do its capacitance items on A and TE_B, which it compares within a factor of 1.35, so no `differs` is set. signoff compares no output's capacitance, and its logic check cannot run with the fixture (below). Our own benches cover what that leaves out:
 
@@ -78,7 +82,7 @@ An enable arc is measured as signoff's arcs check measures it: Z starts at the o
 | `farwire logic-check` | the transistors in every input state against the written function, three_state and Verilog model, in place of signoff's logic check | `bus_logic_liberty`, `bus_logic_verilog`, `bus_logic_states` |
 | `scripts/bench-map --design tribus4` | Yosys maps a tri-state bus with each enable on TE_B | `bus_unmapped_cells`, `bus_mapped_cells`, `bus_enables_on_te_b` |
 
-The second deck of `cap-check` biases the pin with a DC source stepped from 0 to VDD in 5 mV steps, reads C(v) from one AC point at 1 MHz on each step and integrates it over the swing. It shares nothing with the transient ramp of the characteriser, so an error in either shows against the other. signoff's logic check cannot run on the bus cells, because with the fixture and nothing else on Z the floating output's net capacitance is about zero or, behind the line, negative, and ngspice stops with "Timestep too small". That item stands on `signoff/pending` with a reason starting with "tool:". The planted fault `ebufn_enable_inverted` writes the three-state condition the other way round and fails `bus_logic_liberty`. The bus library has no power groups yet.
+The second deck of `cap-check` biases the pin with a DC source stepped from 0 to VDD in 5 mV steps, reads C(v) from one AC point at 1 MHz on each step and integrates it over the swing. It shares nothing with the transient ramp of the characteriser, so an error in either shows against the other. signoff's logic check cannot run on the bus cells. It loads Z with 2 fF beside the fixture, which is less than C_Z, so the net load outside the cell is negative (-1.1 fF on ebufn_2, -245 fF at the lane's far end), ngspice diverges and stops with "Timestep too small", and the check takes about 8 minutes of CI to fail. That item stands on `signoff/pending` with a reason starting with "tool:". The planted fault `ebufn_enable_inverted` writes the three-state condition the other way round and fails `bus_logic_liberty`. The bus library has no power groups yet.
 
 ### Output folder
 
@@ -107,7 +111,7 @@ The bus libraries hold only three-state cells, so the mapping bench takes the th
 
 ### Logic check
 
-signoff's own logic check cannot run on three-state cells such as sky130_fd_sc_hd__ebufn_2 and its lanes. It puts a capacitor of -C_Z on the output, which leaves the floating output with about zero net capacitance (or a negative one behind the line), and ngspice then never finishes or stops with "timestep too small". `farwire logic-check --kit KIT --corner NAME --library DIR [--header F] --out DIR` stands in for it on any written library, plain cells included. For every cell and every state of its inputs it solves two DC operating points of the written netlist, with each output pulled through 1 Mohm to VDD and then to ground. An output is driven to 1 or 0 when both points lie within 10% of VDD of that rail, and floating when each lies that close to its own pull. Anything else is an error that names the cell and state.
+signoff's own logic check cannot run on three-state cells such as sky130_fd_sc_hd__ebufn_2 and its lanes, whose configuration puts a capacitor of -C_Z on the output (see Three-state cells). `farwire logic-check --kit KIT --corner NAME --library DIR [--header F] --out DIR` stands in for it on any written library, plain cells included. For every cell and every state of its inputs it solves two DC operating points of the written netlist, with each output pulled through 1 Mohm to VDD and then to ground. An output is driven to 1 or 0 when both points lie within 10% of VDD of that rail, and floating when each lies that close to its own pull. Anything else is an error that names the cell and state.
 
 The pull is chosen so that both cases keep a wide margin. On sky130A at tt_025C_1v80 the ebufn_2 drives about 4.3 kohm pulling up and 1.4 kohm pulling down, so even behind the lane's 2.6 kohm line an on driver moves the output by 0.7% of the swing. An off driver leaks about 10 pA, and it would take 180 nA to move the output by 10%.
 
