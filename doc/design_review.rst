@@ -351,7 +351,7 @@ These rows close the findings of the third review that the sky130A bus library b
      - the run summary's ``slowest_lane``; pending ``farwire:proof:timed-paths``
    * - Review row 24: a -C_Z fixture leaves an unloaded far end at about 12 fF less 247 fF behind 257 ohm.
      - serious
-     - Tried first, as the review asked. signoff's arcs (32 of 32, enable arcs from the other rail included), liberty and reference items pass with the fixture, because every index point holds C_Z plus at least 1 fF. Its logic check loads Z with nothing, and ngspice stops with "Timestep too small" on both cells (with the kit's 2.754 fF in the fixture the ebufn_2 deck ran into signoff's 30-minute time-out). The convention stands. The item is pending with a reason that starts with ``tool:``, and ``farwire logic-check`` stands in for it.
+     - Tried first, as the review asked. signoff's arcs (32 of 32, enable arcs from the other rail included), liberty and reference items pass with the fixture, because every index point holds C_Z plus at least 1 fF. Its logic check loads Z with 2 fF, below C_Z, so the net load outside the cell is negative, and ngspice diverges and stops with "Timestep too small" on both cells (with the kit's 2.754 fF in the fixture the ebufn_2 deck ran into signoff's 30-minute time-out). The convention stands. The item is pending with a reason that starts with ``tool:``, and ``farwire logic-check`` stands in for it.
      - pending ``sky130_bus:logic``; spec rows ``bus_logic_liberty``, ``bus_logic_verilog``, ``bus_logic_states``; ``LogicCheck.*``
    * - The planted fault ``ebufn_enable_inverted`` needs an item that sees the three-state sense, and signoff's logic check cannot run on the bus cells.
      - serious
@@ -359,7 +359,7 @@ These rows close the findings of the third review that the sky130A bus library b
      - faults check of ``signoff run signoff/sky130_bus.toml``
    * - Review row 27: a bus lane's outside-load range was not set.
      - minor
-     - A three-state table runs from C_Z plus 1 fF to C_Z plus 150 fF for a bus lane and C_Z plus 400 fF for the kit ebufn_2. The simulated points are the outside loads, so none can be negative, and ``outside_load`` refuses an index at or below C_Z.
+     - A three-state table runs from C_Z plus 1 fF to C_Z plus 150 fF for a bus lane and C_Z plus 400 fF for the kit ebufn_2. The simulated points are the outside loads, at least 1 fF, so none can be negative. ``outside_load``, which refuses an index at or below C_Z, is the conversion for readers of the written tables (the bus power check to come); nothing in the characteriser calls it yet.
      - ``ZCapacitance.OutsideLoadJustAboveZ``
    * - Review row 30: our ebufn_2 tables read faster than the kit's, which come from the layout.
      - minor
@@ -379,9 +379,71 @@ These rows close the findings of the third review that the sky130A bus library b
      - spec row ``lane_cz_by_hand`` (0.045%)
    * - signoff does not simulate disable arcs, and a slow TE_B edge turns the output stage off before TE_B reaches its threshold.
      - minor
-     - The disable delay runs from TE_B's threshold to the moment the current into Z, held at mid-swing, has fallen to a tenth. It may be negative, and is read as any finite number. The transitions are scalar zeros, since OpenSTA warns about a delay arc without them.
-     - ``ThreeStateArcs.DisablePointMayBeNegativeButNotGarbled``, ``ThreeState.StaReadsTheLibrary``
+     - The disable delay runs from TE_B's threshold to the moment the current into Z, held at mid-swing, has fallen to a tenth. It may be negative, and is read as any finite number. One point is read by hand off its waveform.
+     - ``ThreeStateArcs.DisablePointMayBeNegativeButNotGarbled``, ``Char.ThreeStateByHand``
    * - An enable arc's delay rests on a hold that lets Z go just before the edge; a hold left on, or the wrong starting rail, would still print a number.
      - minor
      - One enable point is read by hand off its written waveform and must equal the printed delay to 0.2 ps and the Liberty's entry to 0.1% (39.98 ps, Z rising from 0 V at 10 ps and 1 fF outside).
-     - ``Char.EnableByHand``; enable arcs of ``arcs`` in ``signoff run signoff/sky130_bus.toml``
+     - ``Char.ThreeStateByHand``; enable arcs of ``arcs`` in ``signoff run signoff/sky130_bus.toml``
+
+Review of the three-state cells as built
+----------------------------------------
+
+The build changed the plan in five places: signoff's logic item stands on the pending list with ``farwire logic-check`` in its place, no ``differs`` is set, disable arcs have a measurement of our own, each edge of ebufn_2 keeps its own C_Z, and the CI sample is ``ci_bus``. One fresh reviewer got the requirements, the plan, the earlier reviews and the landed code, and ran ngspice and OpenSTA on copies of the decks and the written library.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The disable arcs' scalar zero transitions enter OpenSTA's least slew at Z. Behind fw_ebufn_2_serp2880, inv_2's min delay was 11.4 ps instead of 140.6 ps, and the min path 12% fast.
+     - serious
+     - A disable arc is written with its enable arc's transition tables, so it never lowers Z's slew. The model keeps no transition of its own on a disable arc, and the reader leaves the written ones with the enable arc.
+     - ``LibertyWriter.ThreeStateGroupsAsWritten``, ``LibertyReader.DisableTransitionsAreScalarZeros``, ``ThreeState.StaReadsTheLibrary``
+   * - On a lane the disable current is read at the far end, so the delay is mostly the line draining into the held node (676.5 against the driver's own 32.7 ps at 10 ps).
+     - minor
+     - None in the measurement: the far end is the lane's output pin, and the line stops carrying the drive only then. The README says what the figure holds.
+     - README, section "Three-state cells"
+   * - The fixture at the mean of ebufn_2's two edges is 0.0765 fF off each. At 5.1 ns and 1 fF outside the enable rise moves 9.8 ps, 72% of signoff's 13.7 ps bound at that point, and the characteriser's own centre check allows 80% of its bound, so one between-point of signoff could miss at another corner.
+     - serious
+     - Not fixed. signoff passes all arcs items at tt_025C_1v80, so the single fixture serves both edges there, and the cell is not listed as a miss. The release corners are judged by ``sky130_bus_release``, which is not built yet. Where it misses, ebufn_2 is left out there and listed with its error.
+     - ``arcs`` of ``signoff run signoff/sky130_bus.toml``; pending ``farwire:signoff:sky130_bus_release``
+   * - OpenSTA takes a driver pin's rise capacitance for rising arcs and its fall capacitance for falling ones (7.38 and 7.22 fF with one inv_2), so each edge's table is read at its own load.
+     - none
+     - Nothing to fix. It confirms that each edge's tables are offset by that edge's C_Z.
+     - an OpenSTA run on the bus sample with one inv_2
+   * - A user who reads the kit's library beside ours gets mixed models without a warning, because both name sky130_fd_sc_hd__ebufn_2 (the CI library's inv_2 and mux2_4 likewise). OpenSTA names the first library and times with the last.
+     - serious
+     - The kit cells keep the kit's names, because signoff's reference item compares them with the kit's tables by name. The README says to read a farwire library in place of the kit's for those cells, never beside it. Names of our own for the written kit cells are left to the plan.
+     - README, section "Three-state cells"
+   * - Two lanes on one bus net are looked up at 499 fF against an index top of 397 fF, and OpenSTA extrapolates without a word.
+     - serious
+     - Every output now carries ``max_capacitance``, the top of its load index, so OpenSTA reports the violation. The index itself stays at 150 fF of pins outside the lane, as the plan sets it.
+     - ``LibertyWriter.MaxCapacitanceOfAnOutput``
+   * - The enable deck starts an internal node (a_320_309#) at 0.48 V where signoff's starts at 0.71 V, so at 3.6 ns and 5.54 fF the delay is 1.7% and the slew 3.6% (of a 5% bound) off signoff's.
+     - minor
+     - Not fixed, because every grid and between-point item of signoff passes. Starting the decks as signoff does (an operating point with Z floating, a 1.5 ns pull, then release) would close it, at about 1.6 ns more per transient.
+     - ``arcs`` of ``signoff run signoff/sky130_bus.toml``
+   * - Nothing checked a disable figure a second time, so swapped disable edges (57 against -106 ps at 1.48 ns) would ship.
+     - serious
+     - One disable point (0 to Z at 10 ps) is read by hand off its waveform and held against the printed delay and the Liberty's cell_rise entry. The 1 to Z entry is 4.9 ps away at that point, so a swap fails it.
+     - ``Char.ThreeStateByHand``
+   * - The pending row and the README gave the wrong cause for the logic failure. signoff loads Z with 2 fF, not nothing, and ebufn_2 diverges while driven.
+     - minor
+     - Both now give the cause: the 2 fF load cannot be raised above C_Z, so the net outside load is negative.
+     - pending ``sky130_bus:logic``
+   * - The failing logic item costs about 8 minutes of every CI run, and with another C_Z it could run into the 30-minute time-out.
+     - serious
+     - Measured with ``taskset -c 0,1`` at the landing, and the README gives that figure with the 8-core one. The time-out case needs a fixture that cancels Z's own capacitance exactly, which our measured C_Z does not.
+     - ``.ci/run`` stage times on a 2-core run
+   * - The whole-run report cited for the bus configuration came from before the rename and with ``differs`` set.
+     - minor
+     - The configuration as landed was run whole, and the Liberty report cites that run.
+     - ``doc/reports/liberty_sky130A.md``
+   * - ``outside_load`` is called only by tests, although a row cited it as the guard against a negative outside load.
+     - minor
+     - The row now says that the simulated points are outside loads of at least 1 fF, and that ``outside_load`` is the conversion for readers of the written tables.
+     - ``ZCapacitance.OutsideLoadJustAboveZ``
