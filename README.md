@@ -18,9 +18,17 @@ Two commands do everything on a fresh Debian machine, as root (they install the 
     make run      # the main job: farwire all runs/ci.toml
     make test     # the main job, unit tests, then signoff run on the studies and the sky130A libraries
 
-`make run` extracts the line on both kits, checks the ladder, runs the study at the three supplies of each kit and characterises the sky130A sample library and bus sample library at tt_025C_1v80. It writes `build/KIT/wire/`, `build/KIT/ladder/`, `build/KIT/study/CORNER/` (constants, every checked point, the table in the form of the study's Table 2, and the two plots) `build/sky130A/ci_bus/` (the three-state cells) and `build/sky130A/ci/` (the Liberty file under `lib/CORNER/`, the netlist of every cell that signoff simulates under `netlists/CORNER/`, and a Verilog model of each cell under `verilog/`). Single stages run as verbs, for example `build/cmake/farwire study --kit ihp-sg13g2 --corner typ_1p08V_25C` or `build/cmake/farwire char --kit sky130A --corner tt_025C_1v80 --cells sky130_fd_sc_hd__inv_2`. `farwire all runs/release.toml` characterises the whole sky130A library at the three release corners, which takes hours.
+`make run` extracts the line on both kits, checks the ladder, runs the study at the three supplies of each kit and characterises the sky130A sample library and bus sample library at tt_025C_1v80. It writes `build/KIT/wire/`, `build/KIT/ladder/`, `build/KIT/study/CORNER/` (constants, every checked point, the table in the form of the study's Table 2, and the two plots), `build/sky130A/ci_bus/` (the three-state cells) and `build/sky130A/ci/` (the Liberty file under `lib/CORNER/`, the netlist of every cell that signoff simulates under `netlists/CORNER/`, and a Verilog model of each cell under `verilog/`). Single stages run as verbs, for example `build/cmake/farwire study --kit ihp-sg13g2 --corner typ_1p08V_25C` or `build/cmake/farwire char --kit sky130A --corner tt_025C_1v80 --cells sky130_fd_sc_hd__inv_2`. `farwire all runs/release.toml` characterises the whole sky130A library at the three release corners, which takes hours.
 
 The project needs `signoff`, the sign-off command installed on the machine, besides ngspice 45, Magic, OpenSTA, Yosys, Icarus and gnuplot. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure stands on `signoff/pending`, the list of unmet items, which CI prints.
+
+`.ci/run` prints the list of unmet items, checks that no accuracy gate stands on it, and runs `make test` with the time of each stage. `signoff/sky130_bus.toml` ends SIGNOFF OPEN, because signoff's logic check of the bus cells stands on that list, and every other configuration ends SIGNOFF PASS. On a clean clone with an empty HOME and cold caches it took these times (commit 013452a, 2026-12-23):
+
+| cores | total | build | `make run` | unit tests | sky130_study | ihp_study | sky130 | sky130_bus |
+|---|---|---|---|---|---|---|---|---|
+| 2 (`taskset -c 0,1`) | 44.6 min | 208 s | 1344 s | 19 s | 274 s | 16 s | 193 s | 620 s |
+
+The bus configuration spends most of its time in signoff's logic check, which fails on both cells (596 s of its 620 s on 2 cores, the other checks running beside it).
 
 ## How a study runs
 
