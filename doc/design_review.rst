@@ -383,7 +383,7 @@ These rows close the findings of the third review that the sky130A bus library b
      - ``ThreeStateArcs.DisablePointMayBeNegativeButNotGarbled``, ``Char.ThreeStateByHand``
    * - An enable arc's delay rests on a hold that lets Z go just before the edge; a hold left on, or the wrong starting rail, would still print a number.
      - minor
-     - One enable point is read by hand off its written waveform and must equal the printed delay to 0.2 ps and the Liberty's entry to 0.1% (39.98 ps, Z rising from 0 V at 10 ps and 1 fF outside).
+     - One enable point is read by hand off its written waveform and must equal the printed delay to 0.2 ps and the Liberty's entry to 0.1% (38.49 ps, Z rising from 0 V at 10 ps and 1 fF outside).
      - ``Char.ThreeStateByHand``; enable arcs of ``arcs`` in ``signoff run signoff/sky130_bus.toml``
 
 Review of the three-state cells as built
@@ -425,7 +425,7 @@ The build changed the plan in five places: signoff's logic item stands on the pe
      - ``LibertyWriter.MaxCapacitanceOfAnOutput``
    * - The enable deck starts an internal node (a_320_309#) at 0.48 V where signoff's starts at 0.71 V, so at 3.6 ns and 5.54 fF the delay is 1.7% and the slew 3.6% (of a 5% bound) off signoff's.
      - minor
-     - Not fixed, because every grid and between-point item of signoff passes. Starting the decks as signoff does (an operating point with Z floating, a 1.5 ns pull, then release) would close it, at about 1.6 ns more per transient.
+     - The enable decks now start as signoff's do: an operating point with Z floating, a pull to the rail for 1.5 ns and ten Elmore time constants of a lane's line, then release. At that point the table gives 580.1 ps and 477.5 ps against signoff's 582.1 and 480.8 ps, and every enable item of both cells lies within 0.7% of signoff's (fw_ebufn_2_serp2880 rising at 10 ps: 2151 against 2157 ps).
      - ``arcs`` of ``signoff run signoff/sky130_bus.toml``
    * - Nothing checked a disable figure a second time, so swapped disable edges (57 against -106 ps at 1.48 ns) would ship.
      - serious

@@ -68,12 +68,11 @@ std::string joined(const std::vector<std::string>& names, const std::string& pre
 // One transient's stimulus, shared by every kind of point deck
 spice::Values stimulus(const Kit& kit, const Corner& corner, const liberty::Header& header, const CellSpec& spec,
                        const std::string& input, bool input_rises, double slew, double load, const std::string& name,
-                       const fs::path& decks) {
+                       const fs::path& decks, double start) {
     const double vdd = corner.vdd;
     const double lower = input_rises ? header.slew_lower_rise : header.slew_lower_fall;
     const double upper = input_rises ? header.slew_upper_rise : header.slew_upper_fall;
     const double ramp = full_ramp(slew, lower, upper, header.slew_derate);
-    const double start = 0.1e-9;
     const double stop = stop_time(spec, start + ramp, load);
 
     // supply charge and currents

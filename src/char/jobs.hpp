@@ -87,11 +87,11 @@ std::string side_sources(const State& state);
 std::vector<std::string> high_supplies(const Kit& kit);
 // Full-swing time of a ramp whose time between the slew thresholds is slew
 double full_ramp(double slew, double lower, double upper, double derate);
-// One transient's values: the input ramp, the stop time sized by load, and the supply
-// record's lines (q, b, a and w NAME)
+// One transient's values: the input ramp from start, the stop time sized by load, and the
+// supply record's lines (q, b, a and w NAME)
 spice::Values stimulus(const Kit& kit, const Corner& corner, const liberty::Header& header, const CellSpec& spec,
                        const std::string& input, bool input_rises, double slew, double load, const std::string& name,
-                       const std::filesystem::path& decks);
+                       const std::filesystem::path& decks, double start = 0.1e-9);
 // The job of a deck template around the cell's netlist, supplies and ports
 spice::Job cell_job(const Kit& kit, const CellSpec& spec, const std::string& template_name, spice::Values values,
                     const std::string& job_name, const std::vector<std::string>& expected,

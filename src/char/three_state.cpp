@@ -15,11 +15,19 @@ namespace {
 
 // Full-swing time of the ramp that drives Z for C_Z, as for input pins
 constexpr double z_ramp_s = 2.5e-9;
-// Conductance that holds Z at its starting rail before an enable edge
-constexpr double hold_siemens = 1e-3;
-// The hold is let go this long before the input ramp starts
-constexpr double hold_until_s = 0.02e-9;
-constexpr double released_s = 0.04e-9;
+// Before an enable edge the floating Z is pulled to the rail it leaves, as signoff's arcs check
+// does: from an operating point with Z floating, a pull whose time constant on the load is
+// 100 ps (1 mS at the least), held for 1.5 ns and ten Elmore time constants of a lane's line,
+// and let go 70 ps before the input ramp starts. The internal nodes of the output stack then
+// start where signoff's start, and a lane's whole line sits at the rail.
+constexpr double hold_from_s = 0.1e-9;
+constexpr double hold_s = 1.5e-9;
+constexpr double hold_edge_s = 0.03e-9;
+constexpr double released_before_edge_s = 0.07e-9;
+constexpr double hold_time_constant_s = 100e-12;
+constexpr double least_hold_siemens = 1e-3;
+// Own capacitance of a driver's output, for sizing the pull only
+constexpr double output_estimate_farad = 5e-15;
 
 bool holds(const Function& function, State state, const std::string& pin, bool level) {
     state[pin] = level;
@@ -182,12 +190,17 @@ spice::Job enable_job(const Kit& kit, const Corner& corner, const liberty::Heade
     for (std::size_t k = 0; k < slew_loads.size(); ++k) {
         const auto [slew, load] = slew_loads[k];
         const std::string name = std::to_string(k);
-        auto values = stimulus(kit, corner, header, spec, arc.input, input_rises, slew, load, name, decks);
+        const double hold_until = hold_from_s + hold_s + 10 * spec.line_ohm * (0.5 * spec.line_farad + load);
+        auto values = stimulus(kit, corner, header, spec, arc.input, input_rises, slew, load, name, decks,
+                               hold_until + released_before_edge_s);
         add_thresholds(values, header, vdd, input_rises, output_rises);
+        const double pulled = load + spec.line_farad + output_estimate_farad;
         values["held"] = output_rises ? "0" : number_text(vdd);
-        values["hold"] = number_text(hold_siemens);
-        values["hold_until"] = number_text(hold_until_s);
-        values["released"] = number_text(released_s);
+        values["hold"] = number_text(std::max(least_hold_siemens, pulled / hold_time_constant_s));
+        values["hold_from"] = number_text(hold_from_s);
+        values["hold_on"] = number_text(hold_from_s + hold_edge_s);
+        values["hold_until"] = number_text(hold_until);
+        values["released"] = number_text(hold_until + hold_edge_s);
         points += spice::render_file(decks / "enable_point.sp", values);
         expected.push_back("d" + name);
         expected.push_back("s" + name);

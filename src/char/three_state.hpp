@@ -68,8 +68,9 @@ spice::Job z_job(const Kit& kit, const Corner& corner, const CellSpec& spec, con
 // is an Error.
 ZCapacitance read_z(const spice::Result& result);
 
-// One deck of an enable arc in one side state: Z is held at the rail it leaves until just
-// before the edge, then floats, and each (slew, load) point is one transient printing d<k>,
+// One deck of an enable arc in one side state: Z floats at the operating point, is pulled to
+// the rail it leaves and let go just before the edge, and each (slew, load) point is one
+// transient printing d<k>,
 // s<k> and the supply record of point k. Loads are outside the cell.
 spice::Job enable_job(const Kit& kit, const Corner& corner, const liberty::Header& header, const CellSpec& spec,
                       const Arc& arc, const State& state, const std::vector<std::pair<double, double>>& slew_loads,

@@ -76,7 +76,7 @@ The kit's sky130_fd_sc_hd__ebufn_2 and its lanes fw_ebufn_2_{comb,serp}{0960,192
 
 Every three-state table is indexed by the net total that OpenSTA computes, C_Z plus the load outside the cell, and each point is simulated with the index less C_Z outside the cell. We chose this because OpenSTA adds every pin's capacitance on a net to the load it looks up, the driver's own output included. A sky130A ebufn_2 driving one inv_2 is looked up at 7.0 fF with the kit's Liberty, the inverter's 4.3 fF plus 2.754 fF of the ebufn_2's own Z. A table that put the whole index outside the cell would count C_Z twice, and for a bus lane, whose Z carries the line (247.2 fF at 2.88 mm), that is wrong by about 2 ns. C_Z is the charge into Z over the swing with the driver off, taken over a 2.5 ns ramp and integrated until the line has settled, in every state that leaves Z floating, and the larger state is kept for each edge. Where the two edges agree within 2% their mean is written, otherwise each edge keeps its own value and each edge's tables are offset by it. The kit's ebufn_2 reads 3.175 fF rising and 3.022 fF falling on its plain netlist (5% apart), and fw_ebufn_2_serp2880 reads 247.24 fF on both edges. The index runs from C_Z plus the smallest outside load (1 fF) to C_Z plus the largest (150 fF of pins for a bus lane, 400 fF, the longest line and those pins, for the kit ebufn_2), so no point asks for a negative load outside.
 
-An enable arc is measured as signoff's arcs check measures it: Z starts at the other rail. A conductance of 1 mS holds the floating Z at that rail from the operating point until 40 ps into the transient and is then let go, 60 ps before the TE_B ramp starts, so a lane's whole line starts at that rail too. Delay and slew then use the header's thresholds, as for a data arc. signoff does not simulate disable arcs, so their measurement is ours. Z is held at mid-swing by a voltage source, where the output stage drives its full current, and the delay runs from TE_B's threshold to the moment that current has fallen to a tenth of its value before the edge. It does not depend on the load, so one transient per slew and side state fills a row, and slow edges give negative delays because the output stage turns off before TE_B reaches its threshold. On a lane the current is read at the far end, so the delay holds the line draining into the held node after the driver has turned off (about 680 ps against the driver's own 33 ps at 10 ps on fw_ebufn_2_serp2880). The output floats, so a disable arc has no transition of its own. The kit writes zeros there, but OpenSTA takes the least slew of every arc into a pin for its min paths, and a zero would make every min path behind Z too fast, so a disable arc is written with the transition tables of its enable arc.
+An enable arc is measured as signoff's arcs check measures it: Z starts at the other rail. The operating point leaves Z floating, then a conductance pulls it to that rail (a time constant of 100 ps on the load, 1 mS at the least) for 1.5 ns and ten Elmore time constants of a lane's line, and lets it go 70 ps before the TE_B ramp starts. The internal node between the stacked output devices then starts where signoff's does, and a lane's whole line sits at the rail. Delay and slew then use the header's thresholds, as for a data arc. signoff does not simulate disable arcs, so their measurement is ours. Z is held at mid-swing by a voltage source, where the output stage drives its full current, and the delay runs from TE_B's threshold to the moment that current has fallen to a tenth of its value before the edge. It does not depend on the load, so one transient per slew and side state fills a row, and slow edges give negative delays because the output stage turns off before TE_B reaches its threshold. On a lane the current is read at the far end, so the delay holds the line draining into the held node after the driver has turned off (about 680 ps against the driver's own 33 ps at 10 ps on fw_ebufn_2_serp2880). The output floats, so a disable arc has no transition of its own. The kit writes zeros there, but OpenSTA takes the least slew of every arc into a pin for its min paths, and a zero would make every min path behind Z too fast, so a disable arc is written with the transition tables of its enable arc.
 
 Every output carries `max_capacitance`, the top of its load index (C_Z plus 150 fF on a bus lane), so that OpenSTA reports a net past the index instead of extrapolating without a word. Two bus lanes on one net (about 500 fF) are past it.
 
