@@ -15,8 +15,6 @@ namespace {
 
 // Full-swing time of a slow ramp for pin capacitance
 constexpr double pin_ramp_s = 2.5e-9;
-// Own capacitance of a driver's output, for sizing transients only
-constexpr double output_estimate_farad = 5e-15;
 
 }  // namespace
 

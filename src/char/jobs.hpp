@@ -18,6 +18,9 @@
 
 namespace farwire::characterise {
 
+// Own capacitance of a driver's output, for sizing transients only
+constexpr double output_estimate_farad = 5e-15;
+
 struct Edge {
     double delay = 0;
     double slew = 0;

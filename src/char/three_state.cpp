@@ -26,8 +26,6 @@ constexpr double hold_edge_s = 0.03e-9;
 constexpr double released_before_edge_s = 0.07e-9;
 constexpr double hold_time_constant_s = 100e-12;
 constexpr double least_hold_siemens = 1e-3;
-// Own capacitance of a driver's output, for sizing the pull only
-constexpr double output_estimate_farad = 5e-15;
 
 bool holds(const Function& function, State state, const std::string& pin, bool level) {
     state[pin] = level;
