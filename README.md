@@ -22,13 +22,15 @@ Two commands do everything on a fresh Debian machine, as root (they install the 
 
 The project needs `signoff`, the sign-off command installed on the machine, besides ngspice 45, Magic, OpenSTA, Yosys, Icarus and gnuplot. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure stands on `signoff/pending`, the list of unmet items, which CI prints.
 
-`.ci/run` prints the list of unmet items, checks that no accuracy gate stands on it, and runs `make test` with the time of each stage. `signoff/sky130_bus.toml` ends SIGNOFF OPEN, because signoff's logic check of the bus cells stands on that list, and every other configuration ends SIGNOFF PASS. On a clean clone with an empty HOME and cold caches it took these times (commit 013452a, 2026-12-23):
+`.ci/run` prints the list of unmet items, checks that no accuracy gate stands on it, and runs `make test` with the time of each stage. `signoff/sky130_bus.toml` ends SIGNOFF OPEN, because signoff's logic check of the bus cells stands on that list, and every other configuration ends SIGNOFF PASS. On a clean clone with an empty HOME and cold caches it took these times (2026-12-23; the 2-core and 6-core runs went at the same time on separate cores):
 
-| cores | total | build | `make run` | unit tests | sky130_study | ihp_study | sky130 | sky130_bus |
-|---|---|---|---|---|---|---|---|---|
-| 2 (`taskset -c 0,1`) | 44.6 min | 208 s | 1344 s | 19 s | 274 s | 16 s | 193 s | 620 s |
+| cores | commit | total | build | `make run` | unit tests | sky130_study | ihp_study | sky130 | sky130_bus |
+|---|---|---|---|---|---|---|---|---|---|
+| 2 (`taskset -c 0,1`) | 15bc460 | 40.3 min | 217 s | 1294 s | 20 s | 258 s | 11 s | 140 s | 477 s |
+| 6 (`taskset -c 2-7`) | 15bc460 | 20.7 min | 68 s | 485 s | 9 s | 91 s | 11 s | 74 s | 502 s |
+| 8 | f50d38c | 16.7 min | 59 s | 342 s | 8 s | 72 s | 9 s | 62 s | 447 s |
 
-The bus configuration spends most of its time in signoff's logic check, which fails on both cells (596 s of its 620 s on 2 cores, the other checks running beside it).
+The bus configuration spends most of its time in signoff's logic check, which fails on both cells after about 8 minutes whatever the number of cores, while its other checks run beside it.
 
 ## How a study runs
 
