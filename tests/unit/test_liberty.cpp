@@ -41,6 +41,18 @@ fs::path scratch(const std::string& name) { return farwire::test::scratch_folder
 const std::string scalar_transitions = "        rise_transition (scalar) {\n          values (\"0\");\n        }\n"
                                        "        fall_transition (scalar) {\n          values (\"0\");\n        }\n";
 
+// The written text with the disable group's two transition tables replaced
+std::string disable_transitions_as(const std::string& written, const std::string& replacement) {
+    const auto disable = written.find("timing_type : three_state_disable;");
+    const auto rise = written.find("        rise_transition (farwire_2x2) {", disable);
+    const auto fall = written.find("        fall_transition (farwire_2x2) {", disable);
+    EXPECT_NE(disable, std::string::npos);
+    EXPECT_NE(fall, std::string::npos);
+    if (disable == std::string::npos || rise == std::string::npos || fall == std::string::npos) return written;
+    const auto fall_end = written.find("        }\n", fall) + std::string("        }\n").size();
+    return written.substr(0, rise) + replacement + written.substr(fall_end);
+}
+
 std::vector<std::string> names_of(const Header& header) {
     std::vector<std::string> names;
     for (const auto& attribute : header.attributes) names.push_back(attribute.first);
@@ -1142,12 +1154,7 @@ TEST(LibertyReader, ThreeStateRoundTrip) {
 TEST(LibertyReader, ReadsDisableGroupWithoutTransitionTables) {
     const fs::path file = scratch("three-state-no-transitions") / "no_transitions.lib";
     const std::string written = read_text(liberty_cases / "three_state_pf.lib");
-    const auto disable = written.find("timing_type : three_state_disable;");
-    ASSERT_NE(disable, std::string::npos);
-    const auto rise = written.find("        rise_transition (farwire_2x2) {", disable);
-    const auto fall_end = written.find("        }\n", written.find("        fall_transition (farwire_2x2) {", disable)) +
-                          std::string("        }\n").size();
-    write_text(file, written.substr(0, rise) + written.substr(fall_end));
+    write_text(file, disable_transitions_as(written, ""));
     expect_same(read_library(file), farwire::test::three_state_library(pf_header()));
 }
 
@@ -1156,12 +1163,7 @@ TEST(LibertyReader, ReadsDisableGroupWithoutTransitionTables) {
 TEST(LibertyReader, DisableTransitionsAreScalarZeros) {
     // the kits' form: the disable group's transitions as scalar zeros
     const std::string written = read_text(liberty_cases / "three_state_pf.lib");
-    const auto disable = written.find("timing_type : three_state_disable;");
-    ASSERT_NE(disable, std::string::npos);
-    const auto rise = written.find("        rise_transition (farwire_2x2) {", disable);
-    const auto fall_end = written.find("        }\n", written.find("        fall_transition (farwire_2x2) {", disable)) +
-                          std::string("        }\n").size();
-    const std::string text = written.substr(0, rise) + scalar_transitions + written.substr(fall_end);
+    const std::string text = disable_transitions_as(written, scalar_transitions);
     const fs::path folder = scratch("three-state-scalar");
     EXPECT_TRUE(read_library((write_text(folder / "scalar.lib", text), folder / "scalar.lib"))
                     .cells.at(0).pins.at(2).timings.at(2).rise_transition.index_1.empty());
