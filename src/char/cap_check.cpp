@@ -11,6 +11,7 @@
 
 #include "char/cells.hpp"
 #include "char/outputs.hpp"
+#include "char/three_state.hpp"
 #include "char/jobs.hpp"
 #include "char/lane_power.hpp"
 #include "common/error.hpp"
@@ -67,7 +68,7 @@ void add_states(ThreeStateCell& cell, const std::string& where) {
     for (const auto& pin : cell.inputs) inputs.push_back(pin.name);
     try {
         const Function function(cell.function, inputs), three_state(cell.three_state, inputs);
-        cell.output_states = off_states(function, three_state, inputs);
+        cell.output_states = floating_states(three_state, inputs);
         for (const auto& input : inputs) cell.input_states.push_back(input_state(function, three_state, inputs, input));
     } catch (const Error& failure) {
         throw Error(where + ": " + failure.what());
@@ -97,16 +98,6 @@ double cap_error_pct(double written, double reference) {
 void keep_worst(CapWorst& worst, double written, double reference, const std::string& where) {
     const double error = cap_error_pct(written, reference);
     if (error > worst.error_pct) worst = {error, where, written, reference};
-}
-
-std::vector<State> off_states(const Function& function, const Function& three_state,
-                              const std::vector<std::string>& inputs) {
-    std::vector<State> states;
-    for (const State& state : every_state(inputs))
-        if (three_state(state)) states.push_back(state);
-    if (states.empty())
-        throw Error("three_state \"" + three_state.text() + "\" of \"" + function.text() + "\" never holds");
-    return states;
 }
 
 State input_state(const Function& function, const Function& three_state, const std::vector<std::string>& inputs,

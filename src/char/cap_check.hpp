@@ -25,9 +25,6 @@ struct CapWorst {
 };
 void keep_worst(CapWorst& worst, double written, double reference, const std::string& where);
 
-// The states of the other inputs in which the driver is off (three_state holds)
-std::vector<State> off_states(const Function& function, const Function& three_state,
-                              const std::vector<std::string>& inputs);
 
 // The first side state of the first arc from the input: a data arc (the driver on at both
 // levels of the input, and the output moves), then an enable or disable arc (three_state
@@ -57,7 +54,7 @@ struct ThreeStateCell {
     WrittenPin output;
     std::string function;
     std::string three_state;
-    std::vector<State> output_states;   // off_states
+    std::vector<State> output_states;   // floating_states
     std::vector<State> input_states;    // input_state of each input
     LaneOf lane;
 };

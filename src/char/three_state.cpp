@@ -136,13 +136,20 @@ bool enable_rises(const CellSpec& spec, const Arc& arc, const State& state) {
     return enable ? level : !level;
 }
 
-std::vector<State> floating_states(const CellSpec& spec) {
-    const Function three_state(spec.three_state, spec.inputs);
+std::vector<State> floating_states(const Function& three_state, const std::vector<std::string>& inputs) {
     std::vector<State> states;
-    for (const State& state : every_state(spec.inputs))
+    for (const State& state : every_state(inputs))
         if (three_state(state)) states.push_back(state);
-    if (states.empty()) throw Error(spec.name + ": three_state \"" + spec.three_state + "\" never holds");
+    if (states.empty()) throw Error("three_state \"" + three_state.text() + "\" never holds");
     return states;
+}
+
+std::vector<State> floating_states(const CellSpec& spec) {
+    try {
+        return floating_states(Function(spec.three_state, spec.inputs), spec.inputs);
+    } catch (const Error& failure) {
+        throw Error(spec.name + ": " + failure.what());
+    }
 }
 
 spice::Job z_job(const Kit& kit, const Corner& corner, const CellSpec& spec, const State& state,

@@ -56,7 +56,8 @@ std::vector<Arc> timed_arcs(const CellSpec& spec);
 // where the function is 1; a disable arc's rise (0 to Z) starts where it is 0.
 bool enable_rises(const CellSpec& spec, const Arc& arc, const State& state);
 
-// Every state of the other inputs in which the output floats, for C_Z
+// Every state of the inputs in which the output floats, for C_Z; none is an Error
+std::vector<State> floating_states(const Function& three_state, const std::vector<std::string>& inputs);
 std::vector<State> floating_states(const CellSpec& spec);
 
 // C_Z in one state: Z driven by a slow ramp with the driver off, the charge integrated until

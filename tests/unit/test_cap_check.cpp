@@ -6,6 +6,7 @@
 #include <gtest/gtest.h>
 
 #include "char/cap_check.hpp"
+#include "char/three_state.hpp"
 #include "char/pincap_ac.hpp"
 #include "common/error.hpp"
 #include "common/text.hpp"
@@ -211,7 +212,7 @@ TEST(AcDeck, JunctionCapacitanceByHand) {
 TEST(CapCheck, StatesOfAThreeStateBuffer) {
     const std::vector<std::string> inputs{"A", "TE_B"};
     const Function function("A", inputs), three_state("TE_B", inputs);
-    const auto off = off_states(function, three_state, inputs);
+    const auto off = floating_states(three_state, inputs);
     ASSERT_EQ(off.size(), 2u);
     EXPECT_EQ(off[0], (State{{"A", false}, {"TE_B", true}}));
     EXPECT_EQ(off[1], (State{{"A", true}, {"TE_B", true}}));
@@ -221,7 +222,7 @@ TEST(CapCheck, StatesOfAThreeStateBuffer) {
     // an enable high and an inverting data arc
     const std::vector<std::string> pins{"EN", "A", "B"};
     const Function nand("!(A&B)", pins), enable("!EN", pins);
-    const auto off_low = off_states(nand, enable, pins);
+    const auto off_low = floating_states(enable, pins);
     ASSERT_EQ(off_low.size(), 4u);
     for (const auto& state : off_low) EXPECT_FALSE(state.at("EN"));
     EXPECT_EQ(input_state(nand, enable, pins, "A"), (State{{"EN", true}, {"B", true}}));
@@ -230,7 +231,7 @@ TEST(CapCheck, StatesOfAThreeStateBuffer) {
     // an input that does nothing, and a driver that is never off
     const std::vector<std::string> three{"A", "TE_B", "C"};
     EXPECT_THROW(input_state(Function("A", three), Function("TE_B", three), three, "C"), Error);
-    EXPECT_THROW(off_states(Function("A", inputs), Function("0", inputs), inputs), Error);
+    EXPECT_THROW(floating_states(Function("0", inputs), inputs), Error);
 }
 
 // Written libraries
