@@ -92,8 +92,10 @@ const State& pin_state(const std::vector<Arc>& arcs, const std::string& input) {
 // rise, fall; a three-state output's entry is its written Z capacitance
 using PinCaps = std::map<std::string, std::pair<double, double>>;
 
+// z_only: cells whose Z capacitance alone is needed, for the bus loads
 std::map<std::string, PinCaps> pin_capacitances(const Kit& kit, const Corner& corner,
-                                                const std::vector<CellSpec>& cells, const Options& options,
+                                                const std::vector<CellSpec>& cells,
+                                                const std::vector<CellSpec>& z_only, const Options& options,
                                                 const std::string& corner_text, Pass& pass) {
     std::vector<spice::Job> jobs;
     std::vector<std::pair<std::string, std::string>> owners;
@@ -109,7 +111,11 @@ std::map<std::string, PinCaps> pin_capacitances(const Kit& kit, const Corner& co
     // Z with the driver off, in every state that lets it float
     std::vector<spice::Job> z_jobs;
     std::vector<const CellSpec*> z_owners;
-    for (const auto& cell : cells) {
+    std::vector<CellSpec> z_cells = cells;
+    for (const auto& cell : z_only)
+        if (std::none_of(cells.begin(), cells.end(), [&](const CellSpec& spec) { return spec.name == cell.name; }))
+            z_cells.push_back(cell);
+    for (const auto& cell : z_cells) {
         if (cell.three_state.empty()) continue;
         const auto states = floating_states(cell);
         for (std::size_t state = 0; state < states.size(); ++state) {
@@ -133,7 +139,8 @@ std::map<std::string, PinCaps> pin_capacitances(const Kit& kit, const Corner& co
         pass.transients += 2;
     }
     for (const auto& [name, states] : z_states) {
-        const auto cell = std::find_if(cells.begin(), cells.end(), [&](const CellSpec& spec) { return spec.name == name; });
+        const auto cell =
+            std::find_if(z_cells.begin(), z_cells.end(), [&](const CellSpec& spec) { return spec.name == name; });
         const ZCapacitance written = written_z(largest_z(states));
         caps[name][cell->output] = {written.rise, written.fall};
     }
@@ -483,30 +490,45 @@ Result characterise(const Kit& kit, const Corner& corner, const wire::PerLength&
     std::vector<CellSpec> measured = drivers;
     for (const auto& cell : picked)
         if (cell.kind == Kind::lane) measured.push_back(cell);
+    const auto reach_specs = reach_lanes(lanes);
+    std::vector<CellSpec> bus_lanes;
+    for (const auto& lane : reach_specs)
+        if (!lane.three_state.empty()) bus_lanes.push_back(lane);
     Pass pins{"pin capacitance"};
-    const auto caps = pin_capacitances(kit, corner, measured, options, corner_text, pins);
+    const auto caps = pin_capacitances(kit, corner, measured, bus_lanes, options, corner_text, pins);
     result.passes.push_back(pins);
-    std::vector<double> input_caps, line_farads;
+    std::vector<double> input_caps, line_farads, driver_z, lane_z;
     for (const auto& driver : drivers)
         for (const auto& [pin, cap] : caps.at(driver.name)) {
-            if (pin == driver.output) continue;
-            input_caps.push_back(cap.first);
-            input_caps.push_back(cap.second);
+            auto& into = pin == driver.output ? driver_z : input_caps;
+            into.push_back(cap.first);
+            into.push_back(cap.second);
         }
     for (const auto& lane : lanes) line_farads.push_back(lane.line_farad);
+    for (const auto& lane : bus_lanes) {
+        const auto& z = caps.at(lane.name).at(lane.output);
+        lane_z.push_back(z.first);
+        lane_z.push_back(z.second);
+    }
 
-    // far-end slews of the lanes that can set the slew index, at the largest pin load
+    // a bus net holds kit.library.bus_lanes lanes and the pins
     const double lane_load_max = lane_load_limit(input_caps);
+    BusLoads bus;
+    if (!bus_lanes.empty())
+        bus = bus_load_limits(kit.library.bus_lanes, lane_load_max,
+                              *std::max_element(line_farads.begin(), line_farads.end()), lane_z, driver_z);
+
+    // far-end slews of the lanes that can set the slew index, at each lane's largest load
     {
-        const auto reach_specs = reach_lanes(lanes);
         std::vector<Work> reach(reach_specs.size());
         std::vector<PendingJob> pending;
         for (std::size_t k = 0; k < reach_specs.size(); ++k) {
             reach[k].spec = reach_specs[k];
             reach[k].arcs = timed_arcs(reach_specs[k]);
+            const double load = reach_specs[k].three_state.empty() ? lane_load_max : bus.lane_load_max;
             for (std::size_t arc = 0; arc < reach[k].arcs.size(); ++arc)
                 for (std::size_t state = 0; state < reach[k].arcs[arc].side_states.size(); ++state)
-                    pending.push_back({&reach[k], arc, state, {{reach_slew_s, lane_load_max}}});
+                    pending.push_back({&reach[k], arc, state, {{reach_slew_s, load}}});
         }
         Pass index{"index"};
         run_pending(kit, corner, header, pending, "reach", options, corner_text, index);
@@ -516,6 +538,8 @@ Result characterise(const Kit& kit, const Corner& corner, const wire::PerLength&
             for (const auto& [key, value] : work.points)
                 lane_slews.emplace_back(work.spec.name, std::max(value.rise.slew, value.fall.slew));
         result.ranges = index_ranges(kit.library.fastest_slew_s, input_caps, line_farads, lane_slews);
+        result.ranges.bus_lane_load_max = bus.lane_load_max;
+        result.ranges.bus_driver_load_max = bus.driver_load_max;
     }
     const Ranges& ranges = result.ranges;
 
@@ -535,8 +559,9 @@ Result characterise(const Kit& kit, const Corner& corner, const wire::PerLength&
         }
         work.slews = geometric(ranges.slew_min, ranges.slew_max, points);
         const bool lane = work.spec.kind == Kind::lane;
-        work.loads = geometric(lane ? ranges.lane_load_min : ranges.driver_load_min,
-                               lane ? ranges.lane_load_max : ranges.driver_load_max, points);
+        double load_max = lane ? ranges.lane_load_max : ranges.driver_load_max;
+        if (!work.spec.three_state.empty()) load_max = lane ? ranges.bus_lane_load_max : ranges.bus_driver_load_max;
+        work.loads = geometric(lane ? ranges.lane_load_min : ranges.driver_load_min, load_max, points);
         if (!work.spec.left_out.empty()) {
             work.done = true;
             work.left_out = work.spec.left_out;
@@ -724,6 +749,21 @@ Measured slowest(const std::vector<Measured>& states) {
 double lane_load_limit(const std::vector<double>& input_caps) {
     if (input_caps.empty()) throw Error("index ranges: no input capacitance to take the lane loads from");
     return round_up(1.25 * *std::max_element(input_caps.begin(), input_caps.end()));
+}
+
+BusLoads bus_load_limits(int bus_lanes, double lane_load_max, double longest_line, const std::vector<double>& lane_z,
+                         const std::vector<double>& driver_z) {
+    if (bus_lanes < 1) throw Error("bus loads: bus_lanes is " + std::to_string(bus_lanes) + ", at least 1 needed");
+    if (lane_z.empty() || driver_z.empty()) throw Error("bus loads: no C_Z of a bus lane or a three-state driver");
+    for (double value : lane_z)
+        if (!(value > 0)) throw Error("bus loads: a bus lane's C_Z of " + number_text(value) + " F is not above zero");
+    for (double value : driver_z)
+        if (!(value > 0)) throw Error("bus loads: a driver's C_Z of " + number_text(value) + " F is not above zero");
+    if (!(lane_load_max > 0) || !(longest_line > 0))
+        throw Error("bus loads: the pin load and the longest line must be above zero");
+    const double lane = *std::max_element(lane_z.begin(), lane_z.end());
+    const double driver = *std::max_element(driver_z.begin(), driver_z.end());
+    return {round_up((bus_lanes - 1) * lane + lane_load_max), round_up(bus_lanes * (longest_line + driver) + lane_load_max)};
 }
 
 Ranges index_ranges(double fastest_slew, const std::vector<double>& input_caps, const std::vector<double>& line_farads,

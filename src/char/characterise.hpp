@@ -26,7 +26,7 @@ struct Options {
     int grid_points = 0;                // 0: the kit's
     bool refine = true;
     int max_rounds = 6;
-    int max_index_points = 24;
+    int max_index_points = 32;
 };
 
 // Index ranges that every cell of the kit's library shares at one corner.

@@ -64,7 +64,10 @@ std::string summary_text(const Kit& kit, const Corner& corner, const Result& res
             << "\nslowest_lane_slew_s = " << number_text(ranges.slowest_lane_slew)
             << "\nslowest_lane = " << toml_quoted(ranges.slowest_lane)
             << "\nlane_load_max_F = " << number_text(ranges.lane_load_max)
-            << "\ndriver_load_max_F = " << number_text(ranges.driver_load_max) << "\n";
+            << "\ndriver_load_max_F = " << number_text(ranges.driver_load_max)
+            << "\nbus_lanes = " << kit.library.bus_lanes
+            << "\nbus_lane_load_max_F = " << number_text(ranges.bus_lane_load_max)
+            << "\nbus_driver_load_max_F = " << number_text(ranges.bus_driver_load_max) << "\n";
     for (const auto& cell : result.cells)
         summary << "\n[[cell]]\nname = " << toml_quoted(cell.name) << "\nslews = " << cell.slews
                 << "\nloads = " << cell.loads << "\nrounds = " << cell.rounds << "\ntransients = " << cell.transients

@@ -330,7 +330,7 @@ Kit load_kit_file(const std::filesystem::path& file) {
         }
         cells.lane_lengths_mm = numbers(*library, "lane_lengths_mm", file, above_zero);
         cells.fastest_slew_s = number(*library, "fastest_slew_ns", file, above_zero) * 1e-9;
-        // Refinement grows an index to 24 points at most, so a larger first grid can only be a slip.
+        // Refinement adds points where a table needs them, so a first grid above 24 points can only be a slip.
         cells.grid_points = count(*library, "grid_points", file, 2, 24);
         if (library->contains("nwell")) {
             cells.nwell = text(*library, "nwell", file);
@@ -374,6 +374,13 @@ Kit load_kit_file(const std::filesystem::path& file) {
                 throw Error(where(file, entry->source()) + ": driver " + driver.name + " needs inputs");
             cells.drivers.push_back(driver);
         }
+
+        // A bus net holds this many lanes, and every three-state index is sized for them.
+        const bool bus = std::any_of(cells.drivers.begin(), cells.drivers.end(),
+                                     [](const Driver& driver) { return !driver.three_state.empty(); });
+        if (bus && !library->contains("bus_lanes"))
+            throw Error(where(file, library->source()) + ": a three-state driver needs 'bus_lanes', the lanes one net holds");
+        if (library->contains("bus_lanes")) cells.bus_lanes = count(*library, "bus_lanes", file, 1, 16);
     }
     return kit;
 }

@@ -79,6 +79,7 @@ struct CellLibrary {
     std::vector<double> lane_lengths_mm;
     double fastest_slew_s = 0;      // first input transition of the kit's own tables
     int grid_points = 8;
+    int bus_lanes = 0;              // three-state lanes that one net is built to hold; 0 with no three-state driver
     std::string nwell;              // bias pins of the kit cells, empty where there are none
     std::string pwell;
     std::vector<Driver> drivers;

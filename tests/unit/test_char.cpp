@@ -289,6 +289,43 @@ TEST(CharRanges, LargestAndSlowestWhateverTheOrder) {
     EXPECT_THROW(index_ranges(10e-12, {1e-15}, {1e-15}, {{"a", 5e-12}}), Error);
 }
 
+// Two lanes of 2.88 mm on one net with 150 fF of pins: a lane sees 247.24 + 150 = 397.24 fF
+// outside, 400 fF rounded up; ebufn_2 sees 2 x (244.11 + 3.18) + 150 = 644.58 fF, 650 fF.
+TEST(CharRanges, BusLoadsLargestWhateverTheOrder) {
+    for (bool reversed : {false, true}) {
+        std::vector<double> lane_z = {84.49e-15, 247.24e-15, 165.86e-15};
+        std::vector<double> driver_z = {3.02e-15, 3.18e-15};
+        if (reversed) {
+            std::reverse(lane_z.begin(), lane_z.end());
+            std::reverse(driver_z.begin(), driver_z.end());
+        }
+        const BusLoads loads = bus_load_limits(2, 150e-15, 244.11e-15, lane_z, driver_z);
+        EXPECT_NEAR(loads.lane_load_max, 400e-15, 1e-27);
+        EXPECT_NEAR(loads.driver_load_max, 650e-15, 1e-27);
+    }
+
+    // one lane a net: the pins alone at the far end, one line and its driver's C_Z on the driver
+    const BusLoads alone = bus_load_limits(1, 150e-15, 244.11e-15, {247.24e-15}, {3.18e-15});
+    EXPECT_NEAR(alone.lane_load_max, 150e-15, 1e-27);
+    EXPECT_NEAR(alone.driver_load_max, 400e-15, 1e-27);
+
+    // just past a rounding step: 247.24 + 152.77 = 400.01 fF goes to 410 fF
+    EXPECT_NEAR(bus_load_limits(2, 152.77e-15, 244.11e-15, {247.24e-15}, {3.18e-15}).lane_load_max, 410e-15, 1e-27);
+    EXPECT_NEAR(bus_load_limits(2, 152.75e-15, 244.11e-15, {247.24e-15}, {3.18e-15}).lane_load_max, 400e-15, 1e-27);
+}
+
+TEST(CharRanges, BusLoadsRefuseMissingOrBadInput) {
+    EXPECT_TRUE(test::mentions(test::error_of([] { bus_load_limits(0, 150e-15, 244e-15, {247e-15}, {3e-15}); }),
+                               "bus_lanes is 0"));
+    EXPECT_TRUE(test::mentions(test::error_of([] { bus_load_limits(2, 150e-15, 244e-15, {}, {3e-15}); }), "no C_Z"));
+    EXPECT_TRUE(test::mentions(test::error_of([] { bus_load_limits(2, 150e-15, 244e-15, {247e-15}, {}); }), "no C_Z"));
+    EXPECT_TRUE(test::mentions(test::error_of([] { bus_load_limits(2, 150e-15, 244e-15, {NAN}, {3e-15}); }),
+                               "is not above zero"));
+    EXPECT_TRUE(test::mentions(test::error_of([] { bus_load_limits(2, 150e-15, 244e-15, {247e-15}, {-3e-15}); }),
+                               "is not above zero"));
+    EXPECT_THROW(bus_load_limits(2, 0, 244e-15, {247e-15}, {3e-15}), Error);
+}
+
 TEST(CharRanges, SlowestSideStatePerEntry) {
     const Measured first{{100e-12, 50e-12}, {80e-12, 70e-12}};
     const Measured second{{90e-12, 60e-12}, {85e-12, 65e-12}};

@@ -302,6 +302,22 @@ TEST(KitLimits, GridPointsFrom2To24) {
                    "must be an integer");
 }
 
+TEST(KitLimits, BusLanesFrom1To16) {
+    expect_limit({"[library]", "bus_lanes = 2", "bus_lanes", "0", "1", "must be from 1 to 16, not 0"});
+    expect_limit({"[library]", "bus_lanes = 2", "bus_lanes", "17", "16", "must be from 1 to 16, not 17"});
+    expect_refused("bus-float", {{"[library]", "bus_lanes = 2", "bus_lanes = 2.0"}}, "bus_lanes", "must be an integer");
+    EXPECT_EQ(load_kit("sky130A", root).library.bus_lanes, 2);
+}
+
+// A kit with a three-state driver must say how many lanes a bus net holds; one without needs nothing.
+TEST(KitLimits, BusLanesNeededWithAThreeStateDriver) {
+    expect_refused("bus-missing", {{"[library]", "bus_lanes = 2", ""}}, "bus_lanes",
+                   "a three-state driver needs 'bus_lanes'", "[library]");
+    const PatchedKit plain = patched_kit("bus-plain", {{"[library]", "bus_lanes = 2", ""},
+                                                       {"name = \"sky130_fd_sc_hd__ebufn_2\"", "three_state = \"(TE_B)\"", ""}});
+    EXPECT_EQ(load_kit_file(plain.file).library.bus_lanes, 0);
+}
+
 TEST(KitLimits, ListSizes) {
     for (const Limit& limit : std::vector<Limit>{
              {"[study]", "fit_widths_um = [1, 2, 5, 10, 30]", "fit_widths_um", "[1, 2]", "[1, 2, 5]",
