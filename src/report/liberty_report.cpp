@@ -63,13 +63,19 @@ ChainStage chain_stage(const liberty::Cell& lane) {
     throw Error(lane.name + ": its own slew does not settle in 100 steps");
 }
 
-double fitted_minimum(const std::vector<std::pair<double, double>>& width_delay) {
-    if (width_delay.size() < 3) throw Error("minimum in WG: " + std::to_string(width_delay.size()) + " widths, at least three needed");
+FittedMinimum fitted_minimum(const std::vector<std::pair<double, double>>& width_delay) {
+    std::set<double> widths;
+    for (const auto& [width, value] : width_delay) {
+        if (!(width > 0) || !std::isfinite(width) || !std::isfinite(value))
+            throw Error("minimum in WG: bad point at WG = " + fixed(width, 3) + " um, delay " + trimmed(value) + " s");
+        widths.insert(width);
+    }
+    if (widths.size() < 3)
+        throw Error("minimum in WG: " + std::to_string(widths.size()) + " different widths, at least three needed");
     Eigen::MatrixXd design(static_cast<Eigen::Index>(width_delay.size()), 3);
     Eigen::VectorXd delay(static_cast<Eigen::Index>(width_delay.size()));
     for (std::size_t row = 0; row < width_delay.size(); ++row) {
         const auto [width, value] = width_delay[row];
-        if (!(width > 0) || !std::isfinite(value)) throw Error("minimum in WG: bad point at WG = " + fixed(width, 3) + " um");
         const auto index = static_cast<Eigen::Index>(row);
         design(index, 0) = 1;
         design(index, 1) = 1 / width;
@@ -77,8 +83,28 @@ double fitted_minimum(const std::vector<std::pair<double, double>>& width_delay)
         delay(index) = value;
     }
     const Eigen::VectorXd terms = design.colPivHouseholderQr().solve(delay);
-    if (!(terms(1) > 0) || !(terms(2) > 0)) return 0;
-    return std::sqrt(terms(1) / terms(2));
+
+    FittedMinimum minimum;
+    minimum.low_um = *widths.begin();
+    minimum.high_um = *widths.rbegin();
+    if (!(terms(1) > 0) || !(terms(2) > 0)) return minimum;
+    minimum.width_um = std::sqrt(terms(1) / terms(2));
+    minimum.where = minimum.width_um >= minimum.low_um && minimum.width_um <= minimum.high_um
+                        ? FittedMinimum::Where::inside
+                        : FittedMinimum::Where::outside;
+    return minimum;
+}
+
+std::string minimum_entry(const FittedMinimum& minimum, const std::string& none_words) {
+    switch (minimum.where) {
+        case FittedMinimum::Where::inside:
+            return fixed(minimum.width_um, 2) + " um";
+        case FittedMinimum::Where::outside:
+            return "none within " + trimmed(minimum.low_um) + " to " + trimmed(minimum.high_um) + " um";
+        case FittedMinimum::Where::none:
+            break;
+    }
+    return none_words;
 }
 
 std::vector<ReferenceRow> read_reference(const fs::path& csv) {
@@ -406,7 +432,9 @@ void write_liberty_report(const Kit& kit, const Corner& corner, const LibertyRun
         << "With a fixed far-end load a lane is always faster when wider, because the stage before it pays for the "
            "wider input. Here each lane drives the input pin of the next identical lane, read from the written tables "
            "at its own input capacitance and at the slew it produces itself. The stage delay is the mean of both "
-           "edges. WG,opt from the Liberty is the minimum of a + b/WG + c WG fitted through the widths.\n\n";
+           "edges. WG,opt from the Liberty is the minimum of a + b/WG + c WG fitted through the widths. A minimum of "
+           "the fit that lies outside the widths swept is no WG,opt, since the fit says nothing there, and the table "
+           "says so with the range of widths.\n\n";
     for (double length : kit.library.lane_lengths_mm) {
         out << "| L = " << fixed(length, 2) << " mm | serpentine (ps) | comb (ps) |\n|---:|---:|---:|\n";
         std::vector<std::pair<double, double>> serpentine, comb;
@@ -422,12 +450,9 @@ void write_liberty_report(const Kit& kit, const Corner& corner, const LibertyRun
             out << "| WG = " << fixed(width, 0) << " um | " << fixed(delays[0] * 1e12, 1) << " | "
                 << fixed(delays[1] * 1e12, 1) << " |\n";
         }
-        const double serpentine_minimum = fitted_minimum(serpentine);
-        const double comb_minimum = fitted_minimum(comb);
-        out << "| WG,opt | " << (serpentine_minimum > 0 ? fixed(serpentine_minimum, 2) + " um" : std::string("none"))
-            << " | " << (comb_minimum > 0 ? fixed(comb_minimum, 2) + " um" : std::string("none, keeps falling"))
-            << " |\n| the study's WG,opt(L) | " << fixed(study::optimum_width(study.constants, length), 2)
-            << " um | |\n\n";
+        out << "| WG,opt | " << minimum_entry(fitted_minimum(serpentine), "none") << " | "
+            << minimum_entry(fitted_minimum(comb), "none, keeps falling") << " |\n| the study's WG,opt(L) | "
+            << fixed(study::optimum_width(study.constants, length), 2) << " um | |\n\n";
     }
 
     // three-state cells

@@ -25,9 +25,22 @@ struct ChainStage {
 // does not settle within 100 steps is an Error naming the lane.
 ChainStage chain_stage(const liberty::Cell& lane);
 
-// Least-squares a + b/WG + c WG through (WG, delay); WG,opt = sqrt(b/c), or 0 where b or c
-// is not positive (no minimum inside).
-double fitted_minimum(const std::vector<std::pair<double, double>>& width_delay);
+// Least-squares a + b/WG + c WG through (WG, delay). Where b and c are positive the fit has its
+// minimum at sqrt(b/c), and that is WG,opt only where it lies within the widths fitted: outside
+// them the fit is an extrapolation and says nothing. Fewer than three different widths, or a
+// width or delay that is not a finite number (a width also above zero), is an Error.
+struct FittedMinimum {
+    enum class Where { none, inside, outside };
+    Where where = Where::none;  // none: b or c is not positive, so the fit has no minimum
+    double width_um = 0;        // sqrt(b/c), 0 where there is none
+    double low_um = 0;          // the narrowest and widest widths fitted
+    double high_um = 0;
+};
+FittedMinimum fitted_minimum(const std::vector<std::pair<double, double>>& width_delay);
+
+// The WG,opt entry of the chain table: "12.34 um" within the widths, "none within 2 to 30 um"
+// outside them, and none_words where the fit has no minimum at all.
+std::string minimum_entry(const FittedMinimum& minimum, const std::string& none_words);
 
 // One line of signoff's models/reference.CORNER.csv. The index counts along our own table's
 // index_1 and index_2, and kit_ps is the kit's table read at that point of ours.

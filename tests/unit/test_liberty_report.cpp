@@ -70,15 +70,103 @@ TEST(LibertyReport, ChainOutsideTheTablesFails) {
     EXPECT_TRUE(test::mentions(test::error_of([&] { report::chain_stage(cell); }), "one inverting arc"));
 }
 
-TEST(LibertyReport, FittedMinimum) {
-    std::vector<std::pair<double, double>> points;
-    for (double width : {2.0, 5.0, 10.0, 15.0, 30.0}) points.emplace_back(width, 20 + 400 / width + 3 * width);
-    EXPECT_NEAR(report::fitted_minimum(points), std::sqrt(400.0 / 3.0), 1e-9);
+namespace {
 
-    std::vector<std::pair<double, double>> falling;
-    for (double width : {2.0, 5.0, 10.0, 15.0, 30.0}) falling.emplace_back(width, 20 + 400 / width);
-    EXPECT_EQ(report::fitted_minimum(falling), 0);
-    EXPECT_THROW(report::fitted_minimum({{2, 1}, {5, 1}}), Error);
+const std::vector<double> swept = {2.0, 5.0, 10.0, 15.0, 30.0};
+
+// 20 + b/WG + c WG over the swept widths with c = 3 and b set so that sqrt(b/c) is the given
+// minimum; the fit reproduces it to rounding.
+std::vector<std::pair<double, double>> with_minimum(double minimum_um) {
+    std::vector<std::pair<double, double>> points;
+    for (double width : swept) points.emplace_back(width, 20 + 3 * minimum_um * minimum_um / width + 3 * width);
+    return points;
+}
+
+}  // namespace
+
+TEST(LibertyReport, FittedMinimum) {
+    const auto minimum = report::fitted_minimum(with_minimum(std::sqrt(400.0 / 3.0)));
+    EXPECT_EQ(minimum.where, report::FittedMinimum::Where::inside);
+    EXPECT_NEAR(minimum.width_um, std::sqrt(400.0 / 3.0), 1e-9);
+    EXPECT_EQ(minimum.low_um, 2);
+    EXPECT_EQ(minimum.high_um, 30);
+    EXPECT_EQ(report::minimum_entry(minimum, "none"), "11.55 um");
+
+    // the order of the points does not matter to the range
+    auto shuffled = with_minimum(12);
+    std::swap(shuffled.front(), shuffled.back());
+    const auto reordered = report::fitted_minimum(shuffled);
+    EXPECT_EQ(reordered.low_um, 2);
+    EXPECT_EQ(reordered.high_um, 30);
+    EXPECT_EQ(reordered.where, report::FittedMinimum::Where::inside);
+}
+
+// A minimum of the fit counts only within the widths fitted, here 2 to 30 um: 1e-6 of it inside
+// either end is WG,opt, and 1e-6 outside is not.
+TEST(LibertyReport, FittedMinimumOnlyWithinTheWidths) {
+    using Where = report::FittedMinimum::Where;
+    const struct {
+        double minimum_um;
+        Where where;
+        std::string entry;
+    } cases[] = {
+        {2 * (1 + 1e-6), Where::inside, "2.00 um"},
+        {2 * (1 - 1e-6), Where::outside, "none within 2 to 30 um"},
+        {30 * (1 - 1e-6), Where::inside, "30.00 um"},
+        {30 * (1 + 1e-6), Where::outside, "none within 2 to 30 um"},
+        {0.5, Where::outside, "none within 2 to 30 um"},
+        {188.23, Where::outside, "none within 2 to 30 um"},   // the comb at 1.92 mm
+    };
+    for (const auto& point : cases) {
+        SCOPED_TRACE(point.minimum_um);
+        const auto minimum = report::fitted_minimum(with_minimum(point.minimum_um));
+        EXPECT_NEAR(minimum.width_um, point.minimum_um, 1e-9 * point.minimum_um);
+        EXPECT_EQ(minimum.where, point.where);
+        EXPECT_EQ(report::minimum_entry(minimum, "none"), point.entry);
+    }
+
+    // widths that are not whole micrometres are given as they are
+    std::vector<std::pair<double, double>> halves;
+    for (double width : {2.5, 5.5, 10.0, 15.0, 27.5}) halves.emplace_back(width, 20 + 3 * 900 / width + 3 * width);
+    EXPECT_EQ(report::minimum_entry(report::fitted_minimum(halves), "none"), "none within 2.5 to 27.5 um");
+}
+
+// b or c not positive: the fit has no minimum at all, and the entry keeps its own words
+TEST(LibertyReport, FittedMinimumNone) {
+    std::vector<std::pair<double, double>> falling, rising;
+    for (double width : swept) {
+        falling.emplace_back(width, 20 + 400 / width - 0.1 * width);   // c < 0
+        rising.emplace_back(width, 20 - 10 / width + 3 * width);       // b < 0
+    }
+    for (const auto& points : {falling, rising}) {
+        const auto minimum = report::fitted_minimum(points);
+        EXPECT_EQ(minimum.where, report::FittedMinimum::Where::none);
+        EXPECT_EQ(minimum.width_um, 0);
+        EXPECT_EQ(report::minimum_entry(minimum, "none, keeps falling"), "none, keeps falling");
+        EXPECT_EQ(report::minimum_entry(minimum, "none"), "none");
+    }
+}
+
+TEST(LibertyReport, FittedMinimumGarbledInputFails) {
+    const auto error = [](std::vector<std::pair<double, double>> points) {
+        return test::error_of([&] { report::fitted_minimum(points); });
+    };
+    EXPECT_TRUE(test::mentions(error({}), "0 different widths, at least three needed"));
+    EXPECT_TRUE(test::mentions(error({{2, 1}, {5, 1}}), "2 different widths, at least three needed"));
+    EXPECT_TRUE(
+        test::mentions(error({{2, 1}, {5, 1}, {5, 1.1}, {2, 1.2}}), "2 different widths, at least three needed"));
+
+    auto points = with_minimum(12);
+    EXPECT_EQ(error(points), "no error");
+    const double nan = std::nan("");
+    const double inf = HUGE_VAL;
+    for (const auto& [width, delay] : std::vector<std::pair<double, double>>{{0, 1}, {-5, 1}, {nan, 1}, {inf, 1},
+                                                                           {10, nan}, {10, inf}, {10, -inf}}) {
+        SCOPED_TRACE(std::to_string(width) + " um, " + std::to_string(delay));
+        points = with_minimum(12);
+        points[2] = {width, delay};
+        EXPECT_TRUE(test::mentions(error(points), "minimum in WG: bad point at WG = ")) << error(points);
+    }
 }
 
 // (11 - 10) / 10 = +10%, (18 - 20) / 20 = -10%, 0%
