@@ -120,7 +120,7 @@ std::string lane_name(const Kit& kit, const std::string& driver, Line line, doub
     else if (base.rfind("fw_", 0) == 0)
         base = base.substr(3);
     char length[16];
-    std::snprintf(length, sizeof length, "%04d", static_cast<int>(std::lround(length_mm * 1000)));
+    std::snprintf(length, sizeof length, "%04d", static_cast<int>(lane_length_um(length_mm)));
     return "fw_" + base + (line == Line::comb ? "_comb" : "_serp") + length;
 }
 

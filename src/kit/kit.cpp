@@ -35,6 +35,14 @@ std::string shown(double value) {
     return out.str();
 }
 
+// Every digit the file gave, where shown() keeps six: 0.96040001 is not shown as 0.9604
+std::string exact(double value) {
+    std::ostringstream out;
+    out.precision(15);
+    out << value;
+    return out.str();
+}
+
 // What a number of the kit must satisfy beyond being finite
 struct Rule {
     bool (*holds)(double);
@@ -329,6 +337,21 @@ Kit load_kit_file(const std::filesystem::path& file) {
             }
         }
         cells.lane_lengths_mm = numbers(*library, "lane_lengths_mm", file, above_zero);
+        const toml::array& lane_entries = *library->get_as<toml::array>("lane_lengths_mm");
+        for (std::size_t index = 1; index < lane_entries.size(); ++index) {
+            const double length = cells.lane_lengths_mm[index];
+            for (std::size_t before = 0; before < index; ++before) {
+                const double earlier = cells.lane_lengths_mm[before];
+                if (lane_length_um(earlier) != lane_length_um(length)) continue;
+                char digits[24];
+                std::snprintf(digits, sizeof digits, "%04ld", lane_length_um(length));
+                throw Error(where(file, lane_entries[index].source()) + ": entries " + exact(earlier) + " and " +
+                            exact(length) + " of 'lane_lengths_mm' both round to " +
+                            std::to_string(lane_length_um(length)) +
+                            " um, so the lanes of both would be named fw_DRIVER_LOAD" + digits +
+                            " (lane names hold the length in whole micrometres)");
+            }
+        }
         cells.fastest_slew_s = number(*library, "fastest_slew_ns", file, above_zero) * 1e-9;
         // Refinement grows an index to 24 points at most, so a larger first grid can only be a slip.
         cells.grid_points = count(*library, "grid_points", file, 2, 24);
@@ -377,6 +400,8 @@ Kit load_kit_file(const std::filesystem::path& file) {
     }
     return kit;
 }
+
+long lane_length_um(double length_mm) { return std::lround(length_mm * 1000); }
 
 std::string kit_corner_text(const Kit& kit, const Corner& corner) {
     std::ostringstream out;

@@ -108,6 +108,11 @@ struct Kit {
     const std::vector<std::string>& models(const std::string& process) const;
 };
 
+// A lane length in whole micrometres, as the lane's name (fw_DRIVER_LOADLLLL) gives it. Two lane
+// lengths of a kit that round to the same micrometre would name the same cells, and load_kit
+// refuses them.
+long lane_length_um(double length_mm);
+
 // The corner header of a standalone run, byte for byte what signoff gives a bench for the
 // same corner: title, the kit's model lines, seed, temperature and supply.
 std::string kit_corner_text(const Kit& kit, const Corner& corner);

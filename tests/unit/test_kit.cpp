@@ -5,6 +5,7 @@
 #include <functional>
 #include <stdexcept>
 
+#include "char/cells.hpp"
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "kit/kit.hpp"
@@ -194,6 +195,42 @@ TEST(KitLimits, NegativeLaneLengthFailsInTheKit) {
     EXPECT_EQ(message, at_line(kit.file.string(), kit.line) +
                            ": an entry of 'lane_lengths_mm' must be greater than zero, not -0.96");
     EXPECT_FALSE(mentions(message, "SPICE name")) << message;
+}
+
+// A lane is named by its length in whole micrometres, so two lane lengths that round to the same
+// micrometre would name the same cells. 0.9594 and 0.9596 mm are 0.2 um apart and name lanes of
+// 959 and 960 um; 0.9596 and 0.9604 mm are 0.8 um apart and both name lanes of 960 um.
+TEST(KitLimits, LaneLengthsNameDifferentLanes) {
+    const std::string lanes = "lane_lengths_mm = [0.96, 1.92, 2.88]";
+    const auto names = [&lanes](const std::string& label, const std::string& line) {
+        const Kit kit = load_kit_file(patched_kit(label, {{"[library]", lanes, line}}).file);
+        std::vector<std::string> out;
+        for (double length : kit.library.lane_lengths_mm)
+            out.push_back(
+                characterise::lane_name(kit, "sky130_fd_sc_hd__inv_2", characterise::Line::serpentine, length));
+        return out;
+    };
+    EXPECT_EQ(names("lanes-apart", "lane_lengths_mm = [0.9594, 0.9596, 2.88]"),
+              (std::vector<std::string>{"fw_inv_2_serp0959", "fw_inv_2_serp0960", "fw_inv_2_serp2880"}));
+    EXPECT_EQ(names("lanes-apart-above", "lane_lengths_mm = [0.9604, 0.9606, 2.88]"),
+              (std::vector<std::string>{"fw_inv_2_serp0960", "fw_inv_2_serp0961", "fw_inv_2_serp2880"}));
+
+    // the error names the line of the second entry and both values as written
+    const std::string together = "lane_lengths_mm = [\n  0.9604,\n  1.92,\n  0.9601,\n]";
+    PatchedKit kit = patched_kit("lanes-together", {{"[library]", lanes, together}});
+    std::string message = error_of([&] { load_kit_file(kit.file); });
+    EXPECT_EQ(message, at_line(kit.file.string(), kit.line + 3) +
+                           ": entries 0.9604 and 0.9601 of 'lane_lengths_mm' both round to 960 um, so the lanes of "
+                           "both would be named fw_DRIVER_LOAD0960 (lane names hold the length in whole micrometres)");
+
+    const std::string words = "of 'lane_lengths_mm' both round to 960 um";
+    expect_refused("lanes-together-below", {{"[library]", lanes, "lane_lengths_mm = [0.9596, 0.9604, 2.88]"}},
+                   "lane_lengths_mm", "entries 0.9596 and 0.9604 " + words);
+    expect_refused("lanes-twice", {{"[library]", lanes, "lane_lengths_mm = [0.96, 1.92, 0.96]"}}, "lane_lengths_mm",
+                   "entries 0.96 and 0.96 " + words);
+    // every digit as written, where six significant digits would show 0.9604 twice
+    expect_refused("lanes-close", {{"[library]", lanes, "lane_lengths_mm = [0.9604, 0.96040001]"}}, "lane_lengths_mm",
+                   "entries 0.9604 and 0.96040001 " + words);
 }
 
 TEST(KitLimits, StudyWidthsAreWholeNumbers) {
