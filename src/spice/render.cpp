@@ -38,9 +38,39 @@ std::string directive_of(const std::string& line) {
     return word;
 }
 
-// First problem of a template that was cut short, or empty. A template with a dot statement
-// outside a subcircuit is a whole deck and needs its title, the .endc of any .control and a
-// final .end. Other templates are pieces pasted into a deck (a subcircuit or control lines).
+// The commands and control structures of ngspice's control language (its manual, chapter
+// "Interactive Interpreter"), which a piece of control lines holds outside any .control of its
+// own. cd is left out, as it reads as the name of a capacitor.
+bool is_control_command(const std::string& line) {
+    static const std::vector<std::string> commands = {
+        "ac", "alias", "alter", "altermod", "alterparam", "asciiplot", "aspice", "break", "bug", "cdump",
+        "circbyline", "codemodel", "compose", "continue", "dc", "define", "deftype", "delete", "destroy", "devhelp",
+        "diff", "display", "disto", "dowhile", "echo", "edit", "else", "end", "eprint", "eprvcd", "fft", "foreach",
+        "fourier", "getcwd", "gnuplot", "goto", "hardcopy", "help", "history", "if", "inventory", "iplot", "jobs",
+        "label", "let", "linearize", "listing", "load", "mc_source", "mdump", "meas", "measure", "mrdump", "noise",
+        "op", "option", "options", "optran", "plot", "print", "psd", "pss", "pz", "quit", "rehash", "remcirc",
+        "remzerovec", "repeat", "reset", "reshape", "resume", "rspice", "run", "rusage", "save", "sens", "set",
+        "setcirc", "setcs", "setplot", "setscale", "setseed", "settype", "shell", "shift", "show", "showmod", "snload",
+        "snsave", "source", "spec", "status", "step", "stop", "strcmp", "sysinfo", "tf", "trace", "tran", "transpose",
+        "unalias", "undefine", "unlet", "unset", "version", "where", "while", "wrdata", "write", "wrnodev", "wrs2p"};
+    std::string word = line.substr(0, line.find_first_of(" \t("));
+    for (auto& c : word) {
+        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    }
+    return std::find(commands.begin(), commands.end(), word) != commands.end();
+}
+
+// First problem of a template that was cut short, or empty.
+//
+// Every template ends with a newline: pieces are pasted end to end, and a template cut in the
+// middle of a line has none.
+//
+// Outside its subcircuits and .control blocks a line of a template is a dot statement, a command
+// of ngspice's control language, a line that begins with a placeholder (which may be anything),
+// or else an element line. A dot statement or an element line there makes the template a whole
+// deck, which needs its '*' title, the .endc of any .control and a final .end. Any other template
+// is a piece pasted into a deck, and must hold a subcircuit or a control command; one that holds
+// neither is a deck cut before its first dot statement and element line, or has nothing to paste.
 std::string template_problem(const std::string& text, const std::string& source) {
     std::vector<std::string> lines;
     std::istringstream in(text);
@@ -69,11 +99,22 @@ std::string template_problem(const std::string& text, const std::string& source)
         }
     }
 
+    // a cut in the middle of a line
+    if (!text.empty() && text.back() != '\n') {
+        const int line = static_cast<int>(lines.size());
+        return at_line(source, line) + ": line " + std::to_string(line) +
+               " does not end with a newline, so the template is cut short in the middle of it ('" +
+               lines.back() + "')";
+    }
+
     // statements
     bool deck = false;
     bool statements = false;
     int control = 0;
     int end = 0;
+    int dot_statement = 0;     // first dot statement anywhere
+    int element = 0;           // first element line outside a subcircuit and a .control
+    int piece = 0;             // first control command or subcircuit outside a .control
     std::vector<int> subcircuits;
     for (std::size_t index = 0; index < lines.size(); ++index) {
         const int line = static_cast<int>(index) + 1;
@@ -87,6 +128,9 @@ std::string template_problem(const std::string& text, const std::string& source)
             return at_line(source, line) + ": statement after the .end line";
         }
         const std::string directive = directive_of(statement);
+        if (!directive.empty() && dot_statement == 0) {
+            dot_statement = line;
+        }
         if (control > 0) {
             if (directive == ".endc") {
                 control = 0;
@@ -102,6 +146,9 @@ std::string template_problem(const std::string& text, const std::string& source)
             return at_line(source, line) + ": .endc without .control";
         } else if (directive == ".subckt") {
             subcircuits.push_back(line);
+            if (piece == 0) {
+                piece = line;
+            }
         } else if (directive == ".ends") {
             if (subcircuits.empty()) {
                 return at_line(source, line) + ": .ends without .subckt";
@@ -112,6 +159,18 @@ std::string template_problem(const std::string& text, const std::string& source)
             deck = true;
         } else if (!directive.empty() && subcircuits.empty()) {
             deck = true;
+        } else if (directive.empty() && subcircuits.empty() && statement[0] != '+' &&
+                   statement.compare(0, 2, "${") != 0) {
+            if (is_control_command(statement)) {
+                if (piece == 0) {
+                    piece = line;
+                }
+            } else {
+                if (element == 0) {
+                    element = line;
+                }
+                deck = true;
+            }
         }
     }
 
@@ -125,8 +184,19 @@ std::string template_problem(const std::string& text, const std::string& source)
     if (!subcircuits.empty()) {
         return at_line(source, subcircuits.back()) + ": .subckt has no .ends";
     }
+    if (deck && dot_statement == 0) {
+        const std::string& line = lines[static_cast<std::size_t>(element - 1)];
+        return at_line(source, last) + ": deck template ends before its first dot statement: line " +
+               std::to_string(element) + " ('" + line.substr(line.find_first_not_of(" \t")) +
+               "') is an element line outside a subcircuit, which only a whole deck holds, and the deck has no "
+               ".end line";
+    }
     if (deck && end == 0) {
         return at_line(source, last) + ": deck template ends without a .end line";
+    }
+    if (!deck && piece == 0) {
+        return at_line(source, last) + ": template holds no dot statement, element line, subcircuit or control "
+               "command, as a whole deck cut before its first dot statement would";
     }
 
     // ngspice takes the first line as the title whatever it holds, so a statement there is lost.
