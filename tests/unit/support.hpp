@@ -1,10 +1,17 @@
 #pragma once
 
+#include <sys/types.h>
 #include <unistd.h>
 
+#include <algorithm>
+#include <cstdlib>
 #include <filesystem>
 #include <functional>
+#include <mutex>
 #include <string>
+#include <system_error>
+#include <utility>
+#include <vector>
 
 #include "common/error.hpp"
 
@@ -24,10 +31,60 @@ inline bool mentions(const std::string& message, const std::string& part) {
     return message.find(part) != std::string::npos;
 }
 
-// An empty folder of its own under the temporary folder, one per suite, process and name.
+namespace detail {
+
+// The folders farwire-SUITE-PID that scratch_folder made, each with the process that made it.
+struct ScratchRoots {
+    std::mutex mutex;
+    std::vector<std::pair<::pid_t, std::filesystem::path>> roots;
+};
+
+inline ScratchRoots& scratch_roots();
+
+// Run once at exit: removes the folders this process made. A child forked from the tests
+// inherits the list and the handler, and so removes only the folders of its own process id;
+// children that leave by _exit run no handler at all.
+inline void remove_scratch_roots() {
+    ScratchRoots& state = scratch_roots();
+    std::lock_guard<std::mutex> lock(state.mutex);
+    for (const auto& [pid, root] : state.roots) {
+        if (pid != ::getpid()) continue;
+        std::error_code ignored;
+        std::filesystem::remove_all(root, ignored);
+    }
+}
+
+// Made on first use and never freed, so that it outlives every static the exit handler might
+// otherwise run after; the handler is registered with it, once per process image.
+inline ScratchRoots& scratch_roots() {
+    static ScratchRoots* const state = [] {
+        auto* made = new ScratchRoots;
+        std::atexit(remove_scratch_roots);
+        return made;
+    }();
+    return *state;
+}
+
+}  // namespace detail
+
+// The folder that holds a suite's scratch folders in this process: farwire-SUITE-PID under the
+// temporary folder.
+inline std::filesystem::path scratch_root(const std::string& suite) {
+    return std::filesystem::temp_directory_path() / ("farwire-" + suite + "-" + std::to_string(::getpid()));
+}
+
+// An empty folder of its own under the temporary folder, one per suite, process and name. The
+// process removes farwire-SUITE-PID and all in it when it exits (by exit or a return from main,
+// not by _exit or a signal).
 inline std::filesystem::path scratch_folder(const std::string& suite, const std::string& name) {
-    const std::filesystem::path folder = std::filesystem::temp_directory_path()
-                                         / ("farwire-" + suite + "-" + std::to_string(::getpid())) / name;
+    const std::filesystem::path root = scratch_root(suite);
+    {
+        detail::ScratchRoots& state = detail::scratch_roots();
+        std::lock_guard<std::mutex> lock(state.mutex);
+        const std::pair<::pid_t, std::filesystem::path> made{::getpid(), root};
+        if (std::find(state.roots.begin(), state.roots.end(), made) == state.roots.end()) state.roots.push_back(made);
+    }
+    const std::filesystem::path folder = root / name;
     std::filesystem::remove_all(folder);
     std::filesystem::create_directories(folder);
     return folder;
