@@ -39,7 +39,20 @@ struct Ranges {
     double lane_load_max = 0;           // above the largest input capacitance of the drivers
     double driver_load_min = 1e-15;
     double driver_load_max = 0;         // the largest total load of a driver's lanes
+    double bus_lane_load_max = 0;       // three-state lanes: the other lanes of a bus net and the pins
+    double bus_driver_load_max = 0;     // three-state kit drivers: a whole bus net on one line
 };
+
+// Outside-load limits of the three-state cells, for a bus net of bus_lanes lanes and the pins
+// of lane_load_max. A lane's far end sees the C_Z of bus_lanes - 1 other lanes, each taken as
+// the largest C_Z of the kit's longest bus lanes. A kit driver sees bus_lanes lines of the
+// longest length, each with its driver's C_Z. Both are rounded up to two digits.
+struct BusLoads {
+    double lane_load_max = 0;
+    double driver_load_max = 0;
+};
+BusLoads bus_load_limits(int bus_lanes, double lane_load_max, double longest_line, const std::vector<double>& lane_z,
+                         const std::vector<double>& driver_z);
 
 struct CellReport {
     std::string name;
