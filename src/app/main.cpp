@@ -18,6 +18,7 @@
 #include "char/energy_check.hpp"
 #include "char/lane_power.hpp"
 #include "char/logic_check.hpp"
+#include "char/two_lane_bus.hpp"
 #include "char/outputs.hpp"
 #include "kit/kit.hpp"
 #include "liberty/reader.hpp"
@@ -53,6 +54,9 @@ const char* usage =
     "                                                  pin capacitances of the three-state cells against the AC deck\n"
     "  lane-power --kit KIT --corner NAME --library DIR --cell CELL --period S --slew S --load F [--cycles N]\n"
     "                                                  ngspice's supply power of one cell toggling into a load\n"
+    "  two-lane-bus --kit KIT --corner NAME --library DIR --plain DIR --cell LANE --receiver CELL --slew S\n"
+    "               --sta FILE [--header F] --out DIR\n"
+    "                                                  OpenSTA's delay of a lane on a two-lane net against ngspice\n"
     "  sample  --from LIB --cells A,B --out FILE [--run TEXT]  a few cells of a written library\n"
     "  report-power --kit KIT --corner NAME --library DIR --library-run TEXT --from DIR --run TEXT\n"
     "                                                  the power report of a library and its signoff run\n"
@@ -127,6 +131,65 @@ int run_cap_check(const Common& common, const Kit& kit, const std::string& corne
     }
     fs::create_directories(out);
     write_text(out / "cap_check.toml", characterise::cap_summary(check, file, corner));
+    return 0;
+}
+
+// OpenSTA's figures (sta/two_lane_bus.tcl, already run) against ngspice on the same net
+int run_two_lane_bus(const Common& common, const Kit& kit, const std::string& corner_name, const fs::path& bus_dir,
+                     const fs::path& plain_dir, const std::string& lane, const std::string& receiver, double slew,
+                     const fs::path& sta_file, const fs::path& header, const fs::path& out) {
+    const Corner& corner = kit.library_corner(corner_name);
+    const auto sta = characterise::read_sta_bus_file(sta_file);
+    const auto net = characterise::two_lane_net(bus_dir, plain_dir, corner, lane, receiver);
+    const std::string corner_text = header.empty() ? kit_corner_text(kit, corner) : read_text(header);
+    int cached = 0;
+    const auto spice = characterise::two_lane_delays(kit, corner, net, slew, corner_text, common.root / "decks",
+                                                     pool_options(common, out / "runs"), &cached);
+    const auto error = characterise::worse_edge(sta.rise, spice.rise, sta.fall, spice.fall);
+
+    const auto& lane_cell = net.lane;
+    const double hand_rise = 2 * lane_cell.rise_capacitance + net.receiver_rise_capacitance;
+    const double hand_fall = 2 * lane_cell.fall_capacitance + net.receiver_fall_capacitance;
+    std::fprintf(stderr,
+                 "%s %s: %s and %s on net %s with %s %s, %s of %s ramped at %.4g ns slew, %s of %s at %d; "
+                 "2 decks (%d cached)\n",
+                 lane_cell.name.c_str(), corner.name.c_str(), characterise::driving_lane, characterise::idle_lane,
+                 characterise::bus_net, receiver.c_str(), net.receiver.input.c_str(), lane_cell.data.c_str(),
+                 characterise::driving_lane, slew * 1e9, lane_cell.enable.c_str(), characterise::idle_lane,
+                 lane_cell.off_level ? 1 : 0, cached);
+    std::fprintf(stderr, "  net by the written pins: %.4f fF rising, %.4f fF falling (2 x C_Z %.4f/%.4f fF + %.4f/%.4f fF); "
+                 "OpenSTA %.4f fF, %d max_capacitance violation(s)\n",
+                 hand_rise * 1e15, hand_fall * 1e15, lane_cell.rise_capacitance * 1e15, lane_cell.fall_capacitance * 1e15,
+                 net.receiver_rise_capacitance * 1e15, net.receiver_fall_capacitance * 1e15, sta.net_load * 1e15,
+                 sta.max_cap_violations);
+    std::fprintf(stderr, "  rise: OpenSTA %.4f ns, ngspice %.4f ns (%.3g%%), net slew %.4f ns in ngspice\n", sta.rise * 1e9,
+                 spice.rise * 1e9, error.rise_pct, spice.rise_slew * 1e9);
+    std::fprintf(stderr, "  fall: OpenSTA %.4f ns, ngspice %.4f ns (%.3g%%), net slew %.4f ns in ngspice\n", sta.fall * 1e9,
+                 spice.fall * 1e9, error.fall_pct, spice.fall_slew * 1e9);
+    std::fprintf(stderr, "  two_lane_bus_error_pct: %.3g%% on the %s edge (%s %.3g%%)\n", error.error_pct,
+                 error.rise ? "rising" : "falling",
+                 error.error_pct <= characterise::two_lane_bound_pct ? "within" : "outside",
+                 characterise::two_lane_bound_pct);
+
+    figure("two_lane_bus_error_pct", error.error_pct);
+    figure("sta_rise_ns", sta.rise * 1e9);
+    figure("sta_fall_ns", sta.fall * 1e9);
+    figure("spice_rise_ns", spice.rise * 1e9);
+    figure("spice_fall_ns", spice.fall * 1e9);
+    figure("net_load_fF", sta.net_load * 1e15);
+    figure("max_cap_violations", sta.max_cap_violations);
+
+    std::ostringstream summary;
+    summary << "lane = \"" << lane_cell.name << "\"\nreceiver = \"" << receiver << "\"\ncorner = \"" << corner.name
+            << "\"\nslew_s = " << number_text(slew) << "\nerror_pct = " << number_text(error.error_pct)
+            << "\nworse_edge = \"" << (error.rise ? "rise" : "fall") << "\"\nsta_rise_s = " << number_text(sta.rise)
+            << "\nsta_fall_s = " << number_text(sta.fall) << "\nspice_rise_s = " << number_text(spice.rise)
+            << "\nspice_fall_s = " << number_text(spice.fall) << "\nspice_rise_slew_s = " << number_text(spice.rise_slew)
+            << "\nspice_fall_slew_s = " << number_text(spice.fall_slew) << "\nsta_net_load_F = "
+            << number_text(sta.net_load) << "\nhand_net_rise_F = " << number_text(hand_rise) << "\nhand_net_fall_F = "
+            << number_text(hand_fall) << "\nmax_cap_violations = " << sta.max_cap_violations << "\n";
+    fs::create_directories(out);
+    write_text(out / "two_lane_bus.toml", summary.str());
     return 0;
 }
 
@@ -415,7 +478,7 @@ int main(int argc, char** argv) {
     std::string library_dir, library_run, study_dir, study_run, bus_dir, bus_run, bus_from, bus_signoff_run;
     int jobs = 0, grid = 0, max_rounds = 0;
     bool no_refine = false, libraries_only = false;
-    std::string lane_cell;
+    std::string lane_cell, plain_dir, receiver, sta_file;
     double period = 0, slew = 0, load = 0;
     int cycles = 6;
     described.add_options()
@@ -444,11 +507,14 @@ int main(int argc, char** argv) {
         ("no-refine", po::bool_switch(&no_refine), "keep the first grid and simulate no interval centre")
         ("libraries", po::bool_switch(&libraries_only), "all: only the [[library]] entries of the run list")
         ("max-rounds", po::value(&max_rounds), "refinement rounds before a cell is left out (default 6)")
-        ("cell", po::value(&lane_cell), "lane-power: the cell that toggles")
+        ("cell", po::value(&lane_cell), "lane-power: the cell that toggles; two-lane-bus: the bus lane")
         ("period", po::value(&period), "lane-power: input period (s)")
-        ("slew", po::value(&slew), "lane-power: input slew between the kit's slew thresholds (s)")
+        ("slew", po::value(&slew), "lane-power, two-lane-bus: input slew between the kit's slew thresholds (s)")
         ("load", po::value(&load), "lane-power: load on the output (F)")
-        ("cycles", po::value(&cycles), "lane-power: cycles simulated, the first left out of the average (default 6)");
+        ("cycles", po::value(&cycles), "lane-power: cycles simulated, the first left out of the average (default 6)")
+        ("plain", po::value(&plain_dir), "two-lane-bus: library folder of the receiver")
+        ("receiver", po::value(&receiver), "two-lane-bus: the cell whose input is on the net")
+        ("sta", po::value(&sta_file), "two-lane-bus: what sta/two_lane_bus.tcl printed");
     po::positional_options_description positional;
     positional.add("runlist", 1);
 
@@ -564,6 +630,13 @@ int main(int argc, char** argv) {
                          period * 1e9, slew * 1e9, load * 1e15, power * 1e6, cached ? " (cached)" : "");
             figure("spice_power_W", power);
             return finished(0);
+        }
+        if (verb == "two-lane-bus") {
+            if (corner.empty() || library_dir.empty() || plain_dir.empty() || lane_cell.empty() || receiver.empty() ||
+                !parsed.count("slew") || sta_file.empty() || out.empty())
+                throw Error("two-lane-bus needs --corner, --library, --plain, --cell, --receiver, --slew, --sta and --out");
+            return finished(run_two_lane_bus(common, kit, corner, library_dir, plain_dir, lane_cell, receiver, slew,
+                                             sta_file, header, out));
         }
         if (verb == "sample") {
             if (from.empty() || cells.empty() || out.empty()) throw Error("sample needs --from LIB, --cells and --out");
