@@ -360,8 +360,9 @@ TEST(TwoLaneDeck, KnownAnswerOfSwitchedLanes) {
 // within 0.5% on each edge (they read 0.2% apart, the arc deck taking coarser steps). The
 // receiver is 0.9% of the net, so one left off shows too.
 //   Then the bench's net itself: lane1 puts 244 fF of its 247 fF behind its 2.57 kohm line, so
-// the net moves faster than the lumped load (measured 1.8% rising, 4.7% falling) and stays
-// within 8% of it. The lumped route is the slower on both edges.
+// the net moves faster than the lumped load (1.8% rising, 4.9% falling, taken against the bench's
+// delay as the spec row takes it) and stays within 8% of it. The lumped route is the slower on
+// both edges.
 // Rising and falling differ by a factor of 2.4 here, so a swapped edge, a factor of 2, or a lane
 // left off the net (about half the load) falls far outside either bound.
 TEST(TwoLaneDeck, NgspiceAgainstTheArcDeckAtTheNetTotal) {

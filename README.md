@@ -95,7 +95,7 @@ The kit cells of these libraries keep the kit's names, because signoff compares 
 
 The second deck of `cap-check` biases the pin with a DC source stepped from 0 to VDD in 5 mV steps, reads C(v) from one AC point at 1 MHz on each step and integrates it over the swing. It shares nothing with the transient ramp of the characteriser, so an error in either shows against the other. signoff's logic check cannot run on the bus cells. It loads Z with 2 fF beside the fixture, which is less than C_Z, so the net load outside the cell is negative (-1.1 fF on ebufn_2, -245 fF at the lane's far end), ngspice diverges and stops with "Timestep too small", and the check takes most of the configuration's CI time to fail (see Running it). That item stands on `signoff/pending` with a reason starting with "tool:". The planted fault `ebufn_enable_inverted` writes the three-state condition the other way round and fails `bus_logic_liberty`. The bus library has no power groups yet.
 
-The two-lane bench (`sh scripts/bench-two-lane-bus [BUS_DIR [PLAIN_DIR]]`, by default `build/sky130A/ci_bus` and `build/sky130A/ci`) puts two fw_ebufn_2_serp2880 lanes, lane0 and lane1, on one net with the A input of sky130_fd_sc_hd__inv_2. lane1's driver is off (TE_B high, A held low) and lane0's A gets a straight ramp of 0.2 ns between the slew thresholds. `sta/two_lane_bus.tcl` reads the bus library and the plain library, takes each cell from its own, and prints lane0's A to Z delay on each edge, the capacitance it puts on the net, and the max_capacitance violations it reports. `farwire two-lane-bus` reads those lines (any other line, an OpenSTA warning among them, fails it), then simulates the same net on signoff's header. Both lanes are instanced from the lane's written netlist with their Z joined, so the second lane's line and its off driver hang on the net. The ramp and the thresholds are the characteriser's, from the bus library's header. It prints `two_lane_bus_error_pct` (|STA - ngspice| / ngspice of the worse edge), `sta_rise_ns`, `sta_fall_ns`, `spice_rise_ns`, `spice_fall_ns`, `net_load_fF` and `max_cap_violations`. A table entry at the net total is simulated with the rest of the net as one capacitor on Z. On this net that capacitor reads slower than the real one, most of whose 247 fF sits behind the second lane's 2.57 kohm line: by 1.8% rising and 4.7% falling at the net total (`TwoLaneDeck.NgspiceAgainstTheArcDeckAtTheNetTotal`).
+The two-lane bench (`sh scripts/bench-two-lane-bus [BUS_DIR [PLAIN_DIR]]`, by default `build/sky130A/ci_bus` and `build/sky130A/ci`) puts two fw_ebufn_2_serp2880 lanes, lane0 and lane1, on one net with the A input of sky130_fd_sc_hd__inv_2. lane1's driver is off (TE_B high, A held low) and lane0's A gets a straight ramp of 0.2 ns between the slew thresholds. `sta/two_lane_bus.tcl` reads the bus library and the plain library, takes each cell from its own, and prints lane0's A to Z delay on each edge, the capacitance it puts on the net, and the max_capacitance violations it reports. `farwire two-lane-bus` reads those lines (any other line, an OpenSTA warning among them, fails it), then simulates the same net on signoff's header. Both lanes are instanced from the lane's written netlist with their Z joined, so the second lane's line and its off driver hang on the net. The ramp and the thresholds are the characteriser's, from the bus library's header. It prints `two_lane_bus_error_pct` (|STA - ngspice| / ngspice of the worse edge), `sta_rise_ns`, `sta_fall_ns`, `spice_rise_ns`, `spice_fall_ns`, `net_load_fF` and `max_cap_violations`. A table entry at the net total is simulated with the rest of the net as one capacitor on Z. On this net that capacitor reads slower than the real one, most of whose 247 fF sits behind the second lane's 2.57 kohm line: by 1.8% rising and 4.9% falling of the ngspice delay at the net total (`TwoLaneDeck.NgspiceAgainstTheArcDeckAtTheNetTotal`).
 
 ### Output folder
 
