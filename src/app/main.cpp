@@ -15,6 +15,7 @@
 #include "common/text.hpp"
 #include "char/cap_check.hpp"
 #include "char/characterise.hpp"
+#include "char/disable_check.hpp"
 #include "char/energy_check.hpp"
 #include "char/lane_power.hpp"
 #include "char/logic_check.hpp"
@@ -51,6 +52,8 @@ const char* usage =
     "                                                  its Liberty function and three_state and its Verilog model\n"
     "  cap-check --kit KIT --corner NAME --library DIR [--header F] --out DIR\n"
     "                                                  pin capacitances of the three-state cells against the AC deck\n"
+    "  disable-check --kit KIT --corner NAME --library DIR --deck F --points CELL:first|top,... [--header F] --out DIR\n"
+    "                                                  disable arcs in a second deck against the written entries\n"
     "  lane-power --kit KIT --corner NAME --library DIR --cell CELL --period S --slew S --load F [--cycles N]\n"
     "                                                  ngspice's supply power of one cell toggling into a load\n"
     "  sample  --from LIB --cells A,B --out FILE [--run TEXT]  a few cells of a written library\n"
@@ -127,6 +130,49 @@ int run_cap_check(const Common& common, const Kit& kit, const std::string& corne
     }
     fs::create_directories(out);
     write_text(out / "cap_check.toml", characterise::cap_summary(check, file, corner));
+    return 0;
+}
+
+int run_disable_check(const Common& common, const Kit& kit, const std::string& corner_name, const fs::path& library_dir,
+                      const fs::path& deck, const std::string& points, const fs::path& header, const fs::path& out) {
+    const Corner& corner = kit.library_corner(corner_name);
+    const auto requests = characterise::parse_disable_points(points);
+    const fs::path file = liberty::library_file(library_dir / "lib" / corner.name);
+    const auto library = liberty::read_library(file);
+    const auto entries = characterise::disable_entries(library, file, requests);
+
+    fs::create_directories(out);
+    characterise::DisableSetup setup;
+    setup.deck = deck;
+    setup.netlists = library_dir / "netlists" / corner.name;
+    setup.out = out / "runs";
+    setup.vdd = corner.vdd;
+    setup.jobs = common.jobs;
+    setup.header = header;
+    if (header.empty()) {
+        setup.header = out / "header.spice";
+        write_text(setup.header, kit_corner_text(kit, corner));
+    }
+    const auto checked = characterise::check_disables(kit, library, entries, setup);
+
+    std::fprintf(stderr, "%s: %zu disable points against the second deck (%s), within the larger of %.3g%% and %.3g ps\n",
+                 file.string().c_str(), checked.size(), deck.string().c_str(), 100 * characterise::disable_bound_share,
+                 characterise::disable_bound_floor_s * 1e12);
+    for (const auto& point : checked)
+        std::fprintf(stderr, "  %-28s %s to Z at %.4g ns: %9.3f ps measured, %9.3f ps written (line %d), %.3g of the bound\n",
+                     point.entry.cell.c_str(), point.entry.zero_to_z ? "0" : "1", point.entry.slew * 1e9,
+                     point.reading.delay * 1e12, point.written * 1e12, point.entry.line, point.error_of_bound);
+    const auto& worst = checked[characterise::worst_disable_point(checked)];
+    std::fprintf(stderr, "  disable_error_of_bound: %.3g (%s 1), %s %s to Z at %.4g ns\n", worst.error_of_bound,
+                 worst.error_of_bound <= 1 ? "within" : "outside", worst.entry.cell.c_str(),
+                 worst.entry.zero_to_z ? "0" : "1", worst.entry.slew * 1e9);
+    figure("disable_error_of_bound", worst.error_of_bound);
+    for (const auto& point : checked) {
+        const std::string name = point.entry.cell + "_" + characterise::disable_edge_name(point.entry);
+        figure(name + "_measured_ps", point.reading.delay * 1e12);
+        figure(name + "_written_ps", point.written * 1e12);
+    }
+    write_text(out / "disable_check.toml", characterise::disable_summary(checked, file, corner.name));
     return 0;
 }
 
@@ -415,7 +461,7 @@ int main(int argc, char** argv) {
     std::string library_dir, library_run, study_dir, study_run, bus_dir, bus_run, bus_from, bus_signoff_run;
     int jobs = 0, grid = 0, max_rounds = 0;
     bool no_refine = false, libraries_only = false;
-    std::string lane_cell;
+    std::string lane_cell, deck, points;
     double period = 0, slew = 0, load = 0;
     int cycles = 6;
     described.add_options()
@@ -444,6 +490,8 @@ int main(int argc, char** argv) {
         ("no-refine", po::bool_switch(&no_refine), "keep the first grid and simulate no interval centre")
         ("libraries", po::bool_switch(&libraries_only), "all: only the [[library]] entries of the run list")
         ("max-rounds", po::value(&max_rounds), "refinement rounds before a cell is left out (default 6)")
+        ("deck", po::value(&deck), "disable-check: the second deck's template")
+        ("points", po::value(&points), "disable-check: CELL:first or CELL:top, comma-separated")
         ("cell", po::value(&lane_cell), "lane-power: the cell that toggles")
         ("period", po::value(&period), "lane-power: input period (s)")
         ("slew", po::value(&slew), "lane-power: input slew between the kit's slew thresholds (s)")
@@ -543,6 +591,11 @@ int main(int argc, char** argv) {
             if (corner.empty() || library_dir.empty() || out.empty())
                 throw Error("cap-check needs --corner, --library and --out");
             return finished(run_cap_check(common, kit, corner, library_dir, wire_path, header, out));
+        }
+        if (verb == "disable-check") {
+            if (corner.empty() || library_dir.empty() || deck.empty() || points.empty() || out.empty())
+                throw Error("disable-check needs --corner, --library, --deck, --points and --out");
+            return finished(run_disable_check(common, kit, corner, library_dir, deck, points, header, out));
         }
         if (verb == "lane-power") {
             if (corner.empty() || library_dir.empty() || lane_cell.empty() || !parsed.count("period") ||

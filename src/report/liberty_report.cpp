@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <fstream>
 #include <functional>
 #include <map>
 #include <set>
@@ -15,6 +16,7 @@
 #include "char/outputs.hpp"
 #include "common/error.hpp"
 #include "common/text.hpp"
+#include "liberty/header.hpp"
 #include "liberty/lookup.hpp"
 #include "liberty/reader.hpp"
 #include "report/format.hpp"
@@ -32,6 +34,38 @@ const liberty::Pin& pin_of(const liberty::Cell& cell, const std::string& directi
     for (const auto& pin : cell.pins)
         if (pin.direction == direction) return pin;
     throw Error(cell.name + ": no " + direction + " pin");
+}
+
+// index_1, index_2 and values of a table group of a kit's file, in s and F
+liberty::Table kit_table(const liberty::syntax::Statement& group, const liberty::Header& header, const std::string& file,
+                         const std::string& what) {
+    using liberty::syntax::one_of;
+    liberty::Table table;
+    const auto* index_1 = one_of(group, "index_1", file);
+    const auto* index_2 = one_of(group, "index_2", file);
+    const auto* values = one_of(group, "values", file);
+    if (!index_1 || !index_2 || !values || index_1->values.size() != 1 || index_2->values.size() != 1)
+        throw Error(at_line(file, group.line) + ": " + what + " is no table of slew and load");
+    for (double value : liberty::syntax::numbers(index_1->values.front(), file, what + " index_1"))
+        table.index_1.push_back(value * header.time_unit);
+    for (double value : liberty::syntax::numbers(index_2->values.front(), file, what + " index_2"))
+        table.index_2.push_back(value * header.capacitance_unit);
+    for (const auto& row : values->values) {
+        std::vector<double> scaled;
+        for (double value : liberty::syntax::numbers(row, file, what + " values")) scaled.push_back(value * header.time_unit);
+        if (scaled.size() != table.index_2.size())
+            throw Error(at_line(file, row.line) + ": " + what + " has a row of " + std::to_string(scaled.size()) +
+                        " values for " + std::to_string(table.index_2.size()) + " loads");
+        table.values.push_back(scaled);
+    }
+    if (table.values.size() != table.index_1.size() || table.index_1.size() < 2 || table.index_2.size() < 2)
+        throw Error(at_line(file, values->line) + ": " + what + " has " + std::to_string(table.values.size()) +
+                    " rows for " + std::to_string(table.index_1.size()) + " slews");
+    return table;
+}
+
+std::string picoseconds(double seconds) {
+    return fixed(seconds * 1e12, 1);
 }
 
 }  // namespace
@@ -233,6 +267,116 @@ std::vector<ShiftedError> shift_errors(const liberty::Cell& cell, const fs::path
     return entries;
 }
 
+DisableTables kit_disable_tables(const fs::path& lib, const std::string& cell_name) {
+    using liberty::syntax::Statement;
+    std::ifstream in(lib);
+    if (!in) throw Error(lib.string() + ": cannot be read");
+    const std::string file = lib.string();
+    const Statement library = liberty::syntax::parse(in, file, false);
+    const liberty::Header header = liberty::header_of(library, file);
+
+    const Statement* cell = nullptr;
+    for (const auto* candidate : liberty::syntax::all_of(library, "cell"))
+        if (!candidate->values.empty() && candidate->values.front().text == cell_name) cell = candidate;
+    if (!cell) throw Error(file + ": no cell " + cell_name);
+    std::vector<const Statement*> disables;
+    for (const auto* pin : liberty::syntax::all_of(*cell, "pin"))
+        for (const auto* timing : liberty::syntax::all_of(*pin, "timing")) {
+            const auto* type = liberty::syntax::one_of(*timing, "timing_type", file);
+            if (type && !type->values.empty() && type->values.front().text == "three_state_disable") disables.push_back(timing);
+        }
+    if (disables.empty()) throw Error(at_line(file, cell->line) + ": cell " + cell_name + " has no three_state_disable group");
+    if (disables.size() > 1)
+        throw Error(at_line(file, disables[1]->line) + ": cell " + cell_name + " has more than one three_state_disable group");
+    const Statement& timing = *disables.front();
+
+    DisableTables tables;
+    const auto* related = liberty::syntax::one_of(timing, "related_pin", file);
+    if (!related || related->values.empty())
+        throw Error(at_line(file, timing.line) + ": cell " + cell_name + ": the disable group has no related_pin");
+    tables.related_pin = related->values.front().text;
+    for (const auto& [name, table] : {std::pair{"cell_rise", &tables.zero_to_z}, {"cell_fall", &tables.one_to_z}}) {
+        const auto* group = liberty::syntax::one_of(timing, name, file);
+        if (!group) throw Error(at_line(file, timing.line) + ": cell " + cell_name + ": the disable group has no " + name);
+        *table = kit_table(*group, header, file, "cell " + cell_name + " disable " + name);
+    }
+    return tables;
+}
+
+DisableTables written_disable_tables(const liberty::Cell& cell) {
+    const liberty::Timing* found = nullptr;
+    for (const auto& pin : cell.pins) {
+        if (pin.direction != "output" || pin.three_state.empty()) continue;
+        for (const auto& timing : pin.timings) {
+            if (timing.type != "three_state_disable") continue;
+            if (found) throw Error(cell.name + ": more than one three_state_disable group");
+            found = &timing;
+        }
+    }
+    if (!found) throw Error(cell.name + ": no three_state_disable group on a three-state output");
+    return {found->related_pin, found->cell_rise, found->cell_fall};
+}
+
+std::vector<DisableRow> disable_rows(const liberty::Table& ours, const liberty::Table& kit) {
+    if (ours.index_2.empty() || kit.index_2.empty() || kit.values.size() != kit.index_1.size())
+        throw Error("disable tables: a table without loads or with ragged rows");
+    std::vector<DisableRow> rows;
+    for (std::size_t k = 0; k < kit.index_1.size(); ++k) {
+        DisableRow row;
+        row.slew = kit.index_1[k];
+        try {
+            row.ours = liberty::lookup(ours, row.slew, ours.index_2.front());
+        } catch (const Error& failure) {
+            throw Error("our disable table at the kit's slew " + number_text(row.slew) + " s: " + failure.what());
+        }
+        row.kit_least = kit.values[k].front();
+        row.kit_largest = kit.values[k].back();
+        rows.push_back(row);
+    }
+    return rows;
+}
+
+std::string disable_section(const std::string& cell, const DisableTables& ours, const DisableTables& kit,
+                            const std::string& kit_source) {
+    // no percentage where the kit's entry lies this close to zero
+    constexpr double least_for_pct_s = 5e-12;
+    std::ostringstream out;
+    out << "### Disable arcs of " << cell << "\n\n"
+        << "signoff compares no disable arc, so our disable tables of " << cell
+        << " stand here beside the kit's shipped ones, read from " << kit_source
+        << " with our Liberty reader for this comparison only. The two tables time different things. Ours hold Z at "
+           "mid-swing and run from " << ours.related_pin
+        << "'s threshold until the current into the held Z pin has fallen to a tenth of its value before the edge, so "
+           "every load column of a row is the same. The kit's time a move of Z on a load after "
+        << kit.related_pin << "'s threshold, so they change with the load. Our entry is read at each slew of the kit's "
+           "index, the kit's at its least and its largest load, and every difference is ours less the kit's at its "
+           "least load, signed. A percentage is of the kit's entry's magnitude, so it carries the sign of the difference, and is left out where that entry lies within "
+        << fixed(least_for_pct_s * 1e12, 0) << " ps of zero.\n\n";
+    for (const bool zero : {true, false}) {
+        const liberty::Table& kit_table = zero ? kit.zero_to_z : kit.one_to_z;
+        const auto rows = disable_rows(zero ? ours.zero_to_z : ours.one_to_z, kit_table);
+        const std::string least = fixed(kit_table.index_2.front() * 1e15, 1);
+        const std::string largest = fixed(kit_table.index_2.back() * 1e15, 1);
+        out << "| " << (zero ? "0 to Z (cell_rise)" : "1 to Z (cell_fall)") << ", " << ours.related_pin
+            << " slew (ns) | ours (ps) | kit at " << least << " fF (ps) | kit at " << largest
+            << " fF (ps) | ours - kit (ps) | ours - kit |\n|---:|---:|---:|---:|---:|---:|\n";
+        for (const auto& row : rows) {
+            const double difference = row.ours - row.kit_least;
+            out << "| " << trimmed(row.slew * 1e9) << " | " << picoseconds(row.ours) << " | " << picoseconds(row.kit_least)
+                << " | " << picoseconds(row.kit_largest) << " | " << (difference < 0 ? "" : "+") << picoseconds(difference)
+                << " | "
+                << (std::fabs(row.kit_least) < least_for_pct_s ? std::string("-")
+                                                                : signed_pct(100 * difference / std::fabs(row.kit_least)))
+                << " |\n";
+        }
+        const DisableRow& top = rows.back();
+        out << "\nAt the top of the kit's index, " << trimmed(top.slew * 1e9) << " ns, our " << (zero ? "0" : "1")
+            << " to Z reads " << picoseconds(top.ours) << " ps against the kit's " << picoseconds(top.kit_least) << " to "
+            << picoseconds(top.kit_largest) << " ps.\n\n";
+    }
+    return out.str();
+}
+
 double median(std::vector<double> values) {
     if (values.empty()) throw Error("median of no values");
     std::sort(values.begin(), values.end());
@@ -328,6 +472,12 @@ void write_liberty_report(const Kit& kit, const Corner& corner, const LibertyRun
                     " kit cells, and its report compares exactly one with the kit's tables");
     const liberty::Cell& bus_kit_cell = *bus_kit_cells.front();
     const std::vector<ShiftedError> shifted = shift_errors(bus_kit_cell, bus_csv);
+    // the kit's shipped Liberty of the corner, read for its disable tables only
+    std::string kit_lib_text = kit.library.liberty;
+    const auto corner_at = kit_lib_text.find("{corner}");
+    if (corner_at == std::string::npos) throw Error(kit.file.string() + ": the kit's liberty has no {corner}");
+    kit_lib_text.replace(corner_at, 8, corner.name);
+    const fs::path kit_lib = kit_lib_text;
 
     // Both runs take the slew index from every lane of the kit, so they must agree on it.
     for (const std::string key : {"slew_min_s", "slew_max_s", "slowest_lane_slew_s", "lane_load_max_F"})
@@ -510,6 +660,8 @@ void write_liberty_report(const Kit& kit, const Corner& corner, const LibertyRun
                 ? " The extra load only stands in for some of the capacitance that the netlist lacks."
                 : "")
         << "\n\n"
+        << disable_section(kit_cell, written_disable_tables(bus_kit_cell), kit_disable_tables(kit_lib, kit_cell),
+                           "`" + kit_lib.filename().string() + "`")
         << "Bus lanes are not chained as the own-inverter lanes are. Every bus lane has the one driver " << kit_cell
         << ", so there is no width to optimise, and bus lanes drive a shared net rather than each other.\n";
 

@@ -63,6 +63,39 @@ std::vector<ShiftedError> shift_errors(const liberty::Cell& cell, const std::fil
 
 double median(std::vector<double> values);
 
+// A cell's one three_state_disable group: cell_rise is 0 to Z and cell_fall 1 to Z, in s and F
+struct DisableTables {
+    std::string related_pin;
+    liberty::Table zero_to_z;
+    liberty::Table one_to_z;
+};
+
+// From a kit's shipped Liberty, read with our Liberty syntax and the file's own units, for the
+// report's comparison only: nothing of it goes into a written library. A file that cannot be
+// read, a cell that is not there, no such group or more than one, and a table that is missing,
+// garbled or ragged are each an Error naming file:line.
+DisableTables kit_disable_tables(const std::filesystem::path& lib, const std::string& cell);
+
+// From a written cell; no three-state output or no such group (or more than one) is an Error
+DisableTables written_disable_tables(const liberty::Cell& cell);
+
+// One slew of the kit's index: our entry there (our rows are flat in load, so it is read at our
+// first load), and the kit's at its least and its largest load
+struct DisableRow {
+    double slew = 0;                    // s
+    double ours = 0;                    // s
+    double kit_least = 0;               // s, at the kit's first load
+    double kit_largest = 0;             // s, at its last
+};
+
+// Each slew of the kit's table; one outside our index is an Error
+std::vector<DisableRow> disable_rows(const liberty::Table& ours, const liberty::Table& kit);
+
+// The report's section on the disable arcs of a kit cell: the two definitions and, for each
+// edge, our entries beside the kit's with the signed difference. kit_source names the file.
+std::string disable_section(const std::string& cell, const DisableTables& ours, const DisableTables& kit,
+                            const std::string& kit_source);
+
 struct LibertyRuns {
     std::filesystem::path library;      // build/KIT/NAME of a whole-library char run
     std::string library_run;

@@ -3,6 +3,8 @@
 #include <cmath>
 
 #include "common/error.hpp"
+#include "common/text.hpp"
+#include "kit/kit.hpp"
 #include "report/liberty_report.hpp"
 #include "support.hpp"
 
@@ -223,4 +225,130 @@ TEST(LibertyReport, ShiftErrorsMissingTableFails) {
     cell.pins[0].three_state.clear();
     EXPECT_TRUE(test::mentions(test::error_of([&] { report::shift_errors(cell, cases / "shift_good.csv"); }),
                                "kit_ebuf: no three-state output"));
+}
+
+namespace {
+
+const std::filesystem::path kit_disable = cases / "kit_disable.lib";
+
+// kit_disable.lib with one text replaced, in a scratch file
+std::filesystem::path changed_kit(const std::string& name, const std::string& from, const std::string& to) {
+    std::string text = read_text(kit_disable);
+    const auto at = text.find(from);
+    if (at == std::string::npos) throw Error("kit_disable.lib holds no '" + from + "'");
+    text.replace(at, from.size(), to);
+    const auto file = test::scratch_folder("liberty-report", name) / "kit_disable.lib";
+    write_text(file, text);
+    return file;
+}
+
+std::string kit_error(const std::filesystem::path& file, const std::string& cell = "kit_ebuf") {
+    return test::error_of([&] { report::kit_disable_tables(file, cell); });
+}
+
+// A table of two loads, flat in load, linear in slew through (10 ps, at_10ps) and (1 ns, at_1ns)
+liberty::Table flat(double at_10ps, double at_1ns, double first_slew = 10e-12) {
+    liberty::Table table;
+    table.index_1 = {first_slew, 1e-9, 8.5e-9};
+    table.index_2 = {4.2e-15, 403.2e-15};
+    const double slope = (at_1ns - at_10ps) / (1e-9 - 10e-12);
+    for (double slew : table.index_1) {
+        const double value = (at_10ps + slope * (slew - 10e-12)) * 1e-12;
+        table.values.push_back({value, value});
+    }
+    return table;
+}
+
+// Ours: 0 to Z 30 ps at 10 ps falling to -69 ps at 1 ns (21 ps at 0.1 ns), 1 to Z 35 ps rising
+// to 134 ps (44 ps at 0.1 ns)
+report::DisableTables ours() {
+    return {"TE_B", flat(30, -69), flat(35, 134)};
+}
+
+}  // namespace
+
+// The disable group of the kit's small file in s and F, the enable group above it left alone
+TEST(LibertyReport, KitDisableTablesByHand) {
+    const auto tables = report::kit_disable_tables(kit_disable, "kit_ebuf");
+    EXPECT_EQ(tables.related_pin, "TE_B");
+    ASSERT_EQ(tables.zero_to_z.index_1.size(), 3u);
+    EXPECT_NEAR(tables.zero_to_z.index_1[2], 1e-9, 1e-21);
+    EXPECT_NEAR(tables.zero_to_z.index_2[0], 3e-15, 1e-27);
+    EXPECT_NEAR(tables.zero_to_z.index_2[1], 100e-15, 1e-27);
+    EXPECT_NEAR(tables.zero_to_z.values[0][0], 40e-12, 1e-21);
+    EXPECT_NEAR(tables.zero_to_z.values[2][1], 101e-12, 1e-21);
+    EXPECT_NEAR(tables.one_to_z.values[1][0], 3e-12, 1e-21);
+    EXPECT_NEAR(tables.one_to_z.values[2][1], -20e-12, 1e-21);
+}
+
+// The kit's own sky130_fd_sc_hd__ebufn_2 at tt_025C_1v80: 0 to Z reads 157.111 ps at 1.5 ns and
+// 3.2537 fF, 1 to Z 37.3633 ps at 10 ps
+TEST(LibertyReport, KitDisableTablesOfTheShippedLiberty) {
+    const auto kit = load_kit("sky130A", cases.parent_path().parent_path().parent_path());
+    std::string lib = kit.library.liberty;
+    lib.replace(lib.find("{corner}"), 8, "tt_025C_1v80");
+    const auto tables = report::kit_disable_tables(lib, "sky130_fd_sc_hd__ebufn_2");
+    EXPECT_EQ(tables.related_pin, "TE_B");
+    ASSERT_EQ(tables.zero_to_z.values.size(), 7u);
+    EXPECT_NEAR(tables.zero_to_z.index_1.back(), 1.5e-9, 1e-18);
+    EXPECT_NEAR(tables.zero_to_z.index_2.front(), 3.2537e-15, 1e-21);
+    EXPECT_NEAR(tables.zero_to_z.values[6][0], 157.111e-12, 1e-17);
+    EXPECT_NEAR(tables.one_to_z.values[0][0], 37.3633e-12, 1e-17);
+}
+
+TEST(LibertyReport, KitDisableTablesFail) {
+    EXPECT_TRUE(test::mentions(kit_error(cases / "absent.lib"), "absent.lib: cannot be read"));
+    EXPECT_TRUE(test::mentions(kit_error(kit_disable, "kit_none"), "kit_disable.lib: no cell kit_none"));
+    EXPECT_TRUE(test::mentions(kit_error(kit_disable, "kit_other"), "kit_disable.lib:34: cell kit_other has no three_state_disable group"));
+    EXPECT_TRUE(test::mentions(
+        kit_error(changed_kit("garbled", "\"0.0030000000, 0.0030000000\"", "\"0.0030000000, 0.0.3\"")),
+        "kit_disable.lib:60: cell kit_ebuf disable cell_fall values holds '0.0.3'"));
+    EXPECT_TRUE(test::mentions(kit_error(changed_kit("ragged", "\"0.0600000000, 0.0610000000\"", "\"0.0600000000\"")),
+                               "kit_disable.lib:67: cell kit_ebuf disable cell_rise has a row of 1 values for 2 loads"));
+    EXPECT_TRUE(test::mentions(kit_error(changed_kit("enable_only", "\"three_state_disable\"", "\"three_state_enable\"")),
+                               "cell kit_ebuf has no three_state_disable group"));
+    EXPECT_TRUE(test::mentions(kit_error(changed_kit("twice", "\"three_state_enable\"", "\"three_state_disable\"")),
+                               "kit_disable.lib:55: cell kit_ebuf has more than one three_state_disable group"));
+    EXPECT_TRUE(test::mentions(kit_error(changed_kit("no_rise", "cell_rise (", "cell_rize (")),
+                               "kit_disable.lib:55: cell kit_ebuf: the disable group has no cell_rise"));
+}
+
+// Our 0 to Z at the kit's 0.1 ns: 30 - 100 x 0.09 = 21 ps; the kit's 60 and 61 ps
+TEST(LibertyReport, DisableRowsByHand) {
+    const auto kit = report::kit_disable_tables(kit_disable, "kit_ebuf");
+    const auto rows = report::disable_rows(ours().zero_to_z, kit.zero_to_z);
+    ASSERT_EQ(rows.size(), 3u);
+    EXPECT_NEAR(rows[0].slew, 10e-12, 1e-21);
+    EXPECT_NEAR(rows[0].ours, 30e-12, 1e-18);
+    EXPECT_NEAR(rows[1].ours, 21e-12, 1e-18);
+    EXPECT_NEAR(rows[1].kit_least, 60e-12, 1e-18);
+    EXPECT_NEAR(rows[1].kit_largest, 61e-12, 1e-18);
+    EXPECT_NEAR(rows[2].ours, -69e-12, 1e-18);
+
+    // the kit's first slew below our index
+    EXPECT_TRUE(test::mentions(test::error_of([&] { report::disable_rows(flat(30, -69, 20e-12), kit.zero_to_z); }),
+                               "our disable table at the kit's slew 1e-11 s"));
+    EXPECT_THROW(report::written_disable_tables(liberty::Cell{}), Error);
+}
+
+// Both definitions, each edge's rows signed, no percentage where the kit's entry is near zero
+TEST(LibertyReport, DisableSectionByHand) {
+    const auto kit = report::kit_disable_tables(kit_disable, "kit_ebuf");
+    const std::string section = report::disable_section("kit_ebuf", ours(), kit, "`kit_disable.lib`");
+    EXPECT_TRUE(test::mentions(section, "### Disable arcs of kit_ebuf\n\n"));
+    EXPECT_TRUE(test::mentions(section, "read from `kit_disable.lib` with our Liberty reader"));
+    EXPECT_TRUE(test::mentions(section, "until the current into the held Z pin has fallen to a tenth of its value before the edge"));
+    EXPECT_TRUE(test::mentions(section, "The kit's time a move of Z on a load after TE_B's threshold"));
+    EXPECT_TRUE(test::mentions(section, "| 0 to Z (cell_rise), TE_B slew (ns) | ours (ps) | kit at 3.0 fF (ps) | kit at 100.0 fF (ps) |"));
+    EXPECT_TRUE(test::mentions(section, "| 0.01 | 30.0 | 40.0 | 41.0 | -10.0 | -25.00% |\n"));
+    EXPECT_TRUE(test::mentions(section, "| 0.1 | 21.0 | 60.0 | 61.0 | -39.0 | -65.00% |\n"));
+    EXPECT_TRUE(test::mentions(section, "| 1 | -69.0 | 100.0 | 101.0 | -169.0 | -169.00% |\n"));
+    EXPECT_TRUE(test::mentions(section, "| 1 to Z (cell_fall), TE_B slew (ns) |"));
+    EXPECT_TRUE(test::mentions(section, "| 0.1 | 44.0 | 3.0 | 3.0 | +41.0 | - |\n"));
+    // the percentage of the kit's magnitude keeps the sign of the difference
+    EXPECT_TRUE(test::mentions(section, "| 1 | 134.0 | -20.0 | -20.0 | +154.0 | +770.00% |\n"));
+    EXPECT_TRUE(test::mentions(section, "At the top of the kit's index, 1 ns, our 0 to Z reads -69.0 ps against the kit's "
+                                        "100.0 to 101.0 ps.\n\n"));
+    EXPECT_TRUE(test::mentions(section, "At the top of the kit's index, 1 ns, our 1 to Z reads 134.0 ps against the kit's "
+                                        "-20.0 to -20.0 ps.\n\n"));
 }

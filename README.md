@@ -78,7 +78,7 @@ The kit's sky130_fd_sc_hd__ebufn_2 and its lanes fw_ebufn_2_{comb,serp}{0960,192
 
 Every three-state table is indexed by the net total that OpenSTA computes, C_Z plus the load outside the cell, and each point is simulated with the index less C_Z outside the cell. We chose this because OpenSTA adds every pin's capacitance on a net to the load it looks up, the driver's own output included. A sky130A ebufn_2 driving one inv_2 is looked up at 7.0 fF with the kit's Liberty, the inverter's 4.3 fF plus 2.754 fF of the ebufn_2's own Z. A table that put the whole index outside the cell would count C_Z twice, and for a bus lane, whose Z carries the line (247.2 fF at 2.88 mm), that is wrong by about 2 ns. C_Z is the charge into Z over the swing with the driver off, taken over a 2.5 ns ramp and integrated until the line has settled, in every state that leaves Z floating, and the larger state is kept for each edge. Where the two edges agree within 2% their mean is written, otherwise each edge keeps its own value and each edge's tables are offset by it. In the bus library that `farwire char --name bus` wrote at tt_025C_1v80 at commit 233f8c5, the kit's ebufn_2 reads 3.175 fF rising and 3.022 fF falling on its plain netlist (5% apart), and fw_ebufn_2_serp2880 reads 247.24 fF on both edges. The index runs from C_Z plus the smallest outside load (1 fF) to C_Z plus the largest (150 fF of pins for a bus lane, 400 fF, the longest line and those pins, for the kit ebufn_2), so no point asks for a negative load outside.
 
-An enable arc is measured as signoff's arcs check measures it: Z starts at the other rail. The operating point leaves Z floating, then a conductance pulls it to that rail (a time constant of 100 ps on the load, 1 mS at the least) for 1.5 ns and ten Elmore time constants of a lane's line, and lets it go 70 ps before the TE_B ramp starts. The internal node between the stacked output devices then starts where signoff's does, and a lane's whole line sits at the rail. Delay and slew then use the header's thresholds, as for a data arc. signoff does not simulate disable arcs, so their measurement is ours. Z is held at mid-swing by a voltage source, where the output stage drives its full current, and the delay runs from TE_B's threshold to the moment that current has fallen to a tenth of its value before the edge. It does not depend on the load, so one transient per slew and side state fills a row, and slow edges give negative delays because the output stage turns off before TE_B reaches its threshold. On a lane the current is read at the far end, so the delay holds the line draining into the held node after the driver has turned off (0 to Z at 10 ps: 676.5 ps on fw_ebufn_2_serp2880 against 29.5 ps on ebufn_2 alone, in the same library). The output floats, so a disable arc has no transition of its own. The kit writes zeros there, but OpenSTA takes the least slew of every arc into a pin for its min paths, and a zero would make every min path behind Z too fast, so a disable arc is written with the transition tables of its enable arc.
+An enable arc is measured as signoff's arcs check measures it: Z starts at the other rail. The operating point leaves Z floating, then a conductance pulls it to that rail (a time constant of 100 ps on the load, 1 mS at the least) for 1.5 ns and ten Elmore time constants of a lane's line, and lets it go 70 ps before the TE_B ramp starts. The internal node between the stacked output devices then starts where signoff's does, and a lane's whole line sits at the rail. Delay and slew then use the header's thresholds, as for a data arc. signoff does not simulate disable arcs, so their measurement is ours. Z is held at mid-swing by a voltage source, where the output stage drives its full current. The disable delay runs from TE_B's crossing of the header's input threshold until the current into the held Z pin (the driver's output on sky130_fd_sc_hd__ebufn_2, the far end of the line on a lane) has fallen to a tenth of its value before the edge. It does not depend on the load, so one transient per slew and side state fills a row, and slow edges give negative delays because the output stage turns off before TE_B reaches its threshold. On a lane the current is read at the far end, so the delay holds the line draining into the held node after the driver has turned off (0 to Z at 10 ps: 676.5 ps on fw_ebufn_2_serp2880 against 29.5 ps on ebufn_2 alone, in the same library). The output floats, so a disable arc has no transition of its own. The kit writes zeros there, but OpenSTA takes the least slew of every arc into a pin for its min paths, and a zero would make every min path behind Z too fast, so a disable arc is written with the transition tables of its enable arc.
 
 Every output carries `max_capacitance`, the top of its load index (C_Z plus 150 fF on a bus lane), so that OpenSTA reports a net past the index instead of extrapolating without a word. Two bus lanes on one net (about 500 fF) are past it.
 
@@ -89,8 +89,11 @@ The kit cells of these libraries keep the kit's names, because signoff compares 
 | bench | what it checks | spec rows |
 |---|---|---|
 | `farwire cap-check` | Z with the driver off, A and TE_B of every three-state cell in a second deck, against the written values, and a lane's C_Z against C'L plus its driver's C_Z | `cz_second_deck`, `inputs_second_deck` (5%), `lane_cz_by_hand` (1%) |
+| `farwire disable-check` | both edges of a disable arc in a second deck against the written entries: ebufn_2 at the index's first slew, fw_ebufn_2_serp2880 at its top slew | `disable_second_deck` (2% or 1 ps) |
 | `farwire logic-check` | the transistors in every input state against the written function, three_state and Verilog model, in place of signoff's logic check | `bus_logic_liberty`, `bus_logic_verilog`, `bus_logic_states` |
 | `scripts/bench-map --design tribus4` | Yosys maps a tri-state bus with each enable on TE_B | `bus_unmapped_cells`, `bus_mapped_cells`, `bus_enables_on_te_b` |
+
+`farwire disable-check --kit KIT --corner NAME --library DIR --deck F --points CELL:first|top,... [--header F] --out DIR` holds the disable arcs to a deck written apart from the characteriser's, `tests/cases/disable/disable.sp`. It shares no deck text, ramp or measurement code with `decks/disable.sp`. It builds each TE_B ramp itself from the written header's slew thresholds and `slew_derate_from_library` (the index value times the derate between the thresholds). ngspice only writes the waveforms of TE_B and of the current into the held Z pin with `wrdata`, and the verb reads them: TE_B's crossing of the input threshold by linear interpolation, then the first time after the ramp starts that the current has fallen to a tenth of its value there. Each `--points` cell is measured on both edges at the first or the top slew of its disable index. The bus configuration takes ebufn_2 at the first slew and fw_ebufn_2_serp2880 at the top one, where the two edges of each lie far more than the bound apart, so a swapped edge or a doubled delay fails. Each point is held to every load column of its written row within the larger of 2% and 1 ps. The verb prints `disable_error_of_bound`, the worst |measured - written| over its bound, and each point's measured and written delay in ps (`CELL_0_to_z_measured_ps`, `CELL_0_to_z_written_ps` and the same for `1_to_z`). A missing cell, disable group, table, deck or netlist, a garbled Liberty, a failed ngspice run and a waveform with no current before the edge or no fall to a tenth each stop the verb with an error, so the bench fails. `DIR/disable_check.toml` holds every point with its crossing, current and tenth, and the decks run under `DIR/runs`. The Liberty report sets our disable tables of ebufn_2 beside the kit's shipped ones, which it reads from the kit's Liberty with our Liberty reader for that comparison only, signed and per edge, with the two definitions: ours by the current into the held Z pin, the kit's by a move of Z on a load.
 
 The second deck of `cap-check` biases the pin with a DC source stepped from 0 to VDD in 5 mV steps, reads C(v) from one AC point at 1 MHz on each step and integrates it over the swing. It shares nothing with the transient ramp of the characteriser, so an error in either shows against the other. signoff's logic check cannot run on the bus cells. It loads Z with 2 fF beside the fixture, which is less than C_Z, so the net load outside the cell is negative (-1.1 fF on ebufn_2, -245 fF at the lane's far end), ngspice diverges and stops with "Timestep too small", and the check takes most of the configuration's CI time to fail (see Running it). That item stands on `signoff/pending` with a reason starting with "tool:". The planted fault `ebufn_enable_inverted` writes the three-state condition the other way round and fails `bus_logic_liberty`. The bus library has no power groups yet.
 
