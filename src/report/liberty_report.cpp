@@ -551,8 +551,8 @@ void write_liberty_report(const Kit& kit, const Corner& corner, const LibertyRun
         << " grid. The centre of every interval is simulated and an interval is split where the bilinear value "
            "misses it by more than 4% or 1.6 ps, until none does. The slew index runs from "
         << fixed(number_of(summary, "slew_min_s") * 1e9, 3) << " to " << fixed(number_of(summary, "slew_max_s") * 1e9, 2)
-        << " ns, above the slowest far-end slew of the kit's lanes at 1.5 ns in and "
-        << fixed(number_of(summary, "lane_load_max_F") * 1e15, 0) << " fF, which is "
+        << " ns, above the slowest far-end slew of the kit's lanes at 1.5 ns in and each lane's largest load, "
+           "which is "
         << fixed(number_of(summary, "slowest_lane_slew_s") * 1e9, 2) << " ns of "
         << (slowest_is_bus ? "the bus lane " + slowest_lane +
                                  ". The three-state lanes thus set the top of the index for the plain cells too"
@@ -613,10 +613,14 @@ void write_liberty_report(const Kit& kit, const Corner& corner, const LibertyRun
            "output's own capacitance with the driver off (C_Z) plus the load outside the cell, and each point was "
            "simulated with the index less C_Z outside the cell. C_Z is written as the rise and fall capacitance of "
            "the output, and each edge's tables are offset by the value of that edge. The grids are refined as for the "
-           "other cells, on the same slew index. The index of the lanes ends at C_Z plus "
-        << fixed(number_in(bus_summary, "lane_load_max_F", bus_file) * 1e15, 0) << " fF of pins and that of "
-        << bus_kit_cell.name << " at C_Z plus " << fixed(number_in(bus_summary, "driver_load_max_F", bus_file) * 1e15, 0)
-        << " fF.\n\n"
+           "other cells, on the same slew index. A bus net is built for "
+        << fixed(number_in(bus_summary, "bus_lanes", bus_file), 0)
+        << " lanes and the pins, so the index of the lanes ends at C_Z plus "
+        << fixed(number_in(bus_summary, "bus_lane_load_max_F", bus_file) * 1e15, 0)
+        << " fF (the other lanes' C_Z and " << fixed(number_in(bus_summary, "lane_load_max_F", bus_file) * 1e15, 0)
+        << " fF of pins), and that of " << bus_kit_cell.name << " at C_Z plus "
+        << fixed(number_in(bus_summary, "bus_driver_load_max_F", bus_file) * 1e15, 0)
+        << " fF (the lines and the C_Z of every lane, and the pins).\n\n"
         << "| cell | grid | rounds | transients | worst centre, share of its bound | C_Z rise (fF) | C_Z fall (fF) |\n"
         << "|---|---:|---:|---:|---:|---:|---:|\n";
     const auto [bus_rows, bus_left_out] = cell_rows(bus_summary, bus_file, [&](const std::string& name) {
