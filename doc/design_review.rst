@@ -447,3 +447,57 @@ The build changed the plan in five places: signoff's logic item stands on the pe
      - minor
      - The row now says that the simulated points are outside loads of at least 1 fF, and that ``outside_load`` is the conversion for readers of the written tables.
      - ``ZCapacitance.OutsideLoadJustAboveZ``
+
+Repairs to the bus library
+--------------------------
+
+These rows close the fourth review's findings on the landed sky130A bus library (rows 31 to 33 and 35 of the design review document, section "Fourth review: the bus lane on a shared net, disable arcs and the 2-core budget") and the cases left by the earlier repairs. Figures are from ``farwire all runs/ci.toml``, ``signoff run signoff/sky130_bus.toml`` and ``signoff run signoff/sky130.toml`` at tt_025C_1v80 on 2026-12-23, and from ``farwire char --name release`` and ``--name bus`` on the cells that ``runs/release.toml`` lists, with a cold cache.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Two fw_ebufn_2_serp2880 lanes and one inv_2 on one net put 499 fF on it against a ``max_capacitance`` of 397 fF, and OpenSTA extrapolated. A 0.96 mm lane beside a 2.88 mm one is 482 fF against 319 fF.
+     - serious
+     - The kit file gains ``bus_lanes = 2``. Every bus lane's largest outside load is ``bus_lanes - 1`` times the largest C_Z of the kit's longest bus lanes plus the 150 fF of pins, rounded up to two digits: 400 fF, and 647.2 fF with the lane's own C_Z. The longest serpentine bus lane's C_Z is measured in the pin capacitance pass whichever cells are asked for. On the two-lane net OpenSTA now reports no violation, and its A to Z delay lies 1.6% (rising) and 4.69% (falling) above ngspice on the same net.
+     - ``two_lane_bus`` and ``two_lane_bus_max_cap`` of ``signoff/sky130_bus.toml``; ``CharRanges.BusLoadsLargestWhateverTheOrder``, ``KitLimits.BusLanes*``
+   * - The falling edge of the two-lane net sits 0.31% inside its 5% bound. A table entry at the net total holds the second lane as one capacitor on Z, where most of its 247 fF sits behind the line's 2.57 kohm, so the table reads slow by 1.8% rising and 4.9% falling of the ngspice delay at that load.
+     - minor
+     - Not fixed, since a Liberty load is one capacitance. The bench prints both edges, and the README gives the cause. A bus of longer lanes, or a bound tighter than the specification's 5%, would miss.
+     - ``TwoLaneDeck.NgspiceAgainstTheArcDeckAtTheNetTotal``; ``two_lane_bus``
+   * - The driver plus SPEF form of a two-lane bus puts 644 fF on the kit ebufn_2, past its index top of 403 fF.
+     - serious
+     - The kit ebufn_2's largest outside load is ``bus_lanes`` times the longest line plus its own C_Z, plus the pins: 650 fF, and ``max_capacitance`` 653.0 fF. Four kit drivers on one 2.88 mm line with those pins (406 fF) lie inside as well. The README states the bus that the models cover.
+     - ``CharRanges.BusLoadsLargestWhateverTheOrder``; the summary of ``farwire all runs/ci.toml`` (``bus_driver_load_max_F``); pending ``farwire:proof:timed-paths`` for the SPEF form
+   * - The slew index follows the full bus: the slowest lane is now fw_ebufn_2_serp2880 at 7.66 ns at 1.5 ns in, and the index tops out at 8.5 ns where it stopped at 5.1. sky130_fd_sc_hd__inv_2's slow fall delays cross zero along a band that the grid must follow in both axes, and its grid would have passed 24 points, so the first run left it out of the CI library.
+     - serious
+     - An index may grow to 32 points. inv_2 settles at 22 by 25 points after 4 rounds with its worst centre at 77% of the bound. The CI sample went from 5556 to 8784 transients, the bus sample from 1534 to 2260, the release library at tt from 25690 to 32194 and the bus library to 4640.
+     - ``farwire all runs/ci.toml`` (every CI cell written); ``arcs`` of ``signoff/sky130.toml`` (108 of 108) and ``signoff/sky130_bus.toml`` (36 of 36)
+   * - No signoff item simulates a disable arc, and the one hand check read the characteriser's own waveform, so a wrong stimulus or definition could not fail.
+     - serious
+     - ``farwire disable-check`` runs a deck written apart from ``decks/`` (``tests/cases/disable/disable.sp``): its own ramp from the header's slew thresholds and derate, waveforms written by ngspice and the crossings found by the verb. It holds both edges of ebufn_2 at the first slew (29.58 and 34.46 ps against 29.51 and 34.43 ps written) and both edges of the lane at the top slew (131.4 and -322.1 ps against 131.8 and -322.0 ps) to max(2%, 1 ps). The worst point is 0.124 of its bound. A swapped edge reads 4.95 (ebufn_2) and 172 (lane) times the bound, a doubled delay 25 times.
+     - ``disable_second_deck`` of ``signoff/sky130_bus.toml``; ``DisableCheck.*``
+   * - Our 0 to Z delays on ebufn_2 fall with slew where the kit's rise, and nothing set the two side by side.
+     - minor
+     - The Liberty report sets our disable tables of ebufn_2 beside the kit's at each of the kit's slews, signed and per edge, with one sentence on each definition. The kit's values are read from its shipped Liberty for that comparison only.
+     - ``LibertyReport.KitDisableTables*``, ``LibertyReport.Disable*ByHand``; ``doc/reports/liberty_sky130A.md``
+   * - The chain report printed a fitted comb WG,opt of 188.23 um at 1.92 mm, far outside the 2 to 30 um swept.
+     - minor
+     - Where the fitted minimum lies outside the widths, the report says that none lies within them and gives the range.
+     - ``LibertyReport.FittedMinimum*``, just inside and just outside each end
+   * - Two lane lengths that round to the same micrometre gave two cells of one name.
+     - minor
+     - The kit loader refuses them at the second entry's line, naming both values. The rounding is one function that the lane names use too.
+     - ``KitLimits.LaneLengthsNameDifferentLanes``
+   * - The template check let through a deck cut before its first dot statement and a piece cut in the middle of a line with no placeholder.
+     - minor
+     - Every template must end with a newline, and a template with element lines outside a subcircuit must hold a dot statement. A piece must hold a subcircuit or a control command.
+     - ``SpiceRender.ProjectDecksCutBeforeTheirFirstDotStatementFail``, ``SpiceRender.ProjectPieceCutInALineWithoutPlaceholderFails``
+   * - The unit tests left their scratch folders in the temporary directory.
+     - minor
+     - The test program removes the folders that it made when it exits.
+     - ``ScratchFolder.RemovedWhenTheProcessExits``; ``Scratch.NoFolderLeftAfterTheTests``

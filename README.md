@@ -66,9 +66,9 @@ Every deck is rendered from a template in `decks/` and runs in its own folder un
 | own inverter | fw_invw2, 5, 10, 15, 30 (N um of 1 um NMOS and 2 um PMOS fingers) | our netlist from the kit's MOS devices | Y |
 | lane | fw_DRIVER_LOADLLLL, for example fw_mux2_4_serp2880 or fw_invw10_comb0960 | the driver, the comb or 10-segment serpentine line and nothing else | at the far end of the line |
 
-Own inverters and lanes are marked `dont_use`, so synthesis never picks them. Every table is input transition by output load. The slew index runs from the kit's fastest slew (10 ps) to 1.1 times the slowest far-end slew of all the kit's lanes, rounded up to two digits and read at 1.5 ns input and the largest lane load. On sky130A the bus lane fw_ebufn_2_serp2880 is the slowest (4.58 ns at tt_025C_1v80), so every sky130A library's slew index tops out at 5.1 ns, the bus lanes' own and the plain cells' alike. For one driver that slew grows with the line's length, and the serpentine's far end is slower than the comb's of the same length, so the index pass simulates only the longest serpentine lane of each driver, in every arc and side state. A plain cell's load index reaches the largest total load of its lanes (the longest line plus the largest pin load), and a lane's load index is the far-end pin load only. The input is a straight ramp whose time between the kit's slew thresholds equals the index value, and delay and slew use the thresholds of the kit's shipped header, which is the only part of that file we read. Where side inputs matter (mux2_4), each arc holds the slowest side state its function allows, and S to X has an arc of each sense. Pin capacitance is the charge the input source delivers over a 2.5 ns ramp, over the swing, for each edge. It is measured on the inputs of every driver, whichever cells are asked for, because any of them can set the top of the lanes' load index.
+Own inverters and lanes are marked `dont_use`, so synthesis never picks them. Every table is input transition by output load. The slew index runs from the kit's fastest slew (10 ps) to 1.1 times the slowest far-end slew of all the kit's lanes, rounded up to two digits and read at 1.5 ns input and each lane's largest load. On sky130A the bus lane fw_ebufn_2_serp2880 at the far end of a two-lane bus is the slowest (7.66 ns at tt_025C_1v80), so every sky130A library's slew index tops out at 8.5 ns, the bus lanes' own and the plain cells' alike. For one driver that slew grows with the line's length, and the serpentine's far end is slower than the comb's of the same length, so the index pass simulates only the longest serpentine lane of each driver, in every arc and side state. A plain cell's load index reaches the largest total load of its lanes (the longest line plus the largest pin load), and a lane's load index is the far-end pin load only. The input is a straight ramp whose time between the kit's slew thresholds equals the index value, and delay and slew use the thresholds of the kit's shipped header, which is the only part of that file we read. Where side inputs matter (mux2_4), each arc holds the slowest side state its function allows, and S to X has an arc of each sense. Pin capacitance is the charge the input source delivers over a 2.5 ns ramp, over the swing, for each edge. It is measured on the inputs of every driver, whichever cells are asked for, because any of them can set the top of the lanes' load index.
 
-Tables start on an 8 by 8 grid. The characteriser simulates the centre of every interval and splits an interval whose bilinear value misses by more than 4% or 1.6 ps. The second differences of the neighbouring grid points say which index the miss comes from, and only that one is split where one explains it. A cell whose centres still miss after 6 rounds, or whose next grid would pass 24 points, is left out of the library. A failed run stops with an error that names its deck, and nothing is ever filled in. With `--no-refine` the first grid is the table and no centre is simulated, so the worst centre is reported as not measured.
+Tables start on an 8 by 8 grid. The characteriser simulates the centre of every interval and splits an interval whose bilinear value misses by more than 4% or 1.6 ps. The second differences of the neighbouring grid points say which index the miss comes from, and only that one is split where one explains it. A cell whose centres still miss after 6 rounds, or whose next grid would pass 32 points, is left out of the library. A failed run stops with an error that names its deck, and nothing is ever filled in. With `--no-refine` the first grid is the table and no centre is simulated, so the worst centre is reported as not measured.
 
 sky130_fd_sc_hd__buf_16 and its six lanes are left out of every library for now. Its plain netlist reads 29.2% below the kit's tables, against 25% for plain netlists, because the kit layout runs its output and internal node in li1 to a pin at the cell's edge. A driver's `left_out` key in the kit file holds such a reason with its measured figure, and the characteriser then simulates neither the driver nor its lanes for the library. They come back when the kit drivers are characterised on their extracted layout.
 
@@ -76,11 +76,20 @@ sky130_fd_sc_hd__buf_16 and its six lanes are left out of every library for now.
 
 The kit's sky130_fd_sc_hd__ebufn_2 and its lanes fw_ebufn_2_{comb,serp}{0960,1920,2880} go into a Liberty file of their own, `farwire_sky130A_bus_CORNER.lib` (the `bus` library of `runs/release.toml`; the CI sample of two of them is `ci_bus` in `runs/ci.toml`). Each has output Z with `three_state : "(TE_B)"`, a data arc from A (positive_unate, measured with TE_B low), an enable arc from TE_B (`three_state_enable`, negative_unate, cell_rise for Z to 1 and cell_fall for Z to 0) and a disable arc (`three_state_disable`, cell_rise for 0 to Z and cell_fall for 1 to Z). The Verilog model is `assign Z = (TE_B) ? 1'bz : (A);` with a six-delay specify path for TE_B.
 
-Every three-state table is indexed by the net total that OpenSTA computes, C_Z plus the load outside the cell, and each point is simulated with the index less C_Z outside the cell. We chose this because OpenSTA adds every pin's capacitance on a net to the load it looks up, the driver's own output included. A sky130A ebufn_2 driving one inv_2 is looked up at 7.0 fF with the kit's Liberty, the inverter's 4.3 fF plus 2.754 fF of the ebufn_2's own Z. A table that put the whole index outside the cell would count C_Z twice, and for a bus lane, whose Z carries the line (247.2 fF at 2.88 mm), that is wrong by about 2 ns. C_Z is the charge into Z over the swing with the driver off, taken over a 2.5 ns ramp and integrated until the line has settled, in every state that leaves Z floating, and the larger state is kept for each edge. Where the two edges agree within 2% their mean is written, otherwise each edge keeps its own value and each edge's tables are offset by it. In the bus library that `farwire char --name bus` wrote at tt_025C_1v80 at commit 233f8c5, the kit's ebufn_2 reads 3.175 fF rising and 3.022 fF falling on its plain netlist (5% apart), and fw_ebufn_2_serp2880 reads 247.24 fF on both edges. The index runs from C_Z plus the smallest outside load (1 fF) to C_Z plus the largest (150 fF of pins for a bus lane, 400 fF, the longest line and those pins, for the kit ebufn_2), so no point asks for a negative load outside.
+Every three-state table is indexed by the net total that OpenSTA computes, C_Z plus the load outside the cell, and each point is simulated with the index less C_Z outside the cell. We chose this because OpenSTA adds every pin's capacitance on a net to the load it looks up, the driver's own output included. A sky130A ebufn_2 driving one inv_2 is looked up at 7.0 fF with the kit's Liberty, the inverter's 4.3 fF plus 2.754 fF of the ebufn_2's own Z. A table that put the whole index outside the cell would count C_Z twice, and for a bus lane, whose Z carries the line (247.2 fF at 2.88 mm), that is wrong by about 2 ns. C_Z is the charge into Z over the swing with the driver off, taken over a 2.5 ns ramp and integrated until the line has settled, in every state that leaves Z floating, and the larger state is kept for each edge. Where the two edges agree within 2% their mean is written, otherwise each edge keeps its own value and each edge's tables are offset by it. In the bus library that `farwire char --name bus` wrote at tt_025C_1v80 at commit 233f8c5, the kit's ebufn_2 reads 3.175 fF rising and 3.022 fF falling on its plain netlist (5% apart), and fw_ebufn_2_serp2880 reads 247.24 fF on both edges. The index runs from C_Z plus the smallest outside load (1 fF), so no point asks for a negative load outside, to C_Z plus the largest, which is set by the bus described below.
 
 An enable arc is measured as signoff's arcs check measures it: Z starts at the other rail. The operating point leaves Z floating, then a conductance pulls it to that rail (a time constant of 100 ps on the load, 1 mS at the least) for 1.5 ns and ten Elmore time constants of a lane's line, and lets it go 70 ps before the TE_B ramp starts. The internal node between the stacked output devices then starts where signoff's does, and a lane's whole line sits at the rail. Delay and slew then use the header's thresholds, as for a data arc. signoff does not simulate disable arcs, so their measurement is ours. Z is held at mid-swing by a voltage source, where the output stage drives its full current. The disable delay runs from TE_B's crossing of the header's input threshold until the current into the held Z pin (the driver's output on sky130_fd_sc_hd__ebufn_2, the far end of the line on a lane) has fallen to a tenth of its value before the edge. It does not depend on the load, so one transient per slew and side state fills a row, and slow edges give negative delays because the output stage turns off before TE_B reaches its threshold. On a lane the current is read at the far end, so the delay holds the line draining into the held node after the driver has turned off (0 to Z at 10 ps: 676.5 ps on fw_ebufn_2_serp2880 against 29.5 ps on ebufn_2 alone, in the same library). The output floats, so a disable arc has no transition of its own. The kit writes zeros there, but OpenSTA takes the least slew of every arc into a pin for its min paths, and a zero would make every min path behind Z too fast, so a disable arc is written with the transition tables of its enable arc.
 
-Every output carries `max_capacitance`, the top of its load index (C_Z plus 150 fF on a bus lane), so that OpenSTA reports a net past the index instead of extrapolating without a word. Two bus lanes on one net (about 500 fF) are past it.
+A bus lane is made to share its net, so its tables must reach the other lanes on that net. The kit file's `bus_lanes` (2 on sky130A) says how many lanes one net holds. A bus lane's largest outside load is then `bus_lanes - 1` times the C_Z of the kit's longest bus lane, plus the 150 fF of pins that every lane's index allows, rounded up to two digits. The kit ebufn_2's largest outside load is `bus_lanes` times the longest line plus its own C_Z, plus the same pins, since its net in the driver plus SPEF form carries every lane's line. The C_Z of the longest serpentine bus lane is measured in the pin capacitance pass whichever cells are asked for. In the CI bus sample at tt_025C_1v80 this gives:
+
+| cell | C_Z (fF) | largest outside load (fF) | `max_capacitance` (fF) |
+|---|---:|---:|---:|
+| sky130_fd_sc_hd__ebufn_2 | 3.175 rising, 3.022 falling | 650 | 653.0 |
+| fw_ebufn_2_serp2880 | 247.24 | 400 | 647.2 |
+
+The models therefore cover a bus of two lanes of any of the kit's lengths with 150 fF of pins on the net (two 2.88 mm lanes and one inv_2 put 499 fF on it, a 0.96 mm lane beside a 2.88 mm one 482 fF), or one line of the longest length with up to four kit drivers and those pins, in the driver plus SPEF form. A larger bus is past `max_capacitance`, which every output carries so that OpenSTA reports such a net instead of extrapolating without a word.
+
+The slew index follows, because a lane at the far end of a full bus is slower. It rose from 5.1 to 8.5 ns at tt_025C_1v80, and the grids of the kit cells needed more points to hold the centre check at the slowest edges. sky130_fd_sc_hd__inv_2 grew from 19 by 21 to 22 by 25 points, past the 24 at which a cell was left out before, so an index may now grow to 32 points. The CI sample of `farwire all runs/ci.toml` went from 5556 to 8784 transients and the bus sample from 1534 to 2260, against the runs of commit 2280505 (8 cores, cold cache). With `farwire char` on the cells that `runs/release.toml` lists, the release library at tt_025C_1v80 went from 25690 to 32194 transients (2349 decks, 597 s on 6 jobs with a cold cache) and the bus library holds 4640.
 
 The kit cells of these libraries keep the kit's names, because signoff compares them with the kit's tables by name. Read a farwire library in place of the kit's library for those cells, never beside it. Given both, OpenSTA names one library in its reports and times with the other, without a warning.
 
