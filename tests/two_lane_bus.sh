@@ -56,7 +56,7 @@ expect_failure() {
 
 case $name in
 figures)
-    # OpenSTA by hand on the case tables (test_two_lane_bus.cpp), ngspice on the real netlists
+    # OpenSTA on the case tables, whose figures test_two_lane_bus.cpp works out, and ngspice on the fixture netlists
     bench || fail "exited non-zero: $(cat "$out/stderr")"
     cat "$out/stdout"
     ;;

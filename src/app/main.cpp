@@ -151,8 +151,8 @@ int run_two_lane_bus(const Common& common, const Kit& kit, const std::string& co
     const auto error = characterise::worse_edge(sta.rise, spice.rise, sta.fall, spice.fall);
 
     const auto& lane_cell = net.lane;
-    const double hand_rise = 2 * lane_cell.rise_capacitance + net.receiver_rise_capacitance;
-    const double hand_fall = 2 * lane_cell.fall_capacitance + net.receiver_fall_capacitance;
+    const double pins_rise = 2 * lane_cell.rise_capacitance + net.receiver_rise_capacitance;
+    const double pins_fall = 2 * lane_cell.fall_capacitance + net.receiver_fall_capacitance;
     std::fprintf(stderr,
                  "%s %s: %s and %s on net %s with %s %s, %s of %s ramped at %.4g ns slew, %s of %s at %d; "
                  "2 decks (%d cached)\n",
@@ -162,7 +162,7 @@ int run_two_lane_bus(const Common& common, const Kit& kit, const std::string& co
                  lane_cell.off_level ? 1 : 0, cached);
     std::fprintf(stderr, "  net by the written pins: %.4f fF rising, %.4f fF falling (2 x C_Z %.4f/%.4f fF + %.4f/%.4f fF); "
                  "OpenSTA %.4f fF, %d max_capacitance violation(s)\n",
-                 hand_rise * 1e15, hand_fall * 1e15, lane_cell.rise_capacitance * 1e15, lane_cell.fall_capacitance * 1e15,
+                 pins_rise * 1e15, pins_fall * 1e15, lane_cell.rise_capacitance * 1e15, lane_cell.fall_capacitance * 1e15,
                  net.receiver_rise_capacitance * 1e15, net.receiver_fall_capacitance * 1e15, sta.net_load * 1e15,
                  sta.max_cap_violations);
     std::fprintf(stderr, "  rise: OpenSTA %.4f ns, ngspice %.4f ns (%.3g%%), net slew %.4f ns in ngspice\n", sta.rise * 1e9,
@@ -189,8 +189,8 @@ int run_two_lane_bus(const Common& common, const Kit& kit, const std::string& co
             << "\nsta_fall_s = " << number_text(sta.fall) << "\nspice_rise_s = " << number_text(spice.rise)
             << "\nspice_fall_s = " << number_text(spice.fall) << "\nspice_rise_slew_s = " << number_text(spice.rise_slew)
             << "\nspice_fall_slew_s = " << number_text(spice.fall_slew) << "\nsta_net_load_F = "
-            << number_text(sta.net_load) << "\nhand_net_rise_F = " << number_text(hand_rise) << "\nhand_net_fall_F = "
-            << number_text(hand_fall) << "\nmax_cap_violations = " << sta.max_cap_violations << "\n";
+            << number_text(sta.net_load) << "\nhand_net_rise_F = " << number_text(pins_rise) << "\nhand_net_fall_F = "
+            << number_text(pins_fall) << "\nmax_cap_violations = " << sta.max_cap_violations << "\n";
     fs::create_directories(out);
     write_text(out / "two_lane_bus.toml", summary.str());
     return 0;

@@ -356,7 +356,7 @@ report::DisableTables ours() {
 }  // namespace
 
 // The disable group of the kit's small file in s and F, the enable group above it left alone
-TEST(LibertyReport, KitDisableTablesByHand) {
+TEST(LibertyReport, KitDisableTablesOfTheSmallFile) {
     const auto tables = report::kit_disable_tables(kit_disable, "kit_ebuf");
     EXPECT_EQ(tables.related_pin, "TE_B");
     ASSERT_EQ(tables.zero_to_z.index_1.size(), 3u);
@@ -402,7 +402,7 @@ TEST(LibertyReport, KitDisableTablesFail) {
 }
 
 // Our 0 to Z at the kit's 0.1 ns: 30 - 100 x 0.09 = 21 ps; the kit's 60 and 61 ps
-TEST(LibertyReport, DisableRowsByHand) {
+TEST(LibertyReport, DisableRowsWorkedOut) {
     const auto kit = report::kit_disable_tables(kit_disable, "kit_ebuf");
     const auto rows = report::disable_rows(ours().zero_to_z, kit.zero_to_z);
     ASSERT_EQ(rows.size(), 3u);
@@ -420,7 +420,7 @@ TEST(LibertyReport, DisableRowsByHand) {
 }
 
 // Both definitions, each edge's rows signed, no percentage where the kit's entry is near zero
-TEST(LibertyReport, DisableSectionByHand) {
+TEST(LibertyReport, DisableSectionWorkedOut) {
     const auto kit = report::kit_disable_tables(kit_disable, "kit_ebuf");
     const std::string section = report::disable_section("kit_ebuf", ours(), kit, "`kit_disable.lib`");
     EXPECT_TRUE(test::mentions(section, "### Disable arcs of kit_ebuf\n\n"));

@@ -436,7 +436,7 @@ TEST(TwoLaneDeck, NgspiceAgainstTheArcDeckAtTheNetTotal) {
 //   rise 1100 + 0.6224625 x 4000 = 3589.85 ps, fall 550 + 0.6224625 x 2000 = 1794.925 ps.
 // bus.lib stops the lane's max_capacitance at 403 fF, so both lane outputs are past it;
 // bus_wide.lib sets 644 fF. The inverter's library is in ns and pF, the bus library in ps and fF.
-TEST(StaTwoLaneBus, HandValuesOnOwnLibraries) {
+TEST(StaTwoLaneBus, FiguresWorkedOutOnOwnLibraries) {
     for (const auto& [library, violations] : {std::pair{"bus.lib", 2}, {"bus_wide.lib", 0}}) {
         const Outcome outcome = sta_two_lane(cases / library, cases / "plain.lib");
         ASSERT_EQ(outcome.status, 0) << outcome.output;

@@ -8,6 +8,6 @@
 | `short_run.sp` | the deck with a run that ends at 0.1 ns, before the ramp starts at 0.3 ns | `DisableCheck.Verb.Fails.no_measurement` |
 | `netlists/fw_ebuf_test.sp` | a behavioural three-state buffer whose current into Z falls linearly with TE_B, to a tenth at 90% of the swing pulling down and at 45% pulling up | `DisableCheck.SecondDeckOnABehaviouralBuffer` |
 
-On `fw_ebuf_test` a 400 ps index value with thresholds at 10% and 90% and a derate of 0.6 is a 300 ps ramp. TE_B passes a 40% input threshold 120 ps in, so by hand the 0 to Z delay is 270 - 120 = 150 ps and the 1 to Z delay 135 - 120 = 15 ps.
+On `fw_ebuf_test` a 400 ps index value with thresholds at 10% and 90% and a derate of 0.6 is a 300 ps ramp. TE_B passes a 40% input threshold 120 ps in, so the 0 to Z delay works out to 270 - 120 = 150 ps and the 1 to Z delay to 135 - 120 = 15 ps.
 
 `tests/disable_check.sh` runs the verb on the bus library that `make run` wrote (`build/sky130A/ci_bus`), as written and on copies of its Liberty with one change each (both disable tables of a cell swapped or doubled, a value garbled, cell_fall of the lane dropped), and on library folders without the Liberty or the lane's netlist. It stops with a message naming `make run` when that library is not there.
