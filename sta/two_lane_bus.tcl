@@ -1,12 +1,4 @@
-# sta -no_init -no_splash -exit sta/two_lane_bus.tcl, with FARWIRE_BUS_* set (scripts/bench-two-lane-bus)
-#
-# Times lane0 of a two-lane net: lane0 and lane1 are one bus lane, Z of both on net bus, with
-# lane1's driver off (TE_B high, A held low by case analysis) and the receiver's input on the
-# net. The bus cells come from one library and the receiver from another. Prints, in SI units:
-#   sta_rise_s, sta_fall_s       lane0's A to Z delay by Z's edge, at the input slew on port a
-#   sta_net_load_F               the capacitance OpenSTA puts on net bus (pins and wire)
-#   sta_max_cap_violations       max_capacitance violations on the design
-# and nothing else, so that any warning shows to the reader of these lines.
+# Times lane0 of the two-lane bus net for scripts/bench-two-lane-bus
 
 proc setting {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -89,6 +81,7 @@ if {[llength [get_pins -of_objects $net]] != 3} {
 }
 set load [$net capacitance [sta::cmd_scene] max]
 
+# Figures in SI units. Nothing else is printed, so farwire fails on any OpenSTA warning.
 puts [format "sta_rise_s = %.8g" $delay(rise)]
 puts [format "sta_fall_s = %.8g" $delay(fall)]
 puts [format "sta_net_load_F = %.8g" $load]

@@ -1,9 +1,5 @@
 #!/bin/sh
-# farwire disable-check, the second deck of the disable arcs, on the bus library that `make run`
-# wrote (build/sky130A/ci_bus) or on a copy of it with one change to its Liberty. As written it
-# must hold every point within its bound; a swapped edge or a doubled delay of either cell must
-# put the worst point past it; a garbled or missing Liberty, a missing entry, deck or netlist
-# and a run that measures nothing must stop the check.
+# farwire disable-check on the bus library of `make run`, or a copy with one Liberty change
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 farwire=${FARWIRE:-$root/build/cmake/farwire}

@@ -1,7 +1,5 @@
 #!/bin/sh
-# scripts/bench-two-lane-bus on library folders made from tests/cases/two_lane_bus and the
-# netlists of tests/fixtures/logic: the figures of the case libraries, and a non-zero exit with
-# its reason, and no figure, for each input it cannot use.
+# scripts/bench-two-lane-bus on library folders of tests/cases/two_lane_bus, one case per run
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 cases=$root/tests/cases/two_lane_bus

@@ -11,10 +11,8 @@
 
 namespace farwire::characterise {
 
-// The second deck of the disable arcs. It shares no deck text, ramp or measurement code with
-// the characteriser (decks/disable.sp, three_state.cpp): its deck is tests/cases/disable/,
-// the ramp comes from the written header's slew thresholds and slew_derate_from_library, and
-// ngspice only writes the waveforms, which are read here.
+// Second deck of the disable arcs. It shares no deck text, ramp or measurement code with
+// decks/disable.sp and three_state.cpp, so an error in either shows against the other.
 
 // A measured point is held to its written entry within the larger of 2% and 1 ps.
 constexpr double disable_bound_share = 0.02;

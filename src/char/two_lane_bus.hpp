@@ -1,9 +1,6 @@
 #pragma once
 
-// The two-lane bus bench: one bus lane driving a net that a second lane of the same cell,
-// with its driver off, and one receiver share. OpenSTA times the driving lane from the
-// written libraries (sta/two_lane_bus.tcl); this side simulates the same net in ngspice from
-// the written netlists and sets the two against each other (scripts/bench-two-lane-bus).
+// Two-lane bus bench
 
 #include <filesystem>
 #include <string>

@@ -1,8 +1,4 @@
 * farwire disable-check, the second deck of a disable arc: @TITLE@
-* Written apart from decks/: the input is one straight ramp, the output pin is held at
-* mid-swing by vheld, and ngspice only writes the waveforms. farwire disable-check reads them:
-* the input's threshold crossing, and the first time after the ramp starts that the current
-* through vheld has fallen to a tenth of its value before the edge.
 .include "@HEADER@"
 .include "@NETLIST@"
 

@@ -1,9 +1,5 @@
-* A case of farwire disable-check: its deck with a run that ends at 0.1 ns, before the edge
-* starts, so that nothing can be measured (it would run to @STOP@ s). @TITLE@
-* Written apart from decks/: the input is one straight ramp, the output pin is held at
-* mid-swing by vheld, and ngspice only writes the waveforms. farwire disable-check reads them:
-* the input's threshold crossing, and the first time after the ramp starts that the current
-* through vheld has fallen to a tenth of its value before the edge.
+* farwire disable-check deck cut short: @TITLE@
+* The run ends at 0.1 ns, before the edge starts, so nothing can be measured (the full deck stops at @STOP@ s).
 .include "@HEADER@"
 .include "@NETLIST@"
 
