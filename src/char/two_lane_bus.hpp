@@ -13,7 +13,7 @@
 
 namespace farwire::characterise {
 
-// The bound of the spec row two_lane_bus, for the verb's own line on stderr
+// The specification's 5% bound (signoff row two_lane_bus), shown only on stderr
 constexpr double two_lane_bound_pct = 5;
 
 // Instance and net names of the deck, as scripts/bench-two-lane-bus names them for OpenSTA

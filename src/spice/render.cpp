@@ -38,9 +38,9 @@ std::string directive_of(const std::string& line) {
     return word;
 }
 
-// The commands and control structures of ngspice's control language (its manual, chapter
-// "Interactive Interpreter"), which a piece of control lines holds outside any .control of its
-// own. cd is left out, as it reads as the name of a capacitor.
+// Commands and control structures of ngspice's control language (Ngspice User's Manual, chapter
+// Interactive Interpreter), which a piece of control lines holds outside any .control. cd is
+// left out because it reads as the name of a capacitor.
 bool is_control_command(const std::string& line) {
     static const std::vector<std::string> commands = {
         "ac", "alias", "alter", "altermod", "alterparam", "asciiplot", "aspice", "break", "bug", "cdump",

@@ -361,8 +361,8 @@ TEST(TwoLaneDeck, KnownAnswerOfSwitchedLanes) {
 // receiver is 0.9% of the net, so one left off shows too.
 //   Then the bench's net itself: lane1 puts 244 fF of its 247 fF behind its 2.57 kohm line, so
 // the net moves faster than the lumped load (1.8% rising, 4.9% falling, taken against the bench's
-// delay as the spec row takes it) and stays within 8% of it. The lumped route is the slower on
-// both edges.
+// delay as signoff's two_lane_bus row takes its error) and stays within 8% of it. The lumped
+// route is the slower on both edges.
 // Rising and falling differ by a factor of 2.4 here, so a swapped edge, a factor of 2, or a lane
 // left off the net (about half the load) falls far outside either bound.
 TEST(TwoLaneDeck, NgspiceAgainstTheArcDeckAtTheNetTotal) {
