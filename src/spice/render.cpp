@@ -60,17 +60,10 @@ bool is_control_command(const std::string& line) {
     return std::find(commands.begin(), commands.end(), word) != commands.end();
 }
 
-// First problem of a template that was cut short, or empty.
-//
-// Every template ends with a newline: pieces are pasted end to end, and a template cut in the
-// middle of a line has none.
-//
-// Outside its subcircuits and .control blocks a line of a template is a dot statement, a command
-// of ngspice's control language, a line that begins with a placeholder (which may be anything),
-// or else an element line. A dot statement or an element line there makes the template a whole
-// deck, which needs its '*' title, the .endc of any .control and a final .end. Any other template
-// is a piece pasted into a deck, and must hold a subcircuit or a control command; one that holds
-// neither is a deck cut before its first dot statement and element line, or has nothing to paste.
+// First problem of a template that was cut short, or empty. A dot statement or an element line
+// outside every subcircuit and .control makes the template a whole deck, which needs its title,
+// .endc and .end. Any other template is a piece, and must hold a subcircuit or a control command,
+// because one that holds neither is a deck cut before its first dot statement.
 std::string template_problem(const std::string& text, const std::string& source) {
     std::vector<std::string> lines;
     std::istringstream in(text);

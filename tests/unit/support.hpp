@@ -33,7 +33,7 @@ inline bool mentions(const std::string& message, const std::string& part) {
 
 namespace detail {
 
-// The folders farwire-SUITE-PID that scratch_folder made, each with the process that made it.
+// scratch roots by process id
 struct ScratchRoots {
     std::mutex mutex;
     std::vector<std::pair<::pid_t, std::filesystem::path>> roots;
@@ -41,9 +41,8 @@ struct ScratchRoots {
 
 inline ScratchRoots& scratch_roots();
 
-// Run once at exit: removes the folders this process made. A child forked from the tests
-// inherits the list and the handler, and so removes only the folders of its own process id;
-// children that leave by _exit run no handler at all.
+// A child forked from the tests inherits the list and this handler, so the handler removes only
+// the folders of the process it runs in.
 inline void remove_scratch_roots() {
     ScratchRoots& state = scratch_roots();
     std::lock_guard<std::mutex> lock(state.mutex);
@@ -54,8 +53,7 @@ inline void remove_scratch_roots() {
     }
 }
 
-// Made on first use and never freed, so that it outlives every static the exit handler might
-// otherwise run after; the handler is registered with it, once per process image.
+// Never freed, so that it outlives any static that the exit handler might run after
 inline ScratchRoots& scratch_roots() {
     static ScratchRoots* const state = [] {
         auto* made = new ScratchRoots;
@@ -67,15 +65,13 @@ inline ScratchRoots& scratch_roots() {
 
 }  // namespace detail
 
-// The folder that holds a suite's scratch folders in this process: farwire-SUITE-PID under the
-// temporary folder.
+// farwire-SUITE-PID under the temporary folder
 inline std::filesystem::path scratch_root(const std::string& suite) {
     return std::filesystem::temp_directory_path() / ("farwire-" + suite + "-" + std::to_string(::getpid()));
 }
 
-// An empty folder of its own under the temporary folder, one per suite, process and name. The
-// process removes farwire-SUITE-PID and all in it when it exits (by exit or a return from main,
-// not by _exit or a signal).
+// An empty folder for one suite, process and name. farwire-SUITE-PID is removed when the
+// process exits normally, but not after _exit or a signal.
 inline std::filesystem::path scratch_folder(const std::string& suite, const std::string& name) {
     const std::filesystem::path root = scratch_root(suite);
     {

@@ -13,7 +13,7 @@ namespace fs = std::filesystem;
 
 namespace {
 
-// The death test style for one test
+// death test style for one test
 struct DeathTestStyle {
     std::string saved = GTEST_FLAG_GET(death_test_style);
     explicit DeathTestStyle(const char* style) { GTEST_FLAG_SET(death_test_style, style); }
@@ -22,11 +22,9 @@ struct DeathTestStyle {
 
 }  // namespace
 
-// A process that made scratch folders leaves none behind when it exits, as farwire_tests does at
-// its end. The death test's child is forked from this process: it makes a folder with a file in
-// it, notes where, and exits. It inherits the list of this process's folders and removes only
-// its own, so the folder made here before the fork stays until this process exits. The
-// Scratch.NoFolderLeftAfterTheTests entry of ctest checks the whole program from outside.
+// The forked child of the death test removes its own folder when it exits, and leaves the
+// parent's folder until the parent exits. Scratch.NoFolderLeftAfterTheTests checks the whole
+// program from outside.
 TEST(ScratchFolder, RemovedWhenTheProcessExits) {
     const DeathTestStyle style("fast");
     const fs::path mine = farwire::test::scratch_folder("scratch-exit", "parent");

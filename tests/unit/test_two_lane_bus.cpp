@@ -351,20 +351,14 @@ TEST(TwoLaneDeck, KnownAnswerOfSwitchedLanes) {
     EXPECT_NEAR(delays.fall_slew, tau * std::log(4.0), tau * std::log(4.0) * 2e-3);
 }
 
-// A second route to the bench's ngspice delay on the real cells: the characteriser's own arc deck
-// (arc_job, the deck that fills the lane's tables) at the same slew, with the rest of the net
-// lumped outside the cell. That is the table entry OpenSTA looks up at the net total
-// (2 x 247.2425 fF + 4.5 fF = 498.985 fF, the lane's own C_Z included). Both routes simulate the
-// same netlist from the same ramp and thresholds.
-//   First the bench's deck with lane1 replaced by its C_Z on the net: the two must then agree
-// within 0.5% on each edge (they read 0.2% apart, the arc deck taking coarser steps). The
-// receiver is 0.9% of the net, so one left off shows too.
-//   Then the bench's net itself: lane1 puts 244 fF of its 247 fF behind its 2.57 kohm line, so
-// the net moves faster than the lumped load (1.8% rising, 4.9% falling, taken against the bench's
-// delay as signoff's two_lane_bus row takes its error) and stays within 8% of it. The lumped
-// route is the slower on both edges.
-// Rising and falling differ by a factor of 2.4 here, so a swapped edge, a factor of 2, or a lane
-// left off the net (about half the load) falls far outside either bound.
+// The arc deck that fills the lane's tables, with the rest of the net lumped outside the cell,
+// gives the entry OpenSTA looks up at the net total (2 x 247.2425 + 4.5 = 498.985 fF). With
+// lane1 lumped, the bench's deck must agree with it within 0.5% (they read 0.2% apart, the arc
+// deck taking coarser steps), and a receiver left off (0.9% of the net) shows. The real net is
+// faster, because lane1 puts 244 fF of its 247 fF behind its 2.57 kohm line. It reads 1.8%
+// rising and 4.9% falling against the bench's delay, so the bound there is 8%. The edges differ
+// by a factor of 2.4, so a swapped edge, a factor of 2 or a lane left off the net falls far
+// outside either bound.
 TEST(TwoLaneDeck, NgspiceAgainstTheArcDeckAtTheNetTotal) {
     const auto folder = test::scratch_folder("two-lane-bus", "second_route");
     const TwoLaneNet net = case_net(folder);
