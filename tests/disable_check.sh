@@ -62,23 +62,27 @@ edit_disable() {
             if (mode == "swap") {
                 if (stop["rise"] - start["rise"] != stop["fall"] - start["fall"]) { print "tables of unequal rows" > "/dev/stderr"; exit 2 }
                 for (r = 0; r <= stop["rise"] - start["rise"]; r++) {
-                    a = start["rise"] + r; b = start["fall"] + r
-                    if (!match(line[a], /".*"/)) { print "no row at line " a > "/dev/stderr"; exit 2 }
-                    ra = substr(line[a], RSTART, RLENGTH); pa = substr(line[a], 1, RSTART - 1); sa = substr(line[a], RSTART + RLENGTH)
-                    if (!match(line[b], /".*"/)) { print "no row at line " b > "/dev/stderr"; exit 2 }
-                    rb = substr(line[b], RSTART, RLENGTH); pb = substr(line[b], 1, RSTART - 1); sb = substr(line[b], RSTART + RLENGTH)
-                    line[a] = pa rb sa; line[b] = pb ra sb
+                    rise_at = start["rise"] + r; fall_at = start["fall"] + r
+                    if (!match(line[rise_at], /".*"/)) { print "no row at line " rise_at > "/dev/stderr"; exit 2 }
+                    rise_row = substr(line[rise_at], RSTART, RLENGTH)
+                    rise_head = substr(line[rise_at], 1, RSTART - 1)
+                    rise_tail = substr(line[rise_at], RSTART + RLENGTH)
+                    if (!match(line[fall_at], /".*"/)) { print "no row at line " fall_at > "/dev/stderr"; exit 2 }
+                    fall_row = substr(line[fall_at], RSTART, RLENGTH)
+                    fall_head = substr(line[fall_at], 1, RSTART - 1)
+                    fall_tail = substr(line[fall_at], RSTART + RLENGTH)
+                    line[rise_at] = rise_head fall_row rise_tail; line[fall_at] = fall_head rise_row fall_tail
                 }
             } else if (mode == "double") {
                 for (which in start)
                     for (k = start[which]; k <= stop[which]; k++) {
-                        n = split(line[k], part, "\"")
+                        pieces = split(line[k], part, "\"")
                         text = part[1]
-                        for (p = 2; p <= n; p++) {
+                        for (p = 2; p <= pieces; p++) {
                             if (p % 2 == 0) {
-                                m = split(part[p], value, ",")
+                                count = split(part[p], value, ",")
                                 doubled = ""
-                                for (v = 1; v <= m; v++) doubled = doubled (v > 1 ? ", " : "") sprintf("%.7g", 2 * value[v])
+                                for (v = 1; v <= count; v++) doubled = doubled (v > 1 ? ", " : "") sprintf("%.7g", 2 * value[v])
                                 text = text "\"" doubled
                             } else text = text "\"" part[p]
                         }

@@ -153,14 +153,14 @@ std::map<std::string, std::string> deck_values(const DisableEntry& entry, const 
         if (side != entry.sides.end()) {
             value = side->second ? number_text(vdd) : "0";
         } else {
-            const auto pg = std::find_if(cell.pg_pins.begin(), cell.pg_pins.end(),
-                                         [&](const liberty::PgPin& pin) { return pin.name == port; });
-            if (pg == cell.pg_pins.end())
+            const auto pg_pin = std::find_if(cell.pg_pins.begin(), cell.pg_pins.end(),
+                                             [&](const liberty::PgPin& pin) { return pin.name == port; });
+            if (pg_pin == cell.pg_pins.end())
                 throw Error(netlist.string() + ": port " + port + " of " + entry.cell +
                             " is neither a pin nor a pg_pin of the Liberty's cell");
-            if (pg->type == "primary_power" || pg->type == "nwell") value = number_text(vdd);
-            else if (pg->type == "primary_ground" || pg->type == "pwell") value = "0";
-            else throw Error("cell " + entry.cell + ": pg_pin " + port + " of type '" + pg->type + "' has no level");
+            if (pg_pin->type == "primary_power" || pg_pin->type == "nwell") value = number_text(vdd);
+            else if (pg_pin->type == "primary_ground" || pg_pin->type == "pwell") value = "0";
+            else throw Error("cell " + entry.cell + ": pg_pin " + port + " of type '" + pg_pin->type + "' has no level");
         }
         sources += "v" + port + " " + port + " 0 dc " + value + "\n";
     }

@@ -376,14 +376,15 @@ std::string disable_section(const std::string& cell, const DisableTables& ours, 
            "every load column of a row is the same. The kit's time a move of Z on a load after "
         << kit.related_pin << "'s threshold, so they change with the load. Our entry is read at each slew of the kit's "
            "index, the kit's at its least and its largest load, and every difference is ours less the kit's at its "
-           "least load, signed. A percentage is of the kit's entry's magnitude, so it carries the sign of the difference, and is left out where that entry lies within "
+           "least load, signed. A percentage is of the kit's entry's magnitude, so it carries the sign of the "
+           "difference, and is left out where that entry lies within "
         << fixed(least_for_pct_s * 1e12, 0) << " ps of zero.\n\n";
-    for (const bool zero : {true, false}) {
-        const liberty::Table& kit_table = zero ? kit.zero_to_z : kit.one_to_z;
-        const auto rows = disable_rows(zero ? ours.zero_to_z : ours.one_to_z, kit_table);
+    for (const bool zero_to_z : {true, false}) {
+        const liberty::Table& kit_table = zero_to_z ? kit.zero_to_z : kit.one_to_z;
+        const auto rows = disable_rows(zero_to_z ? ours.zero_to_z : ours.one_to_z, kit_table);
         const std::string least = fixed(kit_table.index_2.front() * 1e15, 1);
         const std::string largest = fixed(kit_table.index_2.back() * 1e15, 1);
-        out << "| " << (zero ? "0 to Z (cell_rise)" : "1 to Z (cell_fall)") << ", " << ours.related_pin
+        out << "| " << (zero_to_z ? "0 to Z (cell_rise)" : "1 to Z (cell_fall)") << ", " << ours.related_pin
             << " slew (ns) | ours (ps) | kit at " << least << " fF (ps) | kit at " << largest
             << " fF (ps) | ours - kit (ps) | ours - kit |\n|---:|---:|---:|---:|---:|---:|\n";
         for (const auto& row : rows) {
@@ -396,7 +397,7 @@ std::string disable_section(const std::string& cell, const DisableTables& ours, 
                 << " |\n";
         }
         const DisableRow& top = rows.back();
-        out << "\nAt the top of the kit's index, " << trimmed(top.slew * 1e9) << " ns, our " << (zero ? "0" : "1")
+        out << "\nAt the top of the kit's index, " << trimmed(top.slew * 1e9) << " ns, our " << (zero_to_z ? "0" : "1")
             << " to Z reads " << picoseconds(top.ours) << " ps against the kit's " << picoseconds(top.kit_least) << " to "
             << picoseconds(top.kit_largest) << " ps.\n\n";
     }
