@@ -1,3 +1,4 @@
+// The netlist that scripts/bench-two-lane-bus writes for OpenSTA, kept here for the unit tests
 module top (a, te0, a1, te1, y);
   input a;
   input te0;
