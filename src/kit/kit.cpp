@@ -337,6 +337,8 @@ Kit load_kit_file(const std::filesystem::path& file) {
             }
         }
         cells.lane_lengths_mm = numbers(*library, "lane_lengths_mm", file, above_zero);
+
+        // no two lengths with one lane name
         const toml::array& lane_entries = *library->get_as<toml::array>("lane_lengths_mm");
         for (std::size_t index = 1; index < lane_entries.size(); ++index) {
             const double length = cells.lane_lengths_mm[index];
@@ -352,6 +354,7 @@ Kit load_kit_file(const std::filesystem::path& file) {
                             " (lane names hold the length in whole micrometres)");
             }
         }
+
         cells.fastest_slew_s = number(*library, "fastest_slew_ns", file, above_zero) * 1e-9;
         // Refinement adds points where a table needs them, so a first grid above 24 points can only be a slip.
         cells.grid_points = count(*library, "grid_points", file, 2, 24);

@@ -133,7 +133,7 @@ TEST(LibertyReport, FittedMinimumOnlyWithinTheWidths) {
     EXPECT_EQ(report::minimum_entry(report::fitted_minimum(halves), "none"), "none within 2.5 to 27.5 um");
 }
 
-// b or c not positive: the fit has no minimum at all, and the entry keeps its own words
+// b or c not positive: the fit has no minimum at all, and the entry keeps the words given
 TEST(LibertyReport, FittedMinimumNone) {
     std::vector<std::pair<double, double>> falling, rising;
     for (double width : swept) {
@@ -369,7 +369,7 @@ TEST(LibertyReport, KitDisableTablesOfTheSmallFile) {
     EXPECT_NEAR(tables.one_to_z.values[2][1], -20e-12, 1e-21);
 }
 
-// The kit's own sky130_fd_sc_hd__ebufn_2 at tt_025C_1v80: 0 to Z reads 157.111 ps at 1.5 ns and
+// The kit's shipped sky130_fd_sc_hd__ebufn_2 at tt_025C_1v80: 0 to Z reads 157.111 ps at 1.5 ns and
 // 3.2537 fF, 1 to Z 37.3633 ps at 10 ps
 TEST(LibertyReport, KitDisableTablesOfTheShippedLiberty) {
     const auto kit = load_kit("sky130A", cases.parent_path().parent_path().parent_path());

@@ -158,7 +158,7 @@ TEST(StaBusOutput, MissingOrGarbledOutputFails) {
     EXPECT_EQ(test::error_of([] { read_sta_bus("", "sta.txt"); }), "sta.txt: no sta_rise_s");
 
     const std::map<std::string, std::string> garbled = {
-        // OpenSTA's own lines
+        // OpenSTA's warnings and errors
         {"Warning: bus.lib line 40, library bus not found.\n" + good_sta,
          "sta.txt:1: unexpected line 'Warning: bus.lib line 40, library bus not found.'"},
         {good_sta + "Error: two_lane_bus.tcl, 12 no net bus\n", "sta.txt:5: unexpected line 'Error: two_lane_bus.tcl"},
@@ -423,7 +423,7 @@ TEST(TwoLaneDeck, NgspiceAgainstTheArcDeckAtTheNetTotal) {
     EXPECT_GT(bench.rise, 2 * bench.fall);
 }
 
-// OpenSTA on libraries of our own
+// OpenSTA on the case libraries
 
 // At 200 ps and 2 x 247.2425 + 4.5 = 498.985 fF each table is read halfway along the slew index
 // and 248.985 / 400 along the load index:
