@@ -1,9 +1,6 @@
 #pragma once
 
-// The two-lane bus bench: one bus lane driving a net that a second lane of the same cell,
-// with its driver off, and one receiver share. OpenSTA times the driving lane from the
-// written libraries (sta/two_lane_bus.tcl); this side simulates the same net in ngspice from
-// the written netlists and sets the two against each other (scripts/bench-two-lane-bus).
+// Two-lane bus bench
 
 #include <filesystem>
 #include <string>
@@ -16,7 +13,7 @@
 
 namespace farwire::characterise {
 
-// The bound of the spec row two_lane_bus, for the verb's own line on stderr
+// The specification's 5% bound (signoff row two_lane_bus), shown only on stderr
 constexpr double two_lane_bound_pct = 5;
 
 // Instance and net names of the deck, as scripts/bench-two-lane-bus names them for OpenSTA

@@ -38,9 +38,9 @@ std::string directive_of(const std::string& line) {
     return word;
 }
 
-// The commands and control structures of ngspice's control language (its manual, chapter
-// "Interactive Interpreter"), which a piece of control lines holds outside any .control of its
-// own. cd is left out, as it reads as the name of a capacitor.
+// Commands and control structures of ngspice's control language (Ngspice User's Manual, chapter
+// Interactive Interpreter), which a piece of control lines holds outside any .control. cd is
+// left out because it reads as the name of a capacitor.
 bool is_control_command(const std::string& line) {
     static const std::vector<std::string> commands = {
         "ac", "alias", "alter", "altermod", "alterparam", "asciiplot", "aspice", "break", "bug", "cdump",
@@ -60,17 +60,10 @@ bool is_control_command(const std::string& line) {
     return std::find(commands.begin(), commands.end(), word) != commands.end();
 }
 
-// First problem of a template that was cut short, or empty.
-//
-// Every template ends with a newline: pieces are pasted end to end, and a template cut in the
-// middle of a line has none.
-//
-// Outside its subcircuits and .control blocks a line of a template is a dot statement, a command
-// of ngspice's control language, a line that begins with a placeholder (which may be anything),
-// or else an element line. A dot statement or an element line there makes the template a whole
-// deck, which needs its '*' title, the .endc of any .control and a final .end. Any other template
-// is a piece pasted into a deck, and must hold a subcircuit or a control command; one that holds
-// neither is a deck cut before its first dot statement and element line, or has nothing to paste.
+// First problem of a template that was cut short, or empty. A dot statement or an element line
+// outside every subcircuit and .control makes the template a whole deck, which needs its title,
+// .endc and .end. Any other template is a piece, and must hold a subcircuit or a control command,
+// because one that holds neither is a deck cut before its first dot statement.
 std::string template_problem(const std::string& text, const std::string& source) {
     std::vector<std::string> lines;
     std::istringstream in(text);

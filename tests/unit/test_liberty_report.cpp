@@ -133,7 +133,7 @@ TEST(LibertyReport, FittedMinimumOnlyWithinTheWidths) {
     EXPECT_EQ(report::minimum_entry(report::fitted_minimum(halves), "none"), "none within 2.5 to 27.5 um");
 }
 
-// b or c not positive: the fit has no minimum at all, and the entry keeps its own words
+// b or c not positive: the fit has no minimum at all, and the entry keeps the words given
 TEST(LibertyReport, FittedMinimumNone) {
     std::vector<std::pair<double, double>> falling, rising;
     for (double width : swept) {
@@ -356,7 +356,7 @@ report::DisableTables ours() {
 }  // namespace
 
 // The disable group of the kit's small file in s and F, the enable group above it left alone
-TEST(LibertyReport, KitDisableTablesByHand) {
+TEST(LibertyReport, KitDisableTablesOfTheSmallFile) {
     const auto tables = report::kit_disable_tables(kit_disable, "kit_ebuf");
     EXPECT_EQ(tables.related_pin, "TE_B");
     ASSERT_EQ(tables.zero_to_z.index_1.size(), 3u);
@@ -369,7 +369,7 @@ TEST(LibertyReport, KitDisableTablesByHand) {
     EXPECT_NEAR(tables.one_to_z.values[2][1], -20e-12, 1e-21);
 }
 
-// The kit's own sky130_fd_sc_hd__ebufn_2 at tt_025C_1v80: 0 to Z reads 157.111 ps at 1.5 ns and
+// The kit's shipped sky130_fd_sc_hd__ebufn_2 at tt_025C_1v80: 0 to Z reads 157.111 ps at 1.5 ns and
 // 3.2537 fF, 1 to Z 37.3633 ps at 10 ps
 TEST(LibertyReport, KitDisableTablesOfTheShippedLiberty) {
     const auto kit = load_kit("sky130A", cases.parent_path().parent_path().parent_path());
@@ -402,7 +402,7 @@ TEST(LibertyReport, KitDisableTablesFail) {
 }
 
 // Our 0 to Z at the kit's 0.1 ns: 30 - 100 x 0.09 = 21 ps; the kit's 60 and 61 ps
-TEST(LibertyReport, DisableRowsByHand) {
+TEST(LibertyReport, DisableRowsWorkedOut) {
     const auto kit = report::kit_disable_tables(kit_disable, "kit_ebuf");
     const auto rows = report::disable_rows(ours().zero_to_z, kit.zero_to_z);
     ASSERT_EQ(rows.size(), 3u);
@@ -420,7 +420,7 @@ TEST(LibertyReport, DisableRowsByHand) {
 }
 
 // Both definitions, each edge's rows signed, no percentage where the kit's entry is near zero
-TEST(LibertyReport, DisableSectionByHand) {
+TEST(LibertyReport, DisableSectionWorkedOut) {
     const auto kit = report::kit_disable_tables(kit_disable, "kit_ebuf");
     const std::string section = report::disable_section("kit_ebuf", ours(), kit, "`kit_disable.lib`");
     EXPECT_TRUE(test::mentions(section, "### Disable arcs of kit_ebuf\n\n"));

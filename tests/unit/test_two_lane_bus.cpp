@@ -158,7 +158,7 @@ TEST(StaBusOutput, MissingOrGarbledOutputFails) {
     EXPECT_EQ(test::error_of([] { read_sta_bus("", "sta.txt"); }), "sta.txt: no sta_rise_s");
 
     const std::map<std::string, std::string> garbled = {
-        // OpenSTA's own lines
+        // OpenSTA's warnings and errors
         {"Warning: bus.lib line 40, library bus not found.\n" + good_sta,
          "sta.txt:1: unexpected line 'Warning: bus.lib line 40, library bus not found.'"},
         {good_sta + "Error: two_lane_bus.tcl, 12 no net bus\n", "sta.txt:5: unexpected line 'Error: two_lane_bus.tcl"},
@@ -351,20 +351,14 @@ TEST(TwoLaneDeck, KnownAnswerOfSwitchedLanes) {
     EXPECT_NEAR(delays.fall_slew, tau * std::log(4.0), tau * std::log(4.0) * 2e-3);
 }
 
-// A second route to the bench's ngspice delay on the real cells: the characteriser's own arc deck
-// (arc_job, the deck that fills the lane's tables) at the same slew, with the rest of the net
-// lumped outside the cell. That is the table entry OpenSTA looks up at the net total
-// (2 x 247.2425 fF + 4.5 fF = 498.985 fF, the lane's own C_Z included). Both routes simulate the
-// same netlist from the same ramp and thresholds.
-//   First the bench's deck with lane1 replaced by its C_Z on the net: the two must then agree
-// within 0.5% on each edge (they read 0.2% apart, the arc deck taking coarser steps). The
-// receiver is 0.9% of the net, so one left off shows too.
-//   Then the bench's net itself: lane1 puts 244 fF of its 247 fF behind its 2.57 kohm line, so
-// the net moves faster than the lumped load (1.8% rising, 4.9% falling, taken against the bench's
-// delay as the spec row takes it) and stays within 8% of it. The lumped route is the slower on
-// both edges.
-// Rising and falling differ by a factor of 2.4 here, so a swapped edge, a factor of 2, or a lane
-// left off the net (about half the load) falls far outside either bound.
+// The arc deck that fills the lane's tables, with the rest of the net lumped outside the cell,
+// gives the entry OpenSTA looks up at the net total (2 x 247.2425 + 4.5 = 498.985 fF). With
+// lane1 lumped, the bench's deck must agree with it within 0.5% (they read 0.2% apart, the arc
+// deck taking coarser steps), and a receiver left off (0.9% of the net) shows. The real net is
+// faster, because lane1 puts 244 fF of its 247 fF behind its 2.57 kohm line. It reads 1.8%
+// rising and 4.9% falling against the bench's delay, so the bound there is 8%. The edges differ
+// by a factor of 2.4, so a swapped edge, a factor of 2 or a lane left off the net falls far
+// outside either bound.
 TEST(TwoLaneDeck, NgspiceAgainstTheArcDeckAtTheNetTotal) {
     const auto folder = test::scratch_folder("two-lane-bus", "second_route");
     const TwoLaneNet net = case_net(folder);
@@ -429,14 +423,14 @@ TEST(TwoLaneDeck, NgspiceAgainstTheArcDeckAtTheNetTotal) {
     EXPECT_GT(bench.rise, 2 * bench.fall);
 }
 
-// OpenSTA on libraries of our own
+// OpenSTA on the case libraries
 
 // At 200 ps and 2 x 247.2425 + 4.5 = 498.985 fF each table is read halfway along the slew index
 // and 248.985 / 400 along the load index:
 //   rise 1100 + 0.6224625 x 4000 = 3589.85 ps, fall 550 + 0.6224625 x 2000 = 1794.925 ps.
 // bus.lib stops the lane's max_capacitance at 403 fF, so both lane outputs are past it;
 // bus_wide.lib sets 644 fF. The inverter's library is in ns and pF, the bus library in ps and fF.
-TEST(StaTwoLaneBus, HandValuesOnOwnLibraries) {
+TEST(StaTwoLaneBus, FiguresWorkedOutOnOwnLibraries) {
     for (const auto& [library, violations] : {std::pair{"bus.lib", 2}, {"bus_wide.lib", 0}}) {
         const Outcome outcome = sta_two_lane(cases / library, cases / "plain.lib");
         ASSERT_EQ(outcome.status, 0) << outcome.output;
