@@ -189,7 +189,7 @@ int run_two_lane_bus(const Common& common, const Kit& kit, const std::string& co
             << "\nsta_fall_s = " << number_text(sta.fall) << "\nspice_rise_s = " << number_text(spice.rise)
             << "\nspice_fall_s = " << number_text(spice.fall) << "\nspice_rise_slew_s = " << number_text(spice.rise_slew)
             << "\nspice_fall_slew_s = " << number_text(spice.fall_slew) << "\nsta_net_load_F = "
-            << number_text(sta.net_load) << "\nhand_net_rise_F = " << number_text(pins_rise) << "\nhand_net_fall_F = "
+            << number_text(sta.net_load) << "\npins_net_rise_F = " << number_text(pins_rise) << "\npins_net_fall_F = "
             << number_text(pins_fall) << "\nmax_cap_violations = " << sta.max_cap_violations << "\n";
     fs::create_directories(out);
     write_text(out / "two_lane_bus.toml", summary.str());
