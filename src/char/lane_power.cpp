@@ -17,11 +17,6 @@ namespace fs = std::filesystem;
 
 namespace {
 
-std::string lower(std::string text) {
-    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-    return text;
-}
-
 bool high_supply(const Kit& kit, const std::string& supply) {
     return supply == kit.power || supply == kit.library.nwell;
 }
@@ -53,13 +48,13 @@ std::vector<std::string> subckt_ports(const std::string& netlist, const std::str
     for (const auto& [line_number, text] : statements) {
         std::istringstream words(text);
         std::string keyword, name;
-        if (!(words >> keyword >> name) || lower(keyword) != ".subckt" || name != cell) continue;
+        if (!(words >> keyword >> name) || lowercase(keyword) != ".subckt" || name != cell) continue;
         if (defined_at > 0)
             throw Error(at_line(source, line_number) + ": a second .subckt " + cell + " (the first is on line " +
                         std::to_string(defined_at) + ")");
         defined_at = line_number;
         for (std::string word; words >> word;) {
-            if (word.find('=') != std::string::npos || lower(word) == "params:") break;
+            if (word.find('=') != std::string::npos || lowercase(word) == "params:") break;
             ports.push_back(word);
         }
     }

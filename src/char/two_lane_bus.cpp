@@ -20,11 +20,6 @@ namespace fs = std::filesystem;
 
 namespace {
 
-std::string lower(std::string text) {
-    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-    return text;
-}
-
 // Names of every .subckt a netlist defines
 std::set<std::string> subckt_names(const std::string& netlist) {
     std::set<std::string> names;
@@ -32,7 +27,7 @@ std::set<std::string> subckt_names(const std::string& netlist) {
     for (std::string line; std::getline(in, line);) {
         std::istringstream words(line);
         std::string keyword, name;
-        if (words >> keyword >> name && lower(keyword) == ".subckt") names.insert(name);
+        if (words >> keyword >> name && lowercase(keyword) == ".subckt") names.insert(name);
     }
     return names;
 }

@@ -13,6 +13,9 @@ std::string read_text(const std::filesystem::path& file);
 // old file as it was.
 void write_text(const std::filesystem::path& file, const std::string& text);
 
+// ASCII lower case, for SPICE keywords
+std::string lowercase(std::string text);
+
 // A number with eight significant digits, as summaries and decks print it
 std::string number_text(double value);
 

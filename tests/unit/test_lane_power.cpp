@@ -57,21 +57,8 @@ double simulate(const LaneCell& cell, const Toggling& values, const liberty::Hea
     return spice::run_jobs({job}, pool).front().values.at("power");
 }
 
-struct Outcome {
-    int status = -1;
-    std::string output;
-};
-
-Outcome run(const std::string& command) {
-    Outcome outcome;
-    FILE* pipe = popen((command + " 2>&1").c_str(), "r");
-    if (!pipe) return outcome;
-    char buffer[512];
-    while (std::fgets(buffer, sizeof buffer, pipe)) outcome.output += buffer;
-    const int raw = pclose(pipe);
-    outcome.status = WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
-    return outcome;
-}
+using farwire::test::Outcome;
+using farwire::test::run;
 
 // The figures sta/lane_power.tcl prints, by name
 std::map<std::string, double> figures_of(const std::string& output) {

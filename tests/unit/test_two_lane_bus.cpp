@@ -66,21 +66,8 @@ spice::PoolOptions pool_in(const fs::path& folder) {
     return pool;
 }
 
-struct Outcome {
-    int status = -1;
-    std::string output;
-};
-
-Outcome run(const std::string& command) {
-    Outcome outcome;
-    FILE* pipe = popen((command + " 2>&1").c_str(), "r");
-    if (!pipe) return outcome;
-    char buffer[512];
-    while (std::fgets(buffer, sizeof buffer, pipe)) outcome.output += buffer;
-    const int raw = pclose(pipe);
-    outcome.status = WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
-    return outcome;
-}
+using farwire::test::Outcome;
+using farwire::test::run;
 
 Outcome sta_two_lane(const fs::path& bus, const fs::path& plain, const fs::path& netlist = cases / "top.v") {
     return run("FARWIRE_BUS_LIBERTY='" + bus.string() + "' FARWIRE_BUS_PLAIN_LIBERTY='" + plain.string() +
