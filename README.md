@@ -22,13 +22,13 @@ Two commands do everything on a fresh Debian machine, as root (they install the 
 
 The project needs `signoff`, the sign-off command installed on the machine, besides ngspice 45, Magic, OpenSTA, Yosys, Icarus and gnuplot. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure stands on `signoff/pending`, the list of unmet items, which CI prints.
 
-`.ci/run` prints the list of unmet items, checks that no accuracy gate stands on it, and runs `make test` with the time of each stage. `signoff/sky130_bus.toml` ends SIGNOFF OPEN, because signoff's logic check of the bus cells stands on that list, and every other configuration ends SIGNOFF PASS. On a clean clone with an empty HOME and cold caches it took these times (2026-12-23; the 2-core and 6-core runs went at the same time on separate cores):
+`.ci/run` prints the list of unmet items, checks that no accuracy gate stands on it, and runs `make test` with the time of each stage. `signoff/sky130_bus.toml` ends SIGNOFF OPEN, because signoff's logic check of the bus cells stands on that list, and every other configuration ends SIGNOFF PASS. On a clean clone with an empty HOME and cold caches it took these times (2026-12-23; the 2-core and 6-core runs went at the same time on separate cores, fb3e1dd and ab5b6a9 differ only in doc/, and e744195 only in two shared helpers):
 
 | cores | commit | total | build | `make run` | unit tests | sky130_study | ihp_study | sky130 | sky130_bus |
 |---|---|---|---|---|---|---|---|---|---|
-| 2 (`taskset -c 0,1`) | 15bc460 | 40.3 min | 217 s | 1294 s | 20 s | 258 s | 11 s | 140 s | 477 s |
-| 6 (`taskset -c 2-7`) | 15bc460 | 20.7 min | 68 s | 485 s | 9 s | 91 s | 11 s | 74 s | 502 s |
-| 8 | f50d38c | 16.7 min | 59 s | 342 s | 8 s | 72 s | 9 s | 62 s | 447 s |
+| 2 (`taskset -c 0,1`) | fb3e1dd | 40.6 min | 212 s | 1322 s | 34 s | 227 s | 11 s | 190 s | 440 s |
+| 6 (`taskset -c 2-7`) | ab5b6a9 | 19.9 min | 72 s | 479 s | 15 s | 89 s | 10 s | 86 s | 442 s |
+| 8 | e744195 | 16.9 min | 57 s | 367 s | 12 s | 71 s | 9 s | 64 s | 432 s |
 
 The bus configuration spends most of its time in signoff's logic check, which fails on both cells after about 8 minutes whatever the number of cores, while its other checks run beside it.
 
