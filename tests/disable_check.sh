@@ -99,15 +99,8 @@ edit_disable() {
         }' "$liberty"
 }
 
-# Exits non-zero with the message expected, and prints no figure
-expect_failure() {
-    status=$1
-    message=$2
-    [ "$status" -ne 0 ] || fail "exited 0: $(cat "$out/stdout" "$out/stderr")"
-    grep -q "$message" "$out/stderr" || fail "no '$message' in: $(cat "$out/stderr")"
-    [ ! -s "$out/stdout" ] || fail "figures were printed: $(cat "$out/stdout")"
-    echo "disable-check failed as expected"
-}
+what=disable-check
+. "$root/tests/expect_failure.sh"
 
 # The worst point past its bound, on the cell changed
 expect_caught() {

@@ -43,14 +43,8 @@ sta_fall_s = 1.7949248e-09
 sta_net_load_F = 4.9898497e-13
 sta_max_cap_violations = 2"
 
-expect_failure() {
-    status=$1
-    message=$2
-    [ "$status" -ne 0 ] || fail "exited 0: $(cat "$out/stdout" "$out/stderr")"
-    grep -q "$message" "$out/stderr" || fail "no '$message' in: $(cat "$out/stderr")"
-    [ ! -s "$out/stdout" ] || fail "figures were printed: $(cat "$out/stdout")"
-    echo "bench-two-lane-bus failed as expected"
-}
+what=bench-two-lane-bus
+. "$root/tests/expect_failure.sh"
 
 case $name in
 figures)
