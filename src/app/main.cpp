@@ -13,6 +13,7 @@
 
 #include "common/error.hpp"
 #include "common/text.hpp"
+#include "common/usage.hpp"
 #include "char/cap_check.hpp"
 #include "char/characterise.hpp"
 #include "char/disable_check.hpp"
@@ -317,8 +318,8 @@ void print_cells_and_passes(const characterise::Result& result) {
                      cell.slews, cell.loads, cell.rounds, cell.transients, centre);
     }
     for (const auto& pass : result.passes)
-        std::fprintf(stderr, "  pass %-16s %5d ngspice processes (%d cached), %5d transients, %7.1f s CPU, %3.0f%% of the total\n",
-                     pass.name.c_str(), pass.processes, pass.cached, pass.transients, pass.cpu_seconds,
+        std::fprintf(stderr, "  pass %-16s %5d ngspice processes (%d cached), %5d transients, %6.1f s wall, %7.1f s CPU, %3.0f%% of the CPU\n",
+                     pass.name.c_str(), pass.processes, pass.cached, pass.transients, pass.wall_seconds, pass.cpu_seconds,
                      result.cpu_seconds > 0 ? 100 * pass.cpu_seconds / result.cpu_seconds : 0.0);
     std::fprintf(stderr, "  total: %.1f s wall, %.1f s CPU, %d ngspice processes, %d transients\n", result.seconds,
                  result.cpu_seconds, result.runs - result.cached, result.transients);
@@ -459,6 +460,38 @@ std::vector<std::string> strings(const toml::table& entry, const std::string& ke
     return out;
 }
 
+// Wall and CPU time (this process and its finished ngspice and Magic runs) of each part of a
+// run list, printed as one table once the list is done.
+class PartClock {
+public:
+    template <class Run>
+    void time(const std::string& name, Run&& run) {
+        const double wall = wall_seconds();
+        const double cpu = own_cpu_seconds() + children_cpu_seconds();
+        run();
+        parts_.push_back({name, wall_seconds() - wall, own_cpu_seconds() + children_cpu_seconds() - cpu});
+    }
+
+    void print() const {
+        double wall = 0, cpu = 0;
+        std::fprintf(stderr, "run list parts (%d cores):\n", spice::available_cores());
+        for (const auto& part : parts_) {
+            std::fprintf(stderr, "  %-44s %7.1f s wall %8.1f s CPU\n", part.name.c_str(), part.wall, part.cpu);
+            wall += part.wall;
+            cpu += part.cpu;
+        }
+        std::fprintf(stderr, "  %-44s %7.1f s wall %8.1f s CPU\n", "all", wall, cpu);
+    }
+
+private:
+    struct Part {
+        std::string name;
+        double wall = 0;
+        double cpu = 0;
+    };
+    std::vector<Part> parts_;
+};
+
 int run_all(const Common& common, const fs::path& runlist, bool libraries_only) {
     toml::table document;
     try {
@@ -471,6 +504,7 @@ int run_all(const Common& common, const fs::path& runlist, bool libraries_only) 
     const toml::array* libraries = document.get_as<toml::array>("library");
     if ((!kits || kits->empty()) && (!libraries || libraries->empty()))
         throw Error(runlist.string() + ": no [[kit]] or [[library]] entries");
+    PartClock clock;
     if (kits && !libraries_only) for (const auto& node : *kits) {
         const toml::table* entry = node.as_table();
         auto name = entry ? (*entry)["name"].value<std::string>() : std::nullopt;
@@ -480,12 +514,14 @@ int run_all(const Common& common, const fs::path& runlist, bool libraries_only) 
                         + ": a [[kit]] needs name and study_corners");
         }
         Kit kit = load_kit(*name, common.root);
-        run_extract(common, kit, {});
-        run_ladder(common, kit, {}, {}, "");
+        clock.time(kit.name + " extraction and ladder", [&] {
+            run_extract(common, kit, {});
+            run_ladder(common, kit, {}, {}, "");
+        });
         for (const auto& corner : *corners) {
             auto corner_name = corner.value<std::string>();
             if (!corner_name) throw Error(at_line(runlist.string(), static_cast<int>(corner.source().begin.line)) + ": bad corner");
-            run_study(common, kit, *corner_name, {}, {}, {});
+            clock.time(kit.name + " study " + *corner_name, [&] { run_study(common, kit, *corner_name, {}, {}, {}); });
         }
     }
     if (libraries) for (const auto& node : *libraries) {
@@ -495,16 +531,18 @@ int run_all(const Common& common, const fs::path& runlist, bool libraries_only) 
         auto name = entry ? (*entry)["name"].value<std::string>() : std::nullopt;
         if (!kit_name || !name) throw Error(where + ": a [[library]] needs kit, name, corners and cells");
         Kit kit = load_kit(*kit_name, common.root);
-        if (!fs::exists(default_wire_file(common, kit))) run_extract(common, kit, {});
+        if (!fs::exists(default_wire_file(common, kit)))
+            clock.time(kit.name + " extraction", [&] { run_extract(common, kit, {}); });
         CharRequest request;
         request.name = *name;
         request.cells = strings(*entry, "cells", runlist);
         if (request.cells.empty()) throw Error(where + ": no cells");
         for (const auto& corner : strings(*entry, "corners", runlist)) {
             request.corner = corner;
-            run_char(common, kit, request);
+            clock.time(kit.name + " library " + *name + " " + corner, [&] { run_char(common, kit, request); });
         }
     }
+    clock.print();
     return 0;
 }
 

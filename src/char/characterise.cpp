@@ -1,14 +1,10 @@
 #include "char/characterise.hpp"
 
-#include <sys/resource.h>
 #include <sys/wait.h>
 
 #include <algorithm>
-#include <cerrno>
-#include <chrono>
 #include <cmath>
 #include <cstdio>
-#include <cstring>
 #include <set>
 #include <sstream>
 #include <tuple>
@@ -19,6 +15,7 @@
 #include "char/three_state.hpp"
 #include "common/error.hpp"
 #include "common/text.hpp"
+#include "common/usage.hpp"
 #include "liberty/header.hpp"
 #include "spice/render.hpp"
 
@@ -68,13 +65,6 @@ struct PendingJob {
     std::size_t state = 0;
     std::vector<std::pair<double, double>> points;  // slew, load
 };
-
-// User and system time of this process (RUSAGE_SELF) or of its reaped children (RUSAGE_CHILDREN)
-double cpu_seconds(int who) {
-    struct rusage usage {};
-    if (getrusage(who, &usage) != 0) throw Error("getrusage failed: " + std::string(std::strerror(errno)));
-    return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
-}
 
 }  // namespace
 
@@ -450,15 +440,17 @@ std::vector<std::pair<double, double>> grid_points(const std::vector<double>& sl
 }
 
 std::vector<spice::Result> run_pass(const std::vector<spice::Job>& jobs, const spice::PoolOptions& pool, Pass& pass) {
-    const double before = cpu_seconds(RUSAGE_CHILDREN);
+    const double before = children_cpu_seconds();
+    const double started = wall_seconds();
     auto results = spice::run_jobs(jobs, pool);
+    pass.wall_seconds += wall_seconds() - started;
 
     // A terminated child that has not been waited for is missing from RUSAGE_CHILDREN.
     siginfo_t info {};
     if (waitid(P_ALL, 0, &info, WEXITED | WNOHANG | WNOWAIT) == 0 && info.si_pid != 0)
         throw Error(pass.name + ": child process " + std::to_string(info.si_pid) +
                     " has ended but is not reaped, so the pass's CPU time is not known");
-    pass.cpu_seconds += cpu_seconds(RUSAGE_CHILDREN) - before;
+    pass.cpu_seconds += children_cpu_seconds() - before;
     for (const auto& result : results) (result.cached ? pass.cached : pass.processes) += 1;
     return results;
 }
@@ -475,8 +467,8 @@ liberty::Header kit_header(const Kit& kit, const Corner& corner) {
 
 Result characterise(const Kit& kit, const Corner& corner, const wire::PerLength& wire,
                     const std::vector<std::string>& names, const Options& options) {
-    const auto started = std::chrono::steady_clock::now();
-    const double cpu_started = cpu_seconds(RUSAGE_SELF) + cpu_seconds(RUSAGE_CHILDREN);
+    const double started = wall_seconds();
+    const double cpu_started = own_cpu_seconds() + children_cpu_seconds();
     if (options.max_rounds < 1) throw Error("characterise: max_rounds " + std::to_string(options.max_rounds) + " is below 1");
     Result result;
     const liberty::Header header = kit_header(kit, corner);
@@ -723,8 +715,8 @@ Result characterise(const Kit& kit, const Corner& corner, const wire::PerLength&
         result.cached += pass.cached;
         result.transients += pass.transients;
     }
-    result.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
-    result.cpu_seconds = cpu_seconds(RUSAGE_SELF) + cpu_seconds(RUSAGE_CHILDREN) - cpu_started;
+    result.seconds = wall_seconds() - started;
+    result.cpu_seconds = own_cpu_seconds() + children_cpu_seconds() - cpu_started;
     return result;
 }
 

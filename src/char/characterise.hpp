@@ -71,6 +71,7 @@ struct Pass {
     int cached = 0;
     int transients = 0;
     double cpu_seconds = 0;             // user and system time of its ngspice processes
+    double wall_seconds = 0;            // from the first deck's start to the last one's end
 };
 
 struct Result {
