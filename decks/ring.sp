@@ -11,6 +11,11 @@ vsupply ${power} 0 {vdd}
 ${ring}
 ${initial}
 
+* ngspice's autostop ends each ring transient once the probe's fifth rise is past, so the
+* stop time below is only a bound; the steps up to there, and the period, stay the same.
+.option autostop
+.meas tran ring_done trig v(${probe}) val=${half_vdd} rise=2 targ v(${probe}) val=${half_vdd} rise=5
+
 .control
 set num_threads=1
 ${points}

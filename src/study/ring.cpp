@@ -18,9 +18,11 @@ std::string number(double value) {
 }
 
 // Stop time in stage delays: the period is measured over rises 2 to 5 of the probe,
-// so 2N stage delays a period and margin for a slow first estimate.
+// so 2N stage delays a period and margin for a slow first estimate. The deck's autostop
+// ends the transient at rise 5, so the margin costs nothing when the estimate is slow.
 constexpr double periods_simulated = 8;
-// Steps a transient at most takes by tmax; reltol does the rest near the edges.
+// The step limit is stop / points_per_transient: the estimate, not the autostop, sets it,
+// and reltol does the rest near the edges.
 constexpr double points_per_transient = 2000;
 
 }  // namespace
@@ -92,6 +94,7 @@ spice::Job ring_job(const Kit& kit, const wire::PerLength& line, const RingDeck&
     }
 
     // one transient per length
+    const std::string probe = "f0";
     std::string points;
     std::vector<std::string> expected;
     for (double length : ring.lengths_mm) {
@@ -101,7 +104,7 @@ spice::Job ring_job(const Kit& kit, const wire::PerLength& line, const RingDeck&
                                      {{"length_mm", number(length)},
                                       {"tstep", number(stop / points_per_transient)},
                                       {"tstop", number(stop)},
-                                      {"probe", "f0"},
+                                      {"probe", probe},
                                       {"half_vdd", number(vdd / 2)},
                                       {"transitions", number(2 * stages)},
                                       {"name", tau_name(length)}});
@@ -120,6 +123,8 @@ spice::Job ring_job(const Kit& kit, const wire::PerLength& line, const RingDeck&
         {"power", kit.power},
         {"ring", netlist.str()},
         {"initial", initial.str()},
+        {"probe", probe},
+        {"half_vdd", number(vdd / 2)},
         {"points", points},
         {"corner", corner_text},
     };

@@ -8,6 +8,7 @@
 #include "common/text.hpp"
 #include "report/study_report.hpp"
 #include "spice/cache.hpp"
+#include "spice/pool.hpp"
 #include "support.hpp"
 #include "kit/kit.hpp"
 #include "study/ring.hpp"
@@ -139,6 +140,40 @@ TEST(StudyRun, StandaloneAndSignoffDecksShareTheCacheKey) {
         EXPECT_EQ(spice::cache_key(standalone.deck, folder, extra), spice::cache_key(bench.deck, folder, extra));
         EXPECT_EQ(standalone.files, bench.files);
     }
+    if (saved) setenv("PDK_ROOT", previous.c_str(), 1); else unsetenv("PDK_ROOT");
+}
+
+// The autostop ends a ring's transient just past the probe's fifth rise. The same deck without
+// it runs to the estimated stop time, and both measure the same period to the last digit.
+TEST(StudyRun, AutostopEndsTheRingAtTheFifthRiseWithTheSamePeriod) {
+    const char* saved = std::getenv("PDK_ROOT");
+    const std::string previous = saved ? saved : "";
+    setenv("PDK_ROOT", "/opt/pdk", 1);
+    Kit kit = load_kit("sky130A", root);
+    const Corner& corner = kit.study_corner("tt_025C_1v80");
+    study::RingDeck ring{"comb_w2", study::Load::comb, 2, {0.96}};
+    spice::Job stopped = study::ring_job(kit, line(), ring, kit_corner_text(kit, corner), corner.vdd, root / "decks");
+    spice::Job full = stopped;
+    full.name = "comb_w2_full";
+    const std::string option = ".option autostop\n";
+    ASSERT_NE(full.deck.find(option), std::string::npos);
+    full.deck.erase(full.deck.find(option), option.size());
+
+    spice::PoolOptions options;
+    const auto folder = test::scratch_folder("study-autostop", "runs");
+    options.run_root = folder / "runs";
+    options.cache_dir = folder / "cache";
+    options.jobs = 2;
+    options.progress = false;
+    auto results = spice::run_jobs({stopped, full}, options);
+    const std::string name = study::tau_name(0.96);
+    EXPECT_EQ(results[0].values.at(name), results[1].values.at(name));
+    EXPECT_GT(results[0].values.at(name), 1e-12);
+
+    const std::string stopped_log = read_text(options.run_root / stopped.name / "ngspice.log");
+    const std::string full_log = read_text(options.run_root / full.name / "ngspice.log");
+    EXPECT_TRUE(test::mentions(stopped_log, "Autostop after")) << stopped_log;
+    EXPECT_FALSE(test::mentions(full_log, "Autostop after"));
     if (saved) setenv("PDK_ROOT", previous.c_str(), 1); else unsetenv("PDK_ROOT");
 }
 
