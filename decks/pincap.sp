@@ -1,23 +1,13 @@
-* farwire pin capacitance of ${cell}: ${input}, ${state}, over a ${ramp} s ramp
+* farwire pin capacitances of ${cell}: each input over a ${ramp} s ramp, the others at its state
 ${corner}
 .option method=gear reltol=1e-4
 ${netlist}
 ${supplies}
-${sides}
-vin ${input} 0 pwl(0 0 ${start} 0 ${end} {vdd} ${stop} {vdd})
+${inputs}
 xdut ${ports} ${cell}
 
 .control
 set num_threads=1
-tran ${step} ${stop} 0 ${max_step}
-meas tran q_rise integ i(vin) from=${start} to=${end}
-let c_rise = abs(q_rise) / ${vdd}
-echo "farwire: rise = $&c_rise"
-destroy all
-alter @vin[pwl] = [ 0 ${vdd} ${start} ${vdd} ${end} 0 ${stop} 0 ]
-tran ${step} ${stop} 0 ${max_step}
-meas tran q_fall integ i(vin) from=${start} to=${end}
-let c_fall = abs(q_fall) / ${vdd}
-echo "farwire: fall = $&c_fall"
+${pins}
 .endc
 .end

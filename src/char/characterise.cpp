@@ -87,61 +87,56 @@ std::map<std::string, PinCaps> pin_capacitances(const Kit& kit, const Corner& co
                                                 const std::vector<CellSpec>& cells,
                                                 const std::vector<CellSpec>& z_only, const Options& options,
                                                 const std::string& corner_text, Pass& pass) {
+    // one deck per cell for its inputs, and one per three-state cell for Z in every floating state
     std::vector<spice::Job> jobs;
-    std::vector<std::pair<std::string, std::string>> owners;
+    std::vector<const CellSpec*> owners;
     for (const auto& cell : cells) {
         const auto arcs = timed_arcs(cell);
-        for (const auto& input : cell.inputs) {
-            jobs.push_back(pin_job(kit, corner, cell, input, pin_state(arcs, input), "pin_" + cell.name + "_" + input,
-                                   corner_text, options.decks));
-            owners.emplace_back(cell.name, input);
-        }
+        std::vector<std::pair<std::string, State>> pins;
+        for (const auto& input : cell.inputs) pins.emplace_back(input, pin_state(arcs, input));
+        jobs.push_back(pin_job(kit, corner, cell, pins, "pin_" + cell.name, corner_text, options.decks));
+        owners.push_back(&cell);
     }
+    const std::size_t inputs = jobs.size();
 
-    // Z with the driver off, in every state that lets it float
-    std::vector<spice::Job> z_jobs;
-    std::vector<const CellSpec*> z_owners;
     std::vector<CellSpec> z_cells = cells;
     for (const auto& cell : z_only)
         if (std::none_of(cells.begin(), cells.end(), [&](const CellSpec& spec) { return spec.name == cell.name; }))
             z_cells.push_back(cell);
+    std::vector<std::size_t> z_counts;
     for (const auto& cell : z_cells) {
         if (cell.three_state.empty()) continue;
         const auto states = floating_states(cell);
-        for (std::size_t state = 0; state < states.size(); ++state) {
-            z_jobs.push_back(z_job(kit, corner, cell, states[state], "z_" + cell.name + "_" + std::to_string(state),
-                                   corner_text, options.decks));
-            z_owners.push_back(&cell);
-        }
+        jobs.push_back(z_job(kit, corner, cell, states, "z_" + cell.name, corner_text, options.decks));
+        owners.push_back(&cell);
+        z_counts.push_back(states.size());
     }
-    const std::size_t inputs = jobs.size();
-    jobs.insert(jobs.end(), z_jobs.begin(), z_jobs.end());
 
     const auto results = run_pass(jobs, options.pool, pass);
     std::map<std::string, PinCaps> caps;
-    std::map<std::string, std::vector<ZCapacitance>> z_states;
     for (std::size_t k = inputs; k < jobs.size(); ++k) {
-        try {
-            z_states[z_owners[k - inputs]->name].push_back(read_z(results[k]));
-        } catch (const Error& failure) {
-            throw Error(jobs[k].name + ": " + failure.what());
+        std::vector<ZCapacitance> states;
+        for (std::size_t state = 0; state < z_counts[k - inputs]; ++state) {
+            try {
+                states.push_back(read_z(results[k], std::to_string(state)));
+            } catch (const Error& failure) {
+                throw Error(jobs[k].name + ": " + failure.what());
+            }
+            pass.transients += 2;
         }
-        pass.transients += 2;
-    }
-    for (const auto& [name, states] : z_states) {
-        const auto cell =
-            std::find_if(z_cells.begin(), z_cells.end(), [&](const CellSpec& spec) { return spec.name == name; });
         const ZCapacitance written = written_z(largest_z(states));
-        caps[name][cell->output] = {written.rise, written.fall};
+        caps[owners[k]->name][owners[k]->output] = {written.rise, written.fall};
     }
     for (std::size_t k = 0; k < inputs; ++k) {
-        const double rise = results[k].values.at("rise");
-        const double fall = results[k].values.at("fall");
-        if (!(rise > 0) || !(fall > 0))
-            throw Error(jobs[k].name + ": pin capacitance " + number_text(rise) + " F rising, " + number_text(fall) +
-                        " F falling is not positive");
-        caps[owners[k].first][owners[k].second] = {rise, fall};
-        pass.transients += 2;
+        for (const auto& input : owners[k]->inputs) {
+            const double rise = results[k].values.at("rise_" + input);
+            const double fall = results[k].values.at("fall_" + input);
+            if (!(rise > 0) || !(fall > 0))
+                throw Error(jobs[k].name + ": pin capacitance of " + input + " " + number_text(rise) + " F rising, " +
+                            number_text(fall) + " F falling is not positive");
+            caps[owners[k]->name][input] = {rise, fall};
+            pass.transients += 2;
+        }
     }
     return caps;
 }

@@ -1,5 +1,6 @@
 #include "char/jobs.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <sstream>
 
@@ -15,6 +16,10 @@ namespace {
 
 // Full-swing time of a slow ramp for pin capacitance
 constexpr double pin_ramp_s = 2.5e-9;
+// Steps of the ramp at the step limit. The charge's integral over the ramp moved by under
+// 0.03% on sky130A's drivers and lanes from the 1250 to 2000 steps that a limit of a
+// 2000th of the settling time gave.
+constexpr double pin_ramp_steps = 250;
 
 }  // namespace
 
@@ -244,31 +249,58 @@ ChargeRecord read_charge(const spice::Result& result, const std::string& name) {
     return {value("q"), value("b"), value("a"), value("w")};
 }
 
-spice::Job pin_job(const Kit& kit, const Corner& corner, const CellSpec& spec, const std::string& input,
-                   const State& state, const std::string& job_name, const std::string& corner_text,
-                   const fs::path& decks) {
+std::string input_sources(const CellSpec& spec) {
+    std::string text;
+    for (const auto& input : spec.inputs) text += "vin_" + input + " " + input + " 0 pwl(0 0 1 0)\n";
+    return text;
+}
+
+std::string held_inputs(const CellSpec& spec, const State& state, const std::string& except, double vdd, double until) {
+    std::string levels;
+    for (const auto& input : spec.inputs) {
+        if (input == except) continue;
+        const auto level = state.find(input);
+        if (level == state.end())
+            throw Error(spec.name + ": the state " + state_text(state) + " leaves input " + input + " unset");
+        const std::string value = level->second ? number_text(vdd) : "0";
+        levels += "alter @vin_" + input + "[pwl] = [ 0 " + value + " " + number_text(until) + " " + value + " ]\n";
+    }
+    return levels;
+}
+
+spice::Job pin_job(const Kit& kit, const Corner& corner, const CellSpec& spec,
+                   const std::vector<std::pair<std::string, State>>& pins, const std::string& job_name,
+                   const std::string& corner_text, const fs::path& decks) {
+    if (pins.empty()) throw Error(spec.name + ": no input pins for the pin capacitance deck");
     const double start = 0.1e-9;
-    const double stop = stop_time(spec, start + pin_ramp_s, 0) + 1e-9;
-    spice::Job job;
-    job.name = job_name;
-    job.deck = spice::render_file(decks / "pincap.sp", {{"cell", spec.name},
-                                                        {"input", input},
-                                                        {"state", state_text(state)},
-                                                        {"ramp", number_text(pin_ramp_s)},
-                                                        {"corner", corner_text},
-                                                        {"netlist", spec.netlist},
-                                                        {"supplies", supply_sources(kit)},
-                                                        {"sides", side_sources(state)},
-                                                        {"ports", port_list(spec)},
-                                                        {"start", number_text(start)},
-                                                        {"end", number_text(start + pin_ramp_s)},
-                                                        {"stop", number_text(stop)},
-                                                        {"step", number_text(stop / 2000)},
-                                                        {"max_step", number_text(stop / 2000)},
-                                                        {"vdd", number_text(corner.vdd)}});
-    job.expected = {"rise", "fall"};
-    set_up_run(kit, job);
-    return job;
+    const double end = start + pin_ramp_s;
+    // The transient stops just past the ramp, where the charge's integral ends; the held
+    // levels run on to the cell's settling time.
+    const double settled = stop_time(spec, end, 0) + 1e-9;
+    const double stop = end + 0.01 * pin_ramp_s;
+    const double max_step = pin_ramp_s / pin_ramp_steps;
+    std::string rendered;
+    std::vector<std::string> expected;
+    for (const auto& [input, state] : pins) {
+        if (std::find(spec.inputs.begin(), spec.inputs.end(), input) == spec.inputs.end())
+            throw Error(spec.name + ": " + input + " is no input of the cell");
+        const std::string levels = held_inputs(spec, state, input, corner.vdd, settled);
+        rendered += spice::render_file(decks / "pincap_pin.sp", {{"input", input},
+                                                                {"state", state_text(state)},
+                                                                {"levels", levels},
+                                                                {"start", number_text(start)},
+                                                                {"end", number_text(end)},
+                                                                {"hold", number_text(settled)},
+                                                                {"stop", number_text(stop)},
+                                                                {"step", number_text(max_step)},
+                                                                {"max_step", number_text(max_step)},
+                                                                {"vdd", number_text(corner.vdd)}});
+        expected.push_back("rise_" + input);
+        expected.push_back("fall_" + input);
+    }
+    return cell_job(kit, spec, "pincap.sp",
+                    {{"ramp", number_text(pin_ramp_s)}, {"corner", corner_text}, {"inputs", input_sources(spec)}, {"pins", rendered}},
+                    job_name, expected, decks);
 }
 Measured read_point(const spice::Result& result, std::size_t k, bool positive, double vdd, double load) {
     const auto value = [&](const std::string& name) { return result.values.at(name); };

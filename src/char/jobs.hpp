@@ -66,11 +66,19 @@ spice::Job leakage_job(const Kit& kit, const Corner& corner, const CellSpec& spe
 // The supply record of point NAME (q, b, a and w NAME)
 ChargeRecord read_charge(const spice::Result& result, const std::string& name);
 
-// Input capacitance for each edge: the charge the source delivers over a slow ramp, over
-// the swing. Prints rise and fall in F.
-spice::Job pin_job(const Kit& kit, const Corner& corner, const CellSpec& spec, const std::string& input,
-                   const State& state, const std::string& job_name, const std::string& corner_text,
-                   const std::filesystem::path& decks);
+// One pwl source vin_PIN on each input of the cell, at 0 until a deck alters it
+std::string input_sources(const CellSpec& spec);
+
+// alter lines that hold every input but `except` at its level in the state, as flat pwl
+// sources up to `until`. A state that leaves such an input unset is an Error.
+std::string held_inputs(const CellSpec& spec, const State& state, const std::string& except, double vdd, double until);
+
+// Input capacitances of one cell in one deck: for each (input, state) the charge the input's
+// source delivers over a slow ramp, over the swing, with every other input held at that state.
+// Prints rise_PIN and fall_PIN in F. A state that leaves another input unset is an Error.
+spice::Job pin_job(const Kit& kit, const Corner& corner, const CellSpec& spec,
+                   const std::vector<std::pair<std::string, State>>& pins, const std::string& job_name,
+                   const std::string& corner_text, const std::filesystem::path& decks);
 
 
 

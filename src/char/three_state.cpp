@@ -15,6 +15,9 @@ namespace {
 
 // Full-swing time of the ramp that drives Z for C_Z, as for input pins
 constexpr double z_ramp_s = 2.5e-9;
+// Steps of a C_Z transient at the step limit. The integral moved by under 0.07% on sky130A's
+// ebufn_2 and its 2.88 mm lane from the 2000 steps it had before.
+constexpr double z_steps = 400;
 // Before an enable edge the floating Z is pulled to the rail it leaves, as signoff's arcs check
 // does: from an operating point with Z floating, a pull whose time constant on the load is
 // 100 ps (1 mS at the least), held for 1.5 ns and ten Elmore time constants of a lane's line,
@@ -152,32 +155,42 @@ std::vector<State> floating_states(const CellSpec& spec) {
     }
 }
 
-spice::Job z_job(const Kit& kit, const Corner& corner, const CellSpec& spec, const State& state,
+spice::Job z_job(const Kit& kit, const Corner& corner, const CellSpec& spec, const std::vector<State>& states,
                  const std::string& job_name, const std::string& corner_text, const fs::path& decks) {
+    if (states.empty()) throw Error(spec.name + ": no floating state for the Z capacitance deck");
     const double start = 0.1e-9;
     const double stop = stop_time(spec, start + z_ramp_s, 0) + 1e-9;
+    std::string rendered;
+    std::vector<std::string> expected;
+    for (std::size_t k = 0; k < states.size(); ++k) {
+        const std::string name = std::to_string(k);
+        rendered += spice::render_file(decks / "zcap_state.sp", {{"name", name},
+                                                                 {"state", state_text(states[k])},
+                                                                 {"levels", held_inputs(spec, states[k], "", corner.vdd, stop)},
+                                                                 {"start", number_text(start)},
+                                                                 {"end", number_text(start + z_ramp_s)},
+                                                                 {"stop", number_text(stop)},
+                                                                 {"step", number_text(stop / z_steps)},
+                                                                 {"max_step", number_text(stop / z_steps)},
+                                                                 {"vdd", number_text(corner.vdd)}});
+        expected.push_back("rise_" + name);
+        expected.push_back("fall_" + name);
+    }
     return cell_job(kit, spec, "zcap.sp",
-                    {{"state", state_text(state)},
-                     {"ramp", number_text(z_ramp_s)},
-                     {"corner", corner_text},
-                     {"sides", side_sources(state)},
-                     {"start", number_text(start)},
-                     {"end", number_text(start + z_ramp_s)},
-                     {"stop", number_text(stop)},
-                     {"step", number_text(stop / 2000)},
-                     {"max_step", number_text(stop / 2000)},
-                     {"vdd", number_text(corner.vdd)}},
-                    job_name, {"rise", "fall"}, decks);
+                    {{"ramp", number_text(z_ramp_s)}, {"corner", corner_text}, {"inputs", input_sources(spec)},
+                     {"states", rendered}},
+                    job_name, expected, decks);
 }
 
-ZCapacitance read_z(const spice::Result& result) {
+ZCapacitance read_z(const spice::Result& result, const std::string& state) {
     ZCapacitance measured;
-    for (const auto& [name, value] : {std::pair{"rise", &measured.rise}, {"fall", &measured.fall}}) {
+    for (const auto& [edge, value] : {std::pair{"rise_", &measured.rise}, {"fall_", &measured.fall}}) {
+        const std::string name = edge + state;
         const auto found = result.values.find(name);
-        if (found == result.values.end()) throw Error("Z capacitance: no " + std::string(name) + " value");
+        if (found == result.values.end()) throw Error("Z capacitance: no " + name + " value");
         *value = found->second;
         if (!std::isfinite(*value) || !(*value > 0))
-            throw Error("Z capacitance: " + std::string(name) + " value " + number_text(*value) + " F is not positive");
+            throw Error("Z capacitance: " + name + " value " + number_text(*value) + " F is not positive");
     }
     return measured;
 }

@@ -60,14 +60,15 @@ bool enable_rises(const CellSpec& spec, const Arc& arc, const State& state);
 std::vector<State> floating_states(const Function& three_state, const std::vector<std::string>& inputs);
 std::vector<State> floating_states(const CellSpec& spec);
 
-// C_Z in one state: Z driven by a slow ramp with the driver off, the charge integrated until
-// the line has settled, over the swing. Prints rise and fall in F.
-spice::Job z_job(const Kit& kit, const Corner& corner, const CellSpec& spec, const State& state,
+// C_Z in each of the states, one deck: Z driven by a slow ramp with the driver off, the charge
+// integrated until the line has settled, over the swing. Prints rise_K and fall_K in F for the
+// K-th state.
+spice::Job z_job(const Kit& kit, const Corner& corner, const CellSpec& spec, const std::vector<State>& states,
                  const std::string& job_name, const std::string& corner_text, const std::filesystem::path& decks);
 
-// The two edges of a z_job's result; a value that is missing, not a number or not positive
-// is an Error.
-ZCapacitance read_z(const spice::Result& result);
+// The two edges of state K ("0", "1", ...) of a z_job's result; a value that is missing, not a
+// number or not positive is an Error.
+ZCapacitance read_z(const spice::Result& result, const std::string& state);
 
 // One deck of an enable arc in one side state: Z floats at the operating point, is pulled to
 // the rail it leaves and let go just before the edge, and each (slew, load) point is one

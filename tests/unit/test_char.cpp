@@ -505,16 +505,42 @@ spice::PoolOptions pool_in(const std::filesystem::path& folder) {
 
 }  // namespace
 
-// A 10 fF capacitor on A: the source delivers 10 fF x 1.8 V on each edge.
-TEST(CharDecks, PinCapacitanceOfACapacitor) {
+// 10 fF on A and 20 fF on B behind B's 1 kohm, in one deck: each source delivers its own
+// capacitor's charge, C x 1.8 V, on each edge, whatever the other input holds.
+TEST(CharDecks, PinCapacitancesOfTwoCapacitorsInOneDeck) {
     Kit kit = load_kit("sky130A", root);
     const Corner& corner = kit.library_corner("tt_025C_1v80");
     const auto folder = test::scratch_folder("char-decks", "pin");
-    auto job = pin_job(kit, corner, test_cell("C1 A VGND 10f\nR1 Y VGND 1k\n"), "A", {}, "pin", "* corner\n.param vdd=1.8\n",
-                       root / "decks");
+    CellSpec cell = test_cell("C1 A VGND 10f\nR2 B b 1k\nC2 b VGND 20f\nR1 Y VGND 1k\n");
+    cell.inputs = {"A", "B"};
+    cell.ports = {"A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"};
+    cell.netlist = ".subckt testcell A B VGND VNB VPB VPWR Y\nC1 A VGND 10f\nR2 B b 1k\nC2 b VGND 20f\n"
+                   "R1 Y VGND 1k\n.ends testcell\n";
+    auto job = pin_job(kit, corner, cell, {{"A", {{"B", true}}}, {"B", {{"A", false}}}}, "pin",
+                       "* corner\n.param vdd=1.8\n", root / "decks");
     const auto result = spice::run_jobs({job}, pool_in(folder)).front();
-    EXPECT_NEAR(result.values.at("rise"), 10e-15, 0.005 * 10e-15);
-    EXPECT_NEAR(result.values.at("fall"), 10e-15, 0.005 * 10e-15);
+    EXPECT_NEAR(result.values.at("rise_A"), 10e-15, 0.005 * 10e-15);
+    EXPECT_NEAR(result.values.at("fall_A"), 10e-15, 0.005 * 10e-15);
+    EXPECT_NEAR(result.values.at("rise_B"), 20e-15, 0.005 * 20e-15);
+    EXPECT_NEAR(result.values.at("fall_B"), 20e-15, 0.005 * 20e-15);
+}
+
+TEST(CharDecks, PinStateThatLeavesAnInputUnsetFails) {
+    Kit kit = load_kit("sky130A", root);
+    const Corner& corner = kit.library_corner("tt_025C_1v80");
+    CellSpec cell = test_cell("C1 A VGND 10f\nR1 Y VGND 1k\n");
+    cell.inputs = {"A", "B"};
+    EXPECT_TRUE(test::mentions(test::error_of([&] {
+                             pin_job(kit, corner, cell, {{"A", {}}}, "pin", "* corner\n", root / "decks");
+                         }),
+                         "leaves input B unset"));
+    EXPECT_TRUE(test::mentions(test::error_of([&] {
+                             pin_job(kit, corner, cell, {{"C", {{"A", true}, {"B", true}}}}, "pin", "* corner\n",
+                                     root / "decks");
+                         }),
+                         "C is no input"));
+    EXPECT_TRUE(test::mentions(test::error_of([&] { pin_job(kit, corner, cell, {}, "pin", "* corner\n", root / "decks"); }),
+                         "no input pins"));
 }
 
 // R = 10 kohm into 10 fF inside and a 1 fF load: RC = 110 ps. A 1 ps input edge is a step, so

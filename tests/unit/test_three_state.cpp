@@ -94,14 +94,15 @@ TEST(ZCapacitance, GarbledOrMissingZFails) {
                          "not usable"));
 
     spice::Result result;
-    result.values = {{"rise", 3.1e-15}};
-    EXPECT_TRUE(mentions(error_of([&] { read_z(result); }), "no fall value"));
-    result.values["fall"] = std::nan("");
-    EXPECT_TRUE(mentions(error_of([&] { read_z(result); }), "not positive"));
-    result.values["fall"] = -3.1e-15;
-    EXPECT_TRUE(mentions(error_of([&] { read_z(result); }), "not positive"));
-    result.values["fall"] = 3.0e-15;
-    const ZCapacitance read = read_z(result);
+    result.values = {{"rise_1", 3.1e-15}, {"fall_0", 2.0e-15}};
+    EXPECT_TRUE(mentions(error_of([&] { read_z(result, "1"); }), "no fall_1 value"));
+    result.values["fall_1"] = std::nan("");
+    EXPECT_TRUE(mentions(error_of([&] { read_z(result, "1"); }), "not positive"));
+    result.values["fall_1"] = -3.1e-15;
+    EXPECT_TRUE(mentions(error_of([&] { read_z(result, "1"); }), "not positive"));
+    result.values["fall_1"] = 3.0e-15;
+    EXPECT_TRUE(mentions(error_of([&] { read_z(result, "0"); }), "no rise_0 value"));
+    const ZCapacitance read = read_z(result, "1");
     EXPECT_DOUBLE_EQ(read.rise, 3.1e-15);
     EXPECT_DOUBLE_EQ(read.fall, 3.0e-15);
 }
