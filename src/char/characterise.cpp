@@ -28,6 +28,9 @@ namespace {
 // Input slew at which the lanes' far-end slews are read for the slew index
 constexpr double reach_slew_s = 1.5e-9;
 
+// Points a deck of the grid's passes gathers whole slew rows up to (deck_points)
+constexpr std::size_t points_per_deck = 24;
+
 // "1583%" for a share of 15.83
 std::string whole_percent(double share) {
     char text[64];
@@ -213,7 +216,8 @@ double table_value(const Work& work, std::size_t arc, double slew, double load, 
     return field == Field::delay ? edge.delay : field == Field::slew ? edge.slew : edge.energy;
 }
 
-// Points the grid needs that have no value yet, one job a slew row, by arc and state
+// Points the grid needs that have no value yet, by arc and state, gathered into decks by
+// deck_points
 std::vector<PendingJob> missing_points(Work& work, bool with_centres) {
     const auto wanted = grid_points(work.slews, work.loads, with_centres);
     std::vector<PendingJob> jobs;
@@ -222,11 +226,7 @@ std::vector<PendingJob> missing_points(Work& work, bool with_centres) {
             std::map<double, std::vector<double>> rows;
             for (const auto& [slew, load] : wanted)
                 if (!work.points.count({arc, state, slew, load})) rows[slew].push_back(load);
-            for (const auto& [slew, loads] : rows) {
-                PendingJob job{&work, arc, state, {}};
-                for (double load : loads) job.points.emplace_back(slew, load);
-                jobs.push_back(job);
-            }
+            for (auto& points : deck_points(rows, points_per_deck)) jobs.push_back({&work, arc, state, std::move(points)});
         }
     return jobs;
 }
@@ -432,6 +432,22 @@ std::vector<std::pair<double, double>> grid_points(const std::vector<double>& sl
             for (double load : centre_loads) points.emplace_back(slew, load);
     }
     return points;
+}
+
+std::vector<std::vector<std::pair<double, double>>> deck_points(const std::map<double, std::vector<double>>& rows,
+                                                                std::size_t per_deck) {
+    if (per_deck == 0) throw Error("deck_points: a deck needs room for at least one point");
+    std::vector<std::vector<std::pair<double, double>>> decks;
+    std::vector<std::pair<double, double>> deck;
+    for (const auto& [slew, loads] : rows) {
+        for (double load : loads) deck.emplace_back(slew, load);
+        if (deck.size() >= per_deck) {
+            decks.push_back(std::move(deck));
+            deck.clear();
+        }
+    }
+    if (!deck.empty()) decks.push_back(std::move(deck));
+    return decks;
 }
 
 std::vector<spice::Result> run_pass(const std::vector<spice::Job>& jobs, const spice::PoolOptions& pool, Pass& pass) {

@@ -112,6 +112,13 @@ std::vector<CellSpec> reach_lanes(const std::vector<CellSpec>& lanes);
 std::vector<std::pair<double, double>> grid_points(const std::vector<double>& slews, const std::vector<double>& loads,
                                                    bool with_centres);
 
+// The points of one arc and state's decks: whole slew rows (slew to its loads) in slew order,
+// gathered into one deck until it holds at least per_deck points, so that an ngspice process's
+// start and the kit's model files (about 0.2 s CPU on sky130A) are paid once for many points.
+// Zero per_deck is an Error.
+std::vector<std::vector<std::pair<double, double>>> deck_points(const std::map<double, std::vector<double>>& rows,
+                                                                std::size_t per_deck);
+
 // Runs the jobs as part of a pass and adds their processes, cached runs and CPU time to it; the
 // caller adds the transients. The CPU time is the change in the reaped children's usage, so a
 // terminated child that is still unreaped afterwards is an Error.

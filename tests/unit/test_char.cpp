@@ -256,6 +256,36 @@ TEST(CharGrid, NoCentrePointWithoutRefinement) {
         EXPECT_NE(std::find(centre_slews.begin(), centre_slews.end(), refined[k].first), centre_slews.end());
 }
 
+// Rows stay whole and in slew order: rows of 8 go three to a deck of 24, a row of 25 is one deck
+// on its own, rows of 7 go four to a deck (28), and what is left makes a last, smaller deck.
+TEST(CharGrid, DeckPointsGatherWholeRows) {
+    auto rows_of = [](std::vector<std::size_t> sizes) {
+        std::map<double, std::vector<double>> rows;
+        for (std::size_t row = 0; row < sizes.size(); ++row)
+            for (std::size_t k = 0; k < sizes[row]; ++k) rows[1e-12 * (row + 1)].push_back(1e-15 * (k + 1));
+        return rows;
+    };
+    auto sizes_of = [](const std::vector<std::vector<std::pair<double, double>>>& decks) {
+        std::vector<std::size_t> sizes;
+        for (const auto& deck : decks) sizes.push_back(deck.size());
+        return sizes;
+    };
+    EXPECT_EQ(sizes_of(deck_points(rows_of({8, 8, 8, 8, 8, 8, 8}), 24)), (std::vector<std::size_t>{24, 24, 8}));
+    EXPECT_EQ(sizes_of(deck_points(rows_of({25, 25}), 24)), (std::vector<std::size_t>{25, 25}));
+    EXPECT_EQ(sizes_of(deck_points(rows_of({7, 7, 7, 7, 7}), 24)), (std::vector<std::size_t>{28, 7}));
+    EXPECT_EQ(sizes_of(deck_points(rows_of({23}), 24)), (std::vector<std::size_t>{23}));
+    EXPECT_EQ(sizes_of(deck_points(rows_of({24, 1}), 24)), (std::vector<std::size_t>{24, 1}));
+    EXPECT_TRUE(deck_points({}, 24).empty());
+
+    // every point once, in slew order, each row inside one deck
+    const auto decks = deck_points(rows_of({8, 8, 8, 8}), 24);
+    ASSERT_EQ(decks.size(), 2u);
+    EXPECT_EQ(decks[0].front(), std::make_pair(1e-12, 1e-15));
+    EXPECT_EQ(decks[0].back(), std::make_pair(3e-12, 8e-15));
+    EXPECT_EQ(decks[1].front(), std::make_pair(4e-12, 1e-15));
+    EXPECT_TRUE(test::mentions(test::error_of([&] { deck_points(rows_of({8}), 0); }), "at least one point"));
+}
+
 TEST(CharGrid, RoundUpToTwoDigits) {
     EXPECT_DOUBLE_EQ(round_up(2.8e-9), 2.8e-9);
     EXPECT_DOUBLE_EQ(round_up(2.7999e-9), 2.8e-9);
