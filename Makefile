@@ -5,14 +5,18 @@ export CCACHE_BASEDIR := $(CURDIR)
 export CCACHE_DIR ?= $(CURDIR)/build/ccache
 export CCACHE_NOHASHDIR := 1
 
-.PHONY: setup build run study test clean
+SIGNOFF := sky130_study ihp_study sky130 sky130_bus
+# ccache hashes the locale into its keys; scripts/fault-build builds without it too.
+NO_LOCALE := env -u LANG -u LC_ALL -u LC_CTYPE -u LC_MESSAGES
+
+.PHONY: setup build run study test unit-tests signoff clean $(addprefix signoff-,$(SIGNOFF))
 
 setup:
 	scripts/timed setup scripts/install-packages
 
 build: setup
 	scripts/timed configure cmake -S . -B $(BUILD) -G Ninja -DCMAKE_BUILD_TYPE=RelWithDebInfo
-	scripts/timed build cmake --build $(BUILD)
+	scripts/timed build $(NO_LOCALE) cmake --build $(BUILD)
 
 run: build
 	scripts/timed run $(FARWIRE) all runs/ci.toml
@@ -22,12 +26,19 @@ study: build
 	$(FARWIRE) ladder --kit sky130A
 	$(FARWIRE) study --kit sky130A --corner tt_025C_1v80
 
+# The unit tests first, then the signoff configurations side by side, each in its own
+# build/signoff/NAME. -k lets every configuration finish and print before a failure fails the test.
 test: run
+	$(MAKE) unit-tests
+	$(MAKE) -k -j $(words $(SIGNOFF)) --output-sync=target signoff
+
+unit-tests:
 	scripts/timed unit-tests ctest --test-dir $(BUILD) --output-on-failure -j 4
-	scripts/timed signoff-sky130_study signoff run signoff/sky130_study.toml
-	scripts/timed signoff-ihp_study signoff run signoff/ihp_study.toml
-	scripts/timed signoff-sky130 signoff run signoff/sky130.toml
-	scripts/timed signoff-sky130_bus signoff run signoff/sky130_bus.toml
+
+signoff: $(addprefix signoff-,$(SIGNOFF))
+
+$(addprefix signoff-,$(SIGNOFF)): signoff-%:
+	scripts/timed signoff-$* signoff run signoff/$*.toml
 
 clean:
 	rm -rf build
