@@ -76,6 +76,7 @@ std::string summary_text(const Kit& kit, const Corner& corner, const Result& res
     for (const auto& pass : result.passes)
         summary << "\n[[pass]]\nname = " << toml_quoted(pass.name) << "\nprocesses = " << pass.processes
                 << "\ncached = " << pass.cached << "\ntransients = " << pass.transients
+                << "\nwall_seconds = " << number_text(pass.wall_seconds)
                 << "\ncpu_seconds = " << number_text(pass.cpu_seconds) << "\n";
     return summary.str();
 }

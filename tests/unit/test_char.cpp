@@ -699,6 +699,7 @@ TEST(CharPasses, AllCachedCountsNoProcesses) {
     EXPECT_EQ(simulated.processes, 2);
     EXPECT_EQ(simulated.cached, 0);
     EXPECT_GT(simulated.cpu_seconds, 0);
+    EXPECT_GT(simulated.wall_seconds, 0);
 
     Pass cached{"cached"};
     const auto results = run_pass(jobs, pool_in(folder), cached);

@@ -40,7 +40,7 @@ The bus configuration spends most of its time in signoff's logic check, which fa
 | ladder | `farwire ladder --kit sky130A` | The 10-segment pi ladder that the serpentine decks use is summed and simulated against ngspice's uniform RC line of the same totals, and its resistance at 100 C against the kit's tc1 and tc2. |
 | study | `farwire study --kit sky130A --corner C` | Five-stage rings of own inverters with comb and serpentine loads, fit, gates, table and plots. |
 
-Each own inverter is WG separate 1 um NMOS fingers and WG separate 2 um PMOS fingers, so every width sits in one model bin. On sky130A these are sky130_fd_pr__nfet_01v8 and __pfet_01v8 at L = 0.15 um, on ihp-sg13g2 sg13_lv_nmos and sg13_lv_pmos at L = 0.13 um. The ihp-sg13g2 device models are OSDI files that the kit's `.spiceinit` loads, so every ihp-sg13g2 run folder holds a copy of it and ngspice runs with `PDK=ihp-sg13g2`. The cache key covers that `.spiceinit` and every OSDI file it loads. Because alterparam cannot change an instance count, each deck holds one width and sweeps the lengths (0.96 to 2.88 mm) with alterparam and reset, one ring per transient. tauD is the ring period over 2N, measured over three periods after the first rise.
+Each own inverter is WG separate 1 um NMOS fingers and WG separate 2 um PMOS fingers, so every width sits in one model bin. On sky130A these are sky130_fd_pr__nfet_01v8 and __pfet_01v8 at L = 0.15 um, on ihp-sg13g2 sg13_lv_nmos and sg13_lv_pmos at L = 0.13 um. The ihp-sg13g2 device models are OSDI files that the kit's `.spiceinit` loads, so every ihp-sg13g2 run folder holds a copy of it and ngspice runs with `PDK=ihp-sg13g2`. The cache key covers that `.spiceinit` and every OSDI file it loads. Because alterparam cannot change an instance count, each deck holds one width and sweeps the lengths (0.96 to 2.88 mm) with alterparam and reset, one ring per transient. tauD is the ring period over 2N, measured over three periods after the first rise. Each transient stops at that fifth rise (ngspice's `autostop`), so its stop time is only a bound, set from a rough estimate of the stage delay.
 
 | set | widths (um) | lengths (mm) | used for |
 |---|---|---|---|
@@ -66,7 +66,7 @@ Every deck is rendered from a template in `decks/` and runs in its own folder un
 | own inverter | fw_invw2, 5, 10, 15, 30 (N um of 1 um NMOS and 2 um PMOS fingers) | our netlist from the kit's MOS devices | Y |
 | lane | fw_DRIVER_LOADLLLL, for example fw_mux2_4_serp2880 or fw_invw10_comb0960 | the driver, the comb or 10-segment serpentine line and nothing else | at the far end of the line |
 
-Own inverters and lanes are marked `dont_use`, so synthesis never picks them. Every table is input transition by output load. The slew index runs from the kit's fastest slew (10 ps) to 1.1 times the slowest far-end slew of all the kit's lanes, rounded up to two digits and read at 1.5 ns input and each lane's largest load. On sky130A the bus lane fw_ebufn_2_serp2880 at the far end of a two-lane bus is the slowest (7.66 ns at tt_025C_1v80), so every sky130A library's slew index tops out at 8.5 ns, the bus lanes' own and the plain cells' alike. For one driver that slew grows with the line's length, and the serpentine's far end is slower than the comb's of the same length, so the index pass simulates only the longest serpentine lane of each driver, in every arc and side state. A plain cell's load index reaches the largest total load of its lanes (the longest line plus the largest pin load), and a lane's load index is the far-end pin load only. The input is a straight ramp whose time between the kit's slew thresholds equals the index value, and delay and slew use the thresholds of the kit's shipped header, which is the only part of that file we read. Where side inputs matter (mux2_4), each arc holds the slowest side state its function allows, and S to X has an arc of each sense. Pin capacitance is the charge the input source delivers over a 2.5 ns ramp, over the swing, for each edge. It is measured on the inputs of every driver, whichever cells are asked for, because any of them can set the top of the lanes' load index.
+Own inverters and lanes are marked `dont_use`, so synthesis never picks them. Every table is input transition by output load. The slew index runs from the kit's fastest slew (10 ps) to 1.1 times the slowest far-end slew of all the kit's lanes, rounded up to two digits and read at 1.5 ns input and each lane's largest load. On sky130A the bus lane fw_ebufn_2_serp2880 at the far end of a two-lane bus is the slowest (7.66 ns at tt_025C_1v80), so every sky130A library's slew index tops out at 8.5 ns, the bus lanes' own and the plain cells' alike. For one driver that slew grows with the line's length, and the serpentine's far end is slower than the comb's of the same length, so the index pass simulates only the longest serpentine lane of each driver, in every arc and side state. A plain cell's load index reaches the largest total load of its lanes (the longest line plus the largest pin load), and a lane's load index is the far-end pin load only. The input is a straight ramp whose time between the kit's slew thresholds equals the index value, and delay and slew use the thresholds of the kit's shipped header, which is the only part of that file we read. Where side inputs matter (mux2_4), each arc holds the slowest side state its function allows, and S to X has an arc of each sense. Pin capacitance is the charge the input source delivers over a 2.5 ns ramp, over the swing, for each edge. It is measured on the inputs of every driver, whichever cells are asked for, because any of them can set the top of the lanes' load index. One deck holds every input of a cell, each measured with the others held at its state, and its transients end with the ramp.
 
 Tables start on an 8 by 8 grid. The characteriser simulates the centre of every interval and splits an interval whose bilinear value misses by more than 4% or 1.6 ps. The second differences of the neighbouring grid points say which index the miss comes from, and only that one is split where one explains it. A cell whose centres still miss after 6 rounds, or whose next grid would pass 32 points, is left out of the library. A failed run stops with an error that names its deck, and nothing is ever filled in. With `--no-refine` the first grid is the table and no centre is simulated, so the worst centre is reported as not measured.
 
@@ -150,7 +150,7 @@ Each state is then held against the written Liberty (the output floats where `th
 
 A disagreement is a figure for the spec row to judge. A missing netlist or model, a garbled Liberty, an operating point that does not converge, an Icarus failure or an unparsed line of its output fails the verb. The decks run under `--out DIR/runs` and the cache like every other deck, Icarus runs in `DIR/verilog/CELL/`, and `DIR/logic_check.toml` holds the figures and both voltages of every output in every state.
 
-`farwire char` ends with one line for each pass (pin capacitance, index, each round of grids, hidden power and leakage) that gives its ngspice processes, cached runs, transients and CPU time, with its share of the characterisation's CPU, and a total line with the wall time, CPU, processes and transients. A pass's CPU time is the change in the user and system time of the reaped child processes over the pass. The same figures go into `char_CORNER.toml` as one `[[pass]]` table each.
+`farwire char` ends with one line for each pass (pin capacitance, index, each round of grids, hidden power and leakage) that gives its ngspice processes, cached runs, transients, wall time and CPU time, with its share of the characterisation's CPU, and a total line with the wall time, CPU, processes and transients. A pass's CPU time is the change in the user and system time of the reaped child processes over the pass. The same figures go into `char_CORNER.toml` as one `[[pass]]` table each.
 
 ## Power
 
