@@ -11,20 +11,20 @@
 #include <boost/program_options.hpp>
 #include <toml++/toml.hpp>
 
+#include "char/characterise.hpp"
+#include "char/outputs.hpp"
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "common/usage.hpp"
-#include "char/cap_check.hpp"
-#include "char/characterise.hpp"
-#include "char/disable_check.hpp"
-#include "char/energy_check.hpp"
-#include "char/lane_power.hpp"
-#include "char/logic_check.hpp"
-#include "char/outputs.hpp"
-#include "char/two_lane_bus.hpp"
 #include "kit/kit.hpp"
 #include "liberty/reader.hpp"
 #include "liberty/writer.hpp"
+#include "proof/cap_check.hpp"
+#include "proof/disable_check.hpp"
+#include "proof/energy_check.hpp"
+#include "proof/lane_power.hpp"
+#include "proof/logic_check.hpp"
+#include "proof/two_lane_bus.hpp"
 #include "report/liberty_report.hpp"
 #include "report/power_report.hpp"
 #include "report/study_report.hpp"
@@ -107,11 +107,11 @@ int run_cap_check(const Common& common, const Kit& kit, const std::string& corne
                   const fs::path& wire_path, const fs::path& header, const fs::path& out) {
     const Corner& corner = kit.library_corner(corner_name);
     const fs::path file = liberty::library_file(library_dir / "lib" / corner.name);
-    const auto cells = characterise::three_state_cells(kit, file, library_dir / "netlists" / corner.name);
+    const auto cells = proof::three_state_cells(kit, file, library_dir / "netlists" / corner.name);
     const auto line = wire::read_wire_file(wire_path.empty() ? default_wire_file(common, kit) : wire_path);
     const std::string corner_text = header.empty() ? kit_corner_text(kit, corner) : read_text(header);
-    const auto check = characterise::check_capacitances(kit, corner, cells, line, corner_text, common.root / "decks",
-                                                        pool_options(common, out / "runs"));
+    const auto check = proof::check_capacitances(kit, corner, cells, line, corner_text, common.root / "decks",
+                                                 pool_options(common, out / "runs"));
 
     std::fprintf(stderr, "%s: %zu three-state cells, %zu pins against the AC deck, %d decks (%d cached)\n",
                  file.string().c_str(), cells.size(), check.pins.size(), check.runs, check.cached);
@@ -129,12 +129,12 @@ int run_cap_check(const Common& common, const Kit& kit, const std::string& corne
             continue;
         }
         std::fprintf(stderr, "  %s: %.3g%% (%s 5%%), %.4f fF written against %.4f fF from %s, %s\n", name,
-                     worst->error_pct, worst->error_pct <= characterise::cap_bound_pct ? "within" : "outside",
+                     worst->error_pct, worst->error_pct <= proof::cap_bound_pct ? "within" : "outside",
                      worst->written * 1e15, worst->reference * 1e15, against, worst->where.c_str());
         figure(name, worst->error_pct);
     }
     fs::create_directories(out);
-    write_text(out / "cap_check.toml", characterise::cap_summary(check, file, corner));
+    write_text(out / "cap_check.toml", proof::cap_summary(check, file, corner));
     return 0;
 }
 
@@ -143,13 +143,13 @@ int run_two_lane_bus(const Common& common, const Kit& kit, const std::string& co
                      const fs::path& plain_dir, const std::string& lane, const std::string& receiver, double slew,
                      const fs::path& sta_file, const fs::path& header, const fs::path& out) {
     const Corner& corner = kit.library_corner(corner_name);
-    const auto sta = characterise::read_sta_bus_file(sta_file);
-    const auto net = characterise::two_lane_net(bus_dir, plain_dir, corner, lane, receiver);
+    const auto sta = proof::read_sta_bus_file(sta_file);
+    const auto net = proof::two_lane_net(bus_dir, plain_dir, corner, lane, receiver);
     const std::string corner_text = header.empty() ? kit_corner_text(kit, corner) : read_text(header);
     int cached = 0;
-    const auto spice = characterise::two_lane_delays(kit, corner, net, slew, corner_text, common.root / "decks",
-                                                     pool_options(common, out / "runs"), &cached);
-    const auto error = characterise::worse_edge(sta.rise, spice.rise, sta.fall, spice.fall);
+    const auto spice = proof::two_lane_delays(kit, corner, net, slew, corner_text, common.root / "decks",
+                                              pool_options(common, out / "runs"), &cached);
+    const auto error = proof::worse_edge(sta.rise, spice.rise, sta.fall, spice.fall);
 
     const auto& lane_cell = net.lane;
     const double pins_rise = 2 * lane_cell.rise_capacitance + net.receiver_rise_capacitance;
@@ -157,9 +157,9 @@ int run_two_lane_bus(const Common& common, const Kit& kit, const std::string& co
     std::fprintf(stderr,
                  "%s %s: %s and %s on net %s with %s %s, %s of %s ramped at %.4g ns slew, %s of %s at %d; "
                  "2 decks (%d cached)\n",
-                 lane_cell.name.c_str(), corner.name.c_str(), characterise::driving_lane, characterise::idle_lane,
-                 characterise::bus_net, receiver.c_str(), net.receiver.input.c_str(), lane_cell.data.c_str(),
-                 characterise::driving_lane, slew * 1e9, lane_cell.enable.c_str(), characterise::idle_lane,
+                 lane_cell.name.c_str(), corner.name.c_str(), proof::driving_lane, proof::idle_lane,
+                 proof::bus_net, receiver.c_str(), net.receiver.input.c_str(), lane_cell.data.c_str(),
+                 proof::driving_lane, slew * 1e9, lane_cell.enable.c_str(), proof::idle_lane,
                  lane_cell.off_level ? 1 : 0, cached);
     std::fprintf(stderr, "  net by the written pins: %.4f fF rising, %.4f fF falling (2 x C_Z %.4f/%.4f fF + %.4f/%.4f fF); "
                  "OpenSTA %.4f fF, %d max_capacitance violation(s)\n",
@@ -172,8 +172,8 @@ int run_two_lane_bus(const Common& common, const Kit& kit, const std::string& co
                  spice.fall * 1e9, error.fall_pct, spice.fall_slew * 1e9);
     std::fprintf(stderr, "  two_lane_bus_error_pct: %.3g%% on the %s edge (%s %.3g%%)\n", error.error_pct,
                  error.rise ? "rising" : "falling",
-                 error.error_pct <= characterise::two_lane_bound_pct ? "within" : "outside",
-                 characterise::two_lane_bound_pct);
+                 error.error_pct <= proof::two_lane_bound_pct ? "within" : "outside",
+                 proof::two_lane_bound_pct);
 
     figure("two_lane_bus_error_pct", error.error_pct);
     figure("sta_rise_ns", sta.rise * 1e9);
@@ -200,13 +200,13 @@ int run_two_lane_bus(const Common& common, const Kit& kit, const std::string& co
 int run_disable_check(const Common& common, const Kit& kit, const std::string& corner_name, const fs::path& library_dir,
                       const fs::path& deck, const std::string& points, const fs::path& header, const fs::path& out) {
     const Corner& corner = kit.library_corner(corner_name);
-    const auto requests = characterise::parse_disable_points(points);
+    const auto requests = proof::parse_disable_points(points);
     const fs::path file = liberty::library_file(library_dir / "lib" / corner.name);
     const auto library = liberty::read_library(file);
-    const auto entries = characterise::disable_entries(library, file, requests);
+    const auto entries = proof::disable_entries(library, file, requests);
 
     fs::create_directories(out);
-    characterise::DisableSetup setup;
+    proof::DisableSetup setup;
     setup.deck = deck;
     setup.netlists = library_dir / "netlists" / corner.name;
     setup.out = out / "runs";
@@ -217,26 +217,26 @@ int run_disable_check(const Common& common, const Kit& kit, const std::string& c
         setup.header = out / "header.spice";
         write_text(setup.header, kit_corner_text(kit, corner));
     }
-    const auto checked = characterise::check_disables(kit, library, entries, setup);
+    const auto checked = proof::check_disables(kit, library, entries, setup);
 
     std::fprintf(stderr, "%s: %zu disable points against the second deck (%s), within the larger of %.3g%% and %.3g ps\n",
-                 file.string().c_str(), checked.size(), deck.string().c_str(), 100 * characterise::disable_bound_share,
-                 characterise::disable_bound_floor_s * 1e12);
+                 file.string().c_str(), checked.size(), deck.string().c_str(), 100 * proof::disable_bound_share,
+                 proof::disable_bound_floor_s * 1e12);
     for (const auto& point : checked)
         std::fprintf(stderr, "  %-28s %s to Z at %.4g ns: %9.3f ps measured, %9.3f ps written (line %d), %.3g of the bound\n",
                      point.entry.cell.c_str(), point.entry.zero_to_z ? "0" : "1", point.entry.slew * 1e9,
                      point.reading.delay * 1e12, point.written * 1e12, point.entry.line, point.error_of_bound);
-    const auto& worst = checked[characterise::worst_disable_point(checked)];
+    const auto& worst = checked[proof::worst_disable_point(checked)];
     std::fprintf(stderr, "  disable_error_of_bound: %.3g (%s 1), %s %s to Z at %.4g ns\n", worst.error_of_bound,
                  worst.error_of_bound <= 1 ? "within" : "outside", worst.entry.cell.c_str(),
                  worst.entry.zero_to_z ? "0" : "1", worst.entry.slew * 1e9);
     figure("disable_error_of_bound", worst.error_of_bound);
     for (const auto& point : checked) {
-        const std::string name = point.entry.cell + "_" + characterise::disable_edge_name(point.entry);
+        const std::string name = point.entry.cell + "_" + proof::disable_edge_name(point.entry);
         figure(name + "_measured_ps", point.reading.delay * 1e12);
         figure(name + "_written_ps", point.written * 1e12);
     }
-    write_text(out / "disable_check.toml", characterise::disable_summary(checked, file, corner.name));
+    write_text(out / "disable_check.toml", proof::disable_summary(checked, file, corner.name));
     return 0;
 }
 
@@ -403,16 +403,16 @@ int run_logic_check(const Common& common, const Kit& kit, const std::string& cor
     const fs::path file = liberty::library_file(library_dir / "lib" / corner.name);
     const auto library = liberty::read_library(file);
     const std::string corner_text = header.empty() ? kit_corner_text(kit, corner) : read_text(header);
-    const auto check = characterise::check_logic(kit, corner, library, file, library_dir, corner_text,
-                                                 common.root / "decks", pool_options(common, out / "runs"), out);
+    const auto check = proof::check_logic(kit, corner, library, file, library_dir, corner_text,
+                                          common.root / "decks", pool_options(common, out / "runs"), out);
 
     std::fprintf(stderr, "%s: %zu states of %zu cells at %.4g V, outputs pulled through %.3g ohm, %d decks (%d cached)\n",
                  file.string().c_str(), check.states.size(), library.cells.size(), check.vdd,
-                 characterise::logic_pull_ohm, check.runs, check.cached);
+                 proof::logic_pull_ohm, check.runs, check.cached);
     std::ostringstream summary;
     summary.precision(10);
     summary << "library = " << quoted_text(file.string()) << "\nvdd_V = " << check.vdd
-            << "\npull_ohm = " << characterise::logic_pull_ohm << "\nstates_checked = " << check.states.size()
+            << "\npull_ohm = " << proof::logic_pull_ohm << "\nstates_checked = " << check.states.size()
             << "\nliberty_disagreements = " << check.liberty_disagreements
             << "\nverilog_disagreements = " << check.verilog_disagreements << "\n";
     for (const auto& state : check.states) {
@@ -421,16 +421,16 @@ int run_logic_check(const Common& common, const Kit& kit, const std::string& cor
             char text[256];
             std::snprintf(text, sizeof text, "%s%s %.7g V up, %.7g V down: %s (Liberty %s, Verilog %s)",
                           outputs.empty() ? "" : "; ", output.output.c_str(), output.pulled_up, output.pulled_down,
-                          characterise::drive_text(output.transistors).c_str(),
-                          characterise::drive_text(output.liberty).c_str(),
-                          characterise::drive_text(output.verilog).c_str());
+                          proof::drive_text(output.transistors).c_str(),
+                          proof::drive_text(output.liberty).c_str(),
+                          proof::drive_text(output.verilog).c_str());
             outputs += text;
             summary << "\n[[output]]\ncell = " << quoted_text(state.cell) << "\nstate = "
                     << quoted_text(characterise::state_text(state.state)) << "\npin = " << quoted_text(output.output)
                     << "\npulled_up_V = " << output.pulled_up << "\npulled_down_V = " << output.pulled_down
-                    << "\ntransistors = \"" << characterise::drive_text(output.transistors) << "\"\nliberty = \""
-                    << characterise::drive_text(output.liberty) << "\"\nverilog = \""
-                    << characterise::drive_text(output.verilog) << "\"\n";
+                    << "\ntransistors = \"" << proof::drive_text(output.transistors) << "\"\nliberty = \""
+                    << proof::drive_text(output.liberty) << "\"\nverilog = \""
+                    << proof::drive_text(output.verilog) << "\"\n";
         }
         const char* mark = state.liberty_differs && state.verilog_differs ? "  <- Liberty and Verilog differ"
                            : state.liberty_differs                       ? "  <- Liberty differs"
@@ -663,8 +663,8 @@ int main(int argc, char** argv) {
             const auto line = wire::read_wire_file(wire_path.empty() ? default_wire_file(common, kit) : fs::path(wire_path));
             const fs::path runs = out.empty() ? fs::path(library_dir) / "energy" / at.name : fs::path(out);
             const std::string corner_text = header.empty() ? kit_corner_text(kit, at) : read_text(header);
-            const auto check = characterise::check_energies(kit, at, line, library, corner_text, common.root / "decks",
-                                                            pool_options(common, runs));
+            const auto check = proof::check_energies(kit, at, line, library, corner_text, common.root / "decks",
+                                                     pool_options(common, runs));
             std::fprintf(stderr, "%s: %d energies of %zu cells against the v i deck, %d decks (%d cached)\n",
                          file.string().c_str(), check.points, library.cells.size(), check.runs, check.cached);
             std::ostringstream summary;
@@ -706,16 +706,16 @@ int main(int argc, char** argv) {
                 !parsed.count("slew") || !parsed.count("load"))
                 throw Error("lane-power needs --corner, --library, --cell, --period, --slew and --load");
             const Corner& at = kit.library_corner(corner);
-            const auto cell = characterise::written_cell(library_dir, at, lane_cell);
-            characterise::Toggling toggling;
+            const auto cell = proof::written_cell(library_dir, at, lane_cell);
+            proof::Toggling toggling;
             toggling.period_s = period;
             toggling.slew_s = slew;
             toggling.load_farad = load;
             toggling.cycles = cycles;
             const fs::path runs = out.empty() ? fs::path(library_dir) / "lane_power" / at.name : fs::path(out);
             bool cached = false;
-            const double power = characterise::lane_power(kit, at, cell, toggling, common.root / "decks",
-                                                          pool_options(common, runs), &cached);
+            const double power = proof::lane_power(kit, at, cell, toggling, common.root / "decks",
+                                                   pool_options(common, runs), &cached);
             std::fprintf(stderr, "%s %s: %s to %s, %d cycles of %.4g ns, %.4g ns slew, %.4g fF load: %.6g uW%s\n",
                          cell.name.c_str(), at.name.c_str(), cell.input.c_str(), cell.output.c_str(), cycles,
                          period * 1e9, slew * 1e9, load * 1e15, power * 1e6, cached ? " (cached)" : "");

@@ -5,18 +5,19 @@
 
 #include <gtest/gtest.h>
 
-#include "char/cap_check.hpp"
 #include "char/three_state.hpp"
-#include "char/pincap_ac.hpp"
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "kit/kit.hpp"
+#include "proof/cap_check.hpp"
+#include "proof/pincap_ac.hpp"
 #include "spice/pool.hpp"
 #include "support.hpp"
 #include "wire/wire.hpp"
 
 using namespace farwire;
 using namespace farwire::characterise;
+using namespace farwire::proof;
 namespace fs = std::filesystem;
 
 namespace {

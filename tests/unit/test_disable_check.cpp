@@ -5,18 +5,18 @@
 
 #include <gtest/gtest.h>
 
-#include "char/disable_check.hpp"
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "kit/kit.hpp"
 #include "liberty/header.hpp"
 #include "liberty/reader.hpp"
 #include "liberty/writer.hpp"
+#include "proof/disable_check.hpp"
 #include "support.hpp"
 #include "three_state.hpp"
 
 using namespace farwire;
-using namespace farwire::characterise;
+using namespace farwire::proof;
 using farwire::test::error_of;
 using farwire::test::mentions;
 namespace fs = std::filesystem;

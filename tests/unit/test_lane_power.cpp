@@ -8,16 +8,16 @@
 
 #include <gtest/gtest.h>
 
-#include "char/lane_power.hpp"
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "kit/kit.hpp"
 #include "liberty/library.hpp"
+#include "proof/lane_power.hpp"
 #include "spice/pool.hpp"
 #include "support.hpp"
 
 using namespace farwire;
-using namespace farwire::characterise;
+using namespace farwire::proof;
 
 namespace {
 

@@ -5,16 +5,16 @@
 
 #include <gtest/gtest.h>
 
-#include "char/logic_check.hpp"
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "kit/kit.hpp"
 #include "liberty/reader.hpp"
+#include "proof/logic_check.hpp"
 #include "spice/pool.hpp"
 #include "support.hpp"
 
 using namespace farwire;
-using namespace farwire::characterise;
+using namespace farwire::proof;
 
 namespace fs = std::filesystem;
 

@@ -11,17 +11,18 @@
 #include "char/characterise.hpp"
 #include "char/jobs.hpp"
 #include "char/logic.hpp"
-#include "char/two_lane_bus.hpp"
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "kit/kit.hpp"
 #include "liberty/library.hpp"
+#include "proof/two_lane_bus.hpp"
 #include "spice/pool.hpp"
 #include "support.hpp"
 #include "wire/wire.hpp"
 
 using namespace farwire;
 using namespace farwire::characterise;
+using namespace farwire::proof;
 namespace fs = std::filesystem;
 
 namespace {

@@ -8,7 +8,7 @@
 #include "liberty/library.hpp"
 #include "spice/pool.hpp"
 
-namespace farwire::characterise {
+namespace farwire::proof {
 
 // A single-input cell of a written library, as the lane-power deck drives it.
 struct LaneCell {
@@ -45,4 +45,4 @@ spice::Job lane_power_job(const Kit& kit, const Corner& corner, const liberty::H
 double lane_power(const Kit& kit, const Corner& corner, const LaneCell& cell, const Toggling& toggling,
                   const std::filesystem::path& decks, const spice::PoolOptions& pool, bool* cached = nullptr);
 
-}  // namespace farwire::characterise
+}  // namespace farwire::proof

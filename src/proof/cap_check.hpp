@@ -5,12 +5,12 @@
 #include <vector>
 
 #include "char/logic.hpp"
-#include "char/pincap_ac.hpp"
 #include "kit/kit.hpp"
+#include "proof/pincap_ac.hpp"
 #include "spice/pool.hpp"
 #include "wire/wire.hpp"
 
-namespace farwire::characterise {
+namespace farwire::proof {
 
 constexpr double cap_bound_pct = 5;
 
@@ -29,8 +29,8 @@ void keep_worst(CapWorst& worst, double written, double reference, const std::st
 // The first side state of the first arc from the input: a data arc (the driver on at both
 // levels of the input, and the output moves), then an enable or disable arc (three_state
 // follows the input). An input with neither is an Error.
-State input_state(const Function& function, const Function& three_state, const std::vector<std::string>& inputs,
-                  const std::string& input);
+characterise::State input_state(const characterise::Function& function, const characterise::Function& three_state,
+                                const std::vector<std::string>& inputs, const std::string& input);
 
 // Index of the largest value; the first where several are equal
 std::size_t largest(const std::vector<double>& values);
@@ -54,8 +54,8 @@ struct ThreeStateCell {
     WrittenPin output;
     std::string function;
     std::string three_state;
-    std::vector<State> output_states;   // floating_states
-    std::vector<State> input_states;    // input_state of each input
+    std::vector<characterise::State> output_states;   // floating_states
+    std::vector<characterise::State> input_states;    // input_state of each input
     LaneOf lane;
 };
 
@@ -72,7 +72,7 @@ struct PinResult {
     std::string cell;
     std::string pin;
     bool output = false;
-    std::vector<State> states;
+    std::vector<characterise::State> states;
     std::vector<double> measured;       // F, by state
     double written_rise = 0;
     double written_fall = 0;
@@ -113,4 +113,4 @@ CapCheck check_capacitances(const Kit& kit, const Corner& corner, const std::vec
 std::string cap_summary(const CapCheck& check, const std::filesystem::path& liberty_file, const Corner& corner,
                         double bias_step = ac_bias_step_v);
 
-}  // namespace farwire::characterise
+}  // namespace farwire::proof

@@ -9,7 +9,7 @@
 #include "kit/kit.hpp"
 #include "liberty/library.hpp"
 
-namespace farwire::characterise {
+namespace farwire::proof {
 
 // Second deck of the disable arcs. It shares no deck text, ramp or measurement code with
 // decks/disable.sp and three_state.cpp, so an error in either shows against the other.
@@ -137,4 +137,4 @@ std::vector<DisablePoint> check_disables(const Kit& kit, const liberty::Library&
 std::string disable_summary(const std::vector<DisablePoint>& points, const std::filesystem::path& liberty_file,
                             const std::string& corner);
 
-}  // namespace farwire::characterise
+}  // namespace farwire::proof

@@ -1,4 +1,4 @@
-#include "char/energy_check.hpp"
+#include "proof/energy_check.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -10,7 +10,26 @@
 #include "char/logic.hpp"
 #include "common/error.hpp"
 
-namespace farwire::characterise {
+namespace farwire::proof {
+
+using characterise::Arc;
+using characterise::CellSpec;
+using characterise::ChargeRecord;
+using characterise::Function;
+using characterise::Hidden;
+using characterise::PowerRecord;
+using characterise::State;
+using characterise::arcs_of;
+using characterise::condition;
+using characterise::hidden_of;
+using characterise::kit_header;
+using characterise::library_cells;
+using characterise::others;
+using characterise::pick_cells;
+using characterise::power_energy;
+using characterise::power_job;
+using characterise::read_charge;
+using characterise::take_worst;
 
 namespace {
 
@@ -159,4 +178,4 @@ EnergyCheck check_energies(const Kit& kit, const Corner& corner, const wire::Per
     return check;
 }
 
-}  // namespace farwire::characterise
+}  // namespace farwire::proof

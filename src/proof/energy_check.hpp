@@ -9,15 +9,15 @@
 #include "spice/pool.hpp"
 #include "wire/wire.hpp"
 
-namespace farwire::characterise {
+namespace farwire::proof {
 
 // The worst of each arc class over every internal and hidden energy of a written library,
 // each point simulated again in the independent v i deck.
 struct EnergyCheck {
-    ClassWorst internal_rise;
-    ClassWorst internal_fall;
-    ClassWorst hidden_rise;
-    ClassWorst hidden_fall;
+    characterise::ClassWorst internal_rise;
+    characterise::ClassWorst internal_fall;
+    characterise::ClassWorst hidden_rise;
+    characterise::ClassWorst hidden_fall;
     int points = 0;
     int runs = 0;
     int cached = 0;
@@ -27,4 +27,4 @@ EnergyCheck check_energies(const Kit& kit, const Corner& corner, const wire::Per
                            const liberty::Library& library, const std::string& corner_text,
                            const std::filesystem::path& decks, const spice::PoolOptions& pool);
 
-}  // namespace farwire::characterise
+}  // namespace farwire::proof

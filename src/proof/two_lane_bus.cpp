@@ -1,4 +1,4 @@
-#include "char/two_lane_bus.hpp"
+#include "proof/two_lane_bus.hpp"
 
 #include <algorithm>
 #include <cctype>
@@ -14,7 +14,15 @@
 #include "liberty/reader.hpp"
 #include "spice/render.hpp"
 
-namespace farwire::characterise {
+namespace farwire::proof {
+
+using characterise::Function;
+using characterise::State;
+using characterise::add_thresholds;
+using characterise::every_state;
+using characterise::full_ramp;
+using characterise::others;
+using characterise::supply_sources;
 
 namespace fs = std::filesystem;
 
@@ -321,4 +329,4 @@ BusError worse_edge(double sta_rise, double spice_rise, double sta_fall, double 
     return error;
 }
 
-}  // namespace farwire::characterise
+}  // namespace farwire::proof

@@ -1,4 +1,4 @@
-#include "char/cap_check.hpp"
+#include "proof/cap_check.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -10,15 +10,25 @@
 #include <tuple>
 
 #include "char/cells.hpp"
+#include "char/jobs.hpp"
 #include "char/outputs.hpp"
 #include "char/three_state.hpp"
-#include "char/jobs.hpp"
-#include "char/lane_power.hpp"
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "liberty/reader.hpp"
+#include "proof/lane_power.hpp"
 
-namespace farwire::characterise {
+namespace farwire::proof {
+
+using characterise::Function;
+using characterise::Line;
+using characterise::State;
+using characterise::every_state;
+using characterise::floating_states;
+using characterise::lane_name;
+using characterise::others;
+using characterise::state_text;
+using characterise::toml_quoted;
 
 namespace fs = std::filesystem;
 
@@ -287,4 +297,4 @@ std::string cap_summary(const CapCheck& check, const fs::path& liberty_file, con
     return out.str();
 }
 
-}  // namespace farwire::characterise
+}  // namespace farwire::proof

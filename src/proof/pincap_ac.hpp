@@ -8,7 +8,7 @@
 #include "kit/kit.hpp"
 #include "spice/pool.hpp"
 
-namespace farwire::characterise {
+namespace farwire::proof {
 
 // The pin's DC bias steps from 0 to vdd, and at every step one AC point gives
 // C(v) = Im(I) / (2 pi f V_ac). The charge over the swing is the trapezoid integral of C(v).
@@ -39,9 +39,9 @@ struct DeckCell {
 };
 
 // One deck for one pin in one state of the other inputs, printing c0 to cN in F
-spice::Job ac_pin_job(const Kit& kit, const DeckCell& cell, const std::string& pin, const State& state,
-                      const BiasSweep& sweep, const std::string& job_name, const std::string& corner_text,
-                      const std::filesystem::path& decks);
+spice::Job ac_pin_job(const Kit& kit, const DeckCell& cell, const std::string& pin,
+                      const characterise::State& state, const BiasSweep& sweep, const std::string& job_name,
+                      const std::string& corner_text, const std::filesystem::path& decks);
 
 // Trapezoid integral of C(v) dv over the bias points, over the swing
 double charge_over_swing(const std::vector<double>& bias, const std::vector<double>& capacitance);
@@ -50,4 +50,4 @@ double charge_over_swing(const std::vector<double>& bias, const std::vector<doub
 // not positive is an Error naming the job.
 double read_ac_capacitance(const spice::Result& result, const BiasSweep& sweep, const std::string& job_name);
 
-}  // namespace farwire::characterise
+}  // namespace farwire::proof

@@ -1,4 +1,4 @@
-#include "char/pincap_ac.hpp"
+#include "proof/pincap_ac.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -8,7 +8,12 @@
 #include "common/text.hpp"
 #include "spice/render.hpp"
 
-namespace farwire::characterise {
+namespace farwire::proof {
+
+using characterise::State;
+using characterise::side_sources;
+using characterise::state_text;
+using characterise::supply_sources;
 
 std::vector<double> BiasSweep::points() const {
     std::vector<double> points;
@@ -95,4 +100,4 @@ double read_ac_capacitance(const spice::Result& result, const BiasSweep& sweep, 
     return value;
 }
 
-}  // namespace farwire::characterise
+}  // namespace farwire::proof

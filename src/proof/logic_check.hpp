@@ -9,7 +9,7 @@
 #include "liberty/library.hpp"
 #include "spice/pool.hpp"
 
-namespace farwire::characterise {
+namespace farwire::proof {
 
 // What an output does in one input state. A Verilog model may also give x, which matches nothing.
 enum class Drive { low, high, floating, unknown };
@@ -47,10 +47,10 @@ LogicCell logic_cell(const Kit& kit, const liberty::Cell& cell, const std::files
                      const Corner& corner, const std::filesystem::path& liberty_file);
 
 // Every state of the inputs, numbered as every_state numbers them
-std::vector<State> logic_states(const LogicCell& cell);
+std::vector<characterise::State> logic_states(const LogicCell& cell);
 
 // What the Liberty says of each output in a state
-std::vector<Drive> liberty_drives(const LogicCell& cell, const State& state);
+std::vector<Drive> liberty_drives(const LogicCell& cell, const characterise::State& state);
 
 // Two DC points per state, printing the supply as high and output j's voltage in state k as
 // s<k>u<j> (pulled up) and s<k>d<j> (pulled down)
@@ -80,7 +80,7 @@ struct OutputCheck {
 
 struct StateCheck {
     std::string cell;
-    State state;
+    characterise::State state;
     std::vector<OutputCheck> outputs;
     bool liberty_differs = false;
     bool verilog_differs = false;
@@ -102,4 +102,4 @@ LogicCheck check_logic(const Kit& kit, const Corner& corner, const liberty::Libr
                        const std::string& corner_text, const std::filesystem::path& decks,
                        const spice::PoolOptions& pool, const std::filesystem::path& work);
 
-}  // namespace farwire::characterise
+}  // namespace farwire::proof

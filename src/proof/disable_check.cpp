@@ -1,4 +1,4 @@
-#include "char/disable_check.hpp"
+#include "proof/disable_check.hpp"
 
 #include <sys/wait.h>
 
@@ -15,15 +15,21 @@
 #include <sstream>
 #include <thread>
 
-#include "char/lane_power.hpp"
 #include "char/logic.hpp"
 #include "char/outputs.hpp"
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "liberty/reader.hpp"
+#include "proof/lane_power.hpp"
 #include "spice/stop.hpp"
 
-namespace farwire::characterise {
+namespace farwire::proof {
+
+using characterise::Function;
+using characterise::State;
+using characterise::every_state;
+using characterise::others;
+using characterise::toml_quoted;
 
 namespace fs = std::filesystem;
 
@@ -568,4 +574,4 @@ std::string disable_summary(const std::vector<DisablePoint>& points, const fs::p
     return out.str();
 }
 
-}  // namespace farwire::characterise
+}  // namespace farwire::proof

@@ -6,12 +6,12 @@
 #include <string>
 #include <vector>
 
-#include "char/lane_power.hpp"
 #include "kit/kit.hpp"
 #include "liberty/library.hpp"
+#include "proof/lane_power.hpp"
 #include "spice/pool.hpp"
 
-namespace farwire::characterise {
+namespace farwire::proof {
 
 // The specification's 5% bound (signoff row two_lane_bus), shown only on stderr
 constexpr double two_lane_bound_pct = 5;
@@ -117,4 +117,4 @@ struct BusError {
 // The worse of the two edges
 BusError worse_edge(double sta_rise, double spice_rise, double sta_fall, double spice_fall);
 
-}  // namespace farwire::characterise
+}  // namespace farwire::proof

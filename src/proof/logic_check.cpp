@@ -1,4 +1,4 @@
-#include "char/logic_check.hpp"
+#include "proof/logic_check.hpp"
 
 #include <sys/wait.h>
 
@@ -9,13 +9,19 @@
 #include <sstream>
 
 #include "char/jobs.hpp"
-#include "char/lane_power.hpp"
 #include "common/error.hpp"
 #include "common/text.hpp"
+#include "proof/lane_power.hpp"
 #include "spice/render.hpp"
 #include "spice/stop.hpp"
 
-namespace farwire::characterise {
+namespace farwire::proof {
+
+using characterise::Function;
+using characterise::State;
+using characterise::every_state;
+using characterise::state_text;
+using characterise::supply_sources;
 
 namespace fs = std::filesystem;
 
@@ -385,4 +391,4 @@ LogicCheck check_logic(const Kit& kit, const Corner& corner, const liberty::Libr
     return check;
 }
 
-}  // namespace farwire::characterise
+}  // namespace farwire::proof

@@ -1,4 +1,4 @@
-#include "char/lane_power.hpp"
+#include "proof/lane_power.hpp"
 
 #include <algorithm>
 #include <cctype>
@@ -11,7 +11,11 @@
 #include "liberty/reader.hpp"
 #include "spice/render.hpp"
 
-namespace farwire::characterise {
+namespace farwire::proof {
+
+using characterise::full_ramp;
+using characterise::kit_header;
+using characterise::supply_sources;
 
 namespace fs = std::filesystem;
 
@@ -167,4 +171,4 @@ double lane_power(const Kit& kit, const Corner& corner, const LaneCell& cell, co
     return result.values.at("power");
 }
 
-}  // namespace farwire::characterise
+}  // namespace farwire::proof
