@@ -170,7 +170,7 @@ Two benches of `signoff/sky130.toml` check the convention. `farwire energy-check
 
 | folder | holds |
 |---|---|
-| `src/` | C++17 sources: `spice` (render, measure, cache, pool, stop), `wire`, `study`, `char`, `liberty`, `verilog`, `report`, `kit`, `app` |
+| `src/` | C++17 sources: `spice` (render, measure, cache, pool, stop), `wire`, `study`, `char` (the characteriser), `proof` (our own checks of what it writes: logic, the capacitance second deck and its AC deck, v i energy, lane power, the two-lane bus and disable arcs), `liberty`, `verilog`, `report`, `kit`, `app` |
 | `synth/` | the mapping bench's design and Yosys scripts |
 | `runs/` | run lists: `ci.toml` for CI, `release.toml` for a release |
 | `decks/` | SPICE deck templates |
