@@ -6,7 +6,7 @@ export CCACHE_DIR ?= $(CURDIR)/build/ccache
 export CCACHE_NOHASHDIR := 1
 
 SIGNOFF := sky130_study ihp_study sky130 sky130_bus
-# ccache hashes the locale into its keys; scripts/fault-build builds without it too.
+# ccache hashes the locale into its keys, so the build runs without it, as scripts/fault-build does.
 NO_LOCALE := env -u LANG -u LC_ALL -u LC_CTYPE -u LC_MESSAGES
 
 .PHONY: setup build run study test unit-tests signoff clean $(addprefix signoff-,$(SIGNOFF))

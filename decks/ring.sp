@@ -11,8 +11,8 @@ vsupply ${power} 0 {vdd}
 ${ring}
 ${initial}
 
-* ngspice's autostop ends each ring transient once the probe's fifth rise is past, so the
-* stop time below is only a bound; the steps up to there, and the period, stay the same.
+* autostop ends each transient just past the probe's fifth rise. The stop time is only a bound,
+* and the steps up to that rise are the same as in a full run.
 .option autostop
 .meas tran ring_done trig v(${probe}) val=${half_vdd} rise=2 targ v(${probe}) val=${half_vdd} rise=5
 

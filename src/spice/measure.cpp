@@ -136,6 +136,12 @@ Measures parse_measures(const std::string& log, const std::vector<std::string>& 
             problems.push_back(where(deck, line) + ": no vector " + match[1].str() + ": " + trim(raw));
             continue;
         }
+        // any other error, such as an alter that names no source, which ngspice reports and runs on past
+        static const std::regex any_error(R"(\s*Error\b.*)");
+        if (std::regex_match(raw, any_error)) {
+            problems.push_back(where(deck, line) + ": ngspice reports " + trim(raw));
+            continue;
+        }
 
         // result lines
         const std::string text = trim(raw);

@@ -17,12 +17,10 @@ std::string number(double value) {
     return buffer;
 }
 
-// Stop time in stage delays: the period is measured over rises 2 to 5 of the probe,
-// so 2N stage delays a period and margin for a slow first estimate. The deck's autostop
-// ends the transient at rise 5, so the margin costs nothing when the estimate is slow.
+// Stop time in periods of the estimated stage delay. The period is measured over rises 2 to 5
+// of the probe and the deck's autostop ends the run at rise 5, so the margin costs nothing.
 constexpr double periods_simulated = 8;
-// The step limit is stop / points_per_transient: the estimate, not the autostop, sets it,
-// and reltol does the rest near the edges.
+// The step limit is a 2000th of the estimated stop time, and reltol does the rest near the edges.
 constexpr double points_per_transient = 2000;
 
 }  // namespace

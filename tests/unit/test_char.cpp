@@ -9,6 +9,7 @@
 
 #include "char/cells.hpp"
 #include "char/characterise.hpp"
+#include "char/three_state.hpp"
 #include "char/grid.hpp"
 #include "char/logic.hpp"
 #include "common/error.hpp"
@@ -553,6 +554,50 @@ TEST(CharDecks, PinCapacitancesOfTwoCapacitorsInOneDeck) {
     EXPECT_NEAR(result.values.at("fall_A"), 10e-15, 0.005 * 10e-15);
     EXPECT_NEAR(result.values.at("rise_B"), 20e-15, 0.005 * 20e-15);
     EXPECT_NEAR(result.values.at("fall_B"), 20e-15, 0.005 * 20e-15);
+}
+
+// B closes a switch that adds 20 fF to A. B is measured first and its own fall leaves it at 0,
+// so A reads 30 fF only if the deck holds B at 1 for A's transients, and 10 fF at B = 0.
+TEST(CharDecks, PinDeckHoldsEachPinsState) {
+    Kit kit = load_kit("sky130A", root);
+    const Corner& corner = kit.library_corner("tt_025C_1v80");
+    CellSpec cell = test_cell("");
+    cell.inputs = {"A", "B"};
+    cell.ports = {"A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"};
+    cell.netlist = ".subckt testcell A B VGND VNB VPB VPWR Y\nC1 A VGND 10f\nC2 A n 20f\nS1 n VGND B VGND held\n"
+                   ".model held sw vt=0.9 vh=0.1 ron=1 roff=1e12\nC3 B VGND 5f\nR1 Y VGND 1k\n.ends testcell\n";
+    for (bool level : {true, false}) {
+        const auto folder = test::scratch_folder("char-decks", level ? "held-high" : "held-low");
+        auto job = pin_job(kit, corner, cell, {{"B", {{"A", false}}}, {"A", {{"B", level}}}}, "pin",
+                           "* corner\n.param vdd=1.8\n", root / "decks");
+        const auto result = spice::run_jobs({job}, pool_in(folder)).front();
+        const double a = level ? 30e-15 : 10e-15;
+        EXPECT_NEAR(result.values.at("rise_A"), a, 0.01 * a) << level;
+        EXPECT_NEAR(result.values.at("fall_A"), a, 0.01 * a) << level;
+        EXPECT_NEAR(result.values.at("rise_B"), 5e-15, 0.01 * 5e-15) << level;
+    }
+}
+
+// Z carries 10 fF, and A closes a switch that adds 20 fF: state 0 (A = 0) and state 1 (A = 1)
+// of one deck read back by their numbers.
+TEST(CharDecks, ZDeckReadsEachStateByNumber) {
+    Kit kit = load_kit("sky130A", root);
+    const Corner& corner = kit.library_corner("tt_025C_1v80");
+    CellSpec cell = test_cell("");
+    cell.netlist = ".subckt testcell A VGND VNB VPB VPWR Y\nC1 Y VGND 10f\nC2 Y n 20f\nS1 n VGND A VGND held\n"
+                   ".model held sw vt=0.9 vh=0.1 ron=1 roff=1e12\n.ends testcell\n";
+    const auto folder = test::scratch_folder("char-decks", "z-states");
+    auto job = z_job(kit, corner, cell, {{{"A", false}}, {{"A", true}}}, "z", "* corner\n.param vdd=1.8\n",
+                     root / "decks");
+    const auto result = spice::run_jobs({job}, pool_in(folder)).front();
+    const ZCapacitance low = read_z(result, "0");
+    const ZCapacitance high = read_z(result, "1");
+    EXPECT_NEAR(low.rise, 10e-15, 0.01 * 10e-15);
+    EXPECT_NEAR(low.fall, 10e-15, 0.01 * 10e-15);
+    EXPECT_NEAR(high.rise, 30e-15, 0.01 * 30e-15);
+    EXPECT_NEAR(high.fall, 30e-15, 0.01 * 30e-15);
+    EXPECT_TRUE(test::mentions(test::error_of([&] { z_job(kit, corner, cell, {}, "z", "* corner\n", root / "decks"); }),
+                               "no floating state"));
 }
 
 TEST(CharDecks, PinStateThatLeavesAnInputUnsetFails) {

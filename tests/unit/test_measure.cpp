@@ -114,6 +114,14 @@ TEST(SpiceMeasure, FailureFormsFail) {
     EXPECT_TRUE(has(error_of("farwire: tau = 1\nError: tau: no such vector\n", {"tau"}), "no vector tau"));
 }
 
+// ngspice reports an alter that names no source and runs on with the old value.
+TEST(SpiceMeasure, AnyNgspiceErrorLineFails) {
+    const std::string log = "Error: no such device or model name vin_a9\nfarwire: tau = 1\n";
+    EXPECT_TRUE(has(error_of(log, {"tau"}), "log line 1: ngspice reports Error: no such device or model name vin_a9"))
+        << error_of(log, {"tau"});
+    EXPECT_EQ(error_of("Errors are fine in a title\nfarwire: tau = 1\n", {"tau"}), "no error");
+}
+
 TEST(SpiceMeasure, CachedLinesRoundTrip) {
     const Measures values{{"tau", 6.931510123456789e-10}, {"slow", -1.5}, {"zero", 0.0}, {"big", 1.0e300}};
     const std::string text = format_measures(values);
