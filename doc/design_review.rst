@@ -501,3 +501,45 @@ These rows close the fourth review's findings on the landed sky130A bus library 
      - minor
      - The test program removes the folders that it made when it exits.
      - ``ScratchFolder.RemovedWhenTheProcessExits``; ``Scratch.NoFolderLeftAfterTheTests``
+
+Repairs to CI's cost
+--------------------
+
+The first row closes row 34 of the design review document (section "Fourth review: the bus lane on a shared net, disable arcs and the 2-core budget"). The others are what the repairs found and what one fresh reviewer found in them. That reviewer got the requirements, the plan and the change, and ran the study, the ci and ci_bus libraries and ngspice decks at the commits before and after it on copies. Figures are from clean-clone runs of ``.ci/run`` with an empty HOME at commit 5ebeb46 (before) and 9a5e3fc (after) on 2026-12-23.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - The plan's 2-core budget added up to 63.5 minutes once the ihp-sg13g2 libraries land, because a bus configuration's failing logic check holds both cores for about 8 minutes, and running the configurations side by side cannot hide that on 2 cores.
+     - serious
+     - ``farwire all`` prints the wall and CPU time of each part of the run list and each pass its wall time, and the README sets the 2-core parts before and after beside each other. Ring transients stop at the fifth rise (``autostop``), fault builds find the main build's objects, the grid's decks hold at least 24 points, pin capacitance takes one deck a cell with shorter transients, and the configurations run side by side. ``make test`` went from 43.2 to 29.9 minutes on 2 cores, 43.9 with 14 minutes for the ihp-sg13g2 libraries. No cell, corner, check or spec row was dropped and no tolerance changed.
+     - ``.ci/run`` at 5ebeb46 and 9a5e3fc with ``taskset -c 0,1``, and at 9a5e3fc on 8 cores (13.6 minutes); the README's section "CI's cost"
+   * - Every fault build of the first signoff configuration compiled every file again (305 s of sky130_study's faults on 2 cores). signoff runs a fault's build under ``LC_CTYPE=C.UTF-8``, and ccache hashes the locale variables into its keys.
+     - serious
+     - ``scripts/fault-build`` and the Makefile's build both run without the locale variables, so the fault build finds the main build's objects and compiles only the patched file.
+     - sky130_study's faults took 59 s in the 9a5e3fc run on 2 cores, and both were caught. On copies the fault build got 41 of 41 cache hits with the repair and none without it.
+   * - An ``alter`` that names no source (a slip in a template, or a pin name that cannot stand in ``@...[pwl]``) makes ngspice print an error and run on with the input at its old level. The pin capacitance decks now hold side inputs this way, and the log reader accepted such a run. A misspelt hold on mux2_4 read S 1% to 4% low.
+     - minor
+     - Any line of ngspice's log that begins with ``Error`` fails the run and names the deck and line. No log of a whole CI run holds one.
+     - ``SpiceMeasure.AnyNgspiceErrorLineFails``; the pin and C_Z deck tests below fail on a misspelt source as well
+   * - The test of the pin capacitance deck used plain capacitors, so it passed whatever level the other inputs were held at, and the C_Z deck with several states was tested only through hand-made values.
+     - minor
+     - A switch on the other input adds 20 fF to the measured pin, and that input is measured first so that its own fall would leave it low. The C_Z deck holds two states of different capacitance and reads each by its number.
+     - ``CharDecks.PinDeckHoldsEachPinsState``, ``CharDecks.ZDeckReadsEachStateByNumber``; both fail when the held levels are swapped in ``held_inputs``
+   * - Larger grid decks lengthen each round's tail. On 4 jobs the ci library took 204 s at the new commit against 200 s before, although its CPU fell by 10% when the same decks ran one at a time.
+     - minor
+     - None yet. On 2 cores, where the budget binds, the ci library went from 405 to 351 s, and on 8 cores CI ends with the bus configuration's signoff (490 s) well after the library (99 s). Starting the largest decks first would shorten the tail.
+     - The README's section "CI's cost"
+   * - The comment of the bus configuration's -C_Z fixtures quoted C_Z values that the library no longer writes (3.17517 and 3.0219 fF, now 3.17305 and 3.02331 fF). The fixture is 0.0115% from the written mean, inside its 0.1%.
+     - minor
+     - The comment no longer quotes figures and points to the check.
+     - ``Fixtures.Sky130Bus``
+   * - Our own checks (logic, the capacitance second deck and its AC deck, v i energy, lane power, the two-lane bus and disable arcs) sat in ``src/char`` beside the characteriser whose output they judge.
+     - minor
+     - They moved to ``src/proof`` in namespace ``farwire::proof``. Nothing in ``src/char`` includes them, the structure has no circle, and its one arrow that runs back up (the study's plots and tables) was there before.
+     - the unit tests (550) and every planted fault, which still apply and are caught

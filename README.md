@@ -22,15 +22,52 @@ Two commands do everything on a fresh Debian machine, as root (they install the 
 
 The project needs `signoff`, the sign-off command installed on the machine, besides ngspice 45, Magic, OpenSTA, Yosys, Icarus and gnuplot. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure stands on `signoff/pending`, the list of unmet items, which CI prints.
 
-`.ci/run` prints the list of unmet items, checks that no accuracy gate stands on it, and runs `make test` with the time of each stage. `signoff/sky130_bus.toml` ends SIGNOFF OPEN, because signoff's logic check of the bus cells stands on that list, and every other configuration ends SIGNOFF PASS. On a clean clone with an empty HOME and cold caches it took these times (2026-12-23; the 2-core and 6-core runs went at the same time on separate cores, fb3e1dd and ab5b6a9 differ only in doc/, and e744195 only in two shared helpers):
+`.ci/run` prints the list of unmet items, checks that no accuracy gate stands on it, and runs `make test` with the time of each stage. `make test` runs the unit tests and then the four signoff configurations side by side (`make -k -j 4`), each in its own `build/signoff/NAME/`. Every configuration runs to its end and prints its stage time, and any that fails fails the test. `signoff/sky130_bus.toml` ends SIGNOFF OPEN, because signoff's logic check of the bus cells stands on the list of unmet items, and every other configuration ends SIGNOFF PASS. On a clean clone with an empty HOME and cold caches, at commit 9a5e3fc on 2026-12-23, CI took these times:
 
-| cores | commit | total | build | `make run` | unit tests | sky130_study | ihp_study | sky130 | sky130_bus |
-|---|---|---|---|---|---|---|---|---|---|
-| 2 (`taskset -c 0,1`) | fb3e1dd | 40.6 min | 212 s | 1322 s | 34 s | 227 s | 11 s | 190 s | 440 s |
-| 6 (`taskset -c 2-7`) | ab5b6a9 | 19.9 min | 72 s | 479 s | 15 s | 89 s | 10 s | 86 s | 442 s |
-| 8 | e744195 | 16.9 min | 57 s | 367 s | 12 s | 71 s | 9 s | 64 s | 432 s |
+| cores | total | build | `make run` | unit tests | sky130_study | ihp_study | sky130 | sky130_bus |
+|---|---|---|---|---|---|---|---|---|
+| 2 (`taskset -c 0,1`) | 29.9 min | 209 s | 939 s | 44 s | 74 s | 91 s | 396 s | 598 s |
+| 8 | 13.6 min | 53 s | 257 s | 16 s | 41 s | 38 s | 89 s | 490 s |
 
-The bus configuration spends most of its time in signoff's logic check, which fails on both cells after about 8 minutes whatever the number of cores, while its other checks run beside it.
+The four signoff stages overlap, so their times do not add up. The bus configuration takes longest because signoff's logic check fails on both of its cells after about 8 minutes. Later commits change comments, tests and the reading of ngspice's log only.
+
+### CI's cost
+
+CI must end within 60 minutes on a 2-core machine, and we keep it under 50 with room for the ihp-sg13g2 sample and bus sample, which will cost about 14 minutes at their sky130A cost (8 of them signoff's failing logic check holding both cores). `farwire all` ends with the wall and CPU time of each part of the run list. These are the 2-core parts of `make run` before the repairs (commit 5ebeb46, which only adds that print to fb3e1dd) and after them (9a5e3fc), with the signoff stages. Both runs shared the machine with other work on the remaining cores.
+
+| part | 5ebeb46 | 9a5e3fc |
+|---|---|---|
+| build | 194 s | 209 s |
+| extraction and ladder, both kits | 1 s | 1 s |
+| sky130A study, 1.80 / 1.62 / 1.98 V | 98 / 90 / 94 s | 49 / 52 / 56 s |
+| ihp-sg13g2 study, 1.20 / 1.08 / 1.32 V | 186 / 187 / 189 s | 117 / 118 / 116 s |
+| sky130A ci library (624 and 198 ngspice processes) | 405 s | 351 s |
+| sky130A ci_bus library (234 and 65 processes) | 92 s | 79 s |
+| unit tests | 47 s | 44 s |
+| signoff sky130_study / ihp_study / sky130 / sky130_bus | 308 / 16 / 206 / 476 s, in series | 74 / 91 / 396 / 598 s, side by side |
+| `make test` | 2590 s (43.2 min) | 1791 s (29.9 min) |
+
+With 14 minutes added for the ihp-sg13g2 libraries, the 2-core total is 43.9 minutes. Of the ci library's time, the grid's rounds take 95%: pin capacitance went from 11.5 to 5.2 s of CPU, the index pass stayed at 6 to 7 s, and the rounds went from 766 to 665 s.
+
+| change | what it saves | judged figures afterwards |
+|---|---|---|
+| Each ring transient stops at the probe's fifth rise by ngspice's `autostop`. The step limit still follows the estimated stop time. | about half the study's CPU (the stop-time estimate ran up to 4 times too long on ihp-sg13g2) | Every point, constant and gate figure of the study is byte-identical (sky130A at 1.80 V and ihp-sg13g2 at 1.20 V by a direct comparison, every supply in signoff's fit_error, wopt_error and c1_hand). |
+| A fault's build ran under signoff's `LC_CTYPE=C.UTF-8`, which ccache hashes into its keys, so the first configuration's faults rebuilt everything. The fault build and the main build now both run without a locale. | 305 to 59 s of sky130_study's faults on 2 cores | none, the same binaries |
+| The signoff configurations run side by side. | 1006 to about 600 s of signoff on 2 cores. On 8 the other three configurations (168 s) finish inside the bus configuration's 490 s | none |
+| The grid's passes gather whole slew rows of one arc and state into decks of at least 24 points. | 0.2 s of CPU a process for loading the sky130A models (624 to 198 processes in the ci library) | fw_invw10's library is identical to its written digits with 1 and with 24 points a deck. |
+| One pin capacitance deck a cell for its inputs, one a three-state cell for C_Z in every floating state. Input transients end with the ramp, at a step limit of a 250th of the ramp, and C_Z at a 400th of its settling time (was a 2000th). | pin capacitance CPU of `scripts/bench-char` from 8.9 to 11.2 s down to 3.6 to 4.0 s | Pin capacitances moved by 0.07% at most (ebufn_2's C_Z rise, 3.17517 to 3.17305 fF). Bus figures moved: kit median 15.372 to 15.364% (bound 25%), cz_second_deck 2.903 to 2.858% (5%), inputs_second_deck 0.435 to 0.427% (5%), lane_cz_by_hand 0.045 to 0.052% (1%), two_lane_bus 4.691 to 4.695% (5%). The plain kit median (9.109%) and the v i figures did not move, and arcs passed 108 of 108 and 36 of 36. |
+| toml++ is compiled once instead of in every file that reads TOML. | about 4 s of compile a file, for 10 files | none |
+
+No cell, corner, check or spec row was dropped and no tolerance changed, so the CI sample keeps all its cells. The CPU figures of a 2-core run are higher than the same runs on 8 cores (the ihp-sg13g2 study at 1.20 V took 228 s of CPU on 2 cores and 203 s on 8), so the machine's other load counts in these tables.
+
+`scripts/bench-char` (inv_2 on a 7 by 7 grid, cold cache) ran three times at commit 2280505 and at d34ce03 in one session on this 8-core machine:
+
+| commit | pin capacitance pass | whole run |
+|---|---|---|
+| 2280505 | 14 processes, 28 transients, 8.9 to 11.2 s CPU | 38 processes, 21.3 to 24.6 s CPU |
+| d34ce03 | 11 processes, 32 transients, 3.6 to 4.0 s CPU | 30 processes, 13.6 to 16.2 s CPU |
+
+The pin capacitance pass at d34ce03 also measures C_Z of the longest bus lane, which came after 2280505. The index pass (16 processes, about 7 s) is now the largest part of this benchmark.
 
 ## How a study runs
 
