@@ -4,6 +4,7 @@
 #include <cctype>
 #include <cstdio>
 #include <sstream>
+#include <utility>
 
 #include "char/characterise.hpp"
 #include "common/error.hpp"
@@ -67,12 +68,21 @@ std::vector<std::string> subckt_ports(const std::string& netlist, const std::str
     return ports;
 }
 
+WrittenNetlist written_netlist(const fs::path& library_dir, const Corner& corner, const std::string& cell) {
+    const fs::path file = library_dir / "netlists" / corner.name / (cell + ".sp");
+    WrittenNetlist netlist;
+    netlist.file = file;
+    netlist.text = read_text(file);
+    netlist.ports = subckt_ports(netlist.text, file.string(), cell);
+    return netlist;
+}
+
 LaneCell written_cell(const fs::path& library_dir, const Corner& corner, const std::string& name) {
     LaneCell cell;
     cell.name = name;
-    const fs::path netlist = library_dir / "netlists" / corner.name / (name + ".sp");
-    cell.netlist = read_text(netlist);
-    cell.ports = subckt_ports(cell.netlist, netlist.string(), name);
+    auto netlist = written_netlist(library_dir, corner, name);
+    cell.netlist = std::move(netlist.text);
+    cell.ports = std::move(netlist.ports);
 
     const fs::path file = liberty::library_file(library_dir / "lib" / corner.name);
     const auto library = liberty::read_library(file);

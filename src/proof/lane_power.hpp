@@ -30,6 +30,15 @@ struct Toggling {
 // is an Error naming source (and line).
 std::vector<std::string> subckt_ports(const std::string& netlist, const std::string& source, const std::string& cell);
 
+// The netlist that farwire char wrote for a cell (every subckt the cell needs) and the ports of
+// the cell's own subckt
+struct WrittenNetlist {
+    std::filesystem::path file;
+    std::string text;
+    std::vector<std::string> ports;
+};
+WrittenNetlist written_netlist(const std::filesystem::path& library_dir, const Corner& corner, const std::string& cell);
+
 // The cell's netlist from DIR/netlists/CORNER/CELL.sp and its pins from the one Liberty file
 // in DIR/lib/CORNER. A cell with other than one input and one output is an Error.
 LaneCell written_cell(const std::filesystem::path& library_dir, const Corner& corner, const std::string& cell);

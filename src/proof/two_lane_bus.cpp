@@ -6,6 +6,7 @@
 #include <map>
 #include <set>
 #include <sstream>
+#include <utility>
 
 #include "char/jobs.hpp"
 #include "char/logic.hpp"
@@ -65,9 +66,9 @@ void positive_capacitance(const liberty::Pin& pin, const std::string& cell, cons
 BusLane bus_lane(const fs::path& bus_dir, const Corner& corner, const std::string& name) {
     BusLane lane;
     lane.name = name;
-    const fs::path netlist = bus_dir / "netlists" / corner.name / (name + ".sp");
-    lane.netlist = read_text(netlist);
-    lane.ports = subckt_ports(lane.netlist, netlist.string(), name);
+    auto netlist = written_netlist(bus_dir, corner, name);
+    lane.netlist = std::move(netlist.text);
+    lane.ports = std::move(netlist.ports);
 
     const fs::path file = liberty::library_file(bus_dir / "lib" / corner.name);
     const auto library = liberty::read_library(file);
@@ -126,7 +127,7 @@ BusLane bus_lane(const fs::path& bus_dir, const Corner& corner, const std::strin
 
     for (const auto& pin : {lane.data, lane.enable, lane.output})
         if (std::find(lane.ports.begin(), lane.ports.end(), pin) == lane.ports.end())
-            throw Error(netlist.string() + ": .subckt " + name + " has no port " + pin);
+            throw Error(netlist.file.string() + ": .subckt " + name + " has no port " + pin);
     return lane;
 }
 
