@@ -22,14 +22,16 @@ Two commands do everything on a fresh Debian machine, as root (they install the 
 
 The project needs `signoff`, the sign-off command installed on the machine, besides ngspice 45, Magic, OpenSTA, Yosys, Icarus and gnuplot. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure stands on `signoff/pending`, the list of unmet items, which CI prints.
 
-`.ci/run` prints the list of unmet items, checks that no accuracy gate stands on it, and runs `make test` with the time of each stage. `make test` runs the unit tests and then the four signoff configurations side by side (`make -k -j 4`), each in its own `build/signoff/NAME/`. Every configuration runs to its end and prints its stage time, and any that fails fails the test. `signoff/sky130_bus.toml` ends SIGNOFF OPEN, because signoff's logic check of the bus cells stands on the list of unmet items, and every other configuration ends SIGNOFF PASS. On a clean clone with an empty HOME and cold caches, at commit 9a5e3fc on 2026-12-23, CI took these times:
+`.ci/run` prints the list of unmet items, checks that no accuracy gate stands on it, and runs `make test` with the time of each stage. `make test` runs the unit tests and then the four signoff configurations side by side (`make -k -j 4`), each in its own `build/signoff/NAME/`. Every configuration runs to its end and prints its stage time, and any that fails fails the test. `signoff/sky130_bus.toml` ends SIGNOFF OPEN, because signoff's logic check of the bus cells stands on the list of unmet items, and every other configuration ends SIGNOFF PASS. On a clean clone with an empty HOME and cold caches CI took these times on 2026-12-23:
 
-| cores | total | build | `make run` | unit tests | sky130_study | ihp_study | sky130 | sky130_bus |
-|---|---|---|---|---|---|---|---|---|
-| 2 (`taskset -c 0,1`) | 29.9 min | 209 s | 939 s | 44 s | 74 s | 91 s | 396 s | 598 s |
-| 8 | 13.6 min | 53 s | 257 s | 16 s | 41 s | 38 s | 89 s | 490 s |
+| cores | commit | total | build | `make run` | unit tests | sky130_study | ihp_study | sky130 | sky130_bus |
+|---|---|---|---|---|---|---|---|---|---|
+| 2 (`taskset -c 0,1`) | 9a5e3fc | 29.9 min | 209 s | 939 s | 44 s | 74 s | 91 s | 396 s | 598 s |
+| 8 | 9a5e3fc | 13.6 min | 53 s | 257 s | 16 s | 41 s | 38 s | 89 s | 490 s |
+| 2 (`taskset -c 0,1`) | 4f52689 | 32.9 min | 265 s | 977 s | 43 s | 103 s | 101 s | 489 s | 688 s |
+| 6 (`taskset -c 2-7`) | 4f52689 | 17.3 min | 96 s | 402 s | 16 s | 51 s | 49 s | 129 s | 521 s |
 
-The four signoff stages overlap, so their times do not add up. The bus configuration takes longest because signoff's logic check fails on both of its cells after about 8 minutes. Later commits change comments, tests and the reading of ngspice's log only.
+The four signoff stages overlap, so their times do not add up. The bus configuration takes longest because signoff's logic check fails on both of its cells after about 8 minutes. The 4f52689 runs went at the same time on separate cores, so they slowed each other. That commit adds comments, tests, the reading of ngspice's log and one helper that two of our checks share, and its decks differ from 9a5e3fc only in one comment of the ring deck.
 
 ### CI's cost
 
@@ -47,7 +49,7 @@ CI must end within 60 minutes on a 2-core machine, and we keep it under 50 with 
 | signoff sky130_study / ihp_study / sky130 / sky130_bus | 308 / 16 / 206 / 476 s, in series | 74 / 91 / 396 / 598 s, side by side |
 | `make test` | 2590 s (43.2 min) | 1791 s (29.9 min) |
 
-With 14 minutes added for the ihp-sg13g2 libraries, the 2-core total is 43.9 minutes. Of the ci library's time, the grid's rounds take 95%: pin capacitance went from 11.5 to 5.2 s of CPU, the index pass stayed at 6 to 7 s, and the rounds went from 766 to 665 s.
+With 14 minutes added for the ihp-sg13g2 libraries, the 2-core total is 43.9 minutes, and 46.9 minutes in the slower run of 4f52689. In the ci library the grid's rounds take 95% of the CPU. Between the two runs pin capacitance went from 11.5 to 5.2 s of CPU, the index pass stayed at 6 to 7 s and the rounds went from 766 to 665 s.
 
 | change | what it saves | judged figures afterwards |
 |---|---|---|
