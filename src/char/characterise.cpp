@@ -48,6 +48,7 @@ struct Work {
     std::vector<Arc> disables;          // three-state: measured at one load, by slew
     ZCapacitance z;                     // three-state: as written
     std::map<std::tuple<std::size_t, std::size_t, double>, double> disable_delay;   // arc, state, slew
+    std::map<PointKey, double> disable_energy;          // disable arc, state, slew, load
     std::vector<double> slews;
     std::vector<double> loads;
     std::map<PointKey, Measured> points;
@@ -172,11 +173,13 @@ void run_pending(const Kit& kit, const Corner& corner, const liberty::Header& he
         const bool enable = arc.type == "three_state_enable";
         const bool positive = arc.sense == "positive_unate";
         const bool rises = enable && enable_rises(job.work->spec, arc, arc.side_states[job.state]);
+        const ZCapacitance& z = job.work->z;
         for (std::size_t p = 0; p < job.points.size(); ++p) {
+            const double load = job.points[p].second;
             Measured measured;
             try {
-                measured = enable ? read_enable_point(results[k], p, rises)
-                                  : read_point(results[k], p, positive, corner.vdd, job.points[p].second);
+                measured = enable ? read_enable_point(results[k], p, rises, corner.vdd, load + (rises ? z.rise : z.fall))
+                                  : read_point(results[k], p, positive, corner.vdd, load + z.rise, load + z.fall);
             } catch (const Error& failure) {
                 throw Error(jobs[k].name + " (" + job.work->spec.name + "): " + failure.what());
             }
@@ -336,8 +339,8 @@ liberty::Cell make_cell(const Kit& kit, const Work& work, const PinCaps& caps) {
         timing.fall_transition = make_table(work, arc, false, Field::slew);
         output.timings.push_back(timing);
 
-        // the bus cells' power comes with their own convention for C_Z
-        if (three_state) continue;
+        // enable arcs are written with their disable arcs, by enable group
+        if (timing.type == "three_state_enable") continue;
         liberty::InternalPower power;
         power.related_pin = work.arcs[arc].input;
         power.when = condition(work.arcs[arc].side_states, others(work.spec.inputs, work.arcs[arc].input));
@@ -367,6 +370,31 @@ liberty::Cell make_cell(const Kit& kit, const Work& work, const PinCaps& caps) {
             }
         }
         output.timings.push_back(timing);
+    }
+    if (three_state) {
+        const auto arc_of = [](const std::vector<Arc>& arcs, const Arc& wanted) {
+            for (std::size_t k = 0; k < arcs.size(); ++k)
+                if (arcs[k].input == wanted.input && arcs[k].type == wanted.type && arcs[k].sense == wanted.sense)
+                    return k;
+            throw Error("no " + wanted.type + " arc from " + wanted.input);
+        };
+        for (const EnableGroup& group : enable_groups(work.spec)) {
+            const std::size_t enable = arc_of(work.arcs, group.enable);
+            const std::size_t disable = arc_of(work.disables, group.disable);
+            const auto enable_energy = [&](const State& state, double slew, double load) {
+                const auto found = work.points.find({enable, state_index(group.enable, state), slew, load});
+                if (found == work.points.end())
+                    throw Error(work.spec.name + ": no enable energy at slew " + number_text(slew) + " s, load " +
+                                number_text(load) + " F");
+                const Measured& measured = found->second;
+                return measured.has_rise ? measured.rise.energy : measured.fall.energy;
+            };
+            const auto disable_energy = [&](const State& state, double slew, double load) {
+                return work.disable_energy.at({disable, state_index(group.disable, state), slew, load});
+            };
+            output.internal_powers.push_back(
+                enable_group_power(work.spec, group, work.slews, work.loads, work.z, enable_energy, disable_energy));
+        }
     }
     cell.pins.push_back(output);
 
@@ -634,7 +662,51 @@ Result characterise(const Kit& kit, const Corner& corner, const wire::PerLength&
         if (!jobs.empty()) result.passes.push_back(pass);
     }
 
-    // hidden power of every cell that is written; the bus cells' power is not built yet
+    // supply energy of the disable arcs over the whole grid, since the floating output still
+    // couples to its load
+    {
+        std::vector<spice::Job> jobs;
+        struct Owner {
+            Work* work;
+            std::size_t arc;
+            std::size_t state;
+            std::vector<std::pair<double, double>> points;
+        };
+        std::vector<Owner> owners;
+        for (auto& work : works) {
+            if (!work.left_out.empty()) continue;
+            std::map<double, std::vector<double>> rows;
+            for (double slew : work.slews) rows[slew] = work.loads;
+            for (std::size_t arc = 0; arc < work.disables.size(); ++arc)
+                for (std::size_t state = 0; state < work.disables[arc].side_states.size(); ++state)
+                    for (auto& points : deck_points(rows, points_per_deck)) {
+                        jobs.push_back(disable_energy_job(kit, corner, header, work.spec, work.disables[arc],
+                                                          work.disables[arc].side_states[state], points,
+                                                          "disable_energy_" + work.spec.name + "_" + std::to_string(arc) +
+                                                              "_" + std::to_string(state) + "_" +
+                                                              std::to_string(jobs.size()),
+                                                          corner_text, options.decks));
+                        owners.push_back({&work, arc, state, std::move(points)});
+                    }
+        }
+        Pass pass{"disable energy"};
+        const auto results = run_pass(jobs, options.pool, pass);
+        for (std::size_t k = 0; k < jobs.size(); ++k) {
+            Owner& owner = owners[k];
+            try {
+                for (std::size_t p = 0; p < owner.points.size(); ++p)
+                    owner.work->disable_energy[{owner.arc, owner.state, owner.points[p].first, owner.points[p].second}] =
+                        read_disable_energy(results[k], p, corner.vdd);
+            } catch (const Error& failure) {
+                throw Error(jobs[k].name + " (" + owner.work->spec.name + "): " + failure.what());
+            }
+            owner.work->transients += static_cast<int>(owner.points.size());
+            pass.transients += static_cast<int>(owner.points.size());
+        }
+        if (!jobs.empty()) result.passes.push_back(pass);
+    }
+
+    // hidden power of every cell that is written
     {
         std::vector<spice::Job> jobs;
         struct Owner {
@@ -644,8 +716,8 @@ Result characterise(const Kit& kit, const Corner& corner, const wire::PerLength&
         };
         std::vector<Owner> owners;
         for (auto& work : works) {
-            if (!work.left_out.empty() || !work.spec.three_state.empty()) continue;
-            work.hidden = hidden_of(Function(work.spec.function, work.spec.inputs), work.spec.inputs);
+            if (!work.left_out.empty()) continue;
+            work.hidden = still_transitions(work.spec);
             for (std::size_t index = 0; index < work.hidden.size(); ++index)
                 for (std::size_t state = 0; state < work.hidden[index].side_states.size(); ++state) {
                     jobs.push_back(hidden_job(kit, corner, header, work.spec, work.hidden[index].input,
@@ -680,7 +752,7 @@ Result characterise(const Kit& kit, const Corner& corner, const wire::PerLength&
         std::vector<spice::Job> jobs;
         std::vector<Work*> owners;
         for (auto& work : works) {
-            if (!work.left_out.empty() || !work.spec.three_state.empty()) continue;
+            if (!work.left_out.empty()) continue;
             work.states = every_state(work.spec.inputs);
             jobs.push_back(leakage_job(kit, corner, work.spec, work.states, "leakage_" + work.spec.name, corner_text,
                                        options.decks));

@@ -302,15 +302,16 @@ spice::Job pin_job(const Kit& kit, const Corner& corner, const CellSpec& spec,
                     {{"ramp", number_text(pin_ramp_s)}, {"corner", corner_text}, {"inputs", input_sources(spec)}, {"pins", rendered}},
                     job_name, expected, decks);
 }
-Measured read_point(const spice::Result& result, std::size_t k, bool positive, double vdd, double load) {
+Measured read_point(const spice::Result& result, std::size_t k, bool positive, double vdd, double rise_load,
+                    double fall_load) {
     const auto value = [&](const std::string& name) { return result.values.at(name); };
     const std::string rise_name = std::to_string(k) + "r";
     const std::string fall_name = std::to_string(k) + "f";
     // output moves on both edges
     Edge input_rise{value("d" + rise_name), value("s" + rise_name),
-                    internal_energy(read_charge(result, rise_name), vdd, load, true)};
+                    internal_energy(read_charge(result, rise_name), vdd, positive ? rise_load : fall_load, true)};
     Edge input_fall{value("d" + fall_name), value("s" + fall_name),
-                    internal_energy(read_charge(result, fall_name), vdd, load, true)};
+                    internal_energy(read_charge(result, fall_name), vdd, positive ? fall_load : rise_load, true)};
     Measured measured;
     measured.rise = positive ? input_rise : input_fall;
     measured.fall = positive ? input_fall : input_rise;

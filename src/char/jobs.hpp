@@ -43,8 +43,11 @@ spice::Job arc_job(const Kit& kit, const Corner& corner, const liberty::Header& 
                    const std::string& job_name, const std::string& corner_text, const std::filesystem::path& decks);
 
 // Point k of an arc deck's result, sorted into output edges by the arc's sense, with the
-// internal energy of each edge at that load.
-Measured read_point(const spice::Result& result, std::size_t k, bool positive, double vdd, double load);
+// internal energy of each edge. rise_load and fall_load are the capacitances whose C vdd^2 / 2
+// comes off a rising and a falling output: the load outside the cell, and on a three-state
+// output also C_Z of that edge.
+Measured read_point(const spice::Result& result, std::size_t k, bool positive, double vdd, double rise_load,
+                    double fall_load);
 
 // A deck of input transitions that leave the output still, at each slew, both edges
 spice::Job hidden_job(const Kit& kit, const Corner& corner, const liberty::Header& header, const CellSpec& spec,

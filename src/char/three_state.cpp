@@ -139,6 +139,88 @@ bool enable_rises(const CellSpec& spec, const Arc& arc, const State& state) {
     return enable ? level : !level;
 }
 
+std::vector<Hidden> still_transitions(const CellSpec& spec) {
+    const Function function(spec.function, spec.inputs);
+    if (spec.three_state.empty()) return hidden_of(function, spec.inputs);
+    const Function three_state(spec.three_state, spec.inputs);
+    std::vector<Hidden> still;
+    for (const auto& input : spec.inputs) {
+        Hidden transition{input, {}};
+        for (const State& state : every_state(others(spec.inputs, input))) {
+            const bool low_driven = driven(three_state, state, input, false);
+            const bool high_driven = driven(three_state, state, input, true);
+            const bool floats = !low_driven && !high_driven;
+            const bool same = low_driven && high_driven &&
+                              holds(function, state, input, false) == holds(function, state, input, true);
+            if (floats || same) transition.side_states.push_back(state);
+        }
+        if (!transition.side_states.empty()) still.push_back(transition);
+    }
+    return still;
+}
+
+std::vector<EnableGroup> enable_groups(const CellSpec& spec) {
+    if (spec.three_state.empty()) throw Error(spec.name + ": no three_state, so no enable groups");
+    const auto arcs = three_state_arcs(Function(spec.function, spec.inputs), Function(spec.three_state, spec.inputs),
+                                       spec.inputs);
+    std::vector<EnableGroup> groups;
+    for (const Arc& enable : arcs.enables) {
+        const auto disable = std::find_if(arcs.disables.begin(), arcs.disables.end(), [&](const Arc& candidate) {
+            return candidate.input == enable.input;
+        });
+        if (disable == arcs.disables.end())
+            throw Error(spec.name + ": the enable arc from " + enable.input + " has no disable arc");
+        for (bool rises : {true, false}) {
+            EnableGroup group{enable, *disable, {}, rises};
+            for (const State& state : enable.side_states) {
+                state_index(*disable, state);
+                if (enable_rises(spec, enable, state) == rises) group.states.push_back(state);
+            }
+            if (!group.states.empty()) groups.push_back(group);
+        }
+    }
+    return groups;
+}
+
+liberty::InternalPower enable_group_power(const CellSpec& spec, const EnableGroup& group,
+                                          const std::vector<double>& slews, const std::vector<double>& loads,
+                                          const ZCapacitance& z, const StateEnergy& enable,
+                                          const StateEnergy& disable) {
+    if (group.states.empty()) throw Error(spec.name + ": an enable group from " + group.enable.input + " has no state");
+    liberty::InternalPower power;
+    power.related_pin = group.enable.input;
+    power.when = condition(group.states, others(spec.inputs, group.enable.input));
+    for (bool rise : {true, false}) {
+        liberty::Table& table = rise ? power.rise_power : power.fall_power;
+        const StateEnergy& source = rise == group.enable_rises ? enable : disable;
+        table.index_1 = slews;
+        for (double load : loads) table.index_2.push_back(load + (rise ? z.rise : z.fall));
+        for (double slew : slews) {
+            std::vector<double> row;
+            for (double load : loads) {
+                double largest = -INFINITY;
+                for (const State& state : group.states) {
+                    const double energy = source(state, slew, load);
+                    if (!std::isfinite(energy))
+                        throw Error(spec.name + ": energy " + number_text(energy) + " J from " + group.enable.input +
+                                    " in " + state_text(state) + " is not a number");
+                    largest = std::max(largest, energy);
+                }
+                row.push_back(largest);
+            }
+            table.values.push_back(row);
+        }
+    }
+    return power;
+}
+
+std::size_t state_index(const Arc& arc, const State& state) {
+    const auto found = std::find(arc.side_states.begin(), arc.side_states.end(), state);
+    if (found == arc.side_states.end())
+        throw Error("the " + arc.type + " arc from " + arc.input + " has no side state " + state_text(state));
+    return static_cast<std::size_t>(found - arc.side_states.begin());
+}
+
 std::vector<State> floating_states(const Function& three_state, const std::vector<std::string>& inputs) {
     std::vector<State> states;
     for (const State& state : every_state(inputs))
@@ -230,7 +312,7 @@ spice::Job enable_job(const Kit& kit, const Corner& corner, const liberty::Heade
                     job_name, expected, decks);
 }
 
-Measured read_enable_point(const spice::Result& result, std::size_t k, bool rises) {
+Measured read_enable_point(const spice::Result& result, std::size_t k, bool rises, double vdd, double stored) {
     const std::string name = std::to_string(k);
     const auto value = [&](const std::string& key) {
         const auto found = result.values.find(key);
@@ -241,6 +323,8 @@ Measured read_enable_point(const spice::Result& result, std::size_t k, bool rise
     if (!std::isfinite(edge.delay) || !(edge.slew > 0))
         throw Error("enable point " + name + ": delay " + number_text(edge.delay) + " s or slew " +
                     number_text(edge.slew) + " s is not usable");
+    const ChargeRecord record{value("q" + name), value("b" + name), value("a" + name), value("w" + name)};
+    edge.energy = internal_energy(record, vdd, stored, true);
     Measured measured;
     measured.has_rise = rises;
     measured.has_fall = !rises;
@@ -269,6 +353,39 @@ spice::Job disable_job(const Kit& kit, const Corner& corner, const liberty::Head
                     {{"input", arc.input}, {"sense", arc.sense}, {"state", state_text(state)}, {"corner", corner_text},
                      {"sides", side_sources(state)}, {"points", points}, {"mid", number_text(0.5 * vdd)}},
                     job_name, expected, decks);
+}
+
+spice::Job disable_energy_job(const Kit& kit, const Corner& corner, const liberty::Header& header,
+                              const CellSpec& spec, const Arc& arc, const State& state,
+                              const std::vector<std::pair<double, double>>& slew_loads, const std::string& job_name,
+                              const std::string& corner_text, const fs::path& decks) {
+    if (arc.type != "three_state_disable") throw Error(spec.name + ": " + arc.input + " arc is no disable arc");
+    const bool input_rises = arc.sense == "positive_unate";
+    std::string points;
+    std::vector<std::string> expected;
+    for (std::size_t k = 0; k < slew_loads.size(); ++k) {
+        const std::string name = std::to_string(k);
+        points += spice::render_file(decks / "hidden_point.sp",
+                                     stimulus(kit, corner, header, spec, arc.input, input_rises, slew_loads[k].first,
+                                              slew_loads[k].second, name, decks));
+        expect_supply(expected, name);
+    }
+    return cell_job(kit, spec, "arc.sp",
+                    {{"input", arc.input}, {"sense", "output floating after the edge"}, {"state", state_text(state)},
+                     {"corner", corner_text}, {"sides", side_sources(state)}, {"points", points}},
+                    job_name, expected, decks);
+}
+
+double read_disable_energy(const spice::Result& result, std::size_t k, double vdd) {
+    const std::string name = std::to_string(k);
+    ChargeRecord record;
+    for (const auto& [kind, into] : {std::pair{"q", &record.charge}, {"b", &record.current_before},
+                                     {"a", &record.current_after}, {"w", &record.window}}) {
+        const auto found = result.values.find(kind + name);
+        if (found == result.values.end()) throw Error("disable energy point " + name + ": no value " + kind + name);
+        *into = found->second;
+    }
+    return internal_energy(record, vdd, 0, false);
 }
 
 double read_disable_point(const spice::Result& result, std::size_t k) {

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <filesystem>
+#include <functional>
 #include <string>
 #include <utility>
 #include <vector>
@@ -52,6 +53,36 @@ ThreeStateArcs three_state_arcs(const Function& function, const Function& three_
 // three-state one (disable arcs are measured apart, at one load)
 std::vector<Arc> timed_arcs(const CellSpec& spec);
 
+// Transitions of an input that leave the output where it is: driven to the same value at both
+// levels of the input, or floating at both. For a plain output, hidden_of its function.
+std::vector<Hidden> still_transitions(const CellSpec& spec);
+
+// One internal_power group of an enable input on a three-state output: the side states in which
+// enabling moves the output the same way. The enable arc gives that edge's energy and the disable
+// arc the other edge's, since Liberty's 0 to Z is a rise and 1 to Z a fall.
+struct EnableGroup {
+    Arc enable;
+    Arc disable;
+    std::vector<State> states;
+    bool enable_rises = true;
+};
+std::vector<EnableGroup> enable_groups(const CellSpec& spec);
+
+// Position of a side state in an arc's list; a state the arc does not hold is an Error.
+std::size_t state_index(const Arc& arc, const State& state);
+
+// Energy of one side state at a point (slew, load outside the cell), J
+using StateEnergy = std::function<double(const State& state, double slew, double load)>;
+
+// rise_power and fall_power of an enable group, related to its input under the when of its
+// states. Each edge comes from the enable arc or the disable arc, whichever moves the output that
+// way in those states, and takes the largest energy over them. Each table is indexed by the loads
+// plus C_Z of its edge.
+liberty::InternalPower enable_group_power(const CellSpec& spec, const EnableGroup& group,
+                                          const std::vector<double>& slews, const std::vector<double>& loads,
+                                          const ZCapacitance& z, const StateEnergy& enable,
+                                          const StateEnergy& disable);
+
 // The output edge that an enable or disable arc moves in a side state: an enable arc rises
 // where the function is 1; a disable arc's rise (0 to Z) starts where it is 0.
 bool enable_rises(const CellSpec& spec, const Arc& arc, const State& state);
@@ -78,8 +109,9 @@ spice::Job enable_job(const Kit& kit, const Corner& corner, const liberty::Heade
                       const Arc& arc, const State& state, const std::vector<std::pair<double, double>>& slew_loads,
                       const std::string& job_name, const std::string& corner_text, const std::filesystem::path& decks);
 
-// Point k of an enable deck, as the one edge that the state moves
-Measured read_enable_point(const spice::Result& result, std::size_t k, bool rises);
+// Point k of an enable deck, as the one edge that the state moves. Its internal energy takes
+// stored vdd^2 / 2 off, stored being C_Z of that edge plus the load outside.
+Measured read_enable_point(const spice::Result& result, std::size_t k, bool rises, double vdd, double stored);
 
 // One deck of a disable arc in one side state: Z is held at mid-swing by a source, and the
 // delay runs from the input's threshold to the moment the current the cell drives into Z has
@@ -87,6 +119,18 @@ Measured read_enable_point(const spice::Result& result, std::size_t k, bool rise
 spice::Job disable_job(const Kit& kit, const Corner& corner, const liberty::Header& header, const CellSpec& spec,
                        const Arc& arc, const State& state, const std::vector<double>& slews,
                        const std::string& job_name, const std::string& corner_text, const std::filesystem::path& decks);
+
+// One deck of the supply energy of a disable arc in one side state: Z is driven at the operating
+// point and floats once the input has moved. Each (slew, load) point is one transient printing the
+// supply record of point k. Loads are outside the cell.
+spice::Job disable_energy_job(const Kit& kit, const Corner& corner, const liberty::Header& header,
+                              const CellSpec& spec, const Arc& arc, const State& state,
+                              const std::vector<std::pair<double, double>>& slew_loads, const std::string& job_name,
+                              const std::string& corner_text, const std::filesystem::path& decks);
+
+// The internal energy of point k of a disable energy deck. The output floats, so no load energy
+// comes off.
+double read_disable_energy(const spice::Result& result, std::size_t k, double vdd);
 
 // The disable delay of slew k, negative where the output stage turns off before the input
 // reaches its threshold; not a number is an Error.

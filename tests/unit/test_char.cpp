@@ -630,7 +630,7 @@ TEST(CharDecks, DelayAndSlewOfAnRcCell) {
     auto job = arc_job(kit, corner, header, cell, arcs[0], arcs[0].side_states[0], {{1e-12, 1e-15}}, "rc",
                        "* corner\n.param vdd=1.8\n", root / "decks");
     const auto result = spice::run_jobs({job}, pool_in(folder)).front();
-    const Measured measured = read_point(result, 0, true, 1.8, 1e-15);
+    const Measured measured = read_point(result, 0, true, 1.8, 1e-15, 1e-15);
     for (const Edge& edge : {measured.rise, measured.fall}) {
         EXPECT_NEAR(edge.delay, std::log(2.0) * 110e-12, 0.01 * 76.2e-12);
         EXPECT_NEAR(edge.slew, std::log(4.0) * 110e-12, 0.01 * 152.5e-12);
@@ -670,7 +670,7 @@ TEST(CharDecks, InternalEnergyOfASwitchInverterByHand) {
     auto power = power_job(kit, corner, header, cell, "A", {}, {{1e-12, 10e-15}}, "power", corner_text, root / "decks");
     const auto results = spice::run_jobs({job, power}, pool_in(folder));
 
-    const Measured measured = read_point(results[0], 0, false, 1.8, 10e-15);
+    const Measured measured = read_point(results[0], 0, false, 1.8, 10e-15, 10e-15);
     EXPECT_NEAR(measured.rise.energy, 32.4e-15, 0.5e-15);
     EXPECT_NEAR(measured.fall.energy, -16.2e-15, 0.5e-15);
 

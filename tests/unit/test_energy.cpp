@@ -151,7 +151,7 @@ TEST(Energy, KitInverterRiseAndFallByHand) {
     const auto job = arc_job(kit, corner, kit_header(kit, corner), cell, arcs[0], arcs[0].side_states[0],
                              {{0.2e-9, load}}, "inv_2", kit_corner_text(kit, corner), root / "decks");
     const auto result = spice::run_jobs({job}, pool).front();
-    const Measured measured = read_point(result, 0, false, vdd, load);
+    const Measured measured = read_point(result, 0, false, vdd, load, load);
 
     const double stored = load * vdd * vdd / 2;
     EXPECT_NEAR(stored, 162e-15, 1e-27);

@@ -198,16 +198,25 @@ TEST(ThreeStateArcs, SlowestKeepsEachEdgeToItsStatesInBothOrders) {
     }
 }
 
+// 2 fC from the supply at 1.8 V is 3.6 fJ, with 1.8 V x (1 + 3) / 2 nA x 2 ns = 0.0072 fJ of
+// leakage. A falling Z on 3 fF of C_Z and 7 fF outside gives back 10 fF x 1.8^2 / 2 = 16.2 fJ, so
+// the edge is 3.6 - 0.0072 - 16.2 = -12.6072 fJ.
 TEST(ThreeStateArcs, EnablePointReadsOneEdge) {
     spice::Result result;
-    result.values = {{"d0", 40e-12}, {"s0", 30e-12}};
-    const Measured measured = read_enable_point(result, 0, false);
+    result.values = {{"d0", 40e-12}, {"s0", 30e-12}, {"q0", 2e-15}, {"b0", 1e-9}, {"a0", 3e-9}, {"w0", 2e-9}};
+    const Measured measured = read_enable_point(result, 0, false, 1.8, 10e-15);
     EXPECT_FALSE(measured.has_rise);
     EXPECT_TRUE(measured.has_fall);
     EXPECT_DOUBLE_EQ(measured.fall.delay, 40e-12);
+    EXPECT_NEAR(measured.fall.energy, -12.6072e-15, 1e-22);
     result.values["s0"] = 0;
-    EXPECT_TRUE(mentions(error_of([&] { read_enable_point(result, 0, false); }), "not usable"));
-    EXPECT_TRUE(mentions(error_of([&] { read_enable_point(result, 1, true); }), "no value d1"));
+    EXPECT_TRUE(mentions(error_of([&] { read_enable_point(result, 0, false, 1.8, 10e-15); }), "not usable"));
+    EXPECT_TRUE(mentions(error_of([&] { read_enable_point(result, 1, true, 1.8, 10e-15); }), "no value d1"));
+    result.values["s0"] = 30e-12;
+    result.values.erase("q0");
+    EXPECT_TRUE(mentions(error_of([&] { read_enable_point(result, 0, false, 1.8, 10e-15); }), "no value q0"));
+    result.values["q0"] = std::nan("");
+    EXPECT_TRUE(mentions(error_of([&] { read_enable_point(result, 0, false, 1.8, 10e-15); }), "not a finite"));
 }
 
 TEST(ThreeStateArcs, DisablePointMayBeNegativeButNotGarbled) {

@@ -394,7 +394,7 @@ TEST(TwoLaneDeck, NgspiceAgainstTheArcDeckAtTheNetTotal) {
     const auto job = arc_job(kit, corner, net.header, spec, data, data.side_states.front(), {{0.2e-9, outside}},
                              "arc", corner_text, root / "decks");
     const Measured table = read_point(spice::run_jobs({job}, pool_in(folder / "arc")).front(), 0, true, corner.vdd,
-                                      outside);
+                                      outside, outside);
 
     std::printf("arc deck rise %.4f ns fall %.4f ns; bench lumped rise %.4f ns fall %.4f ns; bench rise %.4f ns "
                 "fall %.4f ns\n",
