@@ -6,6 +6,7 @@
 #include "char/characterise.hpp"
 #include "char/energy.hpp"
 #include "char/logic.hpp"
+#include "char/three_state.hpp"
 #include "common/error.hpp"
 #include "kit/kit.hpp"
 #include "spice/pool.hpp"
@@ -180,4 +181,96 @@ TEST(Energy, KitInverterRiseAndFallByHand) {
     EXPECT_GT(rising.charge, load * vdd);
     EXPECT_LT(rising.charge * vdd, load * vdd * vdd + margin);
     EXPECT_LT(std::fabs(falling.charge * vdd), margin);
+}
+
+// fw_ebufn_2_serp2880 at tt_025C_1v80 from A with TE_B low, 0.2 ns input slew and 20 fF outside
+// the cell, in the characteriser's own decks. Z's capacitance with the driver off, C_Z, comes from
+// the Z deck as it is written, 247.262 fF on both edges with ngspice 45, so each moving edge takes
+//     (C_Z + outside) VDD^2 / 2 = 267.262 fF x 1.8^2 / 2 = 432.964 fJ
+// off the supply energy. The window is 28.706 ns, and leakage over it is under 0.001 fJ.
+//   Z rising: q = 480.683 fC, q VDD = 865.229 fJ, E = 865.229 - 432.964 = 432.265 fJ.
+//   Z falling: q = 7.759 fC, q VDD = 13.966 fJ, E = 13.966 - 432.964 = -418.998 fJ.
+// Besides the line and the load, the supply charges only the driver's own nodes and feeds the
+// short-circuit current, which stays inside 20 fJ on either edge here, so each edge is held to
+// within 20 fJ of +432.964 or -432.964 fJ. Taking C VDD^2 off (the planted fault) gives -0.7 fJ
+// rising, leaving C_Z out gives 832.8 fJ, and a swapped edge -419.0 fJ: each misses by over
+// 380 fJ.
+// A toggling while TE_B is high leaves Z floating, so nothing comes off:
+//   A rising: q = 1.334 fC, E = 2.401 fJ. A falling: q = 4.440 fC, E = 7.991 fJ.
+// Both lie in [0, 20] fJ, where the 32.4 fJ of the outside load alone would not.
+TEST(Energy, BusLaneRiseFallAndHiddenByHand) {
+    const std::filesystem::path root = std::filesystem::path(FARWIRE_TEST_CASES).parent_path().parent_path();
+    Kit kit = load_kit("sky130A", root);
+    const Corner& corner = kit.library_corner("tt_025C_1v80");
+    wire::PerLength met1;
+    met1.layer = "met1";
+    met1.width_um = 0.14;
+    met1.resistance_ohm_per_um = 0.8929;
+    met1.capacitance_fF_per_um = 0.08476;
+    const CellSpec cell = pick_cells(library_cells(kit, met1), {"fw_ebufn_2_serp2880"}).front();
+    const auto arcs = timed_arcs(cell);
+    ASSERT_EQ(arcs[0].input, "A");
+    ASSERT_EQ(arcs[0].sense, "positive_unate");
+    ASSERT_EQ(arcs[0].side_states.size(), 1u);
+    const double vdd = corner.vdd, outside = 20e-15, slew = 0.2e-9;
+
+    const auto folder = test::scratch_folder("energy", "bus_lane");
+    spice::PoolOptions pool;
+    pool.jobs = 3;
+    pool.run_root = folder / "runs";
+    pool.cache_dir = folder / "cache";
+    pool.progress = false;
+    const auto header = kit_header(kit, corner);
+    const std::string corner_text = kit_corner_text(kit, corner);
+    const auto states = floating_states(cell);
+    const auto results = spice::run_jobs(
+        {z_job(kit, corner, cell, states, "z", corner_text, root / "decks"),
+         arc_job(kit, corner, header, cell, arcs[0], arcs[0].side_states[0], {{slew, outside}}, "data", corner_text,
+                 root / "decks"),
+         hidden_job(kit, corner, header, cell, "A", State{{"TE_B", true}}, {slew}, outside, "hidden", corner_text,
+                    root / "decks")},
+        pool);
+    std::vector<ZCapacitance> measured_z;
+    for (std::size_t state = 0; state < states.size(); ++state)
+        measured_z.push_back(read_z(results[0], std::to_string(state)));
+    const ZCapacitance z = written_z(largest_z(measured_z));
+    const Measured measured = read_point(results[1], 0, true, vdd, outside + z.rise, outside + z.fall);
+
+    // data arc, positive, so A rising is Z rising
+    const ChargeRecord rising = read_charge(results[1], "0r");
+    const ChargeRecord falling = read_charge(results[1], "0f");
+    const auto by_hand = [&](const ChargeRecord& r, double stored) {
+        return r.charge * vdd - vdd * (r.current_before + r.current_after) / 2 * r.window - stored;
+    };
+    const double stored_rise = (z.rise + outside) * vdd * vdd / 2;
+    const double stored_fall = (z.fall + outside) * vdd * vdd / 2;
+    const double rise = by_hand(rising, stored_rise), fall = by_hand(falling, stored_fall);
+    EXPECT_NEAR(z.rise, 247.262e-15, 0.01e-15);
+    EXPECT_NEAR(z.fall, 247.262e-15, 0.01e-15);
+    EXPECT_NEAR(stored_rise, 432.964e-15, 0.02e-15);
+    EXPECT_NEAR(rise, 432.265e-15, 0.1e-15);
+    EXPECT_NEAR(fall, -418.998e-15, 0.1e-15);
+
+    // written energies
+    EXPECT_NEAR(measured.rise.energy, rise, 1e-18);
+    EXPECT_NEAR(measured.fall.energy, fall, 1e-18);
+
+    // each edge within 20 fJ of the stored energy, of its own sign
+    const double margin = 20e-15;
+    EXPECT_NEAR(measured.rise.energy, stored_rise, margin);
+    EXPECT_NEAR(measured.fall.energy, -stored_fall, margin);
+
+    // hidden: A toggles while the driver is off
+    const ChargeRecord hidden_rise = read_charge(results[2], "0r");
+    const ChargeRecord hidden_fall = read_charge(results[2], "0f");
+    const double still_rise = internal_energy(hidden_rise, vdd, outside, false);
+    const double still_fall = internal_energy(hidden_fall, vdd, outside, false);
+    EXPECT_NEAR(still_rise, by_hand(hidden_rise, 0), 1e-20);
+    EXPECT_NEAR(still_fall, by_hand(hidden_fall, 0), 1e-20);
+    EXPECT_NEAR(still_rise, 2.401e-15, 0.01e-15);
+    EXPECT_NEAR(still_fall, 7.991e-15, 0.01e-15);
+    for (double energy : {still_rise, still_fall}) {
+        EXPECT_GE(energy, 0);
+        EXPECT_LE(energy, margin);
+    }
 }

@@ -226,3 +226,133 @@ TEST(ThreeStateArcs, DisablePointMayBeNegativeButNotGarbled) {
     EXPECT_TRUE(mentions(error_of([&] { read_disable_point(result, 1); }), "not a number"));
     EXPECT_TRUE(mentions(error_of([&] { read_disable_point(result, 2); }), "no value d2"));
 }
+
+// Power of the three-state cells
+
+namespace {
+
+// Z follows A | B while TE_B is low, so enabling moves Z up in three states of A and B and down in one
+CellSpec or_buffer() {
+    CellSpec spec;
+    spec.name = "fw_ebufor_test";
+    spec.inputs = {"A", "B", "TE_B"};
+    spec.output = "Z";
+    spec.function = "(A|B)";
+    spec.three_state = "(TE_B)";
+    return spec;
+}
+
+State state_of(std::initializer_list<std::pair<const std::string, bool>> levels) { return State(levels); }
+
+}  // namespace
+
+TEST(ThreeStatePower, EbufnDataInputIsStillOnlyWhileDisabled) {
+    const auto still = still_transitions(ebufn());
+    ASSERT_EQ(still.size(), 1u);
+    EXPECT_EQ(still[0].input, "A");
+    ASSERT_EQ(still[0].side_states.size(), 1u);
+    EXPECT_EQ(still[0].side_states[0], state_of({{"TE_B", true}}));
+    EXPECT_EQ(condition(still[0].side_states, others(ebufn().inputs, "A")), "TE_B");
+}
+
+TEST(ThreeStatePower, StillWhereDrivenToTheSameValueOrFloatingAtBoth) {
+    const auto still = still_transitions(or_buffer());
+    ASSERT_EQ(still.size(), 2u);
+    EXPECT_EQ(still[0].input, "A");
+    EXPECT_EQ(still[0].side_states, (std::vector<State>{state_of({{"B", true}, {"TE_B", false}}),
+                                                        state_of({{"B", false}, {"TE_B", true}}),
+                                                        state_of({{"B", true}, {"TE_B", true}})}));
+    EXPECT_EQ(still[1].input, "B");
+    // a plain output keeps the function's own, and TE_B is then an input it never reads
+    CellSpec plain = or_buffer();
+    plain.three_state.clear();
+    EXPECT_EQ(still_transitions(plain).size(), 3u);
+    EXPECT_EQ(still_transitions(plain)[0].side_states, (std::vector<State>{state_of({{"B", true}, {"TE_B", false}}),
+                                                                          state_of({{"B", true}, {"TE_B", true}})}));
+}
+
+TEST(ThreeStatePower, EbufnHasOneEnableGroupForEachEdge) {
+    const auto groups = enable_groups(ebufn());
+    ASSERT_EQ(groups.size(), 2u);
+    EXPECT_TRUE(groups[0].enable_rises);
+    EXPECT_EQ(groups[0].states, std::vector<State>{state_of({{"A", true}})});
+    EXPECT_FALSE(groups[1].enable_rises);
+    EXPECT_EQ(groups[1].states, std::vector<State>{state_of({{"A", false}})});
+    for (const auto& group : groups) {
+        EXPECT_EQ(group.enable.input, "TE_B");
+        EXPECT_EQ(group.enable.type, "three_state_enable");
+        EXPECT_EQ(group.disable.type, "three_state_disable");
+    }
+    CellSpec plain = ebufn();
+    plain.three_state.clear();
+    EXPECT_TRUE(mentions(error_of([&] { enable_groups(plain); }), "no three_state"));
+}
+
+// Each side state of the or buffer's rising group gives its own energy, the largest being
+// 30 fJ from the enable (A=1 B=1) and -4 fJ from the disable (A=0 B=1). The falling group holds
+// A=0 B=0 alone: its fall_power is that state's enable (-20 fJ) and its rise_power the disable
+// from 0 (-6 fJ). The tables are indexed by the loads plus C_Z of their edge.
+TEST(ThreeStatePower, EnableGroupTakesTheLargestStateInBothOrders) {
+    const CellSpec spec = or_buffer();
+    const auto groups = enable_groups(spec);
+    ASSERT_EQ(groups.size(), 2u);
+    const ZCapacitance z{3e-15, 2.5e-15};
+    const std::vector<double> slews{10e-12, 100e-12}, loads{1e-15, 50e-15};
+    for (bool reversed : {false, true}) {
+        const auto enable = [&](const State& state, double, double load) {
+            const bool a = state.at("A"), b = state.at("B");
+            if (a && b) return (reversed ? 10e-15 : 30e-15) + load;
+            if (a) return 20e-15 + load;
+            if (b) return (reversed ? 30e-15 : 10e-15) + load;
+            return -20e-15 - load;
+        };
+        const auto disable = [&](const State& state, double slew, double) {
+            const bool a = state.at("A"), b = state.at("B");
+            if (!a && b) return (reversed ? -9e-15 : -4e-15) + slew * 1e-3;
+            if (a && b) return (reversed ? -4e-15 : -9e-15) + slew * 1e-3;
+            if (a) return -7e-15 + slew * 1e-3;
+            return -6e-15 + slew * 1e-3;
+        };
+        const auto rising = enable_group_power(spec, groups[0], slews, loads, z, enable, disable);
+        EXPECT_EQ(rising.related_pin, "TE_B");
+        EXPECT_EQ(rising.when, "(!A&B) | (A&!B) | (A&B)");
+        ASSERT_EQ(rising.rise_power.index_2.size(), 2u);
+        EXPECT_NEAR(rising.rise_power.index_2[1], 53e-15, 1e-27);
+        EXPECT_NEAR(rising.fall_power.index_2[1], 52.5e-15, 1e-27);
+        EXPECT_DOUBLE_EQ(rising.rise_power.values[1][1], 30e-15 + 50e-15);
+        EXPECT_DOUBLE_EQ(rising.fall_power.values[1][0], -4e-15 + 100e-15);
+
+        const auto falling = enable_group_power(spec, groups[1], slews, loads, z, enable, disable);
+        EXPECT_EQ(falling.when, "!A&!B");
+        EXPECT_DOUBLE_EQ(falling.fall_power.values[0][1], -20e-15 - 50e-15);
+        EXPECT_DOUBLE_EQ(falling.rise_power.values[0][0], -6e-15 + 10e-15);
+    }
+}
+
+TEST(ThreeStatePower, EnableGroupWithAGarbledEnergyFails) {
+    const CellSpec spec = ebufn();
+    const auto groups = enable_groups(spec);
+    const auto number = [](const State&, double, double) { return 1e-15; };
+    const auto garbled = [](const State&, double, double) { return std::nan(""); };
+    EXPECT_TRUE(mentions(error_of([&] {
+                             enable_group_power(spec, groups[0], {1e-11}, {1e-15}, {3e-15, 3e-15}, number, garbled);
+                         }),
+                         "not a number"));
+    EnableGroup empty = groups[0];
+    empty.states.clear();
+    EXPECT_TRUE(mentions(error_of([&] {
+                             enable_group_power(spec, empty, {1e-11}, {1e-15}, {3e-15, 3e-15}, number, number);
+                         }),
+                         "has no state"));
+}
+
+// A disable edge leaves Z floating, so its internal energy is the supply's 2 fC x 1.8 V = 3.6 fJ
+// less the leakage of 1.8 V x (1 + 3) / 2 nA x 2 ns = 0.0072 fJ, whatever the load.
+TEST(ThreeStatePower, DisableEnergyTakesNoLoadOff) {
+    spice::Result result;
+    result.values = {{"q0", 2e-15}, {"b0", 1e-9}, {"a0", 3e-9}, {"w0", 2e-9}};
+    EXPECT_NEAR(read_disable_energy(result, 0, 1.8), 3.5928e-15, 1e-22);
+    EXPECT_TRUE(mentions(error_of([&] { read_disable_energy(result, 1, 1.8); }), "no value q1"));
+    result.values["a0"] = std::nan("");
+    EXPECT_TRUE(mentions(error_of([&] { read_disable_energy(result, 0, 1.8); }), "not a finite"));
+}
