@@ -63,6 +63,7 @@ const char* usage =
     "                                                  OpenSTA's delay of a lane on a two-lane net against ngspice\n"
     "  sample  --from LIB --cells A,B --out FILE [--run TEXT]  a few cells of a written library\n"
     "  report-power --kit KIT --corner NAME --library DIR --library-run TEXT --from DIR --run TEXT\n"
+    "               --bus DIR --bus-run TEXT --bus-from DIR --bus-signoff-run TEXT\n"
     "                                                  the power report of a library and its signoff run\n"
     "  report-liberty --kit KIT --corner NAME --library DIR --library-run TEXT --from DIR --run TEXT\n"
     "                 --study DIR --study-run TEXT --bus DIR --bus-run TEXT --bus-from DIR --bus-signoff-run TEXT\n"
@@ -743,10 +744,14 @@ int main(int argc, char** argv) {
             return 0;
         }
         if (verb == "report-power") {
-            if (corner.empty() || library_dir.empty() || library_run.empty() || from.empty() || run.empty())
-                throw Error("report-power needs --corner, --library, --library-run, --from and --run");
+            if (corner.empty() || library_dir.empty() || library_run.empty() || from.empty() || run.empty() ||
+                bus_dir.empty() || bus_run.empty() || bus_from.empty() || bus_signoff_run.empty())
+                throw Error("report-power needs --corner, --library, --library-run, --from, --run, --bus, --bus-run, "
+                            "--bus-from and --bus-signoff-run");
             fs::path reports = out.empty() ? common.root / "doc" / "reports" : fs::path(out);
-            report::write_power_report(kit, kit.library_corner(corner), {library_dir, library_run, from, run}, reports);
+            report::write_power_report(kit, kit.library_corner(corner),
+                                       {library_dir, library_run, from, run, bus_dir, bus_run, bus_from, bus_signoff_run},
+                                       reports);
             std::fprintf(stderr, "wrote %s\n", (reports / ("power_" + kit.name + ".md")).string().c_str());
             return 0;
         }

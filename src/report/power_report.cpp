@@ -8,6 +8,7 @@
 #include <toml++/toml.hpp>
 
 #include "char/cells.hpp"
+#include "char/logic.hpp"
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "liberty/lookup.hpp"
@@ -55,6 +56,35 @@ toml::table parse_toml(const fs::path& file) {
     }
 }
 
+// One row a class of a farwire energy-check summary
+void write_energy_classes(std::ostringstream& out, const fs::path& file, const std::vector<std::string>& classes) {
+    const toml::table energy = parse_toml(file);
+    out << "| class | worst error, share of its bound | written (fJ) | v i deck (fJ) | where |\n|---|---:|---:|---:|---|\n";
+    for (const std::string& name : classes) {
+        const toml::table* row = energy[name].as_table();
+        if (!row) throw Error(file.string() + ": no [" + name + "]");
+        const auto value = [&](const char* key) {
+            const auto number = (*row)[key].value<double>();
+            if (!number) throw Error(file.string() + ": [" + name + "] has no " + key);
+            return *number;
+        };
+        std::string label = name;
+        std::replace(label.begin(), label.end(), '_', ' ');
+        out << "| " << label << " | " << fixed(100 * value("error_of_bound"), 1) << "% | "
+            << fixed(value("written_J") * 1e15, 3) << " | " << fixed(value("vi_J") * 1e15, 3) << " | "
+            << escaped((*row)["where"].value_or(std::string("?"))) << " |\n";
+    }
+}
+
+// A bench's figure from its command.log in a signoff folder
+double bench_figure(const fs::path& signoff, const std::string& bench, const Corner& corner, const std::string& name) {
+    const fs::path log = signoff / "spec" / bench / corner.name / "command.log";
+    const auto figures = bench_figures(log);
+    const auto found = figures.find(name);
+    if (found == figures.end()) throw Error(log.string() + ": the " + bench + " bench printed no " + name);
+    return found->second;
+}
+
 }  // namespace
 
 std::map<std::string, double> bench_figures(const fs::path& log) {
@@ -99,6 +129,141 @@ IdleShare idle_share(const liberty::Cell& mux, double slew, double load, double 
     return share;
 }
 
+BusIdle bus_idle(const liberty::Cell& lane, double slew, double load, double vdd) {
+    std::vector<std::string> inputs;
+    const liberty::Pin* output = nullptr;
+    for (const auto& pin : lane.pins) {
+        if (pin.direction == "input") inputs.push_back(pin.name);
+        if (pin.direction == "output") output = &pin;
+    }
+    if (!output || output->three_state.empty()) throw Error(lane.name + ": no three-state output");
+    if (!(output->rise_capacitance > 0) || !(output->fall_capacitance > 0))
+        throw Error(lane.name + ": " + output->name + " has no capacitance with the driver off");
+
+    BusIdle idle;
+    const liberty::Pin& data = pin_named(lane, "A");
+    if (data.internal_powers.empty()) throw Error(lane.name + ": no hidden power of A");
+    const auto& hidden = data.internal_powers.front();
+    idle.hidden = lookup_1d(hidden.rise_power, slew, lane.name + " A rise_power") +
+                  lookup_1d(hidden.fall_power, slew, lane.name + " A fall_power");
+
+    // leakage of the states in which Z floats
+    const characterise::Function floats(output->three_state, inputs);
+    int floating = 0;
+    for (const auto& leakage : lane.leakage) {
+        const characterise::Function when(leakage.when, inputs);
+        bool holds = false, always_floating = true;
+        for (const auto& state : characterise::every_state(inputs))
+            if (when(state)) {
+                holds = true;
+                always_floating = always_floating && floats(state);
+            }
+        if (holds && always_floating) {
+            idle.floating_leakage += leakage.power;
+            ++floating;
+        }
+    }
+    if (floating == 0) throw Error(lane.name + ": no leakage state in which " + output->name + " floats");
+    idle.floating_leakage /= floating;
+
+    const auto active = std::find_if(output->internal_powers.begin(), output->internal_powers.end(),
+                                     [](const liberty::InternalPower& power) { return power.related_pin == "A"; });
+    if (active == output->internal_powers.end()) throw Error(lane.name + ": no internal power from A");
+    const double rise = output->rise_capacitance + load, fall = output->fall_capacitance + load;
+    idle.active = liberty::lookup(active->rise_power, slew, rise) + liberty::lookup(active->fall_power, slew, fall) +
+                  (rise + fall) * vdd * vdd / 2;
+    return idle;
+}
+
+namespace {
+
+void write_bus_section(std::ostringstream& out, const Kit& kit, const Corner& corner, const PowerRuns& runs,
+                       const liberty::Library& library) {
+    const liberty::Library bus = liberty::read_library(liberty::library_file(runs.bus / "lib" / corner.name));
+    const std::string driver = kit.library.prefix + "ebufn_2";
+    const std::string lane_name = "fw_ebufn_2_serp2880";
+    out << "\n## Bus lanes\n\n"
+        << "A bus lane's Z pin states its capacitance with the driver off, C_Z, which holds the lane's line "
+           "(247 fF for " << lane_name << "). Every table of Z is indexed by C_Z plus the load outside the cell, "
+           "and OpenSTA adds C_Z to the load of the net, so each edge that moves Z takes (C_Z + outside) VDD^2 / 2 "
+           "off its supply energy, on the data arcs from A and on the enable arcs from TE_B. The line's energy then "
+           "appears once, as switching power. A disable arc leaves Z floating at its rail and takes nothing off. "
+           "The power of TE_B is written under Z in two groups. Under when A its rise_power is the enable (Z to 1) "
+           "and its fall_power the disable from 1, and under when !A the other way round, as the kit writes its "
+           "ebufn_2. A toggling while the driver is off is hidden power under A, when TE_B. The tables come from "
+        << runs.bus_run << ", and the v i proof and the OpenSTA comparison from " << runs.bus_signoff_run
+        << ", on the bus sample.\n\n";
+
+    // v i proof
+    const fs::path energy_file = runs.bus_signoff / "spec" / "energy" / corner.name / "runs" / "energy_check.toml";
+    out << "### The v i proof\n\n"
+        << "The separate deck of the plain cells runs every group of the bus sample. On an edge that moves Z it "
+           "also takes C_Z VDD^2 / 2 off, with C_Z of that edge read from the written Liberty, because its probe "
+           "sees only the capacitor outside the cell. Before an enable edge it pulls Z to the rail that Z leaves and "
+           "lets go before the window opens. On a disable edge nothing is taken off. "
+        << parse_toml(energy_file)["points"].value_or(0) << " points were compared.\n\n";
+    write_energy_classes(out, energy_file,
+                         {"internal_rise", "internal_fall", "disable_rise", "disable_fall", "hidden_rise", "hidden_fall"});
+
+    // OpenSTA against ngspice
+    const auto figure = [&](const std::string& name) {
+        return bench_figure(runs.bus_signoff, "bus_lane_power", corner, name);
+    };
+    out << "\n### OpenSTA against ngspice\n\n"
+        << lane_name << " is driven on A with a 0.2 ns input slew at a 10 ns period into 20 fF outside the cell, "
+           "once with TE_B held low and once with it held high. OpenSTA propagates activity through a cell's "
+           "function only, never through its three_state, so in the disabled case the bench states Z's activity as "
+           "zero. The lane's power is then A's hidden power and the leakage of the floating states.\n\n"
+        << "| TE_B | OpenSTA (uW) | ngspice (uW) | error | bound |\n|---|---:|---:|---:|---:|\n"
+        << "| low, enabled | " << fixed(figure("sta_enabled_uW"), 3) << " | " << fixed(figure("spice_enabled_uW"), 3)
+        << " | " << fixed(figure("bus_lane_power_enabled_error_pct"), 2) << "% | 5% |\n"
+        << "| high, disabled | " << fixed(figure("sta_disabled_uW"), 4) << " | "
+        << fixed(figure("spice_disabled_uW"), 4) << " | " << fixed(figure("bus_lane_power_disabled_error_pct"), 2)
+        << "% | 5% |\n";
+
+    // idle bus lanes
+    const liberty::Pin& pin = pin_named(liberty::cell_named(library, kit.library.prefix + "inv_2"), "A");
+    const double pin_load = std::max(pin.rise_capacitance, pin.fall_capacitance);
+    constexpr double period = 10e-9;
+    out << "\n### Idle bus lanes\n\n"
+        << "A lane whose driver is off still spends energy whenever its data input toggles, and a characteriser "
+           "that lumps the line into the load leaves that out. Over one 10 ns cycle of A (both edges, hidden power) "
+           "that energy is set beside the leakage of the floating states over the same cycle, and beside one "
+           "cycle of A moving Z with the driver on (internal energy of both edges and (C_Z + pin) VDD^2), at 0.2 ns "
+           "input slew into the input pin of " << kit.library.prefix << "inv_2 (" << fixed(pin_load * 1e15, 2)
+        << " fF).\n\n"
+        << "| lane | C_Z (fF) | hidden, a cycle (fJ) | leakage, a cycle (fJ) | hidden share of the idle cycle | "
+           "active cycle (fJ) |\n|---|---:|---:|---:|---:|---:|\n";
+    for (const char* line : {"comb", "serp"})
+        for (double length : kit.library.lane_lengths_mm) {
+            const std::string name = characterise::lane_name(
+                kit, driver, std::string(line) == "comb" ? characterise::Line::comb : characterise::Line::serpentine,
+                length);
+            const liberty::Cell& lane = liberty::cell_named(bus, name);
+            const BusIdle idle = bus_idle(lane, 0.2e-9, pin_load, corner.vdd);
+            const double leakage = idle.floating_leakage * period;
+            out << "| " << name << " | " << fixed(pin_named(lane, "Z").rise_capacitance * 1e15, 1) << " | "
+                << fixed(idle.hidden * 1e15, 2) << " | " << fixed(leakage * 1e15, 5) << " | "
+                << fixed(100 * idle.hidden / (idle.hidden + leakage), 2) << "% | " << fixed(idle.active * 1e15, 1)
+                << " |\n";
+        }
+
+    // leakage
+    out << "\n### Leakage per state\n\n| cell | state | leakage (nW) |\n|---|---|---:|\n";
+    for (const std::string& name : {driver, lane_name}) {
+        const liberty::Cell& cell = liberty::cell_named(bus, name);
+        if (cell.leakage.empty()) throw Error(name + ": no leakage states");
+        double sum = 0;
+        for (const auto& state : cell.leakage) {
+            out << "| " << name << " | " << state.when << " | " << fixed(state.power * 1e9, 4) << " |\n";
+            sum += state.power;
+        }
+        out << "| " << name << " | mean (cell_leakage_power) | " << fixed(sum / cell.leakage.size() * 1e9, 4) << " |\n";
+    }
+}
+
+}  // namespace
+
 void write_power_report(const Kit& kit, const Corner& corner, const PowerRuns& runs, const fs::path& reports_dir) {
     const liberty::Library library = liberty::read_library(liberty::library_file(runs.library / "lib" / corner.name));
     const fs::path energy_file = runs.signoff / "spec" / "energy" / corner.name / "runs" / "energy_check.toml";
@@ -131,22 +296,8 @@ void write_power_report(const Kit& kit, const Corner& corner, const PowerRuns& r
            "v i of the supplies less the leakage and measures the charge Q into the probed load over the same "
            "window. On each edge where the output moves, |Q| VDD / 2 is taken off. "
            "The bound is max(5%, 1 fJ) for each transition. "
-        << energy["points"].value_or(0) << " points were compared.\n\n"
-        << "| class | worst error, share of its bound | written (fJ) | v i deck (fJ) | where |\n|---|---:|---:|---:|---|\n";
-    for (const char* name : {"internal_rise", "internal_fall", "hidden_rise", "hidden_fall"}) {
-        const toml::table* row = energy[name].as_table();
-        if (!row) throw Error(energy_file.string() + ": no [" + std::string(name) + "]");
-        const auto value = [&](const char* key) {
-            const auto number = (*row)[key].value<double>();
-            if (!number) throw Error(energy_file.string() + ": [" + std::string(name) + "] has no " + key);
-            return *number;
-        };
-        std::string label = name;
-        std::replace(label.begin(), label.end(), '_', ' ');
-        out << "| " << label << " | " << fixed(100 * value("error_of_bound"), 1) << "% | " << fixed(value("written_J") * 1e15, 3)
-            << " | " << fixed(value("vi_J") * 1e15, 3) << " | " << escaped((*row)["where"].value_or(std::string("?")))
-            << " |\n";
-    }
+        << energy["points"].value_or(0) << " points were compared.\n\n";
+    write_energy_classes(out, energy_file, {"internal_rise", "internal_fall", "hidden_rise", "hidden_fall"});
 
     // hidden power of mux2_4
     const std::string mux_name = kit.library.prefix + "mux2_4";
@@ -225,6 +376,7 @@ void write_power_report(const Kit& kit, const Corner& corner, const PowerRuns& r
                 << fixed(100 * share.hidden / (share.hidden + leakage), 2) << "% | " << fixed(share.active * 1e15, 1)
                 << " |\n";
         }
+    write_bus_section(out, kit, corner, runs, library);
     std::filesystem::create_directories(reports_dir);
     write_text(reports_dir / ("power_" + kit.name + ".md"), out.str());
 }

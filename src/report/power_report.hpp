@@ -22,11 +22,25 @@ struct IdleShare {
 };
 IdleShare idle_share(const liberty::Cell& mux, double slew, double load, double vdd);
 
+// A bus lane over one cycle of A: idle, A toggles while the driver is off (hidden power of both
+// edges, J) beside the leakage in the floating states (their mean, W); active, A moves Z into the
+// pin load (internal energy of both edges at C_Z plus the load, and (C_Z + load) VDD^2, J).
+struct BusIdle {
+    double hidden = 0;
+    double floating_leakage = 0;
+    double active = 0;
+};
+BusIdle bus_idle(const liberty::Cell& lane, double slew, double load, double vdd);
+
 struct PowerRuns {
     std::filesystem::path library;      // a whole-library char run
     std::string library_run;
     std::filesystem::path signoff;      // build/signoff/NAME with the energy and lane power benches
     std::string signoff_run;
+    std::filesystem::path bus;          // the bus library's char run
+    std::string bus_run;
+    std::filesystem::path bus_signoff;  // build/signoff/NAME of the bus sample
+    std::string bus_signoff_run;
 };
 
 // doc/reports/power_KIT.md
