@@ -144,7 +144,7 @@ The kit cells of these libraries keep the kit's names, because signoff compares 
 
 `farwire disable-check --kit KIT --corner NAME --library DIR --deck F --points CELL:first|top,... [--header F] --out DIR` holds the disable arcs to a deck written apart from the characteriser's, `tests/cases/disable/disable.sp`. It shares no deck text, ramp or measurement code with `decks/disable.sp`. It builds each TE_B ramp itself from the written header's slew thresholds and `slew_derate_from_library` (the index value times the derate between the thresholds). ngspice only writes the waveforms of TE_B and of the current into the held Z pin with `wrdata`, and the verb reads them: TE_B's crossing of the input threshold by linear interpolation, then the first time after the ramp starts that the current has fallen to a tenth of its value there. Each `--points` cell is measured on both edges at the first or the top slew of its disable index. The bus configuration takes ebufn_2 at the first slew and fw_ebufn_2_serp2880 at the top one, where the two edges of each lie far more than the bound apart, so a swapped edge or a doubled delay fails. Each point is held to every load column of its written row within the larger of 2% and 1 ps. The verb prints `disable_error_of_bound`, the worst |measured - written| over its bound, and each point's measured and written delay in ps (`CELL_0_to_z_measured_ps`, `CELL_0_to_z_written_ps` and the same for `1_to_z`). A missing cell, disable group, table, deck or netlist, a garbled Liberty, a failed ngspice run and a waveform with no current before the edge or no fall to a tenth each stop the verb with an error, so the bench fails. `DIR/disable_check.toml` holds every point with its crossing, current and tenth, and the decks run under `DIR/runs`. The Liberty report sets our disable tables of ebufn_2 beside the kit's shipped ones, which it reads from the kit's Liberty with our Liberty reader for that comparison only, signed and per edge, with the two definitions: ours by the current into the held Z pin, the kit's by a move of Z on a load.
 
-The second deck of `cap-check` biases the pin with a DC source stepped from 0 to VDD in 5 mV steps, reads C(v) from one AC point at 1 MHz on each step and integrates it over the swing. It shares nothing with the transient ramp of the characteriser, so an error in either shows against the other. signoff's logic check cannot run on the bus cells. It loads Z with 2 fF beside the fixture, which is less than C_Z, so the net load outside the cell is negative (-1.1 fF on ebufn_2, -245 fF at the lane's far end), ngspice diverges and stops with "Timestep too small", and the check takes most of the configuration's CI time to fail (see Running it). That item stands on `signoff/pending` with a reason starting with "tool:". The planted fault `ebufn_enable_inverted` writes the three-state condition the other way round and fails `bus_logic_liberty`. The bus library has no power groups yet.
+The second deck of `cap-check` biases the pin with a DC source stepped from 0 to VDD in 5 mV steps, reads C(v) from one AC point at 1 MHz on each step and integrates it over the swing. It shares nothing with the transient ramp of the characteriser, so an error in either shows against the other. signoff's logic check cannot run on the bus cells. It loads Z with 2 fF beside the fixture, which is less than C_Z, so the net load outside the cell is negative (-1.1 fF on ebufn_2, -245 fF at the lane's far end), ngspice diverges and stops with "Timestep too small", and the check takes most of the configuration's CI time to fail (see Running it). That item stands on `signoff/pending` with a reason starting with "tool:". The planted fault `ebufn_enable_inverted` writes the three-state condition the other way round and fails `bus_logic_liberty`.
 
 The two-lane bench (`sh scripts/bench-two-lane-bus [BUS_DIR [PLAIN_DIR]]`, by default `build/sky130A/ci_bus` and `build/sky130A/ci`) puts two fw_ebufn_2_serp2880 lanes, lane0 and lane1, on one net with the A input of sky130_fd_sc_hd__inv_2. lane1's driver is off (TE_B high, A held low) and lane0's A gets a straight ramp of 0.2 ns between the slew thresholds. `sta/two_lane_bus.tcl` reads the bus library and the plain library, takes each cell from its own, and prints lane0's A to Z delay on each edge, the capacitance it puts on the net, and the max_capacitance violations it reports. `farwire two-lane-bus` reads those lines (any other line, an OpenSTA warning among them, fails it), then simulates the same net on signoff's header. Both lanes are instanced from the lane's written netlist with their Z joined, so the second lane's line and its off driver hang on the net. The ramp and the thresholds are the characteriser's, from the bus library's header. It prints `two_lane_bus_error_pct` (|STA - ngspice| / ngspice of the worse edge), `sta_rise_ns`, `sta_fall_ns`, `spice_rise_ns`, `spice_fall_ns`, `net_load_fF` and `max_cap_violations`. A table entry at the net total is simulated with the rest of the net as one capacitor on Z. On this net that capacitor reads slower than the real one, most of whose 247 fF sits behind the second lane's 2.57 kohm line: by 1.8% rising and 4.9% falling of the ngspice delay at the net total (`TwoLaneDeck.NgspiceAgainstTheArcDeckAtTheNetTotal`).
 
@@ -198,10 +198,13 @@ The energy comes from the same transients as delay and slew, on the same grid. T
 | group | where | indexed by | what |
 |---|---|---|---|
 | `internal_power` | output pin, `related_pin` | input transition, load | energy of each output edge |
-| `internal_power` | input pin, with `when` | input transition | hidden power: an input edge that leaves the output still (mux2_4: A0 when S, A1 when !S) |
+| `internal_power` | three-state output, `related_pin` of the enable, with `when` | input transition, load | one group for the states in which enabling moves Z up (ebufn_2: when A) and one for those in which it moves Z down (when !A). The enable gives one edge and the disable the other |
+| `internal_power` | input pin, with `when` | input transition | hidden power: an input edge that leaves the output still (mux2_4: A0 when S, A1 when !S) or floating (ebufn_2: A when TE_B) |
 | `leakage_power` | cell, with `when` | | DC supply power of each input state; `cell_leakage_power` is the mean |
 
 Energies are written in the header's capacitance unit times its voltage unit squared (pJ for sky130A), and leakage in its `leakage_power_unit`.
+
+A bus lane's line is different, because its Z pin states the line as C_Z (247 fF on fw_ebufn_2_serp2880), every Z table is indexed by C_Z plus the outside load, and OpenSTA adds C_Z to the net's load in its switching power. Each edge that moves Z, on a data arc from A or an enable arc from TE_B, therefore takes (C_Z + outside) VDD^2 / 2 off, with C_Z of that edge, and the line's energy appears once, as switching power. A disable arc leaves Z floating at its rail, so nothing is taken off there. Its energy is measured on the whole grid, since the floating Z still couples to its load (ebufn_2's disable from 1 moves from -5.7 to -4.8 fJ over the load index). Liberty's 0 to Z is a rise and 1 to Z a fall, so under `when : "A"` the enable is the rise_power and the disable from 1 the fall_power, as in the kit's own ebufn_2. A toggling while TE_B is high is hidden power under A, and leakage covers the floating states too.
 
 Two benches of `signoff/sky130.toml` check the convention. `farwire energy-check` simulates every internal and hidden energy of the written library again in a separate deck. That deck integrates v i of the supplies less the leakage, and measures the charge Q delivered into a probed load capacitor over the same window. Where the output moves it takes |Q| VDD / 2 off, so the load term is measured instead of taken from the index. On an ideal load the two agree, so any difference is a bookkeeping error. The spec rows hold each arc class (internal rise and fall, hidden rise and fall) to max(5%, 1 fJ) a transition. `scripts/bench-lane-power` sets OpenSTA's total power of fw_invw10_serp2880 against ngspice's average supply power of the same stimulus, within 5%. The planted fault `load_energy_twice` takes the load's C VDD^2 / 2 off a second time on every moving edge and fails the internal rise and fall rows.
 
