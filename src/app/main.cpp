@@ -671,7 +671,8 @@ int main(int argc, char** argv) {
             summary << "library = \"" << file.string() << "\"\npoints = " << check.points << "\n";
             for (const auto& [name, worst] : {std::pair{"internal_rise", check.internal_rise},
                                               {"internal_fall", check.internal_fall}, {"hidden_rise", check.hidden_rise},
-                                              {"hidden_fall", check.hidden_fall}}) {
+                                              {"hidden_fall", check.hidden_fall}, {"disable_rise", check.disable_rise},
+                                              {"disable_fall", check.disable_fall}}) {
                 if (worst.error_of_bound < 0) {
                     std::fprintf(stderr, "  %s: no energy of this class in the library\n", name);
                     continue;

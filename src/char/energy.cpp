@@ -38,6 +38,18 @@ double power_energy(const PowerRecord& record, double vdd, bool output_moves) {
     return record.supply_energy - stored - leakage_energy(leakage, vdd);
 }
 
+double driven_energy(const PowerRecord& record, double vdd, double z_capacitance) {
+    check(z_capacitance, "Z's capacitance");
+    if (!(z_capacitance > 0)) throw Error("energy: Z's capacitance is not above zero");
+    return power_energy(record, vdd, true) - 0.5 * z_capacitance * vdd * vdd;
+}
+
+double floating_energy(const PowerRecord& record, double vdd) {
+    check(record.supply_energy, "the supply energy");
+    const ChargeRecord leakage{0, record.current_before, record.current_after, record.window};
+    return record.supply_energy - leakage_energy(leakage, vdd);
+}
+
 double energy_bound(double reference) {
     check(reference, "the reference energy");
     return std::max(0.05 * std::fabs(reference), 1e-15);

@@ -38,6 +38,16 @@ struct PowerRecord {
 // of the load index, and a hidden edge has none.
 double power_energy(const PowerRecord& record, double vdd, bool output_moves);
 
+// The v i energy of an edge that moves a three-state output. Z's own capacitance (C_Z of that edge,
+// as written on the pin) sits inside the cell, yet STA counts it with the net as switching energy, so
+// its C_Z vdd^2 / 2 comes off beside the probe's |load_charge| vdd / 2. A C_Z that is not above zero
+// is an Error.
+double driven_energy(const PowerRecord& record, double vdd, double z_capacitance);
+
+// The v i energy of a disable edge. The output floats once the driver is off and the load keeps
+// what it holds, so nothing comes off but the leakage, not even the charge through the probe.
+double floating_energy(const PowerRecord& record, double vdd);
+
 // max(5% of the reference, 1 fJ)
 double energy_bound(double reference);
 // |value - reference| over energy_bound(reference); at most 1 holds

@@ -4,6 +4,7 @@
 #include <cmath>
 #include <sstream>
 
+#include "char/three_state.hpp"
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "spice/render.hpp"
@@ -20,6 +21,19 @@ constexpr double pin_ramp_s = 2.5e-9;
 // 0.03% on sky130A's drivers and lanes from the 1250 to 2000 steps that a limit of a
 // 2000th of the settling time gave.
 constexpr double pin_ramp_steps = 250;
+
+// The v i deck's hold before an enable edge: a 10 ohm switch closes 50 ps into the transient,
+// stays closed for 0.5 ns and ten time constants of the load and of a lane's line seen from Z,
+// and opens over 20 ps, 50 ps before the window starts.
+constexpr double power_hold_ohm = 10;
+constexpr double power_hold_from_s = 0.05e-9;
+constexpr double power_hold_edge_s = 0.02e-9;
+constexpr double power_hold_s = 0.5e-9;
+constexpr double power_released_before_s = 0.05e-9;
+// The window opens 10 ps before the enable ramp. A supply current sampled at the ramp's first
+// point can take the edge's current instead of the leakage (2.8 uA instead of 9 nA on the lane,
+// 195 fJ over a 72 ns window).
+constexpr double power_window_before_ramp_s = 0.01e-9;
 
 }  // namespace
 
@@ -219,6 +233,60 @@ spice::Job power_job(const Kit& kit, const Corner& corner, const liberty::Header
     return cell_job(kit, spec, "power.sp",
                     {{"input", input}, {"what", "toggling"}, {"state", state_text(state)}, {"corner", corner_text},
                      {"sides", side_sources(state)}, {"points", points}},
+                    job_name, expected, decks);
+}
+
+spice::Job power_enable_job(const Kit& kit, const Corner& corner, const liberty::Header& header, const CellSpec& spec,
+                            const Arc& enable, const Arc& disable, const State& state,
+                            const std::vector<std::pair<double, double>>& slew_loads, const std::string& job_name,
+                            const std::string& corner_text, const fs::path& decks) {
+    if (enable.type != "three_state_enable" || disable.type != "three_state_disable" || enable.input != disable.input)
+        throw Error(spec.name + ": the v i enable deck needs an enable and a disable arc of one input");
+    const bool enable_input_rises = enable.sense == "positive_unate";
+    const bool disable_input_rises = disable.sense == "positive_unate";
+    const bool output_rises = enable_rises(spec, enable, state);
+
+    std::string points;
+    std::vector<std::string> expected;
+    for (std::size_t k = 0; k < slew_loads.size(); ++k) {
+        const auto [slew, load] = slew_loads[k];
+
+        // enable edge from the held rail
+        const double pulled = power_hold_ohm * (load + spec.line_farad + output_estimate_farad);
+        const double line = spec.line_ohm * (0.5 * spec.line_farad + output_estimate_farad);
+        const double hold_until = power_hold_from_s + power_hold_edge_s + power_hold_s + 10 * (pulled + line);
+        const double released = hold_until + power_hold_edge_s;
+        const double window = released + power_released_before_s;
+        const std::string enable_name = std::to_string(k) + "e";
+        auto values =
+            stimulus(kit, corner, header, spec, enable.input, enable_input_rises, slew, load, enable_name, decks, window);
+        const double ramp = enable_input_rises
+                                ? full_ramp(slew, header.slew_lower_rise, header.slew_upper_rise, header.slew_derate)
+                                : full_ramp(slew, header.slew_lower_fall, header.slew_upper_fall, header.slew_derate);
+        values["ramp_start"] = number_text(window + power_window_before_ramp_s);
+        values["ramp_end"] = number_text(window + power_window_before_ramp_s + ramp);
+        values["supply_power"] = supply_power(kit);
+        values["held"] = output_rises ? "0" : number_text(corner.vdd);
+        values["hold_from"] = number_text(power_hold_from_s);
+        values["hold_on"] = number_text(power_hold_from_s + power_hold_edge_s);
+        values["hold_until"] = number_text(hold_until);
+        values["released"] = number_text(released);
+        points += spice::render_file(decks / "power_enable_point.sp", values);
+        expect_supply(expected, enable_name);
+        for (const char* kind : {"e", "c", "h"}) expected.push_back(kind + enable_name);
+
+        // disable edge from the driven output
+        const std::string disable_name = std::to_string(k) + "d";
+        values =
+            stimulus(kit, corner, header, spec, disable.input, disable_input_rises, slew, load, disable_name, decks);
+        values["supply_power"] = supply_power(kit);
+        points += spice::render_file(decks / "power_point.sp", values);
+        expect_supply(expected, disable_name);
+        for (const char* kind : {"e", "c"}) expected.push_back(kind + disable_name);
+    }
+    return cell_job(kit, spec, "power_enable.sp",
+                    {{"input", enable.input}, {"state", state_text(state)}, {"corner", corner_text},
+                     {"sides", side_sources(state)}, {"points", points}, {"ron", number_text(power_hold_ohm)}},
                     job_name, expected, decks);
 }
 

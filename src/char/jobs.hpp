@@ -62,6 +62,16 @@ spice::Job power_job(const Kit& kit, const Corner& corner, const liberty::Header
                      const std::vector<std::pair<double, double>>& slew_loads, const std::string& job_name,
                      const std::string& corner_text, const std::filesystem::path& decks);
 
+// The independent energy deck of an enable input in one side state of a three-state output. Each
+// (slew, load) point is two transients: the enable edge (<k>e), with the floating output held at the
+// rail it leaves through a switch that opens before the input ramp and the window start, and the
+// disable edge (<k>d) from the driven output. Each prints what a power_job point prints, and the
+// enable edge also the output's level where its window starts (h<k>e). Loads are outside the cell.
+spice::Job power_enable_job(const Kit& kit, const Corner& corner, const liberty::Header& header, const CellSpec& spec,
+                            const Arc& enable, const Arc& disable, const State& state,
+                            const std::vector<std::pair<double, double>>& slew_loads, const std::string& job_name,
+                            const std::string& corner_text, const std::filesystem::path& decks);
+
 // DC supply current (A) of the cell in each state, printed as l0, l1, ...
 spice::Job leakage_job(const Kit& kit, const Corner& corner, const CellSpec& spec, const std::vector<State>& states,
                        const std::string& job_name, const std::string& corner_text, const std::filesystem::path& decks);
