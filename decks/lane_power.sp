@@ -1,10 +1,10 @@
-* farwire lane power of ${cell}: ${cycles} cycles of ${period} s, ${slew} s input slew, ${load} F on ${output}
+* farwire lane power of ${cell}: ${cycles} cycles of ${period} s, ${slew} s input slew, ${load} F on ${output}${held}
 ${corner}
 .option method=gear reltol=1e-4
 ${netlist}
 ${supplies}
 vin ${input} 0 pulse(0 {vdd} 0 ${rise} ${fall} ${width} ${period})
-xdut ${ports} ${cell}
+${holds}xdut ${ports} ${cell}
 cload ${output} 0 ${load}
 
 .control

@@ -57,6 +57,7 @@ const char* usage =
     "  disable-check --kit KIT --corner NAME --library DIR --deck F --points CELL:first|top,... [--header F] --out DIR\n"
     "                                                  disable arcs in a second deck against the written entries\n"
     "  lane-power --kit KIT --corner NAME --library DIR --cell CELL --period S --slew S --load F [--cycles N]\n"
+    "             [--hold PIN=LEVEL ...]\n"
     "                                                  ngspice's supply power of one cell toggling into a load\n"
     "  two-lane-bus --kit KIT --corner NAME --library DIR --plain DIR --cell LANE --receiver CELL --slew S\n"
     "               --sta FILE [--header F] --out DIR\n"
@@ -563,6 +564,7 @@ int main(int argc, char** argv) {
     int jobs = 0, grid = 0, max_rounds = 0;
     bool no_refine = false, libraries_only = false;
     std::string lane_cell, plain_dir, receiver, sta_file, deck, points;
+    std::vector<std::string> holds;
     double period = 0, slew = 0, load = 0;
     int cycles = 6;
     described.add_options()
@@ -598,6 +600,7 @@ int main(int argc, char** argv) {
         ("slew", po::value(&slew), "lane-power, two-lane-bus: input slew between the kit's slew thresholds (s)")
         ("load", po::value(&load), "lane-power: load on the output (F)")
         ("cycles", po::value(&cycles), "lane-power: cycles simulated, the first left out of the average (default 6)")
+        ("hold", po::value(&holds), "lane-power: PIN=0 or PIN=1, a side input held at that level (repeatable)")
         ("plain", po::value(&plain_dir), "two-lane-bus: library folder of the receiver")
         ("receiver", po::value(&receiver), "two-lane-bus: the cell whose input is on the net")
         ("sta", po::value(&sta_file), "two-lane-bus: what sta/two_lane_bus.tcl printed");
@@ -706,7 +709,7 @@ int main(int argc, char** argv) {
                 !parsed.count("slew") || !parsed.count("load"))
                 throw Error("lane-power needs --corner, --library, --cell, --period, --slew and --load");
             const Corner& at = kit.library_corner(corner);
-            const auto cell = proof::written_cell(library_dir, at, lane_cell);
+            const auto cell = proof::written_cell(library_dir, at, lane_cell, proof::parse_holds(holds));
             proof::Toggling toggling;
             toggling.period_s = period;
             toggling.slew_s = slew;
@@ -716,9 +719,11 @@ int main(int argc, char** argv) {
             bool cached = false;
             const double power = proof::lane_power(kit, at, cell, toggling, common.root / "decks",
                                                    pool_options(common, runs), &cached);
-            std::fprintf(stderr, "%s %s: %s to %s, %d cycles of %.4g ns, %.4g ns slew, %.4g fF load: %.6g uW%s\n",
-                         cell.name.c_str(), at.name.c_str(), cell.input.c_str(), cell.output.c_str(), cycles,
-                         period * 1e9, slew * 1e9, load * 1e15, power * 1e6, cached ? " (cached)" : "");
+            std::string held;
+            for (const auto& hold : cell.holds) held += ", " + hold.pin + (hold.high ? " at 1" : " at 0");
+            std::fprintf(stderr, "%s %s: %s to %s%s, %d cycles of %.4g ns, %.4g ns slew, %.4g fF load: %.6g uW%s\n",
+                         cell.name.c_str(), at.name.c_str(), cell.input.c_str(), cell.output.c_str(), held.c_str(),
+                         cycles, period * 1e9, slew * 1e9, load * 1e15, power * 1e6, cached ? " (cached)" : "");
             figure("spice_power_W", power);
             return finished(0);
         }

@@ -35,6 +35,21 @@ double full_ramp(double slew, double lower, double upper, double derate, const l
 
 }  // namespace
 
+std::vector<Hold> parse_holds(const std::vector<std::string>& texts) {
+    std::vector<Hold> holds;
+    for (const auto& text : texts) {
+        const std::size_t equals = text.find('=');
+        const std::string pin = text.substr(0, equals);
+        const std::string level = equals == std::string::npos ? std::string() : text.substr(equals + 1);
+        if (pin.empty() || (level != "0" && level != "1"))
+            throw Error("hold '" + text + "': expected PIN=0 or PIN=1");
+        for (const auto& hold : holds)
+            if (hold.pin == pin) throw Error("hold '" + text + "': " + pin + " is held twice");
+        holds.push_back({pin, level == "1"});
+    }
+    return holds;
+}
+
 std::vector<std::string> subckt_ports(const std::string& netlist, const std::string& source, const std::string& cell) {
     // continuation lines joined, numbered by their first line
     std::vector<std::pair<int, std::string>> statements;
@@ -77,9 +92,11 @@ WrittenNetlist written_netlist(const fs::path& library_dir, const Corner& corner
     return netlist;
 }
 
-LaneCell written_cell(const fs::path& library_dir, const Corner& corner, const std::string& name) {
+LaneCell written_cell(const fs::path& library_dir, const Corner& corner, const std::string& name,
+                      const std::vector<Hold>& holds) {
     LaneCell cell;
     cell.name = name;
+    cell.holds = holds;
     auto netlist = written_netlist(library_dir, corner, name);
     cell.netlist = std::move(netlist.text);
     cell.ports = std::move(netlist.ports);
@@ -95,8 +112,18 @@ LaneCell written_cell(const fs::path& library_dir, const Corner& corner, const s
         if (pin.direction == "input") inputs.push_back(pin.name);
         if (pin.direction == "output") outputs.push_back(pin.name);
     }
+
+    // held inputs
+    const std::size_t all_inputs = inputs.size();
+    for (const auto& hold : holds) {
+        const auto input = std::find(inputs.begin(), inputs.end(), hold.pin);
+        if (input == inputs.end()) throw Error(file.string() + ": cell " + name + " has no input " + hold.pin + " to hold");
+        inputs.erase(input);
+    }
+
     if (inputs.size() != 1 || outputs.size() != 1)
-        throw Error(file.string() + ": cell " + name + " has " + std::to_string(inputs.size()) + " inputs and " +
+        throw Error(file.string() + ": cell " + name + " has " + std::to_string(all_inputs) + " inputs" +
+                    (holds.empty() ? std::string() : " (" + std::to_string(holds.size()) + " held)") + " and " +
                     std::to_string(outputs.size()) + " outputs, where the lane-power deck drives one of each");
     cell.input = inputs.front();
     cell.output = outputs.front();
@@ -109,6 +136,19 @@ spice::Job lane_power_job(const Kit& kit, const Corner& corner, const liberty::H
     for (const auto& pin : {cell.input, cell.output})
         if (std::find(cell.ports.begin(), cell.ports.end(), pin) == cell.ports.end())
             throw Error(cell.name + ": pin " + pin + " is not a port of its subckt");
+    std::string holds, held;
+    for (std::size_t index = 0; index < cell.holds.size(); ++index) {
+        const Hold& hold = cell.holds[index];
+        if (std::find(cell.ports.begin(), cell.ports.end(), hold.pin) == cell.ports.end())
+            throw Error(cell.name + ": held pin " + hold.pin + " is not a port of its subckt");
+        if (hold.pin == cell.input || hold.pin == cell.output)
+            throw Error(cell.name + ": pin " + hold.pin + " cannot be held, since the deck " +
+                        (hold.pin == cell.input ? "toggles" : "loads") + " it");
+        for (std::size_t other = 0; other < index; ++other)
+            if (cell.holds[other].pin == hold.pin) throw Error(cell.name + ": pin " + hold.pin + " is held twice");
+        holds += "vhold_" + hold.pin + " " + hold.pin + " 0 " + (hold.high ? "{vdd}" : "0") + "\n";
+        held += ", " + hold.pin + " held at " + (hold.high ? "1" : "0");
+    }
     if (!(toggling.period_s > 0)) throw Error(cell.name + ": period " + number_text(toggling.period_s) + " s is not positive");
     if (!(toggling.slew_s > 0)) throw Error(cell.name + ": slew " + number_text(toggling.slew_s) + " s is not positive");
     if (!(toggling.load_farad >= 0)) throw Error(cell.name + ": load " + number_text(toggling.load_farad) + " F is negative");
@@ -153,6 +193,8 @@ spice::Job lane_power_job(const Kit& kit, const Corner& corner, const liberty::H
                                                             {"load", number_text(toggling.load_farad)},
                                                             {"output", cell.output},
                                                             {"input", cell.input},
+                                                            {"holds", holds},
+                                                            {"held", held},
                                                             {"corner", corner_text},
                                                             {"netlist", cell.netlist},
                                                             {"supplies", supply_sources(kit)},
@@ -174,7 +216,9 @@ spice::Job lane_power_job(const Kit& kit, const Corner& corner, const liberty::H
 
 double lane_power(const Kit& kit, const Corner& corner, const LaneCell& cell, const Toggling& toggling,
                   const fs::path& decks, const spice::PoolOptions& pool, bool* cached) {
-    const auto job = lane_power_job(kit, corner, kit_header(kit, corner), cell, toggling, "lane_power_" + cell.name,
+    std::string name = "lane_power_" + cell.name;
+    for (const auto& hold : cell.holds) name += "_" + hold.pin + (hold.high ? "1" : "0");
+    const auto job = lane_power_job(kit, corner, kit_header(kit, corner), cell, toggling, name,
                                     kit_corner_text(kit, corner), decks);
     const auto result = spice::run_jobs({job}, pool).front();
     if (cached) *cached = result.cached;

@@ -10,14 +10,26 @@
 
 namespace farwire::proof {
 
-// A single-input cell of a written library, as the lane-power deck drives it.
+// A side input that the lane-power deck holds at one level for the whole run
+struct Hold {
+    std::string pin;
+    bool high = false;
+};
+
+// A cell of a written library as the lane-power deck drives it: one input toggles and every
+// other input is held.
 struct LaneCell {
     std::string name;
     std::vector<std::string> ports;     // subckt order
     std::string input;
     std::string output;
+    std::vector<Hold> holds;
     std::string netlist;                // every subckt the cell needs
 };
+
+// Holds given as PIN=0 or PIN=1. Any other level, a missing pin name or a pin given twice is
+// an Error.
+std::vector<Hold> parse_holds(const std::vector<std::string>& texts);
 
 struct Toggling {
     double period_s = 0;
@@ -40,12 +52,15 @@ struct WrittenNetlist {
 WrittenNetlist written_netlist(const std::filesystem::path& library_dir, const Corner& corner, const std::string& cell);
 
 // The cell's netlist from DIR/netlists/CORNER/CELL.sp and its pins from the one Liberty file
-// in DIR/lib/CORNER. A cell with other than one input and one output is an Error.
-LaneCell written_cell(const std::filesystem::path& library_dir, const Corner& corner, const std::string& cell);
+// in DIR/lib/CORNER. A held pin that is no input of the cell is an Error, and so is a cell left
+// with other than one free input and one output.
+LaneCell written_cell(const std::filesystem::path& library_dir, const Corner& corner, const std::string& cell,
+                      const std::vector<Hold>& holds = {});
 
 // The input toggles as a periodic pulse of straight ramps whose 50% points lie half a period
-// apart. The deck prints power: the supply's voltage times the average current drawn from
-// the high supplies (power and n-well) over cycles 2 to N, in W.
+// apart, and each held pin sits on a source at 0 or vdd. The deck prints power: the supply's
+// voltage times the average current drawn from the high supplies (power and n-well) over
+// cycles 2 to N, in W.
 spice::Job lane_power_job(const Kit& kit, const Corner& corner, const liberty::Header& header, const LaneCell& cell,
                           const Toggling& toggling, const std::string& job_name, const std::string& corner_text,
                           const std::filesystem::path& decks);

@@ -296,3 +296,210 @@ TEST(StaPowerReport, UnparsableReportsFail) {
         EXPECT_TRUE(test::mentions(outcome.output, message)) << outcome.output;
     }
 }
+
+// Held side inputs
+
+namespace {
+
+const std::filesystem::path bus_cases = cases.parent_path() / "bus_lane_power";
+const std::filesystem::path bus_fixture = root / "tests" / "fixtures" / "logic" / "fw_ebufn_2_serp2880.sp";
+
+// A library folder of the case tables and the fixture netlist
+std::filesystem::path bus_folder(const Corner& corner, const std::string& name) {
+    const auto folder = test::scratch_folder("lane-power", name);
+    std::filesystem::create_directories(folder / "netlists" / corner.name);
+    std::filesystem::create_directories(folder / "lib" / corner.name);
+    std::filesystem::copy_file(bus_fixture, folder / "netlists" / corner.name / "fw_ebufn_2_serp2880.sp");
+    std::filesystem::copy_file(bus_cases / "bus_lane.lib", folder / "lib" / corner.name / "bus_lane.lib");
+    return folder;
+}
+
+Outcome sta_bus_lane_power(const std::string& library, const std::string& period, const std::string& level,
+                           const std::string& name) {
+    const auto folder = test::scratch_folder("lane-power", name);
+    return run("FARWIRE_LANE_LIBERTY='" + (bus_cases / library).string() + "' FARWIRE_LANE_NETLIST='" +
+               (bus_cases / "top.v").string() + "' FARWIRE_LANE_REPORT='" + (folder / "report.txt").string() +
+               "' FARWIRE_LANE_PERIOD=" + period + " FARWIRE_LANE_SLEW=200e-12 FARWIRE_LANE_LOAD=20e-15 "
+               "FARWIRE_LANE_ENABLE_LEVEL=" + level + " sta -no_init -no_splash -exit '" +
+               (root / "sta" / "bus_lane_power.tcl").string() + "'");
+}
+
+}  // namespace
+
+TEST(LanePowerHold, LevelsAndGarbledHolds) {
+    const auto holds = parse_holds({"TE_B=1", "S=0"});
+    ASSERT_EQ(holds.size(), 2u);
+    EXPECT_EQ(holds[0].pin, "TE_B");
+    EXPECT_TRUE(holds[0].high);
+    EXPECT_EQ(holds[1].pin, "S");
+    EXPECT_FALSE(holds[1].high);
+    EXPECT_TRUE(parse_holds({}).empty());
+
+    for (const std::string text : {"TE_B=2", "TE_B=01", "TE_B=", "TE_B", "=1", "TE_B=high"})
+        EXPECT_EQ(test::error_of([&] { parse_holds({text}); }), "hold '" + text + "': expected PIN=0 or PIN=1");
+    EXPECT_EQ(test::error_of([] { parse_holds({"TE_B=0", "TE_B=1"}); }), "hold 'TE_B=1': TE_B is held twice");
+}
+
+TEST(LanePowerHold, WrittenCellWithTheEnableHeld) {
+    Kit kit = load_kit("sky130A", root);
+    const Corner& corner = kit.library_corner("tt_025C_1v80");
+    const auto folder = bus_folder(corner, "held");
+    const std::string library = (folder / "lib" / corner.name / "bus_lane.lib").string();
+
+    const LaneCell cell = written_cell(folder, corner, "fw_ebufn_2_serp2880", {{"TE_B", true}});
+    EXPECT_EQ(cell.input, "A");
+    EXPECT_EQ(cell.output, "Z");
+    ASSERT_EQ(cell.holds.size(), 1u);
+    EXPECT_EQ(cell.holds[0].pin, "TE_B");
+    EXPECT_TRUE(cell.holds[0].high);
+
+    EXPECT_EQ(test::error_of([&] { written_cell(folder, corner, "fw_ebufn_2_serp2880"); }),
+              library + ": cell fw_ebufn_2_serp2880 has 2 inputs and 1 outputs, where the lane-power deck drives one of each");
+    EXPECT_EQ(test::error_of([&] { written_cell(folder, corner, "fw_ebufn_2_serp2880", {{"TE", true}}); }),
+              library + ": cell fw_ebufn_2_serp2880 has no input TE to hold");
+    EXPECT_EQ(test::error_of([&] { written_cell(folder, corner, "fw_ebufn_2_serp2880", {{"Z", false}}); }),
+              library + ": cell fw_ebufn_2_serp2880 has no input Z to hold");
+    EXPECT_EQ(test::error_of([&] { written_cell(folder, corner, "fw_ebufn_2_serp2880", {{"TE_B", true}, {"A", false}}); }),
+              library + ": cell fw_ebufn_2_serp2880 has 2 inputs (2 held) and 1 outputs, where the lane-power deck "
+                        "drives one of each");
+}
+
+TEST(LanePowerHold, DeckHoldsTheLevel) {
+    Kit kit = load_kit("sky130A", root);
+    const Corner& corner = kit.library_corner("tt_025C_1v80");
+    const liberty::Header header;
+    LaneCell cell = test_cell("R1 A Y 1k\n");
+    cell.ports = {"A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Y"};
+    cell.netlist = ".subckt powercell A TE_B VGND VNB VPB VPWR Y\nR1 A Y 1k\n.ends powercell\n";
+    const auto deck = [&](const std::vector<Hold>& holds) {
+        LaneCell held = cell;
+        held.holds = holds;
+        return lane_power_job(kit, corner, header, held, toggling(10e-9, 0.2e-9, 20e-15), "held", plain_corner,
+                              root / "decks")
+            .deck;
+    };
+
+    const std::string high = deck({{"TE_B", true}});
+    EXPECT_TRUE(test::mentions(high, "vhold_TE_B TE_B 0 {vdd}\nxdut A TE_B VGND VNB VPB VPWR Y powercell")) << high;
+    EXPECT_TRUE(test::mentions(high, "2e-14 F on Y, TE_B held at 1\n")) << high;
+    const std::string low = deck({{"TE_B", false}});
+    EXPECT_TRUE(test::mentions(low, "vhold_TE_B TE_B 0 0\nxdut ")) << low;
+    EXPECT_TRUE(test::mentions(low, "TE_B held at 0\n")) << low;
+    const std::string plain = deck({});
+    EXPECT_FALSE(test::mentions(plain, "vhold")) << plain;
+    EXPECT_TRUE(test::mentions(plain, "2e-14 F on Y\n")) << plain;
+
+    const auto error = [&](const std::vector<Hold>& holds) { return test::error_of([&] { deck(holds); }); };
+    EXPECT_EQ(error({{"EN", true}}), "powercell: held pin EN is not a port of its subckt");
+    EXPECT_EQ(error({{"A", true}}), "powercell: pin A cannot be held, since the deck toggles it");
+    EXPECT_EQ(error({{"Y", false}}), "powercell: pin Y cannot be held, since the deck loads it");
+    EXPECT_EQ(error({{"TE_B", false}, {"TE_B", true}}), "powercell: pin TE_B is held twice");
+}
+
+// The hand check of the disabled stimulus on the lane's netlist. With TE_B at 1 only A's hidden
+// energy and leakage are drawn. At 0.2 ns the written Liberty at tt_025C_1v80 (ci_bus) gives
+//   hidden rise 2.420 + 0.0682 x (2.464 - 2.420) = 2.423 fJ
+//   hidden fall 7.913 + 0.0682 x (8.237 - 7.913) = 7.935 fJ
+// 0.0682 being 0.2 ns's place between the index points 0.180 and 0.472 ns, and leakage
+// (14.18 + 16.71) / 2 pW = 15.4 pW, so (2.423 + 7.935) fJ / 10 ns + 15.4 pW = 1.0358 uW.
+// ngspice draws 0.895 uW, 13.6% less. Z and the node between the output pFETs float, and the
+// characteriser starts each hidden edge from the DC solution, where they sit at 0.45 and 1.80 V
+// before a rise and at 1.34 V before a fall. A toggling input never lets them get there (0.45
+// and 0.97 V before a rise, 0.45 and 0.66 V before a fall), so the two edges together draw less.
+// The 20% bound is there to catch a lost edge, a driver left on or a level left floating.
+TEST(BusLanePowerDeck, DisabledLaneDrawsHiddenEnergyAndLeakage) {
+    Kit kit = load_kit("sky130A", root);
+    const Corner& corner = kit.library_corner("tt_025C_1v80");
+    LaneCell cell;
+    cell.name = "fw_ebufn_2_serp2880";
+    cell.netlist = read_text(bus_fixture);
+    cell.ports = subckt_ports(cell.netlist, bus_fixture.string(), cell.name);
+    cell.input = "A";
+    cell.output = "Z";
+    cell.holds = {{"TE_B", true}};
+
+    const auto folder = test::scratch_folder("lane-power", "hidden");
+    spice::PoolOptions pool;
+    pool.jobs = 1;
+    pool.run_root = folder / "runs";
+    pool.cache_dir = folder / "cache";
+    pool.progress = false;
+    const double power = lane_power(kit, corner, cell, toggling(10e-9, 0.2e-9, 20e-15), root / "decks", pool);
+    const double hand = (2.423e-15 + 7.935e-15) / 10e-9 + 15.4e-12;
+    EXPECT_NEAR(power, hand, 0.2 * hand) << power;
+}
+
+// OpenSTA on the case library, TE_B held at each level
+//
+// At 200 ps and 270 fF (C_Z 250 fF and 20 fF outside) the tables of A to Z are read halfway
+// along the slew index and a quarter along the load index, from 265 to 285 fF:
+//   rise (410 + 0.25 x 20 + 416 + 0.25 x 24) / 2 = 418.5 fJ
+//   fall (-398 - 0.25 x 16 - 395 - 0.25 x 17) / 2 = -400.625 fJ
+// Enabled, internal (418.5 - 400.625) fJ / 10 ns = 1.7875 uW, switching
+// 0.5 x 270 fF x 1.8^2 x 2 / 10 ns = 87.48 uW and leakage (20 + 16) / 2 nW = 18 nW, 89.2855 uW
+// in all. The groups of TE_B weigh nothing, since TE_B never moves.
+// Disabled, A's hidden energy at 200 ps is 4 fJ rising and 11 fJ falling, so internal
+// 15 fJ / 10 ns = 1.5 uW, no switching, and leakage (14 + 18) / 2 nW = 16 nW, 1.516 uW in all.
+TEST(StaBusLanePower, HandTotalsEnabledAndDisabled) {
+    const Outcome enabled = sta_bus_lane_power("bus_lane.lib", "10e-9", "0", "enabled");
+    ASSERT_EQ(enabled.status, 0) << enabled.output;
+    auto figures = figures_of(enabled.output);
+    ASSERT_EQ(figures.size(), 4u) << enabled.output;
+    EXPECT_NEAR(figures.at("sta_power_W"), 89.2855e-6, 89.2855e-6 * 1e-6);
+    EXPECT_NEAR(figures.at("sta_internal_W"), 1.7875e-6, 1.7875e-6 * 1e-6);
+    EXPECT_NEAR(figures.at("sta_switching_W"), 87.48e-6, 87.48e-6 * 1e-6);
+    EXPECT_NEAR(figures.at("sta_leakage_W"), 18e-9, 18e-9 * 1e-6);
+
+    const Outcome disabled = sta_bus_lane_power("bus_lane.lib", "10e-9", "1", "disabled");
+    ASSERT_EQ(disabled.status, 0) << disabled.output;
+    figures = figures_of(disabled.output);
+    ASSERT_EQ(figures.size(), 4u) << disabled.output;
+    EXPECT_NEAR(figures.at("sta_power_W"), 1.516e-6, 1.516e-6 * 1e-6);
+    EXPECT_NEAR(figures.at("sta_internal_W"), 1.5e-6, 1.5e-6 * 1e-6);
+    EXPECT_EQ(figures.at("sta_switching_W"), 0);
+    EXPECT_NEAR(figures.at("sta_leakage_W"), 16e-9, 16e-9 * 1e-6);
+}
+
+TEST(StaBusLanePower, MissingHiddenOrLeakagePowerFails) {
+    const Outcome hidden = sta_bus_lane_power("no_hidden.lib", "10e-9", "1", "no_hidden");
+    EXPECT_NE(hidden.status, 0);
+    EXPECT_TRUE(test::mentions(hidden.output, "no_hidden.lib: no hidden power of A for fw_ebufn_2_serp2880 while disabled"))
+        << hidden.output;
+    EXPECT_FALSE(test::mentions(hidden.output, "sta_power_W")) << hidden.output;
+
+    for (const std::string level : {"0", "1"}) {
+        const Outcome leakage = sta_bus_lane_power("no_leakage.lib", "10e-9", level, "no_leakage" + level);
+        EXPECT_NE(leakage.status, 0);
+        EXPECT_TRUE(test::mentions(leakage.output, "no_leakage.lib: no leakage power for fw_ebufn_2_serp2880"))
+            << leakage.output;
+    }
+}
+
+// Z's slews at 200 ps and 270 fF are 2950 ps rising and 1075 ps falling, so OpenSTA caps Z's
+// density at 1 / 2012.5 ps = 4.969e8/s. A 4 ns period asks for 5e8/s, just past it, and
+// 4.05 ns for 4.938e8/s, just short of it.
+TEST(StaBusLanePower, DensityCappedOnZFails) {
+    const Outcome capped = sta_bus_lane_power("bus_lane.lib", "4e-9", "0", "capped");
+    EXPECT_NE(capped.status, 0);
+    EXPECT_TRUE(test::mentions(capped.output, "lane/Z toggles at 4.96894e+08/s with duty 0.5, not 5e+08/s with duty 0.5"))
+        << capped.output;
+    EXPECT_FALSE(test::mentions(capped.output, "sta_power_W")) << capped.output;
+
+    const Outcome below = sta_bus_lane_power("bus_lane.lib", "4.05e-9", "0", "below_cap");
+    EXPECT_EQ(below.status, 0) << below.output;
+
+    // disabled, Z is given no activity and nothing caps it
+    const Outcome disabled = sta_bus_lane_power("bus_lane.lib", "4e-9", "1", "capped_disabled");
+    EXPECT_EQ(disabled.status, 0) << disabled.output;
+}
+
+TEST(StaBusLanePower, GarbledLevelFails) {
+    for (const std::string level : {"2", "high", ""}) {
+        const Outcome outcome = sta_bus_lane_power("bus_lane.lib", "10e-9", level, "level_" + level);
+        EXPECT_NE(outcome.status, 0);
+        EXPECT_TRUE(test::mentions(outcome.output, level.empty() ? "FARWIRE_LANE_ENABLE_LEVEL is not set"
+                                                                  : "FARWIRE_LANE_ENABLE_LEVEL = '" + level +
+                                                                        "' is neither 0 nor 1"))
+            << outcome.output;
+    }
+}
