@@ -720,12 +720,25 @@ Result characterise(const Kit& kit, const Corner& corner, const wire::PerLength&
             work.hidden = still_transitions(work.spec);
             for (std::size_t index = 0; index < work.hidden.size(); ++index)
                 for (std::size_t state = 0; state < work.hidden[index].side_states.size(); ++state) {
-                    jobs.push_back(hidden_job(kit, corner, header, work.spec, work.hidden[index].input,
-                                              work.hidden[index].side_states[state], work.slews, work.loads.front(),
-                                              "hidden_" + work.spec.name + "_" + std::to_string(index) + "_" +
-                                                  std::to_string(state),
-                                              corner_text, options.decks));
-                    owners.push_back({&work, index, state});
+                    const std::string& input = work.hidden[index].input;
+                    const State& side = work.hidden[index].side_states[state];
+                    const std::string name =
+                        "hidden_" + work.spec.name + "_" + std::to_string(index) + "_" + std::to_string(state);
+                    if (!output_floats(work.spec, input, side)) {
+                        jobs.push_back(hidden_job(kit, corner, header, work.spec, input, side, work.slews,
+                                                  work.loads.front(), name, corner_text, options.decks));
+                        owners.push_back({&work, index, state});
+                        continue;
+                    }
+                    // The floating output's nodes follow the bus level, so both levels are run and the
+                    // one whose cycle (both edges) costs more is written, both edges from it.
+                    for (bool bus_high : {false, true}) {
+                        jobs.push_back(floating_hidden_job(kit, corner, header, work.spec, input, side, work.slews,
+                                                           work.loads.front(), bus_high,
+                                                           name + (bus_high ? "_bus1" : "_bus0"), corner_text,
+                                                           options.decks));
+                        owners.push_back({&work, index, state});
+                    }
                 }
         }
         Pass pass{"hidden power"};
@@ -736,7 +749,12 @@ Result characterise(const Kit& kit, const Corner& corner, const wire::PerLength&
                 for (std::size_t p = 0; p < work.slews.size(); ++p) {
                     const double rise = internal_energy(read_charge(results[k], std::to_string(p) + "r"), corner.vdd, 0, false);
                     const double fall = internal_energy(read_charge(results[k], std::to_string(p) + "f"), corner.vdd, 0, false);
-                    work.hidden_energy[{owners[k].hidden, owners[k].state, work.slews[p]}] = {rise, fall};
+                    const auto key = std::make_tuple(owners[k].hidden, owners[k].state, work.slews[p]);
+                    const auto found = work.hidden_energy.find(key);
+                    if (found == work.hidden_energy.end())
+                        work.hidden_energy[key] = {rise, fall};
+                    else if (rise + fall > found->second.first + found->second.second)
+                        found->second = {rise, fall};
                 }
             } catch (const Error& failure) {
                 throw Error(jobs[k].name + " (" + work.spec.name + "): " + failure.what());

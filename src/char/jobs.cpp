@@ -129,6 +129,57 @@ spice::Values stimulus(const Kit& kit, const Corner& corner, const liberty::Head
 
 namespace {
 
+constexpr double settle_before_edge_s = 10e-12;
+
+}  // namespace
+
+spice::Values warmed_stimulus(const Kit& kit, const Corner& corner, const liberty::Header& header,
+                              const CellSpec& spec, const std::string& input, bool input_rises, double slew,
+                              double load, const std::string& name, const fs::path& decks) {
+    const double first = 0.1e-9;
+    const auto single = stimulus(kit, corner, header, spec, input, input_rises, slew, load, name, decks, first);
+    const double ramp = std::stod(single.at("end")) - first;
+    const double window = std::stod(single.at("stop")) - first;
+    auto values = stimulus(kit, corner, header, spec, input, input_rises, slew, load, name, decks, first + 2 * window);
+    values["warm"] = number_text(first);
+    values["warm_end"] = number_text(first + ramp);
+    values["back"] = number_text(first + window);
+    values["back_end"] = number_text(first + window + ramp);
+    // The current before the edge comes from a DC solution at the old input level. Read from the
+    // transient after the whole cycle, trap integration in the v i deck left microamps ringing
+    // there, where the leakage is picoamps.
+    const auto high = high_supplies(kit);
+    std::string supply;
+    for (const auto& name_of_supply : high)
+        supply += spice::render_file(decks / "supply_window.sp", {{"supply", name_of_supply},
+                                                                  {"start", values.at("start")},
+                                                                  {"stop", values.at("stop")}});
+    supply += spice::render_file(decks / "supply_window_total.sp",
+                                 {{"charges", joined(high, "q_", "")},
+                                  {"name", name},
+                                  {"window", number_text(std::stod(values.at("stop")) - std::stod(values.at("start")))}});
+    values["supply"] = supply;
+    values["after"] = spice::render_file(decks / "supply_before.sp", {{"from", values.at("from")},
+                                                                     {"stop", values.at("stop")},
+                                                                     {"load", values.at("load")},
+                                                                     {"currents", joined(high, "i(v", ")")},
+                                                                     {"name", name}}) +
+                      values.at("after");
+
+    // the measured ramp starts 10 ps into the window
+    values["ramp_start"] = number_text(first + 2 * window + settle_before_edge_s);
+    values["ramp_end"] = number_text(first + 2 * window + settle_before_edge_s + ramp);
+    values["step"] = single.at("step");
+    values["max_step"] = single.at("max_step");
+    return values;
+}
+
+std::string bus_source(const std::string& node, bool high) {
+    return "vbus " + node + " 0 " + (high ? "{vdd}" : "0") + "\n";
+}
+
+namespace {
+
 std::string supply_power(const Kit& kit) {
     std::string text;
     for (const auto& supply : high_supplies(kit)) text += (text.empty() ? "" : " + ") + ("v(" + supply + ")*i(v" + supply + ")");
@@ -211,6 +262,57 @@ spice::Job hidden_job(const Kit& kit, const Corner& corner, const liberty::Heade
     return cell_job(kit, spec, "arc.sp",
                     {{"input", input}, {"sense", "output still"}, {"state", state_text(state)}, {"corner", corner_text},
                      {"sides", side_sources(state)}, {"points", points}},
+                    job_name, expected, decks);
+}
+
+spice::Job floating_hidden_job(const Kit& kit, const Corner& corner, const liberty::Header& header,
+                               const CellSpec& spec, const std::string& input, const State& state,
+                               const std::vector<double>& slews, double load, bool bus_high,
+                               const std::string& job_name, const std::string& corner_text, const fs::path& decks) {
+    std::string points;
+    std::vector<std::string> expected;
+    for (std::size_t k = 0; k < slews.size(); ++k)
+        for (bool input_rises : {true, false}) {
+            const std::string name = std::to_string(k) + (input_rises ? "r" : "f");
+            points += spice::render_file(decks / "hidden_floating_point.sp",
+                                         warmed_stimulus(kit, corner, header, spec, input, input_rises, slews[k], load,
+                                                         name, decks));
+            expect_supply(expected, name);
+        }
+    return cell_job(kit, spec, "arc.sp",
+                    {{"input", input},
+                     {"sense", std::string("output floating, the bus at ") + (bus_high ? "1" : "0")},
+                     {"state", state_text(state)},
+                     {"corner", corner_text},
+                     {"sides", side_sources(state) + bus_source(spec.output, bus_high)},
+                     {"points", points}},
+                    job_name, expected, decks);
+}
+
+spice::Job power_floating_job(const Kit& kit, const Corner& corner, const liberty::Header& header,
+                              const CellSpec& spec, const std::string& input, const State& state,
+                              const std::vector<std::pair<double, double>>& slew_loads, bool bus_high,
+                              const std::string& job_name, const std::string& corner_text, const fs::path& decks) {
+    std::string points;
+    std::vector<std::string> expected;
+    for (std::size_t k = 0; k < slew_loads.size(); ++k)
+        for (bool input_rises : {true, false}) {
+            const std::string name = std::to_string(k) + (input_rises ? "r" : "f");
+            auto values = warmed_stimulus(kit, corner, header, spec, input, input_rises, slew_loads[k].first,
+                                          slew_loads[k].second, name, decks);
+            values["supply_power"] = supply_power(kit);
+            points += spice::render_file(decks / "power_floating_point.sp", values);
+            expect_supply(expected, name);
+            expected.push_back("e" + name);
+            expected.push_back("c" + name);
+        }
+    return cell_job(kit, spec, "power.sp",
+                    {{"input", input},
+                     {"what", std::string("toggling, the output floating and the bus at ") + (bus_high ? "1" : "0")},
+                     {"state", state_text(state)},
+                     {"corner", corner_text},
+                     {"sides", side_sources(state) + bus_source("load", bus_high)},
+                     {"points", points}},
                     job_name, expected, decks);
 }
 

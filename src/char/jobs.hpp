@@ -54,6 +54,16 @@ spice::Job hidden_job(const Kit& kit, const Corner& corner, const liberty::Heade
                       const std::string& input, const State& state, const std::vector<double>& slews, double load,
                       const std::string& job_name, const std::string& corner_text, const std::filesystem::path& decks);
 
+// A deck of input transitions while the output floats, at each slew, both edges. A source holds
+// the output at the bus level, standing for the other driver of the net, and the input makes one
+// whole cycle before each measured edge, so that the floating nodes of the output stack start
+// where they sit while it toggles.
+spice::Job floating_hidden_job(const Kit& kit, const Corner& corner, const liberty::Header& header,
+                               const CellSpec& spec, const std::string& input, const State& state,
+                               const std::vector<double>& slews, double load, bool bus_high,
+                               const std::string& job_name, const std::string& corner_text,
+                               const std::filesystem::path& decks);
+
 // The independent energy deck. Each (slew, load) point is two transients, the input rising and
 // falling, printing the v i integral of the supplies (e<k>r, e<k>f), the charge into the probed
 // load (c<k>r, c<k>f) and the supply record (q, b, a and w).
@@ -71,6 +81,15 @@ spice::Job power_enable_job(const Kit& kit, const Corner& corner, const liberty:
                             const Arc& enable, const Arc& disable, const State& state,
                             const std::vector<std::pair<double, double>>& slew_loads, const std::string& job_name,
                             const std::string& corner_text, const std::filesystem::path& decks);
+
+// The v i deck of input transitions while the output floats: the load node held at the bus level
+// and one whole cycle of the input before each edge, as in floating_hidden_job, printing what a
+// power_job point prints.
+spice::Job power_floating_job(const Kit& kit, const Corner& corner, const liberty::Header& header,
+                              const CellSpec& spec, const std::string& input, const State& state,
+                              const std::vector<std::pair<double, double>>& slew_loads, bool bus_high,
+                              const std::string& job_name, const std::string& corner_text,
+                              const std::filesystem::path& decks);
 
 // DC supply current (A) of the cell in each state, printed as l0, l1, ...
 spice::Job leakage_job(const Kit& kit, const Corner& corner, const CellSpec& spec, const std::vector<State>& states,
@@ -116,6 +135,14 @@ double full_ramp(double slew, double lower, double upper, double derate);
 spice::Values stimulus(const Kit& kit, const Corner& corner, const liberty::Header& header, const CellSpec& spec,
                        const std::string& input, bool input_rises, double slew, double load, const std::string& name,
                        const std::filesystem::path& decks, double start = 0.1e-9);
+// The stimulus of an edge that a whole cycle of the input precedes: the input moves at 0.1 ns and
+// back one window later, and the measured edge starts two windows in, each window as long as a
+// single edge's. Adds warm, warm_end, back and back_end, and keeps the step limits of one window.
+spice::Values warmed_stimulus(const Kit& kit, const Corner& corner, const liberty::Header& header,
+                              const CellSpec& spec, const std::string& input, bool input_rises, double slew,
+                              double load, const std::string& name, const std::filesystem::path& decks);
+// A DC source that holds node at the rail, standing for another driver on a bus
+std::string bus_source(const std::string& node, bool high);
 // The job of a deck template around the cell's netlist, supplies and ports
 spice::Job cell_job(const Kit& kit, const CellSpec& spec, const std::string& template_name, spice::Values values,
                     const std::string& job_name, const std::vector<std::string>& expected,

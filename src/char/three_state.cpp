@@ -159,6 +159,12 @@ std::vector<Hidden> still_transitions(const CellSpec& spec) {
     return still;
 }
 
+bool output_floats(const CellSpec& spec, const std::string& input, const State& state) {
+    if (spec.three_state.empty()) return false;
+    const Function three_state(spec.three_state, spec.inputs);
+    return !driven(three_state, state, input, false) && !driven(three_state, state, input, true);
+}
+
 std::vector<EnableGroup> enable_groups(const CellSpec& spec) {
     if (spec.three_state.empty()) throw Error(spec.name + ": no three_state, so no enable groups");
     const auto arcs = three_state_arcs(Function(spec.function, spec.inputs), Function(spec.three_state, spec.inputs),

@@ -57,6 +57,9 @@ std::vector<Arc> timed_arcs(const CellSpec& spec);
 // levels of the input, or floating at both. For a plain output, hidden_of its function.
 std::vector<Hidden> still_transitions(const CellSpec& spec);
 
+// True where a three-state output floats at both levels of input in a state of the others
+bool output_floats(const CellSpec& spec, const std::string& input, const State& state);
+
 // One internal_power group of an enable input on a three-state output: the side states in which
 // enabling moves the output the same way. The enable arc gives that edge's energy and the disable
 // arc the other edge's, since Liberty's 0 to Z is a rise and 1 to Z a fall.

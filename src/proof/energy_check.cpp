@@ -4,6 +4,7 @@
 #include <cmath>
 #include <cstdio>
 #include <map>
+#include <tuple>
 
 #include "char/cells.hpp"
 #include "char/characterise.hpp"
@@ -35,6 +36,8 @@ using characterise::power_enable_job;
 using characterise::power_energy;
 using characterise::power_job;
 using characterise::read_charge;
+using characterise::output_floats;
+using characterise::power_floating_job;
 using characterise::still_transitions;
 using characterise::take_worst;
 using characterise::timed_arcs;
@@ -213,6 +216,17 @@ void check_held_level(double level, bool rises, double vdd) {
         throw Error("the output starts its window at " + number(level) + " V, not at the held " + number(held) + " V");
 }
 
+PointEnergy costlier_cycle(const std::vector<PointEnergy>& levels) {
+    if (levels.empty()) throw Error("no bus level to take the costlier cycle of");
+    PointEnergy costlier = levels.front();
+    for (const PointEnergy& level : levels) {
+        if (!std::isfinite(level.rise) || !std::isfinite(level.fall))
+            throw Error("a bus level's energy is not a number");
+        if (level.rise + level.fall > costlier.rise + costlier.fall) costlier = level;
+    }
+    return costlier;
+}
+
 PointEnergy largest_over_states(const std::vector<PointEnergy>& states) {
     if (states.empty()) throw Error("no side state to take the largest energy of");
     PointEnergy largest = states.front();
@@ -234,11 +248,23 @@ EnergyCheck check_energies(const Kit& kit, const Corner& corner, const wire::Per
     // one deck for each group and side state
     std::vector<spice::Job> jobs;
     std::vector<std::pair<std::size_t, std::size_t>> owners;   // group, state
+    std::vector<bool> on_bus;                                    // a floating output held by the bus
     for (std::size_t g = 0; g < groups.size(); ++g)
         for (std::size_t state = 0; state < groups[g].states.size(); ++state) {
             const Group& group = groups[g];
             const std::string name =
                 "energy_" + group.spec.name + "_" + std::to_string(g) + "_" + std::to_string(state);
+            if (group.kind == Kind::hidden && output_floats(group.spec, group.input, group.states[state])) {
+                // the bus holds the floating output at each level, and the costlier cycle is written
+                for (bool bus_high : {false, true}) {
+                    jobs.push_back(power_floating_job(kit, corner, header, group.spec, group.input,
+                                                      group.states[state], group.points, bus_high,
+                                                      name + (bus_high ? "_bus1" : "_bus0"), corner_text, decks));
+                    owners.emplace_back(g, state);
+                    on_bus.push_back(true);
+                }
+                continue;
+            }
             jobs.push_back(group.kind == Kind::enable
                                ? power_enable_job(kit, corner, header, group.spec, group.enable.enable,
                                                   group.enable.disable, group.states[state], group.points, name,
@@ -246,11 +272,13 @@ EnergyCheck check_energies(const Kit& kit, const Corner& corner, const wire::Per
                                : power_job(kit, corner, header, group.spec, group.input, group.states[state],
                                            group.points, name, corner_text, decks));
             owners.emplace_back(g, state);
+            on_bus.push_back(false);
         }
     const auto results = spice::run_jobs(jobs, pool);
 
     // every state's energy at each point, by the output's edge (hidden: the input's)
     std::map<std::pair<std::size_t, std::size_t>, std::vector<PointEnergy>> by_state;   // group, point
+    std::map<std::tuple<std::size_t, std::size_t, std::size_t>, std::vector<PointEnergy>> bus_levels;  // group, state, point
     EnergyCheck check;
     for (std::size_t k = 0; k < jobs.size(); ++k) {
         const Group& group = groups[owners[k].first];
@@ -258,14 +286,19 @@ EnergyCheck check_energies(const Kit& kit, const Corner& corner, const wire::Per
         check.cached += results[k].cached ? 1 : 0;
         for (std::size_t p = 0; p < group.points.size(); ++p) {
             try {
-                by_state[{owners[k].first, p}].push_back(group.kind == Kind::enable
-                                                             ? enable_point(group, results[k], p, corner.vdd)
-                                                             : toggled_point(group, results[k], p, corner.vdd));
+                const PointEnergy energy = group.kind == Kind::enable ? enable_point(group, results[k], p, corner.vdd)
+                                                                      : toggled_point(group, results[k], p, corner.vdd);
+                if (on_bus[k])
+                    bus_levels[{owners[k].first, owners[k].second, p}].push_back(energy);
+                else
+                    by_state[{owners[k].first, p}].push_back(energy);
             } catch (const std::exception& failure) {
                 throw Error(jobs[k].name + ": point " + std::to_string(p) + ": " + failure.what());
             }
         }
     }
+    for (const auto& [key, levels] : bus_levels)
+        by_state[{std::get<0>(key), std::get<2>(key)}].push_back(costlier_cycle(levels));
 
     // against the written tables
     for (std::size_t g = 0; g < groups.size(); ++g) {

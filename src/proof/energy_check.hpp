@@ -48,6 +48,11 @@ struct PointEnergy {
     double fall = 0;
 };
 
+// Of the bus levels that hold a floating output, the one whose cycle (both edges) costs more,
+// both edges from it, as the characteriser writes it. None, or a level that is not a number, is
+// an Error.
+PointEnergy costlier_cycle(const std::vector<PointEnergy>& levels);
+
 // The largest of each edge over the side states, as the written table takes it; none is an Error
 PointEnergy largest_over_states(const std::vector<PointEnergy>& states);
 

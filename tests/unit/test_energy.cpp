@@ -195,9 +195,10 @@ TEST(Energy, KitInverterRiseAndFallByHand) {
 // within 20 fJ of +432.964 or -432.964 fJ. Taking C VDD^2 off (the planted fault) gives -0.7 fJ
 // rising, leaving C_Z out gives 832.8 fJ, and a swapped edge -419.0 fJ: each misses by over
 // 380 fJ.
-// A toggling while TE_B is high leaves Z floating, so nothing comes off:
-//   A rising: q = 1.334 fC, E = 2.401 fJ. A falling: q = 4.440 fC, E = 7.991 fJ.
-// Both lie in [0, 20] fJ, where the 32.4 fJ of the outside load alone would not.
+// A toggling while TE_B is high leaves Z floating, so nothing comes off. The bus holds Z at 1.8 V and
+// A makes one whole cycle before each measured edge:
+//   A rising: q = 0.097 fC, E = 0.174 fJ. A falling: q = 5.929 fC, E = 10.673 fJ.
+// Both lie in [-1, 20] fJ, where the 32.4 fJ of the outside load alone would not.
 TEST(Energy, BusLaneRiseFallAndHiddenByHand) {
     const std::filesystem::path root = std::filesystem::path(FARWIRE_TEST_CASES).parent_path().parent_path();
     Kit kit = load_kit("sky130A", root);
@@ -227,8 +228,8 @@ TEST(Energy, BusLaneRiseFallAndHiddenByHand) {
         {z_job(kit, corner, cell, states, "z", corner_text, root / "decks"),
          arc_job(kit, corner, header, cell, arcs[0], arcs[0].side_states[0], {{slew, outside}}, "data", corner_text,
                  root / "decks"),
-         hidden_job(kit, corner, header, cell, "A", State{{"TE_B", true}}, {slew}, outside, "hidden", corner_text,
-                    root / "decks")},
+         floating_hidden_job(kit, corner, header, cell, "A", State{{"TE_B", true}}, {slew}, outside, true, "hidden",
+                             corner_text, root / "decks")},
         pool);
     std::vector<ZCapacitance> measured_z;
     for (std::size_t state = 0; state < states.size(); ++state)
@@ -267,10 +268,10 @@ TEST(Energy, BusLaneRiseFallAndHiddenByHand) {
     const double still_fall = internal_energy(hidden_fall, vdd, outside, false);
     EXPECT_NEAR(still_rise, by_hand(hidden_rise, 0), 1e-20);
     EXPECT_NEAR(still_fall, by_hand(hidden_fall, 0), 1e-20);
-    EXPECT_NEAR(still_rise, 2.401e-15, 0.01e-15);
-    EXPECT_NEAR(still_fall, 7.991e-15, 0.01e-15);
+    EXPECT_NEAR(still_rise, 0.174e-15, 0.01e-15);
+    EXPECT_NEAR(still_fall, 10.673e-15, 0.01e-15);
     for (double energy : {still_rise, still_fall}) {
-        EXPECT_GE(energy, 0);
+        EXPECT_GE(energy, -1e-15);
         EXPECT_LE(energy, margin);
     }
 }

@@ -9,6 +9,8 @@
 #include "char/jobs.hpp"
 #include "char/three_state.hpp"
 #include "common/error.hpp"
+#include "common/text.hpp"
+#include "spice/render.hpp"
 #include "kit/kit.hpp"
 #include "liberty/reader.hpp"
 #include "proof/energy_check.hpp"
@@ -18,6 +20,7 @@ using namespace farwire;
 using namespace farwire::characterise;
 using farwire::proof::PointEnergy;
 using farwire::proof::check_held_level;
+using farwire::proof::costlier_cycle;
 using farwire::proof::largest_over_states;
 using farwire::proof::written_z_of;
 using farwire::test::error_of;
@@ -237,4 +240,96 @@ TEST(EnergyCheck, EnableDeckAgreesWithTheCharacteriser) {
 
     const double disabled = floating_energy(record("0d"), vdd);
     EXPECT_LT(std::fabs(disabled), 20e-15);
+}
+
+// The bus at 0 costs 1.4 + 9.3 = 10.7 fJ a cycle and at 1 -0.4 + 11.3 = 10.9 fJ, so both edges come
+// from the bus at 1, although the bus at 0 has the larger rising edge.
+TEST(EnergyCheck, CostlierBusLevelInBothOrders) {
+    const PointEnergy low{1.4e-15, 9.3e-15}, high{-0.4e-15, 11.3e-15};
+    for (const auto& levels : {std::vector{low, high}, std::vector{high, low}}) {
+        const PointEnergy costlier = costlier_cycle(levels);
+        EXPECT_DOUBLE_EQ(costlier.rise, -0.4e-15);
+        EXPECT_DOUBLE_EQ(costlier.fall, 11.3e-15);
+    }
+    EXPECT_TRUE(mentions(error_of([] { costlier_cycle({}); }), "no bus level"));
+    EXPECT_TRUE(mentions(error_of([&] { costlier_cycle({low, {std::nan(""), 1e-15}}); }), "not a number"));
+}
+
+TEST(EnergyCheck, OutputFloatsOnlyWhileDisabled) {
+    const CellSpec cell = pick_cells(library_cells(load_kit("sky130A", std::filesystem::path(FARWIRE_TEST_CASES)
+                                                                             .parent_path()
+                                                                             .parent_path()),
+                                                   met1()),
+                                     {"sky130_fd_sc_hd__ebufn_2"})
+                              .front();
+    EXPECT_TRUE(output_floats(cell, "A", {{"TE_B", true}}));
+    EXPECT_FALSE(output_floats(cell, "A", {{"TE_B", false}}));
+    EXPECT_FALSE(output_floats(cell, "TE_B", {{"A", true}}));
+    CellSpec plain = cell;
+    plain.three_state.clear();
+    EXPECT_FALSE(output_floats(plain, "A", {{"TE_B", true}}));
+}
+
+// A toggling fw_ebufn_2_serp2880 while TE_B is high and the bus holds Z at 1.8 V, at 0.2 ns input
+// slew. The floating hidden deck (one whole cycle of A, then each measured edge) must give the
+// energy a cycle that a second simulation, six periods of 20 ns of A, draws from the supplies in
+// its last period. The DC start that the hidden deck had before reads 10.36 fJ a cycle against
+// 10.95 fJ from the periodic run, 5% off. Each edge is also held within 1 fJ of the v i deck.
+TEST(EnergyCheck, FloatingHiddenDeckAgreesWithAPeriodicRun) {
+    const std::filesystem::path root = std::filesystem::path(FARWIRE_TEST_CASES).parent_path().parent_path();
+    const Kit kit = load_kit("sky130A", root);
+    const Corner& corner = kit.library_corner("tt_025C_1v80");
+    const CellSpec cell = pick_cells(library_cells(kit, met1()), {"fw_ebufn_2_serp2880"}).front();
+    const State disabled{{"TE_B", true}};
+    const auto folder = test::scratch_folder("energy_check", "floating");
+    spice::PoolOptions pool;
+    pool.jobs = 3;
+    pool.run_root = folder / "runs";
+    pool.cache_dir = folder / "cache";
+    pool.progress = false;
+    const auto header = kit_header(kit, corner);
+    const std::string corner_text = kit_corner_text(kit, corner);
+    const double vdd = corner.vdd, slew = 0.2e-9, load = 20e-15;
+
+    // six periods of A with a ramp of 0.2 ns between the slew thresholds, the last one measured
+    const double ramp = slew * header.slew_derate / (header.slew_upper_rise - header.slew_lower_rise);
+    const double period = 20e-9;
+    std::string pulse = "0 0";
+    for (int cycle = 0; cycle < 6; ++cycle) {
+        const double at = 1e-9 + cycle * period;
+        pulse += " " + number_text(at) + " 0 " + number_text(at + ramp) + " {vdd} " + number_text(at + period / 2) +
+                 " {vdd} " + number_text(at + period / 2 + ramp) + " 0";
+    }
+    const double from = 1e-9 + 5 * period, to = from + period;
+    const std::string deck = read_text(root / "tests" / "cases" / "energy_check" / "periodic.sp");
+    spice::Job periodic;
+    periodic.name = "periodic";
+    periodic.deck = spice::render(deck,
+                                  {{"corner", corner_text}, {"netlist", cell.netlist}, {"pulse", pulse},
+                                   {"from", number_text(from)}, {"to", number_text(to)},
+                                   {"stop", number_text(to)}, {"step", number_text(ramp / 10)}},
+                                  "periodic.sp");
+    periodic.expected = {"cycle"};
+    set_up_run(kit, periodic);
+
+    const auto results = spice::run_jobs(
+        {floating_hidden_job(kit, corner, header, cell, "A", disabled, {slew}, load, true, "hidden", corner_text,
+                             root / "decks"),
+         power_floating_job(kit, corner, header, cell, "A", disabled, {{slew, load}}, true, "vi", corner_text,
+                            root / "decks"),
+         periodic},
+        pool);
+    const double rise = internal_energy(read_charge(results[0], "0r"), vdd, 0, false);
+    const double fall = internal_energy(read_charge(results[0], "0f"), vdd, 0, false);
+    const double cycle = results[2].values.at("cycle");
+    EXPECT_LE(energy_error_of_bound(rise + fall, cycle), 1) << (rise + fall) << " J against " << cycle << " J";
+    EXPECT_NEAR(cycle, 10.95e-15, 0.5e-15);
+
+    const auto record = [&](const std::string& name) {
+        const ChargeRecord charge = read_charge(results[1], name);
+        return PowerRecord{results[1].values.at("e" + name), results[1].values.at("c" + name), charge.current_before,
+                           charge.current_after, charge.window};
+    };
+    EXPECT_LE(energy_error_of_bound(rise, floating_energy(record("0r"), vdd)), 1);
+    EXPECT_LE(energy_error_of_bound(fall, floating_energy(record("0f"), vdd)), 1);
 }

@@ -1,0 +1,3 @@
+let charge = -(${charges})
+echo "farwire: q${name} = $&charge"
+echo "farwire: w${name} = ${window}"
