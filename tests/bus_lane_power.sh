@@ -25,6 +25,23 @@ bench() {
     sh scripts/bench-bus-lane-power "$out/lane" > "$out/stdout" 2> "$out/stderr"
 }
 
+# The figures awk on made-up powers, each NAME=VALUE given overriding one
+figures() {
+    set -- vdd=1.8 low=0 high=1.8 period=20e-9 sta_enabled=45e-6 spice_enabled=44e-6 sta_disabled=0.52e-6 \
+        spice_disabled_low=0.50e-6 spice_disabled_high=0.55e-6 "$@"
+    arguments=
+    for setting in "$@"; do
+        arguments="$arguments -v $setting"
+    done
+    awk $arguments -f scripts/bus-lane-power-figures.awk > "$out/stdout" 2> "$out/stderr"
+}
+
+# The lane's farwire lane-power on the case folder, disabled, with further options
+lane_power() {
+    "$FARWIRE" lane-power --kit sky130A --corner $corner --library "$out/lane" --cell $cell --period 20e-9 \
+        --slew 0.2e-9 --load 20e-15 --out "$out/spice" "$@" > "$out/stdout" 2> "$out/stderr"
+}
+
 what=bench-bus-lane-power
 . "$root/tests/expect_failure.sh"
 
@@ -67,6 +84,52 @@ ngspice_failed)
     grep -q 'sky130_fd_sc_hd__ebufn_3$' "$out/lane/netlists/$corner/$cell.sp" || fail "the netlist was not changed"
     bench
     expect_failure $? "bench-bus-lane-power: farwire lane-power failed on $cell (enabled)"
+    ;;
+larger_high)
+    figures spice_disabled_low=0.50e-6 spice_disabled_high=0.55e-6 || fail "exited non-zero: $(cat "$out/stderr")"
+    grep -qx 'spice_disabled_power_uW = 0.55' "$out/stdout" || fail "not the bus at 1: $(cat "$out/stdout")"
+    grep -qx 'bus_lane_power_disabled_error_pct = 5.45455' "$out/stdout" || fail "$(cat "$out/stdout")"
+    cat "$out/stdout"
+    ;;
+larger_low)
+    figures spice_disabled_low=0.55e-6 spice_disabled_high=0.50e-6 || fail "exited non-zero: $(cat "$out/stderr")"
+    grep -qx 'spice_disabled_power_uW = 0.55' "$out/stdout" || fail "not the bus at 0: $(cat "$out/stdout")"
+    grep -qx 'spice_disabled_low_power_uW = 0.55' "$out/stdout" || fail "$(cat "$out/stdout")"
+    grep -qx 'spice_disabled_high_power_uW = 0.5' "$out/stdout" || fail "$(cat "$out/stdout")"
+    cat "$out/stdout"
+    ;;
+swing_inside)
+    # 2% of 1.8 V is 36 mV
+    figures low=0.0359 high=1.7641 || fail "exited non-zero: $(cat "$out/stderr")"
+    cat "$out/stdout"
+    ;;
+swing_low)
+    figures low=0.0361 high=1.7641
+    expect_failure $? "bench-bus-lane-power: Z swings from 0.0361 V to 1.764 V in the enabled run, short of 2% of each rail"
+    ;;
+swing_high)
+    figures low=0.0359 high=1.7639
+    expect_failure $? "bench-bus-lane-power: Z swings from 0.0359 V to 1.764 V in the enabled run, short of 2% of each rail"
+    ;;
+garbled_power)
+    figures spice_disabled_high=0.55uW
+    expect_failure $? "bench-bus-lane-power: spice_disabled_high = '0.55uW' is no number"
+    ;;
+swing_missing)
+    figures low= high=1.8
+    expect_failure $? "bench-bus-lane-power: low = '' is no number"
+    ;;
+bus_garbled)
+    lane_power --hold TE_B=1 --bus-level high
+    expect_failure $? "farwire lane-power: bus 'high': expected 0 or 1"
+    ;;
+bus_twice)
+    lane_power --hold TE_B=1 --bus-level 0 --bus-level 1
+    expect_failure $? "farwire lane-power: bus '1': the bus level is given twice"
+    ;;
+bus_driven)
+    lane_power --hold TE_B=0 --bus-level 1
+    expect_failure $? "bus_lane.lib: cell $cell: the bus can hold Z only where the holds turn its driver off"
     ;;
 *)
     fail "no such case"

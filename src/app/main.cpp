@@ -57,7 +57,7 @@ const char* usage =
     "  disable-check --kit KIT --corner NAME --library DIR --deck F --points CELL:first|top,... [--header F] --out DIR\n"
     "                                                  disable arcs in a second deck against the written entries\n"
     "  lane-power --kit KIT --corner NAME --library DIR --cell CELL --period S --slew S --load F [--cycles N]\n"
-    "             [--hold PIN=LEVEL ...]\n"
+    "             [--hold PIN=LEVEL ...] [--bus-level 0|1]\n"
     "                                                  ngspice's supply power of one cell toggling into a load\n"
     "  two-lane-bus --kit KIT --corner NAME --library DIR --plain DIR --cell LANE --receiver CELL --slew S\n"
     "               --sta FILE [--header F] --out DIR\n"
@@ -566,6 +566,7 @@ int main(int argc, char** argv) {
     bool no_refine = false, libraries_only = false;
     std::string lane_cell, plain_dir, receiver, sta_file, deck, points;
     std::vector<std::string> holds;
+    std::vector<std::string> bus_levels;
     double period = 0, slew = 0, load = 0;
     int cycles = 6;
     described.add_options()
@@ -602,6 +603,7 @@ int main(int argc, char** argv) {
         ("load", po::value(&load), "lane-power: load on the output (F)")
         ("cycles", po::value(&cycles), "lane-power: cycles simulated, the first left out of the average (default 6)")
         ("hold", po::value(&holds), "lane-power: PIN=0 or PIN=1, a side input held at that level (repeatable)")
+        ("bus-level", po::value(&bus_levels), "lane-power: 0 or 1, the floating output held at that level by the bus")
         ("plain", po::value(&plain_dir), "two-lane-bus: library folder of the receiver")
         ("receiver", po::value(&receiver), "two-lane-bus: the cell whose input is on the net")
         ("sta", po::value(&sta_file), "two-lane-bus: what sta/two_lane_bus.tcl printed");
@@ -711,7 +713,8 @@ int main(int argc, char** argv) {
                 !parsed.count("slew") || !parsed.count("load"))
                 throw Error("lane-power needs --corner, --library, --cell, --period, --slew and --load");
             const Corner& at = kit.library_corner(corner);
-            const auto cell = proof::written_cell(library_dir, at, lane_cell, proof::parse_holds(holds));
+            const auto cell = proof::written_cell(library_dir, at, lane_cell, proof::parse_holds(holds),
+                                                  proof::parse_bus(bus_levels));
             proof::Toggling toggling;
             toggling.period_s = period;
             toggling.slew_s = slew;
@@ -719,14 +722,18 @@ int main(int argc, char** argv) {
             toggling.cycles = cycles;
             const fs::path runs = out.empty() ? fs::path(library_dir) / "lane_power" / at.name : fs::path(out);
             bool cached = false;
-            const double power = proof::lane_power(kit, at, cell, toggling, common.root / "decks",
-                                                   pool_options(common, runs), &cached);
+            const auto power = proof::lane_power(kit, at, cell, toggling, common.root / "decks",
+                                                 pool_options(common, runs), &cached);
             std::string held;
             for (const auto& hold : cell.holds) held += ", " + hold.pin + (hold.high ? " at 1" : " at 0");
+            if (cell.bus) held += ", " + cell.output + (*cell.bus ? " on the bus at 1" : " on the bus at 0");
             std::fprintf(stderr, "%s %s: %s to %s%s, %d cycles of %.4g ns, %.4g ns slew, %.4g fF load: %.6g uW%s\n",
                          cell.name.c_str(), at.name.c_str(), cell.input.c_str(), cell.output.c_str(), held.c_str(),
-                         cycles, period * 1e9, slew * 1e9, load * 1e15, power * 1e6, cached ? " (cached)" : "");
-            figure("spice_power_W", power);
+                         cycles, period * 1e9, slew * 1e9, load * 1e15, power.power_w * 1e6, cached ? " (cached)" : "");
+            figure("spice_power_W", power.power_w);
+            figure("spice_low_V", power.low_v);
+            figure("spice_high_V", power.high_v);
+            figure("spice_vdd_V", at.vdd);
             return finished(0);
         }
         if (verb == "two-lane-bus") {

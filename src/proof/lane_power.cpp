@@ -7,6 +7,7 @@
 #include <utility>
 
 #include "char/characterise.hpp"
+#include "char/logic.hpp"
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "liberty/reader.hpp"
@@ -48,6 +49,14 @@ std::vector<Hold> parse_holds(const std::vector<std::string>& texts) {
         holds.push_back({pin, level == "1"});
     }
     return holds;
+}
+
+std::optional<bool> parse_bus(const std::vector<std::string>& texts) {
+    if (texts.empty()) return std::nullopt;
+    for (const auto& text : texts)
+        if (text != "0" && text != "1") throw Error("bus '" + text + "': expected 0 or 1");
+    if (texts.size() > 1) throw Error("bus '" + texts[1] + "': the bus level is given twice");
+    return texts.front() == "1";
 }
 
 std::vector<std::string> subckt_ports(const std::string& netlist, const std::string& source, const std::string& cell) {
@@ -93,10 +102,11 @@ WrittenNetlist written_netlist(const fs::path& library_dir, const Corner& corner
 }
 
 LaneCell written_cell(const fs::path& library_dir, const Corner& corner, const std::string& name,
-                      const std::vector<Hold>& holds) {
+                      const std::vector<Hold>& holds, std::optional<bool> bus) {
     LaneCell cell;
     cell.name = name;
     cell.holds = holds;
+    cell.bus = bus;
     auto netlist = written_netlist(library_dir, corner, name);
     cell.netlist = std::move(netlist.text);
     cell.ports = std::move(netlist.ports);
@@ -108,10 +118,15 @@ LaneCell written_cell(const fs::path& library_dir, const Corner& corner, const s
     if (found == library.cells.end()) throw Error(file.string() + ": no cell " + name);
 
     std::vector<std::string> inputs, outputs;
+    std::string three_state;
     for (const auto& pin : found->pins) {
         if (pin.direction == "input") inputs.push_back(pin.name);
-        if (pin.direction == "output") outputs.push_back(pin.name);
+        if (pin.direction == "output") {
+            outputs.push_back(pin.name);
+            three_state = pin.three_state;
+        }
     }
+    const std::vector<std::string> pins = inputs;
 
     // held inputs
     const std::size_t all_inputs = inputs.size();
@@ -127,6 +142,23 @@ LaneCell written_cell(const fs::path& library_dir, const Corner& corner, const s
                     std::to_string(outputs.size()) + " outputs, where the lane-power deck drives one of each");
     cell.input = inputs.front();
     cell.output = outputs.front();
+
+    // driver off at both levels of the toggled input
+    if (!three_state.empty()) {
+        const characterise::Function off(three_state, pins);
+        characterise::State state;
+        for (const auto& hold : holds) state[hold.pin] = hold.high;
+        cell.floating = true;
+        for (const bool level : {false, true}) {
+            state[cell.input] = level;
+            cell.floating = cell.floating && off(state);
+        }
+    }
+    if (bus && !cell.floating)
+        throw Error(file.string() + ": cell " + name + ": the bus can hold " + cell.output +
+                    " only where the holds turn its driver off" +
+                    (three_state.empty() ? std::string(", and it has no three_state")
+                                         : " (three_state \"" + three_state + "\")"));
     return cell;
 }
 
@@ -148,6 +180,13 @@ spice::Job lane_power_job(const Kit& kit, const Corner& corner, const liberty::H
             if (cell.holds[other].pin == hold.pin) throw Error(cell.name + ": pin " + hold.pin + " is held twice");
         holds += "vhold_" + hold.pin + " " + hold.pin + " 0 " + (hold.high ? "{vdd}" : "0") + "\n";
         held += ", " + hold.pin + " held at " + (hold.high ? "1" : "0");
+    }
+    std::string bus;
+    if (cell.bus) {
+        if (!cell.floating)
+            throw Error(cell.name + ": the bus can hold " + cell.output + " only while its driver is off");
+        bus = "vbus " + cell.output + " 0 " + (*cell.bus ? "{vdd}" : "0") + "\n";
+        held += ", " + cell.output + " on the bus at " + (*cell.bus ? "1" : "0");
     }
     if (!(toggling.period_s > 0)) throw Error(cell.name + ": period " + number_text(toggling.period_s) + " s is not positive");
     if (!(toggling.slew_s > 0)) throw Error(cell.name + ": slew " + number_text(toggling.slew_s) + " s is not positive");
@@ -194,6 +233,7 @@ spice::Job lane_power_job(const Kit& kit, const Corner& corner, const liberty::H
                                                             {"output", cell.output},
                                                             {"input", cell.input},
                                                             {"holds", holds},
+                                                            {"bus", bus},
                                                             {"held", held},
                                                             {"corner", corner_text},
                                                             {"netlist", cell.netlist},
@@ -209,20 +249,21 @@ spice::Job lane_power_job(const Kit& kit, const Corner& corner, const liberty::H
                                                             {"charges", charges},
                                                             {"charge_sum", charge_sum},
                                                             {"vdd", number_text(corner.vdd)}});
-    job.expected = {"power"};
+    job.expected = {"power", "low", "high"};
     set_up_run(kit, job);
     return job;
 }
 
-double lane_power(const Kit& kit, const Corner& corner, const LaneCell& cell, const Toggling& toggling,
+LanePower lane_power(const Kit& kit, const Corner& corner, const LaneCell& cell, const Toggling& toggling,
                   const fs::path& decks, const spice::PoolOptions& pool, bool* cached) {
     std::string name = "lane_power_" + cell.name;
     for (const auto& hold : cell.holds) name += "_" + hold.pin + (hold.high ? "1" : "0");
+    if (cell.bus) name += std::string("_bus") + (*cell.bus ? "1" : "0");
     const auto job = lane_power_job(kit, corner, kit_header(kit, corner), cell, toggling, name,
                                     kit_corner_text(kit, corner), decks);
     const auto result = spice::run_jobs({job}, pool).front();
     if (cached) *cached = result.cached;
-    return result.values.at("power");
+    return {result.values.at("power"), result.values.at("low"), result.values.at("high")};
 }
 
 }  // namespace farwire::proof

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <filesystem>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -24,12 +25,18 @@ struct LaneCell {
     std::string input;
     std::string output;
     std::vector<Hold> holds;
+    bool floating = false;              // the holds turn the output's driver off
+    std::optional<bool> bus;            // the output held at 0 or vdd by an ideal source
     std::string netlist;                // every subckt the cell needs
 };
 
 // Holds given as PIN=0 or PIN=1. Any other level, a missing pin name or a pin given twice is
 // an Error.
 std::vector<Hold> parse_holds(const std::vector<std::string>& texts);
+
+// The bus level given as 0 or 1, none where texts is empty. Another level or a second level
+// is an Error.
+std::optional<bool> parse_bus(const std::vector<std::string>& texts);
 
 struct Toggling {
     double period_s = 0;
@@ -53,20 +60,28 @@ WrittenNetlist written_netlist(const std::filesystem::path& library_dir, const C
 
 // The cell's netlist from DIR/netlists/CORNER/CELL.sp and its pins from the one Liberty file
 // in DIR/lib/CORNER. A held pin that is no input of the cell is an Error, and so is a cell left
-// with other than one free input and one output.
+// with other than one free input and one output. A bus level needs holds under which the
+// output's three_state holds at both levels of the free input.
 LaneCell written_cell(const std::filesystem::path& library_dir, const Corner& corner, const std::string& cell,
-                      const std::vector<Hold>& holds = {});
+                      const std::vector<Hold>& holds = {}, std::optional<bool> bus = std::nullopt);
 
 // The input toggles as a periodic pulse of straight ramps whose 50% points lie half a period
-// apart, and each held pin sits on a source at 0 or vdd. The deck prints power: the supply's
-// voltage times the average current drawn from the high supplies (power and n-well) over
-// cycles 2 to N, in W.
+// apart, and each held pin sits on a source at 0 or vdd, as does a floating output on the bus.
+// The deck prints power: the supply's voltage times the average current drawn from the high
+// supplies (power and n-well) over cycles 2 to N, in W, and the output's lowest and highest
+// level over those cycles (low and high, in V). The bus source is no supply.
 spice::Job lane_power_job(const Kit& kit, const Corner& corner, const liberty::Header& header, const LaneCell& cell,
                           const Toggling& toggling, const std::string& job_name, const std::string& corner_text,
                           const std::filesystem::path& decks);
 
-// Runs that deck on the kit's corner header and returns its power in W.
-double lane_power(const Kit& kit, const Corner& corner, const LaneCell& cell, const Toggling& toggling,
+struct LanePower {
+    double power_w = 0;
+    double low_v = 0;
+    double high_v = 0;
+};
+
+// Runs that deck on the kit's corner header.
+LanePower lane_power(const Kit& kit, const Corner& corner, const LaneCell& cell, const Toggling& toggling,
                   const std::filesystem::path& decks, const spice::PoolOptions& pool, bool* cached = nullptr);
 
 }  // namespace farwire::proof

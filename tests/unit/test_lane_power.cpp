@@ -1,9 +1,11 @@
 #include <sys/wait.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
 #include <map>
+#include <optional>
 #include <string>
 
 #include <gtest/gtest.h>
@@ -137,6 +139,9 @@ TEST(LanePowerDeck, DeckSumsEveryHighSupplyOverTheLaterCycles) {
     EXPECT_FALSE(test::mentions(job.deck, "i(vVGND)")) << job.deck;
     EXPECT_TRUE(test::mentions(job.deck, "let power = -(q_VPWR + q_VPB) * 1.8 / (4e-08 - 1e-08)")) << job.deck;
     EXPECT_TRUE(test::mentions(job.deck, "cload Y 0 2e-14")) << job.deck;
+    EXPECT_TRUE(test::mentions(job.deck, "meas tran low min v(Y) from=1e-08 to=4e-08\n"
+                                         "meas tran high max v(Y) from=1e-08 to=4e-08\n")) << job.deck;
+    EXPECT_EQ(job.expected, (std::vector<std::string>{"power", "low", "high"}));
 }
 
 // Decks with known answers
@@ -396,17 +401,93 @@ TEST(LanePowerHold, DeckHoldsTheLevel) {
     EXPECT_EQ(error({{"TE_B", false}, {"TE_B", true}}), "powercell: pin TE_B is held twice");
 }
 
-// The hand check of the disabled stimulus on the lane's netlist. With TE_B at 1 only A's hidden
-// energy and leakage are drawn. At 0.2 ns the written Liberty at tt_025C_1v80 (ci_bus) gives
+// Output on the bus
+
+TEST(LanePowerBus, LevelsAndGarbledLevels) {
+    EXPECT_FALSE(parse_bus({}).has_value());
+    EXPECT_EQ(parse_bus({"0"}), std::optional<bool>(false));
+    EXPECT_EQ(parse_bus({"1"}), std::optional<bool>(true));
+
+    for (const std::string text : {"2", "01", "", "high", "Z=1", "-1"})
+        EXPECT_EQ(test::error_of([&] { parse_bus({text}); }), "bus '" + text + "': expected 0 or 1");
+    EXPECT_EQ(test::error_of([] { parse_bus({"0", "1"}); }), "bus '1': the bus level is given twice");
+    EXPECT_EQ(test::error_of([] { parse_bus({"1", "1"}); }), "bus '1': the bus level is given twice");
+    EXPECT_EQ(test::error_of([] { parse_bus({"1", "x"}); }), "bus 'x': expected 0 or 1");
+}
+
+TEST(LanePowerBus, BusOnlyWhereTheDriverIsOff) {
+    Kit kit = load_kit("sky130A", root);
+    const Corner& corner = kit.library_corner("tt_025C_1v80");
+    const auto folder = bus_folder(corner, "bus");
+    const std::string library = (folder / "lib" / corner.name / "bus_lane.lib").string();
+
+    for (const bool level : {false, true}) {
+        const LaneCell cell = written_cell(folder, corner, "fw_ebufn_2_serp2880", {{"TE_B", true}}, level);
+        EXPECT_TRUE(cell.floating);
+        EXPECT_EQ(cell.bus, std::optional<bool>(level));
+    }
+    EXPECT_FALSE(written_cell(folder, corner, "fw_ebufn_2_serp2880", {{"TE_B", false}}).floating);
+
+    EXPECT_EQ(test::error_of([&] { written_cell(folder, corner, "fw_ebufn_2_serp2880", {{"TE_B", false}}, true); }),
+              library + ": cell fw_ebufn_2_serp2880: the bus can hold Z only where the holds turn its driver off "
+                        "(three_state \"(TE_B)\")");
+
+    // a cell without three_state
+    const auto plain = test::scratch_folder("lane-power", "bus_plain");
+    std::filesystem::create_directories(plain / "netlists" / corner.name);
+    std::filesystem::create_directories(plain / "lib" / corner.name);
+    write_text(plain / "netlists" / corner.name / "fw_invw4_serp1000.sp",
+               ".subckt fw_invw4_serp1000 A VGND VNB VPB VPWR Y\nR1 A Y 1k\n.ends\n");
+    std::filesystem::copy_file(cases / "lane.lib", plain / "lib" / corner.name / "lane.lib");
+    EXPECT_FALSE(written_cell(plain, corner, "fw_invw4_serp1000").floating);
+    EXPECT_EQ(test::error_of([&] { written_cell(plain, corner, "fw_invw4_serp1000", {}, false); }),
+              (plain / "lib" / corner.name / "lane.lib").string() +
+                  ": cell fw_invw4_serp1000: the bus can hold Y only where the holds turn its driver off, and it "
+                  "has no three_state");
+}
+
+TEST(LanePowerBus, DeckHoldsTheOutputAndLeavesItOutOfThePower) {
+    Kit kit = load_kit("sky130A", root);
+    const Corner& corner = kit.library_corner("tt_025C_1v80");
+    const liberty::Header header;
+    LaneCell cell = test_cell("R1 A Y 1k\n");
+    cell.ports = {"A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Y"};
+    cell.netlist = ".subckt powercell A TE_B VGND VNB VPB VPWR Y\nR1 A Y 1k\n.ends powercell\n";
+    cell.holds = {{"TE_B", true}};
+    cell.floating = true;
+    const auto deck = [&](std::optional<bool> bus) {
+        LaneCell held = cell;
+        held.bus = bus;
+        return lane_power_job(kit, corner, header, held, toggling(10e-9, 0.2e-9, 20e-15), "bus", plain_corner,
+                              root / "decks")
+            .deck;
+    };
+
+    const std::string high = deck(true);
+    EXPECT_TRUE(test::mentions(high, "vhold_TE_B TE_B 0 {vdd}\nvbus Y 0 {vdd}\nxdut ")) << high;
+    EXPECT_TRUE(test::mentions(high, "TE_B held at 1, Y on the bus at 1\n")) << high;
+    EXPECT_TRUE(test::mentions(high, "let power = -(q_VPWR + q_VPB) * 1.8")) << high;
+    EXPECT_FALSE(test::mentions(high, "i(vbus)")) << high;
+    const std::string low = deck(false);
+    EXPECT_TRUE(test::mentions(low, "vbus Y 0 0\nxdut ")) << low;
+    EXPECT_TRUE(test::mentions(low, "Y on the bus at 0\n")) << low;
+    EXPECT_FALSE(test::mentions(deck(std::nullopt), "vbus")) << deck(std::nullopt);
+
+    cell.floating = false;
+    EXPECT_EQ(test::error_of([&] { deck(false); }), "powercell: the bus can hold Y only while its driver is off");
+}
+
+// The hand check of the disabled stimulus on the lane's netlist, TE_B at 1 and Z held by the
+// bus at each rail. Only A's hidden energy and leakage are drawn. At 0.2 ns the written Liberty
+// at tt_025C_1v80 (ci_bus) gives
 //   hidden rise 2.420 + 0.0682 x (2.464 - 2.420) = 2.423 fJ
 //   hidden fall 7.913 + 0.0682 x (8.237 - 7.913) = 7.935 fJ
 // 0.0682 being 0.2 ns's place between the index points 0.180 and 0.472 ns, and leakage
-// (14.18 + 16.71) / 2 pW = 15.4 pW, so (2.423 + 7.935) fJ / 10 ns + 15.4 pW = 1.0358 uW.
-// ngspice draws 0.895 uW, 13.6% less. Z and the node between the output pFETs float, and the
-// characteriser starts each hidden edge from the DC solution, where they sit at 0.45 and 1.80 V
-// before a rise and at 1.34 V before a fall. A toggling input never lets them get there (0.45
-// and 0.97 V before a rise, 0.45 and 0.66 V before a fall), so the two edges together draw less.
-// The 20% bound is there to catch a lost edge, a driver left on or a level left floating.
+// (14.18 + 16.71) / 2 pW = 15.4 pW, so (2.423 + 7.935) fJ / 20 ns + 15.4 pW = 0.5179 uW.
+// ngspice draws 0.4989 uW with the bus at 0 and 0.5461 uW at 1, 5.4% over the hand figure.
+// That library took each hidden edge from the DC solution with Z floating at 0.45 V, which
+// draws less than either rail. We hold the larger power to 10%, which catches a Z left
+// floating (0.452 uW, 12.7% under), a lost edge or a driver left on.
 TEST(BusLanePowerDeck, DisabledLaneDrawsHiddenEnergyAndLeakage) {
     Kit kit = load_kit("sky130A", root);
     const Corner& corner = kit.library_corner("tt_025C_1v80");
@@ -417,6 +498,7 @@ TEST(BusLanePowerDeck, DisabledLaneDrawsHiddenEnergyAndLeakage) {
     cell.input = "A";
     cell.output = "Z";
     cell.holds = {{"TE_B", true}};
+    cell.floating = true;
 
     const auto folder = test::scratch_folder("lane-power", "hidden");
     spice::PoolOptions pool;
@@ -424,9 +506,21 @@ TEST(BusLanePowerDeck, DisabledLaneDrawsHiddenEnergyAndLeakage) {
     pool.run_root = folder / "runs";
     pool.cache_dir = folder / "cache";
     pool.progress = false;
-    const double power = lane_power(kit, corner, cell, toggling(10e-9, 0.2e-9, 20e-15), root / "decks", pool);
-    const double hand = (2.423e-15 + 7.935e-15) / 10e-9 + 15.4e-12;
-    EXPECT_NEAR(power, hand, 0.2 * hand) << power;
+    const auto on_bus = [&](bool level) {
+        LaneCell held = cell;
+        held.bus = level;
+        const LanePower power = lane_power(kit, corner, held, toggling(20e-9, 0.2e-9, 20e-15), root / "decks", pool);
+        const double rail = level ? corner.vdd : 0;
+        EXPECT_NEAR(power.low_v, rail, 1e-3) << level;
+        EXPECT_NEAR(power.high_v, rail, 1e-3) << level;
+        return power.power_w;
+    };
+    const double low = on_bus(false);
+    const double high = on_bus(true);
+    EXPECT_GT(high, low);
+
+    const double hand = (2.423e-15 + 7.935e-15) / 20e-9 + 15.4e-12;
+    EXPECT_NEAR(std::max(low, high), hand, 0.1 * hand) << low << " " << high;
 }
 
 // OpenSTA on the case library, TE_B held at each level
@@ -440,6 +534,8 @@ TEST(BusLanePowerDeck, DisabledLaneDrawsHiddenEnergyAndLeakage) {
 // in all. The groups of TE_B weigh nothing, since TE_B never moves.
 // Disabled, A's hidden energy at 200 ps is 4 fJ rising and 11 fJ falling, so internal
 // 15 fJ / 10 ns = 1.5 uW, no switching, and leakage (14 + 18) / 2 nW = 16 nW, 1.516 uW in all.
+// At the bench's 20 ns period internal and switching power halve, which gives 44.65175 uW
+// enabled and 0.766 uW disabled.
 TEST(StaBusLanePower, HandTotalsEnabledAndDisabled) {
     const Outcome enabled = sta_bus_lane_power("bus_lane.lib", "10e-9", "0", "enabled");
     ASSERT_EQ(enabled.status, 0) << enabled.output;
