@@ -480,14 +480,13 @@ TEST(LanePowerBus, DeckHoldsTheOutputAndLeavesItOutOfThePower) {
 // The hand check of the disabled stimulus on the lane's netlist, TE_B at 1 and Z held by the
 // bus at each rail. Only A's hidden energy and leakage are drawn. At 0.2 ns the written Liberty
 // at tt_025C_1v80 (ci_bus) gives
-//   hidden rise 2.420 + 0.0682 x (2.464 - 2.420) = 2.423 fJ
-//   hidden fall 7.913 + 0.0682 x (8.237 - 7.913) = 7.935 fJ
+//   hidden rise 0.0615 + 0.0682 x (0.1879 - 0.0615) = 0.0701 fJ
+//   hidden fall 10.588 + 0.0682 x (10.971 - 10.588) = 10.614 fJ
 // 0.0682 being 0.2 ns's place between the index points 0.180 and 0.472 ns, and leakage
-// (14.18 + 16.71) / 2 pW = 15.4 pW, so (2.423 + 7.935) fJ / 20 ns + 15.4 pW = 0.5179 uW.
-// ngspice draws 0.4989 uW with the bus at 0 and 0.5461 uW at 1, 5.4% over the hand figure.
-// That library took each hidden edge from the DC solution with Z floating at 0.45 V, which
-// draws less than either rail. We hold the larger power to 10%, which catches a Z left
-// floating (0.452 uW, 12.7% under), a lost edge or a driver left on.
+// (14.18 + 16.71) / 2 pW = 15.4 pW, so (0.0701 + 10.614) fJ / 20 ns + 15.4 pW = 0.5342 uW.
+// ngspice draws 0.4989 uW with the bus at 0 and 0.5461 uW at 1, 2.2% over the hand figure, since
+// the library writes the bus level whose cycle costs more. We hold the larger power to 5%, which
+// a Z left floating (0.452 uW, 15% under), a lost edge or a driver left on cannot pass.
 TEST(BusLanePowerDeck, DisabledLaneDrawsHiddenEnergyAndLeakage) {
     Kit kit = load_kit("sky130A", root);
     const Corner& corner = kit.library_corner("tt_025C_1v80");
@@ -519,8 +518,8 @@ TEST(BusLanePowerDeck, DisabledLaneDrawsHiddenEnergyAndLeakage) {
     const double high = on_bus(true);
     EXPECT_GT(high, low);
 
-    const double hand = (2.423e-15 + 7.935e-15) / 20e-9 + 15.4e-12;
-    EXPECT_NEAR(std::max(low, high), hand, 0.1 * hand) << low << " " << high;
+    const double hand = (0.0701e-15 + 10.614e-15) / 20e-9 + 15.4e-12;
+    EXPECT_NEAR(std::max(low, high), hand, 0.05 * hand) << low << " " << high;
 }
 
 // OpenSTA on the case library, TE_B held at each level
