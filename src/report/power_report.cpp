@@ -210,15 +210,24 @@ void write_bus_section(std::ostringstream& out, const Kit& kit, const Corner& co
         return bench_figure(runs.bus_signoff, "bus_lane_power", corner, name);
     };
     out << "\n### OpenSTA against ngspice\n\n"
-        << lane_name << " is driven on A with a 0.2 ns input slew at a 10 ns period into 20 fF outside the cell, "
-           "once with TE_B held low and once with it held high. OpenSTA propagates activity through a cell's "
-           "function only, never through its three_state, so in the disabled case the bench states Z's activity as "
-           "zero. The lane's power is then A's hidden power and the leakage of the floating states.\n\n"
+        << lane_name << " is driven on A with a 0.2 ns input slew at a " << fixed(figure("period_ns"), 0)
+        << " ns period into 20 fF outside the cell, once with TE_B held low and once held high. At 10 ns Z "
+           "reaches only 1.63 V in each half period, which OpenSTA's full-swing switching power cannot describe, "
+           "so the bench fails unless Z reaches within 2% of each rail (here " << fixed(figure("spice_enabled_low_V"), 3)
+        << " to " << fixed(figure("spice_enabled_high_V"), 3) << " V). OpenSTA propagates activity through a "
+           "cell's function only, never through its three_state, so while the driver is off the bench states Z's "
+           "activity as zero. Z is then held by the bus at 0 and at 1, and OpenSTA is held to the larger power, "
+           "since the library writes the bus level whose cycle costs more.\n\n"
         << "| TE_B | OpenSTA (uW) | ngspice (uW) | error | bound |\n|---|---:|---:|---:|---:|\n"
-        << "| low, enabled | " << fixed(figure("sta_enabled_uW"), 3) << " | " << fixed(figure("spice_enabled_uW"), 3)
-        << " | " << fixed(figure("bus_lane_power_enabled_error_pct"), 2) << "% | 5% |\n"
-        << "| high, disabled | " << fixed(figure("sta_disabled_uW"), 4) << " | "
-        << fixed(figure("spice_disabled_uW"), 4) << " | " << fixed(figure("bus_lane_power_disabled_error_pct"), 2)
+        << "| low, enabled | " << fixed(figure("sta_enabled_power_uW"), 3) << " | "
+        << fixed(figure("spice_enabled_power_uW"), 3) << " | " << fixed(figure("bus_lane_power_enabled_error_pct"), 2)
+        << "% | 5% |\n"
+        << "| high, disabled, bus at 1 | " << fixed(figure("sta_disabled_power_uW"), 4) << " | "
+        << fixed(figure("spice_disabled_high_power_uW"), 4) << " | | |\n"
+        << "| high, disabled, bus at 0 | " << fixed(figure("sta_disabled_power_uW"), 4) << " | "
+        << fixed(figure("spice_disabled_low_power_uW"), 4) << " | | |\n"
+        << "| high, disabled, the larger | " << fixed(figure("sta_disabled_power_uW"), 4) << " | "
+        << fixed(figure("spice_disabled_power_uW"), 4) << " | " << fixed(figure("bus_lane_power_disabled_error_pct"), 2)
         << "% | 5% |\n";
 
     // idle bus lanes
