@@ -543,3 +543,61 @@ The first row closes row 34 of the design review document (section "Fourth revie
      - minor
      - They moved to ``src/proof`` in namespace ``farwire::proof``. Nothing in ``src/char`` includes them, the structure has no circle, and its one arrow that runs back up (the study's plots and tables) was there before.
      - the unit tests (550) and every planted fault, which still apply and are caught
+
+Power of the sky130A bus lane
+-----------------------------
+
+The first row closes rows 13, 22 and 25 of the design review document for the bus library. The others are what the build found and what one fresh reviewer found in it. That reviewer got the requirements, the plan, its reviews and the change, and ran OpenSTA on the written bus library and ngspice on copies of its decks. Figures are from ``farwire all runs/ci.toml``, ``farwire energy-check`` and ``signoff run signoff/sky130_bus.toml`` at tt_025C_1v80 on 2026-12-23.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - The bus library had no power groups. OpenSTA counts C_Z in its switching power, so a data or enable edge that took only the outside load off would count the lane's 247 fF line twice (800 fJ a cycle), and a disable edge that took anything off would take energy that never flowed.
+     - serious
+     - Data and enable edges take (C_Z of that edge + outside) VDD^2 / 2 off, disable edges nothing. The v i deck takes C_Z of the written Liberty off each edge that moves Z, and a missing or garbled C_Z fails it. TE_B's power is written under Z in two groups (when A, when !A), the enable giving one edge and the disable the other, as in the kit's ebufn_2. Worst of the six classes on the bus sample: 0.84 of the bound.
+     - spec rows ``bus_vi_*`` of ``signoff/sky130_bus.toml``; ``Energy.BusLaneRiseFallAndHiddenByHand``, ``EnergyCheck.ZCapacitanceComesOffEachMovingEdgeByHand``, ``EnergyCheck.DisableEdgeTakesNothingOff``, ``ThreeStatePower.DisableEnergyTakesNoLoadOff``, ``ThreeStatePower.EnableGroupTakesTheLargestStateInBothOrders``
+   * - A disable edge's energy at one load would not hold the whole table. On ebufn_2 the disable from 1 moves from -5.68 to -4.82 fJ over the load index, about the 1 fJ of the bound.
+     - minor
+     - The disable energy is measured on the whole grid (518 transients on the bus sample, 45 s CPU on 8 cores).
+     - spec rows ``bus_vi_disable_rise`` and ``bus_vi_disable_fall``
+   * - At a 10 ns period the lane's Z reaches only 1.63 V in each half period, and OpenSTA's switching power assumes full swings, so OpenSTA read 10.06% above ngspice for a reason the library cannot change.
+     - serious
+     - The bench runs at 20 ns (0.25%) and fails, as an error and not a figure, unless Z reaches within 2% of each rail.
+     - spec row ``bus_lane_power_enabled``; ``BusLanePower.*``
+   * - Hidden energy from a DC start, with Z floating at a leakage level (0.45 V), left the output stack's floating nodes where a toggling A never leaves them. The written cycle was 10.36 fJ against 8.94 to 10.95 fJ in periodic runs, and the disabled bench missed by 15.7%.
+     - serious
+     - The bus holds Z at each rail, as another driver on the net would, A makes a whole cycle before each measured edge, and both edges are written from the bus level whose cycle costs more (Z at 1, 10.9 against 10.0 fJ at 0.2 ns). Taking the larger of each edge instead mixes the levels and reads 12.0 fJ a cycle. The bench holds OpenSTA to the larger of the two ngspice powers (2.18%).
+     - spec row ``bus_lane_power_disabled``; ``EnergyCheck.FloatingHiddenDeckAgreesWithAPeriodicRun``, ``EnergyCheck.CostlierBusLevelInBothOrders``, ``BusLanePowerDeck.DisabledLaneDrawsHiddenEnergyAndLeakage``
+   * - In the v i deck the supply current before an edge, read from the transient after the whole cycle of A, held microamps of trap ringing (-0.87 uA against picoamps of leakage), which read the hidden rise 20 times its bound off. The first enable deck of the check read 2.8 uA on the ramp's first point in the same way.
+     - minor
+     - The floating decks take that current from a DC solution at the old input level, and the check's enable window opens 10 ps before the ramp.
+     - ``EnergyCheck.FloatingHiddenDeckAgreesWithAPeriodicRun``, ``EnergyCheck.EnableDeckAgreesWithTheCharacteriser``
+   * - The characteriser and the v i deck choose the bus level apart, per slew and per point. The two levels split the edges very differently (rise -0.36 against +0.94 fJ), so a flip at another corner would miss the 1 fJ bound by about 2.5 fJ. At tt both choose Z at 1 at every slew, by 0.6 to 1.3 fJ a cycle.
+     - minor
+     - None yet. Choosing the level once a cell and writing it where the check can read it back would close it, and the release corners are not built yet.
+     - spec rows ``bus_vi_hidden_rise`` and ``bus_vi_hidden_fall`` at each corner a bus configuration runs
+   * - OpenSTA gives Z the activity of its function whatever TE_B is, and books switching on every driver pin at the whole net's load. Unannotated, a disabled lane with A toggling books 44.49 uW against 0.50 to 0.55 uW in ngspice, and a second lane on a shared net books the net's 80.78 uW again.
+     - serious
+     - The Liberty cannot carry it. The README gives the annotation a flow must make (only the enabled driver's Z carries the net's activity), and the bench makes it. A two-lane power bench under that rule is not built, and stands on ``signoff/pending``.
+     - the bench's activity check in ``sta/bus_lane_power.tcl``; ``signoff/pending``, row ``farwire:power:bus-net-activity``
+   * - TE_B toggling with A held books nothing in OpenSTA (Z's density is zero and TE_B has no input-pin group), where ngspice draws about 7 fJ a TE_B cycle (0.35 uW at 20 ns).
+     - minor
+     - None yet. A group under TE_B for the edges that leave Z at its level, with the enable and disable groups reduced by the same amount, would book it. It stands on ``signoff/pending``.
+     - ``signoff/pending``, row ``farwire:power:enable-toggle``
+   * - Leakage in the floating states comes from a DC solution with Z at its leakage level (0.448 and 1.345 V), which a bus never holds. With Z held by the bus the cell draws 21.1 and 27.9 pW at 0 and 9.15 and 11.68 pW at 1, against the written 14.18 and 16.71 pW, while the hidden deck takes off leakage at the held level.
+     - minor
+     - None yet. These are picowatts, under 0.01% of the disabled bench's power. Taking floating leakage at both bus levels, as the hidden energy is taken, would make the two consistent.
+     - the reviewer's decks; no test yet
+   * - The enabled bench cannot see an internal-energy error (0.66 of 43.96 uW, so up to about 4 times passes 5%), and in the v i check the C_Z term cancels, since both sides read it from the Liberty.
+     - minor
+     - The README says which check holds what. Internal values rest on ``energy-check``, C_Z on ``cap-check`` (5%), and the line's energy on the bench.
+     - spec rows ``bus_vi_*``, ``cz_second_deck`` and ``bus_lane_power_enabled``
+   * - The report scripts said every library run was made with a cold cache on the cores of the machine that wrote the report.
+     - minor
+     - They print how many decks came from the cache, read from the run's ``char_CORNER.toml``, and no core count.
+     - ``scripts/liberty-report`` and ``scripts/power-report``

@@ -206,7 +206,9 @@ Energies are written in the header's capacitance unit times its voltage unit squ
 
 A bus lane's line is different, because its Z pin states the line as C_Z (247 fF on fw_ebufn_2_serp2880), every Z table is indexed by C_Z plus the outside load, and OpenSTA adds C_Z to the net's load in its switching power. Each edge that moves Z, on a data arc from A or an enable arc from TE_B, therefore takes (C_Z + outside) VDD^2 / 2 off, with C_Z of that edge, and the line's energy appears once, as switching power. A disable arc leaves Z floating at its rail, so nothing is taken off there. Its energy is measured on the whole grid, since the floating Z still couples to its load (ebufn_2's disable from 1 moves from -5.7 to -4.8 fJ over the load index). Liberty's 0 to Z is a rise and 1 to Z a fall, so under `when : "A"` the enable is the rise_power and the disable from 1 the fall_power, as in the kit's own ebufn_2. A toggling while TE_B is high is hidden power under A, and leakage covers the floating states too. While Z floats, the nodes of the output stack follow Z's level, and from a DC start they sit where a toggling A never leaves them (the lane's cycle read 10.36 fJ that way against 10.95 fJ in a periodic run). The hidden deck therefore holds Z at each rail with a source, as another driver on the bus would, lets A make one whole cycle before each measured edge, and writes both edges from the bus level whose cycle costs more (Z at 1 on fw_ebufn_2_serp2880, 10.9 against 10.0 fJ at 0.2 ns).
 
-Two benches of `signoff/sky130.toml` check the convention. `farwire energy-check` simulates every internal and hidden energy of the written library again in a separate deck. That deck integrates v i of the supplies less the leakage, and measures the charge Q delivered into a probed load capacitor over the same window. Where the output moves it takes |Q| VDD / 2 off, so the load term is measured instead of taken from the index. On an ideal load the two agree, so any difference is a bookkeeping error. The spec rows hold each arc class (internal rise and fall, hidden rise and fall) to max(5%, 1 fJ) a transition. `signoff/sky130_bus.toml` runs the same bench on the bus sample. There an edge that moves Z also takes C_Z VDD^2 / 2 off, with C_Z of that edge read from the written Liberty, because the probe sees only the capacitor outside the cell. Before an enable edge a switch in `decks/power_enable.sp` holds Z at the rail it leaves and opens before the window, a hold written apart from the characteriser's. A disable edge takes nothing off, and disable edges form two classes of their own (0 to Z and 1 to Z), so the bus rows are six. `scripts/bench-lane-power` sets OpenSTA's total power of fw_invw10_serp2880 against ngspice's average supply power of the same stimulus, within 5%. `scripts/bench-bus-lane-power` does the same for fw_ebufn_2_serp2880 at a 20 ns period, with TE_B held low and held high. The enabled run fails unless Z reaches within 2% of each rail, since OpenSTA's switching power assumes full swings. OpenSTA derives Z's activity from its `function` alone, so while the driver is off the bench states that Z does not toggle. Z is then held by the bus at 0 and at 1, and OpenSTA is compared with the larger power. The planted fault `load_energy_twice` takes the load's C VDD^2 / 2 off a second time on every moving edge and fails the internal rise and fall rows.
+Two benches of `signoff/sky130.toml` check the convention. `farwire energy-check` simulates every internal and hidden energy of the written library again in a separate deck. That deck integrates v i of the supplies less the leakage, and measures the charge Q delivered into a probed load capacitor over the same window. Where the output moves it takes |Q| VDD / 2 off, so the load term is measured instead of taken from the index. On an ideal load the two agree, so any difference is a bookkeeping error. The spec rows hold each arc class (internal rise and fall, hidden rise and fall) to max(5%, 1 fJ) a transition. `signoff/sky130_bus.toml` runs the same bench on the bus sample. There an edge that moves Z also takes C_Z VDD^2 / 2 off, with C_Z of that edge read from the written Liberty, because the probe sees only the capacitor outside the cell. Before an enable edge a switch in `decks/power_enable.sp` holds Z at the rail it leaves and opens before the window, a hold written apart from the characteriser's. A disable edge takes nothing off, and disable edges form two classes of their own (0 to Z and 1 to Z), so the bus rows are six. `scripts/bench-lane-power` sets OpenSTA's total power of fw_invw10_serp2880 against ngspice's average supply power of the same stimulus, within 5%. `scripts/bench-bus-lane-power` does the same for fw_ebufn_2_serp2880 at a 20 ns period, with TE_B held low and held high. The enabled run fails unless Z reaches within 2% of each rail, since OpenSTA's switching power assumes full swings. OpenSTA derives Z's activity from its `function` alone, so while the driver is off the bench states that Z does not toggle. Z is then held by the bus at 0 and at 1, and OpenSTA is compared with the larger power.
+
+A flow that reads the bus library into OpenSTA must annotate the activity of every Z pin, because OpenSTA books switching power on each driver pin at the whole net's load and gives Z the activity of its function whatever TE_B is. Only the enabled driver's Z carries the net's activity, and every disabled driver's Z gets a density of zero (`set_power_activity -pins lane/Z -density 0`). Without that, a disabled fw_ebufn_2_serp2880 with A toggling at 50 MHz books 44.49 uW against 0.50 to 0.55 uW in ngspice, and a second lane on a shared net books the whole net's 80.78 uW again. A VCD that annotates every Z pin of a net does the same. Two more limits follow from OpenSTA's model. TE_B toggling with A held books no energy at all (ngspice draws about 7 fJ a TE_B cycle), and the enabled bench cannot see an error in the internal energy, which is 0.66 of its 43.96 uW. The internal values therefore rest on `energy-check`, and C_Z, which both sides of that check read from the Liberty, on `cap-check`. The planted fault `load_energy_twice` takes the load's C VDD^2 / 2 off a second time on every moving edge and fails the internal rise and fall rows.
 
 ## Repository
 
