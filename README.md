@@ -191,7 +191,7 @@ Each state is then held against the written Liberty (the output floats where `th
 
 A disagreement is a figure for the spec row to judge. A missing netlist or model, a garbled Liberty, an operating point that does not converge, an Icarus failure or an unparsed line of its output fails the verb. The decks run under `--out DIR/runs` and the cache like every other deck, Icarus runs in `DIR/verilog/CELL/`, and `DIR/logic_check.toml` holds the figures and both voltages of every output in every state.
 
-`farwire char` ends with one line for each pass (pin capacitance, index, each round of grids, hidden power and leakage) that gives its ngspice processes, cached runs, transients, wall time and CPU time, with its share of the characterisation's CPU, and a total line with the wall time, CPU, processes and transients. A pass's CPU time is the change in the user and system time of the reaped child processes over the pass. The same figures go into `char_CORNER.toml` as one `[[pass]]` table each.
+`farwire char` ends with one line for each pass (pin capacitance, index, each round of grids, disable arcs, disable energy, hidden power and leakage) that gives its ngspice processes, cached runs, transients, wall time and CPU time, with its share of the characterisation's CPU, and a total line with the wall time, CPU, processes and transients. A pass's CPU time is the change in the user and system time of the reaped child processes over the pass. The same figures go into `char_CORNER.toml` as one `[[pass]]` table each.
 
 ## Power
 
