@@ -2,21 +2,6 @@
 
 source [file join [file dirname [info script]] power_report.tcl]
 
-proc setting {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $::env($name)
-}
-
-proc quantity {name} {
-    set value [setting $name]
-    if {![string is double -strict $value] || $value < 0} {
-        error "$name = '$value' is not a number of zero or more"
-    }
-    return $value
-}
-
 # The activity OpenSTA ended with on a pin, against the one intended
 proc expect_activity {pin density duty} {
     lassign [get_property $pin activity] found_density found_duty
@@ -26,13 +11,13 @@ proc expect_activity {pin density duty} {
     }
 }
 
-set liberty [setting FARWIRE_LANE_LIBERTY]
-set netlist [setting FARWIRE_LANE_NETLIST]
-set report [setting FARWIRE_LANE_REPORT]
-set period [quantity FARWIRE_LANE_PERIOD]
-set slew [quantity FARWIRE_LANE_SLEW]
-set load [quantity FARWIRE_LANE_LOAD]
-set level [setting FARWIRE_LANE_ENABLE_LEVEL]
+set liberty [power_report::setting FARWIRE_LANE_LIBERTY]
+set netlist [power_report::setting FARWIRE_LANE_NETLIST]
+set report [power_report::setting FARWIRE_LANE_REPORT]
+set period [power_report::quantity FARWIRE_LANE_PERIOD]
+set slew [power_report::quantity FARWIRE_LANE_SLEW]
+set load [power_report::quantity FARWIRE_LANE_LOAD]
+set level [power_report::setting FARWIRE_LANE_ENABLE_LEVEL]
 if {$period == 0 || $slew == 0} {
     error "FARWIRE_LANE_PERIOD and FARWIRE_LANE_SLEW must be above zero"
 }

@@ -2,27 +2,12 @@
 
 source [file join [file dirname [info script]] power_report.tcl]
 
-proc setting {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $::env($name)
-}
-
-proc quantity {name} {
-    set value [setting $name]
-    if {![string is double -strict $value] || $value < 0} {
-        error "$name = '$value' is not a number of zero or more"
-    }
-    return $value
-}
-
-set liberty [setting FARWIRE_LANE_LIBERTY]
-set netlist [setting FARWIRE_LANE_NETLIST]
-set report [setting FARWIRE_LANE_REPORT]
-set period [quantity FARWIRE_LANE_PERIOD]
-set slew [quantity FARWIRE_LANE_SLEW]
-set load [quantity FARWIRE_LANE_LOAD]
+set liberty [power_report::setting FARWIRE_LANE_LIBERTY]
+set netlist [power_report::setting FARWIRE_LANE_NETLIST]
+set report [power_report::setting FARWIRE_LANE_REPORT]
+set period [power_report::quantity FARWIRE_LANE_PERIOD]
+set slew [power_report::quantity FARWIRE_LANE_SLEW]
+set load [power_report::quantity FARWIRE_LANE_LOAD]
 if {$period == 0 || $slew == 0} {
     error "FARWIRE_LANE_PERIOD and FARWIRE_LANE_SLEW must be above zero"
 }

@@ -1,5 +1,21 @@
 namespace eval power_report {}
 
+# A FARWIRE_* setting from the environment, and one that must be a number of zero or more
+proc power_report::setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $::env($name)
+}
+
+proc power_report::quantity {name} {
+    set value [setting $name]
+    if {![string is double -strict $value] || $value < 0} {
+        error "$name = '$value' is not a number of zero or more"
+    }
+    return $value
+}
+
 # Internal, switching, leakage and total power of one instance in W, as a dict, from what
 # report_power -instances wrote to file. A line of any other form is an error naming file
 # and line, and so is a unit other than Watts.

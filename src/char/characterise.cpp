@@ -53,7 +53,7 @@ struct Work {
     std::vector<double> loads;
     std::map<PointKey, Measured> points;
     std::vector<Hidden> hidden;
-    std::map<std::tuple<std::size_t, std::size_t, double>, std::pair<double, double>> hidden_energy;  // rise, fall
+    std::map<std::tuple<std::size_t, std::size_t, double>, PointEnergy> hidden_energy;
     std::vector<State> states;          // every input state, for leakage
     std::vector<double> leakage;        // W, by state
     bool done = false;
@@ -410,8 +410,8 @@ liberty::Cell make_cell(const Kit& kit, const Work& work, const PinCaps& caps) {
             double rise = -INFINITY, fall = -INFINITY;
             for (std::size_t state = 0; state < hidden.side_states.size(); ++state) {
                 const auto& energy = work.hidden_energy.at({index, state, slew});
-                rise = std::max(rise, energy.first);
-                fall = std::max(fall, energy.second);
+                rise = std::max(rise, energy.rise);
+                fall = std::max(fall, energy.fall);
             }
             power.rise_power.values[0].push_back(rise);
             power.fall_power.values[0].push_back(fall);
@@ -753,8 +753,8 @@ Result characterise(const Kit& kit, const Corner& corner, const wire::PerLength&
                     const auto found = work.hidden_energy.find(key);
                     if (found == work.hidden_energy.end())
                         work.hidden_energy[key] = {rise, fall};
-                    else if (rise + fall > found->second.first + found->second.second)
-                        found->second = {rise, fall};
+                    else
+                        found->second = costlier_cycle({found->second, {rise, fall}});
                 }
             } catch (const Error& failure) {
                 throw Error(jobs[k].name + " (" + work.spec.name + "): " + failure.what());

@@ -44,10 +44,17 @@ double driven_energy(const PowerRecord& record, double vdd, double z_capacitance
     return power_energy(record, vdd, true) - 0.5 * z_capacitance * vdd * vdd;
 }
 
-double floating_energy(const PowerRecord& record, double vdd) {
-    check(record.supply_energy, "the supply energy");
-    const ChargeRecord leakage{0, record.current_before, record.current_after, record.window};
-    return record.supply_energy - leakage_energy(leakage, vdd);
+double floating_energy(const PowerRecord& record, double vdd) { return power_energy(record, vdd, false); }
+
+PointEnergy costlier_cycle(const std::vector<PointEnergy>& levels) {
+    if (levels.empty()) throw Error("no bus level to take the costlier cycle of");
+    PointEnergy costlier = levels.front();
+    for (const PointEnergy& level : levels) {
+        if (!std::isfinite(level.rise) || !std::isfinite(level.fall))
+            throw Error("a bus level's energy is not a number");
+        if (level.rise + level.fall > costlier.rise + costlier.fall) costlier = level;
+    }
+    return costlier;
 }
 
 double energy_bound(double reference) {

@@ -48,6 +48,17 @@ double driven_energy(const PowerRecord& record, double vdd, double z_capacitance
 // what it holds, so nothing comes off but the leakage, not even the charge through the probe.
 double floating_energy(const PowerRecord& record, double vdd);
 
+// One point's energy on each output edge (hidden: each input edge), J
+struct PointEnergy {
+    double rise = 0;
+    double fall = 0;
+};
+
+// Of the bus levels that hold a floating output, the one whose cycle (both edges) costs more,
+// both edges from it. None, or a level that is not a number, is
+// an Error.
+PointEnergy costlier_cycle(const std::vector<PointEnergy>& levels);
+
 // max(5% of the reference, 1 fJ)
 double energy_bound(double reference);
 // |value - reference| over energy_bound(reference); at most 1 holds

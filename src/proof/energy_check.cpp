@@ -216,17 +216,6 @@ void check_held_level(double level, bool rises, double vdd) {
         throw Error("the output starts its window at " + number(level) + " V, not at the held " + number(held) + " V");
 }
 
-PointEnergy costlier_cycle(const std::vector<PointEnergy>& levels) {
-    if (levels.empty()) throw Error("no bus level to take the costlier cycle of");
-    PointEnergy costlier = levels.front();
-    for (const PointEnergy& level : levels) {
-        if (!std::isfinite(level.rise) || !std::isfinite(level.fall))
-            throw Error("a bus level's energy is not a number");
-        if (level.rise + level.fall > costlier.rise + costlier.fall) costlier = level;
-    }
-    return costlier;
-}
-
 PointEnergy largest_over_states(const std::vector<PointEnergy>& states) {
     if (states.empty()) throw Error("no side state to take the largest energy of");
     PointEnergy largest = states.front();

@@ -13,6 +13,9 @@
 
 namespace farwire::proof {
 
+using characterise::PointEnergy;
+using characterise::costlier_cycle;
+
 // The worst of each arc class over every internal and hidden energy of a written library,
 // each point simulated again in the independent v i deck. The disable classes hold the edges
 // of a three-state output's enable groups where the driver turns off (0 to Z and 1 to Z).
@@ -42,16 +45,7 @@ characterise::ZCapacitance written_z_of(const liberty::Pin& output, const std::s
 constexpr double held_tolerance = 0.01;
 void check_held_level(double level, bool rises, double vdd);
 
-// One point's energy on each output edge (hidden: each input edge), J
-struct PointEnergy {
-    double rise = 0;
-    double fall = 0;
-};
 
-// Of the bus levels that hold a floating output, the one whose cycle (both edges) costs more,
-// both edges from it, as the characteriser writes it. None, or a level that is not a number, is
-// an Error.
-PointEnergy costlier_cycle(const std::vector<PointEnergy>& levels);
 
 // The largest of each edge over the side states, as the written table takes it; none is an Error
 PointEnergy largest_over_states(const std::vector<PointEnergy>& states);

@@ -185,7 +185,7 @@ spice::Job lane_power_job(const Kit& kit, const Corner& corner, const liberty::H
     if (cell.bus) {
         if (!cell.floating)
             throw Error(cell.name + ": the bus can hold " + cell.output + " only while its driver is off");
-        bus = "vbus " + cell.output + " 0 " + (*cell.bus ? "{vdd}" : "0") + "\n";
+        bus = characterise::bus_source(cell.output, *cell.bus);
         held += ", " + cell.output + " on the bus at " + (*cell.bus ? "1" : "0");
     }
     if (!(toggling.period_s > 0)) throw Error(cell.name + ": period " + number_text(toggling.period_s) + " s is not positive");
