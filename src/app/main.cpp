@@ -54,7 +54,7 @@ const char* usage =
     "                                                  its Liberty function and three_state and its Verilog model\n"
     "  cap-check --kit KIT --corner NAME --library DIR [--header F] --out DIR\n"
     "                                                  pin capacitances of the three-state cells against the AC deck\n"
-    "  disable-check --kit KIT --corner NAME --library DIR --deck F --points CELL:first|top,... [--header F] --out DIR\n"
+    "  disable-check --kit KIT --corner NAME --library DIR --deck F --points CELL:first|top|between,... [--header F] --out DIR\n"
     "                                                  disable arcs in a second deck against the written entries\n"
     "  lane-power --kit KIT --corner NAME --library DIR --cell CELL --period S --slew S --load F [--cycles N]\n"
     "             [--hold PIN=LEVEL ...] [--bus-level 0|1]\n"
@@ -221,19 +221,29 @@ int run_disable_check(const Common& common, const Kit& kit, const std::string& c
     }
     const auto checked = proof::check_disables(kit, library, entries, setup);
 
-    std::fprintf(stderr, "%s: %zu disable points against the second deck (%s), within the larger of %.3g%% and %.3g ps\n",
+    std::fprintf(stderr,
+                 "%s: %zu disable points against the second deck (%s), within the larger of %.3g%% of the written "
+                 "entry and %.3g ps at a slew of the index, and of %.3g%% of the measured delay and %.3g ps between two\n",
                  file.string().c_str(), checked.size(), deck.string().c_str(), 100 * proof::disable_bound_share,
-                 proof::disable_bound_floor_s * 1e12);
+                 proof::disable_bound_floor_s * 1e12, 100 * proof::between_bound_share,
+                 proof::between_bound_floor_s * 1e12);
     for (const auto& point : checked)
-        std::fprintf(stderr, "  %-28s %s to Z at %.4g ns: %9.3f ps measured, %9.3f ps written (line %d), %.3g of the bound\n",
+        std::fprintf(stderr, "  %-28s %s to Z at %.4g ns%s: %9.3f ps measured, %9.3f ps written (line %d), %.3g of the bound\n",
                      point.entry.cell.c_str(), point.entry.zero_to_z ? "0" : "1", point.entry.slew * 1e9,
-                     point.reading.delay * 1e12, point.written * 1e12, point.entry.line, point.error_of_bound);
+                     point.entry.between ? " (between)" : "", point.reading.delay * 1e12, point.written * 1e12,
+                     point.entry.line, point.error_of_bound);
     const auto& worst = checked[proof::worst_disable_point(checked)];
     std::fprintf(stderr, "  disable_error_of_bound: %.3g (%s 1), %s %s to Z at %.4g ns\n", worst.error_of_bound,
                  worst.error_of_bound <= 1 ? "within" : "outside", worst.entry.cell.c_str(),
                  worst.entry.zero_to_z ? "0" : "1", worst.entry.slew * 1e9);
     figure("disable_error_of_bound", worst.error_of_bound);
+    std::size_t missed = 0;
+    for (const auto& point : checked) missed += point.error_of_bound > 1;
+    figure("disable_points", static_cast<double>(checked.size()));
+    figure("disable_points_outside_bound", static_cast<double>(missed));
+    // each point at a slew of the index by name; points between slews only in disable_check.toml
     for (const auto& point : checked) {
+        if (point.entry.between) continue;
         const std::string name = point.entry.cell + "_" + proof::disable_edge_name(point.entry);
         figure(name + "_measured_ps", point.reading.delay * 1e12);
         figure(name + "_written_ps", point.written * 1e12);
@@ -596,7 +606,7 @@ int main(int argc, char** argv) {
         ("libraries", po::bool_switch(&libraries_only), "all: only the [[library]] entries of the run list")
         ("max-rounds", po::value(&max_rounds), "refinement rounds before a cell is left out (default 6)")
         ("deck", po::value(&deck), "disable-check: the second deck's template")
-        ("points", po::value(&points), "disable-check: CELL:first or CELL:top, comma-separated")
+        ("points", po::value(&points), "disable-check: CELL:first, CELL:top or CELL:between, comma-separated")
         ("cell", po::value(&lane_cell), "lane-power: the cell that toggles; two-lane-bus: the bus lane")
         ("period", po::value(&period), "lane-power: input period (s)")
         ("slew", po::value(&slew), "lane-power, two-lane-bus: input slew between the kit's slew thresholds (s)")

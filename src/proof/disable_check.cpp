@@ -6,6 +6,7 @@
 #include <atomic>
 #include <cctype>
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <fstream>
 #include <limits>
@@ -19,6 +20,7 @@
 #include "char/outputs.hpp"
 #include "common/error.hpp"
 #include "common/text.hpp"
+#include "liberty/lookup.hpp"
 #include "liberty/reader.hpp"
 #include "proof/lane_power.hpp"
 #include "spice/stop.hpp"
@@ -228,6 +230,16 @@ double disable_error_of_bound(double measured, double written) {
     return std::fabs(measured - written) / disable_bound(written);
 }
 
+double between_bound(double measured) {
+    return std::max(between_bound_share * std::fabs(measured), between_bound_floor_s);
+}
+
+double between_error_of_bound(double measured, double written) {
+    if (!std::isfinite(measured) || !std::isfinite(written))
+        throw Error("disable delay " + number_text(measured) + " s against " + number_text(written) + " s written");
+    return std::fabs(measured - written) / between_bound(measured);
+}
+
 std::vector<DisableRequest> parse_disable_points(const std::string& text) {
     std::vector<DisableRequest> requests;
     std::stringstream list(text);
@@ -236,11 +248,11 @@ std::vector<DisableRequest> parse_disable_points(const std::string& text) {
         const auto colon = item.rfind(':');
         const std::string cell = colon == std::string::npos ? item : item.substr(0, colon);
         const std::string at = colon == std::string::npos ? "" : item.substr(colon + 1);
-        if (cell.empty() || (at != "first" && at != "top"))
-            throw Error("--points " + item + ": not CELL:first or CELL:top");
+        if (cell.empty() || (at != "first" && at != "top" && at != "between"))
+            throw Error("--points " + item + ": not CELL:first, CELL:top or CELL:between");
         for (const auto& request : requests)
             if (request.cell == cell) throw Error("--points: cell " + cell + " is named twice");
-        requests.push_back({cell, at == "first" ? SlewAt::first : SlewAt::top});
+        requests.push_back({cell, at == "first" ? SlewAt::first : at == "top" ? SlewAt::top : SlewAt::between});
     }
     if (requests.empty()) throw Error("--points names no cell");
     return requests;
@@ -328,14 +340,37 @@ std::vector<DisableEntry> disable_entries(const liberty::Library& library, const
                 throw Error(at + ": no state of the other inputs in which " + input + " turns " + output->name +
                             " off from " + (zero_to_z ? "0" : "1"));
             entry.sides = sides;
-            entry.slew_index = request.at == SlewAt::first ? 0 : table.index_1.size() - 1;
-            entry.slew = table.index_1[entry.slew_index];
-            entry.row = table.values[entry.slew_index];
             entry.line = line;
-            if (entry.row.empty()) throw Error(at + ": the row at " + number_text(entry.slew) + " s is empty");
-            for (double value : entry.row)
-                if (!std::isfinite(value)) throw Error(at + ": an entry at " + number_text(entry.slew) + " s is not a number");
-            entries.push_back(entry);
+            for (const auto& row : table.values) {
+                if (row.empty() || row.size() != table.index_2.size())
+                    throw Error(at + ": a row holds " + std::to_string(row.size()) + " entries for " +
+                                std::to_string(table.index_2.size()) + " loads");
+                for (double value : row)
+                    if (!std::isfinite(value)) throw Error(at + ": an entry is not a number");
+            }
+            if (request.at != SlewAt::between) {
+                entry.slew_index = request.at == SlewAt::first ? 0 : table.index_1.size() - 1;
+                entry.slew = table.index_1[entry.slew_index];
+                entry.row = table.values[entry.slew_index];
+                entries.push_back(entry);
+                continue;
+            }
+            if (table.index_1.size() < 2)
+                throw Error(at + ": one slew in the index, so there is no point between two");
+            entry.between = true;
+            for (std::size_t k = 0; k + 1 < table.index_1.size(); ++k)
+                for (double share : between_shares) {
+                    entry.slew_index = k;
+                    entry.share = share;
+                    entry.slew = table.index_1[k] + share * (table.index_1[k + 1] - table.index_1[k]);
+                    entry.row.clear();
+                    try {
+                        for (double load : table.index_2) entry.row.push_back(liberty::lookup(table, entry.slew, load));
+                    } catch (const Error& failure) {
+                        throw Error(at + ": " + failure.what());
+                    }
+                    entries.push_back(entry);
+                }
         }
     }
     return entries;
@@ -426,7 +461,8 @@ void judge_disable_point(DisablePoint& point) {
     if (point.entry.row.empty()) throw Error("cell " + point.entry.cell + ": no written entry to hold the point to");
     point.error_of_bound = -1;
     for (double written : point.entry.row) {
-        const double error = disable_error_of_bound(point.reading.delay, written);
+        const double error = point.entry.between ? between_error_of_bound(point.reading.delay, written)
+                                                 : disable_error_of_bound(point.reading.delay, written);
         if (error > point.error_of_bound) {
             point.error_of_bound = error;
             point.written = written;
@@ -444,6 +480,14 @@ std::size_t worst_disable_point(const std::vector<DisablePoint>& points) {
 
 std::string disable_edge_name(const DisableEntry& entry) {
     return entry.zero_to_z ? "0_to_z" : "1_to_z";
+}
+
+std::string disable_point_name(const DisableEntry& entry) {
+    const std::string name = entry.cell + "_" + disable_edge_name(entry);
+    if (!entry.between) return name;
+    char share[16];
+    std::snprintf(share, sizeof share, "%.1f", entry.share);
+    return name + "_" + std::to_string(entry.slew_index) + "_" + share;
 }
 
 std::string fill_disable_deck(const std::string& deck, const std::map<std::string, std::string>& values,
@@ -490,7 +534,7 @@ std::vector<DisablePoint> check_disables(const Kit& kit, const liberty::Library&
             if (std::find(ports.begin(), ports.end(), pin) == ports.end())
                 throw Error(netlist.string() + ": .subckt " + entry.cell + " has no port " + pin);
         const auto& cell = liberty::cell_named(library, entry.cell);
-        const fs::path folder = fs::absolute(setup.out / (entry.cell + "_" + disable_edge_name(entry)));
+        const fs::path folder = fs::absolute(setup.out / disable_point_name(entry));
         Run run;
         run.folder = folder;
         run.deck = fill_disable_deck(deck, deck_values(entry, cell, header, setup, netlist, ports, "waves.txt"),
@@ -550,7 +594,9 @@ std::string disable_summary(const std::vector<DisablePoint>& points, const fs::p
     std::ostringstream out;
     out << "library = " << toml_quoted(liberty_file.string()) << "\ncorner = " << toml_quoted(corner)
         << "\nbound_share = " << number_text(disable_bound_share) << "\nbound_floor_s = "
-        << number_text(disable_bound_floor_s) << "\nedge_start_s = " << number_text(edge_start_s) << "\n";
+        << number_text(disable_bound_floor_s) << "\nbetween_bound_share = " << number_text(between_bound_share)
+        << "\nbetween_bound_floor_s = " << number_text(between_bound_floor_s) << "\nedge_start_s = " << number_text(edge_start_s)
+        << "\n";
     if (!points.empty()) {
         const auto& worst = points[worst_disable_point(points)];
         out << "\n[worst]\nerror_of_bound = " << number_text(worst.error_of_bound) << "\nwhere = "
@@ -564,11 +610,13 @@ std::string disable_summary(const std::vector<DisablePoint>& points, const fs::p
             << toml_quoted(point.entry.zero_to_z ? "0 to Z" : "1 to Z") << "\ninput = " << toml_quoted(point.entry.input)
             << "\ninput_rises = " << (point.entry.input_rises ? "true" : "false")
             << "\nsides = " << toml_quoted(sides_text(point.entry.sides)) << "\nslew_s = " << number_text(point.entry.slew)
-            << "\nslew_index = " << point.entry.slew_index << "\nliberty_line = " << point.entry.line
+            << "\nslew_index = " << point.entry.slew_index << "\nbetween = " << (point.entry.between ? "true" : "false")
+            << "\nshare = " << number_text(point.entry.share) << "\nliberty_line = " << point.entry.line
             << "\ninput_crossing_s = " << number_text(point.reading.input_crossing)
             << "\ncurrent_before_A = " << number_text(point.reading.current_before)
             << "\ntenth_s = " << number_text(point.reading.tenth) << "\nmeasured_s = " << number_text(point.reading.delay)
-            << "\nwritten_s = " << number_text(point.written) << "\nbound_s = " << number_text(disable_bound(point.written))
+            << "\nwritten_s = " << number_text(point.written) << "\nbound_s = "
+            << number_text(point.entry.between ? between_bound(point.reading.delay) : disable_bound(point.written))
             << "\nerror_of_bound = " << number_text(point.error_of_bound) << "\n";
     }
     return out.str();

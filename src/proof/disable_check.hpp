@@ -14,9 +14,17 @@ namespace farwire::proof {
 // Second deck of the disable arcs. It shares no deck text, ramp or measurement code with
 // decks/disable.sp and three_state.cpp, so an error in either shows against the other.
 
-// A measured point is held to its written entry within the larger of 2% and 1 ps.
+// A point at a slew of the index is held to its written entry within the larger of 2% and
+// 1 ps, since the characteriser simulated that entry.
 constexpr double disable_bound_share = 0.02;
 constexpr double disable_bound_floor_s = 1e-12;
+
+// A point between two slews of the index is held to the table's value there, by linear
+// interpolation between its rows, within the specification's max(5%, 2 ps) of the measured
+// delay. It is taken at these shares of every interval.
+constexpr double between_bound_share = 0.05;
+constexpr double between_bound_floor_s = 2e-12;
+constexpr double between_shares[] = {0.3, 0.5, 0.7};
 
 // max(2% of |written|, 1 ps)
 double disable_bound(double written);
@@ -24,16 +32,23 @@ double disable_bound(double written);
 // |measured - written| over that bound; a value that is not finite is an Error
 double disable_error_of_bound(double measured, double written);
 
-// Which slew of the index a point is measured at
-enum class SlewAt { first, top };
+// max(5% of |measured|, 2 ps)
+double between_bound(double measured);
+
+// |measured - written| over that bound; a value that is not finite is an Error
+double between_error_of_bound(double measured, double written);
+
+// Which slews of the index a cell's points are measured at: the first, the top, or 0.3, 0.5
+// and 0.7 of the way through every interval
+enum class SlewAt { first, top, between };
 
 struct DisableRequest {
     std::string cell;
     SlewAt at = SlewAt::first;
 };
 
-// "CELL:first,CELL:top"; an empty list, a point without first or top and a cell named twice
-// are each an Error
+// "CELL:first,CELL:top,CELL:between"; an empty list, a point without first, top or between and
+// a cell named twice are each an Error
 std::vector<DisableRequest> parse_disable_points(const std::string& text);
 
 // Seconds of a full-swing straight ramp whose time between the slew thresholds (shares of the
@@ -48,16 +63,20 @@ struct DisableEntry {
     bool zero_to_z = true;              // cell_rise; otherwise cell_fall, 1 to Z
     bool input_rises = true;            // the edge of the input that turns the output off
     std::map<std::string, bool> sides;  // the other inputs, so that the output starts at its level
-    std::size_t slew_index = 0;
-    double slew = 0;                    // s, the index value
-    std::vector<double> row;            // s, every load column at that slew
+    std::size_t slew_index = 0;         // of the slew, or of the interval's lower end
+    double share = 0;                   // between points: how far through the interval; else 0
+    bool between = false;               // a point between two slews of the index
+    double slew = 0;                    // s, the index value or the point between two
+    std::vector<double> row;            // s, every load column at that slew, interpolated between rows
     int line = 0;                       // of the table's group in the Liberty
 };
 
 // The 0 to Z and 1 to Z entries of each requested cell, from its one three_state_disable
-// group. A cell that is not in the library, has no three-state output or no such group (or
-// more than one), has no table of an edge, no side state in which the output starts at the
-// edge's level, or an index that differs between the edges, is an Error naming file:line.
+// group: one each at the first or the top slew, or one each at every share of every interval.
+// A cell that is not in the library, has no three-state output or no such group (or more than
+// one), has no table of an edge, no side state in which the output starts at the edge's level,
+// an index that differs between the edges, or a single slew where points between slews are
+// asked for, is an Error naming file:line.
 std::vector<DisableEntry> disable_entries(const liberty::Library& library, const std::filesystem::path& file,
                                           const std::vector<DisableRequest>& requests);
 
@@ -103,7 +122,8 @@ struct DisablePoint {
     double error_of_bound = -1;
 };
 
-// The column of its row that each point misses most, and its error over the bound
+// The column of its row that each point misses most, and its error over the bound of its kind
+// (disable_bound at a slew of the index, between_bound between two)
 void judge_disable_point(DisablePoint& point);
 
 // Index of the point with the largest error over the bound; the first where several are
@@ -112,6 +132,10 @@ std::size_t worst_disable_point(const std::vector<DisablePoint>& points);
 
 // "0_to_z" or "1_to_z"
 std::string disable_edge_name(const DisableEntry& entry);
+
+// The folder name of a point: CELL_EDGE at a slew of the index, CELL_EDGE_K_SHARE between the
+// slews K and K + 1 ("fw_x_0_to_z_3_0.7")
+std::string disable_point_name(const DisableEntry& entry);
 
 struct DisableSetup {
     std::filesystem::path deck;         // the template, tests/cases/disable/disable.sp

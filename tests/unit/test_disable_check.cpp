@@ -101,6 +101,41 @@ TEST(DisableCheck, JustPastAndJustInsideTheBound) {
     EXPECT_TRUE(mentions(error_of([] { disable_error_of_bound(std::nan(""), 29.5e-12); }), "disable delay"));
 }
 
+// Between two slews the bound is the specification's, 5% of the measured delay and never less
+// than 2 ps; just past it fails and just inside passes, in both regimes and on a negative delay
+TEST(DisableCheck, BetweenSlewsBoundIsFivePercentOfTheMeasuredOrTwoPicoseconds) {
+    EXPECT_NEAR(between_bound(239.5e-12), 11.975e-12, 1e-18);
+    EXPECT_NEAR(between_bound(30e-12), 2e-12, 1e-18);
+    EXPECT_NEAR(between_bound(-100.5e-12), 5.025e-12, 1e-18);
+    // the bound is of the measured delay, not of the written one: 5% of 300 ps is 15 ps
+    EXPECT_LE(between_error_of_bound(300e-12, 314.9e-12), 1);
+    EXPECT_GT(between_error_of_bound(300e-12, 315.1e-12), 1);
+    EXPECT_LE(between_error_of_bound(300e-12, 285.1e-12), 1);
+    EXPECT_GT(between_error_of_bound(300e-12, 284.9e-12), 1);
+    // 2 ps where 5% is less
+    EXPECT_LE(between_error_of_bound(30e-12, 31.99e-12), 1);
+    EXPECT_GT(between_error_of_bound(30e-12, 32.01e-12), 1);
+    EXPECT_LE(between_error_of_bound(-9e-12, -10.99e-12), 1);
+    EXPECT_GT(between_error_of_bound(-9e-12, -11.01e-12), 1);
+    EXPECT_TRUE(mentions(error_of([] { between_error_of_bound(30e-12, std::nan("")); }), "disable delay"));
+
+    // a point between slews is judged by that bound
+    DisablePoint between;
+    between.entry.between = true;
+    between.entry.row = {314.9e-12, 315.1e-12};
+    between.reading.delay = 300e-12;
+    judge_disable_point(between);
+    EXPECT_GT(between.error_of_bound, 1);
+    EXPECT_NEAR(between.written, 315.1e-12, 1e-18);
+    between.entry.row = {314.9e-12};
+    judge_disable_point(between);
+    EXPECT_LE(between.error_of_bound, 1);
+    // the same row at a slew of the index is held to 2% of the written entry
+    between.entry.between = false;
+    judge_disable_point(between);
+    EXPECT_GT(between.error_of_bound, 1);
+}
+
 // A swapped edge and a doubled delay at the points the bench measures are far past the bound
 TEST(DisableCheck, SwappedAndDoubledEntriesFail) {
     // the lane at the top slew: 411.0 ps 0 to Z and -33.5 ps 1 to Z
@@ -142,8 +177,10 @@ TEST(DisableCheck, PointsOfTheCommandLine) {
     EXPECT_EQ(requests[0].at, SlewAt::first);
     EXPECT_EQ(requests[1].cell, "fw_ebufn_2_serp2880");
     EXPECT_EQ(requests[1].at, SlewAt::top);
-    EXPECT_TRUE(mentions(error_of([] { parse_disable_points("cell"); }), "not CELL:first or CELL:top"));
-    EXPECT_TRUE(mentions(error_of([] { parse_disable_points("cell:middle"); }), "not CELL:first or CELL:top"));
+    EXPECT_EQ(parse_disable_points("a:between").at(0).at, SlewAt::between);
+    EXPECT_TRUE(mentions(error_of([] { parse_disable_points("cell"); }), "not CELL:first, CELL:top or CELL:between"));
+    EXPECT_TRUE(mentions(error_of([] { parse_disable_points("cell:middle"); }), "not CELL:first, CELL:top or CELL:between"));
+    EXPECT_TRUE(mentions(error_of([] { parse_disable_points("a:first,a:between"); }), "named twice"));
     EXPECT_TRUE(mentions(error_of([] { parse_disable_points(","); }), "names no cell"));
     EXPECT_TRUE(mentions(error_of([] { parse_disable_points("a:first,a:top"); }), "named twice"));
 }
@@ -247,6 +284,54 @@ TEST(DisableCheck, EntriesOfTheWrittenLibrary) {
     EXPECT_NEAR(entries[0].slew, 400e-12, 1e-18);
     EXPECT_NEAR(entries[0].row.at(0), 92e-12, 1e-18);
     EXPECT_NEAR(entries[1].row.at(1), 97e-12, 1e-18);
+}
+
+// Between slews, both edges at 0.3, 0.5 and 0.7 of every interval, each load column
+// interpolated linearly in the slew, on a table of three slews whose entries all differ
+TEST(DisableCheck, EntriesBetweenSlews) {
+    auto library = test_library();
+    auto& disable = library.cells[0].pins[2].timings.back();
+    for (liberty::Table* table : {&disable.cell_rise, &disable.cell_fall}) {
+        table->index_1 = {20e-12, 400e-12, 1400e-12};
+        table->values.push_back({0, 0});
+    }
+    disable.cell_rise.values = {{46e-12, 58e-12}, {92e-12, 104e-12}, {-40e-12, 30e-12}};
+    disable.cell_fall.values = {{39e-12, 51e-12}, {85e-12, 97e-12}, {120e-12, 20e-12}};
+    const auto lib = written(library, "between");
+    const auto entries = disable_entries(lib.library, lib.file, {{"fw_ebuf_test", SlewAt::between}});
+    ASSERT_EQ(entries.size(), 12u);    // 2 edges, 2 intervals, 3 shares
+    for (const auto& entry : entries) EXPECT_TRUE(entry.between);
+    // 0 to Z first: the first interval at 0.3, 0.5, 0.7, then the last
+    EXPECT_TRUE(entries[0].zero_to_z);
+    EXPECT_EQ(entries[0].slew_index, 0u);
+    EXPECT_NEAR(entries[0].share, 0.3, 1e-12);
+    EXPECT_NEAR(entries[0].slew, 134e-12, 1e-18);
+    EXPECT_NEAR(entries[0].row.at(0), 59.8e-12, 1e-18);   // 46 + 0.3 x 46
+    EXPECT_NEAR(entries[0].row.at(1), 71.8e-12, 1e-18);   // 58 + 0.3 x 46
+    // the last interval, 400 to 1400 ps, at 0.7: 1100 ps
+    EXPECT_EQ(entries[5].slew_index, 1u);
+    EXPECT_NEAR(entries[5].share, 0.7, 1e-12);
+    EXPECT_NEAR(entries[5].slew, 1100e-12, 1e-18);
+    EXPECT_NEAR(entries[5].row.at(0), 92e-12 + 0.7 * -132e-12, 1e-18);   // -0.4 ps
+    EXPECT_NEAR(entries[5].row.at(1), 104e-12 + 0.7 * -74e-12, 1e-18);   // 52.2 ps
+    // 1 to Z in the last interval at 0.3: 700 ps
+    EXPECT_FALSE(entries[9].zero_to_z);
+    EXPECT_NEAR(entries[9].slew, 700e-12, 1e-18);
+    EXPECT_NEAR(entries[9].row.at(0), 85e-12 + 0.3 * 35e-12, 1e-18);     // 95.5 ps
+    EXPECT_NEAR(entries[9].row.at(1), 97e-12 + 0.3 * -77e-12, 1e-18);    // 73.9 ps
+    EXPECT_EQ(disable_point_name(entries[9]), "fw_ebuf_test_1_to_z_1_0.3");
+    EXPECT_EQ(disable_point_name(entries[10]), "fw_ebuf_test_1_to_z_1_0.5");
+
+    // one slew leaves no point between two
+    library = test_library();
+    auto& single = library.cells[0].pins[2].timings.back();
+    for (liberty::Table* table : {&single.cell_rise, &single.cell_fall}) {
+        table->index_1.resize(1);
+        table->values.resize(1);
+    }
+    const auto one = written(library, "between_one");
+    EXPECT_TRUE(mentions(error_of([&] { disable_entries(one.library, one.file, {{"fw_ebuf_test", SlewAt::between}}); }),
+                         "one slew in the index"));
 }
 
 TEST(DisableCheck, EntriesThatAreNotThere) {
