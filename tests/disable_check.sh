@@ -99,6 +99,39 @@ edit_disable() {
         }' "$liberty"
 }
 
+# The written Liberty with every other interior row of the disable tables of cell $1 replaced by
+# the linear value of its two neighbours at its slew, as a table on half the slews would read
+# there. The index and the template stay.
+thin_disable() {
+    python3 - "$1" "$liberty" <<'END'
+import re, sys
+cell, path = sys.argv[1], sys.argv[2]
+text = open(path).read()
+start = text.find("cell (" + cell + ")")
+if start < 0:
+    sys.exit("no cell " + cell)
+at = text.find("timing_type : three_state_disable;", start)
+if at < 0:
+    sys.exit("no disable group of " + cell)
+for name in ("cell_rise", "cell_fall"):
+    group = text.find(name + " (", at)
+    index = re.compile(r'index_1 \("([^"]*)"\);').search(text, group)
+    values = re.compile(r'values \((.*?)\);', re.S).search(text, group)
+    if not index or not values:
+        sys.exit("no index or values in " + name + " of " + cell)
+    slews = [float(item) for item in index.group(1).split(",")]
+    rows = [[float(item) for item in row.split(",")] for row in re.findall(r'"([^"]*)"', values.group(1))]
+    if len(rows) != len(slews) or len(slews) < 4:
+        sys.exit(name + " of " + cell + ": " + str(len(rows)) + " rows for " + str(len(slews)) + " slews")
+    for k in range(1, len(slews) - 1, 2):
+        share = (slews[k] - slews[k - 1]) / (slews[k + 1] - slews[k - 1])
+        rows[k] = [a + share * (b - a) for a, b in zip(rows[k - 1], rows[k + 1])]
+    text = text[:values.start()] + "values (" + ", ".join(
+        '"' + ", ".join("%.7g" % value for value in row) + '"' for row in rows) + ");" + text[values.end():]
+sys.stdout.write(text)
+END
+}
+
 what=disable-check
 . "$root/tests/expect_failure.sh"
 
@@ -172,6 +205,26 @@ no_netlist)
     rm "$library/netlists/$corner/fw_ebufn_2_serp2880.sp"
     check "$library"
     expect_failure $? "netlists/$corner/fw_ebufn_2_serp2880.sp: no such netlist"
+    ;;
+between_written)
+    points=sky130_fd_sc_hd__ebufn_2:between,fw_ebufn_2_serp2880:between
+    check "$written"
+    status=$?
+    [ $status -eq 0 ] || fail "exited $status: $(cat "$out/stderr")"
+    worst=$(figure disable_error_of_bound)
+    count=$(figure disable_points)
+    awk -v worst="$worst" 'BEGIN { exit !(worst != "" && worst >= 0 && worst <= 1) }' ||
+        fail "disable_error_of_bound '$worst' is not within 1: $(cat "$out/stderr")"
+    grep -q "(between)" "$out/stderr" || fail "no point between slews: $(cat "$out/stderr")"
+    echo "the written library holds between its slews: $count points, disable_error_of_bound = $worst"
+    ;;
+between_thinned_lane)
+    points=fw_ebufn_2_serp2880:between
+    thin_disable fw_ebufn_2_serp2880 > "$out/edited.lib" || fail "could not thin the disable tables"
+    cmp -s "$out/edited.lib" "$liberty" && fail "the thinning left the Liberty as it was"
+    library=$(library_of < "$out/edited.lib")
+    check "$library"
+    expect_caught fw_ebufn_2_serp2880 $?
     ;;
 no_deck)
     check "$written" "$out/missing.sp"

@@ -328,6 +328,13 @@ void print_cells_and_passes(const characterise::Result& result) {
             std::snprintf(centre, sizeof centre, "worst centre %.0f%% of its bound", *cell.worst_centre_pct);
         std::fprintf(stderr, "  %-28s %2zu x %2zu after %d round(s), %5d transients, %s\n", cell.name.c_str(),
                      cell.slews, cell.loads, cell.rounds, cell.transients, centre);
+        if (cell.disable_slews) {
+            char disable[64] = "worst centre not measured";
+            if (cell.worst_disable_centre_pct)
+                std::snprintf(disable, sizeof disable, "worst centre %.0f%% of its bound", *cell.worst_disable_centre_pct);
+            std::fprintf(stderr, "  %-28s disable index of %zu slews after %d round(s), %s\n", "", cell.disable_slews,
+                         cell.disable_rounds, disable);
+        }
     }
     for (const auto& pass : result.passes)
         std::fprintf(stderr, "  pass %-16s %5d ngspice processes (%d cached), %5d transients, %6.1f s wall, %7.1f s CPU, %3.0f%% of the CPU\n",

@@ -31,6 +31,9 @@ constexpr double reach_slew_s = 1.5e-9;
 // Points a deck of the grid's passes gathers whole slew rows up to (deck_points)
 constexpr std::size_t points_per_deck = 24;
 
+// Slews a deck of a disable round holds, one transient each
+constexpr std::size_t disable_slews_per_deck = 8;
+
 // "1583%" for a share of 15.83
 std::string whole_percent(double share) {
     char text[64];
@@ -48,6 +51,10 @@ struct Work {
     std::vector<Arc> disables;          // three-state: measured at one load, by slew
     ZCapacitance z;                     // three-state: as written
     std::map<std::tuple<std::size_t, std::size_t, double>, double> disable_delay;   // arc, state, slew
+    std::vector<double> disable_slews;  // the disable tables' own slew index
+    bool disable_done = false;
+    int disable_rounds = 0;
+    std::optional<double> worst_disable_centre;
     std::map<PointKey, double> disable_energy;          // disable arc, state, slew, load
     std::vector<double> slews;
     std::vector<double> loads;
@@ -234,6 +241,58 @@ std::vector<PendingJob> missing_points(Work& work, bool with_centres) {
     return jobs;
 }
 
+// The disable delay of one edge at a slew: the slowest side state in which the output starts
+// from that edge's level (rise: 0 to Z)
+double disable_value(const Work& work, std::size_t arc, double slew, bool rise) {
+    double slowest_state = -INFINITY;
+    for (std::size_t state = 0; state < work.disables[arc].side_states.size(); ++state) {
+        if (enable_rises(work.spec, work.disables[arc], work.disables[arc].side_states[state]) != rise) continue;
+        const auto found = work.disable_delay.find({arc, state, slew});
+        if (found == work.disable_delay.end())
+            throw Error(work.spec.name + ": no disable delay at slew " + number_text(slew) + " s");
+        slowest_state = std::max(slowest_state, found->second);
+    }
+    if (!std::isfinite(slowest_state))
+        throw Error(work.spec.name + ": no side state of the " + work.disables[arc].input + " disable arc starts from " +
+                    (rise ? "0" : "1"));
+    return slowest_state;
+}
+
+// Slews of the disable index that have no value yet, with the centres of its intervals where
+// the index is refined
+std::vector<double> disable_slews_wanted(const Work& work, bool with_centres) {
+    std::vector<double> wanted = work.disable_slews;
+    if (with_centres)
+        for (double slew : centres(work.disable_slews)) wanted.push_back(slew);
+    std::sort(wanted.begin(), wanted.end());
+    return wanted;
+}
+
+// Moves the disable tables to their next slew index; true when every centre holds or the cell
+// is left out.
+bool refine_disable(Work& work, const Options& options) {
+    const auto centre_slews = centres(work.disable_slews);
+    std::vector<SlewTable> tables;
+    for (std::size_t arc = 0; arc < work.disables.size(); ++arc)
+        for (bool rise : {true, false}) {
+            SlewTable table;
+            for (double slew : work.disable_slews) table.at_slews.push_back(disable_value(work, arc, slew, rise));
+            for (double slew : centre_slews) table.at_centres.push_back(disable_value(work, arc, slew, rise));
+            tables.push_back(table);
+        }
+    const SlewStep step = refine_slews(work.disable_slews, tables);
+    work.worst_disable_centre = step.worst;
+    if (step.settled) return true;
+    if (static_cast<int>(step.slews.size()) > options.max_index_points) {
+        work.left_out = "the disable centre check still misses by " + whole_percent(step.worst) + " of its bound after " +
+                        std::to_string(work.disable_rounds) + " rounds, and the next disable index would hold " +
+                        std::to_string(step.slews.size()) + " slews";
+        return true;
+    }
+    work.disable_slews = step.slews;
+    return false;
+}
+
 // Moves the cell to its next grid; true when every centre holds or the cell is left out.
 bool refine(Work& work, const Options& options) {
     const auto centre_slews = centres(work.slews);
@@ -355,19 +414,11 @@ liberty::Cell make_cell(const Kit& kit, const Work& work, const PinCaps& caps) {
         timing.type = work.disables[arc].type;
         for (bool rise : {true, false}) {
             liberty::Table& table = rise ? timing.cell_rise : timing.cell_fall;
-            table.index_1 = work.slews;
+            table.index_1 = work.disable_slews;
             table.index_2 = z_indexed(work, rise);
-            for (double slew : work.slews) {
-                double slowest_state = -INFINITY;
-                for (std::size_t state = 0; state < work.disables[arc].side_states.size(); ++state)
-                    if (enable_rises(work.spec, work.disables[arc], work.disables[arc].side_states[state]) == rise)
-                        slowest_state = std::max(slowest_state, work.disable_delay.at({arc, state, slew}));
-                if (!std::isfinite(slowest_state))
-                    throw Error(work.spec.name + ": no side state of the " + work.disables[arc].input +
-                                " disable arc starts from " + (rise ? "0" : "1"));
-                // the output floats, so the delay does not depend on the load
-                table.values.emplace_back(work.loads.size(), slowest_state);
-            }
+            // the output floats, so the delay does not depend on the load
+            for (double slew : work.disable_slews)
+                table.values.emplace_back(work.loads.size(), disable_value(work, arc, slew, rise));
         }
         output.timings.push_back(timing);
     }
@@ -625,41 +676,74 @@ Result characterise(const Kit& kit, const Corner& corner, const wire::PerLength&
             }
     }
 
-    // disable arcs of every three-state cell that is written, one load a slew
-    {
+    // disable arcs of every three-state cell that is written, one transient a slew at one load.
+    // The delay does not depend on the load, so the disable tables have a slew index of their
+    // own. It starts from the cell's and is refined by the same centre check, a slew at a time.
+    for (auto& work : works) {
+        work.disable_done = !work.left_out.empty() || work.disables.empty();
+        if (!work.disable_done) work.disable_slews = work.slews;
+    }
+    for (int round = 0;; ++round) {
         std::vector<spice::Job> jobs;
         struct Owner {
             Work* work;
             std::size_t arc;
             std::size_t state;
+            std::vector<double> slews;
         };
         std::vector<Owner> owners;
         for (auto& work : works) {
-            if (!work.left_out.empty()) continue;
+            if (work.disable_done) continue;
+            const auto wanted = disable_slews_wanted(work, options.refine);
             for (std::size_t arc = 0; arc < work.disables.size(); ++arc)
                 for (std::size_t state = 0; state < work.disables[arc].side_states.size(); ++state) {
-                    jobs.push_back(disable_job(kit, corner, header, work.spec, work.disables[arc],
-                                               work.disables[arc].side_states[state], work.slews,
-                                               "disable_" + work.spec.name + "_" + std::to_string(arc) + "_" +
-                                                   std::to_string(state),
-                                               corner_text, options.decks));
-                    owners.push_back({&work, arc, state});
+                    std::vector<double> missing;
+                    for (double slew : wanted)
+                        if (!work.disable_delay.count({arc, state, slew})) missing.push_back(slew);
+                    for (std::size_t first = 0; first < missing.size(); first += disable_slews_per_deck) {
+                        const std::vector<double> slews(
+                            missing.begin() + first,
+                            missing.begin() + std::min(missing.size(), first + disable_slews_per_deck));
+                        jobs.push_back(disable_job(kit, corner, header, work.spec, work.disables[arc],
+                                                   work.disables[arc].side_states[state], slews,
+                                                   "disable" + std::to_string(round) + "_" + work.spec.name + "_" +
+                                                       std::to_string(arc) + "_" + std::to_string(state) + "_" +
+                                                       std::to_string(first),
+                                                   corner_text, options.decks));
+                        owners.push_back({&work, arc, state, slews});
+                    }
                 }
         }
-        Pass pass{"disable arcs"};
+        if (jobs.empty()) break;
+        if (round >= options.max_rounds) {
+            for (auto& work : works)
+                if (!work.disable_done) {
+                    work.disable_done = true;
+                    work.left_out = "the disable centre check still misses by " +
+                                    whole_percent(work.worst_disable_centre.value_or(0)) + " of its bound after " +
+                                    std::to_string(round) + " rounds";
+                }
+            break;
+        }
+        Pass pass{"disable round " + std::to_string(round + 1)};
         const auto results = run_pass(jobs, options.pool, pass);
         for (std::size_t k = 0; k < jobs.size(); ++k) {
-            Work& work = *owners[k].work;
+            Owner& owner = owners[k];
             try {
-                for (std::size_t p = 0; p < work.slews.size(); ++p)
-                    work.disable_delay[{owners[k].arc, owners[k].state, work.slews[p]}] = read_disable_point(results[k], p);
+                for (std::size_t p = 0; p < owner.slews.size(); ++p)
+                    owner.work->disable_delay[{owner.arc, owner.state, owner.slews[p]}] = read_disable_point(results[k], p);
             } catch (const Error& failure) {
-                throw Error(jobs[k].name + " (" + work.spec.name + "): " + failure.what());
+                throw Error(jobs[k].name + " (" + owner.work->spec.name + "): " + failure.what());
             }
-            work.transients += static_cast<int>(work.slews.size());
-            pass.transients += static_cast<int>(work.slews.size());
+            owner.work->transients += static_cast<int>(owner.slews.size());
+            pass.transients += static_cast<int>(owner.slews.size());
         }
-        if (!jobs.empty()) result.passes.push_back(pass);
+        result.passes.push_back(pass);
+        for (auto& work : works)
+            if (!work.disable_done) {
+                work.disable_rounds = round + 1;
+                work.disable_done = options.refine ? refine_disable(work, options) : true;
+            }
     }
 
     // supply energy of the disable arcs over the whole grid, since the floating output still
@@ -805,8 +889,11 @@ Result characterise(const Kit& kit, const Corner& corner, const wire::PerLength&
     for (const auto& work : works) {
         std::optional<double> worst_centre_pct;
         if (work.worst_centre) worst_centre_pct = 100 * *work.worst_centre;
+        std::optional<double> worst_disable_centre_pct;
+        if (work.worst_disable_centre) worst_disable_centre_pct = 100 * *work.worst_disable_centre;
         result.cells.push_back({work.spec.name, work.slews.size(), work.loads.size(), work.rounds, work.transients,
-                                worst_centre_pct, work.left_out});
+                                worst_centre_pct, work.left_out, work.disable_slews.size(), work.disable_rounds,
+                                worst_disable_centre_pct});
         if (work.left_out.empty()) library.cells.push_back(make_cell(kit, work, caps.at(work.spec.name)));
     }
 

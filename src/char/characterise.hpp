@@ -62,6 +62,9 @@ struct CellReport {
     int transients = 0;
     std::optional<double> worst_centre_pct;     // worst centre miss left, % of its bound (none without refinement)
     std::string left_out;               // why the cell is not in the library; empty when it is
+    std::size_t disable_slews = 0;      // three-state: the disable tables' own slew index
+    int disable_rounds = 0;
+    std::optional<double> worst_disable_centre_pct;
 };
 
 // One pass of simulations: pin capacitance, index, a round of grids, hidden power, leakage

@@ -116,6 +116,27 @@ Step refine_step(const std::vector<double>& slews, const std::vector<double>& lo
     return step;
 }
 
+SlewStep refine_slews(const std::vector<double>& slews, const std::vector<SlewTable>& tables) {
+    if (tables.empty()) throw Error("slew refinement: no table");
+    SlewStep step{slews, true, 0};
+    std::set<std::size_t> splits;
+    for (const SlewTable& table : tables) {
+        if (table.at_slews.size() != slews.size())
+            throw Error("slew refinement: " + std::to_string(table.at_slews.size()) + " values for " +
+                        std::to_string(slews.size()) + " slews");
+        // a table of one load column, written twice so that the grid's check reads it
+        std::vector<std::vector<double>> grid, centre;
+        for (double value : table.at_slews) grid.push_back({value, value});
+        for (double value : table.at_centres) centre.push_back({value});
+        step.worst = std::max(step.worst, worst_centre_ratio(grid, centre));
+        for (const Miss& miss : centre_misses(grid, centre)) splits.insert(miss.slew_interval);
+    }
+    if (splits.empty()) return step;
+    step.settled = false;
+    step.slews = split(slews, splits);
+    return step;
+}
+
 double round_up(double value) {
     if (!(value > 0) || !std::isfinite(value)) throw Error("round_up: " + std::to_string(value) + " is not positive");
     const double step = std::pow(10.0, std::floor(std::log10(value)) - 1);

@@ -61,6 +61,21 @@ struct Step {
 Step refine_step(const std::vector<double>& slews, const std::vector<double>& loads,
                  const std::vector<Sample>& tables);
 
+// The next slew index of tables that depend on the slew alone (a disable arc's delay, which
+// does not depend on the load). Each table is its values at the slews of the index and at the
+// middle of each interval. The same centre check as a grid's: every interval whose centre misses
+// the mean of its ends by more than centre_bound is split, since the slew is the only axis.
+struct SlewTable {
+    std::vector<double> at_slews;
+    std::vector<double> at_centres;
+};
+struct SlewStep {
+    std::vector<double> slews;
+    bool settled = false;
+    double worst = 0;               // worst centre miss over its bound
+};
+SlewStep refine_slews(const std::vector<double>& slews, const std::vector<SlewTable>& tables);
+
 // Rounds up to two significant digits
 double round_up(double value);
 

@@ -72,6 +72,12 @@ std::string summary_text(const Kit& kit, const Corner& corner, const Result& res
         summary << "\n[[cell]]\nname = " << toml_quoted(cell.name) << "\nslews = " << cell.slews
                 << "\nloads = " << cell.loads << "\nrounds = " << cell.rounds << "\ntransients = " << cell.transients
                 << (cell.worst_centre_pct ? "\nworst_centre_pct_of_bound = " + number_text(*cell.worst_centre_pct) : "")
+                << (cell.disable_slews ? "\ndisable_slews = " + std::to_string(cell.disable_slews) +
+                                             "\ndisable_rounds = " + std::to_string(cell.disable_rounds)
+                                       : "")
+                << (cell.worst_disable_centre_pct
+                        ? "\nworst_disable_centre_pct_of_bound = " + number_text(*cell.worst_disable_centre_pct)
+                        : "")
                 << "\nleft_out = " << toml_quoted(cell.left_out) << "\n";
     for (const auto& pass : result.passes)
         summary << "\n[[pass]]\nname = " << toml_quoted(pass.name) << "\nprocesses = " << pass.processes

@@ -354,6 +354,7 @@ spice::Job disable_job(const Kit& kit, const Corner& corner, const liberty::Head
         values["mid"] = number_text(0.5 * vdd);
         points += spice::render_file(decks / "disable_point.sp", values);
         expected.push_back("d" + name);
+        expected.push_back("e" + name);
     }
     return cell_job(kit, spec, "disable.sp",
                     {{"input", arc.input}, {"sense", arc.sense}, {"state", state_text(state)}, {"corner", corner_text},
@@ -401,6 +402,12 @@ double read_disable_point(const spice::Result& result, std::size_t k) {
     // a slow edge can turn the output stage off before the input reaches its threshold
     if (!std::isfinite(found->second))
         throw Error("disable point " + std::to_string(k) + ": delay " + number_text(found->second) + " s is not a number");
+    const std::string end_key = "e" + std::to_string(k);
+    const auto end = result.values.find(end_key);
+    if (end == result.values.end()) throw Error("disable point " + std::to_string(k) + ": no value " + end_key);
+    if (!(end->second < 0))
+        throw Error("disable point " + std::to_string(k) + ": the current into the held output ends the run at " +
+                    number_text(end->second + 0.1) + " of its value before the edge, not below a tenth");
     return found->second;
 }
 

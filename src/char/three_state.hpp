@@ -118,7 +118,11 @@ Measured read_enable_point(const spice::Result& result, std::size_t k, bool rise
 
 // One deck of a disable arc in one side state: Z is held at mid-swing by a source, and the
 // delay runs from the input's threshold to the moment the current the cell drives into Z has
-// fallen to a tenth of its value before the edge. Each slew is one transient printing d<k>.
+// fallen to a tenth of its value before the edge: the ramp's start plus the time the current
+// spends above a tenth after it, which is the crossing where the current falls through a tenth
+// once and moves smoothly with the slew where a shoulder near a tenth crosses it three times.
+// Each slew is one transient printing d<k> and e<k>, the current's share at the end of the run
+// less a tenth.
 spice::Job disable_job(const Kit& kit, const Corner& corner, const liberty::Header& header, const CellSpec& spec,
                        const Arc& arc, const State& state, const std::vector<double>& slews,
                        const std::string& job_name, const std::string& corner_text, const std::filesystem::path& decks);
@@ -136,7 +140,7 @@ spice::Job disable_energy_job(const Kit& kit, const Corner& corner, const libert
 double read_disable_energy(const spice::Result& result, std::size_t k, double vdd);
 
 // The disable delay of slew k, negative where the output stage turns off before the input
-// reaches its threshold; not a number is an Error.
+// reaches its threshold; not a number, or a current that ends the run above a tenth, is an Error.
 double read_disable_point(const spice::Result& result, std::size_t k);
 
 }  // namespace farwire::characterise

@@ -429,6 +429,24 @@ double disable_crossing(const std::vector<double>& time, const std::vector<doubl
     return nan;
 }
 
+double disable_time_above(const std::vector<double>& time, const std::vector<double>& y, double level, double from) {
+    if (time.size() != y.size() || time.size() < 2) throw Error("time above a level: waves of unequal or too few samples");
+    double above = 0;
+    for (std::size_t k = 1; k < time.size(); ++k) {
+        double t0 = time[k - 1], y0 = y[k - 1] - level;
+        const double t1 = time[k], y1 = y[k] - level;
+        if (t1 <= from) continue;
+        if (t0 < from) {
+            // the part of the segment from `from` on
+            y0 += (y1 - y0) * (from - t0) / (t1 - t0);
+            t0 = from;
+        }
+        if (y0 >= 0 && y1 >= 0) above += t1 - t0;
+        else if (y0 > 0 || y1 > 0) above += (t1 - t0) * std::max(y0, y1) / (std::fabs(y0) + std::fabs(y1));
+    }
+    return above;
+}
+
 DisableReading read_disable_delay(const DisableWaves& waves, double level, bool input_rises, double edge_start,
                                   const std::string& where) {
     DisableReading reading;
@@ -449,10 +467,11 @@ DisableReading read_disable_delay(const DisableWaves& waves, double level, bool 
     // the share of the current before the edge; it falls through a tenth
     std::vector<double> share(waves.current.size());
     for (std::size_t k = 0; k < share.size(); ++k) share[k] = waves.current[k] / reading.current_before;
-    reading.tenth = disable_crossing(waves.time, share, 0.1, false, edge_start);
-    if (!std::isfinite(reading.tenth))
+    if (!std::isfinite(disable_crossing(waves.time, share, 0.1, false, edge_start)) || !(share.back() < 0.1))
         throw Error(where + ": the current into the held pin never fell to a tenth of its " +
-                    number_text(reading.current_before) + " A before the edge, by " + number_text(waves.time.back()) + " s");
+                    number_text(reading.current_before) + " A before the edge and stayed there, by " +
+                    number_text(waves.time.back()) + " s");
+    reading.tenth = edge_start + disable_time_above(waves.time, share, 0.1, edge_start);
     reading.delay = reading.tenth - reading.input_crossing;
     return reading;
 }

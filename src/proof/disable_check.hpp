@@ -97,6 +97,10 @@ double disable_value_at(const std::vector<double>& time, const std::vector<doubl
 double disable_crossing(const std::vector<double>& time, const std::vector<double>& y, double level, bool rising,
                         double from);
 
+// The time from `from` on during which y is at or above level, between samples by linear
+// interpolation. Waves of unequal length or fewer than two samples are an Error.
+double disable_time_above(const std::vector<double>& time, const std::vector<double>& y, double level, double from);
+
 // What one set of waves gives: the input's threshold crossing, the current before the edge,
 // when it fell to a tenth of that, and their difference
 struct DisableReading {
@@ -107,10 +111,13 @@ struct DisableReading {
 };
 
 // The disable delay from the waves of one point: the input's crossing of `level` (V) on its
-// edge, and the first time after `edge_start` that the current into the held pin has fallen to
-// a tenth of its value at `edge_start`. A current of less than 1 uA before the edge, one that
-// moved by more than 0.1% before it, an input that never crosses and a current that never
-// falls are each an Error naming `where`.
+// edge, and the moment the current into the held pin has fallen to a tenth of its value at
+// `edge_start`, taken as `edge_start` plus the time the current spends above a tenth after it.
+// Where the current falls through a tenth once, that is the crossing; where a shoulder near a
+// tenth crosses it three times, it lies between the first and the last crossing and moves
+// smoothly with the slew. A current of less than 1 uA before the edge, one that moved by more
+// than 0.1% before it, an input that never crosses and a current that never falls to a tenth or
+// ends the waves above it are each an Error naming `where`.
 DisableReading read_disable_delay(const DisableWaves& waves, double level, bool input_rises, double edge_start,
                                   const std::string& where);
 

@@ -429,7 +429,7 @@ toml::table finished_summary(const fs::path& file) {
 // Table rows of the summary's written cells, each with the columns that extra gives, and the
 // left-out cells as a list with their reasons
 std::pair<std::string, std::string> cell_rows(const toml::table& summary, const fs::path& file,
-                                              const std::function<std::string(const std::string&)>& extra) {
+                                              const std::function<std::string(const std::string&, const toml::table&)>& extra) {
     const toml::array* cells = summary["cell"].as_array();
     if (!cells || cells->empty()) throw Error(file.string() + ": no [[cell]]");
     std::string rows, left_out;
@@ -449,7 +449,7 @@ std::pair<std::string, std::string> cell_rows(const toml::table& summary, const 
             << (cell->contains("worst_centre_pct_of_bound")
                     ? fixed(number_in(*cell, "worst_centre_pct_of_bound", file), 0) + "%"
                     : std::string("not measured"))
-            << " |" << extra(name) << "\n";
+            << " |" << extra(name, *cell) << "\n";
         rows += row.str();
     }
     return {rows, left_out};
@@ -562,7 +562,8 @@ void write_liberty_report(const Kit& kit, const Corner& corner, const LibertyRun
         << " fF and plain cells by their load up to " << fixed(number_of(summary, "driver_load_max_F") * 1e15, 0)
         << " fF, the largest total load of a lane.\n\n"
         << "| cell | grid | rounds | transients | worst centre, share of its bound |\n|---|---:|---:|---:|---:|\n";
-    const auto [rows, left_out] = cell_rows(summary, char_file, [](const std::string&) { return std::string(); });
+    const auto [rows, left_out] =
+        cell_rows(summary, char_file, [](const std::string&, const toml::table&) { return std::string(); });
     out << rows;
     if (!left_out.empty())
         out << "\nThese cells of the run were left out of the library, each for the reason given:\n\n" << left_out;
@@ -614,7 +615,9 @@ void write_liberty_report(const Kit& kit, const Corner& corner, const LibertyRun
            "output's own capacitance with the driver off (C_Z) plus the load outside the cell, and each point was "
            "simulated with the index less C_Z outside the cell. C_Z is written as the rise and fall capacitance of "
            "the output, and each edge's tables are offset by the value of that edge. The grids are refined as for the "
-           "other cells, on the same slew index. A bus net is built for "
+           "other cells, on the same slew index. A disable delay does not depend on the load, so the disable tables "
+           "have a slew index of their own. It starts from the cell's and is refined by the same centre check, a slew "
+           "at a time. A bus net is built for "
         << fixed(number_in(bus_summary, "bus_lanes", bus_file), 0)
         << " lanes and the pins, so the index of the lanes ends at C_Z plus "
         << fixed(number_in(bus_summary, "bus_lane_load_max_F", bus_file) * 1e15, 0)
@@ -622,12 +625,19 @@ void write_liberty_report(const Kit& kit, const Corner& corner, const LibertyRun
         << " fF of pins), and that of " << bus_kit_cell.name << " at C_Z plus "
         << fixed(number_in(bus_summary, "bus_driver_load_max_F", bus_file) * 1e15, 0)
         << " fF (the lines and the C_Z of every lane, and the pins).\n\n"
-        << "| cell | grid | rounds | transients | worst centre, share of its bound | C_Z rise (fF) | C_Z fall (fF) |\n"
-        << "|---|---:|---:|---:|---:|---:|---:|\n";
-    const auto [bus_rows, bus_left_out] = cell_rows(bus_summary, bus_file, [&](const std::string& name) {
-        const liberty::Pin& z = three_state_output(liberty::cell_named(bus_library, name));
-        return " " + fixed(z.rise_capacitance * 1e15, 3) + " | " + fixed(z.fall_capacitance * 1e15, 3) + " |";
-    });
+        << "| cell | grid | rounds | transients | worst centre, share of its bound | disable slews | disable rounds | "
+           "worst disable centre, share of its bound | C_Z rise (fF) | C_Z fall (fF) |\n"
+        << "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|\n";
+    const auto [bus_rows, bus_left_out] =
+        cell_rows(bus_summary, bus_file, [&](const std::string& name, const toml::table& cell) {
+            const liberty::Pin& z = three_state_output(liberty::cell_named(bus_library, name));
+            return " " + fixed(number_in(cell, "disable_slews", bus_file), 0) + " | " +
+                   fixed(number_in(cell, "disable_rounds", bus_file), 0) + " | " +
+                   (cell.contains("worst_disable_centre_pct_of_bound")
+                        ? fixed(number_in(cell, "worst_disable_centre_pct_of_bound", bus_file), 0) + "%"
+                        : std::string("not measured")) +
+                   " | " + fixed(z.rise_capacitance * 1e15, 3) + " | " + fixed(z.fall_capacitance * 1e15, 3) + " |";
+        });
     out << bus_rows;
     if (!bus_left_out.empty())
         out << "\nThese cells of the run were left out of the library, each for the reason given:\n\n" << bus_left_out;

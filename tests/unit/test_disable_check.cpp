@@ -253,6 +253,50 @@ TEST(DisableCheck, DelayFromTheWaves) {
                          "d.sp: the waves do not reach the start of the edge"));
 }
 
+// The time above a level, by linear interpolation between samples and from a time inside a
+// segment: y = {1, 0.12, 0.095, 0.105, 0} at {100, 120, 130, 140, 180} is above 0.1 until 128,
+// from 135 to 141.905
+TEST(DisableCheck, TimeAboveALevel) {
+    const std::vector<double> time{100, 120, 130, 140, 180}, y{1, 0.12, 0.095, 0.105, 0};
+    EXPECT_NEAR(disable_time_above(time, y, 0.1, 100), 28 + 6.904762, 1e-6);
+    EXPECT_NEAR(disable_time_above(time, y, 0.1, 110), 18 + 6.904762, 1e-6);
+    EXPECT_NEAR(disable_time_above(time, y, 0.1, 136), 5.904762, 1e-6);
+    EXPECT_NEAR(disable_time_above(time, y, 0.1, 200), 0, 1e-12);
+    // a level above every sample, and one below every sample
+    EXPECT_NEAR(disable_time_above(time, y, 2, 100), 0, 1e-12);
+    EXPECT_NEAR(disable_time_above(time, y, -1, 100), 80, 1e-12);
+    EXPECT_TRUE(mentions(error_of([] { disable_time_above({0, 1}, {1}, 0.1, 0); }), "unequal"));
+    EXPECT_TRUE(mentions(error_of([] { disable_time_above({0}, {1}, 0.1, 0); }), "too few"));
+}
+
+// A shoulder at a tenth: the delay lies between the first and the last crossing. The current
+// falls from 1.2 ns to 0.12 of its value at 1.6 ns, 0.095 at 1.7 ns, 0.105 at 1.8 ns and zero at
+// 2.2 ns; the input passes 0.9 V at 1.5 ns. Above a tenth from 1 ns: 0.68 + 0.069048 ns.
+TEST(DisableCheck, DelayOverAShoulderAtATenth) {
+    DisableWaves waves;
+    const std::vector<double> at{0, 1.2e-9, 1.6e-9, 1.7e-9, 1.8e-9, 2.2e-9, 3e-9}, share{1, 1, 0.12, 0.095, 0.105, 0, 0};
+    for (int k = 0; k <= 3000; ++k) {
+        const double t = k * 1e-12;
+        waves.time.push_back(t);
+        waves.input.push_back(t < 1e-9 ? 0 : t > 2e-9 ? 1.8 : 1.8 * (t - 1e-9) / 1e-9);
+        std::size_t j = 1;
+        while (j + 1 < at.size() && at[j] < t) ++j;
+        waves.current.push_back(-3e-4 * (share[j - 1] + (share[j] - share[j - 1]) * (t - at[j - 1]) / (at[j] - at[j - 1])));
+    }
+    const auto reading = read_disable_delay(waves, 0.9, true, 1e-9, "deck.sp");
+    EXPECT_NEAR(reading.tenth, 1e-9 + 0.68e-9 + 0.0690476e-9, 0.01e-12);
+    EXPECT_NEAR(reading.delay, 249.0476e-12, 0.01e-12);
+    // the first crossing (1.68 ns) would give 180 ps and the last (1.819 ns) 319 ps
+    EXPECT_GT(reading.delay, 180e-12 + 10e-12);
+    EXPECT_LT(reading.delay, 319e-12 - 10e-12);
+
+    // a current that ends the waves above a tenth never turned off
+    auto rising = waves;
+    for (std::size_t k = 2500; k < rising.current.size(); ++k) rising.current[k] = -3e-4 * 0.5;
+    EXPECT_TRUE(mentions(error_of([&] { read_disable_delay(rising, 0.9, true, 1e-9, "d.sp"); }),
+                         "d.sp: the current into the held pin never fell to a tenth"));
+}
+
 // Both edges of the one disable group, at the first or the top slew, with the side state in
 // which Z starts at the edge's level
 TEST(DisableCheck, EntriesOfTheWrittenLibrary) {

@@ -8,6 +8,8 @@
 #include "char/logic.hpp"
 #include "char/three_state.hpp"
 #include "common/error.hpp"
+#include "spice/pool.hpp"
+#include "spice/render.hpp"
 #include "support.hpp"
 
 using namespace farwire;
@@ -221,10 +223,47 @@ TEST(ThreeStateArcs, EnablePointReadsOneEdge) {
 
 TEST(ThreeStateArcs, DisablePointMayBeNegativeButNotGarbled) {
     spice::Result result;
-    result.values = {{"d0", -58e-12}, {"d1", std::nan("")}};
+    result.values = {{"d0", -58e-12}, {"e0", -0.09}, {"d1", std::nan("")}, {"e1", -0.09}, {"d3", 30e-12}, {"e3", 0.01},
+                     {"d4", 30e-12}};
     EXPECT_DOUBLE_EQ(read_disable_point(result, 0), -58e-12);
     EXPECT_TRUE(mentions(error_of([&] { read_disable_point(result, 1); }), "not a number"));
     EXPECT_TRUE(mentions(error_of([&] { read_disable_point(result, 2); }), "no value d2"));
+    // a current that ends the run above a tenth has not turned off
+    EXPECT_TRUE(mentions(error_of([&] { read_disable_point(result, 3); }), "ends the run at 0.11 of its value"));
+    EXPECT_TRUE(mentions(error_of([&] { read_disable_point(result, 4); }), "no value e4"));
+}
+
+// The characteriser's disable point on a current whose fall has a shoulder at a tenth. The
+// source draws 1 mA until 100 ps, 0.12 mA at 120 ps, 0.095 mA at 130 ps, 0.105 mA at 140 ps and
+// nothing from 180 ps, so the share crosses a tenth falling at 128 ps, rising at 135 ps and
+// falling again at 140 + 40 x 0.005 / 0.105 = 141.905 ps. TE_B ramps from 100 to 150 ps and
+// passes 0.9 V at 125 ps. The time above a tenth after 100 ps is 28 + 6.905 ps, so the delay is
+// 100 + 34.905 - 125 = 9.905 ps, where the first crossing would give 3 ps and the last 16.905 ps.
+TEST(ThreeStateArcs, DisableDeckTakesTheTimeAboveATenth) {
+    const auto root = std::filesystem::path(FARWIRE_TEST_CASES).parent_path().parent_path();
+    const std::string point = spice::render_file(
+        root / "decks" / "disable_point.sp",
+        {{"name", "0"}, {"edge", "rise"}, {"slew", "3e-11"}, {"output", "Z"}, {"mid", "0.9"}, {"from", "0"},
+         {"start", "1e-10"}, {"end", "1.5e-10"}, {"to", "1.8"}, {"stop", "3e-10"}, {"step", "1e-13"},
+         {"max_step", "1e-13"}, {"input", "TE_B"}, {"input_level", "0.9"}, {"input_edge", "rise"}});
+    spice::Job job;
+    job.name = "shoulder";
+    job.deck = "* a current with a shoulder at a tenth\n"
+               "vin TE_B 0 pwl(0 0 1 0)\n"
+               "vmid Z 0 0.9\n"
+               "ishape Z 0 pwl(0 1m 100p 1m 120p 0.12m 130p 0.095m 140p 0.105m 180p 0)\n"
+               ".control\nset num_threads=1\n" +
+               point + ".endc\n.end\n";
+    job.expected = {"d0", "e0"};
+    const auto folder = test::scratch_folder("three-state", "disable-deck");
+    spice::PoolOptions pool;
+    pool.jobs = 1;
+    pool.run_root = folder / "runs";
+    pool.cache_dir = folder / "cache";
+    pool.progress = false;
+    const auto result = spice::run_jobs({job}, pool).front();
+    EXPECT_NEAR(read_disable_point(result, 0), 9.905e-12, 0.01e-12);
+    EXPECT_NEAR(result.values.at("e0"), -0.1, 1e-9);
 }
 
 // Power of the three-state cells
