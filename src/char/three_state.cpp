@@ -29,6 +29,9 @@ constexpr double hold_edge_s = 0.03e-9;
 constexpr double released_before_edge_s = 0.07e-9;
 constexpr double hold_time_constant_s = 100e-12;
 constexpr double least_hold_siemens = 1e-3;
+// A lane's runs last until its line settles, up to 26 ns, and a thousandth of that is coarser
+// than a comb lane's whole disable delay (about 30 ps)
+constexpr double disable_longest_step_s = 1e-12;
 
 bool holds(const Function& function, State state, const std::string& pin, bool level) {
     state[pin] = level;
@@ -352,6 +355,9 @@ spice::Job disable_job(const Kit& kit, const Corner& corner, const liberty::Head
         values["input_level"] = number_text(vdd * (input_rises ? header.input_threshold_rise : header.input_threshold_fall));
         values["input_edge"] = input_rises ? "rise" : "fall";
         values["mid"] = number_text(0.5 * vdd);
+        const double step = std::min(std::stod(values.at("stop")) / 1000, disable_longest_step_s);
+        values["step"] = number_text(step / 2);
+        values["max_step"] = number_text(step);
         points += spice::render_file(decks / "disable_point.sp", values);
         expected.push_back("d" + name);
         expected.push_back("e" + name);

@@ -10,4 +10,4 @@
 
 On `fw_ebuf_test` a 400 ps index value with thresholds at 10% and 90% and a derate of 0.6 is a 300 ps ramp. TE_B passes a 40% input threshold 120 ps in, so the 0 to Z delay works out to 270 - 120 = 150 ps and the 1 to Z delay to 135 - 120 = 15 ps.
 
-`tests/disable_check.sh` runs the verb on the bus library that `make run` wrote (`build/sky130A/ci_bus`), as written and on copies of its Liberty with one change each (both disable tables of a cell swapped or doubled, a value garbled, cell_fall of the lane dropped), and on library folders without the Liberty or the lane's netlist. It stops with a message naming `make run` when that library is not there.
+`tests/disable_check.sh` runs the verb on the bus library that `make run` wrote (`build/sky130A/ci_bus`), as written at the first and top slews and between every pair of slews, and on copies of its Liberty with one change each (both disable tables of a cell swapped or doubled, every other interior row of the lane's disable tables replaced by the linear value of its neighbours, as a table on half the slews would read there, a value garbled, cell_fall of the lane dropped), and on library folders without the Liberty or the lane's netlist. It stops with a message naming `make run` when that library is not there.
