@@ -1,6 +1,6 @@
 * farwire disable ${cell}: ${input} to ${output}, ${sense}, ${state}
 ${corner}
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-5
 ${netlist}
 ${supplies}
 ${sides}

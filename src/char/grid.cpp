@@ -124,12 +124,18 @@ SlewStep refine_slews(const std::vector<double>& slews, const std::vector<SlewTa
         if (table.at_slews.size() != slews.size())
             throw Error("slew refinement: " + std::to_string(table.at_slews.size()) + " values for " +
                         std::to_string(slews.size()) + " slews");
-        // a table of one load column, written twice so that the grid's check reads it
-        std::vector<std::vector<double>> grid, centre;
-        for (double value : table.at_slews) grid.push_back({value, value});
-        for (double value : table.at_centres) centre.push_back({value});
-        step.worst = std::max(step.worst, worst_centre_ratio(grid, centre));
-        for (const Miss& miss : centre_misses(grid, centre)) splits.insert(miss.slew_interval);
+        if (table.at_centres.size() + 1 != slews.size())
+            throw Error("slew refinement: " + std::to_string(table.at_centres.size()) + " centres for " +
+                        std::to_string(slews.size()) + " slews");
+        for (std::size_t k = 0; k + 1 < slews.size(); ++k) {
+            const double low = table.at_slews[k], high = table.at_slews[k + 1], centre = table.at_centres[k];
+            if (!std::isfinite(low) || !std::isfinite(high) || !std::isfinite(centre))
+                throw Error("slew refinement: a value near slew " + std::to_string(slews[k]) + " s is not a finite number");
+            const double smallest = std::min({std::fabs(low), std::fabs(high), std::fabs(centre)});
+            const double ratio = std::fabs(0.5 * (low + high) - centre) / centre_bound(smallest);
+            step.worst = std::max(step.worst, ratio);
+            if (ratio > 1) splits.insert(k);
+        }
     }
     if (splits.empty()) return step;
     step.settled = false;

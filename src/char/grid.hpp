@@ -63,8 +63,10 @@ Step refine_step(const std::vector<double>& slews, const std::vector<double>& lo
 
 // The next slew index of tables that depend on the slew alone (a disable arc's delay, which
 // does not depend on the load). Each table is its values at the slews of the index and at the
-// middle of each interval. The same centre check as a grid's: every interval whose centre misses
-// the mean of its ends by more than centre_bound is split, since the slew is the only axis.
+// middle of each interval. Every interval whose centre misses the mean of its ends by more than
+// centre_bound of the smallest magnitude among its ends and centre is split, since the slew is
+// the only axis. A disable delay can pass through zero inside an interval, where a bound taken
+// at the centre alone would let the points near zero miss.
 struct SlewTable {
     std::vector<double> at_slews;
     std::vector<double> at_centres;

@@ -21,10 +21,11 @@ constexpr double disable_bound_floor_s = 1e-12;
 
 // A point between two slews of the index is held to the table's value there, by linear
 // interpolation between its rows, within the specification's max(5%, 2 ps) of the measured
-// delay. It is taken at these shares of every interval.
+// delay. It is taken at these shares of every interval. The characteriser simulates the middle
+// of each interval for its centre check, so the others are points it never saw.
 constexpr double between_bound_share = 0.05;
 constexpr double between_bound_floor_s = 2e-12;
-constexpr double between_shares[] = {0.3, 0.5, 0.7};
+constexpr double between_shares[] = {0.3, 0.4, 0.5, 0.6, 0.7};
 
 // max(2% of |written|, 1 ps)
 double disable_bound(double written);
@@ -38,8 +39,8 @@ double between_bound(double measured);
 // |measured - written| over that bound; a value that is not finite is an Error
 double between_error_of_bound(double measured, double written);
 
-// Which slews of the index a cell's points are measured at: the first, the top, or 0.3, 0.5
-// and 0.7 of the way through every interval
+// Which slews of the index a cell's points are measured at: the first, the top, or each share
+// of the way through every interval
 enum class SlewAt { first, top, between };
 
 struct DisableRequest {

@@ -211,25 +211,32 @@ TEST(CharGrid, SplitsOnlyAnAxisWithAUsefulShare) {
 }
 
 // A table of the slew alone: an interval whose centre misses the mean of its ends by more than
-// 4% or 1.6 ps is split, every other interval is kept, and the worst comes from any table in
-// either order
+// 4% of the smallest magnitude among its ends and centre, or 1.6 ps, is split, every other
+// interval is kept, and the worst comes from any table in either order
 TEST(CharGrid, SlewTablesSplitTheIntervalsThatMiss) {
     const std::vector<double> slews = {0.1e-9, 1e-9, 3e-9, 8e-9};
-    // centres: 0.55, 2 and 5.5 ns. The first holds (a miss of 1.5 ps against 1.6 ps), the second
-    // misses just past 4% of 200 ps (8.1 ps), the third just inside it on a negative value
-    const SlewTable first{{100e-12, 300e-12, 100e-12, -400e-12}, {198.5e-12, 191.9e-12, -150e-12 + 5.7e-12}};
+    // Centres at 0.55, 2 and 5.5 ns. The first holds (1.5 ps against 4% of 100 ps), the second
+    // misses just past it (4.1 ps), and the third passes through zero, from +57 to -764 ps: its
+    // centre misses by 9.5 ps, inside 4% of its own 363 ps but past 4% of 57 ps (2.28 ps).
+    const SlewTable first{{100e-12, 300e-12, 100e-12, 100e-12}, {198.5e-12, 204.1e-12, 100e-12}};
     SlewStep step = refine_slews(slews, {first});
     EXPECT_FALSE(step.settled);
     EXPECT_EQ(step.slews, (std::vector<double>{0.1e-9, 1e-9, 2e-9, 3e-9, 8e-9}));
-    EXPECT_NEAR(step.worst, 8.1 / 7.676, 1e-3);
-    // a second table that misses only in the last interval, in both orders
-    const SlewTable second{{10e-12, 10e-12, 10e-12, 10e-12}, {10e-12, 10e-12, 13e-12}};
-    for (const auto& tables : {std::vector<SlewTable>{first, second}, std::vector<SlewTable>{second, first}}) {
+    EXPECT_NEAR(step.worst, 4.1 / 4, 1e-9);
+    const SlewTable through_zero{{10e-12, 10e-12, 57e-12, -764e-12}, {10e-12, 33.5e-12, -363e-12}};
+    step = refine_slews(slews, {through_zero});
+    EXPECT_EQ(step.slews, (std::vector<double>{0.1e-9, 1e-9, 3e-9, centres(slews)[2], 8e-9}));
+    EXPECT_NEAR(step.worst, 9.5 / 2.28, 1e-9);
+    // just inside there: 2.2 ps
+    step = refine_slews(slews, {SlewTable{{10e-12, 10e-12, 57e-12, -764e-12}, {10e-12, 33.5e-12, -351.3e-12}}});
+    EXPECT_TRUE(step.settled);
+    // both tables, in both orders
+    for (const auto& tables : {std::vector<SlewTable>{first, through_zero}, std::vector<SlewTable>{through_zero, first}}) {
         step = refine_slews(slews, tables);
         EXPECT_EQ(step.slews, (std::vector<double>{0.1e-9, 1e-9, 2e-9, 3e-9, centres(slews)[2], 8e-9}));
-        EXPECT_NEAR(step.worst, 3.0 / 1.6, 1e-9);
+        EXPECT_NEAR(step.worst, 9.5 / 2.28, 1e-9);
     }
-    // every centre within its bound: settled, the index as it came
+    // every centre within its bound: settled, the index as it came; 1 ps against the 1.6 ps floor
     const SlewTable smooth{{10e-12, 20e-12, 30e-12, 40e-12}, {15.5e-12, 25e-12, 34e-12}};
     step = refine_slews(slews, {smooth});
     EXPECT_TRUE(step.settled);

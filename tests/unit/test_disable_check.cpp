@@ -330,7 +330,7 @@ TEST(DisableCheck, EntriesOfTheWrittenLibrary) {
     EXPECT_NEAR(entries[1].row.at(1), 97e-12, 1e-18);
 }
 
-// Between slews, both edges at 0.3, 0.5 and 0.7 of every interval, each load column
+// Between slews, both edges at 0.3, 0.4, 0.5, 0.6 and 0.7 of every interval, each load column
 // interpolated linearly in the slew, on a table of three slews whose entries all differ
 TEST(DisableCheck, EntriesBetweenSlews) {
     auto library = test_library();
@@ -343,28 +343,29 @@ TEST(DisableCheck, EntriesBetweenSlews) {
     disable.cell_fall.values = {{39e-12, 51e-12}, {85e-12, 97e-12}, {120e-12, 20e-12}};
     const auto lib = written(library, "between");
     const auto entries = disable_entries(lib.library, lib.file, {{"fw_ebuf_test", SlewAt::between}});
-    ASSERT_EQ(entries.size(), 12u);    // 2 edges, 2 intervals, 3 shares
+    ASSERT_EQ(entries.size(), 20u);    // 2 edges, 2 intervals, 5 shares
     for (const auto& entry : entries) EXPECT_TRUE(entry.between);
-    // 0 to Z first: the first interval at 0.3, 0.5, 0.7, then the last
+    // 0 to Z first: the first interval at 0.3 to 0.7, then the last
     EXPECT_TRUE(entries[0].zero_to_z);
     EXPECT_EQ(entries[0].slew_index, 0u);
     EXPECT_NEAR(entries[0].share, 0.3, 1e-12);
     EXPECT_NEAR(entries[0].slew, 134e-12, 1e-18);
     EXPECT_NEAR(entries[0].row.at(0), 59.8e-12, 1e-18);   // 46 + 0.3 x 46
     EXPECT_NEAR(entries[0].row.at(1), 71.8e-12, 1e-18);   // 58 + 0.3 x 46
+    EXPECT_NEAR(entries[1].share, 0.4, 1e-12);
     // the last interval, 400 to 1400 ps, at 0.7: 1100 ps
-    EXPECT_EQ(entries[5].slew_index, 1u);
-    EXPECT_NEAR(entries[5].share, 0.7, 1e-12);
-    EXPECT_NEAR(entries[5].slew, 1100e-12, 1e-18);
-    EXPECT_NEAR(entries[5].row.at(0), 92e-12 + 0.7 * -132e-12, 1e-18);   // -0.4 ps
-    EXPECT_NEAR(entries[5].row.at(1), 104e-12 + 0.7 * -74e-12, 1e-18);   // 52.2 ps
+    EXPECT_EQ(entries[9].slew_index, 1u);
+    EXPECT_NEAR(entries[9].share, 0.7, 1e-12);
+    EXPECT_NEAR(entries[9].slew, 1100e-12, 1e-18);
+    EXPECT_NEAR(entries[9].row.at(0), 92e-12 + 0.7 * -132e-12, 1e-18);   // -0.4 ps
+    EXPECT_NEAR(entries[9].row.at(1), 104e-12 + 0.7 * -74e-12, 1e-18);   // 52.2 ps
     // 1 to Z in the last interval at 0.3: 700 ps
-    EXPECT_FALSE(entries[9].zero_to_z);
-    EXPECT_NEAR(entries[9].slew, 700e-12, 1e-18);
-    EXPECT_NEAR(entries[9].row.at(0), 85e-12 + 0.3 * 35e-12, 1e-18);     // 95.5 ps
-    EXPECT_NEAR(entries[9].row.at(1), 97e-12 + 0.3 * -77e-12, 1e-18);    // 73.9 ps
-    EXPECT_EQ(disable_point_name(entries[9]), "fw_ebuf_test_1_to_z_1_0.3");
-    EXPECT_EQ(disable_point_name(entries[10]), "fw_ebuf_test_1_to_z_1_0.5");
+    EXPECT_FALSE(entries[15].zero_to_z);
+    EXPECT_NEAR(entries[15].slew, 700e-12, 1e-18);
+    EXPECT_NEAR(entries[15].row.at(0), 85e-12 + 0.3 * 35e-12, 1e-18);     // 95.5 ps
+    EXPECT_NEAR(entries[15].row.at(1), 97e-12 + 0.3 * -77e-12, 1e-18);    // 73.9 ps
+    EXPECT_EQ(disable_point_name(entries[15]), "fw_ebuf_test_1_to_z_1_0.3");
+    EXPECT_EQ(disable_point_name(entries[17]), "fw_ebuf_test_1_to_z_1_0.5");
 
     // one slew leaves no point between two
     library = test_library();

@@ -109,7 +109,7 @@ Every deck is rendered from a template in `decks/` and runs in its own folder un
 
 Own inverters and lanes are marked `dont_use`, so synthesis never picks them. Every table is input transition by output load. The slew index runs from the kit's fastest slew (10 ps) to 1.1 times the slowest far-end slew of all the kit's lanes, rounded up to two digits and read at 1.5 ns input and each lane's largest load. On sky130A the bus lane fw_ebufn_2_serp2880 at the far end of a two-lane bus is the slowest (7.66 ns at tt_025C_1v80), so every sky130A library's slew index tops out at 8.5 ns, the bus lanes' own and the plain cells' alike. For one driver that slew grows with the line's length, and the serpentine's far end is slower than the comb's of the same length, so the index pass simulates only the longest serpentine lane of each driver, in every arc and side state. A plain cell's load index reaches the largest total load of its lanes (the longest line plus the largest pin load), and a lane's load index is the far-end pin load only. The input is a straight ramp whose time between the kit's slew thresholds equals the index value, and delay and slew use the thresholds of the kit's shipped header, which is the only part of that file we read. Where side inputs matter (mux2_4), each arc holds the slowest side state its function allows, and S to X has an arc of each sense. Pin capacitance is the charge the input source delivers over a 2.5 ns ramp, over the swing, for each edge. It is measured on the inputs of every driver, whichever cells are asked for, because any of them can set the top of the lanes' load index. One deck holds every input of a cell, each measured with the others held at its state, and its transients end with the ramp.
 
-Tables start on an 8 by 8 grid. The characteriser simulates the centre of every interval and splits an interval whose bilinear value misses by more than 4% or 1.6 ps. The second differences of the neighbouring grid points say which index the miss comes from, and only that one is split where one explains it. A cell whose centres still miss after 6 rounds, or whose next grid would pass 32 points, is left out of the library. A disable delay does not depend on the load, so a three-state cell's disable tables have a slew index of their own. It starts from the cell's slew index and is refined by the same centre check in rounds of its own, where every interval whose centre misses is split, under the same limits of 6 rounds and 32 points. A failed run stops with an error that names its deck, and nothing is ever filled in. With `--no-refine` the first grid is the table and no centre is simulated, so the worst centre is reported as not measured.
+Tables start on an 8 by 8 grid. The characteriser simulates the centre of every interval and splits an interval whose bilinear value misses by more than 4% or 1.6 ps. The second differences of the neighbouring grid points say which index the miss comes from, and only that one is split where one explains it. A cell whose centres still miss after 6 rounds, or whose next grid would pass 32 points, is left out of the library. A disable delay does not depend on the load, so a three-state cell's disable tables have a slew index of their own. It starts from the cell's slew index and is refined in rounds of its own, under the same limits of 6 rounds and 32 points. Every interval whose centre misses the mean of its ends by more than 4% of the smallest magnitude among its ends and centre, or 1.6 ps, is split. The smallest magnitude is taken because a disable delay can pass through zero inside an interval, where a bound of 4% of the centre's value would let the points near zero miss. A failed run stops with an error that names its deck, and nothing is ever filled in. With `--no-refine` the first grid is the table and no centre is simulated, so the worst centre is reported as not measured.
 
 sky130_fd_sc_hd__buf_16 and its six lanes are left out of every library for now. Its plain netlist reads 29.2% below the kit's tables, against 25% for plain netlists, because the kit layout runs its output and internal node in li1 to a pin at the cell's edge. A driver's `left_out` key in the kit file holds such a reason with its measured figure, and the characteriser then simulates neither the driver nor its lanes for the library. They come back when the kit drivers are characterised on their extracted layout.
 
@@ -119,7 +119,7 @@ The kit's sky130_fd_sc_hd__ebufn_2 and its lanes fw_ebufn_2_{comb,serp}{0960,192
 
 Every three-state table is indexed by the net total that OpenSTA computes, C_Z plus the load outside the cell, and each point is simulated with the index less C_Z outside the cell. We chose this because OpenSTA adds every pin's capacitance on a net to the load it looks up, the driver's own output included. A sky130A ebufn_2 driving one inv_2 is looked up at 7.0 fF with the kit's Liberty, the inverter's 4.3 fF plus 2.754 fF of the ebufn_2's own Z. A table that put the whole index outside the cell would count C_Z twice, and for a bus lane, whose Z carries the line (247.2 fF at 2.88 mm), that is wrong by about 2 ns. C_Z is the charge into Z over the swing with the driver off, taken over a 2.5 ns ramp and integrated until the line has settled, in every state that leaves Z floating, and the larger state is kept for each edge. Where the two edges agree within 2% their mean is written, otherwise each edge keeps its own value and each edge's tables are offset by it. In the bus library that `farwire char --name bus` wrote at tt_025C_1v80 at commit 233f8c5, the kit's ebufn_2 reads 3.175 fF rising and 3.022 fF falling on its plain netlist (5% apart), and fw_ebufn_2_serp2880 reads 247.24 fF on both edges. The index runs from C_Z plus the smallest outside load (1 fF), so no point asks for a negative load outside, to C_Z plus the largest, which is set by the bus described below.
 
-An enable arc is measured as signoff's arcs check measures it: Z starts at the other rail. The operating point leaves Z floating, then a conductance pulls it to that rail (a time constant of 100 ps on the load, 1 mS at the least) for 1.5 ns and ten Elmore time constants of a lane's line, and lets it go 70 ps before the TE_B ramp starts. The internal node between the stacked output devices then starts where signoff's does, and a lane's whole line sits at the rail. Delay and slew then use the header's thresholds, as for a data arc. signoff does not simulate disable arcs, so their measurement is ours. Z is held at mid-swing by a voltage source, where the output stage drives its full current. The disable delay runs from TE_B's crossing of the header's input threshold until the current into the held Z pin (the driver's output on sky130_fd_sc_hd__ebufn_2, the far end of the line on a lane) has fallen to a tenth of its value before the edge. That moment is taken as the ramp's start plus the time the current spends above a tenth after it, between samples by linear interpolation. Where the current falls through a tenth once, this is the crossing. On ebufn_2's 1 to Z, at TE_B slews between about 32.6 and 33.4 ps at tt_025C_1v80, a shoulder in the current at a tenth makes it cross three times, and there the first and the last crossing would each jump by about 4 ps as the slew moves, which no table can interpolate, while the time above a tenth moves smoothly between them. A run whose current ends above a tenth fails. The delay does not depend on the load, so one transient per slew and side state fills a row, and slow edges give negative delays because the output stage turns off before TE_B reaches its threshold. On a lane the current is read at the far end, so the delay holds the line draining into the held node after the driver has turned off (0 to Z at 10 ps: 676.5 ps on fw_ebufn_2_serp2880 against 29.5 ps on ebufn_2 alone, in the same library). The output floats, so a disable arc has no transition of its own. The kit writes zeros there, but OpenSTA takes the least slew of every arc into a pin for its min paths, and a zero would make every min path behind Z too fast, so a disable arc is written with the transition tables of its enable arc.
+An enable arc is measured as signoff's arcs check measures it: Z starts at the other rail. The operating point leaves Z floating, then a conductance pulls it to that rail (a time constant of 100 ps on the load, 1 mS at the least) for 1.5 ns and ten Elmore time constants of a lane's line, and lets it go 70 ps before the TE_B ramp starts. The internal node between the stacked output devices then starts where signoff's does, and a lane's whole line sits at the rail. Delay and slew then use the header's thresholds, as for a data arc. signoff does not simulate disable arcs, so their measurement is ours. Z is held at mid-swing by a voltage source, where the output stage drives its full current. The disable delay runs from TE_B's crossing of the header's input threshold until the current into the held Z pin (the driver's output on sky130_fd_sc_hd__ebufn_2, the far end of the line on a lane) has fallen to a tenth of its value before the edge. That moment is taken as the ramp's start plus the time the current spends above a tenth after it, between samples by linear interpolation. Where the current falls through a tenth once, this is the crossing. On ebufn_2's 1 to Z at tt_025C_1v80, a shoulder in the current at a tenth makes it cross three times over less than a picosecond of TE_B slew near 33 ps. There the first and the last crossing each jump by about 4 ps, which no table can interpolate, while the time above a tenth falls steeply but continuously between them (about 5 ps per ps of slew). Where the shoulder lies depends on the simulator's tolerance, so the disable decks run at a reltol of 1e-5 and a step of at most 1 ps. A run whose current ends above a tenth fails. The delay does not depend on the load, so one transient per slew and side state fills a row, and slow edges give negative delays because the output stage turns off before TE_B reaches its threshold. On a lane the current is read at the far end, so the delay holds the line draining into the held node after the driver has turned off (0 to Z at 10 ps: 676.5 ps on fw_ebufn_2_serp2880 against 29.5 ps on ebufn_2 alone, in the same library). The output floats, so a disable arc has no transition of its own. The kit writes zeros there, but OpenSTA takes the least slew of every arc into a pin for its min paths, and a zero would make every min path behind Z too fast, so a disable arc is written with the transition tables of its enable arc.
 
 A bus lane is made to share its net, so its tables must reach the other lanes on that net. The kit file's `bus_lanes` (2 on sky130A) says how many lanes one net holds. A bus lane's largest outside load is then `bus_lanes - 1` times the C_Z of the kit's longest bus lane, plus the 150 fF of pins that every lane's index allows, rounded up to two digits. The kit ebufn_2's largest outside load is `bus_lanes` times the longest line plus its own C_Z, plus the same pins, since its net in the driver plus SPEF form carries every lane's line. The C_Z of the longest serpentine bus lane is measured in the pin capacitance pass whichever cells are asked for. In the CI bus sample at tt_025C_1v80 this gives:
 
@@ -140,12 +140,12 @@ The kit cells of these libraries keep the kit's names, because signoff compares 
 |---|---|---|
 | `farwire cap-check` | Z with the driver off, A and TE_B of every three-state cell in a second deck, against the written values, and a lane's C_Z against C'L plus its driver's C_Z | `cz_second_deck`, `inputs_second_deck` (5%), `lane_cz_by_hand` (1%) |
 | `farwire disable-check` | both edges of a disable arc in a second deck against the written entries: ebufn_2 at the index's first slew, fw_ebufn_2_serp2880 at its top slew | `disable_second_deck` (2% or 1 ps) |
-| `farwire disable-check` between slews | both edges of both cells' disable arcs in the same second deck at 0.3, 0.5 and 0.7 of every slew interval, against the table's linear value there | `disable_between_slews` (the specification's 5% or 2 ps of the measured delay) |
+| `farwire disable-check` between slews | both edges of both cells' disable arcs in the same second deck at 0.3, 0.4, 0.5, 0.6 and 0.7 of every slew interval, against the table's linear value there | `disable_between_slews` (the specification's 5% or 2 ps of the measured delay) |
 | `farwire logic-check` | the transistors in every input state against the written function, three_state and Verilog model, in place of signoff's logic check | `bus_logic_liberty`, `bus_logic_verilog`, `bus_logic_states` |
 | `scripts/bench-map --design tribus4` | Yosys maps a tri-state bus with each enable on TE_B | `bus_unmapped_cells`, `bus_mapped_cells`, `bus_enables_on_te_b` |
 | `scripts/bench-two-lane-bus` | OpenSTA's A to Z delay of fw_ebufn_2_serp2880 on a two-lane net against ngspice on the same net, and OpenSTA's max_capacitance violations there | `two_lane_bus` (5%), `two_lane_bus_max_cap` (0) |
 
-`farwire disable-check --kit KIT --corner NAME --library DIR --deck F --points CELL:first|top|between,... [--header F] --out DIR` holds the disable arcs to a deck written apart from the characteriser's, `tests/cases/disable/disable.sp`. It shares no deck text, ramp or measurement code with `decks/disable.sp`. It builds each TE_B ramp itself from the written header's slew thresholds and `slew_derate_from_library` (the index value times the derate between the thresholds). ngspice only writes the waveforms of TE_B and of the current into the held Z pin with `wrdata`, and the verb reads them: TE_B's crossing of the input threshold by linear interpolation, then the ramp's start plus the time the current spends above a tenth of its value there, also by linear interpolation between samples. Each `--points` cell is measured on both edges at the first or the top slew of its disable index, or at 0.3, 0.5 and 0.7 of every interval of that index (`between`). The bus configuration takes ebufn_2 at the first slew and fw_ebufn_2_serp2880 at the top one, where the two edges of each lie far more than the bound apart, so a swapped edge or a doubled delay fails. Each point at a slew of the index is held to every load column of its written row within the larger of 2% and 1 ps. A point between two slews is held to every load column of the table's value there, linear in the slew between its two rows as OpenSTA reads it, within the larger of 5% of the measured delay and 2 ps, the specification's bound for points that the characteriser never saw. The second run of the verb in the bus configuration takes both cells between every pair of slews. The verb prints `disable_error_of_bound`, the worst |measured - written| over its bound, `disable_points` and `disable_points_outside_bound`, and each point's measured and written delay in ps at a slew of the index (`CELL_0_to_z_measured_ps`, `CELL_0_to_z_written_ps` and the same for `1_to_z`). A missing cell, disable group, table, deck or netlist, a garbled Liberty, a failed ngspice run and a waveform with no current before the edge, no fall to a tenth or a current above a tenth at its end each stop the verb with an error, so the bench fails. `DIR/disable_check.toml` holds every point with its crossing, current and tenth, and the decks run under `DIR/runs`. The Liberty report sets our disable tables of ebufn_2 beside the kit's shipped ones, which it reads from the kit's Liberty with our Liberty reader for that comparison only, signed and per edge, with the two definitions: ours by the current into the held Z pin, the kit's by a move of Z on a load.
+`farwire disable-check --kit KIT --corner NAME --library DIR --deck F --points CELL:first|top|between,... [--header F] --out DIR` holds the disable arcs to a deck written apart from the characteriser's, `tests/cases/disable/disable.sp`. It shares no deck text, ramp or measurement code with `decks/disable.sp`. It builds each TE_B ramp itself from the written header's slew thresholds and `slew_derate_from_library` (the index value times the derate between the thresholds). ngspice only writes the waveforms of TE_B and of the current into the held Z pin with `wrdata`, and the verb reads them: TE_B's crossing of the input threshold by linear interpolation, then the ramp's start plus the time the current spends above a tenth of its value there, also by linear interpolation between samples. Each `--points` cell is measured on both edges at the first or the top slew of its disable index, or at 0.3, 0.4, 0.5, 0.6 and 0.7 of every interval of that index (`between`). The bus configuration takes ebufn_2 at the first slew and fw_ebufn_2_serp2880 at the top one, where the two edges of each lie far more than the bound apart, so a swapped edge or a doubled delay fails. Each point at a slew of the index is held to every load column of its written row within the larger of 2% and 1 ps. A point between two slews is held to every load column of the table's value there, linear in the slew between its two rows as OpenSTA reads it, within the larger of 5% of the measured delay and 2 ps, the specification's bound for points that the characteriser never saw. The second run of the verb in the bus configuration takes both cells between every pair of slews. The verb prints `disable_error_of_bound`, the worst |measured - written| over its bound, `disable_points` and `disable_points_outside_bound`, and each point's measured and written delay in ps at a slew of the index (`CELL_0_to_z_measured_ps`, `CELL_0_to_z_written_ps` and the same for `1_to_z`). A missing cell, disable group, table, deck or netlist, a garbled Liberty, a failed ngspice run and a waveform with no current before the edge, no fall to a tenth or a current above a tenth at its end each stop the verb with an error, so the bench fails. `DIR/disable_check.toml` holds every point with its crossing, current and tenth, and the decks run under `DIR/runs`. The Liberty report sets our disable tables of ebufn_2 beside the kit's shipped ones, which it reads from the kit's Liberty with our Liberty reader for that comparison only, signed and per edge, with the two definitions: ours by the current into the held Z pin, the kit's by a move of Z on a load.
 
 The second deck of `cap-check` biases the pin with a DC source stepped from 0 to VDD in 5 mV steps, reads C(v) from one AC point at 1 MHz on each step and integrates it over the swing. It shares nothing with the transient ramp of the characteriser, so an error in either shows against the other. signoff's logic check cannot run on the bus cells. It loads Z with 2 fF beside the fixture, which is less than C_Z, so the net load outside the cell is negative (-1.1 fF on ebufn_2, -245 fF at the lane's far end), ngspice diverges and stops with "Timestep too small", and the check takes most of the configuration's CI time to fail (see Running it). That item stands on `signoff/pending` with a reason starting with "tool:". The planted fault `ebufn_enable_inverted` writes the three-state condition the other way round and fails `bus_logic_liberty`.
 
