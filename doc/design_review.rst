@@ -601,3 +601,45 @@ The first row closes rows 13, 22 and 25 of the design review document for the bu
      - minor
      - They print how many decks came from the cache, read from the run's ``char_CORNER.toml``, and no core count.
      - ``scripts/liberty-report`` and ``scripts/power-report``
+
+Disable tables between their slews
+----------------------------------
+
+The first three rows are what the repair found. The others are what one fresh reviewer found in it. That reviewer got the requirements, the repair and the written bus sample, and ran the characteriser, the second deck and OpenSTA on copies. Figures are from ``farwire all runs/ci.toml``, ``farwire char --name bus`` on the cells that ``runs/release.toml`` lists at its three corners, and ``farwire disable-check`` with ``between`` points on both, on 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - No disable centre was simulated. Disable rows filled the final grid's slews, so the lane's 1 to Z missed max(5%, 2 ps) between slews (3.87 of the bound at 4.82 ns).
+     - serious
+     - Disable tables have a slew index of their own, refined by a centre check in rounds of their own. The other tables keep the cell's grid, and every grid entry of the disable tables before the repair is unchanged.
+     - spec row ``disable_between_slews``; ``CharGrid.SlewTablesSplitTheIntervalsThatMiss``, ``DisableCheck.Verb.between_thinned_lane``
+   * - On ebufn_2's 1 to Z a shoulder in the current at a tenth makes it cross three times over less than 1 ps of slew near 33 ps. The first crossing jumps by 4 ps there, and the centre check still missed by 124% after 6 rounds.
+     - serious
+     - The time off is the ramp's start plus the time the current spends above a tenth, which equals the crossing where the current falls once and is continuous across the shoulder. The second deck reads its waves the same way, in code of its own.
+     - ``ThreeStateArcs.DisableDeckTakesTheTimeAboveATenth``, ``DisableCheck.TimeAboveALevel``, ``DisableCheck.DelayOverAShoulderAtATenth``
+   * - A lane's disable run lasts until its line settles (26 ns at 2.88 mm), and its step was a thousandth of that. fw_ebufn_2_comb1920 read 1.56 of the 2%/1 ps bound against the second deck at the first slew, and the comb lanes missed between slews by up to 2.5 of the bound.
+     - serious
+     - The disable decks step at most 1 ps. fw_ebufn_2_serp2880 then agrees with the second deck to 0.001 ps at its top slew.
+     - spec row ``disable_second_deck``; ``disable-check`` between slews on the release bus library at tt_025C_1v80 (980 points, worst 0.86), ss_100C_1v60 (790, 0.82) and ff_n40C_1v95 (880, 0.63)
+   * - At ss_100C_1v60 the lane's 1 to Z passes through zero in its last interval (+57 to -764 ps). A bound of 4% of the centre's 363 ps let the point at 0.3 of the interval miss 5% of its own value (1.007 of the bound).
+     - serious
+     - The centre bound of a slew table is taken at the smallest magnitude among the interval's ends and centre.
+     - ``CharGrid.SlewTablesSplitTheIntervalsThatMiss``; the ss_100C_1v60 run above
+   * - The shoulder lay 0.3 ps of slew apart in the two decks at a reltol of 1e-4, and they differed by up to 2 ps there, the whole floor.
+     - minor
+     - The disable decks run at a reltol of 1e-5. The worst point between slews on the bus sample is still on the shoulder, 0.86 of the bound.
+     - spec row ``disable_between_slews``
+   * - Between slews the check took 0.3, 0.5 and 0.7 of each interval, and the worst point on the shoulder lay at 0.41. The middle is the centre that the characteriser simulated.
+     - minor
+     - The check takes 0.3 to 0.7 in steps of 0.1 (270 points on the bus sample, 99 s on 2 cores).
+     - spec row ``disable_between_slews``; ``DisableCheck.EntriesBetweenSlews``
+   * - A cell left out after the round limit reports the disable index that the next round would have simulated.
+     - minor
+     - None. The grid of a cell left out after its rounds is reported the same way, and neither is written to the library.
+     - the left-out reason in ``char_CORNER.toml``

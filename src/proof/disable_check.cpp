@@ -220,14 +220,22 @@ void run_ngspice(const Kit& kit, const Run& run) {
 
 }  // namespace
 
+namespace {
+
+double error_of(double measured, double written, double (*bound)(double, double)) {
+    if (!std::isfinite(measured) || !std::isfinite(written))
+        throw Error("disable delay " + number_text(measured) + " s against " + number_text(written) + " s written");
+    return std::fabs(measured - written) / bound(measured, written);
+}
+
+}  // namespace
+
 double disable_bound(double written) {
     return std::max(disable_bound_share * std::fabs(written), disable_bound_floor_s);
 }
 
 double disable_error_of_bound(double measured, double written) {
-    if (!std::isfinite(measured) || !std::isfinite(written))
-        throw Error("disable delay " + number_text(measured) + " s against " + number_text(written) + " s written");
-    return std::fabs(measured - written) / disable_bound(written);
+    return error_of(measured, written, [](double, double entry) { return disable_bound(entry); });
 }
 
 double between_bound(double measured) {
@@ -235,9 +243,7 @@ double between_bound(double measured) {
 }
 
 double between_error_of_bound(double measured, double written) {
-    if (!std::isfinite(measured) || !std::isfinite(written))
-        throw Error("disable delay " + number_text(measured) + " s against " + number_text(written) + " s written");
-    return std::fabs(measured - written) / between_bound(measured);
+    return error_of(measured, written, [](double delay, double) { return between_bound(delay); });
 }
 
 std::vector<DisableRequest> parse_disable_points(const std::string& text) {

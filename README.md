@@ -130,7 +130,7 @@ A bus lane is made to share its net, so its tables must reach the other lanes on
 
 The models therefore cover a bus of two lanes of any of the kit's lengths with 150 fF of pins on the net (two 2.88 mm lanes and one inv_2 put 499 fF on it, a 0.96 mm lane beside a 2.88 mm one 482 fF), or one line of the longest length with up to four kit drivers and those pins, in the driver plus SPEF form. A larger bus is past `max_capacitance`, which every output carries so that OpenSTA reports such a net instead of extrapolating without a word.
 
-The slew index follows, because a lane at the far end of a full bus is slower. It rose from 5.1 to 8.5 ns at tt_025C_1v80, and the grids of the kit cells needed more points to hold the centre check at the slowest edges. sky130_fd_sc_hd__inv_2 grew from 19 by 21 to 22 by 25 points, past the 24 at which a cell was left out before, so an index may now grow to 32 points. The CI sample of `farwire all runs/ci.toml` went from 5556 to 8784 transients and the bus sample from 1534 to 2260, against the runs of commit 2280505 (8 cores, cold cache). With `farwire char` on the cells that `runs/release.toml` lists, the release library at tt_025C_1v80 went from 25690 to 32194 transients (2349 decks, 597 s on 6 jobs with a cold cache) and the bus library holds 4640.
+The slew index follows, because a lane at the far end of a full bus is slower. It rose from 5.1 to 8.5 ns at tt_025C_1v80, and the grids of the kit cells needed more points to hold the centre check at the slowest edges. sky130_fd_sc_hd__inv_2 grew from 19 by 21 to 22 by 25 points, past the 24 at which a cell was left out before, so an index may now grow to 32 points. The CI sample of `farwire all runs/ci.toml` went from 5556 to 8784 transients and the bus sample from 1534 to 2260, against the runs of commit 2280505 (8 cores, cold cache). With `farwire char` on the cells that `runs/release.toml` lists, the release library at tt_025C_1v80 went from 25690 to 32194 transients (2349 decks, 597 s on 6 jobs with a cold cache) and the bus library held 4640. With its power tables and the disable tables' own slew index the bus library holds 6326 transients at commit 1f1b66c.
 
 The kit cells of these libraries keep the kit's names, because signoff compares them with the kit's tables by name. Read a farwire library in place of the kit's library for those cells, never beside it. Given both, OpenSTA names one library in its reports and times with the other, without a warning.
 
@@ -192,7 +192,7 @@ Each state is then held against the written Liberty (the output floats where `th
 
 A disagreement is a figure for the spec row to judge. A missing netlist or model, a garbled Liberty, an operating point that does not converge, an Icarus failure or an unparsed line of its output fails the verb. The decks run under `--out DIR/runs` and the cache like every other deck, Icarus runs in `DIR/verilog/CELL/`, and `DIR/logic_check.toml` holds the figures and both voltages of every output in every state.
 
-`farwire char` ends with one line for each pass (pin capacitance, index, each round of grids, disable arcs, disable energy, hidden power and leakage) that gives its ngspice processes, cached runs, transients, wall time and CPU time, with its share of the characterisation's CPU, and a total line with the wall time, CPU, processes and transients. A pass's CPU time is the change in the user and system time of the reaped child processes over the pass. The same figures go into `char_CORNER.toml` as one `[[pass]]` table each.
+`farwire char` ends with one line for each pass (pin capacitance, index, each round of grids, each round of disable arcs, disable energy, hidden power and leakage) that gives its ngspice processes, cached runs, transients, wall time and CPU time, with its share of the characterisation's CPU, and a total line with the wall time, CPU, processes and transients. A pass's CPU time is the change in the user and system time of the reaped child processes over the pass. The same figures go into `char_CORNER.toml` as one `[[pass]]` table each.
 
 ## Power
 
