@@ -616,8 +616,9 @@ void write_liberty_report(const Kit& kit, const Corner& corner, const LibertyRun
            "simulated with the index less C_Z outside the cell. C_Z is written as the rise and fall capacitance of "
            "the output, and each edge's tables are offset by the value of that edge. The grids are refined as for the "
            "other cells, on the same slew index. A disable delay does not depend on the load, so the disable tables "
-           "have a slew index of their own. It starts from the cell's and is refined by the same centre check, a slew "
-           "at a time. A bus net is built for "
+           "have a slew index of their own. It starts from the cell's and is refined in rounds of its own, where an "
+           "interval is split when the mean of its ends misses its centre by more than 4% of the smallest magnitude "
+           "among the three, or 1.6 ps. A bus net is built for "
         << fixed(number_in(bus_summary, "bus_lanes", bus_file), 0)
         << " lanes and the pins, so the index of the lanes ends at C_Z plus "
         << fixed(number_in(bus_summary, "bus_lane_load_max_F", bus_file) * 1e15, 0)
