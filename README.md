@@ -32,8 +32,9 @@ The project needs `signoff`, the sign-off command installed on the machine, besi
 | 6 (`taskset -c 2-7`) | 4f52689 | 17.3 min | 96 s | 402 s | 16 s | 51 s | 49 s | 129 s | 521 s |
 | 2 (`taskset -c 0,1`) | 29c432a | 34.6 min | 239 s | 1086 s | 48 s | 111 s | 107 s | 477 s | 716 s |
 | 8 | d34df3e | 15.6 min | 54 s | 276 s | 16 s | 54 s | 51 s | 122 s | 590 s |
+| 2 (`taskset -c 0,1`) | f6bce1e | 35.9 min | 206 s | 952 s | 180 s | 103 s | 100 s | 532 s | 813 s |
 
-The four signoff stages overlap, so their times do not add up. The bus library's power (disable energy over the grid, hidden power at both bus levels and leakage in every state) took the bus sample's part of `make run` to 130 s on 2 cores, and its v i bench and lane power bench lengthen the bus configuration. With 14 minutes for the ihp-sg13g2 libraries the 2-core total is 48.6 minutes, under the 55 that the bus lane's power may use. During the first 12 minutes of the 29c432a run the other six cores ran the release libraries, and d34df3e differs from it only in `signoff/pending` and the documents. The bus configuration takes longest because signoff's logic check fails on both of its cells after about 8 minutes. The 4f52689 runs went at the same time on separate cores, so they slowed each other. That commit adds comments, tests, the reading of ngspice's log and one helper that two of our checks share, and its decks differ from 9a5e3fc only in one comment of the ring deck.
+The four signoff stages overlap, so their times do not add up. The bus library's power (disable energy over the grid, hidden power at both bus levels and leakage in every state) took the bus sample's part of `make run` to 130 s on 2 cores, and its v i bench and lane power bench lengthen the bus configuration. With 14 minutes for the ihp-sg13g2 libraries the 2-core total is 48.6 minutes, under the 55 that the bus lane's power may use. During the first 12 minutes of the 29c432a run the other six cores ran the release libraries, and d34df3e differs from it only in `signoff/pending` and the documents. The f6bce1e run had the machine to itself. Its disable tables have their own slew index at a step of at most 1 ps, which takes the bus sample's part of `make run` to 151 s, and the bus configuration's check between slews takes about 100 s more. With the 14 minutes for ihp-sg13g2 that run comes to 49.9 minutes. The bus configuration takes longest because signoff's logic check fails on both of its cells after about 8 minutes. The 4f52689 runs went at the same time on separate cores, so they slowed each other. That commit adds comments, tests, the reading of ngspice's log and one helper that two of our checks share, and its decks differ from 9a5e3fc only in one comment of the ring deck.
 
 ### CI's cost
 
