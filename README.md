@@ -120,7 +120,7 @@ The kit's sky130_fd_sc_hd__ebufn_2 and its lanes fw_ebufn_2_{comb,serp}{0960,192
 
 Every three-state table is indexed by the net total that OpenSTA computes, C_Z plus the load outside the cell, and each point is simulated with the index less C_Z outside the cell. We chose this because OpenSTA adds every pin's capacitance on a net to the load it looks up, the driver's own output included. A sky130A ebufn_2 driving one inv_2 is looked up at 7.0 fF with the kit's Liberty, the inverter's 4.3 fF plus 2.754 fF of the ebufn_2's own Z. A table that put the whole index outside the cell would count C_Z twice, and for a bus lane, whose Z carries the line (247.2 fF at 2.88 mm), that is wrong by about 2 ns. C_Z is the charge into Z over the swing with the driver off, taken over a 2.5 ns ramp and integrated until the line has settled, in every state that leaves Z floating, and the larger state is kept for each edge. Where the two edges agree within 2% their mean is written, otherwise each edge keeps its own value and each edge's tables are offset by it. In the bus library that `farwire char --name bus` wrote at tt_025C_1v80 at commit 233f8c5, the kit's ebufn_2 reads 3.175 fF rising and 3.022 fF falling on its plain netlist (5% apart), and fw_ebufn_2_serp2880 reads 247.24 fF on both edges. The index runs from C_Z plus the smallest outside load (1 fF), so no point asks for a negative load outside, to C_Z plus the largest, which is set by the bus described below.
 
-An enable arc is measured as signoff's arcs check measures it: Z starts at the other rail. The operating point leaves Z floating, then a conductance pulls it to that rail (a time constant of 100 ps on the load, 1 mS at the least) for 1.5 ns and ten Elmore time constants of a lane's line, and lets it go 70 ps before the TE_B ramp starts. The internal node between the stacked output devices then starts where signoff's does, and a lane's whole line sits at the rail. Delay and slew then use the header's thresholds, as for a data arc. signoff does not simulate disable arcs, so their measurement is ours. Z is held at mid-swing by a voltage source, where the output stage drives its full current. The disable delay runs from TE_B's crossing of the header's input threshold until the current into the held Z pin (the driver's output on sky130_fd_sc_hd__ebufn_2, the far end of the line on a lane) has fallen to a tenth of its value before the edge. That moment is taken as the ramp's start plus the time the current spends above a tenth after it, between samples by linear interpolation. Where the current falls through a tenth once, this is the crossing. On ebufn_2's 1 to Z at tt_025C_1v80, a shoulder in the current at a tenth makes it cross three times over less than a picosecond of TE_B slew near 33 ps. There the first and the last crossing each jump by about 4 ps, which no table can interpolate, while the time above a tenth falls steeply but continuously between them (about 5 ps per ps of slew). Where the shoulder lies depends on the simulator's tolerance, so the disable decks run at a reltol of 1e-5 and a step of at most 1 ps. A run whose current ends above a tenth fails. The delay does not depend on the load, so one transient per slew and side state fills a row, and slow edges give negative delays because the output stage turns off before TE_B reaches its threshold. On a lane the current is read at the far end, so the delay holds the line draining into the held node after the driver has turned off (0 to Z at 10 ps: 676.5 ps on fw_ebufn_2_serp2880 against 29.5 ps on ebufn_2 alone, in the same library). The output floats, so a disable arc has no transition of its own. The kit writes zeros there, but OpenSTA takes the least slew of every arc into a pin for its min paths, and a zero would make every min path behind Z too fast, so a disable arc is written with the transition tables of its enable arc.
+An enable arc is measured as signoff's arcs check measures it: Z starts at the other rail. The operating point leaves Z floating, then a conductance pulls it to that rail (a time constant of 100 ps on the load, 1 mS at the least) for 1.5 ns and ten Elmore time constants of a lane's line, and lets it go 70 ps before the TE_B ramp starts. The internal node between the stacked output devices then starts where signoff's does, and a lane's whole line sits at the rail. The tables therefore hold a net that another driver switched to that rail 1.5 ns before the edge. That node follows Z slowly, so a net that sat at the rail longer, such as an idle bus, enables later, and one switched just before the edge enables sooner. The difference is largest at slow TE_B edges and light loads. Delay and slew then use the header's thresholds, as for a data arc. signoff does not simulate disable arcs, so their measurement is ours. Z is held at mid-swing by a voltage source, where the output stage drives its full current. The disable delay runs from TE_B's crossing of the header's input threshold until the current into the held Z pin (the driver's output on sky130_fd_sc_hd__ebufn_2, the far end of the line on a lane) has fallen to a tenth of its value before the edge. That moment is taken as the ramp's start plus the time the current spends above a tenth after it, between samples by linear interpolation. Where the current falls through a tenth once, this is the crossing. On ebufn_2's 1 to Z at tt_025C_1v80, a shoulder in the current at a tenth makes it cross three times over less than a picosecond of TE_B slew near 33 ps. There the first and the last crossing each jump by about 4 ps, which no table can interpolate, while the time above a tenth falls steeply but continuously between them (about 5 ps per ps of slew). Where the shoulder lies depends on the simulator's tolerance, so the disable decks run at a reltol of 1e-5 and a step of at most 1 ps. A run whose current ends above a tenth fails. The delay does not depend on the load, so one transient per slew and side state fills a row, and slow edges give negative delays because the output stage turns off before TE_B reaches its threshold. On a lane the current is read at the far end, so the delay holds the line draining into the held node after the driver has turned off (0 to Z at 10 ps: 676.5 ps on fw_ebufn_2_serp2880 against 29.5 ps on ebufn_2 alone, in the same library). The output floats, so a disable arc has no transition of its own. The kit writes zeros there, but OpenSTA takes the least slew of every arc into a pin for its min paths, and a zero would make every min path behind Z too fast, so a disable arc is written with the transition tables of its enable arc.
 
 A bus lane is made to share its net, so its tables must reach the other lanes on that net. The kit file's `bus_lanes` (2 on sky130A) says how many lanes one net holds. A bus lane's largest outside load is then `bus_lanes - 1` times the C_Z of the kit's longest bus lane, plus the 150 fF of pins that every lane's index allows, rounded up to two digits. The kit ebufn_2's largest outside load is `bus_lanes` times the longest line plus its own C_Z, plus the same pins, since its net in the driver plus SPEF form carries every lane's line. The C_Z of the longest serpentine bus lane is measured in the pin capacitance pass whichever cells are asked for. In the CI bus sample at tt_025C_1v80 this gives:
 
