@@ -678,7 +678,7 @@ Result characterise(const Kit& kit, const Corner& corner, const wire::PerLength&
 
     // disable arcs of every three-state cell that is written, one transient a slew at one load.
     // The delay does not depend on the load, so the disable tables have a slew index of their
-    // own. It starts from the cell's and is refined by the same centre check, a slew at a time.
+    // own. It starts from the cell's and is refined by refine_slews in rounds of its own.
     for (auto& work : works) {
         work.disable_done = !work.left_out.empty() || work.disables.empty();
         if (!work.disable_done) work.disable_slews = work.slews;

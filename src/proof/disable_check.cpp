@@ -222,10 +222,10 @@ void run_ngspice(const Kit& kit, const Run& run) {
 
 namespace {
 
-double error_of(double measured, double written, double (*bound)(double, double)) {
+double error_over(double measured, double written, double bound) {
     if (!std::isfinite(measured) || !std::isfinite(written))
         throw Error("disable delay " + number_text(measured) + " s against " + number_text(written) + " s written");
-    return std::fabs(measured - written) / bound(measured, written);
+    return std::fabs(measured - written) / bound;
 }
 
 }  // namespace
@@ -235,7 +235,7 @@ double disable_bound(double written) {
 }
 
 double disable_error_of_bound(double measured, double written) {
-    return error_of(measured, written, [](double, double entry) { return disable_bound(entry); });
+    return error_over(measured, written, disable_bound(written));
 }
 
 double between_bound(double measured) {
@@ -243,7 +243,7 @@ double between_bound(double measured) {
 }
 
 double between_error_of_bound(double measured, double written) {
-    return error_of(measured, written, [](double delay, double) { return between_bound(delay); });
+    return error_over(measured, written, between_bound(measured));
 }
 
 std::vector<DisableRequest> parse_disable_points(const std::string& text) {
